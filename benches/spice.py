@@ -1,0 +1,122 @@
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+FAILURE = re.compile(
+    r"^\s*(error\b|.*\bfailed!|.*timestep too small|.*simulation\(s\) aborted|.*no such vector|"
+    r".*singular matrix|.*could not find|.*unknown subckt|.*too few parameters|warning from checkvalid)",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{' and '.join(missing)} not set; run the bench through signoff sim")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+        "workdir": Path(os.environ.get("SIGNOFF_DIR", ".")).resolve(),
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+    }
+
+
+def corner_value(name):
+    key = f"SIGNOFF_{name.upper()}"
+    if key not in os.environ:
+        raise SimulationError(f"{key} is not set")
+    return float(os.environ[key])
+
+
+class Result:
+    def __init__(self, name, log, measures, cpu_s, workdir):
+        self.name = name
+        self.log = log
+        self.measures = measures
+        self.cpu_s = cpu_s
+        self.workdir = workdir
+
+    def __getitem__(self, key):
+        if key not in self.measures:
+            raise SimulationError(f"{self.name}: no measure '{key}' in the log")
+        return self.measures[key]
+
+    def waves(self, filename):
+        return read_waves(self.workdir / filename)
+
+
+def parse_measures(text):
+    measures = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            measures[match.group(1).lower()] = float(match.group(2))
+    return measures
+
+
+def check_log(name, text, may_fail=()):
+    allowed = [re.compile(pattern, re.IGNORECASE) for pattern in may_fail]
+    for line in text.splitlines():
+        if FAILURE.match(line) and not any(pattern.search(line) for pattern in allowed):
+            raise SimulationError(f"{name}: {line.strip()}")
+
+
+def simulate(name, circuit, control, may_fail=(), workdir=None):
+    env = environment()
+    workdir = Path(workdir) if workdir else env["workdir"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(
+        f"* {name}\n"
+        f".include {env['header']}\n"
+        f".include {env['netlist']}\n"
+        f"{circuit.strip()}\n"
+        ".control\n"
+        "set num_threads=1\n"
+        f"{control.strip()}\n"
+        "quit\n"
+        ".endc\n"
+        ".end\n"
+    )
+
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {proc.returncode}, see {name}.log")
+    check_log(name, log, may_fail)
+    return Result(name, log, parse_measures(proc.stdout), cpu_s, workdir)
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"waveform file {path.name} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"waveform file {path.name} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"waveform file {path.name} is garbled: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"waveform file {path.name} is garbled")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def write_vectors(filename, vectors):
+    return f"set wr_singlescale\nset wr_vecnames\nwrdata {filename} {' '.join(vectors)}"

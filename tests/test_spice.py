@@ -1,0 +1,43 @@
+from pathlib import Path
+
+import pytest
+
+from spice import SimulationError, check_log, parse_measures, read_waves
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_measures_are_read_with_their_sign_and_exponent():
+    measures = parse_measures("a = 1.5e-09 targ= 2e-09\n  b_2   =  -3.25e+01\nnot a measure\n")
+    assert measures == {"a": 1.5e-09, "b_2": -32.5}
+
+
+def test_failed_measure_stops_the_bench():
+    text = (CASES / "ngspice_measures.log").read_text()
+    assert parse_measures(text)["good"] == 1e-9
+    with pytest.raises(SimulationError, match="failed"):
+        check_log("case", text)
+    check_log("case", text, may_fail=[r"meas tran bad"])
+
+
+@pytest.mark.parametrize(
+    "line",
+    ["Error: measure  bad  trig(TRIG) : out of interval", "doAnalyses: TRAN:  Timestep too small"],
+)
+def test_error_lines_stop_the_bench(line):
+    with pytest.raises(SimulationError):
+        check_log("case", f"ok\n{line}\n")
+
+
+def test_waveforms_are_read_by_name():
+    waves = read_waves(CASES / "waves_good.dat")
+    assert list(waves) == ["time", "v(ref)", "v(fb)"]
+    assert waves["v(ref)"][1] == 0.6
+    assert waves["v(fb)"][2] == 0.0
+
+
+def test_garbled_or_missing_waveforms_fail():
+    with pytest.raises(SimulationError):
+        read_waves(CASES / "waves_garbled.dat")
+    with pytest.raises(SimulationError):
+        read_waves(CASES / "no_such_file.dat")
