@@ -2,13 +2,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop import Loop, print_figures  # noqa: E402
+from loop import Loop, comparator_states, print_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# preset codes at tt: the band holding 8 GHz nearest mid vctrl, a code inside the swing window
+# preset codes from the vco bench at tt: band 8 holds 8 GHz at vctrl 0.75 V, code 15 puts the swing
+# inside the window
 BAND = 8
-CODE = 16
+CODE = 15
 ICP = 4
 
 
@@ -20,6 +21,7 @@ def main():
         code=CODE,
         icp=ICP,
         filter_nodes=["xtop.cp", "xtop.xfilter.zero", "vctrl"],
+        initial=comparator_states("xtop.xlo", "xtop.xhi"),
     )
     report, _ = loop.settle()
     report["cpu_s"] = loop.cpu_s

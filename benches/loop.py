@@ -46,7 +46,7 @@ class Loop:
             bits[f"icp{index}"] = (self.icp >> index) & 1
         return bits
 
-    def circuit(self, ref_edge=None, forced_vctrl=None, preload=None):
+    def circuit(self, ref_edge=None, preload=None):
         lines = [f".include {path}" for path in self.includes]
         lines += [
             ".option method=trap",
@@ -78,8 +78,6 @@ class Loop:
         for net in ["clk_ctl", "clk_cnt", "phase_ok", "swing_lo", "swing_hi"]:
             lines.append(f"c_logic_{net} {net} 0 5f")
 
-        if forced_vctrl is not None:
-            lines.append(f"v_force vctrl 0 {forced_vctrl:.6f}")
         initial = dict(self.initial)
         if preload is not None:
             initial.update({node: preload for node in self.filter_nodes})
@@ -105,41 +103,42 @@ class Loop:
         edges = measure.window(measure.crossings(waves["time"], tank, 0.0, "rise"), start, stop)
         return measure.frequency(edges)
 
+    def open_loop(self, name, vctrl):
+        """Filter preloaded to vctrl, reference held low: oscillator frequency and first feedback edge."""
+        target = DIVISION * FREF
+        waves = self.run(name, RELEASE + 8e-9, target * 1.1, preload=vctrl)
+        frequency = self.oscillator_frequency(waves, RELEASE - 4e-9, RELEASE)
+        fb_edges = measure.window(measure.crossings(waves["time"], waves["v(fb)"], corner_value("vdd") / 2), RELEASE)
+        if fb_edges.size == 0:
+            raise SimulationError(f"{name}: no feedback edge within 8 ns of the divider release")
+        return frequency, float(fb_edges[0])
+
     def find_vctrl(self, target, guesses=(0.5, 0.7), tolerance=0.5e6, tries=5):
-        """Secant search on vctrl, forced, with the feedback dividers held in reset."""
+        """Secant search on the preloaded vctrl. The forced vctrl of an ideal source would hold the
+        varactors' source and drain at an AC ground, which the loop filter does not."""
         points = []
         vctrl = guesses[0]
         for attempt in range(tries):
-            waves = self.run(f"open{attempt}", RELEASE, target * 1.1, forced_vctrl=vctrl)
-            points.append((vctrl, self.oscillator_frequency(waves, RELEASE - 4e-9, RELEASE)))
-            if abs(points[-1][1] - target) < tolerance:
-                return points[-1][0], points
+            frequency, first_fb = self.open_loop(f"open{attempt}", vctrl)
+            points.append((vctrl, frequency, first_fb))
+            if abs(frequency - target) < tolerance:
+                break
             if len(points) == 1:
                 vctrl = guesses[1]
                 continue
-            (v0, f0), (v1, f1) = points[-2], points[-1]
+            (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
             if f1 == f0:
                 raise SimulationError("oscillator frequency does not move with vctrl")
             vctrl = float(np.clip(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.2, 1.0))
-        best = min(points, key=lambda point: abs(point[1] - target))
-        return best[0], points
+        return min(points, key=lambda point: abs(point[1] - target)), len(points)
 
     def settle(self, phase_step=20e-12, settle=300e-9):
         target = DIVISION * FREF
-        vctrl, search = self.find_vctrl(target)
-
-        # first feedback edge with the reference held low
-        waves = self.run("preroll", RELEASE + 8e-9, target * 1.1, preload=vctrl)
-        start_frequency = self.oscillator_frequency(waves, RELEASE - 4e-9, RELEASE)
-        fb_edges = measure.window(measure.crossings(waves["time"], waves["v(fb)"], corner_value("vdd") / 2), RELEASE)
-        if fb_edges.size == 0:
-            raise SimulationError("no feedback edge within 8 ns of the divider release")
-        first_fb = float(fb_edges[0])
-
+        (vctrl, start_frequency, first_fb), runs = self.find_vctrl(target)
         report = {
             "vctrl_start_v": vctrl,
             "start_error_mhz": (start_frequency - target) / 1e6,
-            "search_runs": len(search),
+            "search_runs": runs,
         }
         if abs(start_frequency - target) > START_ERROR_LIMIT:
             print_figures(report)
@@ -151,6 +150,16 @@ class Loop:
         waves = self.run("loop", stop, target * 1.1, ref_edge=ref_edge, preload=vctrl)
         report.update(lock_figures(waves, stop, corner_value("vdd"), corner_value("vcc")))
         return report, waves
+
+
+def comparator_states(*instances):
+    """Latch states of the comparators, which the operating point leaves balanced."""
+    vdd = corner_value("vdd")
+    states = {}
+    for instance in instances:
+        states[f"{instance}.q"] = 0.0
+        states[f"{instance}.qb"] = vdd
+    return states
 
 
 def lock_figures(waves, stop, vdd, vcc, cycles=WINDOW_CYCLES):

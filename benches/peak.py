@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from measure import MeasureError, average
-from spice import corner_value, simulate, write_vectors
+from spice import simulate, write_vectors
 
 FREQUENCY = 8e9
 SOURCE_OHM = 100
@@ -19,10 +19,7 @@ TOLERANCE = 1e-3
 TRIP_LOW = 0.7
 TRIP_HIGH = 0.9
 AC_AMPLITUDE = 0.5
-
-# ithr as bias makes it, a bandgap voltage over rppd, with the temperature term it must carry
-BANDGAP = 0.6
-ITHR_SLOPE = -1.1e-4
+CONSUMERS = ["ib_osc", "ib_div1", "ib_div2", "ib_div3", "ib_c2c", "ib_wck", "ib_bufi", "ib_bufq"]
 
 
 def sample(time, values, instants):
@@ -128,46 +125,87 @@ def amplitude_source(steps):
     return "vamp amp 0 pwl(" + " ".join(points) + ")"
 
 
+def bias():
+    """The bias cell on its own inputs, ib_pk and ithr metered into the detector, every other output
+    into a load like its consumer's."""
+    ports = ["en", "pre_sel0", "pre_sel1", "vpre"] + CONSUMERS + ["ib_pk", "ithr", "iref", "vbase", "vvar",
+                                                                   "vcc", "vdd", "0"]
+    lines = [
+        "ven en_source 0 {vdd}",
+        "ren en_source en 1k",
+        "rsel0 0 pre_sel0 1k",
+        "rsel1 0 pre_sel1 1k",
+        "xbias " + " ".join(ports) + " bias",
+        "vm_ib_pk ib_pk ibias 0",
+        "vm_ithr ithr ithr_pin 0",
+    ]
+    for name in CONSUMERS + ["iref"]:
+        lines.append(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 "
+                     "as=0.68p ad=0.68p ps=4.68u pd=4.68u")
+    lines += [
+        "xcbase vbase 0 cap_cmim w=80u l=80u",
+        "xcvar vvar 0 cap_cmim w=20u l=20u",
+        "xgate 0 vpre 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+    ]
+    return "\n".join(lines)
+
+
+def comparators(clock):
+    return f"""
+{clock}
+rclk clk_src clk 1k
+xlo pk th_lo clk swing_lo vdd 0 comparator
+xhi pk th_hi clk swing_hi vdd 0 comparator
+clo swing_lo 0 5f
+chi swing_hi 0 5f
+"""
+
+
 def circuit(steps):
-    temperature = corner_value("temp")
-    gain = 1 + ITHR_SLOPE * (temperature - 27)
     return f"""
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 vsup vcc vcc_pk 0
-ib vcc ibias 20u
-vbg bg 0 {BANDGAP}
-xrref bg bgs 0 rppd w=1u l=116.5u
-vbgs bgs 0 0
-fthr vcc ithr vbgs {gain:.6f}
+{bias()}
 
 {amplitude_source(steps)}
 bsp src_p 0 v = v(vcc) + v(amp)*sin(2*pi*{FREQUENCY}*time)
 bsn src_n 0 v = v(vcc) - v(amp)*sin(2*pi*{FREQUENCY}*time)
 rsp src_p in_p {SOURCE_OHM}
 rsn src_n in_n {SOURCE_OHM}
-xdet in_p in_n pk th_lo th_hi ithr ibias vcc_pk 0 peak_detector
+xdet in_p in_n pk th_lo th_hi ithr_pin ibias vcc_pk 0 peak_detector
+{comparators(f"vclk clk_src 0 pulse(0 {{vdd}} 0 50p 50p {CLOCK_PERIOD / 2 - 50e-12:.4e} {CLOCK_PERIOD:.4e})")}
+"""
 
-vclk clk_src 0 pulse(0 {{vdd}} 0 50p 50p {CLOCK_PERIOD / 2 - 50e-12:.4e} {CLOCK_PERIOD:.4e})
-rclk clk_src clk 1k
-xlo pk th_lo clk swing_lo vdd 0 comparator
-xhi pk th_hi clk swing_hi vdd 0 comparator
-clo swing_lo 0 5f
-chi swing_hi 0 5f
 
-ib_ac vcc ib_ac 20u
-it_ac vcc it_ac 20u
-vac_p in_p_ac 0 dc {{vcc}} ac {AC_AMPLITUDE}
-vac_n in_n_ac 0 dc {{vcc}} ac {AC_AMPLITUDE} 180
-xac in_p_ac in_n_ac pk_ac lo_ac hi_ac it_ac ib_ac vcc 0 peak_detector
+def ac_circuit():
+    return f"""
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+{bias()}
+
+vac_p in_p 0 dc {{vcc}} ac {AC_AMPLITUDE}
+vac_n in_n 0 dc {{vcc}} ac {AC_AMPLITUDE} 180
+xdet in_p in_n pk th_lo th_hi ithr_pin ibias vcc 0 peak_detector
+{comparators("vclk clk_src 0 dc 0")}
 """
 
 
 def control(stop):
     vectors = ["v(pk)", "v(th_lo)", "v(th_hi)", "i(vsup)"]
     return "\n".join([
+        "op",
+        "let ithr_ua = i(vm_ithr)*1e6",
+        "let ib_pk_ua = i(vm_ib_pk)*1e6",
+        "print ithr_ua ib_pk_ua",
         f"tran 1p {stop:.6e} 0 2p",
         write_vectors("peak.txt", vectors),
+    ])
+
+
+def ac_control():
+    return "\n".join([
+        "op",
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
         "let in_current = imag(-i(vac_p))",
         "print in_current",
@@ -177,6 +215,7 @@ def control(stop):
 def main():
     steps, stop = schedule()
     result = simulate("peak", circuit(steps), control(stop))
+    small_signal = simulate("peak_ac", ac_circuit(), ac_control())
     waves = result.waves("peak.txt")
     for vector in ("time", "v(pk)", "v(th_lo)", "v(th_hi)", "i(vsup)"):
         if vector not in waves:
@@ -196,7 +235,7 @@ def main():
     settle = max(settle_time(decisions(up, down), sample(time, pk, decisions(up, down)), up, TOLERANCE),
                  settle_time(decisions(down, stop), sample(time, pk, decisions(down, stop)), down, TOLERANCE))
     pk_ripple = ripple(time, pk, down - CLOCK_PERIOD, down)
-    capacitance = result["in_current"] / (2 * math.pi * FREQUENCY * AC_AMPLITUDE)
+    capacitance = small_signal["in_current"] / (2 * math.pi * FREQUENCY * AC_AMPLITUDE)
     supply = average(time, waves["i(vsup)"], FIRST, code_start)
 
     print(f"trip_lo_mv = {trip_low * 1e3:.1f}")
@@ -207,7 +246,9 @@ def main():
     print(f"ripple_mv = {pk_ripple * 1e3:.3f}")
     print(f"input_ff = {capacitance * 1e15:.2f}")
     print(f"supply_ma = {supply * 1e3:.4f}")
-    print(f"cpu_s = {result.cpu_s:.1f}")
+    print(f"ithr_ua = {result['ithr_ua']:.3f}")
+    print(f"ib_pk_ua = {result['ib_pk_ua']:.3f}")
+    print(f"cpu_s = {result.cpu_s + small_signal.cpu_s:.1f}")
 
 
 if __name__ == "__main__":
