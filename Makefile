@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 SIM := signoff sim $(CONFIG)
 BENCHES := vco divider buffer peak comparator tspc pfd pump_static filter bias
 
-.PHONY: test loop benches swap model noise logic layout datasheet sweep signoff
+.PHONY: test loop benches swap plots model noise logic layout datasheet sweep signoff
 
 test:
 	python3 -m pytest -q tests
@@ -21,6 +21,9 @@ swap:
 
 signoff:
 	signoff run $(CONFIG)
+
+plots:
+	python3 doc/plots.py build/signoff/pll/spec --corner tt
 
 model noise logic layout datasheet sweep:
 	@echo "$@: not built yet"

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, check_waveform
 from spice import corner_value, simulate, write_vectors
 
 CURRENTS = ["ib_osc", "ib_div1", "ib_div2", "ib_div3", "ib_c2c", "ib_wck", "ib_bufi", "ib_bufq", "ib_pk",
@@ -24,14 +24,7 @@ GMIN_STEP = [r"singular matrix:\s+check nodes q\.xdut\.xq\w*\.qnpn13g2#"]
 
 def settle_time(time, values, target, tolerance):
     """First time after which values stay within tolerance (relative) of target, inf if they never do."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise MeasureError("time and values differ in shape or hold too few samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, values = check_waveform(time, values)
     band = tolerance * abs(target)
     if not (math.isfinite(band) and band > 0):
         raise MeasureError(f"no settling band around {target}")

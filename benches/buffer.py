@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, average, crossings
+from measure import MeasureError, average, check_waveform, duty_pct
 from spice import simulate, write_vectors
 
 WCK_CASES = [(7.84e9, 0.35), (8.16e9, 0.35), (8.16e9, 0.45), (7.84e9, 0.65), (8.16e9, 0.65)]
@@ -19,32 +19,11 @@ AC_AMPLITUDE = 0.5
 
 def swing(time, values, start, stop):
     """Peak-to-peak value inside [start, stop]."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.ndim != 1:
-        raise MeasureError("time and values differ in shape")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError("waveform holds a non-finite sample")
+    time, values = check_waveform(time, values)
     inside = values[(time >= start) & (time <= stop)]
     if inside.size < 10:
         raise MeasureError("too few samples in the swing window")
     return float(inside.max() - inside.min())
-
-
-def duty(time, difference, start, stop):
-    """Share of each period, rise to rise, that the difference spends above zero, in percent."""
-    rises = crossings(time, difference, 0.0, "rise")
-    falls = crossings(time, difference, 0.0, "fall")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if rises.size < 2:
-        raise MeasureError("fewer than two rising edges in the duty window")
-    shares = []
-    for first, second in zip(rises[:-1], rises[1:]):
-        between = falls[(falls > first) & (falls < second)]
-        if between.size != 1:
-            raise MeasureError(f"{between.size} falling edges in the period from {first:.4e} s")
-        shares.append((between[0] - first) / (second - first))
-    return 100.0 * float(np.mean(shares))
 
 
 def worst_duty(values):
@@ -137,7 +116,8 @@ def main():
 
     wck_swing = min(output_swing(name) for name in wck)
     iq_swing = min(output_swing(name) for name in iq)
-    duties = [duty(time, wave(f"v(out_p_{name})") - wave(f"v(out_n_{name})"), START, STOP) for name in wck]
+    duties = [duty_pct(time, wave(f"v(out_p_{name})") - wave(f"v(out_n_{name})"), 0.0, START, STOP)
+              for name in wck]
     vce = min(float(np.min(np.minimum(wave(f"v(out_p_{name})"), wave(f"v(out_n_{name})"))[time >= START]
                            - wave(f"v(x{name}.tail)")[time >= START])) for name in wck)
     capacitance = max(input_capacitance(frequency, result[f"in_current_{label}"], AC_AMPLITUDE)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, cycle_ratio, window
+from measure import MeasureError, check_waveform, cycle_ratio, window
 from spice import simulate, write_vectors
 
 SETTLE = 3e-9
@@ -31,14 +31,7 @@ TRANSISTORS = {
 
 def rising_edges(time, values, band=HYSTERESIS):
     """Zero crossings upward of a differential signal, each armed by a dip below -band."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise MeasureError("time and values differ in shape or hold too few samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, values = check_waveform(time, values)
     edges = []
     armed = False
     for index in range(1, values.size):

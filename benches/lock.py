@@ -1,8 +1,6 @@
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop import Loop, comparator_states, print_figures  # noqa: E402
+from loop import Loop, comparator_states, print_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -5,7 +5,7 @@ class MeasureError(ValueError):
     pass
 
 
-def _check(time, values):
+def check_waveform(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape:
@@ -21,7 +21,7 @@ def _check(time, values):
 
 def crossings(time, values, level, edge="rise"):
     """Interpolated times at which values cross level, rising or falling."""
-    time, values = _check(time, values)
+    time, values = check_waveform(time, values)
     if edge not in ("rise", "fall"):
         raise MeasureError(f"unknown edge '{edge}'")
     above = values > level
@@ -32,6 +32,21 @@ def crossings(time, values, level, edge="rise"):
     v0, v1 = values[index], values[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def duty_pct(time, values, level, start, stop):
+    """Mean share of each period, rise to rise, spent above level, in percent."""
+    rises = window(crossings(time, values, level, "rise"), start, stop)
+    falls = crossings(time, values, level, "fall")
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising edges in the duty window")
+    shares = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        between = falls[(falls > first) & (falls < second)]
+        if between.size != 1:
+            raise MeasureError(f"{between.size} falling edges in the period from {first:.4e} s")
+        shares.append((between[0] - first) / (second - first))
+    return 100.0 * float(np.mean(shares))
 
 
 def window(edges, start, stop=None):
@@ -99,7 +114,7 @@ def cycle_ratio(fast_edges, slow_edges):
 
 def average(time, values, start, stop):
     """Time average of values over [start, stop], trapezoidal."""
-    time, values = _check(time, values)
+    time, values = check_waveform(time, values)
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError("averaging window lies outside the waveform")
     inside = (time > start) & (time < stop)

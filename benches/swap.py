@@ -2,9 +2,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lock import BAND, CODE  # noqa: E402
-from loop import Loop, comparator_states, print_figures  # noqa: E402
+from lock import BAND, CODE
+from loop import Loop, comparator_states, print_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 STAGES = ["standins", "loop_filter", "pump", "tspc_div4", "cml2cmos", "cml_div2_3", "cml_div2_2", "cml_div2_1",

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, average, crossings, cycle_ratio, window
+from measure import MeasureError, average, crossings, cycle_ratio, duty_pct, window
 from spice import corner_value, simulate, write_vectors
 
 CML_PERIOD = 1e-9
@@ -20,21 +20,6 @@ SLOW_PERIOD = 1 / 62e6
 FAST_PERIOD = 1 / 1.1e9
 SLOW_STOP = 6.5 * 4 * SLOW_PERIOD
 AC_FREQUENCY = 1e9
-
-
-def duty_pct(time, values, level, start, stop):
-    """Mean share of each period, rise to rise, spent above level, in percent."""
-    rises = window(crossings(time, values, level, "rise"), start, stop)
-    falls = crossings(time, values, level, "fall")
-    if rises.size < 2:
-        raise MeasureError("fewer than two rising edges in the duty window")
-    shares = []
-    for first, second in zip(rises[:-1], rises[1:]):
-        between = falls[(falls > first) & (falls < second)]
-        if between.size != 1:
-            raise MeasureError(f"{between.size} falling edges in the period from {first:.4e} s")
-        shares.append((between[0] - first) / (second - first))
-    return 100.0 * float(np.mean(shares))
 
 
 def reset_edges(input_rises, release, output_rises):

@@ -315,6 +315,10 @@ def main():
     low = [min(table[band, v] for v in VCTRL) for band in range(BANDS)]
     high = [max(table[band, v] for v in VCTRL) for band in range(BANDS)]
     overlap, pair = overlap_pct(low, high)
+    with open(sweep_run.workdir / "bands.csv", "w") as table_file:
+        table_file.write("band,vctrl_v,f_ghz\n")
+        for (band, vctrl), frequency in sorted(table.items()):
+            table_file.write(f"{band},{vctrl},{frequency / 1e9:.6f}\n")
 
     # gain around the lock points, near 8 GHz
     band_8g = min(range(BANDS), key=lambda band: abs(table[band, 0.6] - TARGET_HZ))

@@ -29,8 +29,9 @@ named.
      - high
      - Kvco moves by up to 15 % over vctrl, 6 % over the output range and 4 % with the oxide corner, which
        takes the bandwidth to 3.8 to 6.4 MHz.
-     - Varactor gates biased at staggered voltages around ``vvar``, which tracks the NMOS threshold, and a
-       gain step in calibration that sets ``icp``.
+     - Varactor gates biased at staggered voltages that move with ``vvar``, which tracks the NMOS
+       threshold, and a gain step in calibration that sets ``icp``. As built, the gates must sit about
+       one threshold above vctrl, so the four taps run from ``vvar`` up towards vcc, about 200 mV apart.
      - ``vco`` prints Kvco at vctrl 0.4, 0.6 and 0.8 V at every corner. The gain step and the ``model``
        runs at 245 and 255 MHz are pending (control logic, model).
    * - DR-3
@@ -44,7 +45,8 @@ named.
      - high
      - A count lock detector accepts a loop railed 5 MHz short, and ``locked`` then toggles.
      - Lock judged on phase by a window detector in ``pfd`` giving ``phase_ok`` within 250 ps.
-     - ``pfd`` bench prints ``phase_ok`` at -300, -200, +200 and +300 ps, row ``pfd_window`` at every
+     - ``pfd`` bench prints ``phase_ok`` at -300, -200, +200 and +300 ps, rows ``pfd_window_inside_early``,
+       ``pfd_window_inside_late``, ``pfd_window_outside_early`` and ``pfd_window_outside_late`` at every
        corner. The logic-bench cases are pending (control logic).
    * - DR-5
      - high
@@ -59,15 +61,16 @@ named.
      - A three-level HBT latch does not fit on 1.5 V. The clock pair saturates at Vce = 0.08 V.
      - HBT latch pairs over an lv NMOS clock pair, driven AC-coupled, with the stack budget written in
        ``cml_div2``.
-     - ``divider`` bench with the tank's drive at 7.3 and 8.7 GHz, rows ``divider_headroom`` and
-       ``divider_range`` at every corner.
+     - ``divider`` bench with the tank's drive at 7.3 and 8.7 GHz, rows ``divider_headroom``,
+       ``divider_range_low`` and ``divider_range_high`` at every corner. The clock gates sit near 1.0 V
+       rather than 0.75 V, which the first divider's 25 fF input budget asks for.
    * - DR-7
      - medium
      - The follower deficit moves the detector's trip points by about 40 mV over temperature against a
        50 mV code step.
      - ``ithr`` carries a temperature term so that the trip points stay within 15 mV of the window.
-     - ``peak`` bench prints the trip-point error at every corner. The sweep at -40, 27 and 105 C and
-       ``calibration_code`` are pending (bias shaping, model).
+     - ``peak`` bench with the ``bias`` block's ``ithr``, rows ``swing_trip_low`` and
+       ``swing_trip_high`` at every corner. ``calibration_code`` is pending (model).
    * - DR-8
      - medium
      - Comparators and logic acting on the same edge can leave the code one too high at ``ss_hot``.

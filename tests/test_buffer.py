@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import buffer
-from measure import MeasureError
+from measure import MeasureError, duty_pct
 
 
 def sine(amplitude, frequency=8e9, offset=1.2, points=4000, stop=2e-9):
@@ -44,14 +44,14 @@ def test_swing_fails_on_garbled_wave():
 
 def test_duty_reads_high_share_not_low_share():
     time, values = pulses(0.3)
-    assert buffer.duty(time, values, 0.2e-9, 1.9e-9) == pytest.approx(30, abs=0.2)
-    assert buffer.duty(time, -values, 0.2e-9, 1.9e-9) == pytest.approx(70, abs=0.2)
+    assert duty_pct(time, values, 0.0, 0.2e-9, 1.9e-9) == pytest.approx(30, abs=0.2)
+    assert duty_pct(time, -values, 0.0, 0.2e-9, 1.9e-9) == pytest.approx(70, abs=0.2)
 
 
 def test_duty_fails_without_edges():
     time = np.linspace(0, 2e-9, 100)
     with pytest.raises(MeasureError):
-        buffer.duty(time, np.full(100, 0.1), 0, 2e-9)
+        duty_pct(time, np.full(100, 0.1), 0.0, 0, 2e-9)
 
 
 def test_worst_duty_in_both_orders():

@@ -5,7 +5,8 @@ import pytest
 
 from measure import MeasureError
 from spice import SimulationError, read_waves
-from tspc import duty_pct, latency, reset_edges
+from measure import duty_pct
+from tspc import latency, reset_edges
 
 CASES = Path(__file__).resolve().parent / "cases"
 
