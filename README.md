@@ -81,7 +81,8 @@ The blocks' own rows, also from that run:
 
 Supply currents are those printed by the named bench at tt (`make benches CORNER=tt`), from the
 schematic. `analog/pll_top.sp` holds the hierarchy and is included by the loop benches. Each block's failures on the
-way are kept in `doc/failures/`, and the design review's findings, with the run that covers each, are in
+way are kept in `doc/failures/`, the loop's bring-up from behavioural stand-ins is in `doc/loop_bringup.md`,
+and the design review's findings, with the run that covers each, are in
 `doc/design_review.rst`.
 
 ## Tools
