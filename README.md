@@ -42,8 +42,9 @@ is given.
 
 The whole transistor loop in `lock` starts from band 8 and tail code 15 with the filter preloaded to the
 vctrl of 8.000 GHz, found by open-loop runs of the same deck (starting error -0.11 MHz), and with the
-reference 20 ps ahead of the first feedback edge. It settles as shown below. Its 300 ns take about 10 CPU
-minutes. The wander is that of a noiseless transient and is not random jitter.
+reference 20 ps ahead of the first feedback edge. It settles as shown below. Its 300 ns and the search
+before them took 432 CPU seconds in the CI run. The wander is that of a noiseless transient and is not
+random jitter.
 
 ![lock transient](doc/lock_tt.png) ![tuning curves](doc/tuning_tt.png)
 
