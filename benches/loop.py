@@ -9,6 +9,7 @@ from spice import SimulationError, corner_value, simulate, write_vectors
 FREF = 250e6
 DIVISION = 32
 PERIOD = 1 / FREF
+TARGET = DIVISION * FREF
 STEPS_PER_CYCLE = 50
 RELEASE = 10e-9
 WINDOW_CYCLES = 10
@@ -105,15 +106,14 @@ class Loop:
 
     def open_loop(self, name, vctrl):
         """Filter preloaded to vctrl, reference held low: oscillator frequency and first feedback edge."""
-        target = DIVISION * FREF
-        waves = self.run(name, RELEASE + 8e-9, target * 1.1, preload=vctrl)
+        waves = self.run(name, RELEASE + 8e-9, TARGET * 1.1, preload=vctrl)
         frequency = self.oscillator_frequency(waves, RELEASE - 4e-9, RELEASE)
         fb_edges = measure.window(measure.crossings(waves["time"], waves["v(fb)"], corner_value("vdd") / 2), RELEASE)
         if fb_edges.size == 0:
             raise SimulationError(f"{name}: no feedback edge within 8 ns of the divider release")
         return frequency, float(fb_edges[0])
 
-    def find_vctrl(self, target, guesses=(0.5, 0.7), tolerance=0.5e6, tries=5):
+    def find_vctrl(self, target=TARGET, guesses=(0.5, 0.7), tolerance=0.5e6, tries=5):
         """Secant search on the preloaded vctrl. The forced vctrl of an ideal source would hold the
         varactors' source and drain at an AC ground, which the loop filter does not."""
         points = []
@@ -133,21 +133,20 @@ class Loop:
         return min(points, key=lambda point: abs(point[1] - target)), len(points)
 
     def settle(self, phase_step=20e-12, settle=300e-9):
-        target = DIVISION * FREF
-        (vctrl, start_frequency, first_fb), runs = self.find_vctrl(target)
+        (vctrl, start_frequency, first_fb), runs = self.find_vctrl()
         report = {
             "vctrl_start_v": vctrl,
-            "start_error_mhz": (start_frequency - target) / 1e6,
+            "start_error_mhz": (start_frequency - TARGET) / 1e6,
             "search_runs": runs,
         }
-        if abs(start_frequency - target) > START_ERROR_LIMIT:
+        if abs(start_frequency - TARGET) > START_ERROR_LIMIT:
             print_figures(report)
             sys.exit(f"starting frequency error {report['start_error_mhz']:.2f} MHz exceeds 5 MHz")
 
         # the loop, reference leading the first feedback edge
         ref_edge = first_fb - phase_step
         stop = ref_edge + settle + PERIOD / 2
-        waves = self.run("loop", stop, target * 1.1, ref_edge=ref_edge, preload=vctrl)
+        waves = self.run("loop", stop, TARGET * 1.1, ref_edge=ref_edge, preload=vctrl)
         report.update(lock_figures(waves, stop, corner_value("vdd"), corner_value("vcc")))
         return report, waves
 
