@@ -35,8 +35,8 @@ cw_d1q_p d1q_p vss 4f ; 40 um of Metal3, output unused
 cw_d1q_n d1q_n vss 4f ; 40 um of Metal3, output unused
 .ends divider_chain
 
-.subckt pll_top ref rstb en pre_sel0 pre_sel1 preset band0 band1 band2 band3 code0 code1 code2 code3 code4
-+ icp0 icp1 icp2 wck_p wck_n i_p i_n q_p q_n fb clk_ctl clk_cnt phase_ok swing_lo swing_hi vctrl vcc vdd vss
+.subckt pll_top ref por_n div_rstb en pre_sel0 pre_sel1 preset band0 band1 band2 band3 code0 code1 code2 code3 code4
++ icp0 icp1 icp2 icp3 wck_p wck_n i_p i_n q_p q_n fb clk_ctl clk_cnt phase_ok swing_lo swing_hi vctrl vcc vdd vss
 xbias en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_bufi ib_bufq ib_pk ithr iref
 + vbase vvar vcc vdd vss bias
 
@@ -47,12 +47,12 @@ xhi pk th_hi clk_ctl swing_hi vdd vss comparator
 
 xchain tank_p tank_n i_p i_n q_p q_n c1g ib_div1 ib_div2 ib_div3 ib_bufi ib_bufq ib_c2c vcc vdd vss
 + divider_chain
-xfbdiv c1g rstb fb vdd vss tspc_div4
-xcntdiv fb rstb clk_cnt vdd vss tspc_div4
-xctldiv ref rstb clk_ctl vdd vss tspc_div4
+xfbdiv c1g div_rstb fb vdd vss tspc_div4
+xcntdiv fb div_rstb clk_cnt vdd vss tspc_div4
+xctldiv ref por_n clk_ctl vdd vss tspc_div4
 
 xpfd ref fb up upb dn dnb phase_ok vdd vss pfd
-xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 iref vdd vss pump
+xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd vss pump
 xfilter cp vctrl vss loop_filter
 
 cw_fb fb vss 20f ; 200 um of Metal3 from the divider chain to the PFD and count divider

@@ -1,4 +1,4 @@
-.subckt pump up upb dn dnb cp preset vpre icp0 icp1 icp2 iref vdd vss
+.subckt pump up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd vss
 
 * reference currents
 xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 ; iref diode, 20 uA at about 0.5 V
@@ -21,6 +21,10 @@ xminv2_p icp2b icp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04
 xminv2_n icp2b icp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; bit inverter
 xmsel2 seg2 icp2b vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; unit switch, carries under 15 uA
 xmseg2 seg2 vbn vss vss sg13_lv_nmos w=2u l=1u ng=4 as=5.3e-13 ad=3.8e-13 ps=5.12e-06 pd=3.52e-06 ; 4 units dropped when icp2 is high
+
+* icp3 is not decoded yet, its input gate only
+xminv3_p icp3b icp3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; bit inverter
+xminv3_n icp3b icp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; bit inverter
 
 * preset
 xminvp_p presetb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; preset inverter

@@ -16,9 +16,9 @@ WINDOW_CYCLES = 10
 START_ERROR_LIMIT = 5e6
 
 LOGIC_INPUTS = ["en", "pre_sel0", "pre_sel1", "preset", "band0", "band1", "band2", "band3",
-                "code0", "code1", "code2", "code3", "code4", "icp0", "icp1", "icp2"]
-TOP_PORTS = ("ref rstb en pre_sel0 pre_sel1 preset band0 band1 band2 band3 code0 code1 code2 code3 code4 "
-             "icp0 icp1 icp2 wck_p wck_n i_p i_n q_p q_n fb clk_ctl clk_cnt phase_ok swing_lo swing_hi "
+                "code0", "code1", "code2", "code3", "code4", "icp0", "icp1", "icp2", "icp3"]
+TOP_PORTS = ("ref por_n div_rstb en pre_sel0 pre_sel1 preset band0 band1 band2 band3 code0 code1 code2 code3 code4 "
+             "icp0 icp1 icp2 icp3 wck_p wck_n i_p i_n q_p q_n fb clk_ctl clk_cnt phase_ok swing_lo swing_hi "
              "vctrl vcc vdd 0")
 
 
@@ -43,7 +43,7 @@ class Loop:
             bits[f"band{index}"] = (self.band >> index) & 1
         for index in range(5):
             bits[f"code{index}"] = (self.code >> index) & 1
-        for index in range(3):
+        for index in range(4):
             bits[f"icp{index}"] = (self.icp >> index) & 1
         return bits
 
@@ -61,9 +61,10 @@ class Loop:
             level = "{vdd}" if bit else "0"
             lines += [f"v_{name} {name}_drive 0 {level}", f"r_{name} {name}_drive {name} 1k"]
 
-        # divider reset release
-        lines += [f"v_rstb rstb_drive 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 50e-12:.6e} {{vdd}})",
-                  "r_rstb rstb_drive rstb 1k"]
+        # divider reset release, both resets together
+        for reset in ("por_n", "div_rstb"):
+            lines += [f"v_{reset} {reset}_drive 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 50e-12:.6e} {{vdd}})",
+                      f"r_{reset} {reset}_drive {reset} 1k"]
 
         # reference through 50 ohm, first edge placed by the caller
         if ref_edge is None:

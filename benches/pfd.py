@@ -20,7 +20,7 @@ rfb{n} fb_source{n} fb{n} 50
 xpfd{n} ref{n} fb{n} up{n} upb{n} dn{n} dnb{n} phase_ok{n} vdd{n} 0 pfd
 * input of the synchronising flip-flop in the logic
 cok{n} phase_ok{n} 0 5f
-xpump{n} up{n} upb{n} dn{n} dnb{n} cp{n} preset vpre icp_low icp_low icp_high iref{n} vdd 0 pump
+xpump{n} up{n} upb{n} dn{n} dnb{n} cp{n} preset vpre icp_low icp_low icp_high icp_low iref{n} vdd 0 pump
 xfilter{n} cp{n} vctrl{n} 0 loop_filter
 vctrl{n} vctrl{n} 0 0.6
 * iref as bias makes it, the bandgap voltage over an rppd

@@ -37,6 +37,8 @@ vicp1 icp1_drive 0 0
 ricp1 icp1_drive icp1 1k
 vicp2 icp2_drive 0 {vdd}
 ricp2 icp2_drive icp2 1k
+vicp3 icp3_drive 0 0
+ricp3 icp3_drive icp3 1k
 """
 
 STATIC = SUPPLIES + LOGIC + """
@@ -45,7 +47,7 @@ rpreset preset_drive preset 1k
 vpre vpre_source 0 0.6
 rpre vpre_source vpre 5k
 
-xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 iref vdd 0 pump
+xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd 0 pump
 xfilter cp vctrl 0 loop_filter
 
 * cp held at a vctrl level
@@ -58,7 +60,7 @@ rpreset preset_drive preset 1k
 vpre vpre_source 0 pwl(0 0.4 {steps})
 rpre vpre_source vpre 5k
 
-xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 iref vdd 0 pump
+xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd 0 pump
 xfilter cp vctrl 0 loop_filter
 """
 

@@ -54,7 +54,7 @@ a_out [up_d upb_d dn_d dnb_d one] [up upb dn dnb phase_ok] pfd_dac
 .ends pfd_standin
 
 * pump, 360 uA
-.subckt pump_standin up upb dn dnb cp preset vpre icp0 icp1 icp2 iref vdd vss
+.subckt pump_standin up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd vss
 b_cp vss cp i = 180u * (tanh(40 * (v(up) - 0.6)) - tanh(40 * (v(dn) - 0.6)))
 .ends pump_standin
 

@@ -8,14 +8,14 @@ from loop import Loop, comparator_states, print_figures
 ROOT = Path(__file__).resolve().parents[1]
 STAGES = ["standins", "loop_filter", "pump", "tspc_div4", "cml2cmos", "cml_div2_3", "cml_div2_2", "cml_div2_1",
           "osc_core", "pfd"]
-PORTS = ("ref rstb en pre_sel0 pre_sel1 preset band0 band1 band2 band3 code0 code1 code2 code3 code4 "
-         "icp0 icp1 icp2 wck_p wck_n i_p i_n q_p q_n fb clk_ctl clk_cnt phase_ok swing_lo swing_hi "
+PORTS = ("ref por_n div_rstb en pre_sel0 pre_sel1 preset band0 band1 band2 band3 code0 code1 code2 code3 code4 "
+         "icp0 icp1 icp2 icp3 wck_p wck_n i_p i_n q_p q_n fb clk_ctl clk_cnt phase_ok swing_lo swing_hi "
          "vctrl vcc vdd vss")
 
 # divider chain from the feedback end back to the tank: the block, and the stand-in for its output
 CHAIN = [
-    ("tspc_div4", ["xfbdiv c1g rstb fb vdd vss tspc_div4", "xcntdiv fb rstb clk_cnt vdd vss tspc_div4",
-                   "xctldiv ref rstb clk_ctl vdd vss tspc_div4"], "xfb phi rstb fb vdd fb_standin"),
+    ("tspc_div4", ["xfbdiv c1g div_rstb fb vdd vss tspc_div4", "xcntdiv fb div_rstb clk_cnt vdd vss tspc_div4",
+                   "xctldiv ref por_n clk_ctl vdd vss tspc_div4"], "xfb phi div_rstb fb vdd fb_standin"),
     ("cml2cmos", ["xc2c d1_p d1_n c1g ib_c2c vcc vdd vss cml2cmos"], "xc1g phi c1g vdd cmos_standin ratio=8"),
     ("cml_div2_3", ["xdiv3 d2_p d2_n d1_p d1_n d1q_p d1q_n ib_div3 vcc vss cml_div2 itail=1m"],
      "xd1 phi d1_p d1_n vcc cml_standin ratio=8"),
@@ -44,10 +44,10 @@ def swap_top(stage):
         lines += [
             "xbias en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_bufi ib_bufq ib_pk "
             "ithr iref vbase vvar vcc vdd vss bias",
-            "xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 iref vdd vss pump",
+            "xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd vss pump",
         ]
     else:
-        lines.append("xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 iref vdd vss pump_standin")
+        lines.append("xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd vss pump_standin")
     lines.append("xpfd ref fb up upb dn dnb phase_ok vdd vss " + ("pfd" if "pfd" in real else "pfd_standin"))
 
     # oscillator
