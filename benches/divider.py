@@ -6,27 +6,44 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, check_waveform, cycle_ratio, window
-from spice import simulate, write_vectors
+from spice import SimulationError, simulate, write_vectors
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "analog" / "pll_top.sp"
+CHAIN = "divider_chain"
+CELLS = ("cml_div2", "cml_buffer", "cml2cmos", "tspc_div4")
 
 SETTLE = 3e-9
 STOP = 10e-9
 STEPS_PER_CYCLE = 50
 HYSTERESIS = 0.02
+SOURCE_OHM = 100
+RELEASE = 1e-9
+PHY_LOAD = "150f"
 
-DRIVES = [(7.3e9, 0.35), (7.3e9, 0.45), (8.7e9, 0.35), (8.7e9, 0.45), (8.0e9, 0.40)]
-IQ_DRIVE = (8.0e9, 0.40)
+# tank drives, frequency and peak a side; the I/Q error is taken over the 7.84 to 8.16 GHz output range
+# and the ends of the swing window
+DRIVES = [(7.3e9, 0.35), (7.3e9, 0.45), (8.7e9, 0.35), (8.7e9, 0.45),
+          (7.84e9, 0.35), (7.84e9, 0.45), (8.0e9, 0.40), (8.16e9, 0.35), (8.16e9, 0.45)]
+IQ_RANGE = (7.84e9, 8.16e9)
+NOMINAL = (8.0e9, 0.40)
 
 # collector and emitter of each npn13G2 in the first divider
 TRANSISTORS = {
-    "q1": ("d4i_n", "xdiv1.master_sample"),
-    "q2": ("d4i_p", "xdiv1.master_sample"),
-    "q3": ("d4i_n", "xdiv1.master_hold"),
-    "q4": ("d4i_p", "xdiv1.master_hold"),
-    "q5": ("d4q_n", "xdiv1.slave_sample"),
-    "q6": ("d4q_p", "xdiv1.slave_sample"),
-    "q7": ("d4q_n", "xdiv1.slave_hold"),
-    "q8": ("d4q_p", "xdiv1.slave_hold"),
+    "q1": ("xchain.d4i_n", "xchain.xdiv1.master_sample"),
+    "q2": ("xchain.d4i_p", "xchain.xdiv1.master_sample"),
+    "q3": ("xchain.d4i_n", "xchain.xdiv1.master_hold"),
+    "q4": ("xchain.d4i_p", "xchain.xdiv1.master_hold"),
+    "q5": ("xchain.d4q_n", "xchain.xdiv1.slave_sample"),
+    "q6": ("xchain.d4q_p", "xchain.xdiv1.slave_sample"),
+    "q7": ("xchain.d4q_n", "xchain.xdiv1.slave_hold"),
+    "q8": ("xchain.d4q_p", "xchain.xdiv1.slave_hold"),
 }
+
+# the first divider's draw on vcc: both tails and the two mirror branches, its bias reference left out
+SUPPLY_DEVICES = ("xm3", "xm6", "xm8", "xm11")
+
+BIASES = ("ib_div1", "ib_div2", "ib_div3", "ib_bufi", "ib_bufq", "ib_c2c")
 
 
 def rising_edges(time, values, band=HYSTERESIS):
@@ -82,130 +99,103 @@ def divides_by_two(clock_edges, i_edges, q_edges):
     return bool(np.all((lags > 0) & (lags < 180)))
 
 
-def available_cells(netlist):
-    text = Path(netlist).read_text().lower()
-    return {
-        "buffer": re.search(r"^\s*\.subckt\s+cml_buffer\b", text, re.MULTILINE) is not None,
-        "cml2cmos": re.search(r"^\s*\.subckt\s+cml2cmos\b", text, re.MULTILINE) is not None,
-    }
+def defined_subcircuits(path):
+    text = Path(path).read_text().lower()
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE))
 
 
-def loads(cells):
-    lines = []
-    if cells["buffer"]:
-        lines += [
-            "xbufi d4i_p d4i_n i_p i_n ib_bufi vcc vss cml_buffer itail=2.5m",
-            "xbufq d4q_p d4q_n q_p q_n ib_bufq vcc vss cml_buffer itail=2.5m",
-            "ibufi vcc ib_bufi 20u",
-            "ibufq vcc ib_bufq 20u",
-            "cphy_i_p i_p vss 150f",
-            "cphy_i_n i_n vss 150f",
-            "cphy_q_p q_p vss 150f",
-            "cphy_q_n q_n vss 150f",
-        ]
+def check_cells(netlist, top=TOP):
+    """Fail unless the netlist holds every cell of the chain and its loads, and the top level holds the chain."""
+    missing = [cell for cell in CELLS if cell not in defined_subcircuits(netlist)]
+    if missing:
+        raise MeasureError(f"the netlist lacks {', '.join(missing)}, so the divider cannot be loaded as in pll_top")
+    if CHAIN not in defined_subcircuits(top):
+        raise MeasureError(f"{Path(top).name} holds no {CHAIN}")
+
+
+def chain(frequency=None, amplitude=None):
+    """divider_chain with the loads that pll_top gives it, driven like the tank or by AC sources."""
+    if frequency is None:
+        reset = "0"
+        drive = """
+vtank_p tank_p 0 dc {vcc} ac 0.5
+vtank_n tank_n 0 dc {vcc} ac 0.5 180
+"""
     else:
-        lines += [f"cbuf_{net} {net} vss 25f" for net in ("d4i_p", "d4i_n", "d4q_p", "d4q_n")]
-    if cells["cml2cmos"]:
-        lines += [
-            "vdd vdd 0 {vdd}",
-            "xc2c d1_p d1_n c1g ib_c2c vcc vdd vss cml2cmos",
-            "ic2c vcc ib_c2c 20u",
-            "ctspc c1g vss 5f",
-            "xc2cq d1q_p d1q_n c1gq ib_c2cq vcc vdd vss cml2cmos",
-            "ic2cq vcc ib_c2cq 20u",
-            "ctspcq c1gq vss 5f",
-        ]
-    else:
-        lines += [f"cc2c_{net} {net} vss 15f" for net in ("d1_p", "d1_n", "d1q_p", "d1q_n")]
-    return "\n".join(lines)
-
-
-def chain(cells, frequency, amplitude):
-    return f"""
-vcc vcc 0 {{vcc}}
-vss vss 0 0
-vdiv1 vcc_div1 0 {{vcc}}
-
-* tank drive
+        reset = f"pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 50e-12:.4g} {{vdd}})"
+        drive = f"""
 vtank_p source_p 0 sin({{vcc}} {amplitude} {frequency} 0 0 0)
 vtank_n source_n 0 sin({{vcc}} {amplitude} {frequency} 0 0 180)
-rtank_p source_p tank_p 100
-rtank_n source_n tank_n 100
-cw_tank_p tank_p vss 6f
-cw_tank_n tank_n vss 6f
+rtank_p source_p tank_p {SOURCE_OHM}
+rtank_n source_n tank_n {SOURCE_OHM}
+cw_tank_p tank_p 0 6f
+cw_tank_n tank_n 0 6f
+"""
+    biases = "\n".join(f"i{name} vcc {name} 20u" for name in BIASES)
+    phy = "\n".join(f"cphy_{net} {net} 0 {PHY_LOAD}" for net in ("i_p", "i_n", "q_p", "q_n"))
+    return f"""
+.include {TOP}
 
-* divider chain
-xdiv1 tank_p tank_n d4i_p d4i_n d4q_p d4q_n ib_div1 vcc_div1 vss cml_div2 itail=3m
-xdiv2 d4i_p d4i_n d2_p d2_n d2q_p d2q_n ib_div2 vcc vss cml_div2 itail=1.6m
-xdiv3 d2_p d2_n d1_p d1_n d1q_p d1q_n ib_div3 vcc vss cml_div2 itail=1m
-idiv1 vcc_div1 ib_div1 20u
-idiv2 vcc ib_div2 20u
-idiv3 vcc ib_div3 20u
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
 
-* the unused Q of the second divider drives a copy of the third
-xdummy d2q_p d2q_n dummy_p dummy_n dummyq_p dummyq_n ib_dummy vcc vss cml_div2 itail=1m
-idummy vcc ib_dummy 20u
-cdummy_p dummy_p vss 15f
-cdummy_n dummy_n vss 15f
-cdummyq_p dummyq_p vss 15f
-cdummyq_n dummyq_n vss 15f
+* tank drive
+{drive.strip()}
 
-* wires of the level above
-cw_d4i_p d4i_p vss 8f
-cw_d4i_n d4i_n vss 8f
-cw_d4q_p d4q_p vss 8f
-cw_d4q_n d4q_n vss 8f
-cw_d2_p d2_p vss 4f
-cw_d2_n d2_n vss 4f
-cw_d2q_p d2q_p vss 4f
-cw_d2q_n d2q_n vss 4f
-cw_d1_p d1_p vss 4f
-cw_d1_n d1_n vss 4f
-cw_d1q_p d1q_p vss 4f
-cw_d1q_n d1q_n vss 4f
+xchain tank_p tank_n i_p i_n q_p q_n c1g ib_div1 ib_div2 ib_div3 ib_bufi ib_bufq ib_c2c vcc vdd 0 {CHAIN}
 
-{loads(cells)}
+* bias references
+{biases}
+
+* phy clock inputs
+{phy}
+
+* feedback and count dividers
+* they start in reset, because their operating point with the clock at rest does not converge at ss_hot
+vrstb rstb_source 0 {reset}
+rrstb rstb_source rstb 1k
+xfbdiv c1g rstb fb vdd 0 tspc_div4
+xcntdiv fb rstb cnt vdd 0 tspc_div4
+cw_fb fb 0 20f
 """
 
 
-def transient(cells, frequency, amplitude):
-    name = f"divider_{frequency / 1e9:.1f}ghz_{amplitude * 1e3:.0f}mv".replace(".", "g")
+def run_name(frequency, amplitude):
+    return f"divider_{frequency / 1e9:.2f}ghz_{amplitude * 1e3:.0f}mv".replace(".", "g")
+
+
+def transient(frequency, amplitude):
+    name = run_name(frequency, amplitude)
     step = 1 / (frequency * STEPS_PER_CYCLE)
     vectors = {
         "input": "v(tank_p)-v(tank_n)",
-        "out_i": "v(d4i_p)-v(d4i_n)",
-        "out_q": "v(d4q_p)-v(d4q_n)",
-        "out_2": "v(d2_p)-v(d2_n)",
-        "out_3": "v(d1_p)-v(d1_n)",
-        "supply": "-i(vdiv1)",
+        "out_i": "v(xchain.d4i_p)-v(xchain.d4i_n)",
+        "out_q": "v(xchain.d4q_p)-v(xchain.d4q_n)",
+        "phy_i": "v(i_p)-v(i_n)",
+        "phy_q": "v(q_p)-v(q_n)",
+        "out_2": "v(xchain.d2_p)-v(xchain.d2_n)",
+        "out_3": "v(xchain.d1_p)-v(xchain.d1_n)",
+        "supply": " + ".join(f"@n.xchain.xdiv1.{device}.nsg13_lv_nmos[ids]" for device in SUPPLY_DEVICES),
     }
     vectors.update({f"vce_{device}": f"v({c})-v({e})" for device, (c, e) in TRANSISTORS.items()})
+    saved = " ".join(f"@n.xchain.xdiv1.{device}.nsg13_lv_nmos[ids]" for device in SUPPLY_DEVICES)
     control = "\n".join(
-        [f"tran {step:.4g} {STOP:.4g} 0 {step:.4g}"]
+        [f"save all {saved}", f"tran {step:.4g} {STOP:.4g} 0 {step:.4g}"]
         + [f"let {key} = {expression}" for key, expression in vectors.items()]
         + [write_vectors(f"{name}.txt", list(vectors))]
     )
-    circuit = chain(cells, frequency, amplitude) + "\n.options method=trap\n"
-    result = simulate(name, circuit, control)
+    result = simulate(name, chain(frequency, amplitude) + "\n.options method=trap\n", control)
     return result, result.waves(f"{name}.txt")
 
 
 def input_capacitance():
-    circuit = """
-vcc vcc 0 {vcc}
-vss vss 0 0
-vtank_p tank_p 0 dc {vcc} ac 0.5
-vtank_n tank_n 0 dc {vcc} ac 0.5 180
-xdiv1 tank_p tank_n d4i_p d4i_n d4q_p d4q_n ib_div1 vcc vss cml_div2 itail=3m
-idiv1 vcc ib_div1 20u
-"""
     control = """
 ac lin 1 8e9 8e9
 let cin_p = -imag(i(vtank_p))/(2*pi*8e9*0.5)
 let cin_n = imag(i(vtank_n))/(2*pi*8e9*0.5)
 print cin_p cin_n
 """
-    result = simulate("divider_cin", circuit, control)
+    result = simulate("divider_cin", chain(), control)
     return result, max(result["cin_p"], result["cin_n"])
 
 
@@ -229,6 +219,14 @@ def iq_error_deg(i_edges, q_edges):
     return abs(float(np.mean(quadrature_lags(i_edges, q_edges))) - 90.0)
 
 
+def worst_iq_error(errors):
+    """Largest I/Q error over the runs, with the run that gave it."""
+    if not errors:
+        raise MeasureError("no run inside the I/Q range")
+    key = max(errors, key=lambda name: errors[name])
+    return errors[key], key
+
+
 def judge(waves, start=SETTLE):
     """Division of the first divider and of the chain, and the least Vce, for one run."""
     try:
@@ -243,43 +241,56 @@ def judge(waves, start=SETTLE):
 
 
 def main():
-    cells = available_cells(os.environ.get("SIGNOFF_NETLIST") or sys.exit("SIGNOFF_NETLIST not set"))
+    check_cells(os.environ.get("SIGNOFF_NETLIST") or sys.exit("divider: SIGNOFF_NETLIST not set"))
     cpu = 0.0
     vce_min = np.inf
     divides = {}
     chain_ok = True
-    iq_error = None
+    iq_errors = {}
+    phy_errors = {}
     supply = None
 
     for frequency, amplitude in DRIVES:
-        result, waves = transient(cells, frequency, amplitude)
+        result, waves = transient(frequency, amplitude)
         cpu += result.cpu_s
         run = judge(waves)
         key = f"{frequency / 1e9:.1f}"
         divides[key] = divides.get(key, True) and run["first"]
         chain_ok = chain_ok and run["chain"]
         vce_min = min(vce_min, run["vce"])
-        print(f"# {frequency / 1e9:.1f} GHz, {amplitude:.2f} V a side: first {int(run['first'])}, "
-              f"chain {int(run['chain'])}, least vce {run['vce']:.3f} V")
-
-        if (frequency, amplitude) == IQ_DRIVE:
+        note = ""
+        if IQ_RANGE[0] <= frequency <= IQ_RANGE[1]:
+            name = run_name(frequency, amplitude)
             if not run["first"]:
-                sys.exit("the first divider does not divide at 8 GHz, so no I/Q error is defined")
-            iq_error = iq_error_deg(run["edges"]["out_i"], run["edges"]["out_q"])
-            supply = float(np.mean(waves["supply"][waves["time"] >= SETTLE]))
+                raise MeasureError(f"the first divider does not divide in {name}, so no I/Q error is defined")
+            iq_errors[name] = iq_error_deg(run["edges"]["out_i"], run["edges"]["out_q"])
+            phy_edges = [window(rising_edges(waves["time"], waves[key]), SETTLE) for key in ("phy_i", "phy_q")]
+            phy_errors[name] = iq_error_deg(*phy_edges)
+            if (frequency, amplitude) == NOMINAL:
+                supply = float(np.mean(waves["supply"][waves["time"] >= SETTLE]))
+            note = f", I/Q error {iq_errors[name]:.2f} deg, at the phy {phy_errors[name]:.2f} deg"
+        print(f"# {frequency / 1e9:.2f} GHz, {amplitude:.2f} V a side: first {int(run['first'])}, "
+              f"chain {int(run['chain'])}, least vce {run['vce']:.3f} V{note}")
 
     result, cin = input_capacitance()
     cpu += result.cpu_s
+    iq_error, iq_run = worst_iq_error(iq_errors)
+    phy_error, phy_run = worst_iq_error(phy_errors)
+    print(f"# worst I/Q error in {iq_run}, at the phy in {phy_run}")
 
     print(f"vce_min_v = {vce_min:.4f}")
     print(f"divides_7g3 = {int(divides['7.3'])}")
     print(f"divides_8g7 = {int(divides['8.7'])}")
     print(f"iq_error_deg = {iq_error:.3f}")
-    print(f"supply_ma = {supply * 1e3:.4f}")
+    print(f"phy_iq_error_deg = {phy_error:.3f}")
     print(f"chain_divides = {int(chain_ok)}")
     print(f"cin_ff = {cin * 1e15:.3f}")
+    print(f"supply_ma = {supply * 1e3:.4f}")
     print(f"cpu_s = {cpu:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (MeasureError, SimulationError, OSError) as error:
+        sys.exit(f"divider: {error}")

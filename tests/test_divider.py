@@ -4,8 +4,10 @@ import numpy as np
 import pytest
 
 from divider import (
+    CHAIN,
     TRANSISTORS,
-    available_cells,
+    check_cells,
+    defined_subcircuits,
     divides_by_two,
     halves,
     iq_error_deg,
@@ -13,6 +15,7 @@ from divider import (
     least_vce,
     quadrature_lags,
     rising_edges,
+    worst_iq_error,
 )
 from measure import MeasureError
 
@@ -139,8 +142,29 @@ def test_missing_or_garbled_vectors_fail():
         least_vce(waves, 3e-9)
 
 
+def test_worst_iq_error_in_either_order():
+    assert worst_iq_error({"a": 1.2, "b": 2.7}) == (2.7, "b")
+    assert worst_iq_error({"b": 2.7, "a": 1.2}) == (2.7, "b")
+    with pytest.raises(MeasureError):
+        worst_iq_error({})
+
+
 def test_cells_found_in_the_netlist():
-    cells = available_cells(CASES / "divider_netlist.sp")
-    assert cells == {"buffer": True, "cml2cmos": False}
+    assert defined_subcircuits(CASES / "divider_netlist.sp") == {"cml_div2", "cml_buffer"}
+    assert CHAIN in defined_subcircuits(CASES / "divider_top.sp")
+
+
+def test_missing_load_cell_fails():
+    with pytest.raises(MeasureError, match="cml2cmos, tspc_div4"):
+        check_cells(CASES / "divider_netlist.sp", CASES / "divider_top.sp")
+
+
+def test_complete_netlist_passes_and_a_top_without_the_chain_fails():
+    check_cells(CASES / "divider_cells.sp", CASES / "divider_top.sp")
+    with pytest.raises(MeasureError, match=CHAIN):
+        check_cells(CASES / "divider_cells.sp", CASES / "divider_netlist.sp")
+
+
+def test_missing_netlist_fails():
     with pytest.raises(OSError):
-        available_cells(CASES / "divider_missing.sp")
+        check_cells(CASES / "divider_missing.sp", CASES / "divider_top.sp")
