@@ -36,10 +36,13 @@ def clock_edges(time, clock, level):
 
 
 def falling_edge_only(rises, falls, transitions, limit):
-    """1 when every output transition comes within limit after a falling clock edge, else 0."""
+    """1 when the output moves and every transition comes within limit after a falling clock edge, else 0."""
     rises = np.asarray(rises, dtype=float)
     falls = np.asarray(falls, dtype=float)
-    for edge in np.asarray(transitions, dtype=float):
+    transitions = np.asarray(transitions, dtype=float)
+    if transitions.size == 0:
+        return 0
+    for edge in transitions:
         last_fall = falls[falls < edge]
         last_rise = rises[rises < edge]
         if last_fall.size == 0:

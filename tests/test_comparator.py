@@ -10,7 +10,7 @@ from comparator import (
     worst_delay,
     wrong_decisions,
 )
-from measure import MeasureError
+from measure import MeasureError, crossings
 
 NS = 1e-9
 
@@ -56,6 +56,20 @@ def test_late_or_early_transition_fails():
     rises, falls = np.array([12, 28]) * NS, np.array([4, 20, 36]) * NS
     assert falling_edge_only(rises, falls, np.array([7.2]) * NS, 3 * NS) == 0
     assert falling_edge_only(rises, falls, np.array([2.0]) * NS, 3 * NS) == 0
+
+
+def test_output_that_never_moves_fails():
+    rises, falls = np.array([12, 28]) * NS, np.array([4, 20, 36]) * NS
+    assert falling_edge_only(rises, falls, np.array([]), 3 * NS) == 0
+
+
+def test_output_stuck_in_a_simulated_run_fails():
+    time, values = clock()
+    rises, falls = clock_edges(time, values, 0.6)
+    for level in (0.0, 1.2):
+        out = np.full(time.size, level)
+        transitions = np.concatenate((crossings(time, out, 0.6, "rise"), crossings(time, out, 0.6, "fall")))
+        assert falling_edge_only(rises, falls, transitions, 3 * NS) == 0
 
 
 def test_decisions_are_sampled_after_each_falling_edge():
