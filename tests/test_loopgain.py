@@ -34,13 +34,12 @@ def test_second_order_loop(natural_hz, damping):
 
 
 def test_delay_lowers_the_margin():
-    unity = 3e6
-    delay = 20e-9
+    # 20 ns at 3 MHz is 21.6 degrees of phase, taken from the 90 degrees of an integrator
     s = 2j * np.pi * FREQUENCY
-    gain = 2 * np.pi * unity / s * np.exp(-s * delay)
+    gain = 2 * np.pi * 3e6 / s * np.exp(-s * 20e-9)
     measured_unity, margin = loopgain.crossover(FREQUENCY, gain)
-    assert measured_unity == pytest.approx(unity, rel=2e-3)
-    assert margin == pytest.approx(90 - 360 * unity * delay, abs=0.2)
+    assert measured_unity == pytest.approx(3e6, rel=2e-3)
+    assert margin == pytest.approx(68.4, abs=0.2)
 
 
 def test_first_order_loop_has_no_peaking():
@@ -50,14 +49,38 @@ def test_first_order_loop_has_no_peaking():
     assert loopgain.peaking(FREQUENCY, gain) == 0.0
 
 
-def test_open_loop_scales_with_pump_and_divider():
+def test_open_loop_of_a_known_pump_oscillator_and_divider():
+    # 100 uA, 200 MHz/V and 1 kOhm over 20 give 1e6 per second, an integrator of 0.159 at 1 MHz
     frequency = np.array([1e6, 2e6, 4e6])
     resistor = np.full(3, 1e3 + 0j)
     gain = loopgain.open_loop(frequency, resistor, 100e-6, 200e6, 20, 0.0)
-    expected = 100e-6 * 200e6 * 1e3 / (20 * 2j * np.pi * frequency)
-    assert np.allclose(gain, expected)
+    assert gain == pytest.approx([-0.159155j, -0.0795775j, -0.0397887j], rel=1e-5)
+
+    # 50 ns at 1 MHz adds -18 degrees to the -90 of the integrator
     delayed = loopgain.open_loop(frequency, resistor, 100e-6, 200e6, 20, 50e-9)
-    assert np.angle(delayed[0] / gain[0]) == pytest.approx(-2 * np.pi * 1e6 * 50e-9)
+    assert delayed[0] == pytest.approx(-0.0491816 - 0.151365j, rel=1e-5)
+    assert abs(delayed[2]) == pytest.approx(0.0397887, rel=1e-5)
+
+
+def test_open_loop_scales_with_pump_and_divider():
+    frequency = np.array([1e6, 2e6, 4e6])
+    resistor = np.full(3, 1e3 + 0j)
+    base = loopgain.open_loop(frequency, resistor, 100e-6, 200e6, 20, 0.0)
+    assert loopgain.open_loop(frequency, resistor, 300e-6, 200e6, 20, 0.0) == pytest.approx(3 * base)
+    assert loopgain.open_loop(frequency, resistor, 100e-6, 400e6, 20, 0.0) == pytest.approx(2 * base)
+    assert loopgain.open_loop(frequency, resistor, 100e-6, 200e6, 80, 0.0) == pytest.approx(base / 4)
+
+
+def test_series_filter_gives_the_second_order_loop():
+    # 100 uA and 200 MHz/V over 20 is 1000 A/V/s, which on 4 pi kOhm and 1/(4 pi^2) nF (25.3 pF) puts
+    # the natural frequency at 1 MHz with a damping of 1, so the crossover is sqrt(2 + sqrt 5) = 2.0582 MHz
+    # and the margin atan(2 x 2.0582) = 76.35 degrees
+    s = 2j * np.pi * FREQUENCY
+    filter_ohm = 4e3 * np.pi + 1 / (s * 1e-9 / (4 * np.pi**2))
+    gain = loopgain.open_loop(FREQUENCY, filter_ohm, 100e-6, 200e6, 20, 0.0)
+    unity, margin = loopgain.crossover(FREQUENCY, gain)
+    assert unity == pytest.approx(2.0582e6, rel=2e-3)
+    assert margin == pytest.approx(76.35, abs=0.2)
 
 
 def test_loop_that_never_crosses_unity_fails():
