@@ -41,29 +41,49 @@ def test_crossing_refuses_no_crossing_or_two():
         peak.crossing_amplitude(amplitudes[:1], np.array([-1.0]))
 
 
-def decay(step, final, start, tau, instants):
-    return final + (start - final) * np.exp(-(instants - step) / tau)
+def decay(start_value, final, tau, step=0.0, stop=200e-9):
+    """An exponential step from start_value toward final from step on, densely sampled."""
+    time = np.linspace(0.0, stop, 200001)
+    after = np.clip(time - step, 0.0, None)
+    return time, final + (start_value - final) * np.exp(-after / tau)
+
+
+def settled(time, values, step=0.0, stop=200e-9):
+    instants = peak.decisions(step, stop)
+    return peak.settle_time(instants, peak.sample(time, values, instants), step, 1e-3)
 
 
 def test_settle_time_of_known_decay():
-    instants = peak.decisions(0.0, 200e-9)
-    values = decay(0.0, 0.9, 0.925, 15e-9, instants)
-    # 25 mV falls under 1 mV after 15 ns * ln 25 = 48.3 ns, so the 55.9 ns decision is the first inside
-    assert peak.settle_time(instants, values, 0.0, 1e-3) == pytest.approx(55.9e-9, abs=1e-12)
+    # 25 mV with 15 ns falls under 1 mV after 15 ns x ln 25 = 48.3 ns; the decisions sit at
+    # 7.9, 23.9, 39.9 and 55.9 ns, and at 39.9 ns 1.75 mV is left, so 55.9 ns is the first inside
+    time, values = decay(0.925, 0.9, 15e-9)
+    assert settled(time, values) == pytest.approx(55.9e-9, abs=1e-12)
 
 
 def test_settle_time_is_the_same_for_a_rising_step():
-    instants = peak.decisions(0.0, 200e-9)
-    values = decay(0.0, 0.925, 0.9, 15e-9, instants)
-    assert peak.settle_time(instants, values, 0.0, 1e-3) == pytest.approx(55.9e-9, abs=1e-12)
+    time, values = decay(0.9, 0.925, 15e-9)
+    assert settled(time, values) == pytest.approx(55.9e-9, abs=1e-12)
 
 
-def test_worst_settling_in_both_orders():
-    instants = peak.decisions(0.0, 200e-9)
-    slow = peak.settle_time(instants, decay(0.0, 0.9, 0.925, 30e-9, instants), 0.0, 1e-3)
-    fast = peak.settle_time(instants, decay(0.0, 0.9, 0.925, 5e-9, instants), 0.0, 1e-3)
-    assert slow > fast
+def test_settle_time_counts_from_the_step():
+    # a step at 100 ns crosses 1 mV at 148.3 ns, and the next decision is at 151.9 ns
+    time, values = decay(0.925, 0.9, 15e-9, step=100e-9, stop=300e-9)
+    assert settled(time, values, step=100e-9, stop=300e-9) == pytest.approx(51.9e-9, abs=1e-12)
+
+
+def test_settle_time_of_slow_and_fast_decays():
+    # 30 ns x ln 25 = 96.6 ns, next decision 103.9 ns; 5 ns x ln 25 = 16.1 ns, next decision 23.9 ns
+    slow = settled(*decay(0.925, 0.9, 30e-9))
+    fast = settled(*decay(0.925, 0.9, 5e-9))
+    assert slow == pytest.approx(103.9e-9, abs=1e-12)
+    assert fast == pytest.approx(23.9e-9, abs=1e-12)
     assert max(slow, fast) == max(fast, slow) == slow
+
+
+def test_step_settled_before_the_first_decision():
+    # 1.5 mV with 1 ns is 0.6 uV off at the first decision, so the time is that decision's, 7.9 ns
+    time, values = decay(0.9015, 0.9, 1e-9)
+    assert settled(time, values) == pytest.approx(7.9e-9, abs=1e-12)
 
 
 def test_settle_time_fails_without_settling():
