@@ -25,8 +25,10 @@ cw_d2_p d2_p vss 4f ; 40 um of Metal3
 cw_d2_n d2_n vss 4f ; 40 um of Metal3
 cw_d2q_p d2q_p vss 4f ; 40 um of Metal3, output unused
 cw_d2q_n d2q_n vss 4f ; 40 um of Metal3, output unused
-xdummy_d4q_p d4q_p vss cap_cmim w=4.8u l=4.8u ; 34 fF, the second divider's input on the I side
-xdummy_d4q_n d4q_n vss cap_cmim w=4.8u l=4.8u ; 34 fF
+* the dummy follows the capacitor corner by about 10 %, while the second divider's input, set by its
+* clock gates, hardly moves. It is sized to centre the I/Q error between ss_hot and ff_cold.
+xdummy_d4q_p d4q_p vss cap_cmim w=4.4u l=4.4u ; 29 fF, the second divider's input on the I side
+xdummy_d4q_n d4q_n vss cap_cmim w=4.4u l=4.4u ; 29 fF
 xdummy_d2q_p d2q_p vss cap_cmim w=4.6u l=4.6u ; 31 fF, the third divider's input on the I side
 xdummy_d2q_n d2q_n vss cap_cmim w=4.6u l=4.6u ; 31 fF
 cw_d1_p d1_p vss 4f ; 40 um of Metal3
