@@ -21,8 +21,8 @@ SOURCE_OHM = 100
 RELEASE = 1e-9
 PHY_LOAD = "150f"
 
-# tank drives, frequency and peak a side; the I/Q error is taken over the 7.84 to 8.16 GHz output range
-# and the ends of the swing window
+# tank drives as frequency and peak a side, the I/Q error taken over the 7.84 to 8.16 GHz output range
+# at both ends of the swing window
 DRIVES = [(7.3e9, 0.35), (7.3e9, 0.45), (8.7e9, 0.35), (8.7e9, 0.45),
           (7.84e9, 0.35), (7.84e9, 0.45), (8.0e9, 0.40), (8.16e9, 0.35), (8.16e9, 0.45)]
 IQ_RANGE = (7.84e9, 8.16e9)
@@ -41,7 +41,7 @@ TRANSISTORS = {
 }
 
 # the first divider's draw on vcc: both tails and the two mirror branches, its bias reference left out
-SUPPLY_DEVICES = ("xm3", "xm6", "xm8", "xm11")
+SUPPLY = [f"@n.xchain.xdiv1.{device}.nsg13_lv_nmos[ids]" for device in ("xm3", "xm6", "xm8", "xm11")]
 
 BIASES = ("ib_div1", "ib_div2", "ib_div3", "ib_bufi", "ib_bufq", "ib_c2c")
 
@@ -175,12 +175,11 @@ def transient(frequency, amplitude):
         "phy_q": "v(q_p)-v(q_n)",
         "out_2": "v(xchain.d2_p)-v(xchain.d2_n)",
         "out_3": "v(xchain.d1_p)-v(xchain.d1_n)",
-        "supply": " + ".join(f"@n.xchain.xdiv1.{device}.nsg13_lv_nmos[ids]" for device in SUPPLY_DEVICES),
+        "supply": " + ".join(SUPPLY),
     }
     vectors.update({f"vce_{device}": f"v({c})-v({e})" for device, (c, e) in TRANSISTORS.items()})
-    saved = " ".join(f"@n.xchain.xdiv1.{device}.nsg13_lv_nmos[ids]" for device in SUPPLY_DEVICES)
     control = "\n".join(
-        [f"save all {saved}", f"tran {step:.4g} {STOP:.4g} 0 {step:.4g}"]
+        [f"save all {' '.join(SUPPLY)}", f"tran {step:.4g} {STOP:.4g} 0 {step:.4g}"]
         + [f"let {key} = {expression}" for key, expression in vectors.items()]
         + [write_vectors(f"{name}.txt", list(vectors))]
     )
