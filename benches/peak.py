@@ -77,6 +77,18 @@ def settle_time(instants, values, step, tolerance):
     return float(instants[outside[-1] + 1] - step)
 
 
+def worst_settling(time, values, steps, stop):
+    """Longest settle_time over code steps, each judged from its step to the next step or to stop."""
+    if len(steps) < 1:
+        raise MeasureError("no code step to judge")
+    ends = list(steps[1:]) + [stop]
+    times = []
+    for step, end in zip(steps, ends):
+        instants = decisions(step, end)
+        times.append(settle_time(instants, sample(time, values, instants), step, TOLERANCE))
+    return max(times)
+
+
 def ripple(time, values, start, stop):
     """Peak-to-peak value inside [start, stop]."""
     time = np.asarray(time, dtype=float)
@@ -232,8 +244,7 @@ def main():
     code_start = steps[-3][0]
     up = code_start + SEGMENT
     down = up + CODE_SEGMENT
-    settle = max(settle_time(decisions(up, down), sample(time, pk, decisions(up, down)), up, TOLERANCE),
-                 settle_time(decisions(down, stop), sample(time, pk, decisions(down, stop)), down, TOLERANCE))
+    settle = worst_settling(time, pk, [up, down], stop)
     pk_ripple = ripple(time, pk, down - CLOCK_PERIOD, down)
     capacitance = small_signal["in_current"] / (2 * math.pi * FREQUENCY * AC_AMPLITUDE)
     supply = average(time, waves["i(vsup)"], FIRST, code_start)

@@ -80,6 +80,26 @@ def test_settle_time_of_slow_and_fast_decays():
     assert max(slow, fast) == max(fast, slow) == slow
 
 
+def two_steps(first_tau, second_tau):
+    """Steps at 0 and 192 ns, on the decision grid, each an exponential of its own time constant."""
+    time = np.linspace(0.0, 400e-9, 400001)
+    values = np.where(time < 192e-9, 0.9 + 0.025 * np.exp(-time / first_tau),
+                      0.925 - 0.025 * np.exp(-np.clip(time - 192e-9, 0.0, None) / second_tau))
+    return time, values
+
+
+def test_worst_settling_in_both_orders():
+    # 30 ns settles at 103.9 ns after its step, 5 ns at 23.9 ns, whichever step comes first
+    assert peak.worst_settling(*two_steps(30e-9, 5e-9), [0.0, 192e-9], 400e-9) == pytest.approx(103.9e-9, abs=1e-12)
+    assert peak.worst_settling(*two_steps(5e-9, 30e-9), [0.0, 192e-9], 400e-9) == pytest.approx(103.9e-9, abs=1e-12)
+
+
+def test_worst_settling_needs_a_step():
+    time, values = two_steps(5e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        peak.worst_settling(time, values, [], 400e-9)
+
+
 def test_step_settled_before_the_first_decision():
     # 1.5 mV with 1 ns is 0.6 uV off at the first decision, so the time is that decision's, 7.9 ns
     time, values = decay(0.9015, 0.9, 1e-9)
