@@ -1,44 +1,57 @@
 .subckt pump up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd vss
 
-* reference currents
-xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 ; iref diode, 20 uA at about 0.5 V
-xmrefp pbias iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 ; copy of iref for the pmos bias
-xmpbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 ; pmos bias diode, 20 uA
-xmbank vbn pbias vdd vdd sg13_lv_pmos w=33.3u l=1u ng=8 as=7.576e-12 ad=6.327e-12 ps=4.527e-05 pd=3.634e-05 ; about 2.1x the pmos diode, sets 360 uA at code 4
+* reference
+* a wide-swing cascode mirror: iref comes in at the cascode gate, and the drop across xrcas puts
+* the drain of every main device about 0.2 V up, whatever the corner, because iref is the bandgap
+* voltage over an rppd
+xrcas iref vbn vss rppd w=1u l=38.6u ; 10 kOhm, 0.2 V at 20 uA
+xmrefc vbn iref xref vss sg13_lv_nmos w=12u l=0.5u ng=12 as=2.58e-12 ad=2.28e-12 ps=1.916e-05 pd=1.656e-05 ; cascode, same fingers as xmref
+xmref xref vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=12 as=2.58e-12 ad=2.28e-12 ps=1.916e-05 pd=1.656e-05 ; 12 fingers of 1u, 1.67 uA each
+xchold vbn vss cap_cmim w=36u l=36u ; 2 pF, holds vbn against kicks through the main devices' drains
+xmrefp pbias vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.82e-12 ad=1.52e-12 ps=1.364e-05 pd=1.104e-05 ; 8 fingers give about 20 uA with the drain at pbias, more shifts the follower's offset at 0.4 V
+xmpbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64e-12 ad=3.04e-12 ps=2.364e-05 pd=1.904e-05 ; pmos bias diode
 
-* code bank
-* icp sets the width of the diode that feeds the down sources, so the pump current goes as 1/(14 - code)
-xmbank0 vbn vbn vss vss sg13_lv_nmos w=3.5u l=1u ng=7 as=7.4e-13 ad=7.4e-13 ps=6.96e-06 pd=6.96e-06 ; 7 units always on, code 7 gives 500 uA
+* code bits
+* an enabled segment's cascode gate is passed iref itself, so it sits exactly where the always-on
+* cascodes do
 xminv0_p icp0b icp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; bit inverter
 xminv0_n icp0b icp0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; bit inverter
-xmsel0 seg0 icp0b vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; unit switch, carries under 15 uA
-xmseg0 seg0 vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; one unit dropped when icp0 is high
+xmgate0_on gate0 icp0 iref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; passes iref with 0.6 V of drive
+xmgate0_off gate0 icp0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; grounds the cascode gates
 xminv1_p icp1b icp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; bit inverter
 xminv1_n icp1b icp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; bit inverter
-xmsel1 seg1 icp1b vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; unit switch, carries under 15 uA
-xmseg1 seg1 vbn vss vss sg13_lv_nmos w=1u l=1u ng=2 as=3.4e-13 ad=1.9e-13 ps=3.36e-06 pd=1.76e-06 ; 2 units dropped when icp1 is high
+xmgate1_on gate1 icp1 iref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; passes iref with 0.6 V of drive
+xmgate1_off gate1 icp1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; grounds the cascode gates
 xminv2_p icp2b icp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; bit inverter
 xminv2_n icp2b icp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; bit inverter
-xmsel2 seg2 icp2b vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; unit switch, carries under 15 uA
-xmseg2 seg2 vbn vss vss sg13_lv_nmos w=2u l=1u ng=4 as=5.3e-13 ad=3.8e-13 ps=5.12e-06 pd=3.52e-06 ; 4 units dropped when icp2 is high
-
-* icp3 is not decoded yet, its input gate only
+xmgate2_on gate2 icp2 iref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; passes iref with 0.6 V of drive
+xmgate2_off gate2 icp2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; grounds the cascode gates
 xminv3_p icp3b icp3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; bit inverter
 xminv3_n icp3b icp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; bit inverter
+xmgate3_on gate3 icp3 iref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; passes iref with 0.6 V of drive
+xmgate3_off gate3 icp3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; grounds the cascode gates
 
 * preset
 xminvp_p presetb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; preset inverter
 xminvp_n presetb preset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; preset inverter
 
-* current sources, off while preset is high
-xmgp_n vbp presetb vbp_src vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; gate switch of the up sources
-xmgp_p vbp preset vbp_src vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; gate switch of the up sources
-xmgp_off vbp_src presetb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; turns the up sources off
-xmgn_n vbn presetb vbn_src vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; gate switch of the down sources
-xmgn_p vbn preset vbn_src vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; gate switch of the down sources
-xmgn_off vbn_src preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; turns the down sources off
-xmup up_src vbp_src vdd vdd sg13_lv_pmos w=72u l=0.5u ng=10 as=1.584e-11 ad=1.368e-11 ps=9.08e-05 pd=7.58e-05 ; 10 fingers of 7.2u, 500 uA in 0.15 V of headroom
-xmdn dn_src vbn_src vss vss sg13_lv_nmos w=40u l=1u ng=80 as=7.75e-12 ad=7.6e-12 ps=7.2e-05 pd=7.04e-05 ; 80 units of the bank, 360 uA at code 4
+* down sources
+* 15 + code units of 7 fingers, 11.67 uA a unit, each segment switched at its cascode gate
+* they stay on through preset, when idle and cp are one node, so that no bias node has to recover
+* on release
+xmdnb dnb_x vbn vss vss sg13_lv_nmos w=105u l=0.5u ng=105 as=2.01e-11 ad=2.01e-11 ps=0.0001462 pd=0.0001462 ; 15 units always on
+xmdcb dn_src iref dnb_x vss sg13_lv_nmos w=105u l=0.5u ng=105 as=2.01e-11 ad=2.01e-11 ps=0.0001462 pd=0.0001462 ; cascode
+xmdn0 dn0_x vbn vss vss sg13_lv_nmos w=7u l=0.5u ng=7 as=1.48e-12 ad=1.48e-12 ps=1.096e-05 pd=1.096e-05 ; 1 unit
+xmdc0 dn_src gate0 dn0_x vss sg13_lv_nmos w=7u l=0.5u ng=7 as=1.48e-12 ad=1.48e-12 ps=1.096e-05 pd=1.096e-05 ; cascode and switch
+xmdn1 dn1_x vbn vss vss sg13_lv_nmos w=14u l=0.5u ng=14 as=2.96e-12 ad=2.66e-12 ps=2.192e-05 pd=1.932e-05 ; 2 units
+xmdc1 dn_src gate1 dn1_x vss sg13_lv_nmos w=14u l=0.5u ng=14 as=2.96e-12 ad=2.66e-12 ps=2.192e-05 pd=1.932e-05 ; cascode and switch
+xmdn2 dn2_x vbn vss vss sg13_lv_nmos w=28u l=0.5u ng=28 as=5.62e-12 ad=5.32e-12 ps=4.124e-05 pd=3.864e-05 ; 4 units
+xmdc2 dn_src gate2 dn2_x vss sg13_lv_nmos w=28u l=0.5u ng=28 as=5.62e-12 ad=5.32e-12 ps=4.124e-05 pd=3.864e-05 ; cascode and switch
+xmdn3 dn3_x vbn vss vss sg13_lv_nmos w=56u l=0.5u ng=56 as=1.094e-11 ad=1.064e-11 ps=7.988e-05 pd=7.728e-05 ; 8 units
+xmdc3 dn_src gate3 dn3_x vss sg13_lv_nmos w=56u l=0.5u ng=56 as=1.094e-11 ad=1.064e-11 ps=7.988e-05 pd=7.728e-05 ; cascode and switch
+
+* up source
+xmup up_src vbp vdd vdd sg13_lv_pmos w=70u l=0.5u ng=14 as=1.48e-11 ad=1.33e-11 ps=8.592e-05 pd=7.532e-05 ; 14 fingers of 5u, 350 uA with 0.2 V across at ss_hot
 
 * steering
 xmupc cp upb up_src vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4e-12 ad=3.8e-12 ps=2.84e-05 pd=2.38e-05 ; up to cp
@@ -46,27 +59,46 @@ xmupi idle up up_src vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4e-12 ad=3.8e-12 
 xmdnc cp dn dn_src vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2e-12 ad=1.9e-12 ps=1.64e-05 pd=1.38e-05 ; down from cp
 xmdni idle dnb dn_src vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2e-12 ad=1.9e-12 ps=1.64e-05 pd=1.38e-05 ; down from idle, same as xmdnc
 
-* replica branch, a fifth of the output branch
-* the replica's own mismatch sets that of up and down, so it is two fingers rather than one
-xmrup rep_up vbp vdd vdd sg13_lv_pmos w=14.4u l=0.5u ng=2 as=4.896e-12 ad=2.736e-12 ps=3.016e-05 pd=1.516e-05 ; two fingers of xmup
-xmrupc mid vss rep_up vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 ; two fingers of xmupc, held on
-xmrdnc mid vdd rep_dn vss sg13_lv_nmos w=2u l=0.13u ng=2 as=6.8e-13 ad=3.8e-13 ps=5.36e-06 pd=2.76e-06 ; two fingers of xmdnc, held on
-xmrdn rep_dn vbn vss vss sg13_lv_nmos w=8u l=1u ng=16 as=1.67e-12 ad=1.52e-12 ps=1.568e-05 pd=1.408e-05 ; a fifth of xmdn
+* replica branch, a seventh of the output branch
+* the down replica is one finger a unit, so mid carries the code's current and the up replica
+* is made to source it at cp
+xmrdb rdb_x vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=15 as=3e-12 ad=3e-12 ps=2.2e-05 pd=2.2e-05 ; 15 units always on
+xmrcb rep_dn iref rdb_x vss sg13_lv_nmos w=15u l=0.5u ng=15 as=3e-12 ad=3e-12 ps=2.2e-05 pd=2.2e-05 ; cascode
+xmrd0 rd0_x vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 1 unit
+xmrc0 rep_dn gate0 rd0_x vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; cascode and switch
+xmrd1 rd1_x vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=2 as=6.8e-13 ad=3.8e-13 ps=5.36e-06 pd=2.76e-06 ; 2 units
+xmrc1 rep_dn gate1 rd1_x vss sg13_lv_nmos w=2u l=0.5u ng=2 as=6.8e-13 ad=3.8e-13 ps=5.36e-06 pd=2.76e-06 ; cascode and switch
+xmrd2 rd2_x vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.06e-12 ad=7.6e-13 ps=8.12e-06 pd=5.52e-06 ; 4 units
+xmrc2 rep_dn gate2 rd2_x vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.06e-12 ad=7.6e-13 ps=8.12e-06 pd=5.52e-06 ; cascode and switch
+xmrd3 rd3_x vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.82e-12 ad=1.52e-12 ps=1.364e-05 pd=1.104e-05 ; 8 units
+xmrc3 rep_dn gate3 rd3_x vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.82e-12 ad=1.52e-12 ps=1.364e-05 pd=1.104e-05 ; cascode and switch
+xmrdnc mid vdd rep_dn vss sg13_lv_nmos w=1.43u l=0.13u ng=1 as=4.862e-13 ad=4.862e-13 ps=3.54e-06 pd=3.54e-06 ; a seventh of xmdnc, held on
+xmrup rep_up vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; two fingers of xmup
+xmrupc mid vss rep_up vdd sg13_lv_pmos w=2.86u l=0.13u ng=2 as=9.724e-13 ad=5.434e-13 ps=7.08e-06 pd=3.62e-06 ; a seventh of xmupc, held on
 
 * replica amplifier sets vbp so that mid sits at cp
+* it follows vpre during preset, when the sources feed idle and cp as one node, so that they cannot
+* pull cp along with them. vpre reaches it through a 200 ns filter, because a step of vpre would
+* otherwise slew vbp and dump the difference of up and down into cp.
+xrslow vpre vpre_slow vss rppd w=0.5u l=200u ; about 100 kOhm
+xcslow vpre_slow vss cap_cmim w=36u l=36u ; 2 pF
+xmrinc_n cp presetb rin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; amplifier input from cp
+xmrinc_p cp preset rin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; amplifier input from cp
+xmrinp_n vpre_slow preset rin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; amplifier input from vpre
+xmrinp_p vpre_slow presetb rin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; amplifier input from vpre
 * rail-to-rail input so it works from 0.35 to 0.85 V
-xmrtn rtn iref vss vss sg13_lv_nmos w=2u l=1u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; 10 uA tail
+xmrtn rtn vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.44e-12 ad=1.14e-12 ps=1.088e-05 pd=8.28e-06 ; about 10 uA tail
 xmrn1 ra1 mid rtn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; nmos pair, works above 0.5 V
-xmrn2 ra2 cp rtn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; nmos pair, works above 0.5 V
+xmrn2 ra2 rin rtn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; nmos pair, works above 0.5 V
 xmrp3 ra1 ra1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; diode load of the nmos pair
 xmrp4 ra2 ra2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; diode load of the nmos pair
 xmrp5 vbp ra1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; sources into the output
 xmrp6 ra3 ra2 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; folds down
 xmrn7 ra3 ra3 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; diode for the folded current
 xmrn8 vbp ra3 vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; sinks from the output, matches n7
-xmrtp rtp pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 ; 10 uA tail
+xmrtp rtp pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 ; 10 uA tail
 xmrp1 rb1 mid rtp rtp sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pmos pair, works below 0.65 V, well on the tail for a low threshold
-xmrp2 rb2 cp rtp rtp sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pmos pair, works below 0.65 V, well on the tail for a low threshold
+xmrp2 rb2 rin rtp rtp sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pmos pair, works below 0.65 V, well on the tail for a low threshold
 xmrn3 rb1 rb1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; diode load of the pmos pair
 xmrn4 rb2 rb2 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; diode load of the pmos pair
 xmrn9 vbp rb1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; sinks from the output
@@ -81,27 +113,32 @@ xminc_n cp presetb fin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 
 xminc_p cp preset fin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; follower input from cp
 xminp_n vpre preset fin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; follower input from vpre
 xminp_p vpre presetb fin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; follower input from vpre
+* the feedback comes from cp during preset, so the drop across xmpre is inside the loop
+xmfbi_n idle presetb ffb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; feedback from idle
+xmfbi_p idle preset ffb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; feedback from idle
+xmfbc_n cp preset ffb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; feedback from cp
+xmfbc_p cp presetb ffb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; feedback from cp
 * same amplifier with twice the tail current and 3x mirrors
-xmftn ftn iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 ; 20 uA tail
+xmftn ftn vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=12 as=2.58e-12 ad=2.28e-12 ps=1.916e-05 pd=1.656e-05 ; about 20 uA tail
 xmfn1 fa1 fin ftn vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 ; nmos pair, wide for gm
-xmfn2 fa2 idle ftn vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 ; nmos pair, wide for gm
+xmfn2 fa2 ffb ftn vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 ; nmos pair, wide for gm
 xmfp3 fa1 fa1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 ; diode load of the nmos pair
 xmfp4 fa2 fa2 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 ; diode load of the nmos pair
 xmfp5 idle fa1 vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.76e-12 ad=5.76e-12 ps=3.344e-05 pd=3.344e-05 ; 3x p3, sources into the output
 xmfp6 fa3 fa2 vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.76e-12 ad=5.76e-12 ps=3.344e-05 pd=3.344e-05 ; 3x p4, folds down
 xmfn7 fa3 fa3 vss vss sg13_lv_nmos w=3u l=2u ng=3 as=7.2e-13 ad=7.2e-13 ps=5.44e-06 pd=5.44e-06 ; diode for the folded current
 xmfn8 idle fa3 vss vss sg13_lv_nmos w=3u l=2u ng=3 as=7.2e-13 ad=7.2e-13 ps=5.44e-06 pd=5.44e-06 ; sinks from the output, matches n7
-xmftp ftp pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 ; 20 uA tail
+xmftp ftp pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64e-12 ad=3.04e-12 ps=2.364e-05 pd=1.904e-05 ; 20 uA tail
 xmfp1 fb1 fin ftp ftp sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 ; pmos pair, wide for gm, well on the tail for a low threshold
-xmfp2 fb2 idle ftp ftp sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 ; pmos pair, wide for gm, well on the tail for a low threshold
+xmfp2 fb2 ffb ftp ftp sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05 ; pmos pair, wide for gm, well on the tail for a low threshold
 xmfn3 fb1 fb1 vss vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; diode load of the pmos pair
 xmfn4 fb2 fb2 vss vss sg13_lv_nmos w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; diode load of the pmos pair
 xmfn9 idle fb1 vss vss sg13_lv_nmos w=3u l=4u ng=3 as=7.2e-13 ad=7.2e-13 ps=5.44e-06 pd=5.44e-06 ; 3x n3, sinks from the output
 xmfn10 fb3 fb2 vss vss sg13_lv_nmos w=3u l=4u ng=3 as=7.2e-13 ad=7.2e-13 ps=5.44e-06 pd=5.44e-06 ; 3x n4, folds up
 xmfp11 fb3 fb3 vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.76e-12 ad=5.76e-12 ps=3.344e-05 pd=3.344e-05 ; diode for the folded current
 xmfp12 idle fb3 vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.76e-12 ad=5.76e-12 ps=3.344e-05 pd=3.344e-05 ; sources into the output, matches p11
-xmpre_n idle preset cp vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65e-12 ad=1.9e-12 ps=1.712e-05 pd=1.152e-05 ; ties cp to the follower during preset
-xmpre_p idle presetb cp vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55e-12 ad=3.8e-12 ps=2.864e-05 pd=2.304e-05 ; ties cp to the follower during preset
+xmpre_n idle preset cp vss sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35e-12 ad=7.6e-12 ps=5.168e-05 pd=4.608e-05 ; ties cp to idle during preset, carries the steered current
+xmpre_p idle presetb cp vdd sg13_lv_pmos w=80u l=0.13u ng=32 as=1.595e-11 ad=1.52e-11 ps=9.776e-05 pd=9.216e-05 ; ties cp to idle during preset, carries the steered current
 * the follower gives about 120 uA at most, so idle drifts during the long one-sided pulses of acquisition
 xcidle idle vss cap_cmim w=36u l=36u ; 2 pF holds idle through short one-sided pulses
 
