@@ -1,68 +1,85 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
-from measure import MeasureError
-from spice import corner_value, simulate, write_vectors
+from measure import MeasureError, average, crossings
+from spice import corner_value, environment, simulate, write_vectors
 
-CODES = range(8)
+CODES = range(16)
+BITS = 4
+NOMINAL_CODE = 6
+NOMINAL_ICP = 250e-6
 LEVELS = (0.4, 0.5, 0.6, 0.7, 0.8)
 MIDDLE = LEVELS.index(0.6)
-NOMINAL_CODE = 4
 PRESET_STEPS = ((0.1e-6, 0.8), (1.6e-6, 0.6), (3.1e-6, 0.4))
 PRESET_STOP = 4.6e-6
 SETTLE_BAND = 5e-3
+RELEASE_CODES = (0, NOMINAL_CODE, 15)
+RELEASE_AT = 102.5e-9
+RELEASE_STOP = 220e-9
+RELEASE_SHARE = 0.05
+RELEASE_CHECK = 20e-9
+PERIOD = 4e-9
+PULSE_START = 1e-9
+PULSE_WIDTH = 0.5e-9
+EDGE = 50e-12
+LOGIC_EDGE = 100e-12
+SETTLED_PULSES = 4
 
 SUPPLIES = """
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
-
-* iref as bias makes it, the bandgap voltage over an rppd
 vbandgap bandgap 0 0.6
-vsense bandgap sense 0
-xrref sense 0 0 rppd w=1u l=116.5u
-firef vcc iref vsense 1
 """
 
-LOGIC = """
-vup up_drive 0 0
-rup up_drive up 1k
-vupb upb_drive 0 {vdd}
-rupb upb_drive upb 1k
-vdn dn_drive 0 0
-rdn dn_drive dn 1k
-vdnb dnb_drive 0 {vdd}
-rdnb dnb_drive dnb 1k
-vicp0 icp0_drive 0 0
-ricp0 icp0_drive icp0 1k
-vicp1 icp1_drive 0 0
-ricp1 icp1_drive icp1 1k
-vicp2 icp2_drive 0 {vdd}
-ricp2 icp2_drive icp2 1k
-vicp3 icp3_drive 0 0
-ricp3 icp3_drive icp3 1k
+# iref as bias makes it, the bandgap voltage over an rppd
+REFERENCE = """
+vsense{n} bandgap sense{n} 0
+xrref{n} sense{n} 0 0 rppd w=1u l=116.5u
+firef{n} vcc iref{n} vsense{n} 1
 """
 
-STATIC = SUPPLIES + LOGIC + """
-vpreset preset_drive 0 0
-rpreset preset_drive preset 1k
-vpre vpre_source 0 0.6
-rpre vpre_source vpre 5k
-
-xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd 0 pump
-xfilter cp vctrl 0 loop_filter
-
-* cp held at a vctrl level
-vcp cp 0 0.6
+# logic from cells of about 1 kOhm
+DRIVE = """
+v{net}{n} {net}_drive{n} 0 {level}
+r{net}{n} {net}_drive{n} {net}{n} 1k
 """
 
-PRESET = SUPPLIES + LOGIC + """
-vpreset preset_drive 0 {vdd}
-rpreset preset_drive preset 1k
-vpre vpre_source 0 pwl(0 0.4 {steps})
-rpre vpre_source vpre 5k
+PUMP = "xpump{n} up{n} upb{n} dn{n} dnb{n} cp{n} preset{n} vpre{n} icp0{n} icp1{n} icp2{n} icp3{n} iref{n} vdd 0 pump\n"
+FILTER = "xfilter{n} cp{n} vctrl{n} 0 loop_filter\n"
 
-xpump up upb dn dnb cp preset vpre icp0 icp1 icp2 icp3 iref vdd 0 pump
-xfilter cp vctrl 0 loop_filter
-"""
+
+def logic(value, vdd):
+    return f"{vdd if value else 0:g}"
+
+
+def pulse(vdd, high):
+    low, top = (0, vdd) if high else (vdd, 0)
+    width = PULSE_WIDTH - EDGE
+    return f"pulse({low:g} {top:g} {PULSE_START:g} {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})"
+
+
+def drives(n, vdd, up, dn, code, preset="0", pulsed=False):
+    levels = {}
+    for net, active in (("up", up), ("dn", dn)):
+        if active and pulsed:
+            levels[net], levels[f"{net}b"] = pulse(vdd, True), pulse(vdd, False)
+        else:
+            levels[net], levels[f"{net}b"] = logic(active, vdd), logic(not active, vdd)
+    levels.update({f"icp{bit}": logic(code >> bit & 1, vdd) for bit in range(BITS)})
+    levels["preset"] = preset
+    return "".join(DRIVE.format(net=net, n=n, level=level) for net, level in levels.items())
+
+
+def pump_cell(n, vdd, up, dn, code, vpre, preset="0", pulsed=False):
+    return (
+        REFERENCE.format(n=n)
+        + drives(n, vdd, up, dn, code, preset, pulsed)
+        + f"vpre{n} vpre_source{n} 0 {vpre}\nrpre{n} vpre_source{n} vpre{n} 5k\n"
+        + PUMP.format(n=n)
+        + FILTER.format(n=n)
+    )
 
 
 def mismatch_pct(up, dn):
@@ -78,14 +95,29 @@ def mismatch_pct(up, dn):
     return float(np.max(np.abs(up - dn) / ((up + dn) / 2)) * 100)
 
 
-def steps_pct(currents):
-    """Step from each code to the next, in percent of the lower code."""
+def code_table(currents):
     currents = np.asarray(currents, dtype=float)
-    if currents.ndim != 1 or currents.size < 2:
-        raise MeasureError("fewer than two codes")
+    if currents.ndim != 1 or currents.size < 3:
+        raise MeasureError("fewer than three codes")
     if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
         raise MeasureError("a code current is not positive")
-    return (currents[1:] / currents[:-1] - 1) * 100
+    step = (currents[-1] - currents[0]) / (currents.size - 1)
+    if step <= 0:
+        raise MeasureError("the last code gives no more current than the first")
+    return currents, step
+
+
+def linearity_steps(currents):
+    """Largest distance from the line through the end codes, in steps of that line."""
+    currents, step = code_table(currents)
+    line = currents[0] + step * np.arange(currents.size)
+    return float(np.max(np.abs(currents - line)) / step)
+
+
+def step_error_steps(currents):
+    """Largest difference of one code step from the mean step, in mean steps."""
+    currents, step = code_table(currents)
+    return float(np.max(np.abs(np.diff(currents) - step)) / step)
 
 
 def settle_time(time, values, start, stop, band):
@@ -94,6 +126,8 @@ def settle_time(time, values, start, stop, band):
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasureError("time and values are garbled")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("time or values are not finite")
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError("settling window lies outside the waveform")
     final = np.interp(stop, time, values)
@@ -101,29 +135,81 @@ def settle_time(time, values, start, stop, band):
     outside = np.nonzero(np.abs(values[inside] - final) > band)[0]
     if outside.size == 0:
         return 0.0
-    last = time[inside][outside[-1]]
-    if last >= time[inside][-1]:
+    index = np.nonzero(inside)[0][outside[-1]]
+    if index + 1 >= time.size or time[index + 1] > stop:
         raise MeasureError("values never settle within the band")
-    return float(last - start)
+    # interpolate the last exit from the band
+    before, after = values[index] - final, values[index + 1] - final
+    edge = band if before > 0 else -band
+    crossing = time[index] + (edge - before) * (time[index + 1] - time[index]) / (after - before)
+    return float(max(crossing, start) - start)
 
 
-def logic(value, vdd):
-    return f"{vdd if value else 0:g}"
+def pulse_charges(time, current, first, period, stop):
+    """Start and charge of every whole period from first up to stop."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if period <= 0:
+        raise MeasureError("the period is not positive")
+    count = int(np.floor((stop - first) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("no whole period before stop")
+    starts = first + period * np.arange(count)
+    # the last period may overrun stop by a rounding error
+    ends = np.minimum(starts + period, stop)
+    charges = np.array([average(time, current, start, end) * (end - start) for start, end in zip(starts, ends)])
+    return starts, charges
+
+
+def release_time(time, current, release, first, period, stop, share, settled=SETTLED_PULSES):
+    """Time from release to the end of the last period whose charge is off by more than share.
+
+    The settled charge is the mean of the last settled periods before stop."""
+    starts, charges = pulse_charges(time, current, first, period, stop)
+    if starts.size <= settled:
+        raise MeasureError("too few periods to judge settling")
+    if not starts[0] <= release < starts[-settled]:
+        raise MeasureError("release lies outside the judged periods")
+    final = np.mean(charges[-settled:])
+    if final == 0 or not np.isfinite(final):
+        raise MeasureError("the settled charge is zero")
+    off = (starts >= release) & (np.abs(charges / final - 1) > share)
+    if not off.any():
+        return 0.0
+    last = np.nonzero(off)[0][-1]
+    if last >= starts.size - settled:
+        raise MeasureError("the charges never settle within the share")
+    return float(starts[last] + period - release)
+
+
+def filter_r1(netlist):
+    """The loop filter's R1 instance line, renamed for the bench."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+loop_filter\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise MeasureError("no loop_filter subcircuit in the netlist")
+    line = re.search(r"^xr1\s+\S+\s+\S+\s+\S+\s+(rppd\s+[^;\n]*)", body.group(0), re.IGNORECASE | re.MULTILINE)
+    if not line:
+        raise MeasureError("no rppd R1 in loop_filter")
+    return f"xr1copy r1_top 0 0 {line.group(1).strip()}\nvr1 r1_top 0 1\n"
 
 
 def static_control(vdd):
-    lines = []
+    # each sweep starts from the last code's solution, where the rppd that alone ties comp down can
+    # look open on the first iteration; 1 TOhm on every node avoids the singular matrix and adds
+    # under 1 pA anywhere
+    lines = ["option rshunt=1e12"]
     for code in CODES:
-        for bit in range(3):
-            lines.append(f"alter vicp{bit} dc={logic(code >> bit & 1, vdd)}")
+        for bit in range(BITS):
+            lines.append(f"alter vicp{bit}0 dc={logic(code >> bit & 1, vdd)}")
         for name, up, dn in (("up", 1, 0), ("dn", 0, 1), ("off", 0, 0)):
             if name == "off" and code != NOMINAL_CODE:
                 continue
             lines += [
-                f"alter vup dc={logic(up, vdd)}",
-                f"alter vupb dc={logic(not up, vdd)}",
-                f"alter vdn dc={logic(dn, vdd)}",
-                f"alter vdnb dc={logic(not dn, vdd)}",
+                f"alter vup0 dc={logic(up, vdd)}",
+                f"alter vupb0 dc={logic(not up, vdd)}",
+                f"alter vdn0 dc={logic(dn, vdd)}",
+                f"alter vdnb0 dc={logic(not dn, vdd)}",
                 f"dc vcp {LEVELS[0]} {LEVELS[-1] + 1e-3} 0.1",
                 "let pumped = i(vcp)",
                 "let drawn = -i(vdd)",
@@ -133,7 +219,8 @@ def static_control(vdd):
             if name == "off":
                 for index in range(len(LEVELS)):
                     lines += [f"let point = drawn[{index}]", f"echo supply_v{index} = $&point"]
-                lines += ["let point = i(vsense)[0]", "echo iref_a = $&point"]
+                lines += ["let point = i(vsense0)[0]", "echo iref_a = $&point"]
+                lines += ["let point = -i(vr1)[0]", "echo r1_current_a = $&point"]
     return "\n".join(lines)
 
 
@@ -141,18 +228,37 @@ def series(result, name, code):
     return np.array([result[f"{name}_c{code}_v{index}"] for index in range(len(LEVELS))])
 
 
+def release_circuit(vdd):
+    # one pump pulses up and one down, at each code, into cp held at 0.6 V beside the filter
+    preset = f"pwl(0 {vdd:g} {RELEASE_AT:.6g} {vdd:g} {RELEASE_AT + LOGIC_EDGE:.6g} 0)"
+    cells = []
+    names = []
+    for code in RELEASE_CODES:
+        for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+            n = f"{name}{code}"
+            names.append(n)
+            cells.append(pump_cell(n, vdd, up, dn, code, 0.6, preset, pulsed=True) + f"vcp{n} cp{n} 0 0.6\n")
+    return "".join(cells), names
+
+
 def main():
     vdd = corner_value("vdd")
     vcc = corner_value("vcc")
-    supplies = {"vdd": f"{vdd:g}", "vcc": f"{vcc:g}"}
+    supplies = SUPPLIES.format(vdd=f"{vdd:g}", vcc=f"{vcc:g}")
+    netlist = environment()["netlist"]
 
     # currents at every code and level
-    static = simulate("pump_static", STATIC.format(**supplies), static_control(vdd))
-    up = {code: series(static, "up", code) for code in CODES}
-    dn = {code: -series(static, "dn", code) for code in CODES}
-    middle = np.array([(up[code][MIDDLE] + dn[code][MIDDLE]) / 2 for code in CODES])
+    circuit = supplies + pump_cell("0", vdd, 0, 0, NOMINAL_CODE, 0.6) + "vcp cp0 0 0.6\n" + filter_r1(netlist)
+    static = simulate("pump_static", circuit, static_control(vdd))
+    up = np.array([series(static, "up", code) for code in CODES])
+    dn = -np.array([series(static, "dn", code) for code in CODES])
+    middle = (up[:, MIDDLE] + dn[:, MIDDLE]) / 2
     leakage = series(static, "off", NOMINAL_CODE)
-    supply = static[f"supply_v{MIDDLE}"] - up[NOMINAL_CODE][MIDDLE]
+    supply = static[f"supply_v{MIDDLE}"] - up[NOMINAL_CODE, MIDDLE]
+    r1 = 1 / static["r1_current_a"]
+    mismatch = [mismatch_pct(up[code], dn[code]) for code in CODES]
+    linearity = max(linearity_steps(table[:, index]) for table in (up, dn) for index in range(len(LEVELS)))
+    step_error = max(step_error_steps(table[:, index]) for table in (up, dn) for index in range(len(LEVELS)))
 
     # preset steps into the filter
     points = []
@@ -160,12 +266,12 @@ def main():
     for time, level in PRESET_STEPS:
         points += [f"{time:.4g} {previous:g}", f"{time + 50e-12:.6g} {level:g}"]
         previous = level
-    steps = " ".join(points)
-    control = f"tran 1n {PRESET_STOP:g}\n" + write_vectors("pump_preset.txt", ["v(vctrl)", "v(vpre)"])
-    preset = simulate("pump_preset", PRESET.format(steps=steps, **supplies), control)
+    vpre = f"pwl(0 0.4 {' '.join(points)})"
+    circuit = supplies + pump_cell("0", vdd, 0, 0, NOMINAL_CODE, vpre, f"{vdd:g}")
+    control = f"tran 1n {PRESET_STOP:g}\n" + write_vectors("pump_preset.txt", ["v(vctrl0)", "v(vpre0)"])
+    preset = simulate("pump_preset", circuit, control)
     waves = preset.waves("pump_preset.txt")
-    time, vctrl, vpre = waves["time"], waves["v(vctrl)"], waves["v(vpre)"]
-
+    time, vctrl, vpre = waves["time"], waves["v(vctrl0)"], waves["v(vpre0)"]
     errors, settling = [], []
     ends = [start for start, _ in PRESET_STEPS[1:]] + [PRESET_STOP]
     for (start, _), stop in zip(PRESET_STEPS, ends):
@@ -173,18 +279,44 @@ def main():
         errors.append(abs(np.interp(end, time, vctrl) - np.interp(end, time, vpre)))
         settling.append(settle_time(time, vctrl, start, end, SETTLE_BAND))
 
+    # preset released between pulses
+    cells, names = release_circuit(vdd)
+    vectors = [f"v(preset{names[0]})"] + [f"i(vcp{n})" for n in names]
+    control = f"tran 20p {RELEASE_STOP:g}\n" + write_vectors("pump_release.txt", vectors)
+    release = simulate("pump_release", supplies + cells, control)
+    waves = release.waves("pump_release.txt")
+    time = waves["time"]
+    falls = crossings(time, waves[vectors[0]], vdd / 2, "fall")
+    if falls.size != 1:
+        raise MeasureError(f"preset falls {falls.size} times in the release run")
+    released = falls[0]
+    release_ns, release_error = 0.0, 0.0
+    for vector in vectors[1:]:
+        current = waves[vector]
+        release_ns = max(release_ns, release_time(time, current, released, 0, PERIOD, RELEASE_STOP, RELEASE_SHARE) * 1e9)
+        starts, charges = pulse_charges(time, current, 0, PERIOD, RELEASE_STOP)
+        check = np.searchsorted(starts, released + RELEASE_CHECK)
+        error = abs(charges[check] / np.mean(charges[-SETTLED_PULSES:]) - 1) * 100
+        release_error = max(release_error, error)
+
     for code in CODES:
         print(f"icp_ua_code{code} = {middle[code] * 1e6:.2f}")
-    print(f"mismatch_pct = {mismatch_pct(up[NOMINAL_CODE], dn[NOMINAL_CODE]):.3f}")
-    print(f"mismatch_all_codes_pct = {max(mismatch_pct(up[code], dn[code]) for code in CODES):.3f}")
-    print(f"icp_step_pct = {steps_pct(middle).max():.2f}")
-    print(f"icp_step_least_pct = {steps_pct(middle).min():.2f}")
+    print(f"icp_nominal_ua = {middle[NOMINAL_CODE] * 1e6:.2f}")
+    print(f"icp_nominal_error_pct = {(middle[NOMINAL_CODE] / NOMINAL_ICP - 1) * 100:.2f}")
+    print(f"icp_r1_v = {middle[NOMINAL_CODE] * r1:.4f}")
+    print(f"linearity_steps = {linearity:.3f}")
+    print(f"step_error_steps = {step_error:.3f}")
+    for code in (0, NOMINAL_CODE, 15):
+        print(f"mismatch_code{code}_pct = {mismatch[code]:.3f}")
+    print(f"mismatch_pct = {max(mismatch):.3f}")
     print(f"preset_error_mv = {max(errors) * 1e3:.2f}")
     print(f"preset_settle_ns = {max(settling) * 1e9:.0f}")
+    print(f"release_ns = {release_ns:.2f}")
+    print(f"release_error_20ns_pct = {release_error:.2f}")
     print(f"leak_na = {np.max(np.abs(leakage)) * 1e9:.2f}")
     print(f"iref_ua = {static['iref_a'] * 1e6:.2f}")
     print(f"supply_ua = {supply * 1e6:.1f}")
-    print(f"cpu_s = {static.cpu_s + preset.cpu_s:.2f}")
+    print(f"cpu_s = {static.cpu_s + preset.cpu_s + release.cpu_s:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,25 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import MeasureError
-from pump_static import mismatch_pct, settle_time, steps_pct
+from pump_static import (
+    filter_r1,
+    linearity_steps,
+    mismatch_pct,
+    pulse_charges,
+    release_time,
+    settle_time,
+    step_error_steps,
+)
+
+CASES = Path(__file__).parent / "cases"
+STEP = 175e-6 / 15
+
+
+def code_table():
+    return 175e-6 + STEP * np.arange(16)
 
 
 def test_mismatch_is_the_worst_share_of_the_mean():
@@ -22,15 +39,51 @@ def test_mismatch_of_a_dead_or_missing_current_fails():
         mismatch_pct(np.array([np.nan]), np.array([360e-6]))
 
 
-def test_steps_follow_code_order():
-    steps = steps_pct(np.array([260e-6, 286e-6, 343.2e-6]))
-    assert steps == pytest.approx([10.0, 20.0])
-    falling = steps_pct(np.array([343.2e-6, 286e-6]))
-    assert falling[0] == pytest.approx(-16.6667, abs=1e-3)
+def test_linearity_of_a_straight_table_is_zero():
+    assert linearity_steps(code_table()) == pytest.approx(0, abs=1e-9)
+
+
+def test_linearity_finds_the_worst_code_either_way():
+    table = code_table()
+    table[4] += 0.3 * STEP
+    table[11] -= 0.45 * STEP
+    assert linearity_steps(table) == pytest.approx(0.45)
+    table = code_table()
+    table[4] += 0.45 * STEP
+    table[11] -= 0.3 * STEP
+    assert linearity_steps(table) == pytest.approx(0.45)
+
+
+def test_linearity_is_taken_from_the_line_through_the_end_codes():
+    # code 0 raised by 0.6 step tilts the line to a step of 0.96, and code 1 then sits 0.56 below it
+    table = np.arange(16, dtype=float) * STEP + 175e-6
+    table[0] += 0.6 * STEP
+    assert linearity_steps(table) == pytest.approx(0.56 / 0.96)
+
+
+def test_step_error_finds_the_odd_step():
+    # one step of 1.3 among fourteen of 1 makes a mean of 1.02
+    steps = np.ones(15)
+    steps[7] = 1.3
+    table = 175e-6 + STEP * np.concatenate(([0], np.cumsum(steps)))
+    assert step_error_steps(table) == pytest.approx(0.28 / 1.02)
+    steps[7] = 0.7
+    table = 175e-6 + STEP * np.concatenate(([0], np.cumsum(steps)))
+    assert step_error_steps(table) == pytest.approx(0.28 / 0.98)
+
+
+def test_code_table_that_falls_is_short_or_is_dead_fails():
     with pytest.raises(MeasureError):
-        steps_pct(np.array([360e-6]))
+        linearity_steps(code_table()[::-1])
     with pytest.raises(MeasureError):
-        steps_pct(np.array([360e-6, -1e-6]))
+        linearity_steps(code_table()[:2])
+    table = code_table()
+    table[3] = np.nan
+    with pytest.raises(MeasureError):
+        linearity_steps(table)
+    table[3] = -1e-6
+    with pytest.raises(MeasureError):
+        step_error_steps(table)
 
 
 def test_settle_time_of_an_exponential():
@@ -48,3 +101,69 @@ def test_settle_time_of_a_flat_or_broken_wave():
         settle_time(time, np.full_like(time, 0.6), 0.5e-6, 1.5e-6, 5e-3)
     with pytest.raises(MeasureError):
         settle_time(time[::-1], np.full_like(time, 0.6), 0.1e-6, 0.9e-6, 5e-3)
+
+
+def pulse_train(amplitudes, period=4e-9, start=1e-9, width=0.5e-9, edge=50e-12):
+    """Trapezoid pulses, one a period, on a 10 ps grid; each holds amplitude x width of charge."""
+    time = np.arange(0, period * len(amplitudes) + 1e-15, 10e-12)
+    current = np.zeros_like(time)
+    for index, amplitude in enumerate(amplitudes):
+        rise = index * period + start
+        shape = np.interp(time, [rise, rise + edge, rise + width, rise + width + edge], [0, 1, 1, 0], left=0, right=0)
+        current += amplitude * shape
+    return time, current
+
+
+def test_pulse_charges_hold_amplitude_times_width():
+    time, current = pulse_train([250e-6, 100e-6, -175e-6])
+    starts, charges = pulse_charges(time, current, 0, 4e-9, 12e-9)
+    assert starts == pytest.approx([0, 4e-9, 8e-9])
+    # a trapezoid of 0.5 ns from the start of its rise to the start of its fall holds amplitude x 0.5 ns
+    assert charges == pytest.approx(np.array([250e-6, 100e-6, -175e-6]) * 0.5e-9, rel=1e-6)
+
+
+def release_amplitudes(late):
+    # periods 0 to 12 in preset, release at 50.5 ns, then periods 13 to 16 off by the given shares
+    return [0.1] * 13 + [1 + share for share in late] + [1.0] * 33
+
+
+def test_release_time_is_the_end_of_the_last_period_off_by_more_than_the_share():
+    # the period from 64 ns is 6 % off and ends at 68 ns, 17.5 ns after release
+    for late in ([-0.4, -0.2, -0.08, -0.06, -0.04], [0.4, 0.2, 0.08, 0.06, 0.04]):
+        time, current = pulse_train(np.array(release_amplitudes(late)) * 250e-6)
+        assert release_time(time, current, 50.5e-9, 0, 4e-9, time[-1], 0.05) == pytest.approx(17.5e-9)
+        assert release_time(time, -current, 50.5e-9, 0, 4e-9, time[-1], 0.05) == pytest.approx(17.5e-9)
+
+
+def test_release_that_is_settled_at_once_gives_zero():
+    time, current = pulse_train(np.array(release_amplitudes([0.03, -0.02])) * 250e-6)
+    assert release_time(time, current, 50.5e-9, 0, 4e-9, time[-1], 0.05) == 0.0
+
+
+def test_release_that_never_settles_or_lies_outside_fails():
+    amplitudes = [0.1] * 13 + [1.0, 0.5] * 18
+    time, current = pulse_train(np.array(amplitudes) * 250e-6)
+    with pytest.raises(MeasureError):
+        release_time(time, current, 50.5e-9, 0, 4e-9, time[-1], 0.05)
+    time, current = pulse_train(np.array(release_amplitudes([])) * 250e-6)
+    with pytest.raises(MeasureError):
+        release_time(time, current, 300e-9, 0, 4e-9, time[-1], 0.05)
+    with pytest.raises(MeasureError):
+        release_time(time[::-1], current, 50.5e-9, 0, 4e-9, time[-1], 0.05)
+    with pytest.raises(MeasureError):
+        release_time(time, np.zeros_like(current), 50.5e-9, 0, 4e-9, time[-1], 0.05)
+
+
+def test_filter_r1_copies_the_filter_resistor():
+    line = filter_r1(CASES / "pump_filter_netlist.sp")
+    assert "rppd w=2u l=52.4u" in line
+    assert line.startswith("xr1copy r1_top 0 0 ")
+
+
+def test_filter_r1_without_the_filter_or_its_rppd_fails():
+    with pytest.raises(MeasureError):
+        filter_r1(CASES / "pump_filter_no_r1.sp")
+    with pytest.raises(MeasureError):
+        filter_r1(CASES / "divider_netlist.sp")
+    with pytest.raises(FileNotFoundError):
+        filter_r1(CASES / "no_such_netlist.sp")
