@@ -1,0 +1,24 @@
+# pump: bias disturbed when idle collapses
+
+## Seen
+
+With up held on and down steered to idle, the up current fell by up to 47 % (code 15) about 10 ns after
+idle collapsed and took over 50 ns to recover, while iref, the cascode gate, dropped by 110 mV. This is
+from a transient of the schematic at `tt` with cp held at 0.6 V, run by hand. With 0.5 ns pulses every
+4 ns instead, every pulse stays within 2.4 % of its settled charge.
+
+## Cause
+
+The follower supplies about 120 uA at most, so a down current of 175 to 350 uA steered to idle for longer
+than a few ns pulls idle and dn_src to the rail. The down cascodes then enter the triode region, and the
+extra channel charge, about 130 fC over 210 fingers, is drawn from iref, which also biases the replica's
+cascodes. The plain down source on a diode-fed vbn that came before, with the same hold capacitor, disturbed the
+up current by only 3 % in the same case, because no node of its bias carried that much channel.
+
+## Fix
+
+Not fixed. Larger hold capacitors on iref and vbn (4 pF each) halved the dip but slowed its recovery, and
+a separate gate line for the output cascodes through 5 kOhm did not help, because the charge still came
+from iref. The release case in `pump_static` is judged with 0.5 ns pulses, which keep idle up, as a loop
+near lock does. The case still occurs while the loop slips cycles during acquisition. A follower that can
+source and sink the full pump current, with a larger capacitor on idle, would remove it.
