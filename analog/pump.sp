@@ -2,13 +2,13 @@
 
 * reference
 * a wide-swing cascode mirror: iref comes in at the cascode gate, and the drop across xrcas puts
-* the drain of every main device about 0.2 V up, whatever the corner, because iref is the bandgap
+* the drain of every main device about 0.16 V up, whatever the corner, because iref is the bandgap
 * voltage over an rppd
-xrcas iref vbn vss rppd w=1u l=38.6u ; 10 kOhm, 0.2 V at 20 uA
-xmrefc vbn iref xref vss sg13_lv_nmos w=12u l=0.5u ng=12 as=2.58e-12 ad=2.28e-12 ps=1.916e-05 pd=1.656e-05 ; cascode, same fingers as xmref
-xmref xref vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=12 as=2.58e-12 ad=2.28e-12 ps=1.916e-05 pd=1.656e-05 ; 12 fingers of 1u, 1.67 uA each
+xrcas iref vbn vss rppd w=1u l=33.8u ; 8.75 kOhm, 0.175 V at 20 uA
+xmrefc vbn iref xref vss sg13_lv_nmos w=6u l=1u ng=12 as=1.29e-12 ad=1.14e-12 ps=1.216e-05 pd=1.056e-05 ; cascode, same fingers as xmref
+xmref xref vbn vss vss sg13_lv_nmos w=6u l=1u ng=12 as=1.29e-12 ad=1.14e-12 ps=1.216e-05 pd=1.056e-05 ; 12 fingers of 0.5u, 1.67 uA each, dense enough to keep xmrefc saturated at ff and 105 C
 xchold vbn vss cap_cmim w=36u l=36u ; 2 pF, holds vbn against kicks through the main devices' drains
-xmrefp pbias vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.82e-12 ad=1.52e-12 ps=1.364e-05 pd=1.104e-05 ; 8 fingers give about 20 uA with the drain at pbias, more shifts the follower's offset at 0.4 V
+xmrefp pbias vbn vss vss sg13_lv_nmos w=4u l=1u ng=8 as=9.1e-13 ad=7.6e-13 ps=8.64e-06 pd=7.04e-06 ; 8 fingers give about 20 uA with the drain at pbias, more shifts the follower's offset at 0.4 V
 xmpbias pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64e-12 ad=3.04e-12 ps=2.364e-05 pd=1.904e-05 ; pmos bias diode
 
 * code bits
@@ -39,16 +39,16 @@ xminvp_n presetb preset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=
 * 15 + code units of 7 fingers, 11.67 uA a unit, each segment switched at its cascode gate
 * they stay on through preset, when idle and cp are one node, so that no bias node has to recover
 * on release
-xmdnb dnb_x vbn vss vss sg13_lv_nmos w=105u l=0.5u ng=105 as=2.01e-11 ad=2.01e-11 ps=0.0001462 pd=0.0001462 ; 15 units always on
-xmdcb dn_src iref dnb_x vss sg13_lv_nmos w=105u l=0.5u ng=105 as=2.01e-11 ad=2.01e-11 ps=0.0001462 pd=0.0001462 ; cascode
-xmdn0 dn0_x vbn vss vss sg13_lv_nmos w=7u l=0.5u ng=7 as=1.48e-12 ad=1.48e-12 ps=1.096e-05 pd=1.096e-05 ; 1 unit
-xmdc0 dn_src gate0 dn0_x vss sg13_lv_nmos w=7u l=0.5u ng=7 as=1.48e-12 ad=1.48e-12 ps=1.096e-05 pd=1.096e-05 ; cascode and switch
-xmdn1 dn1_x vbn vss vss sg13_lv_nmos w=14u l=0.5u ng=14 as=2.96e-12 ad=2.66e-12 ps=2.192e-05 pd=1.932e-05 ; 2 units
-xmdc1 dn_src gate1 dn1_x vss sg13_lv_nmos w=14u l=0.5u ng=14 as=2.96e-12 ad=2.66e-12 ps=2.192e-05 pd=1.932e-05 ; cascode and switch
-xmdn2 dn2_x vbn vss vss sg13_lv_nmos w=28u l=0.5u ng=28 as=5.62e-12 ad=5.32e-12 ps=4.124e-05 pd=3.864e-05 ; 4 units
-xmdc2 dn_src gate2 dn2_x vss sg13_lv_nmos w=28u l=0.5u ng=28 as=5.62e-12 ad=5.32e-12 ps=4.124e-05 pd=3.864e-05 ; cascode and switch
-xmdn3 dn3_x vbn vss vss sg13_lv_nmos w=56u l=0.5u ng=56 as=1.094e-11 ad=1.064e-11 ps=7.988e-05 pd=7.728e-05 ; 8 units
-xmdc3 dn_src gate3 dn3_x vss sg13_lv_nmos w=56u l=0.5u ng=56 as=1.094e-11 ad=1.064e-11 ps=7.988e-05 pd=7.728e-05 ; cascode and switch
+xmdnb dnb_x vbn vss vss sg13_lv_nmos w=52.5u l=1u ng=105 as=1.005e-11 ad=1.005e-11 ps=9.32e-05 pd=9.32e-05 ; 15 units always on
+xmdcb dn_src iref dnb_x vss sg13_lv_nmos w=52.5u l=1u ng=105 as=1.005e-11 ad=1.005e-11 ps=9.32e-05 pd=9.32e-05 ; cascode
+xmdn0 dn0_x vbn vss vss sg13_lv_nmos w=3.5u l=1u ng=7 as=7.4e-13 ad=7.4e-13 ps=6.96e-06 pd=6.96e-06 ; 1 unit
+xmdc0 dn_src gate0 dn0_x vss sg13_lv_nmos w=3.5u l=1u ng=7 as=7.4e-13 ad=7.4e-13 ps=6.96e-06 pd=6.96e-06 ; cascode and switch
+xmdn1 dn1_x vbn vss vss sg13_lv_nmos w=7u l=1u ng=14 as=1.48e-12 ad=1.33e-12 ps=1.392e-05 pd=1.232e-05 ; 2 units
+xmdc1 dn_src gate1 dn1_x vss sg13_lv_nmos w=7u l=1u ng=14 as=1.48e-12 ad=1.33e-12 ps=1.392e-05 pd=1.232e-05 ; cascode and switch
+xmdn2 dn2_x vbn vss vss sg13_lv_nmos w=14u l=1u ng=28 as=2.81e-12 ad=2.66e-12 ps=2.624e-05 pd=2.464e-05 ; 4 units
+xmdc2 dn_src gate2 dn2_x vss sg13_lv_nmos w=14u l=1u ng=28 as=2.81e-12 ad=2.66e-12 ps=2.624e-05 pd=2.464e-05 ; cascode and switch
+xmdn3 dn3_x vbn vss vss sg13_lv_nmos w=28u l=1u ng=56 as=5.47e-12 ad=5.32e-12 ps=5.088e-05 pd=4.928e-05 ; 8 units
+xmdc3 dn_src gate3 dn3_x vss sg13_lv_nmos w=28u l=1u ng=56 as=5.47e-12 ad=5.32e-12 ps=5.088e-05 pd=4.928e-05 ; cascode and switch
 
 * up source
 xmup up_src vbp vdd vdd sg13_lv_pmos w=70u l=0.5u ng=14 as=1.48e-11 ad=1.33e-11 ps=8.592e-05 pd=7.532e-05 ; 14 fingers of 5u, 350 uA with 0.2 V across at ss_hot
@@ -62,16 +62,16 @@ xmdni idle dnb dn_src vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2e-12 ad=1.9e-12
 * replica branch, a seventh of the output branch
 * the down replica is one finger a unit, so mid carries the code's current and the up replica
 * is made to source it at cp
-xmrdb rdb_x vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=15 as=3e-12 ad=3e-12 ps=2.2e-05 pd=2.2e-05 ; 15 units always on
-xmrcb rep_dn iref rdb_x vss sg13_lv_nmos w=15u l=0.5u ng=15 as=3e-12 ad=3e-12 ps=2.2e-05 pd=2.2e-05 ; cascode
-xmrd0 rd0_x vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 1 unit
-xmrc0 rep_dn gate0 rd0_x vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; cascode and switch
-xmrd1 rd1_x vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=2 as=6.8e-13 ad=3.8e-13 ps=5.36e-06 pd=2.76e-06 ; 2 units
-xmrc1 rep_dn gate1 rd1_x vss sg13_lv_nmos w=2u l=0.5u ng=2 as=6.8e-13 ad=3.8e-13 ps=5.36e-06 pd=2.76e-06 ; cascode and switch
-xmrd2 rd2_x vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.06e-12 ad=7.6e-13 ps=8.12e-06 pd=5.52e-06 ; 4 units
-xmrc2 rep_dn gate2 rd2_x vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.06e-12 ad=7.6e-13 ps=8.12e-06 pd=5.52e-06 ; cascode and switch
-xmrd3 rd3_x vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.82e-12 ad=1.52e-12 ps=1.364e-05 pd=1.104e-05 ; 8 units
-xmrc3 rep_dn gate3 rd3_x vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.82e-12 ad=1.52e-12 ps=1.364e-05 pd=1.104e-05 ; cascode and switch
+xmrdb rdb_x vbn vss vss sg13_lv_nmos w=7.5u l=1u ng=15 as=1.5e-12 ad=1.5e-12 ps=1.4e-05 pd=1.4e-05 ; 15 units always on
+xmrcb rep_dn iref rdb_x vss sg13_lv_nmos w=7.5u l=1u ng=15 as=1.5e-12 ad=1.5e-12 ps=1.4e-05 pd=1.4e-05 ; cascode
+xmrd0 rd0_x vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; 1 unit
+xmrc0 rep_dn gate0 rd0_x vss sg13_lv_nmos w=0.5u l=1u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; cascode and switch
+xmrd1 rd1_x vbn vss vss sg13_lv_nmos w=1u l=1u ng=2 as=3.4e-13 ad=1.9e-13 ps=3.36e-06 pd=1.76e-06 ; 2 units
+xmrc1 rep_dn gate1 rd1_x vss sg13_lv_nmos w=1u l=1u ng=2 as=3.4e-13 ad=1.9e-13 ps=3.36e-06 pd=1.76e-06 ; cascode and switch
+xmrd2 rd2_x vbn vss vss sg13_lv_nmos w=2u l=1u ng=4 as=5.3e-13 ad=3.8e-13 ps=5.12e-06 pd=3.52e-06 ; 4 units
+xmrc2 rep_dn gate2 rd2_x vss sg13_lv_nmos w=2u l=1u ng=4 as=5.3e-13 ad=3.8e-13 ps=5.12e-06 pd=3.52e-06 ; cascode and switch
+xmrd3 rd3_x vbn vss vss sg13_lv_nmos w=4u l=1u ng=8 as=9.1e-13 ad=7.6e-13 ps=8.64e-06 pd=7.04e-06 ; 8 units
+xmrc3 rep_dn gate3 rd3_x vss sg13_lv_nmos w=4u l=1u ng=8 as=9.1e-13 ad=7.6e-13 ps=8.64e-06 pd=7.04e-06 ; cascode and switch
 xmrdnc mid vdd rep_dn vss sg13_lv_nmos w=1.43u l=0.13u ng=1 as=4.862e-13 ad=4.862e-13 ps=3.54e-06 pd=3.54e-06 ; a seventh of xmdnc, held on
 xmrup rep_up vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; two fingers of xmup
 xmrupc mid vss rep_up vdd sg13_lv_pmos w=2.86u l=0.13u ng=2 as=9.724e-13 ad=5.434e-13 ps=7.08e-06 pd=3.62e-06 ; a seventh of xmupc, held on
@@ -87,7 +87,7 @@ xmrinc_p cp preset rin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 
 xmrinp_n vpre_slow preset rin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; amplifier input from vpre
 xmrinp_p vpre_slow presetb rin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; amplifier input from vpre
 * rail-to-rail input so it works from 0.35 to 0.85 V
-xmrtn rtn vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.44e-12 ad=1.14e-12 ps=1.088e-05 pd=8.28e-06 ; about 10 uA tail
+xmrtn rtn vbn vss vss sg13_lv_nmos w=3u l=1u ng=6 as=7.2e-13 ad=5.7e-13 ps=6.88e-06 pd=5.28e-06 ; about 10 uA tail
 xmrn1 ra1 mid rtn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; nmos pair, works above 0.5 V
 xmrn2 ra2 rin rtn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; nmos pair, works above 0.5 V
 xmrp3 ra1 ra1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; diode load of the nmos pair
@@ -119,7 +119,7 @@ xmfbi_p idle preset ffb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13
 xmfbc_n cp preset ffb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; feedback from cp
 xmfbc_p cp presetb ffb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; feedback from cp
 * same amplifier with twice the tail current and 3x mirrors
-xmftn ftn vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=12 as=2.58e-12 ad=2.28e-12 ps=1.916e-05 pd=1.656e-05 ; about 20 uA tail
+xmftn ftn vbn vss vss sg13_lv_nmos w=6u l=1u ng=12 as=1.29e-12 ad=1.14e-12 ps=1.216e-05 pd=1.056e-05 ; about 20 uA tail
 xmfn1 fa1 fin ftn vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 ; nmos pair, wide for gm
 xmfn2 fa2 ffb ftn vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 ; nmos pair, wide for gm
 xmfp3 fa1 fa1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 ; diode load of the nmos pair

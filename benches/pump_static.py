@@ -46,6 +46,11 @@ v{net}{n} {net}_drive{n} 0 {level}
 r{net}{n} {net}_drive{n} {net}{n} 1k
 """
 
+# comp is tied down only by the rppd of the miller zero, which can look open on the first iteration
+# of an operating point (seen at ss_hot and at ff 105 C); 1 TOhm on every node avoids the singular
+# matrix and adds under 1 pA anywhere
+SHUNT = "option rshunt=1e12"
+
 PUMP = "xpump{n} up{n} upb{n} dn{n} dnb{n} cp{n} preset{n} vpre{n} icp0{n} icp1{n} icp2{n} icp3{n} iref{n} vdd 0 pump\n"
 FILTER = "xfilter{n} cp{n} vctrl{n} 0 loop_filter\n"
 
@@ -195,10 +200,7 @@ def filter_r1(netlist):
 
 
 def static_control(vdd):
-    # each sweep starts from the last code's solution, where the rppd that alone ties comp down can
-    # look open on the first iteration; 1 TOhm on every node avoids the singular matrix and adds
-    # under 1 pA anywhere
-    lines = ["option rshunt=1e12"]
+    lines = [SHUNT]
     for code in CODES:
         for bit in range(BITS):
             lines.append(f"alter vicp{bit}0 dc={logic(code >> bit & 1, vdd)}")
@@ -268,7 +270,7 @@ def main():
         previous = level
     vpre = f"pwl(0 0.4 {' '.join(points)})"
     circuit = supplies + pump_cell("0", vdd, 0, 0, NOMINAL_CODE, vpre, f"{vdd:g}")
-    control = f"tran 1n {PRESET_STOP:g}\n" + write_vectors("pump_preset.txt", ["v(vctrl0)", "v(vpre0)"])
+    control = f"{SHUNT}\ntran 1n {PRESET_STOP:g}\n" + write_vectors("pump_preset.txt", ["v(vctrl0)", "v(vpre0)"])
     preset = simulate("pump_preset", circuit, control)
     waves = preset.waves("pump_preset.txt")
     time, vctrl, vpre = waves["time"], waves["v(vctrl0)"], waves["v(vpre0)"]
@@ -282,7 +284,7 @@ def main():
     # preset released between pulses
     cells, names = release_circuit(vdd)
     vectors = [f"v(preset{names[0]})"] + [f"i(vcp{n})" for n in names]
-    control = f"tran 20p {RELEASE_STOP:g}\n" + write_vectors("pump_release.txt", vectors)
+    control = f"{SHUNT}\ntran 20p {RELEASE_STOP:g}\n" + write_vectors("pump_release.txt", vectors)
     release = simulate("pump_release", supplies + cells, control)
     waves = release.waves("pump_release.txt")
     time = waves["time"]

@@ -13,4 +13,4 @@ The copy's drain sits at pbias, about 0.45 V above the reference's, so it gave a
 ## Fix
 
 The copy is 8 fingers. The DC sweeps give 2.5 and 5.1 mV at 0.4 V, and the `pump_static` bench
-(schematic) prints `preset_error_mv` = 2.57 at `tt`.
+(schematic) prints `preset_error_mv` = 2.34 at `tt` and 4.39 at `ss_hot`.

@@ -17,7 +17,11 @@ and temperature rather than staying fixed.
 
 ## Fix
 
-The down DAC is a wide-swing cascode mirror of iref. The drop of iref across a 10 kOhm rppd puts every main
-device's drain about 0.2 V up, the same in the reference, the replica and the outputs at every corner, and
-the code switches the segments' cascode gates. The `pump_static` bench (schematic) prints `icp_r1_v` =
-1.678, 1.675 and 1.681 V at `tt`, `ss_hot` and `ff_cold`.
+The down DAC is a wide-swing cascode mirror of iref. The drop of iref across an 8.75 kOhm rppd puts every
+main device's drain about 0.16 V up, alike in the reference, the replica and the outputs at every
+corner, and the code switches the segments' cascode gates. With fingers of 1 um by 0.5 um, vbn fell to
+0.245 V at `ff` and 105 C, the reference's cascode had only 84 mV across it, its source sat 22 mV below the
+outputs', and Icp times R1 rose 2.3 %. The fingers are now 0.5 um by 1 um, which lifts vbn by 80 mV and
+leaves 10 mV between them. The `pump_static` bench (schematic) prints `icp_r1_v` =
+1.672, 1.666 and 1.674 V at `tt`, `ss_hot` and `ff_cold`, 1.663 V at `ss` and -40 C and 1.702 V at `ff`
+and 105 C.

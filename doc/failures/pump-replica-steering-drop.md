@@ -14,4 +14,4 @@ the saturation edge is worth about 0.6 % of current.
 ## Fix
 
 The replica has a seventh of xmdnc held on between mid and its cascodes. The bench prints
-`mismatch_pct` = 0.031 at `tt`.
+`mismatch_pct` = 0.022 at `tt` and 0.117 at `ss_hot`.
