@@ -7,8 +7,9 @@ xmfur2 fu_x rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=
 xmfux1 upbi fu_x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; clears the output on reset
 xmfuc2 upbi ref fu_b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; clock edge sets the output
 xmfux2 fu_b fu_x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; armed while x is high
-xmupin upi upbi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; up for the reset gate and upb
-xmupip upi upbi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; up for the reset gate and upb
+xmfuk upbi vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; 0.16 to 0.45 uA keeps upbi high while ref is low, so the flip-flop powers up cleared
+xmupin upi upbi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; buffers upbi for both output branches
+xmupip upi upbi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; buffers upbi for both output branches
 
 * down flip-flop
 xmfdr1 fd_a rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; off during reset
@@ -17,30 +18,45 @@ xmfdr2 fd_x rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=
 xmfdx1 dnbi fd_x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; clears the output on reset
 xmfdc2 dnbi fb fd_b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; clock edge sets the output
 xmfdx2 fd_b fd_x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; armed while x is high
-xmdnin dni dnbi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; down for the reset gate and dnb
-xmdnip dni dnbi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; down for the reset gate and dnb
+xmfdk dnbi vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; 0.16 to 0.45 uA keeps dnbi high while fb is low, so the flip-flop powers up cleared
+xmdnin dni dnbi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; buffers dnbi for both output branches
+xmdnip dni dnbi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; buffers dnbi for both output branches
 
 * reset
+* each pmos stack is split in two with the inputs in swapped order, so upbi and dnbi see the same load
+* and reach rst through the same devices whichever arrives last
 xmrgn1 rst upbi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; reset gate, and of up and down
 xmrgn2 rst dnbi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; reset gate, and of up and down
-xmrgp1 rst upbi rg_s vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; reset gate, and of up and down
-xmrgp2 rg_s dnbi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; reset gate, and of up and down
+xmrgp1 rst upbi rg_a vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; half stack, up on the output side
+xmrgp2 rg_a dnbi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; half stack, down on the supply side
+xmrgp3 rst dnbi rg_b vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; half stack, down on the output side
+xmrgp4 rg_b upbi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; half stack, up on the supply side
 
 * up outputs
-xmtgun upbi vdd upt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; matches the delay of xmupin
-xmtgup upbi vss upt vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; matches the delay of xmupin
-xmupon up upt vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 ; up driver, sized with dn for equal charge at zero offset
-xmupop up upt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; up driver, sized with dn for equal charge at zero offset
-xmupbon upb upi vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 ; upb driver, same as up
-xmupbop upb upi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; upb driver, same as up
+* up and upb, dn and dnb leave through the same devices, and each output carries the gates of one pump
+* switch of each type, its own and a dummy of the other side's, so the four edges see the same load
+xmup1n upt upi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; inverter toward up, fan-out of about three
+xmup1p upt upi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; inverter toward up, fan-out of about three
+xmuptgn upi vdd upbt vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; pass gate toward upb, as slow as the inverter
+xmuptgp upi vss upbt vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pass gate toward upb, as slow as the inverter
+xmupon up upt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; output driver, all four alike
+xmupop up upt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; output driver, p/n of 2.5 sets the up against down charge
+xmupbon upb upbt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; output driver, all four alike
+xmupbop upb upbt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; output driver, p/n of 2.5 sets the up against down charge
+xmupd up vss vss vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2e-12 ad=1.9e-12 ps=1.64e-05 pd=1.38e-05 ; dummy of the pump's down switch on dn
+xmupbd upb vss vss vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2e-12 ad=1.9e-12 ps=1.64e-05 pd=1.38e-05 ; dummy of the pump's down switch on dnb
 
 * down outputs
-xmtgdn dnbi vdd dnt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; matches the delay of xmdnin
-xmtgdp dnbi vss dnt vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; matches the delay of xmdnin
-xmdnon dn dnt vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 ; dn driver, half the gate load of up
-xmdnop dn dnt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; dn driver, half the gate load of up
-xmdnbon dnb dni vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 ; dnb driver, same as dn
-xmdnbop dnb dni vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; dnb driver, same as dn
+xmdn1n dnt dni vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; inverter toward dn, fan-out of about three
+xmdn1p dnt dni vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; inverter toward dn, fan-out of about three
+xmdntgn dni vdd dnbt vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; pass gate toward dnb, as slow as the inverter
+xmdntgp dni vss dnbt vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pass gate toward dnb, as slow as the inverter
+xmdnon dn dnt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; output driver, all four alike
+xmdnop dn dnt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; output driver, p/n of 2.5 sets the up against down charge
+xmdnbon dnb dnbt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; output driver, all four alike
+xmdnbop dnb dnbt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; output driver, p/n of 2.5 sets the up against down charge
+xmdnd dn vdd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4e-12 ad=3.8e-12 ps=2.84e-05 pd=2.38e-05 ; dummy of the pump's up switch on up
+xmdnbd dnb vdd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4e-12 ad=3.8e-12 ps=2.84e-05 pd=2.38e-05 ; dummy of the pump's up switch on upb
 
 * window detector
 * the delay lines load rppd with a gate capacitor rather than cap_cmim because the oxide corner
