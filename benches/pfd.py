@@ -1,43 +1,19 @@
+import sys
+
 import numpy as np
 
 from measure import MeasureError, average, crossings, window
-from spice import corner_value, simulate, write_vectors
+from pump import PERIOD, REF_EDGE, RELEASE, feedback_guess, loop_circuit
+from spice import SimulationError, corner_value, simulate, write_vectors
 
-PERIOD = 4e-9
-EDGE = 50e-12
-FIRST_EDGE = 1e-9
-OFFSETS_PS = (-300, -200, 0, 200, 300)
-SETTLED = 4 * PERIOD
-STOP = 10 * PERIOD
-NOMINAL_ICP = 360e-6
-
-CELL = """
-vdd{n} vdd{n} 0 {vdd}
-vref{n} ref_source{n} 0 pulse(0 {vdd} {first:g} {edge:g} {edge:g} {width:.6g} {period:g})
-rref{n} ref_source{n} ref{n} 50
-vfb{n} fb_source{n} 0 pulse(0 {vdd} {fb_delay:.6g} {edge:g} {edge:g} {width:.6g} {period:g})
-rfb{n} fb_source{n} fb{n} 50
-xpfd{n} ref{n} fb{n} up{n} upb{n} dn{n} dnb{n} phase_ok{n} vdd{n} 0 pfd
-* input of the synchronising flip-flop in the logic
-cok{n} phase_ok{n} 0 5f
-xpump{n} up{n} upb{n} dn{n} dnb{n} cp{n} preset vpre icp_low icp_low icp_high icp_low iref{n} vdd 0 pump
-xfilter{n} cp{n} vctrl{n} 0 loop_filter
-vctrl{n} vctrl{n} 0 0.6
-* iref as bias makes it, the bandgap voltage over an rppd
-vsense{n} bandgap sense{n} 0
-xrref{n} sense{n} 0 0 rppd w=1u l=116.5u
-firef{n} vcc iref{n} vsense{n} 1
-"""
-
-SHARED = """
-vdd vdd 0 {vdd}
-vcc vcc 0 {vcc}
-vbandgap bandgap 0 0.6
-vpre vpre 0 0.6
-vlow icp_low 0 0
-vhigh icp_high 0 {vdd}
-vpreset preset 0 0
-"""
+# fb less ref in ps, a segment of cycles each; the first segment lets the loop settle and gives the pulses
+SEGMENTS_PS = (0, -300, -200, 200, 300)
+CYCLES = 3
+VCTRL = 0.6
+STEP = 5e-12
+OFFSET_TOLERANCE = 2e-12
+# phase_ok is read a quarter period after the reference edge, once both edges of the cycle are past
+SAMPLE_DELAY = PERIOD / 4
 
 
 def level(time, values, samples, threshold):
@@ -95,6 +71,18 @@ def skew(first, second):
     return float(np.mean([edge - second[np.argmin(np.abs(second - edge))] for edge in first]))
 
 
+def width_difference(first_pulses, second_pulses):
+    """Mean width of the first pulses less that of the second."""
+    first_pulses = np.asarray(first_pulses, dtype=float)
+    second_pulses = np.asarray(second_pulses, dtype=float)
+    if first_pulses.size == 0 or second_pulses.size == 0 or first_pulses.ndim != 2 or second_pulses.ndim != 2:
+        raise MeasureError("no pulses to compare")
+    widths = [np.diff(train, axis=1) for train in (first_pulses, second_pulses)]
+    if min(width.min() for width in widths) <= 0:
+        raise MeasureError("a pulse ends before it starts")
+    return float(widths[0].mean() - widths[1].mean())
+
+
 def worst(*values):
     """Value of largest magnitude, sign kept."""
     if not values:
@@ -102,56 +90,98 @@ def worst(*values):
     return max(values, key=abs)
 
 
+def reference_wave(feedback_edges, offsets, vdd, pin_delay):
+    """PWL of a reference whose rising edge k reaches the pin offsets[k] ahead of feedback edge k."""
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if feedback_edges.shape != offsets.shape or feedback_edges.size == 0:
+        raise MeasureError("feedback edges and offsets differ in count")
+    points = [(0.0, 0.0)]
+    for edge, offset in zip(feedback_edges, offsets):
+        rise = edge - offset - pin_delay
+        fall = rise + PERIOD / 2
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd),
+                   (fall + REF_EDGE / 2, 0.0)]
+    times = [time for time, _ in points]
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("reference edges overlap")
+    return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
+
+
 def main():
     vdd = corner_value("vdd")
     vcc = corner_value("vcc")
-    width = PERIOD / 2 - EDGE
-    common = {"vdd": f"{vdd:g}", "edge": EDGE, "width": width, "period": PERIOD}
-    circuit = SHARED.format(vdd=f"{vdd:g}", vcc=f"{vcc:g}")
-    for n, offset in enumerate(OFFSETS_PS):
-        circuit += CELL.format(n=n, first=FIRST_EDGE, fb_delay=FIRST_EDGE + offset * 1e-12, **common)
+    half = vdd / 2
+    cpu = 0.0
 
-    middle = OFFSETS_PS.index(0)
-    vectors = [f"v(ref{middle})"] + [f"v(phase_ok{n})" for n in range(len(OFFSETS_PS))]
-    vectors += [f"v({name}{middle})" for name in ("up", "upb", "dn", "dnb")]
-    vectors += [f"i(vdd{middle})", f"i(vctrl{middle})"]
-    control = f"tran 2p {STOP:g}\n" + write_vectors("pfd.txt", vectors)
-    result = simulate("pfd", circuit, control)
+    # first feedback edge, and the delay from the ref source to the pin, with the reference far from fb
+    probe_ref = feedback_guess() + PERIOD / 2
+    probe = loop_circuit(vdd, vcc, VCTRL, reference=f"pwl(0 0 {probe_ref - REF_EDGE / 2:.6e} 0 "
+                                                    f"{probe_ref + REF_EDGE / 2:.6e} {vdd:g})")
+    result = simulate("pfd_probe", probe, f"tran {STEP:g} {probe_ref + 0.5e-9:.6e}\n"
+                      + write_vectors("pfd_probe.txt", ["v(ref)", "v(fb)"]))
+    cpu += result.cpu_s
+    waves = result.waves("pfd_probe.txt")
+    fb_first = window(crossings(waves["time"], waves["v(fb)"], half, "rise"), RELEASE)
+    ref_first = crossings(waves["time"], waves["v(ref)"], half, "rise")
+    if fb_first.size == 0 or ref_first.size != 1:
+        raise MeasureError("the probe run gave no feedback edge or no single reference edge")
+    pin_delay = ref_first[0] - probe_ref
+
+    # every offset in turn
+    offsets = np.repeat(np.array(SEGMENTS_PS) * 1e-12, CYCLES)
+    fb_edges = fb_first[0] + PERIOD * np.arange(offsets.size)
+    stop = fb_edges[-1] + PERIOD / 2
+    circuit = loop_circuit(vdd, vcc, VCTRL, reference=reference_wave(fb_edges, offsets, vdd, pin_delay))
+    vectors = ["v(ref)", "v(fb)", "v(phase_ok)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vpfd)"]
+    result = simulate("pfd", circuit, f"tran {STEP:g} {stop:.6e}\n" + write_vectors("pfd.txt", vectors))
+    cpu += result.cpu_s
     waves = result.waves("pfd.txt")
     time = waves["time"]
-    half = vdd / 2
 
-    # phase_ok is read just before each reference edge, once the edges of the cycle are past
-    ref_rises = window(crossings(time, waves[f"v(ref{middle})"], half, "rise"), SETTLED)
-    samples = ref_rises[1:] - 0.1e-9
-    for n, offset in enumerate(OFFSETS_PS):
+    ref_rises = window(crossings(time, waves["v(ref)"], half, "rise"), RELEASE)
+    fb_rises = window(crossings(time, waves["v(fb)"], half, "rise"), RELEASE)
+    if ref_rises.size != offsets.size or fb_rises.size < offsets.size:
+        raise MeasureError(f"{ref_rises.size} reference and {fb_rises.size} feedback edges for {offsets.size} cycles")
+    achieved = fb_rises[:offsets.size] - ref_rises
+    if np.max(np.abs(achieved - offsets)) > OFFSET_TOLERANCE:
+        raise MeasureError(f"an offset missed its aim by {np.max(np.abs(achieved - offsets)) * 1e12:.1f} ps")
+
+    # the first cycle of each segment is left out
+    for index, offset in enumerate(SEGMENTS_PS):
         if offset == 0:
             continue
+        cycles = ref_rises[index * CYCLES + 1:(index + 1) * CYCLES]
         name = f"phase_ok_{'m' if offset < 0 else 'p'}{abs(offset)}"
-        print(f"{name} = {level(time, waves[f'v(phase_ok{n})'], samples, half)}")
+        print(f"{name} = {level(time, waves['v(phase_ok)'], cycles + SAMPLE_DELAY, half)}")
 
+    zero = SEGMENTS_PS.index(0)
+    start = ref_rises[zero * CYCLES + 1] - PERIOD / 4
+    end = ref_rises[(zero + 1) * CYCLES - 1] + PERIOD * 3 / 4
     edges = {}
     for name in ("up", "upb", "dn", "dnb"):
-        values = waves[f"v({name}{middle})"]
-        edges[name] = (crossings(time, values, half, "rise"), crossings(time, values, half, "fall"))
+        values = waves[f"v({name})"]
+        edges[name] = (window(crossings(time, values, half, "rise"), start, end),
+                       window(crossings(time, values, half, "fall"), start, end))
     # the pump switches to cp on the falling edge of upb and the rising edge of dn
-    up_pulses = pulses(edges["upb"][1], edges["upb"][0], SETTLED)
-    dn_pulses = pulses(*edges["dn"], SETTLED)
-    on_skew = skew(window(edges["upb"][1], SETTLED), window(edges["dn"][0], SETTLED))
-    off_skew = skew(window(edges["upb"][0], SETTLED), window(edges["dn"][1], SETTLED))
-
-    stop = SETTLED + int((STOP - SETTLED) / PERIOD) * PERIOD
-    supply = -average(time, waves[f"i(vdd{middle})"], SETTLED, stop)
-    # the vctrl source takes what the pump puts into the filter, so a net up charge at zero offset
-    # means the loop settles with fb leading, which is a negative offset
-    charge = average(time, waves[f"i(vctrl{middle})"], SETTLED, stop) * PERIOD
+    up_pulses = pulses(edges["upb"][1], edges["upb"][0], start)
+    dn_pulses = pulses(*edges["dn"], start)
+    on_skew = skew(edges["upb"][1], edges["dn"][0])
+    off_skew = skew(edges["upb"][0], edges["dn"][1])
+    supply = average(time, waves["i(vpfd)"], start, start + 2 * PERIOD)
 
     print(f"reset_ps = {overlap(up_pulses, dn_pulses) * 1e12:.1f}")
+    print(f"on_skew_ps = {on_skew * 1e12:.1f}")
+    print(f"off_skew_ps = {off_skew * 1e12:.1f}")
     print(f"up_dn_skew_ps = {abs(worst(on_skew, off_skew)) * 1e12:.1f}")
-    print(f"static_offset_ps = {-charge / NOMINAL_ICP * 1e12:.2f}")
+    # the pump's charge follows the widths, so a skew that moves both edges alike costs nothing
+    print(f"width_skew_ps = {width_difference(up_pulses, dn_pulses) * 1e12:.1f}")
     print(f"supply_ua = {supply * 1e6:.1f}")
-    print(f"cpu_s = {result.cpu_s:.2f}")
+    print(f"cpu_s = {cpu:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (MeasureError, SimulationError) as error:
+        sys.exit(f"pfd: {error}")

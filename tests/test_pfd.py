@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError
-from pfd import level, overlap, pulses, skew, worst
+from measure import MeasureError, crossings
+from pfd import level, overlap, pulses, reference_wave, skew, width_difference, worst
 
 TIME = np.linspace(0, 20e-9, 20001)
 
@@ -75,3 +75,36 @@ def test_worst_keeps_the_larger_magnitude_in_either_order():
     assert worst(7e-12, 3e-12) == 7e-12
     with pytest.raises(MeasureError):
         worst()
+
+
+def test_reference_wave_places_each_edge_ahead_of_its_feedback_edge():
+    wave = reference_wave([10e-9, 14e-9], [0.0, -300e-12], 1.2, 2e-12)
+    numbers = [float(word) for word in wave[len("pwl("):-1].split()]
+    time, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    rises = crossings(time, values, 0.6, "rise")
+    # a feedback edge 300 ps early needs the reference 300 ps later, and the pin delay is taken off
+    assert rises == pytest.approx([10e-9 - 2e-12, 14.3e-9 - 2e-12], abs=1e-16)
+    assert crossings(time, values, 0.6, "fall") == pytest.approx(rises + 2e-9, abs=1e-16)
+
+
+def test_reference_wave_fails_on_bad_edges():
+    with pytest.raises(MeasureError):
+        reference_wave([10e-9, 14e-9], [0.0], 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        reference_wave([10e-9, 14e-9], [0.0, 3e-9], 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        reference_wave([], [], 1.2, 0.0)
+
+
+def test_width_difference_keeps_its_sign():
+    up = np.array([[1.00e-9, 1.16e-9], [5.00e-9, 5.16e-9]])
+    down = np.array([[1.02e-9, 1.15e-9], [5.02e-9, 5.15e-9]])
+    assert width_difference(up, down) == pytest.approx(30e-12)
+    assert width_difference(down, up) == pytest.approx(-30e-12)
+
+
+def test_width_difference_of_bad_pulses_fails():
+    with pytest.raises(MeasureError):
+        width_difference(np.empty((0, 2)), np.array([[1e-9, 2e-9]]))
+    with pytest.raises(MeasureError):
+        width_difference(np.array([[2e-9, 1e-9]]), np.array([[1e-9, 2e-9]]))
