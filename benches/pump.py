@@ -357,7 +357,7 @@ class Bench:
             kvco, lock = gain_and_lock([run[2] for run in runs], [run[0] for run in runs])
         if not VCTRL_LOW <= lock <= VCTRL_HIGH:
             raise MeasureError(f"the lock point {lock:.3f} V lies outside the vctrl working range")
-        return kvco, lock, runs
+        return kvco, lock
 
     def loop(self, circuit, ref_source):
         """One run with the first reference edge of the source at ref_source: offset, charge and vctrl ripple."""
@@ -395,7 +395,6 @@ class Bench:
         return {
             "source": ref_source,
             "offset": float(np.mean(offsets)),
-            "offset_spread": float(np.ptp(offsets)),
             "charge": float(np.mean(cycle)),
             "charge_spread": float(np.ptp(cycle)),
             "ripple": fundamental(time, waves["v(vctrl)"], PERIOD, measured[0] - PERIOD / 2, CHARGE_CYCLES),
@@ -445,7 +444,7 @@ class Bench:
 def main():
     bench = Bench()
     band, code, f_middle = bench.choose_band()
-    kvco, lock, gain_runs = bench.gain(band, code, f_middle)
+    kvco, lock = bench.gain(band, code, f_middle)
     root, nearest, runs = bench.search(band, lock)
     print(f"band = {band}")
     print(f"code = {code}")
