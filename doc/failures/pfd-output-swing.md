@@ -15,5 +15,5 @@ than the 110 to 150 ps of the reset pulse and the pulses were cut off before the
 ## Fix
 
 A 2u/4u buffer after each flip-flop feeds an inverter and a pass gate of 2u/4u, which drive 4u/10u output
-drivers. Every output swings rail to rail at every corner. The PFD draws 193 uA at `tt` instead of 139 uA
+drivers. Every output swings rail to rail at every corner. The PFD draws 196 uA at `tt` instead of 139 uA
 (`pfd` bench, schematic).
