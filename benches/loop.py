@@ -1,70 +1,402 @@
-import sys
+import os
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
 import measure
 from spice import SimulationError, corner_value, simulate, write_vectors
 
+ROOT = Path(__file__).resolve().parents[1]
+TOP_FILE = ROOT / "analog" / "pll_top.sp"
+
 FREF = 250e6
 DIVISION = 32
 PERIOD = 1 / FREF
 TARGET = DIVISION * FREF
 STEPS_PER_CYCLE = 50
-RELEASE = 10e-9
+STEP = 1 / (1.1 * TARGET * STEPS_PER_CYCLE)
 WINDOW_CYCLES = 10
 START_ERROR_LIMIT = 5e6
+SEARCH_TOLERANCE = 0.5e6
 
-LOGIC_INPUTS = ["en", "pre_sel0", "pre_sel1", "preset", "band0", "band1", "band2", "band3",
-                "code0", "code1", "code2", "code3", "code4", "icp0", "icp1", "icp2", "icp3"]
-TOP_PORTS = ("ref por_n div_rstb en pre_sel0 pre_sel1 preset band0 band1 band2 band3 code0 code1 code2 code3 code4 "
-             "icp0 icp1 icp2 icp3 wck_p wck_n i_p i_n q_p q_n fb clk_ctl clk_cnt phase_ok swing_lo swing_hi "
-             "vctrl vcc vdd 0")
+# the loop has stopped moving when the mean error of the last ten cycles lies within 0.5 ps of that of
+# the ten before, a quarter of the wander that the specification allows
+DRIFT_LIMIT = 0.5e-12
 
+# pump code nearest the nominal 250 uA
+NOMINAL_ICP = 6
+
+# calibration, as the logic does it, with vctrl held at the preset
+PRESET_VCTRL = 0.6
+BANDS = 16
+CODES = 32
+FIRST_CODE = 16
+FIRST_BANDS = (4, 11)
+CALIBRATION_ROUNDS = 4
+
+# oscillator runs; every frequency is taken over the same window, in which the whole loop's
+# dividers are still held
+TANK_KICK = 0.05
+FREQUENCY_STOP = 5e-9
+FREQUENCY_WINDOW = 2.5e-9
+SWING_STOP = 17.5e-9
+SWING_SAMPLES = (6e-9, 11.5e-9, 17e-9)
+SWING_AVERAGE = 1e-9
+VCTRL_PROBE_STEP = 0.1
+
+# whole loop
+RELEASE = FREQUENCY_STOP
+FIRST_EDGE_WAIT = 3.5e-9
+OPEN_LOOP_TRIES = 3
+
+# the op's first Newton pass can meet a singular matrix at an internal node of a device model, after
+# which ngspice goes on with gmin stepping; an op that fails for good still stops the run
+OP_RETRY = (r"singular matrix:\s+check node",)
+
+SUPPLIES = ("vcc", "vdd", "vss")
+LOGIC_INPUTS = ("en", "pre_sel0", "pre_sel1", "preset", "band0", "band1", "band2", "band3",
+                "code0", "code1", "code2", "code3", "code4", "icp0", "icp1", "icp2", "icp3")
+RESETS = ("por_n", "div_rstb")
+PHY_LOADS = ("wck_p", "wck_n", "i_p", "i_n", "q_p", "q_n")
+LOGIC_LOADS = ("clk_ctl", "clk_cnt", "phase_ok", "swing_lo", "swing_hi")
+BENCH_NETS = set(SUPPLIES) | set(LOGIC_INPUTS) | set(RESETS) | set(PHY_LOADS) | set(LOGIC_LOADS) | {
+    "ref", "fb", "vctrl"}
+
+# the oscillator runs keep the bias, tank, divider chain, feedback divider and filter of pll_top
+OSCILLATOR_DROPS = ("xpfd", "xpump", "xcntdiv", "xctldiv", "xlo", "xhi")
+FILTER_NODES = ("xtop.cp", "xtop.xfilter.zero", "vctrl")
+DETECTOR = {"pk": "xtop.pk", "th_lo": "xtop.th_lo", "hold": "xtop.xtank.xpeak.hold"}
+TANK = ("xtop.tank_p", "xtop.tank_n")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def solver():
+    """Linear solver of the transient runs, klu unless LOOP_SOLVER says sparse."""
+    name = os.environ.get("LOOP_SOLVER", "klu")
+    if name not in ("klu", "sparse"):
+        raise SimulationError(f"LOOP_SOLVER must be klu or sparse, not {name}")
+    return name
+
+
+# netlist text
+
+def joined_lines(text):
+    """Element and dot lines of a SPICE text, continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subckt(path, name, parameters=True):
+    """Ports and element lines of one subcircuit; with parameters false, one that takes parameters fails."""
+    lines = joined_lines(Path(path).read_text())
+    for start, line in enumerate(lines):
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name.lower():
+            break
+    else:
+        raise NetlistError(f"no subcircuit {name} in {Path(path).name}")
+    ports = [token for token in lines[start].split()[2:] if "=" not in token]
+    if not parameters and len(ports) < len(lines[start].split()) - 2:
+        raise NetlistError(f"{name} takes parameters")
+    elements = []
+    for line in lines[start + 1:]:
+        keyword = line.split()[0].lower()
+        if keyword == ".ends":
+            return ports, elements
+        if keyword == ".subckt":
+            raise NetlistError(f"{name}: a subcircuit inside the subcircuit")
+        elements.append(line)
+    raise NetlistError(f"subcircuit {name} has no .ends")
+
+
+def element_name(line):
+    return line.split()[0].lower()
+
+
+def element_nets(line):
+    tokens = [token for token in line.split() if "=" not in token]
+    kind = tokens[0][0].lower()
+    if kind == "x" and len(tokens) >= 3:
+        return tokens[1:-1]
+    if kind in "rclvi" and len(tokens) >= 4:
+        return tokens[1:3]
+    raise NetlistError(f"cannot read the nets of '{line}'")
+
+
+def rewired(line, mapping):
+    tokens = line.split()
+    count = len(element_nets(line))
+    return " ".join([tokens[0]] + [mapping.get(net, net) for net in tokens[1:count + 1]] + tokens[count + 1:])
+
+
+def derived_subckt(path, name, new_name, drop=(), rewire=None, extra=(), supplies=SUPPLIES):
+    """A copy of subcircuit name with instances dropped or rewired and lines added.
+
+    A net that a dropped instance shared with what is left gets 1 GOhm to the ground port, so that
+    no node is left without a DC path."""
+    ports, elements = read_subckt(path, name)
+    names = [element_name(line) for line in elements]
+    rewire = {key.lower(): value for key, value in (rewire or {}).items()}
+    unknown = sorted(({item.lower() for item in drop} | set(rewire)) - set(names))
+    if unknown:
+        raise NetlistError(f"{name} holds no instance {', '.join(unknown)}")
+    if supplies[-1] not in ports:
+        raise NetlistError(f"{name} has no ground port {supplies[-1]}")
+
+    dropped = [line for line in elements if element_name(line) in {item.lower() for item in drop}]
+    kept = [rewired(line, rewire.get(element_name(line), {})) for line in elements if line not in dropped]
+    used = set(ports)
+    for line in kept + list(extra):
+        if not line.startswith("."):
+            used.update(element_nets(line))
+    orphans = sorted({net for line in dropped for net in element_nets(line)} & used - set(supplies))
+    ties = [f"r_tie_{net} {net} {supplies[-1]} 1g" for net in orphans]
+    return "\n".join([f".subckt {new_name} {' '.join(ports)}", *kept, *extra, *ties, f".ends {new_name}"])
+
+
+def inlined(path, name, instances):
+    """Element lines of subcircuit name with the given instances replaced by their own elements."""
+    ports, elements = read_subckt(path, name)
+    top_nets = set(ports)
+    for line in elements:
+        if not line.startswith("."):
+            top_nets.update(element_nets(line))
+    wanted = {instance.lower() for instance in instances}
+    found = set()
+    flat = []
+    for line in elements:
+        if element_name(line) not in wanted:
+            flat.append(line)
+            continue
+        found.add(element_name(line))
+        if any("=" in token for token in line.split()):
+            raise NetlistError(f"{element_name(line)} passes parameters, which are not inlined")
+        nets = element_nets(line)
+        child = line.split()[len(nets) + 1]
+        child_ports, child_elements = read_subckt(path, child, parameters=False)
+        if len(child_ports) != len(nets):
+            raise NetlistError(f"{element_name(line)} connects {len(nets)} nets to {len(child_ports)} ports")
+        mapping = dict(zip(child_ports, nets))
+        for child_line in child_elements:
+            if child_line.startswith("."):
+                raise NetlistError(f"{child} holds {child_line.split()[0]}, which is not inlined")
+            inner = set(element_nets(child_line)) - set(child_ports)
+            clash = inner & top_nets
+            if clash:
+                raise NetlistError(f"net {', '.join(sorted(clash))} of {child} is also a net of {name}")
+            flat.append(rewired(child_line, mapping))
+    missing = sorted(wanted - found)
+    if missing:
+        raise NetlistError(f"{name} holds no instance {', '.join(missing)}")
+    return ports, flat
+
+
+# calibration by the logic's rules
+
+def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BANDS):
+    """Band whose frequency lies nearest target; the lower band on an exact tie.
+
+    frequency_of(band) must rise with band. Each guess comes from the two measured bands nearest
+    the target, with 1/f^2 taken as linear in the band (a binary-weighted bank), and the search
+    stops once two adjacent bands bracket the target."""
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            value = float(frequency_of(band))
+            if not np.isfinite(value) or value <= 0:
+                raise measure.MeasureError(f"band {band}: frequency {value} is not a frequency")
+            measured[band] = value
+            order = sorted(measured)
+            if np.any(np.diff([measured[b] for b in order]) <= 0):
+                raise measure.MeasureError("frequency does not rise with the band")
+        return measured[band]
+
+    for band in first:
+        frequency(band)
+    for _ in range(tries):
+        below = [b for b in measured if measured[b] <= target]
+        above = [b for b in measured if measured[b] > target]
+        if not above and bands - 1 in measured:
+            return bands - 1
+        if not below and 0 in measured:
+            return 0
+        if below and above and min(above) - max(below) == 1:
+            low, high = max(below), min(above)
+            return low if target - measured[low] <= measured[high] - target else high
+        low = max(below) if below else -1
+        high = min(above) if above else bands
+        if len(measured) == 1:
+            guess = low + 1 if below else high - 1
+        else:
+            nearest = sorted(measured, key=lambda b: abs(measured[b] - target))[:2]
+            (b0, f0), (b1, f1) = [(b, measured[b]) for b in sorted(nearest)]
+            estimate = b0 + (f0 ** -2 - target ** -2) / (f0 ** -2 - f1 ** -2) * (b1 - b0)
+            guess = int(np.floor(estimate))
+            if guess in measured or not low < guess < high:
+                guess += 1
+        frequency(int(np.clip(guess, low + 1, high - 1)))
+    raise measure.MeasureError("band search did not close")
+
+
+def lowest_code(margin_of, codes=CODES, first=FIRST_CODE, slope=None, tries=CODES):
+    """Lowest code whose detector margin (pk less th_lo) is not negative.
+
+    margin_of(code) must rise with code. The second guess steps from the first by slope (V a code)
+    where one is given, later guesses interpolate the two measured codes nearest a zero margin, and
+    the search stops once a failing code sits just below a passing one."""
+    measured = {}
+
+    def margin(code):
+        if code not in measured:
+            value = float(margin_of(code))
+            if not np.isfinite(value):
+                raise measure.MeasureError(f"code {code}: margin {value} is not a number")
+            measured[code] = value
+            order = sorted(measured)
+            if np.any(np.diff([measured[c] for c in order]) < 0):
+                raise measure.MeasureError("detector margin does not rise with the code")
+        return measured[code]
+
+    margin(first)
+    for _ in range(tries):
+        failing = [c for c in measured if measured[c] < 0]
+        passing = [c for c in measured if measured[c] >= 0]
+        if passing and min(passing) == 0:
+            return 0
+        if failing and max(failing) == codes - 1:
+            raise measure.MeasureError(f"no code reaches the low trip point, code {codes - 1} is "
+                                       f"{-measured[codes - 1] * 1e3:.1f} mV short")
+        if failing and passing and min(passing) - max(failing) == 1:
+            return min(passing)
+        low = max(failing) if failing else -1
+        high = min(passing) if passing else codes
+        if len(measured) == 1:
+            step = -measured[first] / slope if slope and slope > 0 else (4 if measured[first] < 0 else -4)
+            guess = first + (int(np.ceil(step)) if step > 0 else int(np.floor(step)))
+        else:
+            nearest = sorted(measured, key=lambda c: abs(measured[c]))[:2]
+            (c0, m0), (c1, m1) = [(c, measured[c]) for c in sorted(nearest)]
+            guess = int(np.ceil(c0 - m0 * (c1 - c0) / (m1 - m0))) if m1 != m0 else (high - 1 if passing else low + 1)
+        margin(int(np.clip(guess, low + 1, high - 1)))
+    raise measure.MeasureError("code search did not close")
+
+
+def calibrate(frequency_of, margin_of, target=TARGET, code=FIRST_CODE, slope_of=None, rounds=CALIBRATION_ROUNDS):
+    """Band and code by the logic's rules: the lowest code that passes the low trip point in the band,
+    and the band nearest the target at that code. The band is found first, then the code, and the band
+    is checked again at that code until neither moves. slope_of(band, code), where given, seeds the
+    code search with a margin step a code."""
+    band = nearest_band(lambda b: frequency_of(b, code), target)
+    for _ in range(rounds):
+        slope = slope_of(band, code) if slope_of else None
+        code = lowest_code(lambda c: margin_of(band, c), first=code, slope=slope)
+        moved = nearest_band(lambda b: frequency_of(b, code), target, first=(band,))
+        if moved == band:
+            return band, code
+        band = moved
+    raise measure.MeasureError(f"band and code still moving after {rounds} rounds")
+
+
+def settled_level(time, values, centres, width=SWING_AVERAGE):
+    """Final value of a single-pole approach, from three equally spaced window means (Aitken).
+
+    A trace that has stopped moving gives its last mean; one that grows or rings does not fit
+    the model and fails."""
+    time, values = measure.check_waveform(time, values)
+    centres = np.asarray(centres, dtype=float)
+    if centres.size != 3 or centres[1] <= centres[0] or not np.allclose(np.diff(centres), centres[1] - centres[0], rtol=1e-6, atol=0):
+        raise measure.MeasureError("three equally spaced sample times are needed")
+    means = [measure.average(time, values, centre - width / 2, centre + width / 2) for centre in centres]
+    first, second = means[1] - means[0], means[2] - means[1]
+    if abs(first) < 1e-5 and abs(second) < 1e-5:
+        return float(means[2])
+    ratio = second / first if first else np.inf
+    if not 0 <= ratio < 0.9:
+        raise measure.MeasureError(f"the detector is not settling as one pole (step ratio {ratio:.2f})")
+    return float(means[2] + second * ratio / (1 - ratio))
+
+
+# the bench around pll_top
 
 @dataclass
 class Loop:
-    top: str
-    includes: list
-    band: int
-    code: int
-    icp: int = 4
+    band: int = 0
+    code: int = 0
+    icp: int = NOMINAL_ICP
     pre_sel: int = 1
-    filter_nodes: list = field(default_factory=list)
+    top: str = "pll_top"
+    definitions: list = field(default_factory=list)
+    includes: list = field(default_factory=lambda: [TOP_FILE])
     initial: dict = field(default_factory=dict)
-    vectors: list = field(default_factory=list)
     cpu_s: float = 0.0
+    cpu_by_kind: dict = field(default_factory=dict)
+    runs: int = 0
+    points: dict = field(default_factory=dict)
+    rest: dict = None
 
-    def settings(self):
+    def settings(self, band=None, code=None):
+        band = self.band if band is None else band
+        code = self.code if code is None else code
         bits = {"en": 1, "preset": 0}
         for index in range(2):
             bits[f"pre_sel{index}"] = (self.pre_sel >> index) & 1
         for index in range(4):
-            bits[f"band{index}"] = (self.band >> index) & 1
+            bits[f"band{index}"] = (band >> index) & 1
         for index in range(5):
-            bits[f"code{index}"] = (self.code >> index) & 1
+            bits[f"code{index}"] = (code >> index) & 1
         for index in range(4):
             bits[f"icp{index}"] = (self.icp >> index) & 1
         return bits
 
-    def circuit(self, ref_edge=None, preload=None):
+    def circuit(self, top=None, definitions=None, band=None, code=None, ref_edge=None, release=RELEASE,
+                initial=None):
+        top = top or self.top
+        ports, _ = read_subckt(TOP_FILE, "pll_top")
+        unknown = sorted(set(ports) - BENCH_NETS)
+        if unknown:
+            raise NetlistError(f"pll_top port {', '.join(unknown)} has no place in the loop bench")
         lines = [f".include {path}" for path in self.includes]
+        lines += list(self.definitions if definitions is None else definitions)
+        lines += [".option method=trap"]
+        if solver() == "klu":
+            lines.append(".options klu")
         lines += [
-            ".option method=trap",
             "vvdd vdd 0 {vdd}",
             "vvcc vcc 0 {vcc}",
-            f"xtop {TOP_PORTS} {self.top}",
+            f"xtop {' '.join('0' if port == 'vss' else port for port in ports)} {top}",
         ]
 
         # logic inputs, static
-        for name, bit in self.settings().items():
+        for name, bit in self.settings(band, code).items():
             level = "{vdd}" if bit else "0"
             lines += [f"v_{name} {name}_drive 0 {level}", f"r_{name} {name}_drive {name} 1k"]
 
-        # divider reset release, both resets together
-        for reset in ("por_n", "div_rstb"):
-            lines += [f"v_{reset} {reset}_drive 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 50e-12:.6e} {{vdd}})",
-                      f"r_{reset} {reset}_drive {reset} 1k"]
+        # both resets released together, or held
+        for reset in RESETS:
+            if release is None:
+                lines.append(f"v_{reset} {reset}_drive 0 0")
+            else:
+                lines.append(f"v_{reset} {reset}_drive 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {{vdd}})")
+            lines.append(f"r_{reset} {reset}_drive {reset} 1k")
 
         # reference through 50 ohm, first edge placed by the caller
         if ref_edge is None:
@@ -75,81 +407,189 @@ class Loop:
         lines.append("r_ref ref_drive ref 50")
 
         # phy and logic loads
-        for net in ["wck_p", "wck_n", "i_p", "i_n", "q_p", "q_n"]:
-            lines.append(f"c_phy_{net} {net} 0 150f")
-        for net in ["clk_ctl", "clk_cnt", "phase_ok", "swing_lo", "swing_hi"]:
-            lines.append(f"c_logic_{net} {net} 0 5f")
+        lines += [f"c_phy_{net} {net} 0 150f" for net in PHY_LOADS]
+        lines += [f"c_logic_{net} {net} 0 5f" for net in LOGIC_LOADS]
 
-        initial = dict(self.initial)
-        if preload is not None:
-            initial.update({node: preload for node in self.filter_nodes})
+        initial = dict(self.initial if initial is None else initial)
         if initial:
             lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
         return "\n".join(lines)
 
-    def run(self, name, stop, fmax, **kwargs):
-        step = 1 / (fmax * STEPS_PER_CYCLE)
-        vectors = ["v(xtop.tank_p)", "v(xtop.tank_n)", "v(ref)", "v(fb)", "v(vctrl)", "i(vvdd)", "i(vvcc)"]
-        vectors += self.vectors
+    def spent(self, kind, cpu_s):
+        self.cpu_s += cpu_s
+        self.cpu_by_kind[kind] = self.cpu_by_kind.get(kind, 0.0) + cpu_s
+        self.runs += 1
+
+    def transient(self, name, stop, vectors, step=STEP, kind="loop", **kwargs):
         control = "\n".join([
             "save " + " ".join(vectors),
             f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
             write_vectors(f"{name}.dat", vectors),
         ])
-        result = simulate(name, self.circuit(**kwargs), control)
-        self.cpu_s += result.cpu_s
+        result = simulate(name, self.circuit(**kwargs), control, may_fail=OP_RETRY)
+        self.spent(kind, result.cpu_s)
         return result.waves(f"{name}.dat")
 
     def oscillator_frequency(self, waves, start, stop):
-        tank = waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"]
+        tank = waves[f"v({TANK[0]})"] - waves[f"v({TANK[1]})"]
         edges = measure.window(measure.crossings(waves["time"], tank, 0.0, "rise"), start, stop)
         return measure.frequency(edges)
 
+    def preload(self, vctrl):
+        return {node: vctrl for node in FILTER_NODES}
+
+    def kick(self):
+        vcc = corner_value("vcc")
+        return {TANK[0]: vcc + TANK_KICK / 2, TANK[1]: vcc - TANK_KICK / 2}
+
+    # oscillator runs: pll_top without the pfd, pump, comparators and the other two dividers, resets held
+
+    def oscillator_deck(self):
+        return [derived_subckt(TOP_FILE, "pll_top", "oscillator_top", drop=OSCILLATOR_DROPS)]
+
+    def detector_rest(self):
+        """pk, th_lo and the hold node at the operating point, for the detector preload.
+
+        The first point of a transient is taken rather than an op, which ignores the filter preload."""
+        vectors = [f"v({node})" for node in DETECTOR.values()]
+        waves = self.transient("oscillator_rest", 2 * STEP, vectors, kind="oscillator", top="oscillator_top",
+                               definitions=self.oscillator_deck(), release=None, initial=self.preload(PRESET_VCTRL))
+        return {name: float(waves[f"v({node})"][0]) for name, node in DETECTOR.items()}
+
+    def oscillator(self, band, code, vctrl=PRESET_VCTRL, swing=False):
+        """Frequency, differential peak swing and, with swing, the settled detector margin pk less th_lo
+        of one oscillator run.
+
+        For the margin, pk starts at th_lo and the hold node at the same distance above it as at rest,
+        so that the detector's slow poles (15 to 20 ns) start near the decision and a short run
+        resolves it."""
+        key = (band, code, round(vctrl, 6))
+        if key in self.points and (not swing or self.points[key][2] is not None):
+            return self.points[key]
+
+        initial = {**self.kick(), **self.preload(vctrl)}
+        vectors = [f"v({node})" for node in TANK]
+        stop = FREQUENCY_STOP
+        if swing:
+            if self.rest is None:
+                self.rest = self.detector_rest()
+            initial[DETECTOR["pk"]] = self.rest["th_lo"]
+            initial[DETECTOR["hold"]] = self.rest["th_lo"] + self.rest["hold"] - self.rest["pk"]
+            vectors += [f"v({DETECTOR['pk']})", f"v({DETECTOR['th_lo']})"]
+            stop = SWING_STOP
+        name = f"oscillator_b{band}_c{code}_{round(vctrl * 1e3)}mv"
+        waves = self.transient(name, stop, vectors, kind="oscillator", top="oscillator_top",
+                               definitions=self.oscillator_deck(),
+                               band=band, code=code, release=None, initial=initial)
+        frequency = self.oscillator_frequency(waves, FREQUENCY_STOP - FREQUENCY_WINDOW, FREQUENCY_STOP)
+        tank = waves[f"v({TANK[0]})"] - waves[f"v({TANK[1]})"]
+        late = (waves["time"] >= FREQUENCY_STOP - FREQUENCY_WINDOW) & (waves["time"] <= FREQUENCY_STOP)
+        peak = float(tank[late].max() - tank[late].min()) / 2
+        margin = None
+        if swing:
+            trace = waves[f"v({DETECTOR['pk']})"] - waves[f"v({DETECTOR['th_lo']})"]
+            try:
+                margin = settled_level(waves["time"], trace, SWING_SAMPLES)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{name}: {error}") from None
+        self.points[key] = (frequency, peak, margin)
+        return self.points[key]
+
+    def calibrate(self):
+        # pk follows one side's peak, half the differential swing, which grows about in proportion
+        # to the tail code
+        def slope(band, code):
+            return self.oscillator(band, code)[1] / 2 / code if code else None
+
+        self.band, self.code = calibrate(lambda band, code: self.oscillator(band, code)[0],
+                                         lambda band, code: self.oscillator(band, code, swing=True)[2],
+                                         slope_of=slope)
+        return self.band, self.code
+
+    def oscillator_vctrl(self, target=TARGET, tolerance=SEARCH_TOLERANCE / 2, tries=4):
+        """vctrl of the target in the oscillator runs at the calibrated codes, and the slope there."""
+        def run(_, vctrl):
+            return self.oscillator(self.band, self.code, vctrl)[0], None
+
+        start = self.oscillator(self.band, self.code, PRESET_VCTRL)[0]
+        probe = PRESET_VCTRL + np.copysign(VCTRL_PROBE_STEP, target - start)
+        (vctrl, _, _), _ = find_vctrl(run, (PRESET_VCTRL, probe), target, tolerance, tries)
+        points = [(key[2], value[0]) for key, value in self.points.items() if key[:2] == (self.band, self.code)]
+        if len(points) < 2:
+            raise LoopError("fewer than two oscillator runs for the tuning slope")
+        (v0, f0), (v1, f1) = sorted(sorted(points, key=lambda point: abs(point[1] - target))[:2])
+        return vctrl, (f1 - f0) / (v1 - v0)
+
+    # whole loop
+
     def open_loop(self, name, vctrl):
         """Filter preloaded to vctrl, reference held low: oscillator frequency and first feedback edge."""
-        waves = self.run(name, RELEASE + 8e-9, TARGET * 1.1, preload=vctrl)
-        frequency = self.oscillator_frequency(waves, RELEASE - 4e-9, RELEASE)
+        vectors = [f"v({node})" for node in TANK] + ["v(fb)"]
+        initial = {**self.initial, **self.kick(), **self.preload(vctrl)}
+        waves = self.transient(name, RELEASE + FIRST_EDGE_WAIT, vectors, kind="search", initial=initial)
+        frequency = self.oscillator_frequency(waves, RELEASE - FREQUENCY_WINDOW, RELEASE)
         fb_edges = measure.window(measure.crossings(waves["time"], waves["v(fb)"], corner_value("vdd") / 2), RELEASE)
         if fb_edges.size == 0:
-            raise SimulationError(f"{name}: no feedback edge within 8 ns of the divider release")
+            raise SimulationError(f"{name}: no feedback edge within {FIRST_EDGE_WAIT * 1e9:.1f} ns of the release")
         return frequency, float(fb_edges[0])
 
-    def find_vctrl(self, target=TARGET, guesses=(0.5, 0.7), tolerance=0.5e6, tries=5):
-        """Secant search on the preloaded vctrl. The forced vctrl of an ideal source would hold the
-        varactors' source and drain at an AC ground, which the loop filter does not."""
-        points = []
-        vctrl = guesses[0]
-        for attempt in range(tries):
-            frequency, first_fb = self.open_loop(f"open{attempt}", vctrl)
-            points.append((vctrl, frequency, first_fb))
-            if abs(frequency - target) < tolerance:
-                break
-            if len(points) == 1:
+    def start_in_lock(self):
+        """Band and code by the logic's rules, then the vctrl of the target: first from oscillator runs,
+        then checked and refined on the whole loop, which also gives the first feedback edge."""
+        self.calibrate()
+        guess, slope = self.oscillator_vctrl()
+        (vctrl, frequency, first_fb), tries = find_vctrl(lambda attempt, v: self.open_loop(f"open{attempt}", v),
+                                                         (guess,), slope=slope)
+        report = {
+            "band": self.band,
+            "code": self.code,
+            "icp": self.icp,
+            "vctrl_start_v": vctrl,
+            "start_error_mhz": (frequency - TARGET) / 1e6,
+            "oscillator_runs": len(self.points),
+            "search_runs": tries,
+        }
+        return report, vctrl, frequency, first_fb
+
+    def closed_loop(self, name, vctrl, ref_edge, stop, vectors=(), **kwargs):
+        vectors = [f"v({node})" for node in TANK] + ["v(ref)", "v(fb)", "v(vctrl)", "i(vvdd)", "i(vvcc)", *vectors]
+        initial = {**self.initial, **self.kick(), **self.preload(vctrl)}
+        return self.transient(name, stop, vectors, ref_edge=ref_edge, initial=initial, **kwargs)
+
+
+def find_vctrl(open_loop, guesses, target=TARGET, tolerance=SEARCH_TOLERANCE, tries=OPEN_LOOP_TRIES, slope=None):
+    """Secant search on the preloaded vctrl, open_loop(attempt, vctrl) giving (frequency, first feedback edge).
+
+    Starts from guesses[0] and, if given, steps with slope (Hz/V) rather than a second guess. Returns
+    the try nearest the target and the number of tries."""
+    points = []
+    vctrl = guesses[0]
+    for attempt in range(tries):
+        frequency, first_fb = open_loop(attempt, vctrl)
+        points.append((vctrl, frequency, first_fb))
+        if abs(frequency - target) < tolerance:
+            break
+        if len(points) == 1:
+            if slope:
+                vctrl = vctrl + (target - frequency) / slope
+            elif len(guesses) > 1:
                 vctrl = guesses[1]
-                continue
+            else:
+                raise LoopError("a second guess or a slope is needed")
+        else:
             (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
             if f1 == f0:
-                raise SimulationError("oscillator frequency does not move with vctrl")
-            vctrl = float(np.clip(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.2, 1.0))
-        return min(points, key=lambda point: abs(point[1] - target)), len(points)
+                raise LoopError("oscillator frequency does not move with vctrl")
+            vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        vctrl = float(np.clip(vctrl, 0.2, 1.0))
+    return min(points, key=lambda point: abs(point[1] - target)), len(points)
 
-    def settle(self, phase_step=20e-12, settle=300e-9):
-        (vctrl, start_frequency, first_fb), runs = self.find_vctrl()
-        report = {
-            "vctrl_start_v": vctrl,
-            "start_error_mhz": (start_frequency - TARGET) / 1e6,
-            "search_runs": runs,
-        }
-        if abs(start_frequency - TARGET) > START_ERROR_LIMIT:
-            print_figures(report)
-            sys.exit(f"starting frequency error {report['start_error_mhz']:.2f} MHz exceeds 5 MHz")
 
-        # the loop, reference leading the first feedback edge
-        ref_edge = first_fb - phase_step
-        stop = ref_edge + settle + PERIOD / 2
-        waves = self.run("loop", stop, TARGET * 1.1, ref_edge=ref_edge, preload=vctrl)
-        report.update(lock_figures(waves, stop, corner_value("vdd"), corner_value("vcc")))
-        return report, waves
+def check_start(frequency, target=TARGET, limit=START_ERROR_LIMIT):
+    error = frequency - target
+    if not np.isfinite(error) or abs(error) > limit:
+        raise LoopError(f"starting frequency error {error / 1e6:.2f} MHz exceeds {limit / 1e6:.0f} MHz")
+    return error
 
 
 def comparator_states(*instances):
@@ -162,13 +602,20 @@ def comparator_states(*instances):
     return states
 
 
-def lock_figures(waves, stop, vdd, vcc, cycles=WINDOW_CYCLES):
+def window_edges(waves, stop, vdd, cycles=WINDOW_CYCLES):
+    """Reference edges of the last `cycles` cycles before stop, and the phase errors there."""
     time = waves["time"]
     ref_edges = measure.crossings(time, waves["v(ref)"], vdd / 2)
     ref_edges = ref_edges[ref_edges <= stop - PERIOD / 2]
     fb_edges = measure.crossings(time, waves["v(fb)"], vdd / 2)
     if ref_edges.size < cycles + 2:
         raise measure.MeasureError("too few reference edges for the settled window")
+    return ref_edges, fb_edges
+
+
+def lock_figures(waves, stop, vdd, vcc, cycles=WINDOW_CYCLES):
+    time = waves["time"]
+    ref_edges, fb_edges = window_edges(waves, stop, vdd, cycles)
     window_ref = ref_edges[-(cycles + 1):]
     errors = measure.phase_errors(window_ref, fb_edges)
     window_fb = window_ref + errors
@@ -186,6 +633,50 @@ def lock_figures(waves, stop, vdd, vcc, cycles=WINDOW_CYCLES):
         "power_mw": power * 1e3,
         "vctrl_end_v": measure.average(time, waves["v(vctrl)"], start, end),
     }
+
+
+def drift(errors, cycles=WINDOW_CYCLES):
+    """Mean phase error of the last `cycles` cycles less that of the `cycles` before them."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 * cycles:
+        raise measure.MeasureError(f"{errors.size} phase errors, {2 * cycles} are needed for the drift")
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a phase error is not finite")
+    return float(np.mean(errors[-cycles:]) - np.mean(errors[-2 * cycles:-cycles]))
+
+
+def check_settled(errors, limit=DRIFT_LIMIT, cycles=WINDOW_CYCLES):
+    moving = drift(errors, cycles)
+    if abs(moving) > limit:
+        raise LoopError(f"the phase error still moves, {moving * 1e12:.3f} ps between the last two "
+                        f"{cycles}-cycle means")
+    return moving
+
+
+def correction(time, current, ref_edges, errors, icp):
+    """Net pump charge over the cycles of ref_edges, each from half a period before its edge to half
+    a period after, over icp times the sum of the phase errors. Positive when the charge pulls the
+    error toward zero: a lagging feedback (positive error) needs charge into the filter."""
+    time, current = measure.check_waveform(time, current)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_edges.size < 2 or ref_edges.shape != errors.shape:
+        raise measure.MeasureError("reference edges and phase errors are missing or differ in count")
+    if not (np.all(np.isfinite(errors)) and np.isfinite(icp)) or icp <= 0:
+        raise measure.MeasureError("phase errors or the pump current are not usable")
+    period = float(np.median(np.diff(ref_edges)))
+    start, stop = ref_edges[0] - period / 2, ref_edges[-1] + period / 2
+    charge = measure.average(time, current, start, stop) * (stop - start)
+    total = float(np.sum(errors))
+    if total == 0:
+        raise measure.MeasureError("the phase errors sum to zero")
+    return charge / (icp * total), charge
+
+
+def cpu_figures(loop):
+    figures = {f"cpu_{kind}_s": value for kind, value in sorted(loop.cpu_by_kind.items())}
+    figures["cpu_s"] = loop.cpu_s
+    return figures
 
 
 def print_figures(figures):

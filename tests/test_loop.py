@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from loop import lock_figures
+import measure
 from measure import MeasureError
 
 VDD = 1.2
@@ -62,3 +63,322 @@ def test_missing_vectors_or_edges_fail():
         lock_figures(waves, stop=56e-9, vdd=VDD, vcc=VCC)
     with pytest.raises(MeasureError):
         lock_figures(loop_waves(0.0, cycles=5), stop=20e-9, vdd=VDD, vcc=VCC)
+
+
+# netlist derivation
+
+import math  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import loop  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "loop_top.sp"
+
+
+def test_subckt_ports_and_continued_lines():
+    ports, elements = loop.read_subckt(CASE, "demo_top")
+    assert ports == ["ref", "fb", "ctl", "vdd", "vss"]
+    assert "xpump up dn cp vdd vss pump_cell" in elements
+    assert "cw_div div vss 10f" in elements
+    assert loop.element_nets("xpump up dn cp vdd vss pump_cell") == ["up", "dn", "cp", "vdd", "vss"]
+    assert loop.element_nets("xbuf a b buffer itail=4m") == ["a", "b"]
+
+
+def test_dropped_instance_leaves_ties_on_its_orphaned_nets():
+    text = loop.derived_subckt(CASE, "demo_top", "small_top", drop=["xpfd"])
+    lines = text.splitlines()
+    assert lines[0] == ".subckt small_top ref fb ctl vdd vss"
+    assert not any(line.startswith("xpfd") for line in lines)
+    assert "r_tie_up up vss 1g" in lines and "r_tie_dn dn vss 1g" in lines
+    assert not any(line.startswith(("r_tie_vdd", "r_tie_vss")) for line in lines)
+    assert lines[-1] == ".ends small_top"
+
+
+def test_rewired_filter_input_and_added_meter():
+    text = loop.derived_subckt(CASE, "demo_top", "metered", rewire={"xfilter": {"cp": "cp_in"}},
+                               extra=["v_meter cp cp_in 0"])
+    assert "xfilter cp_in ctl vss filter_cell" in text
+    assert "xpump up dn cp vdd vss pump_cell" in text
+    assert "v_meter cp cp_in 0" in text
+    assert "r_tie" not in text
+
+
+def test_stale_or_broken_netlists_fail():
+    with pytest.raises(loop.NetlistError):
+        loop.derived_subckt(CASE, "demo_top", "x", drop=["xlogic"])
+    with pytest.raises(loop.NetlistError):
+        loop.read_subckt(CASE, "nokit_top")
+    with pytest.raises(loop.NetlistError):
+        loop.read_subckt(CASE, "no_end")
+    with pytest.raises(loop.NetlistError):
+        loop.element_nets("xlonely")
+
+
+def test_inlined_chain_maps_its_ports():
+    ports, elements = loop.inlined(CASE, "demo_top", ["xchain"])
+    assert ports == ["ref", "fb", "ctl", "vdd", "vss"]
+    assert "x1 ref mid vdd vss stage" in elements
+    assert "x2 mid div vdd vss stage" in elements
+    assert not any(line.startswith("xchain") for line in elements)
+    with pytest.raises(loop.NetlistError):
+        loop.inlined(CASE, "clash_top", ["xchain"])
+    with pytest.raises(loop.NetlistError):
+        loop.inlined(CASE, "demo_top", ["xnothing"])
+
+
+# vctrl search
+
+def quadratic_curve(vctrl):
+    return 7.72e9 + 500e6 * vctrl - 100e6 * vctrl ** 2
+
+
+# 8 GHz on the curve above, by the quadratic formula: 0.6426 V
+CURVE_ROOT = (500e6 - math.sqrt(500e6 ** 2 - 4 * 100e6 * 0.28e9)) / (2 * 100e6)
+
+
+def test_secant_search_reaches_the_target():
+    calls = []
+
+    def open_loop(attempt, vctrl):
+        calls.append(vctrl)
+        return quadratic_curve(vctrl), 1e-9 * attempt
+
+    (vctrl, frequency, _), tries = loop.find_vctrl(open_loop, (0.5, 0.7), tries=5)
+    assert abs(frequency - 8e9) < loop.SEARCH_TOLERANCE
+    assert vctrl == pytest.approx(CURVE_ROOT, abs=2e-3)
+    assert tries == len(calls) <= 4
+    assert calls[:2] == [0.5, 0.7]
+
+
+def test_secant_search_from_one_guess_and_a_slope():
+    (vctrl, frequency, _), tries = loop.find_vctrl(lambda _, v: (quadratic_curve(v), 0.0), (0.6,), slope=300e6)
+    assert abs(frequency - 8e9) < loop.SEARCH_TOLERANCE
+    assert vctrl == pytest.approx(CURVE_ROOT, abs=2e-3)
+    with pytest.raises(loop.LoopError):
+        loop.find_vctrl(lambda _, v: (quadratic_curve(v), 0.0), (0.6,))
+    with pytest.raises(loop.LoopError):
+        loop.find_vctrl(lambda _, v: (7.9e9, 0.0), (0.5, 0.7))
+
+
+@pytest.mark.parametrize("table, nearest", [((8.002e9, 7.997e9), 0), ((7.997e9, 8.002e9), 1)])
+def test_search_returns_the_nearest_try(table, nearest):
+    def open_loop(attempt, vctrl):
+        return table[attempt], float(attempt)
+
+    (_, frequency, first_fb), tries = loop.find_vctrl(open_loop, (0.5, 0.7), tolerance=1e3, tries=2)
+    assert tries == 2
+    assert frequency == table[nearest] and first_fb == nearest
+
+
+def test_start_error_above_5_mhz_aborts():
+    assert loop.check_start(8.0049e9) == pytest.approx(4.9e6)
+    assert loop.check_start(7.9951e9) == pytest.approx(-4.9e6)
+    for frequency in (8.0051e9, 7.9949e9, float("nan")):
+        with pytest.raises(loop.LoopError):
+            loop.check_start(frequency)
+
+
+# band and code by the logic's rules
+
+def band_table(low=7.3e9, high=8.7e9, bands=16):
+    # binary-weighted bank: 1/f^2 falls linearly with the band
+    return [(low ** -2 + (high ** -2 - low ** -2) * band / (bands - 1)) ** -0.5 for band in range(bands)]
+
+
+def brute_nearest(table, target):
+    return min(range(len(table)), key=lambda band: (abs(table[band] - target), band))
+
+
+@pytest.mark.parametrize("share", [0.3, 0.7])
+def test_nearest_band_either_side_and_on_a_tie(share):
+    table = band_table()
+    target = table[8] + share * (table[9] - table[8])
+    calls = []
+
+    def frequency_of(band):
+        calls.append(band)
+        return table[band]
+
+    chosen = loop.nearest_band(frequency_of, target)
+    assert chosen == brute_nearest(table, target) == (8 if share < 0.5 else 9)
+    assert len(calls) <= 6
+
+
+def test_nearest_band_at_the_ends_and_an_exact_tie():
+    table = band_table()
+    assert loop.nearest_band(lambda band: table[band], 7.0e9) == 0
+    assert loop.nearest_band(lambda band: table[band], 9.0e9) == 15
+    flat = [7.5e9 + 100e6 * band for band in range(16)]
+    assert loop.nearest_band(lambda band: flat[band], 7.5e9 + 100e6 * 6.5) == 6
+
+
+def test_band_search_fails_on_a_garbled_table():
+    table = band_table()
+    table[7], table[9] = table[9], table[7]
+    with pytest.raises(measure.MeasureError):
+        loop.nearest_band(lambda band: table[band], table[8] + 1e6, first=(4, 11))
+    with pytest.raises(measure.MeasureError):
+        loop.nearest_band(lambda band: float("nan"), 8e9)
+
+
+@pytest.mark.parametrize("threshold, lowest", [(17.4, 18), (18.0, 18), (0.0, 0), (-3.0, 0), (30.5, 31)])
+def test_lowest_passing_code(threshold, lowest):
+    def margin_of(code):
+        return 0.02 * (code - threshold)
+
+    assert loop.lowest_code(margin_of) == lowest
+    assert loop.lowest_code(margin_of, slope=0.02) == lowest
+    assert loop.lowest_code(margin_of, first=2, slope=0.01) == lowest
+
+
+def test_code_search_fails_when_nothing_passes_or_the_margin_falls():
+    with pytest.raises(measure.MeasureError):
+        loop.lowest_code(lambda code: 0.02 * (code - 40))
+    with pytest.raises(measure.MeasureError):
+        loop.lowest_code(lambda code: 0.02 * (17.5 - code))
+    with pytest.raises(measure.MeasureError):
+        loop.lowest_code(lambda code: float("nan"))
+
+
+def test_calibration_rechecks_the_band_at_the_chosen_code():
+    table = band_table()
+    target = table[8] + 0.55 * (table[9] - table[8])
+
+    # each band rises 4 MHz a code as the tail current falls, so band 9, nearest at code 16, lies
+    # farther than band 8 at its own lowest passing code
+    def frequency_of(band, code):
+        return table[band] - 4e6 * (code - 16)
+
+    def margin_of(band, code):
+        return 0.02 * (code - (10.5 if band < 9 else 9.5))
+
+    assert loop.nearest_band(lambda band: frequency_of(band, 16), target) == 9
+    band, code = loop.calibrate(frequency_of, margin_of, target)
+    assert (band, code) == (8, 11)
+    assert band == brute_nearest([frequency_of(b, code) for b in range(16)], target)
+
+
+# detector margin
+
+def approach(final, start, tau=15e-9, ripple=1e-3):
+    time = np.arange(0, 18e-9, 1e-12)
+    values = final + (start - final) * np.exp(-time / tau) + ripple * np.sin(2 * np.pi * 8e9 * time)
+    return time, values
+
+
+@pytest.mark.parametrize("final, start", [(12e-3, -40e-3), (-5e-3, 30e-3), (0.0, 2e-3)])
+def test_settled_level_of_one_pole(final, start):
+    time, values = approach(final, start)
+    assert loop.settled_level(time, values, loop.SWING_SAMPLES) == pytest.approx(final, abs=0.1e-3)
+
+
+def test_settled_level_of_a_flat_trace():
+    time = np.arange(0, 18e-9, 1e-12)
+    assert loop.settled_level(time, np.full(time.size, 7e-3), loop.SWING_SAMPLES) == pytest.approx(7e-3)
+
+
+def test_settled_level_rejects_growth_and_garbled_input():
+    time = np.arange(0, 18e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_level(time, 1e-3 * np.exp(time / 5e-9), loop.SWING_SAMPLES)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_level(time, np.cos(2 * np.pi * time / 11e-9), loop.SWING_SAMPLES)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_level(time, np.zeros(time.size), (6e-9, 11e-9, 17e-9))
+    with pytest.raises(measure.MeasureError):
+        loop.settled_level(time, np.zeros(time.size - 1), loop.SWING_SAMPLES)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_level(time, np.full(time.size, np.nan), loop.SWING_SAMPLES)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_level(time, np.zeros(time.size), (10e-9, 15e-9, 20e-9))
+
+
+# correction
+
+def pump_waves(errors, icp, gain=1.0, period=4e-9):
+    """Pump current of a tristate pfd for the error alone, since matched sources cancel in the reset."""
+    time = np.arange(0, (len(errors) + 1) * period, 0.1e-12)
+    current = np.zeros(time.size)
+    edges = period * (1 + np.arange(len(errors)))
+    for edge, error in zip(edges, errors):
+        first, last = (edge, edge + error) if error > 0 else (edge + error, edge)
+        current[(time >= first) & (time < last)] = gain * icp * np.sign(error)
+    return time, current, edges
+
+
+@pytest.mark.parametrize("errors", [[80e-12] * 10, [-50e-12] * 10, [80e-12] * 5 + [-40e-12] * 5])
+def test_correction_of_a_matched_pump_is_one(errors):
+    time, current, edges = pump_waves(errors, 250e-6)
+    figure, charge = loop.correction(time, current, edges, np.array(errors), 250e-6)
+    assert figure == pytest.approx(1.0, abs=0.01)
+    assert charge == pytest.approx(250e-6 * sum(errors), rel=0.01)
+
+
+@pytest.mark.parametrize("gain, expected", [(-1.0, -1.0), (0.5, 0.5), (2.0, 2.0)])
+def test_correction_sign_and_scale(gain, expected):
+    errors = [80e-12] * 10
+    time, current, edges = pump_waves(errors, 250e-6, gain=gain)
+    figure, _ = loop.correction(time, current, edges, np.array(errors), 250e-6)
+    assert figure == pytest.approx(expected, abs=0.01)
+
+
+def test_correction_fails_on_missing_or_garbled_input():
+    errors = np.full(10, 80e-12)
+    time, current, edges = pump_waves(errors, 250e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(time, current, edges[:-1], errors, 250e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(time, current, edges, errors, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(time, current, edges, np.zeros(10), 250e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(time, current, edges, np.full(10, np.nan), 250e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(time, current, edges + 10e-9, errors, 250e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(time, current[:-1], edges, errors, 250e-6)
+
+
+# settled window
+
+def test_drift_of_a_flat_and_a_ramped_error():
+    assert loop.drift(np.full(20, 9e-12)) == pytest.approx(0, abs=1e-18)
+    ramp = 0.1e-12 * np.arange(25)
+    assert loop.drift(ramp) == pytest.approx(1.0e-12)
+    assert loop.drift(-ramp) == pytest.approx(-1.0e-12)
+
+
+@pytest.mark.parametrize("step, settled", [(0.04e-12, True), (-0.04e-12, True), (0.06e-12, False),
+                                           (-0.06e-12, False)])
+def test_settled_window_check(step, settled):
+    errors = 5e-12 + step * np.arange(20)
+    if settled:
+        assert abs(loop.check_settled(errors)) <= loop.DRIFT_LIMIT
+    else:
+        with pytest.raises(loop.LoopError):
+            loop.check_settled(errors)
+
+
+def test_drift_fails_on_short_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        loop.drift(np.zeros(19))
+    with pytest.raises(measure.MeasureError):
+        loop.drift(np.full(20, np.nan))
+
+
+# decks derived from analog/pll_top.sp
+
+def test_swap_stages_follow_pll_top():
+    import swap
+
+    everything = swap.swap_top(len(swap.STAGES) - 1)
+    assert "standin" not in everything
+    for names in swap.BLOCKS.values():
+        for name in names:
+            assert f"\n{name} " in everything
+    nothing = swap.swap_top(0)
+    for standin in ("filter_standin", "pump_standin", "pfd_standin", "phase_vco", "tank_standin", "fb_standin"):
+        assert standin in nothing
+    assert "\nxcore " not in nothing and "\nxfbdiv " not in nothing
+    halfway = swap.swap_top(swap.STAGES.index("cml2cmos"))
+    assert "\nxc2c " in halfway and "cmos_standin" not in halfway and "cml_standin ratio=8" in halfway
