@@ -9,9 +9,18 @@ BENCHES := vco divider buffer peak comparator tspc pfd pump_static filter bias
 test:
 	python3 -m pytest -q tests
 
+# lock holds typical rows and runs at tt alone; settle is not built, so the target always ends in failure
 loop:
-	$(SIM) lock --corner $(CORNER)
-	@echo "loop: the settling run and the ten-cycle run are not built yet; the whole transistor loop ran above"
+	@summary=""; \
+	if [ "$(CORNER)" = tt ]; then \
+		if $(SIM) lock --corner tt; then summary="lock passed"; else summary="lock FAILED"; fi; \
+	else \
+		summary="lock not run (tt alone)"; \
+	fi; \
+	if $(SIM) cycles --corner $(CORNER); then summary="$$summary, cycles passed"; \
+	else summary="$$summary, cycles FAILED"; fi; \
+	echo "loop $(CORNER): $$summary, settle NOT BUILT (the settling run with the fitted oscillator and dividers)"; \
+	exit 1
 
 benches:
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner $(CORNER) || exit 1; done

@@ -382,3 +382,15 @@ def test_swap_stages_follow_pll_top():
     assert "\nxcore " not in nothing and "\nxfbdiv " not in nothing
     halfway = swap.swap_top(swap.STAGES.index("cml2cmos"))
     assert "\nxc2c " in halfway and "cmos_standin" not in halfway and "cml_standin ratio=8" in halfway
+
+
+def test_oscillator_and_metered_decks_follow_pll_top():
+    import cycles
+
+    deck = loop.Loop().oscillator_deck()[0]
+    for name in loop.OSCILLATOR_DROPS:
+        assert f"\n{name} " not in deck
+    assert "\nxtank " in deck and "\nxchain " in deck and "\nxfilter cp vctrl vss loop_filter" in deck
+    metered = cycles.metered_top()
+    assert "\nxfilter cp_filter vctrl vss loop_filter" in metered
+    assert "\nv_meter_cp cp cp_filter 0" in metered
