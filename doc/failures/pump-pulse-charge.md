@@ -1,0 +1,27 @@
+# pump: short pulses deliver twice the charge of the phase error
+
+## Seen
+
+The `cycles` bench at tt (band 9, code 18, icp 6, schematic) starts the whole transistor loop in lock with
+the reference 79 ps ahead of the first feedback edge. Over its ten cycles the pump put 354 fC into the
+filter, against 183 fC for its static 443 uA times the 412 ps sum of the measured phase errors, so
+`correction` is 1.94 against at most 1.5. Cycle by cycle the charge was that of the phase error plus 40 to
+50 ps of pump current at large errors and about 20 ps near zero error.
+
+## Cause
+
+A run of the first three cycles with the pump's inner nodes saved shows two effects.
+
+- The UP pulse at the pump's switches outlasted the DN pulse by the phase error plus 41 ps in the first
+  cycle and plus 24 to 26 ps in the next two, because UP fell 37 to 41 ps after DN at the end of every
+  reset. The PFD drives `up` and `upb` into two 20 um pmos switches and `dn` and `dnb` into two 10 um
+  nmos switches through identical outputs, so the UP edges are the slower ones.
+- While the UP pair changes over, both switches are partly off, and the source node `up_src` charges
+  from 0.80 V to 0.96 V on the rising edge and to 1.05 V on the falling one. That charge then runs into
+  `cp`, with peaks of 670 uA against the static 443 uA.
+
+## Fix
+
+Not made yet, since the PFD and the pump are being reworked. The PFD's UP and DN outputs must see equal
+loads (or be buffered for their own loads), and the steering pair must overlap rather than open a gap, so
+that `up_src` stays at the idle level through the change. `cycles` at every corner checks the result.
