@@ -43,6 +43,8 @@ FREQUENCY_WINDOW = 2.5e-9
 SWING_STOP = 17.5e-9
 SWING_SAMPLES = (6e-9, 11.5e-9, 17e-9)
 SWING_AVERAGE = 1e-9
+SLOWEST_POLE = 25e-9
+STILL = 0.2e-3
 VCTRL_PROBE_STEP = 0.1
 
 # whole loop
@@ -316,22 +318,26 @@ def calibrate(frequency_of, margin_of, target=TARGET, code=FIRST_CODE, slope_of=
     raise measure.MeasureError(f"band and code still moving after {rounds} rounds")
 
 
-def settled_level(time, values, centres, width=SWING_AVERAGE):
-    """Final value of a single-pole approach, from three equally spaced window means (Aitken).
+def settled_level(time, values, centres, width=SWING_AVERAGE, slowest=SLOWEST_POLE, still=STILL):
+    """Final value of a decaying trace from three equally spaced window means.
 
-    A trace that has stopped moving gives its last mean; one that grows or rings does not fit
-    the model and fails."""
+    Two steps of one pole give its final value (Aitken). No pole is taken slower than slowest, and a
+    trace that turns back after an early hump goes on along its last step at that pole. A trace whose
+    steps are both under still has stopped; one that grows or rings fails."""
     time, values = measure.check_waveform(time, values)
     centres = np.asarray(centres, dtype=float)
-    if centres.size != 3 or centres[1] <= centres[0] or not np.allclose(np.diff(centres), centres[1] - centres[0], rtol=1e-6, atol=0):
+    if centres.size != 3 or centres[1] <= centres[0] or not np.allclose(np.diff(centres), centres[1] - centres[0],
+                                                                        rtol=1e-6, atol=0):
         raise measure.MeasureError("three equally spaced sample times are needed")
     means = [measure.average(time, values, centre - width / 2, centre + width / 2) for centre in centres]
     first, second = means[1] - means[0], means[2] - means[1]
-    if abs(first) < 1e-5 and abs(second) < 1e-5:
+    if abs(first) < still and abs(second) < still:
         return float(means[2])
     ratio = second / first if first else np.inf
-    if not 0 <= ratio < 0.9:
-        raise measure.MeasureError(f"the detector is not settling as one pole (step ratio {ratio:.2f})")
+    if not -1 < ratio < 1:
+        raise measure.MeasureError(f"the trace is not settling (step ratio {ratio:.2f})")
+    limit = np.exp(-(centres[1] - centres[0]) / slowest)
+    ratio = limit if ratio < 0 else min(ratio, limit)
     return float(means[2] + second * ratio / (1 - ratio))
 
 

@@ -272,6 +272,22 @@ def test_settled_level_of_one_pole(final, start):
     assert loop.settled_level(time, values, loop.SWING_SAMPLES) == pytest.approx(final, abs=0.1e-3)
 
 
+def test_settled_level_caps_slow_poles():
+    time, values = approach(0.0, -30e-3, tau=60e-9, ripple=0)
+    capped = loop.settled_level(time, values, loop.SWING_SAMPLES)
+    last = values[np.searchsorted(time, loop.SWING_SAMPLES[-1])]
+    assert last < capped < -2e-3
+    assert loop.settled_level(time, values, loop.SWING_SAMPLES, slowest=100e-9) == pytest.approx(0, abs=0.1e-3)
+
+
+def test_settled_level_of_a_trace_that_turns_back():
+    # an early hump, then a 20 ns decay toward +10 mV
+    time = np.arange(0, 18e-9, 1e-12)
+    values = 10e-3 + 9e-3 * np.exp(-time / 20e-9) - 20e-3 * np.exp(-time / 4e-9)
+    level = loop.settled_level(time, values, loop.SWING_SAMPLES)
+    assert 10e-3 - 1e-3 < level < values[-1]
+
+
 def test_settled_level_of_a_flat_trace():
     time = np.arange(0, 18e-9, 1e-12)
     assert loop.settled_level(time, np.full(time.size, 7e-3), loop.SWING_SAMPLES) == pytest.approx(7e-3)
@@ -283,6 +299,9 @@ def test_settled_level_rejects_growth_and_garbled_input():
         loop.settled_level(time, 1e-3 * np.exp(time / 5e-9), loop.SWING_SAMPLES)
     with pytest.raises(measure.MeasureError):
         loop.settled_level(time, np.cos(2 * np.pi * time / 11e-9), loop.SWING_SAMPLES)
+    # under 0.2 mV a step counts as still, and the last window mean stands
+    assert loop.settled_level(time, 5e-3 + 1e-4 * time / 18e-9, loop.SWING_SAMPLES) == pytest.approx(
+        5e-3 + 1e-4 * 17 / 18, abs=1e-7)
     with pytest.raises(measure.MeasureError):
         loop.settled_level(time, np.zeros(time.size), (6e-9, 11e-9, 17e-9))
     with pytest.raises(measure.MeasureError):
