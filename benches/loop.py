@@ -1,4 +1,5 @@
 import os
+import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -321,9 +322,10 @@ def calibrate(frequency_of, margin_of, target=TARGET, code=FIRST_CODE, slope_of=
 def settled_level(time, values, centres, width=SWING_AVERAGE, slowest=SLOWEST_POLE, still=STILL):
     """Final value of a decaying trace from three equally spaced window means.
 
-    Two steps of one pole give its final value (Aitken). No pole is taken slower than slowest, and a
-    trace that turns back after an early hump goes on along its last step at that pole. A trace whose
-    steps are both under still has stopped; one that grows or rings fails."""
+    Two steps of one pole give its final value (Aitken). No pole is taken slower than slowest, so a
+    drift that does not slow within the window, or a trace that turns back after an early hump, goes on
+    along its last step at that pole. A trace whose steps are both under still has stopped; one whose
+    second step is twice the first or that rings fails."""
     time, values = measure.check_waveform(time, values)
     centres = np.asarray(centres, dtype=float)
     if centres.size != 3 or centres[1] <= centres[0] or not np.allclose(np.diff(centres), centres[1] - centres[0],
@@ -334,7 +336,7 @@ def settled_level(time, values, centres, width=SWING_AVERAGE, slowest=SLOWEST_PO
     if abs(first) < still and abs(second) < still:
         return float(means[2])
     ratio = second / first if first else np.inf
-    if not -1 < ratio < 1:
+    if not -1 < ratio < 2:
         raise measure.MeasureError(f"the trace is not settling (step ratio {ratio:.2f})")
     limit = np.exp(-(centres[1] - centres[0]) / slowest)
     ratio = limit if ratio < 0 else min(ratio, limit)
@@ -356,6 +358,7 @@ class Loop:
     cpu_s: float = 0.0
     cpu_by_kind: dict = field(default_factory=dict)
     runs: int = 0
+    fallbacks: int = 0
     points: dict = field(default_factory=dict)
     rest: dict = None
 
@@ -374,7 +377,7 @@ class Loop:
         return bits
 
     def circuit(self, top=None, definitions=None, band=None, code=None, ref_edge=None, release=RELEASE,
-                initial=None):
+                initial=None, klu=None):
         top = top or self.top
         ports, _ = read_subckt(TOP_FILE, "pll_top")
         unknown = sorted(set(ports) - BENCH_NETS)
@@ -383,7 +386,7 @@ class Loop:
         lines = [f".include {path}" for path in self.includes]
         lines += list(self.definitions if definitions is None else definitions)
         lines += [".option method=trap"]
-        if solver() == "klu":
+        if (solver() == "klu") if klu is None else klu:
             lines.append(".options klu")
         lines += [
             "vvdd vdd 0 {vdd}",
@@ -432,7 +435,19 @@ class Loop:
             f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
             write_vectors(f"{name}.dat", vectors),
         ])
-        result = simulate(name, self.circuit(**kwargs), control, may_fail=OP_RETRY)
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            result = simulate(name, self.circuit(**kwargs), control, may_fail=OP_RETRY)
+        except SimulationError:
+            if solver() != "klu":
+                raise
+
+            # klu can end an op in NaN where the default solver goes on with gmin stepping, so the run
+            # is repeated with the default solver
+            end = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.spent(kind, end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime)
+            self.fallbacks += 1
+            result = simulate(name, self.circuit(klu=False, **kwargs), control, may_fail=OP_RETRY)
         self.spent(kind, result.cpu_s)
         return result.waves(f"{name}.dat")
 
@@ -682,6 +697,7 @@ def correction(time, current, ref_edges, errors, icp):
 def cpu_figures(loop):
     figures = {f"cpu_{kind}_s": value for kind, value in sorted(loop.cpu_by_kind.items())}
     figures["cpu_s"] = loop.cpu_s
+    figures["klu_fallbacks"] = loop.fallbacks
     return figures
 
 

@@ -288,6 +288,13 @@ def test_settled_level_of_a_trace_that_turns_back():
     assert 10e-3 - 1e-3 < level < values[-1]
 
 
+def test_settled_level_follows_a_drift_that_does_not_slow():
+    time = np.arange(0, 18e-9, 1e-12)
+    values = 12e-3 - 0.1e-3 * (time / 1e-9) - 0.004e-3 * (time / 1e-9) ** 2
+    level = loop.settled_level(time, values, loop.SWING_SAMPLES)
+    assert level < values[np.searchsorted(time, 17e-9)] - 3e-3
+
+
 def test_settled_level_of_a_flat_trace():
     time = np.arange(0, 18e-9, 1e-12)
     assert loop.settled_level(time, np.full(time.size, 7e-3), loop.SWING_SAMPLES) == pytest.approx(7e-3)
@@ -413,3 +420,37 @@ def test_oscillator_and_metered_decks_follow_pll_top():
     metered = cycles.metered_top()
     assert "\nxfilter cp_filter vctrl vss loop_filter" in metered
     assert "\nv_meter_cp cp cp_filter 0" in metered
+
+
+class FakeResult:
+    cpu_s = 1.0
+
+    def waves(self, filename):
+        return {"time": np.array([0.0, 1.0])}
+
+
+def test_a_klu_run_that_fails_is_repeated_with_the_default_solver(monkeypatch):
+    decks = []
+
+    def fake_simulate(name, circuit, control, may_fail=()):
+        decks.append(circuit)
+        if ".options klu" in circuit:
+            raise loop.SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+        return FakeResult()
+
+    monkeypatch.setattr(loop, "simulate", fake_simulate)
+    monkeypatch.setattr(loop, "corner_value", lambda name: 1.2)
+    monkeypatch.delenv("LOOP_SOLVER", raising=False)
+    bench = loop.Loop()
+    bench.transient("run", 1e-9, ["v(fb)"])
+    assert len(decks) == 2 and ".options klu" not in decks[1]
+    assert bench.fallbacks == 1 and bench.cpu_by_kind["loop"] >= 1.0
+
+    monkeypatch.setenv("LOOP_SOLVER", "sparse")
+    monkeypatch.setattr(loop, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
+        loop.SimulationError("run: Error: Transient op failed")))
+    with pytest.raises(loop.SimulationError):
+        bench.transient("run", 1e-9, ["v(fb)"])
+    monkeypatch.setenv("LOOP_SOLVER", "nosuch")
+    with pytest.raises(loop.SimulationError):
+        loop.solver()
