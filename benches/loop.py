@@ -325,7 +325,7 @@ def settled_level(time, values, centres, width=SWING_AVERAGE, slowest=SLOWEST_PO
     Two steps of one pole give its final value (Aitken). No pole is taken slower than slowest, so a
     drift that does not slow within the window, or a trace that turns back after an early hump, goes on
     along its last step at that pole. A trace whose steps are both under still has stopped; one whose
-    second step is twice the first or that rings fails."""
+    second step is twice the first fails."""
     time, values = measure.check_waveform(time, values)
     centres = np.asarray(centres, dtype=float)
     if centres.size != 3 or centres[1] <= centres[0] or not np.allclose(np.diff(centres), centres[1] - centres[0],
@@ -335,8 +335,8 @@ def settled_level(time, values, centres, width=SWING_AVERAGE, slowest=SLOWEST_PO
     first, second = means[1] - means[0], means[2] - means[1]
     if abs(first) < still and abs(second) < still:
         return float(means[2])
-    ratio = second / first if first else np.inf
-    if not -1 < ratio < 2:
+    ratio = second / first if first else -np.inf
+    if ratio >= 2:
         raise measure.MeasureError(f"the trace is not settling (step ratio {ratio:.2f})")
     limit = np.exp(-(centres[1] - centres[0]) / slowest)
     ratio = limit if ratio < 0 else min(ratio, limit)

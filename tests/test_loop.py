@@ -295,6 +295,15 @@ def test_settled_level_follows_a_drift_that_does_not_slow():
     assert level < values[np.searchsorted(time, 17e-9)] - 3e-3
 
 
+def test_settled_level_at_the_top_of_a_hump():
+    # the first step barely moves, the second turns back
+    time = np.arange(0, 18e-9, 1e-12)
+    values = 16e-3 - 1e-3 * ((time - 9e-9) / 8e-9) ** 2
+    means = [values[np.searchsorted(time, centre)] for centre in loop.SWING_SAMPLES]
+    level = loop.settled_level(time, values, loop.SWING_SAMPLES)
+    assert level < means[2] < means[0]
+
+
 def test_settled_level_of_a_flat_trace():
     time = np.arange(0, 18e-9, 1e-12)
     assert loop.settled_level(time, np.full(time.size, 7e-3), loop.SWING_SAMPLES) == pytest.approx(7e-3)
@@ -305,7 +314,7 @@ def test_settled_level_rejects_growth_and_garbled_input():
     with pytest.raises(measure.MeasureError):
         loop.settled_level(time, 1e-3 * np.exp(time / 5e-9), loop.SWING_SAMPLES)
     with pytest.raises(measure.MeasureError):
-        loop.settled_level(time, np.cos(2 * np.pi * time / 11e-9), loop.SWING_SAMPLES)
+        loop.settled_level(time, 1e-3 * (time / 6e-9) ** 3, loop.SWING_SAMPLES)
     # under 0.2 mV a step counts as still, and the last window mean stands
     assert loop.settled_level(time, 5e-3 + 1e-4 * time / 18e-9, loop.SWING_SAMPLES) == pytest.approx(
         5e-3 + 1e-4 * 17 / 18, abs=1e-7)
