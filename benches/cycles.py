@@ -7,8 +7,8 @@ from loop import (OP_RETRY, PERIOD, TANK, TOP_FILE, WINDOW_CYCLES, Loop, LoopErr
                   correction, cpu_figures, derived_subckt, print_figures)
 from spice import SimulationError, corner_value, simulate
 
-# the applied error is eight times the static offset of the pfd and pump (up to about 10 ps), so the
-# offset moves the correction by an eighth at most
+# 80 ps is eight times the static offset of the pfd and pump (up to about 10 ps), but the loop takes out
+# about half of it within the ten cycles, so such an offset still moves the correction by about a quarter
 PHASE_STEP = 80e-12
 END_MARGIN = 0.5e-9
 METER = "v.xtop.v_meter_cp#branch"

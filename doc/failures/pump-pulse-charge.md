@@ -6,7 +6,9 @@ The `cycles` bench at tt (band 9, code 18, icp 6, schematic) starts the whole tr
 the reference 79 ps ahead of the first feedback edge. Over its ten cycles the pump put 354 fC into the
 filter, against 183 fC for its static 443 uA times the 412 ps sum of the measured phase errors, so
 `correction` is 1.94 against at most 1.5. Cycle by cycle the charge was that of the phase error plus 40 to
-50 ps of pump current at large errors and about 20 ps near zero error.
+50 ps of pump current at large errors and about 20 ps near zero error. The same start with the feedback
+81 ps ahead of the reference instead, in a run outside the bench, gives 0.94, so the excess comes with
+the long UP pulses. The bench gives 2.72 at ss_hot and 1.57 at ff_cold.
 
 ## Cause
 
