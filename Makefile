@@ -4,7 +4,7 @@ CONFIG := signoff/pll.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
-BENCHES := vco divider buffer peak comparator tspc pfd pump_static filter bias
+BENCHES := vco pump divider buffer peak comparator tspc pfd pump_static filter bias
 
 .PHONY: test loop benches swap plots model noise logic layout datasheet sweep signoff
 
