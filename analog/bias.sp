@@ -63,14 +63,16 @@ xrp et vss vss rppd w=1u l=129.4u ; 33.3 kOhm, 2.2 uA of ptat at 27 C, about a t
 
 * vbase
 xmvb vbase pg vcc vcc sg13_lv_pmos w=64u l=4u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 8 units, 80 uA keeps the source impedance well under 5 kOhm
-xrvb vbase vbd vss rppd w=1u l=10.43u ; 2.75 kOhm, 1.0 V over the vbe of xqvb
+xrvb vbase vbd vss rppd w=1u l=13.3u ; 3.5 kOhm, lifts vbase so the tail dac keeps 50 mV of margin at code 31 at ss_hot
 xmvbo vbase on_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears the leakage of xmvb while disabled
 xqvb vbd vbd vss vss npn13G2 Nx=1 ; vbe like that of the oscillator pair
 
 * vvar
+* the replica runs in weak inversion, so vvar falls about 0.35 mV/K faster than the varactors'
+* threshold and lowers their capacitance at hot against the tank's drift at fixed codes
 xmvv vvar pg vcc vcc sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; unit, 10 uA
-xroff vvar vvd vss rppd w=1u l=63.95u ; 16.5 kOhm, 0.165 V offset
-xmvv2 vvd vvd vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2 uA/um at l=1u, near threshold
+xroff vvar vvd vss rppd w=1u l=120u ; 31 kOhm, brings vvar back to about 0.5 V at tt
+xmvv2 vvd vvd vss vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 0.125 uA/um, weak inversion
 
 * vpre ladder and selector
 * pre_sel1 takes precedence, so pre_sel = 3 also gives 0.8 V.
