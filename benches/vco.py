@@ -1,18 +1,33 @@
+import math
+import os
+import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
 from measure import MeasureError, average, crossings, frequency
 from spice import corner_value, simulate, write_vectors
 
-SAFE_CODE = 24
+SAFE_CODE = 11
 BANDS = 16
 CODES = 32
-VCTRL = (0.35, 0.6, 0.85)
+LSB_A = 0.22e-3
+VCTRL = (0.35, 0.4, 0.6, 0.8, 0.85)
+LOCK_SPAN = (0.4, 0.8)
+PRESET = 0.6
 KVCO_AT = (0.4, 0.6, 0.8)
 KVCO_HALF_SPAN = 0.05
 TARGET_HZ = 8e9
+TARGET_RANGE = (7.84e9, 8.16e9)
 WINDOW_LOW_V = 0.7
+TEMPERATURE_ENDS = (-40.0, 105.0)
+LOCK_VCTRL = (0.4, 0.6, 0.8)
+
+# one count of the 2048-cycle band windows: fref / 64
+COUNT_HZ = 250e6 / 64
 
 # the varactors are most lossy in inversion, at the low end of vctrl
 GAIN_VCTRL = 0.35
@@ -21,12 +36,22 @@ AC_START_HZ = 6e9
 AC_STOP_HZ = 10.5e9
 
 STEP = 2.3e-12
-STOP = 5e-9
-SEARCH_STOP = 6e-9
-SAFE_STOP = 8e-9
+TABLE_STOP = 2.2e-9
+SWING_STOP = 4.5e-9
+STRESS_STOP = 4.5e-9
+SAFE_STOP = 6e-9
+KICK_A = 35e-3
 TAIL = 1e-9
 SETTLED = 0.03
 LEAST_SWING_V = 0.05
+
+# pump output during preset, as seen by the filter's cp node
+SOURCE_OHM = 10e3
+
+RIPPLE_V = 20e-3
+RIPPLE_HZ = 62.5e6
+RIPPLE_STOP = 18e-9
+RIPPLE_FIT = 16e-9
 
 BIAS_SPARES = ("ib_div2", "ib_div3", "ib_c2c", "ib_bufi", "ib_bufq", "iref")
 
@@ -34,6 +59,14 @@ BIAS_SPARES = ("ib_div2", "ib_div3", "ib_c2c", "ib_bufi", "ib_bufq", "iref")
 # and cml_div2 (1.6m): 29 fF with 6.1 kOhm, and 29 fF with 24 kOhm
 BUFFER_INPUT = (29e-15, 6.1e3)
 DIVIDER_INPUT = (29e-15, 24e3)
+
+# lv MOS of the core whose terminals are probed for stress, as (drain, gate, source, bulk)
+BANK_DEVICES = [(f"bank_p{k}", f"band_n{k}", f"bank_n{k}", "0") for k in range(4)]
+VARACTOR_DEVICES = [(f"vctrl", f"var_{side}{i}", "vctrl", "vctrl") for i in range(4) for side in "pn"]
+DAC_DEVICES = ([("tail", f"gate{k}", "0", "0") for k in range(5)]
+               + [("tail_bias", f"code_b{k}", f"gate{k}", "0") for k in range(5)]
+               + [(f"gate{k}", f"code_n{k}", "0", "0") for k in range(5)])
+DAC_UNITS = [f"xmt{k}" for k in range(5)]
 
 
 class NoOscillation(MeasureError):
@@ -63,6 +96,24 @@ def tone(time, vd, tail=TAIL, settled=SETTLED):
     return frequency(edges), swing
 
 
+def late_frequency(time, vd, tail=TAIL):
+    """Frequency over the last `tail` of a run whose swing may still be settling."""
+    time = np.asarray(time, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    if time.ndim != 1 or time.shape != vd.shape or time.size < 2:
+        raise MeasureError("time and swing differ in shape or hold too few samples")
+    if time[-1] - time[0] < tail:
+        raise MeasureError("run is shorter than the measuring window")
+    last = time >= time[-1] - tail
+    swing = (vd[last].max() - vd[last].min()) / 2
+    if swing < LEAST_SWING_V:
+        raise NoOscillation(f"no oscillation, {swing * 1e3:.1f} mV at the end of the run")
+    edges = crossings(time[last], vd[last], 0.0, "rise")
+    if edges.size < 4:
+        raise MeasureError("fewer than four cycles in the measuring window")
+    return frequency(edges)
+
+
 def overlap_pct(low, high):
     """Least share, in percent of the narrower band, that adjacent bands have in common, and its lower band."""
     low = np.asarray(low, dtype=float)
@@ -80,19 +131,73 @@ def overlap_pct(low, high):
     return float(share[worst]), worst
 
 
-def slope_at(vctrl, freq, at, half_span=KVCO_HALF_SPAN):
-    """Central difference of freq over vctrl at `at`, from the runs at `at` -/+ half_span."""
+def range_edges(low, high):
+    """Least lower edge and greatest upper edge over all bands, with the bands that hold them."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 1:
+        raise MeasureError("band edges are missing or differ in count")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasureError("a band edge is not finite")
+    if np.any(high <= low):
+        raise MeasureError("a band does not tune upward")
+    return float(low.min()), float(high.max()), int(np.argmin(low)), int(np.argmax(high))
+
+
+def curve_at(vctrl, freq, at, reach=0.03):
+    """Frequency at `at` on a tuning curve measured at slightly other vctrl, linear between and past the ends.
+
+    The filter lets vctrl settle a little away from its drive, so the runs are read back at the drive
+    values; no point may lie more than `reach` beyond the measured ends."""
     vctrl = np.asarray(vctrl, dtype=float)
     freq = np.asarray(freq, dtype=float)
-    if vctrl.shape != freq.shape:
-        raise MeasureError("vctrl and frequency differ in shape")
-    points = []
+    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 2:
+        raise MeasureError("tuning curve is missing or differs in shape")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise MeasureError("a tuning point is not finite")
+    order = np.argsort(vctrl)
+    vctrl, freq = vctrl[order], freq[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("two tuning points share a vctrl")
+    if not vctrl[0] - reach <= at <= vctrl[-1] + reach:
+        raise MeasureError(f"vctrl {at:.3f} V lies beyond the measured curve")
+    if at < vctrl[0]:
+        i = 0
+    elif at > vctrl[-1]:
+        i = vctrl.size - 2
+    else:
+        i = min(int(np.searchsorted(vctrl, at, side="right")) - 1, vctrl.size - 2)
+    return float(freq[i] + (at - vctrl[i]) * (freq[i + 1] - freq[i]) / (vctrl[i + 1] - vctrl[i]))
+
+
+def kvco(vctrl, freq, drives, at, half_span=KVCO_HALF_SPAN):
+    """Slope of frequency over the measured vctrl between the runs driven at `at` -/+ half_span."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    drives = np.asarray(drives, dtype=float)
+    if not (vctrl.shape == freq.shape == drives.shape):
+        raise MeasureError("vctrl, frequency and drive differ in shape")
+    picked = []
     for v in (at - half_span, at + half_span):
-        match = np.nonzero(np.isclose(vctrl, v, atol=1e-6))[0]
+        match = np.nonzero(np.isclose(drives, v, atol=1e-6))[0]
         if match.size != 1:
-            raise MeasureError(f"no single run at vctrl {v:.3f} V")
-        points.append(freq[match[0]])
-    return (points[1] - points[0]) / (2 * half_span)
+            raise MeasureError(f"no single run driven at {v:.3f} V")
+        picked.append(match[0])
+    low, high = picked
+    if vctrl[high] <= vctrl[low]:
+        raise MeasureError(f"vctrl does not follow its drive around {at:.2f} V")
+    return float((freq[high] - freq[low]) / (vctrl[high] - vctrl[low]))
+
+
+def spread_pct(values):
+    """Largest departure from the mean, in percent of the mean."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("too few or non-finite values for a spread")
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError("values do not have a positive mean")
+    return float(100 * np.max(np.abs(values / mean - 1)))
 
 
 def vctrl_at(vctrl, freq, target):
@@ -108,6 +213,134 @@ def vctrl_at(vctrl, freq, target):
     if not freq[0] <= target <= freq[-1]:
         raise MeasureError(f"{target / 1e9:.3f} GHz lies outside the tuning curve")
     return float(np.interp(target, freq, vctrl))
+
+
+def lock_vctrl(vctrl, freq, target):
+    """vctrl of lock on a rising tuning curve, continued along its end segments beyond the measured ends."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 2:
+        raise MeasureError("tuning curve is missing or differs in shape")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise MeasureError("a tuning point is not finite")
+    order = np.argsort(vctrl)
+    vctrl, freq = vctrl[order], freq[order]
+    if np.any(np.diff(freq) <= 0) or np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("frequency does not rise with vctrl")
+    i = int(np.clip(np.searchsorted(freq, target) - 1, 0, freq.size - 2))
+    return float(vctrl[i] + (target - freq[i]) * (vctrl[i + 1] - vctrl[i]) / (freq[i + 1] - freq[i]))
+
+
+def decision_targets(preset_freq, count=COUNT_HZ, span=TARGET_RANGE):
+    """Targets one count either side of each decision point that lies within span, with both bands there.
+
+    preset_freq maps each band of a run of adjacent bands to its frequency at the preset vctrl. A
+    decision point lies midway between two bands adjacent in frequency; within one count of it either
+    band can be chosen."""
+    bands = sorted(preset_freq)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
+        raise MeasureError("decision points need a run of at least two adjacent bands")
+    if not all(np.isfinite(preset_freq[band]) for band in bands):
+        raise MeasureError("a band frequency is not finite")
+    bands.sort(key=lambda band: preset_freq[band])
+    targets = []
+    for lower, upper in zip(bands[:-1], bands[1:]):
+        middle = (preset_freq[lower] + preset_freq[upper]) / 2
+        for target in (middle - count, middle + count):
+            if span[0] <= target <= span[1]:
+                targets.append((float(target), lower, upper))
+    if not targets:
+        raise MeasureError("no decision point lies within the target range")
+    return targets
+
+
+def drift_room(preset_freq, curves, lock_span=LOCK_SPAN, count=COUNT_HZ, span=TARGET_RANGE):
+    """Least distance of the lock vctrl from the nearer end of the lock span, negative outside it.
+
+    Bands are chosen from preset_freq, their frequencies at the preset vctrl where the codes were chosen,
+    and lock on curves, band to (vctrl, frequency), measured where the oscillator runs."""
+    worst = None
+    for target, lower, upper in decision_targets(preset_freq, count, span):
+        for band in (lower, upper):
+            if band not in curves:
+                raise MeasureError(f"band {band} has no tuning curve where the oscillator runs")
+            v = lock_vctrl(*curves[band], target)
+            room = min(v - lock_span[0], lock_span[1] - v)
+            if worst is None or room < worst[0]:
+                worst = (room, band, target)
+    return worst
+
+
+def bands_in_use(preset_freq, count=COUNT_HZ, span=TARGET_RANGE):
+    return sorted({band for _, lower, upper in decision_targets(preset_freq, count, span) for band in (lower, upper)})
+
+
+def fm_sideband_dbc(time, vd, clean_time, clean_vd, modulation_hz, start, stop, harmonics=3):
+    """Sideband of a narrowband FM, from the phase modulation that the ripple adds to the zero crossings.
+
+    The rising crossings of the run with ripple are taken less those of the same run without it, which
+    removes the start-up drift that both share. The difference is fitted with a straight line plus sines
+    and cosines at the modulation frequency and its first harmonics, so that these do not leak into the
+    fundamental; its phase deviation beta gives beta/2 against the carrier."""
+    edges = crossings(time, vd, 0.0, "rise")
+    clean = crossings(clean_time, clean_vd, 0.0, "rise")
+    if edges.size < 2 or clean.size < 2:
+        raise MeasureError("too few edges in the runs with and without ripple")
+    if min(edges[-1], clean[-1]) < stop - 1 / modulation_hz / 100:
+        raise MeasureError("the runs end before the fit window does")
+    at = clean[(clean >= start) & (clean <= stop)]
+    if at.size < 16 or (stop - start) * modulation_hz < 0.99:
+        raise MeasureError("the fit window holds too few edges or less than one modulation cycle")
+    period = float(np.median(np.diff(at)))
+    index = np.clip(np.searchsorted(edges, at), 1, edges.size - 1)
+    nearest = np.where(np.abs(edges[index] - at) < np.abs(edges[index - 1] - at), edges[index], edges[index - 1])
+    shift = nearest - at
+    if not np.all(np.abs(shift) < period / 4):
+        raise MeasureError("the runs with and without ripple have lost step")
+    omega = 2 * np.pi * modulation_hz
+    columns = [np.ones_like(at), at - at[0]]
+    for order in range(1, harmonics + 1):
+        columns += [np.sin(order * omega * at), np.cos(order * omega * at)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), shift, rcond=None)
+    beta = 2 * np.pi / period * math.hypot(solution[2], solution[3])
+    if beta == 0:
+        raise MeasureError("the ripple left the crossings exactly alone, which a real run never gives")
+    return float(20 * math.log10(beta / 2))
+
+
+def worst_stress(waves, devices):
+    """Greatest voltage across any two terminals of any device over the run, and the device index."""
+    worst = (-1.0, None)
+    for index, terminals in enumerate(devices):
+        columns = []
+        for node in terminals:
+            if node == "0":
+                continue
+            if node not in waves:
+                raise MeasureError(f"node {node} was not saved")
+            columns.append(np.asarray(waves[node], dtype=float))
+        if any(node == "0" for node in terminals):
+            columns.append(np.zeros_like(columns[0]))
+        stack = np.vstack(columns)
+        if not np.all(np.isfinite(stack)):
+            raise MeasureError("a probed voltage is not finite")
+        across = float(np.max(stack.max(axis=0) - stack.min(axis=0)))
+        if across > worst[0]:
+            worst = (across, index)
+    if worst[1] is None:
+        raise MeasureError("no device to judge")
+    return worst
+
+
+def least_margin(vds, vdsat):
+    """Least drain-source voltage above saturation over the run."""
+    vds = np.asarray(vds, dtype=float)
+    vdsat = np.asarray(vdsat, dtype=float)
+    if vds.shape != vdsat.shape or vds.size < 1:
+        raise MeasureError("drain and saturation voltages differ in shape")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
+        raise MeasureError("a drain or saturation voltage is not finite")
+    return float(np.min(vds - vdsat))
 
 
 def loop_gain(freq, y_on, y_off):
@@ -136,27 +369,55 @@ def loop_gain(freq, y_on, y_off):
     return float(2 * (g_off - g_on) / g_off), float(f0)
 
 
-def lowest_code(swing_of, threshold, low=0, high=CODES - 1):
-    """Lowest code above `low` whose swing reaches threshold, by bisection.
+def lowest_code(swing_of, threshold, guess, low=1, high=CODES - 1):
+    """Lowest code in [low, high] whose swing reaches threshold, searched outward from a guess.
 
-    swing_of(code) must rise with code, and `low` is taken to fall short without a run."""
-    if swing_of(high) < threshold:
-        raise MeasureError(f"code {high} does not reach {threshold * 1e3:.0f} mV")
-    for _ in range(int(np.ceil(np.log2(max(high - low, 1))))):
-        if high - low <= 1:
-            break
-        middle = (low + high) // 2
+    swing_of(code) must rise with code. Code low - 1 is taken to fall short without a run."""
+    if not low <= high:
+        raise MeasureError("empty code range")
+    guess = int(min(max(guess, low), high))
+    if swing_of(guess) >= threshold:
+        passing, step = guess, 1
+        failing = passing - step
+        while failing >= low and swing_of(failing) >= threshold:
+            passing, step = failing, step * 2
+            failing = passing - step
+        failing = max(failing, low - 1)
+    else:
+        failing, step = guess, 1
+        passing = failing + step
+        while passing <= high and swing_of(passing) < threshold:
+            failing, step = passing, step * 2
+            passing = failing + step
+        if passing > high:
+            if failing == high or swing_of(high) < threshold:
+                raise MeasureError(f"code {high} does not reach {threshold * 1e3:.0f} mV")
+            passing = high
+    while passing - failing > 1:
+        middle = (passing + failing) // 2
         if swing_of(middle) >= threshold:
-            high = middle
+            passing = middle
         else:
-            low = middle
-    return high
+            failing = middle
+    return passing
 
 
-def netlist(vcc, vdd):
+def netlist(vcc, vdd, ripple=None):
+    """Core, coil and loads with vctrl driven through the loop filter.
+
+    With ripple = (band, code, amplitude) the logic supply, which feeds the bits and the core's own vdd,
+    carries a sine of that amplitude at RIPPLE_HZ and the bits are fixed; otherwise each bit is a
+    source that runs set."""
+    logic = f"sin({vdd} {ripple[2]} {RIPPLE_HZ})" if ripple else f"dc {vdd}"
     drives = []
-    for name in [f"band{k}" for k in range(4)] + [f"code{k}" for k in range(5)]:
-        drives.append(f"v{name} {name}_drive 0 dc 0")
+    names = [f"band{k}" for k in range(4)] + [f"code{k}" for k in range(5)]
+    for name in names:
+        if ripple:
+            word, bit = (ripple[0], int(name[4:])) if name.startswith("band") else (ripple[1], int(name[4:]))
+            level = logic if (word >> bit) & 1 else "dc 0"
+        else:
+            level = "dc 0"
+        drives.append(f"v{name} {name}_drive 0 {level}")
         drives.append(f"r{name} {name}_drive {name} 1k")
     spares = [f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
               for name in BIAS_SPARES]
@@ -166,12 +427,17 @@ def netlist(vcc, vdd):
     return f"""
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-vctrl vctrl 0 0.6
+vlogic vdd_logic 0 {logic}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 rsel0 pre_sel0 0 1k
 rsel1 pre_sel1 0 1k
 {chr(10).join(drives)}
+
+* vctrl through the loop filter from the pump's side
+vcp cp_drive 0 dc {PRESET}
+rcp cp_drive cp {SOURCE_OHM:g}
+xfilter cp vctrl 0 loop_filter
 
 * bias, spare outputs into consumer diodes
 xbias en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_bufi ib_bufq ib_pk ithr iref
@@ -184,10 +450,9 @@ vcore vcc core_vcc 0
 vcoil vcc coil_ct 0
 xcoil tank_p tank_n coil_ct coil_pi
 xcore tank_p tank_n vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 ib_osc vbase vvar
-+ core_vcc vdd 0 osc_core
++ core_vcc vdd_logic 0 osc_core
 cw_tank_p tank_p 0 6f
 cw_tank_n tank_n 0 6f
-cw_vctrl vctrl 0 10f
 
 * wck buffer into the phy
 xwck tank_p tank_n wck_p wck_n ib_wck vcc 0 cml_buffer itail=4m
@@ -220,143 +485,379 @@ cw_d4q_n d4q_n 0 8f
 def settings(band, code, vctrl, vdd):
     lines = [f"alter vband{k} dc = {vdd * ((band >> k) & 1)}" for k in range(4)]
     lines += [f"alter vcode{k} dc = {vdd * ((code >> k) & 1)}" for k in range(5)]
-    lines.append(f"alter vctrl dc = {vctrl}")
+    lines.append(f"alter vcp dc = {vctrl}")
     return lines
 
 
-def transients(name, points, circuit, vcc, vdd, stop=STOP):
-    """Frequency, swing and core current of every (band, code, vctrl) point, each started from a small imbalance."""
-    control = []
-    for index, (band, code, vctrl) in enumerate(points):
-        control += settings(band, code, vctrl, vdd)
+def temperature_line(temp):
+    return [] if temp is None else [f"option temp={temp:g}"]
+
+
+def kick():
+    """A 0.35 pC charge put across the tank at the start, which brings the swing near its end value at once
+    and lets the runs settle within about 2 ns."""
+    return f"ikick tank_n tank_p pwl(0 0 5p {KICK_A} 10p {KICK_A} 15p 0)\n.options method=trap\n"
+
+
+class Run:
+    def __init__(self, band, code, vctrl, stop=TABLE_STOP, settle=False, probes=()):
+        self.band, self.code, self.vctrl = band, code, vctrl
+        self.stop, self.settle, self.probes = stop, settle, tuple(probes)
+        self.freq = self.swing = self.vctrl_mean = self.current = None
+        self.waves = None
+
+
+def transients(name, runs, circuit, vcc, vdd, temp=None):
+    """Every run from a small imbalance; frequency, swing where it must settle, and mean vctrl."""
+    control = temperature_line(temp)
+    for index, run in enumerate(runs):
+        control += settings(run.band, run.code, run.vctrl, vdd)
+        vectors = ["vd", "icore", "vctrl"] + [f"v({node})" for node in run.probes]
         control += [
-            f"tran {STEP} {stop} 0 {STEP}",
+            f"tran {STEP} {run.stop} 0 {STEP}",
             "let vd = v(tank_p) - v(tank_n)",
             "let icore = i(vcore) + i(vcoil)",
-            write_vectors(f"{name}_{index}.txt", ["vd", "icore"]),
+            write_vectors(f"{name}_{index}.txt", vectors),
             "destroy all",
         ]
-    kick = f".ic v(tank_p)={vcc + 5e-3} v(tank_n)={vcc - 5e-3}\n.options method=trap\n"
-    result = simulate(name, circuit + kick, "\n".join(control))
-    runs = []
-    for index, (band, code, vctrl) in enumerate(points):
+    result = simulate(name, circuit + kick(), "\n".join(control))
+    for index, run in enumerate(runs):
         waves = result.waves(f"{name}_{index}.txt")
+        time, end = waves["time"], waves["time"][-1]
+        where = f"band {run.band} code {run.code} vctrl {run.vctrl}"
         try:
-            f, swing = tone(waves["time"], waves["vd"])
+            if run.settle:
+                run.freq, run.swing = tone(time, waves["vd"])
+            else:
+                run.freq = late_frequency(time, waves["vd"])
+            run.vctrl_mean = average(time, waves["vctrl"], end - TAIL, end)
+            run.current = average(time, waves["icore"], end - TAIL, end)
         except MeasureError as error:
-            raise type(error)(f"band {band} code {code} vctrl {vctrl}: {error}") from None
-        end = waves["time"][-1]
-        runs.append((f, swing, average(waves["time"], waves["icore"], end - TAIL, end)))
-    return result, runs
+            raise type(error)(f"{where}: {error}") from None
+        if run.probes:
+            run.waves = waves
+    return result
 
 
-def admittances(circuit, vdd):
-    """Loop gain and resonance of every band at the safe code."""
-    points = [(band, code, GAIN_VCTRL) for band in range(BANDS) for code in (SAFE_CODE, 0)]
-    control = []
-    for index, (band, code, vctrl) in enumerate(points):
-        control += settings(band, code, vctrl, vdd)
+def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain"):
+    """Differential admittance between the tank nodes of every band at the given codes."""
+    points = [(band, code) for band in range(BANDS) for code in codes]
+    control = temperature_line(temp)
+    for index, (band, code) in enumerate(points):
+        control += settings(band, code, GAIN_VCTRL, vdd)
         control += [
             f"ac lin {AC_POINTS} {AC_START_HZ} {AC_STOP_HZ}",
             "let y = 1/(v(tank_p) - v(tank_n))",
             "let yr = real(y)",
             "let yi = imag(y)",
-            write_vectors(f"gain_{index}.txt", ["yr", "yi"]),
+            write_vectors(f"{name}_{index}.txt", ["yr", "yi"]),
             "destroy all",
         ]
     # unit current between the tank nodes, the loop stays closed
     inject = "iinject tank_n tank_p dc 0 ac 1\n"
-    result = simulate("vco_gain", circuit + inject, "\n".join(control))
+    result = simulate(name, circuit + inject, "\n".join(control))
     sweeps = {}
-    for index, (band, code, _) in enumerate(points):
-        waves = result.waves(f"gain_{index}.txt")
-        sweeps[band, code] = (waves["frequency"], waves["yr"] + 1j * waves["yi"])
-    gains = {}
-    for band in range(BANDS):
-        freq, y_on = sweeps[band, SAFE_CODE]
-        gains[band] = loop_gain(freq, y_on, sweeps[band, 0][1])
-    return result, gains
+    for index, point in enumerate(points):
+        waves = result.waves(f"{name}_{index}.txt")
+        sweeps[point] = (waves["frequency"], waves["yr"] + 1j * waves["yi"])
+    return sweeps
+
+
+def resonance_hz(freq, y):
+    """Frequency at which the susceptance of a differential admittance sweep crosses zero upward."""
+    freq = np.asarray(freq, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if freq.size < 2 or freq.shape != y.shape or not np.all(np.isfinite(y)):
+        raise MeasureError("admittance sweep is missing or garbled")
+    b = y.imag
+    rise = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if rise.size != 1:
+        raise MeasureError(f"{rise.size} resonances in the sweep, expected one")
+    i = rise[0]
+    return float(freq[i] - b[i] * (freq[i + 1] - freq[i]) / (b[i + 1] - b[i]))
+
+
+class Temperature:
+    """What the bench knows of the oscillator at one temperature: its code and every run made there."""
+
+    def __init__(self, temp, label):
+        self.temp, self.label = temp, label
+        self.code = self.cal_band = self.cal_swing = self.cal_current = None
+        self.runs = {}
+        self.resonance, self.gain, self.rp = {}, {}, {}
+
+    def add(self, runs):
+        for run in runs:
+            self.runs[run.band, run.code, run.vctrl] = run
+
+    def preset(self, code):
+        return {band: run.freq for (band, c, v), run in self.runs.items() if c == code and np.isclose(v, PRESET)}
+
+    def curve(self, band, code):
+        points = sorted((run.vctrl_mean, run.freq) for (b, c, _), run in self.runs.items() if b == band and c == code)
+        if len(points) < 2:
+            raise MeasureError(f"band {band} code {code} has fewer than two tuning points at {self.label}")
+        vctrl, freq = zip(*points)
+        return np.array(vctrl), np.array(freq)
+
+
+class Bench:
+    def __init__(self):
+        self.vcc = corner_value("vcc")
+        self.vdd = corner_value("vdd")
+        self.corner_temp = corner_value("temp")
+        self.circuit = netlist(self.vcc, self.vdd)
+        self.lock = threading.Lock()
+        self.names = set()
+
+    def name(self, stem):
+        with self.lock:
+            index = 0
+            while f"{stem}_{index}" in self.names:
+                index += 1
+            self.names.add(f"{stem}_{index}")
+            return f"{stem}_{index}"
+
+    def run(self, where, runs, stem):
+        transients(self.name(stem), runs, self.circuit, self.vcc, self.vdd, temp=where.temp)
+        where.add(runs)
+        return runs
+
+    def survey(self, where):
+        """Start-up gain, resonance and Rp of every band at the safe code, from .ac."""
+        sweeps = admittances(self.circuit, self.vdd, temp=where.temp, name=self.name("vco_gain"))
+        for band in range(BANDS):
+            freq, y_on = sweeps[band, SAFE_CODE]
+            y_off = sweeps[band, 0][1]
+            where.gain[band], where.resonance[band] = loop_gain(freq, y_on, y_off)
+            where.rp[band] = 1 / float(np.interp(where.resonance[band], freq, y_off.real))
+
+    def calibrate(self, where, band, guess):
+        """Lowest code whose settled swing at the preset vctrl reaches the detector's low trip point."""
+        searched = {}
+
+        def swing_of(code):
+            if code not in searched:
+                run = Run(band, code, PRESET, stop=SWING_STOP, settle=True)
+                try:
+                    self.run(where, [run], "vco_code")
+                    searched[code] = run.swing
+                except NoOscillation:
+                    searched[code] = 0.0
+            return searched[code]
+
+        where.code = lowest_code(swing_of, WINDOW_LOW_V, guess)
+        where.cal_band = band
+        where.cal_swing = searched[where.code]
+        where.cal_current = where.runs[band, where.code, PRESET].current
+
+    def preset_table(self, where, estimate):
+        """Frequencies at the preset vctrl and calibrated code of every band whose decision points can
+        lie in the target range; bands are added until the outer ones lie a count beyond it."""
+        code = where.code
+        shift = where.runs[where.cal_band, code, PRESET].freq - estimate[where.cal_band]
+        middle = sum(TARGET_RANGE) / 2
+        wanted = {min(range(BANDS), key=lambda b: abs(estimate[b] + shift - middle))}
+        while True:
+            missing = sorted(b for b in wanted if (b, code, PRESET) not in where.runs)
+            if missing:
+                self.run(where, [Run(b, code, PRESET) for b in missing], "vco_preset")
+            table = where.preset(code)
+            low, high = min(table), max(table)
+            grow = set()
+            if table[low] > TARGET_RANGE[0] - COUNT_HZ and low > 0:
+                grow.add(low - 1)
+            if table[high] < TARGET_RANGE[1] + COUNT_HZ and high < BANDS - 1:
+                grow.add(high + 1)
+            if not grow:
+                return table
+            wanted |= grow
+
+
+def rp_guess(rp):
+    """Code whose swing (2/pi) I Rp would reach the low trip point."""
+    return math.ceil(WINDOW_LOW_V * math.pi / (2 * LSB_A * rp))
 
 
 def main():
-    vcc = corner_value("vcc")
-    vdd = corner_value("vdd")
-    circuit = netlist(vcc, vdd)
-    cpu = 0.0
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench = Bench()
+    vdd = bench.vdd
+    corner = Temperature(None, f"{bench.corner_temp:g} C")
+    ends = [Temperature(t, f"{t:g} C") for t in TEMPERATURE_ENDS if not math.isclose(t, bench.corner_temp)]
+    by_temp = {bench.corner_temp: corner, **{where.temp: where for where in ends}}
 
-    # start-up gain
-    gain_run, gains = admittances(circuit, vdd)
-    cpu += gain_run.cpu_s
-    weakest = min(gains, key=lambda band: gains[band][0])
+    # start-up gain and calibration at the corner
+    bench.survey(corner)
+    cal_band = min(corner.resonance, key=lambda band: abs(corner.resonance[band] - TARGET_HZ))
+    bench.calibrate(corner, cal_band, rp_guess(corner.rp[cal_band]))
 
-    # calibration in the band whose small-signal resonance lies nearest the target
-    cal_band = min(gains, key=lambda band: abs(gains[band][1] - TARGET_HZ))
-    searched = {}
+    stress_points = [(0, VCTRL[0]), (BANDS - 1, VCTRL[0])]
+    probes = sorted({node for device in BANK_DEVICES + VARACTOR_DEVICES + DAC_DEVICES for node in device
+                     if node not in ("0", "vctrl")})
+    probe_names = [f"xcore.{node}" for node in probes]
 
-    def swing_of(code):
-        nonlocal cpu
-        if code not in searched:
-            try:
-                run, (searched[code],) = transients(f"vco_code{code}", [(cal_band, code, 0.6)], circuit, vcc, vdd,
-                                                    stop=SEARCH_STOP)
-                cpu += run.cpu_s
-            except NoOscillation:
-                searched[code] = (0.0, 0.0, 0.0)
-        return searched[code][1]
+    def corner_table():
+        runs = []
+        for band in range(BANDS):
+            for v in VCTRL:
+                if (band, v) in stress_points:
+                    runs.append(Run(band, corner.code, v, stop=STRESS_STOP, settle=True, probes=probe_names))
+                else:
+                    runs.append(Run(band, corner.code, v))
+        bench.run(corner, runs, "vco_bands")
 
-    cal_code = lowest_code(swing_of, WINDOW_LOW_V)
-    _, cal_swing, cal_current = searched[cal_code]
+    def end_tables():
+        for where in ends:
+            bench.calibrate(where, cal_band, corner.code)
+            bench.preset_table(where, corner.resonance)
 
-    # bands
-    points = [(band, cal_code, vctrl) for band in range(BANDS) for vctrl in VCTRL]
-    sweep_run, sweep = transients("vco_bands", points, circuit, vcc, vdd)
-    cpu += sweep_run.cpu_s
-    table = {(band, vctrl): run[0] for (band, _, vctrl), run in zip(points, sweep)}
-    low = [min(table[band, v] for v in VCTRL) for band in range(BANDS)]
-    high = [max(table[band, v] for v in VCTRL) for band in range(BANDS)]
-    overlap, pair = overlap_pct(low, high)
-    with open(sweep_run.workdir / "bands.csv", "w") as table_file:
-        table_file.write("band,vctrl_v,f_ghz\n")
-        for (band, vctrl), frequency in sorted(table.items()):
-            table_file.write(f"{band},{vctrl},{frequency / 1e9:.6f}\n")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        table_job = pool.submit(corner_table)
+        end_job = pool.submit(end_tables)
+        table_job.result()
 
-    # gain around the lock points, near 8 GHz
-    band_8g = min(range(BANDS), key=lambda band: abs(table[band, 0.6] - TARGET_HZ))
-    extra = sorted({round(at + side * KVCO_HALF_SPAN, 3) for at in KVCO_AT for side in (-1, 1)} - set(VCTRL))
-    detail_run, detail = transients("vco_detail", [(band_8g, cal_code, v) for v in extra], circuit, vcc, vdd)
-    cpu += detail_run.cpu_s
-    curve = {v: table[band_8g, v] for v in VCTRL}
-    curve.update({v: run[0] for v, run in zip(extra, detail)})
-    vctrl_points = np.array(sorted(curve))
-    freq_points = np.array([curve[v] for v in vctrl_points])
+        # band table
+        table = {}
+        for band in range(BANDS):
+            table[band] = [curve_at(*corner.curve(band, corner.code), v) for v in VCTRL]
+        low = [table[band][0] for band in range(BANDS)]
+        high = [table[band][-1] for band in range(BANDS)]
+        f_low, f_high, low_band, high_band = range_edges(low, high)
+        overlap, pair = overlap_pct(low, high)
+        weakest = min(corner.gain, key=lambda band: corner.gain[band])
+        preset = {band: table[band][VCTRL.index(PRESET)] for band in range(BANDS)}
+        band_8g = min(range(BANDS), key=lambda band: abs(preset[band] - TARGET_HZ))
+        print(f"f_low_ghz = {f_low / 1e9:.4f}")
+        print(f"f_high_ghz = {f_high / 1e9:.4f}")
+        print(f"f_low_band = {low_band}")
+        print(f"f_high_band = {high_band}")
+        print(f"overlap_pct = {overlap:.2f}")
+        print(f"overlap_band = {pair}")
+        print(f"safe_gain = {corner.gain[weakest]:.3f}")
+        print(f"safe_gain_band = {weakest}")
+        print(f"safe_code = {SAFE_CODE}")
+        print(f"band_8g = {band_8g}", flush=True)
+        with open(bench_dir() / "bands.csv", "w") as table_file:
+            table_file.write("band,vctrl_v,f_ghz\n")
+            for band in range(BANDS):
+                for v, f in zip(VCTRL, table[band]):
+                    table_file.write(f"{band},{v},{f / 1e9:.6f}\n")
 
-    # the safe code drives the pair into saturation, which settles more slowly
-    safe_run, ((_, safe_swing, _),) = transients("vco_safe", [(band_8g, SAFE_CODE, 0.6)], circuit, vcc, vdd,
-                                                 stop=SAFE_STOP)
-    cpu += safe_run.cpu_s
+        def extras():
+            detail = sorted({round(at + side * KVCO_HALF_SPAN, 3) for at in KVCO_AT for side in (-1, 1)} - set(VCTRL))
+            bench.run(corner, [Run(band_8g, corner.code, v) for v in detail], "vco_detail")
 
-    print(f"f_low_ghz = {table[0, VCTRL[0]] / 1e9:.4f}")
-    print(f"f_high_ghz = {table[BANDS - 1, VCTRL[-1]] / 1e9:.4f}")
-    print(f"overlap_pct = {overlap:.2f}")
-    print(f"overlap_band = {pair}")
-    print(f"safe_gain = {gains[weakest][0]:.3f}")
-    print(f"safe_gain_band = {weakest}")
-    print(f"safe_code = {SAFE_CODE}")
-    print(f"band_8g = {band_8g}")
-    for at in KVCO_AT:
-        print(f"kvco_mhz_v_{round(at * 100):03d} = {slope_at(vctrl_points, freq_points, at) / 1e6:.1f}")
-    print(f"vctrl_8g_v = {vctrl_at(vctrl_points, freq_points, TARGET_HZ):.4f}")
-    print(f"cal_band = {cal_band}")
-    print(f"cal_code = {cal_code}")
-    print(f"swing_cal_mv = {cal_swing * 1e3:.1f}")
-    print(f"swing_safe_mv = {safe_swing * 1e3:.1f}")
-    print(f"core_ma = {cal_current * 1e3:.3f}")
-    print(f"sweep_cpu_s_per_ns = {sweep_run.cpu_s / (len(points) * STOP * 1e9):.3f}")
-    print(f"cpu_s = {cpu:.1f}")
+            # the safe code saturates the pair, which settles more slowly
+            swing_band = max(corner.rp, key=lambda band: corner.rp[band])
+            safe = [Run(band_8g, SAFE_CODE, PRESET, stop=SAFE_STOP, settle=True)]
+            if swing_band != band_8g:
+                safe.append(Run(swing_band, SAFE_CODE, VCTRL[-1], stop=SAFE_STOP, settle=True))
+            bench.run(corner, safe, "vco_safe")
+
+            # every dac unit at code 31, in the band of least Rp where the swing lifts the tail least
+            margin_band = min(corner.rp, key=lambda band: corner.rp[band])
+            vdsat = [f"@n.xcore.{unit}.nsg13_lv_nmos[vdss]" for unit in DAC_UNITS]
+            name = bench.name("vco_margin")
+            control = temperature_line(corner.temp) + settings(margin_band, CODES - 1, VCTRL[0], vdd)
+            control += ["save all " + " ".join(vdsat), f"tran {STEP} {SWING_STOP} 0 {STEP}",
+                        "let vd = v(tank_p) - v(tank_n)"]
+            control += [f"let vdsat{k} = {node}" for k, node in enumerate(vdsat)]
+            control += [write_vectors(f"{name}.txt", ["vd", "v(xcore.tail)"] + [f"vdsat{k}" for k in range(len(vdsat))])]
+            waves = simulate(name, bench.circuit + kick(), "\n".join(control)).waves(f"{name}.txt")
+            late_frequency(waves["time"], waves["vd"])
+            last = waves["time"] >= waves["time"][-1] - TAIL
+            margin = min(least_margin(waves["v(xcore.tail)"][last], waves[f"vdsat{k}"][last])
+                         for k in range(len(vdsat)))
+
+            # logic supply ripple, against the same run without it
+            edges = []
+            for amplitude in (RIPPLE_V, 0.0):
+                name = bench.name("vco_ripple")
+                control = [f"tran {STEP} {RIPPLE_STOP} 0 {STEP}", "let vd = v(tank_p) - v(tank_n)",
+                           write_vectors(f"{name}.txt", ["vd"])]
+                circuit = netlist(bench.vcc, vdd, ripple=(band_8g, corner.code, amplitude))
+                waves = simulate(name, circuit + kick(), "\n".join(control)).waves(f"{name}.txt")
+                edges += [waves["time"], waves["vd"]]
+            sideband = fm_sideband_dbc(*edges, RIPPLE_HZ, RIPPLE_STOP - RIPPLE_FIT, RIPPLE_STOP)
+            return safe, swing_band, margin, margin_band, sideband
+
+        extras_job = pool.submit(extras)
+        end_job.result()
+
+        # drift: codes and band chosen at one end, oscillator at the other
+        def drift(choose, run_at):
+            chosen = choose.preset(choose.code)
+            bands = bands_in_use(chosen)
+            missing = [Run(band, choose.code, v) for band in bands for v in LOCK_VCTRL
+                       if (band, choose.code, v) not in run_at.runs]
+            if missing:
+                bench.run(run_at, missing, "vco_drift")
+            return drift_room(chosen, {band: run_at.curve(band, choose.code) for band in bands})
+
+        cold, hot = by_temp[TEMPERATURE_ENDS[0]], by_temp[TEMPERATURE_ENDS[1]]
+        cold_hot_job = pool.submit(drift, cold, hot)
+        hot_cold_job = pool.submit(drift, hot, cold)
+        cold_hot, hot_cold = cold_hot_job.result(), hot_cold_job.result()
+        safe, swing_band, margin, margin_band, sideband = extras_job.result()
+
+    # gain around the lock points
+    points = [run for (band, code, _), run in corner.runs.items() if band == band_8g and code == corner.code]
+    drives = np.array([run.vctrl for run in points])
+    vctrl = np.array([run.vctrl_mean for run in points])
+    freq = np.array([run.freq for run in points])
+    kvco_at = [kvco(vctrl, freq, drives, at) for at in KVCO_AT]
+
+    # stress at the calibrated code
+    stress = {}
+    for group, devices in (("bank", BANK_DEVICES), ("varactor", VARACTOR_DEVICES), ("dac", DAC_DEVICES)):
+        worst = 0.0
+        for band, v in stress_points:
+            run = corner.runs[band, corner.code, v]
+            last = run.waves["time"] >= run.waves["time"][-1] - TAIL
+            waves = {node: run.waves[f"v({name})"][last] for node, name in zip(probes, probe_names)}
+            waves["vctrl"] = run.waves["vctrl"][last]
+            worst = max(worst, worst_stress(waves, devices)[0])
+        stress[group] = worst
+
+    for at, value in zip(KVCO_AT, kvco_at):
+        print(f"kvco_mhz_v_{round(at * 100):03d} = {value / 1e6:.1f}")
+    print(f"kvco_spread_pct = {spread_pct(kvco_at):.2f}")
+    print(f"vctrl_8g_v = {lock_vctrl(vctrl, freq, TARGET_HZ):.4f}")
+    print(f"cal_band = {corner.cal_band}")
+    print(f"cal_code = {corner.code}")
+    print(f"swing_cal_mv = {corner.cal_swing * 1e3:.1f}")
+    print(f"core_ma = {corner.cal_current * 1e3:.3f}")
+    print(f"swing_safe_mv = {max(run.swing for run in safe) * 1e3:.1f}")
+    print(f"swing_safe_band = {swing_band}")
+    print(f"safe_shift_mhz = {(corner.runs[band_8g, corner.code, PRESET].freq - safe[0].freq) / 1e6:.2f}")
+    print(f"drift runs at {' and '.join(f'{where.temp:g} C' for where in ends)} set by option temp, "
+          "with the corner's process and supplies")
+    print(f"cal_code_cold = {cold.code}")
+    print(f"cal_code_hot = {hot.code}")
+    print(f"drift_room_cold_hot_mv = {cold_hot[0] * 1e3:.1f}")
+    print(f"drift_room_cold_hot_band = {cold_hot[1]}")
+    print(f"drift_room_hot_cold_mv = {hot_cold[0] * 1e3:.1f}")
+    print(f"drift_room_hot_cold_band = {hot_cold[1]}")
+    print(f"drift_room_mv = {min(cold_hot[0], hot_cold[0]) * 1e3:.1f}")
+    print(f"dac_margin_mv = {margin * 1e3:.1f}")
+    print(f"dac_margin_band = {margin_band}")
+    print(f"stress_bank_v = {stress['bank']:.3f}")
+    print(f"stress_varactor_v = {stress['varactor']:.3f}")
+    print(f"stress_dac_v = {stress['dac']:.3f}")
+    print(f"stress_v = {max(stress.values()):.3f}")
+    print(f"sideband_dbc = {sideband:.1f}")
+    print("sideband_dbc is the narrowband FM of the phase modulation that the ripple adds, amplitude modulation left out")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {(end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime):.1f}")
+
+
+def bench_dir():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, RuntimeError) as error:
         sys.exit(f"vco: {error}")

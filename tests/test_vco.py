@@ -7,7 +7,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from vco import NoOscillation, loop_gain, lowest_code, overlap_pct, slope_at, tone, vctrl_at  # noqa: E402
+from vco import (  # noqa: E402
+    COUNT_HZ, NoOscillation, bands_in_use, curve_at, decision_targets, drift_room, fm_sideband_dbc, kvco,
+    late_frequency, least_margin, lock_vctrl, loop_gain, lowest_code, overlap_pct, range_edges, resonance_hz,
+    spread_pct, tone, vctrl_at, worst_stress,
+)
 
 STEP = 2.3e-12
 
@@ -55,7 +59,22 @@ def test_tone_rejects_a_garbled_run():
         tone(time, vd[:-1])
 
 
-# overlap
+def test_late_frequency_ignores_a_settling_swing():
+    f = late_frequency(*sine(7.7e9, 0.5, stop=3e-9, growth=0.6))
+    assert f == pytest.approx(7.7e9, rel=2e-4)
+
+
+def test_late_frequency_needs_an_oscillation_and_a_window():
+    with pytest.raises(NoOscillation):
+        late_frequency(*sine(8e9, 0.01, stop=3e-9))
+    with pytest.raises(MeasureError):
+        late_frequency(*sine(8e9, 0.8, stop=0.5e-9))
+    time, vd = sine(8e9, 0.8, stop=3e-9)
+    with pytest.raises(MeasureError):
+        late_frequency(time, vd[:-3])
+
+
+# overlap and range
 
 def test_overlap_of_equal_bands():
     share, pair = overlap_pct([7.0e9, 7.1e9], [7.2e9, 7.3e9])
@@ -95,99 +114,369 @@ def test_overlap_rejects_bad_edges():
         overlap_pct([7.2e9, 7.1e9], [7.0e9, 7.3e9])
 
 
+def test_range_edges_are_the_extremes_of_every_band_in_either_order():
+    # the second band reaches lower than the first, the second-last higher than the last
+    low = [7.30e9, 7.28e9, 7.40e9, 7.50e9]
+    high = [7.45e9, 7.50e9, 8.72e9, 8.70e9]
+    assert range_edges(low, high) == (pytest.approx(7.28e9), pytest.approx(8.72e9), 1, 2)
+    assert range_edges(low[::-1], high[::-1]) == (pytest.approx(7.28e9), pytest.approx(8.72e9), 2, 1)
+
+
+def test_range_edges_are_not_the_table_ends():
+    f_low, f_high, _, _ = range_edges([7.35e9, 7.31e9], [7.50e9, 7.49e9])
+    assert f_low != pytest.approx(7.35e9)
+    assert f_high == pytest.approx(7.50e9)
+
+
+def test_range_edges_reject_bad_edges():
+    with pytest.raises(MeasureError):
+        range_edges([], [])
+    with pytest.raises(MeasureError):
+        range_edges([7.3e9, np.nan], [7.5e9, 7.6e9])
+    with pytest.raises(MeasureError):
+        range_edges([7.3e9, 7.4e9], [7.5e9])
+    with pytest.raises(MeasureError):
+        range_edges([7.6e9], [7.5e9])
+
+
+# tuning curve
+
+CURVE_V = np.array([0.353, 0.404, 0.607, 0.806, 0.857])
+
+
+def test_curve_read_back_at_the_drive_values():
+    freq = 7.9e9 + 400e6 * (CURVE_V - 0.35)
+    assert curve_at(CURVE_V, freq, 0.6) == pytest.approx(7.9e9 + 400e6 * 0.25)
+    assert curve_at(CURVE_V[::-1], freq[::-1], 0.4) == pytest.approx(7.9e9 + 400e6 * 0.05)
+
+
+def test_curve_continues_its_end_segments_a_little():
+    freq = 7.9e9 + 400e6 * (CURVE_V - 0.35) + 200e6 * (CURVE_V - 0.35) ** 2
+    slope = (freq[1] - freq[0]) / (CURVE_V[1] - CURVE_V[0])
+    assert curve_at(CURVE_V, freq, 0.35) == pytest.approx(freq[0] - 0.003 * slope)
+    with pytest.raises(MeasureError):
+        curve_at(CURVE_V, freq, 0.30)
+
+
+def test_curve_rejects_garbled_points():
+    freq = 7.9e9 + 400e6 * CURVE_V
+    with pytest.raises(MeasureError):
+        curve_at(CURVE_V[:-1], freq, 0.6)
+    with pytest.raises(MeasureError):
+        curve_at(np.array([0.4, 0.4, 0.6]), freq[:3], 0.5)
+    bad = freq.copy()
+    bad[2] = np.nan
+    with pytest.raises(MeasureError):
+        curve_at(CURVE_V, bad, 0.6)
+
+
 # kvco
 
-VCTRL = np.array([0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85])
+DRIVES = np.array([0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85])
+MEASURED = DRIVES + np.array([0.004, 0.003, 0.003, 0.002, 0.002, 0.001, 0.001])
 
 
-def test_slope_is_the_central_difference():
-    freq = 7.9e9 + 280e6 * (VCTRL - 0.35) + 100e6 * (VCTRL - 0.35) ** 2
-    assert slope_at(VCTRL, freq, 0.6) == pytest.approx(280e6 + 200e6 * 0.25)
-    assert slope_at(VCTRL, freq, 0.4) == pytest.approx(280e6 + 200e6 * 0.05)
+def test_kvco_is_the_slope_over_the_measured_vctrl():
+    freq = 7.9e9 + 400e6 * (MEASURED - 0.35) + 100e6 * (MEASURED - 0.35) ** 2
+    expected = 400e6 + 100e6 * (MEASURED[4] + MEASURED[2] - 0.7)
+    assert kvco(MEASURED, freq, DRIVES, 0.6) == pytest.approx(expected)
+    assert kvco(MEASURED[::-1], freq[::-1], DRIVES[::-1], 0.6) == pytest.approx(expected)
 
 
-def test_slope_keeps_its_sign():
-    freq = 8.1e9 - 250e6 * VCTRL
-    assert slope_at(VCTRL, freq, 0.8) == pytest.approx(-250e6)
+def test_kvco_keeps_its_sign():
+    freq = 8.1e9 - 250e6 * MEASURED
+    assert kvco(MEASURED, freq, DRIVES, 0.8) == pytest.approx(-250e6)
 
 
-def test_slope_needs_both_points():
+def test_kvco_needs_both_runs():
+    freq = 7.9e9 + 400e6 * MEASURED
     with pytest.raises(MeasureError):
-        slope_at(VCTRL[:-1], (8e9 + 280e6 * VCTRL)[:-1], 0.8)
+        kvco(MEASURED[:-1], freq[:-1], DRIVES[:-1], 0.8)
     with pytest.raises(MeasureError):
-        slope_at(VCTRL, (8e9 + 280e6 * VCTRL)[:-1], 0.6)
+        kvco(MEASURED, freq[:-1], DRIVES, 0.6)
+
+
+def test_spread_is_the_largest_departure_from_the_mean():
+    assert spread_pct([400e6, 440e6, 360e6]) == pytest.approx(10.0)
+    assert spread_pct([360e6, 400e6, 440e6]) == pytest.approx(10.0)
+    assert spread_pct([400e6, 400e6, 460e6]) == pytest.approx(100 * 40 / 420)
+
+
+def test_spread_rejects_bad_values():
+    with pytest.raises(MeasureError):
+        spread_pct([400e6])
+    with pytest.raises(MeasureError):
+        spread_pct([400e6, np.nan])
+    with pytest.raises(MeasureError):
+        spread_pct([-400e6, -380e6])
 
 
 def test_vctrl_for_a_frequency():
-    freq = 7.9e9 + 280e6 * (VCTRL - 0.35)
-    assert vctrl_at(VCTRL, freq, 8.0e9) == pytest.approx(0.35 + 0.1e9 / 280e6)
-    assert vctrl_at(VCTRL[::-1], freq[::-1], 8.0e9) == pytest.approx(0.35 + 0.1e9 / 280e6)
+    vctrl = np.array([0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85])
+    freq = 7.9e9 + 280e6 * (vctrl - 0.35)
+    assert vctrl_at(vctrl, freq, 8.0e9) == pytest.approx(0.35 + 0.1e9 / 280e6)
+    assert vctrl_at(vctrl[::-1], freq[::-1], 8.0e9) == pytest.approx(0.35 + 0.1e9 / 280e6)
 
 
 def test_vctrl_for_a_frequency_out_of_reach_fails():
-    freq = 7.9e9 + 280e6 * (VCTRL - 0.35)
+    vctrl = np.array([0.35, 0.6, 0.85])
+    freq = 7.9e9 + 280e6 * (vctrl - 0.35)
     with pytest.raises(MeasureError):
-        vctrl_at(VCTRL, freq, 8.2e9)
+        vctrl_at(vctrl, freq, 8.2e9)
     with pytest.raises(MeasureError):
-        vctrl_at(VCTRL, freq[::-1], 8.0e9)
+        vctrl_at(vctrl, freq[::-1], 8.0e9)
+
+
+# drift room
+
+def test_lock_vctrl_inside_and_beyond_the_curve():
+    vctrl = np.array([0.4, 0.6, 0.8])
+    freq = np.array([7.90e9, 7.98e9, 8.05e9])
+    assert lock_vctrl(vctrl, freq, 7.94e9) == pytest.approx(0.5)
+    assert lock_vctrl(vctrl, freq, 8.085e9) == pytest.approx(0.9)
+    assert lock_vctrl(vctrl[::-1], freq[::-1], 7.86e9) == pytest.approx(0.3)
+
+
+def test_lock_vctrl_rejects_a_falling_or_garbled_curve():
+    with pytest.raises(MeasureError):
+        lock_vctrl(np.array([0.4, 0.6, 0.8]), np.array([8.0e9, 7.9e9, 7.8e9]), 7.9e9)
+    with pytest.raises(MeasureError):
+        lock_vctrl(np.array([0.4, 0.6]), np.array([7.9e9, np.nan]), 7.9e9)
+    with pytest.raises(MeasureError):
+        lock_vctrl(np.array([0.4]), np.array([7.9e9]), 7.9e9)
+
+
+# bands 3 to 8 at the preset vctrl where the codes were chosen; the steps are unequal, 82 MHz between
+# bands 5 and 6 and 78 MHz elsewhere
+PRESET = {3: 7.722e9, 4: 7.800e9, 5: 7.878e9, 6: 7.960e9, 7: 8.038e9, 8: 8.116e9}
+GAIN = 400e6
+
+
+def curves(drift):
+    vctrl = np.array([0.4, 0.6, 0.8])
+    return {band: (vctrl, f + drift + GAIN * (vctrl - 0.6)) for band, f in PRESET.items()}
+
+
+def test_decision_points_one_count_either_side_within_the_range():
+    c = COUNT_HZ
+    expected = [(7.839e9 + c, 4, 5), (7.919e9 - c, 5, 6), (7.919e9 + c, 5, 6), (7.999e9 - c, 6, 7),
+                (7.999e9 + c, 6, 7), (8.077e9 - c, 7, 8), (8.077e9 + c, 7, 8)]
+    targets = decision_targets(PRESET)
+    assert [(lower, upper) for _, lower, upper in targets] == [(lower, upper) for _, lower, upper in expected]
+    assert [t for t, _, _ in targets] == pytest.approx([t for t, _, _ in expected])
+    assert bands_in_use(PRESET) == [4, 5, 6, 7, 8]
+
+
+def test_drift_room_cold_to_hot():
+    # the tank runs 20 MHz low at the other end, so the lower band at the widest step's upper target is worst:
+    # band 5 locks at 7.919e9 + 3.906e6 with its 0.6 V point at 7.858e9
+    room, band, target = drift_room(PRESET, curves(-20e6))
+    expected_v = 0.6 + (7.919e9 + COUNT_HZ - (7.878e9 - 20e6)) / GAIN
+    assert band == 5
+    assert target == pytest.approx(7.919e9 + COUNT_HZ)
+    assert room == pytest.approx(0.8 - expected_v)
+    assert room == pytest.approx(0.2 - (41e6 + COUNT_HZ + 20e6) / GAIN)
+
+
+def test_drift_room_hot_to_cold():
+    # the tank runs 20 MHz high, so the upper band at the widest step's lower target is worst
+    room, band, target = drift_room(PRESET, curves(20e6))
+    assert band == 6
+    assert target == pytest.approx(7.919e9 - COUNT_HZ)
+    assert room == pytest.approx(0.6 - (7.960e9 + 20e6 - 7.919e9 + COUNT_HZ) / GAIN - 0.4)
+
+
+def test_drift_room_goes_negative_when_lock_leaves_the_span():
+    room, _, _ = drift_room(PRESET, curves(-60e6))
+    assert room == pytest.approx(0.2 - (41e6 + COUNT_HZ + 60e6) / GAIN)
+    assert room < 0
+
+
+def test_drift_room_needs_every_band_in_use():
+    partial = curves(0.0)
+    del partial[6]
+    with pytest.raises(MeasureError, match="band 6"):
+        drift_room(PRESET, partial)
+
+
+def test_decision_points_lie_between_bands_adjacent_in_frequency():
+    # a bank whose band 4 lands above band 5 still gives decision points between frequency neighbours
+    targets = decision_targets({3: 7.80e9, 4: 8.00e9, 5: 7.90e9})
+    assert [(lower, upper) for _, lower, upper in targets] == [(3, 5), (3, 5), (5, 4), (5, 4)]
+    assert targets[0][0] == pytest.approx(7.85e9 - COUNT_HZ)
+    assert targets[3][0] == pytest.approx(7.95e9 + COUNT_HZ)
+
+
+def test_drift_room_rejects_a_bad_preset_table():
+    with pytest.raises(MeasureError):
+        decision_targets({3: 7.8e9, 5: 7.9e9})
+    with pytest.raises(MeasureError):
+        decision_targets({3: 7.0e9, 4: 7.08e9})
+    with pytest.raises(MeasureError):
+        decision_targets({3: 7.9e9, 4: np.nan})
+
+
+# supply sideband
+
+def fm(beta, f_mod=62.5e6, stop=20e-9, amplitude=0.7):
+    """A carrier that settles in frequency after start-up, with and without a phase modulation."""
+    time = np.arange(0, stop, STEP)
+    settling = 2 * np.pi * 3e6 * 2e-9 * (1 - np.exp(-time / 2e-9))
+    phase = 2 * np.pi * 8.01e9 * time + settling
+    return time, amplitude * np.sin(phase + beta * np.sin(2 * np.pi * f_mod * time + 0.7)), amplitude * np.sin(phase)
+
+
+def test_sideband_of_a_known_modulation_index():
+    # beta = 2e-3 rad puts each sideband at J1/J0 = 1e-3 of the carrier, -60 dBc
+    time, rippled, clean = fm(2e-3)
+    assert fm_sideband_dbc(time, rippled, time, clean, 62.5e6, 4e-9, 20e-9) == pytest.approx(-60.0, abs=0.1)
+    time, rippled, clean = fm(2e-2)
+    assert fm_sideband_dbc(time, rippled, time, clean, 62.5e6, 4e-9, 20e-9) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_sideband_at_another_rate_is_not_counted():
+    time, rippled, clean = fm(2e-3, f_mod=125e6)
+    assert fm_sideband_dbc(time, rippled, time, clean, 62.5e6, 4e-9, 20e-9) < -100
+
+
+def test_sideband_needs_a_modulation_and_a_whole_cycle():
+    time, rippled, clean = fm(2e-3)
+    with pytest.raises(MeasureError):
+        fm_sideband_dbc(time, clean, time, clean, 62.5e6, 4e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        fm_sideband_dbc(time, rippled, time, clean, 62.5e6, 12e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        fm_sideband_dbc(time[:3000], rippled[:3000], time[:3000], clean[:3000], 62.5e6, 4e-9, 20e-9)
+
+
+def test_sideband_rejects_runs_that_lost_step():
+    time, rippled, clean = fm(2e-3)
+    with pytest.raises(MeasureError):
+        fm_sideband_dbc(time, rippled, time, -clean, 62.5e6, 4e-9, 20e-9)
+
+
+# stress and margin
+
+def test_stress_is_the_largest_voltage_between_any_two_terminals():
+    time = np.linspace(0, 1e-9, 200)
+    swing = np.sin(2 * np.pi * 8e9 * time)
+    waves = {"d1": 0.6 + 0.3 * swing, "g1": np.zeros_like(time), "s1": 0.6 - 0.3 * swing,
+             "d2": 1.1 + 0.2 * swing, "g2": 0.4 - 0.2 * swing, "s2": np.full_like(time, 0.5)}
+    devices = [("d1", "g1", "s1", "0"), ("d2", "g2", "s2", "s2")]
+    across, index = worst_stress(waves, devices)
+    assert index == 1
+    assert across == pytest.approx(1.1 - 0.4 + 0.4, abs=2e-3)
+    across, index = worst_stress(waves, devices[::-1])
+    assert index == 0
+    assert worst_stress(waves, devices[:1])[0] == pytest.approx(0.9, abs=2e-3)
+
+
+def test_stress_rejects_missing_or_garbled_nodes():
+    waves = {"d": np.zeros(5), "g": np.ones(5)}
+    with pytest.raises(MeasureError):
+        worst_stress(waves, [("d", "g", "s", "0")])
+    waves["s"] = np.array([0.0, 0.0, np.nan, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        worst_stress(waves, [("d", "g", "s", "0")])
+    with pytest.raises(MeasureError):
+        worst_stress(waves, [])
+
+
+def test_margin_is_the_least_excess_of_vds_over_vdsat():
+    vds = np.array([0.25, 0.20, 0.22, 0.30])
+    vdsat = np.array([0.15, 0.16, 0.15, 0.14])
+    assert least_margin(vds, vdsat) == pytest.approx(0.04)
+    assert least_margin(vds[::-1], vdsat[::-1]) == pytest.approx(0.04)
+    assert least_margin(vds - 0.1, vdsat) == pytest.approx(-0.06)
+
+
+def test_margin_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        least_margin([0.2, 0.3], [0.1])
+    with pytest.raises(MeasureError):
+        least_margin([0.2, np.nan], [0.1, 0.1])
+    with pytest.raises(MeasureError):
+        least_margin([], [])
 
 
 # start-up gain
 
-def tank(freq, conductance, inductance=0.8e-9, capacitance=0.5e-12):
-    omega = 2 * np.pi * freq
-    return conductance + 1j * (omega * capacitance - 1 / (omega * inductance))
+def pair_admittance(freq, gm, coupling, rp, inductance=0.8e-9, capacitance=0.5e-12):
+    """Differential admittance of a tank and a cross-coupled pair, solved node by node.
+
+    Each side holds half the tank to an AC ground (2 rp, inductance / 2, 2 capacitance) and a collector
+    that sinks gm times coupling times the opposite side's voltage."""
+    admittances = []
+    for f in freq:
+        omega = 2 * np.pi * f
+        side = 1 / (rp / 2) + 1j * omega * 2 * capacitance + 1 / (1j * omega * inductance / 2)
+        g = gm * coupling
+        nodes = np.array([[side, g], [g, side]], dtype=complex)
+        vp, vn = np.linalg.solve(nodes, np.array([1.0, -1.0], dtype=complex))
+        admittances.append(1 / (vp - vn))
+    return np.array(admittances)
 
 
-def test_loop_gain_is_gm_times_rp():
+def test_loop_gain_of_a_cross_coupled_pair_worked_by_hand():
+    # 16 mS per device, 0.75 of the swing at the bases and Rp = 300 ohm differential: the pair's
+    # effective gm is 12 mS and gm * Rp = 3.6
     freq = np.linspace(6e9, 10.5e9, 226)
-    rp, gm = 300.0, 0.02
-    y_off = tank(freq, 1 / rp)
-    gain, f0 = loop_gain(freq, y_off - gm / 2, y_off)
-    assert gain == pytest.approx(gm * rp, rel=1e-9)
+    y_on = pair_admittance(freq, 16e-3, 0.75, 300.0)
+    y_off = pair_admittance(freq, 0.0, 0.75, 300.0)
+    gain, f0 = loop_gain(freq, y_on, y_off)
+    assert gain == pytest.approx(3.6, rel=1e-6)
     assert f0 == pytest.approx(1 / (2 * np.pi * np.sqrt(0.8e-9 * 0.5e-12)), rel=1e-3)
+    assert resonance_hz(freq, y_on) == pytest.approx(f0)
 
 
 def test_loop_gain_of_a_lossy_pair_is_below_one():
     freq = np.linspace(6e9, 10.5e9, 226)
-    y_off = tank(freq, 1 / 300)
-    gain, _ = loop_gain(freq, y_off + 0.001, y_off)
-    assert gain == pytest.approx(-0.6)
+    gain, _ = loop_gain(freq, pair_admittance(freq, 2e-3, 0.75, 300.0), pair_admittance(freq, 0.0, 0.75, 300.0))
+    assert gain == pytest.approx(2e-3 * 0.75 * 300.0)
+    assert gain < 1
 
 
 def test_loop_gain_needs_one_resonance_and_a_lossy_tank():
     freq = np.linspace(6e9, 10.5e9, 226)
+    flat = pair_admittance(freq, 0.0, 0.75, 300.0, capacitance=0.1e-12)
     with pytest.raises(MeasureError):
-        loop_gain(freq, tank(freq, 0.001, capacitance=0.1e-12), tank(freq, 0.002, capacitance=0.1e-12))
+        loop_gain(freq, flat, flat)
     with pytest.raises(MeasureError):
-        loop_gain(freq, tank(freq, -0.01), tank(freq, -0.001))
+        loop_gain(freq, pair_admittance(freq, 0.0, 0.75, -300.0), pair_admittance(freq, 0.0, 0.75, -300.0))
+    y = pair_admittance(freq, 0.0, 0.75, 300.0)
     with pytest.raises(MeasureError):
-        loop_gain(freq, tank(freq, 0.001)[:-1], tank(freq, 0.002))
+        loop_gain(freq, y[:-1], y)
+    bad = y.copy()
+    bad[5] = np.nan
     with pytest.raises(MeasureError):
-        y = tank(freq, 0.001)
-        y[5] = np.nan
-        loop_gain(freq, y, tank(freq, 0.002))
+        loop_gain(freq, bad, y)
+    with pytest.raises(MeasureError):
+        resonance_hz(freq, bad)
 
 
 # calibration search
 
-def test_lowest_code_reaching_the_window():
-    calls = []
+def test_lowest_code_from_a_guess_either_side():
+    for guess, most in ((13, 2), (14, 2), (15, 4), (3, 8), (29, 10)):
+        calls = []
 
-    def swing_of(code):
-        calls.append(code)
-        return 0.05 * code
+        def swing_of(code):
+            calls.append(code)
+            return 0.05 * code
 
-    assert lowest_code(swing_of, 0.7) == 14
-    assert 0 not in calls
-    assert len(set(calls)) <= 6
+        assert lowest_code(swing_of, 0.7, guess) == 14
+        assert 0 not in calls
+        assert len(set(calls)) <= most
 
 
 def test_lowest_code_at_the_ends():
-    assert lowest_code(lambda code: 1.0, 0.7) == 1
-    assert lowest_code(lambda code: 0.7 if code == 31 else 0.0, 0.7) == 31
+    assert lowest_code(lambda code: 1.0, 0.7, 10) == 1
+    assert lowest_code(lambda code: 0.7 if code == 31 else 0.0, 0.7, 10) == 31
+    assert lowest_code(lambda code: 0.7 if code == 31 else 0.0, 0.7, 31) == 31
 
 
 def test_lowest_code_out_of_reach_fails():
     with pytest.raises(MeasureError):
-        lowest_code(lambda code: 0.02 * code, 0.7)
+        lowest_code(lambda code: 0.02 * code, 0.7, 16)
+    with pytest.raises(MeasureError):
+        lowest_code(lambda code: 0.02 * code, 0.7, 31)
