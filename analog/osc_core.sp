@@ -41,30 +41,34 @@ xms4 tail_bias code_b4 gate4 vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=1
 xmo4 gate4 code_n4 vss vss sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; holds the gate low while the bit is off
 
 * code bits, re-driven
+* the re-drivers of every bit run from vdd through a 4 MHz low-pass, since their outputs hold the
+* switch gates and ripple on the logic supply would otherwise reach the tank through them
+xrvf vdd vdd_bits vss rppd w=0.5u l=38.5u ; 20 kOhm, the drivers draw no static current
+xcvf vdd_bits vss cap_cmim w=36.5u l=36.5u ; 2 pF, also holds the supply while a bit switches
 xmci0n code_n0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
-xmci0p code_n0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
+xmci0p code_n0 code0 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmcr0n code_b0 code_n0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the pass switch
-xmcr0p code_b0 code_n0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
+xmcr0p code_b0 code_n0 vdd_bits vdd_bits sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
 xmci1n code_n1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
-xmci1p code_n1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
+xmci1p code_n1 code1 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmcr1n code_b1 code_n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the pass switch
-xmcr1p code_b1 code_n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
+xmcr1p code_b1 code_n1 vdd_bits vdd_bits sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
 xmci2n code_n2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
-xmci2p code_n2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
+xmci2p code_n2 code2 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmcr2n code_b2 code_n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the pass switch
-xmcr2p code_b2 code_n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
+xmcr2p code_b2 code_n2 vdd_bits vdd_bits sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
 xmci3n code_n3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
-xmci3p code_n3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
+xmci3p code_n3 code3 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmcr3n code_b3 code_n3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the pass switch
-xmcr3p code_b3 code_n3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
+xmcr3p code_b3 code_n3 vdd_bits vdd_bits sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
 xmci4n code_n4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
-xmci4p code_n4 code4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
+xmci4p code_n4 code4 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmcr4n code_b4 code_n4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the pass switch
-xmcr4p code_b4 code_n4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
+xmcr4p code_b4 code_n4 vdd_bits vdd_bits sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the pass switch
 
 * band bank
 * a set band bit opens its switch and lets its plates rise to 0.4 of vcc, so the band code rises with
-* frequency; a clear bit closes the switch and clamps the plates to vss
+* frequency; a clear bit closes the switch and clamps the plates to about 0.1 V
 xcb0p tank_p bank_p0 cap_cmim w=3.75u l=3.75u ; 22 fF, the step of about 77 MHz at 8 GHz
 xcb0n tank_n bank_n0 cap_cmim w=3.75u l=3.75u ; matches xcb0p
 xmb0 bank_p0 band_n0 bank_n0 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; about 40 ohm, bank q near 40
@@ -87,54 +91,58 @@ xmb3 bank_p3 band_n3 bank_n3 vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9
 xrpu0 vcc plate0 vss rppd w=0.5u l=288u ; 150 kOhm, with xrpd0 gives 0.6 V at tt and 10 uA at most
 xrpd0 plate0 vss vss rppd w=0.5u l=192u ; 100 kOhm
 xcpl0 plate0 vss cap_cmim w=10.59u l=10.59u ; 170 fF, 10 ns with the 60 kOhm divider
-xmpl0 plate0 band_n0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clamp, a few kOhm against 60 kOhm
+xmpl0 plate0 band_n0 clamp0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clamp, about 1 kOhm
+xrcl0 clamp0 vss vss rppd w=0.5u l=23u ; 12 kOhm, a closed switch's plates rest at 0.1 V, so their common-mode swing never takes the switch's gate-drain voltage past vdd
 xrb0p plate0 bank_p0 vss rppd w=0.5u l=40u ; 20 kOhm, keeps the plate's loss off the tank
 xrb0n plate0 bank_n0 vss rppd w=0.5u l=40u ; matches xrb0p
 xmbi0n band_a0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
-xmbi0p band_a0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
+xmbi0p band_a0 band0 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmbm0n band_b0 band_a0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, isolates the pin
-xmbm0p band_b0 band_a0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, isolates the pin
+xmbm0p band_b0 band_a0 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, isolates the pin
 xmbr0n band_n0 band_b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the switch is the smallest
-xmbr0p band_n0 band_b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, the switch is the smallest
+xmbr0p band_n0 band_b0 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, the switch is the smallest
 xcgd0 band_n0 vss cap_cmim w=6.3u l=6.3u ; 60 fF, ten times the switch's overlap, holds its gate at 16 GHz
 xrpu1 vcc plate1 vss rppd w=0.5u l=288u ; matches xrpu0
 xrpd1 plate1 vss vss rppd w=0.5u l=192u ; matches xrpd0
 xcpl1 plate1 vss cap_cmim w=10.59u l=10.59u ; matches xcpl0
-xmpl1 plate1 band_n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xmpl0
+xmpl1 plate1 band_n1 clamp1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xmpl0
+xrcl1 clamp1 vss vss rppd w=0.5u l=23u ; matches xrcl0
 xrb1p plate1 bank_p1 vss rppd w=0.5u l=40u ; matches xrb0p
 xrb1n plate1 bank_n1 vss rppd w=0.5u l=40u ; matches xrb0p
 xmbi1n band_a1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
-xmbi1p band_a1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
+xmbi1p band_a1 band1 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmbm1n band_b1 band_a1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, isolates the pin
-xmbm1p band_b1 band_a1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, isolates the pin
+xmbm1p band_b1 band_a1 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, isolates the pin
 xmbr1n band_n1 band_b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; scaled with the switch, holds its gate against the tank's kick
-xmbr1p band_n1 band_b1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; scaled with the switch, holds its gate against the tank's kick
+xmbr1p band_n1 band_b1 vdd_bits vdd_bits sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; scaled with the switch, holds its gate against the tank's kick
 xcgd1 band_n1 vss cap_cmim w=9u l=9u ; 124 fF, scaled with the switch
 xrpu2 vcc plate2 vss rppd w=0.5u l=288u ; matches xrpu0
 xrpd2 plate2 vss vss rppd w=0.5u l=192u ; matches xrpd0
 xcpl2 plate2 vss cap_cmim w=10.59u l=10.59u ; matches xcpl0
-xmpl2 plate2 band_n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xmpl0
+xmpl2 plate2 band_n2 clamp2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xmpl0
+xrcl2 clamp2 vss vss rppd w=0.5u l=23u ; matches xrcl0
 xrb2p plate2 bank_p2 vss rppd w=0.5u l=40u ; matches xrb0p
 xrb2n plate2 bank_n2 vss rppd w=0.5u l=40u ; matches xrb0p
 xmbi2n band_a2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
-xmbi2p band_a2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
+xmbi2p band_a2 band2 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmbm2n band_b2 band_a2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, isolates the pin
-xmbm2p band_b2 band_a2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, isolates the pin
+xmbm2p band_b2 band_a2 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, isolates the pin
 xmbr2n band_n2 band_b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; scaled with the switch, holds its gate against the tank's kick
-xmbr2p band_n2 band_b2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; scaled with the switch, holds its gate against the tank's kick
+xmbr2p band_n2 band_b2 vdd_bits vdd_bits sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; scaled with the switch, holds its gate against the tank's kick
 xcgd2 band_n2 vss cap_cmim w=12.7u l=12.7u ; 244 fF, scaled with the switch
 xrpu3 vcc plate3 vss rppd w=0.5u l=288u ; matches xrpu0
 xrpd3 plate3 vss vss rppd w=0.5u l=192u ; matches xrpd0
 xcpl3 plate3 vss cap_cmim w=10.59u l=10.59u ; matches xcpl0
-xmpl3 plate3 band_n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xmpl0
+xmpl3 plate3 band_n3 clamp3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xmpl0
+xrcl3 clamp3 vss vss rppd w=0.5u l=23u ; matches xrcl0
 xrb3p plate3 bank_p3 vss rppd w=0.5u l=40u ; matches xrb0p
 xrb3n plate3 bank_n3 vss rppd w=0.5u l=40u ; matches xrb0p
 xmbi3n band_a3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
-xmbi3p band_a3 band3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
+xmbi3p band_a3 band3 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmbm3n band_b3 band_a3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, isolates the pin
-xmbm3p band_b3 band_a3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, isolates the pin
+xmbm3p band_b3 band_a3 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, isolates the pin
 xmbr3n band_n3 band_b3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; scaled with the switch, holds its gate against the tank's kick
-xmbr3p band_n3 band_b3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; scaled with the switch, holds its gate against the tank's kick
+xmbr3p band_n3 band_b3 vdd_bits vdd_bits sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; scaled with the switch, holds its gate against the tank's kick
 xcgd3 band_n3 vss cap_cmim w=18u l=18u ; 490 fF, scaled with the switch
 
 * varactor gate taps
