@@ -62,7 +62,7 @@ DIVIDER_INPUT = (29e-15, 24e3)
 
 # lv MOS of the core whose terminals are probed for stress, as (drain, gate, source, bulk)
 BANK_DEVICES = [(f"bank_p{k}", f"band_n{k}", f"bank_n{k}", "0") for k in range(4)]
-VARACTOR_DEVICES = [(f"vctrl", f"var_{side}{i}", "vctrl", "vctrl") for i in range(4) for side in "pn"]
+VARACTOR_DEVICES = [("vctrl", f"var_{side}{i}", "vctrl", "vctrl") for i in range(4) for side in "pn"]
 DAC_DEVICES = ([("tail", f"gate{k}", "0", "0") for k in range(5)]
                + [("tail_bias", f"code_b{k}", f"gate{k}", "0") for k in range(5)]
                + [(f"gate{k}", f"code_n{k}", "0", "0") for k in range(5)])
@@ -198,21 +198,6 @@ def spread_pct(values):
     if mean <= 0:
         raise MeasureError("values do not have a positive mean")
     return float(100 * np.max(np.abs(values / mean - 1)))
-
-
-def vctrl_at(vctrl, freq, target):
-    """vctrl that gives target, by linear interpolation on a rising tuning curve."""
-    vctrl = np.asarray(vctrl, dtype=float)
-    freq = np.asarray(freq, dtype=float)
-    if vctrl.shape != freq.shape or vctrl.size < 2:
-        raise MeasureError("tuning curve is missing or differs in shape")
-    order = np.argsort(vctrl)
-    vctrl, freq = vctrl[order], freq[order]
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency does not rise with vctrl")
-    if not freq[0] <= target <= freq[-1]:
-        raise MeasureError(f"{target / 1e9:.3f} GHz lies outside the tuning curve")
-    return float(np.interp(target, freq, vctrl))
 
 
 def lock_vctrl(vctrl, freq, target):
@@ -445,6 +430,10 @@ xbias en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_
 {chr(10).join(spares)}
 xvpre 0 vpre 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* the core's tap string leaves vvar to current sources while the operating point is sought, and at
+* ss_hot one band's search went singular there without a starting value
+.nodeset v(vvar)=0.5
+
 * tank
 vcore vcc core_vcc 0
 vcoil vcc coil_ct 0
@@ -508,7 +497,7 @@ class Run:
 
 
 def transients(name, runs, circuit, vcc, vdd, temp=None):
-    """Every run from a small imbalance; frequency, swing where it must settle, and mean vctrl."""
+    """Every run from the kick; frequency, the swing where it must settle, and the mean vctrl."""
     control = temperature_line(temp)
     for index, run in enumerate(runs):
         control += settings(run.band, run.code, run.vctrl, vdd)
@@ -561,20 +550,6 @@ def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain"):
         waves = result.waves(f"{name}_{index}.txt")
         sweeps[point] = (waves["frequency"], waves["yr"] + 1j * waves["yi"])
     return sweeps
-
-
-def resonance_hz(freq, y):
-    """Frequency at which the susceptance of a differential admittance sweep crosses zero upward."""
-    freq = np.asarray(freq, dtype=float)
-    y = np.asarray(y, dtype=complex)
-    if freq.size < 2 or freq.shape != y.shape or not np.all(np.isfinite(y)):
-        raise MeasureError("admittance sweep is missing or garbled")
-    b = y.imag
-    rise = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
-    if rise.size != 1:
-        raise MeasureError(f"{rise.size} resonances in the sweep, expected one")
-    i = rise[0]
-    return float(freq[i] - b[i] * (freq[i + 1] - freq[i]) / (b[i + 1] - b[i]))
 
 
 class Temperature:
@@ -664,7 +639,7 @@ class Bench:
                 self.run(where, [Run(b, code, PRESET) for b in missing], "vco_preset")
             table = where.preset(code)
             low, high = min(table), max(table)
-            grow = set()
+            grow = set(range(low, high + 1)) - set(table)
             if table[low] > TARGET_RANGE[0] - COUNT_HZ and low > 0:
                 grow.add(low - 1)
             if table[high] < TARGET_RANGE[1] + COUNT_HZ and high < BANDS - 1:

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import MeasureError  # noqa: E402
 from vco import (  # noqa: E402
     COUNT_HZ, NoOscillation, bands_in_use, curve_at, decision_targets, drift_room, fm_sideband_dbc, kvco,
-    late_frequency, least_margin, lock_vctrl, loop_gain, lowest_code, overlap_pct, range_edges, resonance_hz,
-    spread_pct, tone, vctrl_at, worst_stress,
+    late_frequency, least_margin, lock_vctrl, loop_gain, lowest_code, overlap_pct, range_edges, spread_pct, tone,
+    worst_stress,
 )
 
 STEP = 2.3e-12
@@ -209,22 +209,6 @@ def test_spread_rejects_bad_values():
         spread_pct([400e6, np.nan])
     with pytest.raises(MeasureError):
         spread_pct([-400e6, -380e6])
-
-
-def test_vctrl_for_a_frequency():
-    vctrl = np.array([0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85])
-    freq = 7.9e9 + 280e6 * (vctrl - 0.35)
-    assert vctrl_at(vctrl, freq, 8.0e9) == pytest.approx(0.35 + 0.1e9 / 280e6)
-    assert vctrl_at(vctrl[::-1], freq[::-1], 8.0e9) == pytest.approx(0.35 + 0.1e9 / 280e6)
-
-
-def test_vctrl_for_a_frequency_out_of_reach_fails():
-    vctrl = np.array([0.35, 0.6, 0.85])
-    freq = 7.9e9 + 280e6 * (vctrl - 0.35)
-    with pytest.raises(MeasureError):
-        vctrl_at(vctrl, freq, 8.2e9)
-    with pytest.raises(MeasureError):
-        vctrl_at(vctrl, freq[::-1], 8.0e9)
 
 
 # drift room
@@ -426,7 +410,6 @@ def test_loop_gain_of_a_cross_coupled_pair_worked_by_hand():
     gain, f0 = loop_gain(freq, y_on, y_off)
     assert gain == pytest.approx(3.6, rel=1e-6)
     assert f0 == pytest.approx(1 / (2 * np.pi * np.sqrt(0.8e-9 * 0.5e-12)), rel=1e-3)
-    assert resonance_hz(freq, y_on) == pytest.approx(f0)
 
 
 def test_loop_gain_of_a_lossy_pair_is_below_one():
@@ -450,8 +433,6 @@ def test_loop_gain_needs_one_resonance_and_a_lossy_tank():
     bad[5] = np.nan
     with pytest.raises(MeasureError):
         loop_gain(freq, bad, y)
-    with pytest.raises(MeasureError):
-        resonance_hz(freq, bad)
 
 
 # calibration search
