@@ -11,7 +11,7 @@ import numpy as np
 from measure import MeasureError, average, crossings, frequency
 from spice import corner_value, simulate, write_vectors
 
-SAFE_CODE = 11
+SAFE_CODE = 10
 BANDS = 16
 CODES = 32
 LSB_A = 0.22e-3
