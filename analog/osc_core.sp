@@ -82,12 +82,12 @@ xcb3p tank_p bank_p3 cap_cmim w=10.174u l=10.174u ; 0.92 of eight times bit 0, b
 xcb3n tank_n bank_n3 cap_cmim w=10.174u l=10.174u ; matches xcb3p
 xmb3 bank_p3 band_n3 bank_n3 vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u ; width scales with the capacitor
 
-* plate bias
-* the open level comes from vcc and the re-driven bit only closes a clamp, so ripple on the logic
-* supply reaches the plates through the clamp's off state alone; each plate node settles in about 10 ns
+* plate bias and band drivers
+* the open level comes from vcc and the re-driven bit only works a clamp, so the plates carry none of
+* the logic supply's level; each plate node settles in about 10 ns
 * the tank's common mode kicks the switch gates at twice the carrier, and a driver whose drive
-* follows the logic supply turns that kick into frequency modulation; three inverters keep the pin
-* away from the switch and a capacitor holds each gate at the carrier's harmonics
+* follows the logic supply turns that kick into frequency modulation, so three inverters keep the
+* pin away from the switch and a capacitor holds each gate at the carrier's harmonics
 xrpu0 vcc plate0 vss rppd w=0.5u l=288u ; 150 kOhm, with xrpd0 gives 0.6 V at tt and 10 uA at most
 xrpd0 plate0 vss vss rppd w=0.5u l=192u ; 100 kOhm
 xcpl0 plate0 vss cap_cmim w=10.59u l=10.59u ; 170 fF, 10 ns with the 60 kOhm divider
