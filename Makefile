@@ -40,7 +40,7 @@ signoff: $(VENV)/ready
 	signoff run $(CONFIG)
 
 plots: $(VENV)/ready
-	python3 doc/plots.py build/signoff/pll/spec --corner tt
+	python3 doc/plots.py build/signoff/pll/spec
 
 model noise logic layout datasheet sweep:
 	@echo "$@: not built yet"

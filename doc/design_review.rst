@@ -84,3 +84,174 @@ named.
      - Behavioural PFD and pump in the model, separate ``settle``, ``model`` and ``compare`` benches, and
        a measured transistor rate.
      - Every bench prints ``cpu_s``, and the CI log lists it for every bench and corner.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed against the plan from its netlists, benches and CI figures, and the
+revised plan was read once more with the first oscillator's measured data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-10
+     - high
+     - The band was chosen at the safe code and AMP then lowered the tail current, which moved band 8 by
+       +15 MHz at ``tt`` and band 4 by +26 MHz at ``ff_cold``, so about a fifth of targets locked
+       outside the lock span.
+     - A ``RECHECK`` state after ``AMP`` compares the band and both neighbours at the calibrated code on
+       2048-cycle windows. The oscillator gain was raised to about 400 MHz/V and the safe code lowered
+       to 10, which shrinks the shift.
+     - ``vco`` prints ``safe_shift_mhz`` at every corner. The logic-bench case of a band that moves and
+       the ``model`` cold start are pending (control logic, model).
+   * - DR-11
+     - high
+     - A band chosen at one end of -40 to 105 °C kept only about 12 MHz of the lock span at the other,
+       against a tank drift of 10 to 24 MHz.
+     - Eleven varactors a side on four staggered taps give about 400 MHz/V, and the nominal pump current
+       is 250 uA so that Icp·Kvco is kept.
+     - ``vco`` row ``drift_room`` (at least 0 mV) at every corner, with the oscillator run at both
+       temperature ends in both directions.
+   * - DR-12
+     - high
+     - ``code_error`` was signed with an upper limit only, so a code one below the lowest passing code,
+       or a failed calibration left at a low safe code, passed.
+     - ``code_error`` is the magnitude of the difference, and the cold start fails when ``cal_fail``
+       rises.
+     - Pending (model): ``calibration_code`` at every corner and a unit test with codes one above and
+       one below.
+   * - DR-13
+     - high
+     - 2048-cycle gain counts 29 counts apart, 9 % ``icp`` steps and 10 % local gain spread took
+       Icp·Kvco to 0.79 to 1.23 of nominal.
+     - ``icp[3:0]`` sets 0.7 to 1.4 of 250 uA in 16 equal steps (code 6 is nominal). 8192-cycle windows
+       and a 14-bit counter belong to the control logic.
+     - ``pump_static`` rows ``pump_match`` over all 16 codes and ``pump_linearity`` at every corner.
+       ``bandwidth`` and ``phase_margin`` at their worst case are pending (model).
+   * - DR-14
+     - medium
+     - The PFD's UP and DN drivers differed, giving 9 to 18 ps of skew, and the ``pfd`` bench drove
+       ``fb`` through 50 Ohm.
+     - UP and DN paths are identical device for device, with dummy switch loads. The PFD and pump
+       benches take ``fb`` from a ``tspc_div4``.
+     - ``pfd`` prints the pulse-width skew at every corner. ``pump`` rows ``static_phase_mismatch`` and
+       ``ref_spur`` with 8 mismatch samples at every corner. ``settle`` row ``static_phase`` is pending
+       (model).
+   * - DR-15
+     - medium
+     - The safe code 24 gave 1.69 V differential peak at ``ff_cold`` during the band search, with open
+       bank plates near 2 V.
+     - The safe code is 10, the lowest with a start-up gain of 3.5 at ``ss_hot``.
+     - ``vco`` rows ``safe_swing`` (at most 1.2 V), ``startup_gain`` and ``mos_stress`` at every corner.
+   * - DR-16
+     - medium
+     - At ``ss_hot`` the tail DAC units ran at the edge of saturation and code 31 reached only 1.05 V.
+     - ``vbase`` is 60 mV higher.
+     - ``vco`` row ``dac_margin`` (at least 50 mV at code 31) at every corner.
+   * - DR-17
+     - medium
+     - The ``vco`` bench forced ``vctrl`` with an ideal source, 11 MHz away from the closed loop, and
+       ``lock`` hard-coded its band from it.
+     - Benches drive ``vctrl`` through the loop filter. ``lock`` and ``cycles`` choose the band and the
+       code by the logic's rules with their own oscillator runs and the real peak detector.
+     - ``vco``, ``lock`` and ``cycles`` benches. ``settle`` is pending (model).
+   * - DR-18
+     - low
+     - One reset held all dividers, and the band bits biased the bank plates through 20 kOhm straight
+       from the logic supply.
+     - ``pll_top`` has ``por_n`` for the reference divider and ``div_rstb`` for the feedback and count
+       dividers. The band and code bits are re-driven and RC-filtered inside ``osc_core``.
+     - ``vco`` row ``ripple_sideband`` (20 mV of 62.5 MHz ripple, at most -60 dBc) at every corner. The
+       logic reset test is pending (control logic).
+   * - DR-19
+     - low
+     - The preset release was never simulated, and the down sources' gate shared charge with ``vbn`` at
+       release.
+     - A 2 pF hold capacitor on ``vbn``. The sources stay on through preset.
+     - ``pump_static`` row ``pump_release`` (Icp within 5 % of its settled value at most 20 ns after
+       release) at every corner.
+   * - DR-20
+     - high
+     - At ``ss_hot`` the first oscillator's gain fell from 328 to 274 MHz/V between 0.6 and 0.8 V, so a
+       gain step from the average set the loop 13 % low.
+     - Gain flat within 8 % over the lock span, from the staggered taps. The gain step's use of the
+       local slope belongs to the control logic.
+     - ``vco`` prints the gain at 0.4, 0.6 and 0.8 V and ``kvco_spread_pct`` at every corner.
+       ``bandwidth`` and ``phase_margin`` with the logic's ``icp`` are pending (model).
+   * - DR-21
+     - high
+     - The filter zero leaves a 125 ns closed-loop pole, so a transistor settle from 100 ps at every
+       corner would run past 30 minutes a corner.
+     - ``settle`` runs the fitted loop, ``cycles`` runs ten reference cycles on transistors from lock,
+       and ``lock`` at ``tt`` checks that its error has stopped moving.
+     - ``cycles`` rows ``lock_ratio`` and ``lock_correction`` at every corner. ``lock`` fails when its
+       last two ten-cycle means differ by more than 0.5 ps. ``settle`` is pending (model).
+   * - DR-22
+     - medium
+     - The 60 MHz drift allowance had no room for the loop's offset from a forced ``vctrl``, and the
+       gain was sized at ``tt``.
+     - Allowance of 70 MHz, ``vctrl`` through the filter, ``drift_room_mv`` at each band's decision
+       points one count either side, gain sized at ``ff_cold``.
+     - ``vco`` row ``drift_room`` at every corner.
+   * - DR-23
+     - medium
+     - An open switch with its plates at ``vdd`` and its gate at 0 V saw up to 1.68 V from gate to
+       drain.
+     - Open plates at 0.4 of ``vcc`` and closed ones near 0.1 V, biased inside ``osc_core``. Safe swing
+       at most 1.2 V.
+     - ``vco`` rows ``mos_stress`` (at most 1.32 V, bank switches, varactors and DAC at the calibrated
+       code) and ``safe_swing`` at every corner.
+   * - DR-24
+     - low
+     - Five ``vctrl`` points, the drift run at both temperature ends and the long loop runs took CI past
+       its 30-minute aim.
+     - The ``vco`` bench runs each temperature as its own job, ``lock`` finds ``vctrl`` with one short
+       open run, and KLU is used on the loop's transients with the default solver as its fallback.
+     - The CI log prints the CPU time of every bench at every corner.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan, without simulation, found four cases. Each held for the plan and is taken up
+by the first-loop fixes named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - SR-1
+     - high
+     - The band is chosen at the safe code and never checked again after ``AMP`` changes the tail
+       current, so the loop can lock outside its span.
+     - As DR-10.
+     - ``vco`` prints ``safe_shift_mhz``. The ``RECHECK`` state and its logic-bench case are pending
+       (control logic).
+   * - SR-2
+     - high
+     - Codes chosen at -40 °C leave about 0.3 % of tuning for a warm-up to 105 °C.
+     - As DR-11 and DR-22.
+     - ``vco`` row ``drift_room`` at every corner, both ways.
+   * - SR-3
+     - high
+     - A signed ``code_error`` with an upper limit passes a code that is too low and a failed
+       calibration.
+     - As DR-12.
+     - Pending (model).
+   * - SR-4
+     - high
+     - Two-count errors on 2048-cycle windows and coarse ``icp`` steps let Icp·Kvco leave the range that
+       the bandwidth row allows.
+     - As DR-13 and DR-20.
+     - ``pump_static`` rows ``pump_match`` and ``pump_linearity``. The 8192-cycle windows and the worst-
+       case ``bandwidth`` are pending (control logic, model).

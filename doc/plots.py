@@ -58,11 +58,14 @@ def lock(run, corner, output):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", type=Path, help="folder holding spec/<bench>/<corner> of a signoff run")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent)
     args = parser.parse_args()
-    tuning(args.runs / "vco" / args.corner, args.corner, args.out / f"tuning_{args.corner}.png")
-    lock(args.runs / "lock" / args.corner, args.corner, args.out / f"lock_{args.corner}.png")
+    for corner in args.corners:
+        tuning(args.runs / "vco" / corner, corner, args.out / f"tuning_{corner}.png")
+
+    # the whole transistor loop runs at tt alone
+    lock(args.runs / "lock" / "tt", "tt", args.out / "lock_tt.png")
 
 
 if __name__ == "__main__":
