@@ -55,11 +55,11 @@ xmo_ib_pk ib_pk pg vcc vcc sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.
 xmo_iref iref pg vcc vcc sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; two units, 20 uA
 
 * ithr
-* xqt sinks a ptat current straight from the pin, so ithr falls with temperature as the peak
-* detector's thresholds need against its follower deficit
-xmof ithr pg vcc vcc sg13_lv_pmos w=17.86u l=4u ng=4 as=4.733p ad=3.393p ps=28.91u pd=19.38u ; flat part, 2.23 units
+* the peak detector's thresholds are ithr through rppd. The bandgap current times rppd rises with
+* temperature faster than the detector's mean does, so xqt sinks a ptat current straight from the pin.
+xmof ithr pg vcc vcc sg13_lv_pmos w=16.59u l=4u ng=4 as=4.396p ad=3.152p ps=27.005u pd=18.11u ; flat part, 2.07 units
 xqt ithr a et vss npn13G2 Nx=10 ; Nx=10 against xqa, the delta vbe across xrp gives the ptat part, out of saturation down to 0.3 V at the pin
-xrp et vss vss rppd w=1u l=129.4u ; 33.3 kOhm, 2.2 uA of ptat at 27 C, about a tenth of ithr
+xrp et vss vss rppd w=0.5u l=263u ; 136 kOhm, 0.8 uA of ptat at 27 C
 
 * vbase
 xmvb vbase pg vcc vcc sg13_lv_pmos w=64u l=4u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 8 units, 80 uA keeps the source impedance well under 5 kOhm
