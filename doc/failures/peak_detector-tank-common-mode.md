@@ -19,7 +19,21 @@ thresholds were set against.
 
 ## Fix
 
-Not made yet. The detector's threshold or its bench must take the tank's real waveform into account, for
-example by driving the `peak` bench from the loaded tank, or by referring the replica to the tank's
-common mode at the peaks. Until then the calibrated code sits about two codes above the one whose swing
-is 0.70 V, and the high trip point must be checked the same way.
+The detector now reads the mean of the rectified swing instead of its peak. The followers run in
+class A at 100 uA, each through 1 kOhm onto `rect`, so `rect` follows the higher tank node, and the
+ladder through `hold` to `pk` takes its mean. The common mode's second harmonic averages out, because the
+mean of the common mode is the centre tap whatever its waveform. In oscillator waveforms from `tt`,
+`ss_hot` and `ff_cold` (bands 4 to 13, codes 12 to 22, schematic), the mean of the higher node above the
+tank's mean is 0.3214 to 0.3236 of the differential peak, against 0.398 to 0.420 for the peak itself.
+The thresholds were resized for the detector's gain of about 0.31, `ithr` feeds the chain directly, and
+its PTAT part was resized (see the notes on the threshold copy and on `ithr`).
+
+The `peak` bench now finds the trip points on the loaded tank, in the band nearest 8 GHz with `vctrl`
+held through the loop filter, by interpolating the tank's differential peak where `pk` crosses `th_lo`
+and `th_hi` between adjacent tail codes. It gives the trip points below (schematic).
+
+| Corner | Low trip point | High trip point |
+|---|---|---|
+| `tt` | 698.1 mV | 894.8 mV |
+| `ss_hot` | 708.2 mV | 909.8 mV |
+| `ff_cold` | 690.4 mV | 886.6 mV |
