@@ -19,26 +19,135 @@ def test_sample_fails_outside_or_garbled():
         peak.sample(time, np.array([0.0, np.nan, 2.0]), [0.5])
 
 
-def test_crossing_of_known_line():
-    amplitudes = np.array([0.6, 0.7, 0.8, 0.9])
-    differences = 0.9 * (amplitudes - 0.72)
-    assert peak.crossing_amplitude(amplitudes, differences) == pytest.approx(0.72, abs=1e-9)
+def test_trip_of_two_runs_with_a_known_crossing():
+    # from -10 mV at 0.68 V to +6.5 mV at 0.73 V, zero lies 10/16.5 of the way: 0.710303 V
+    assert peak.trip_swing([0.68, 0.73], [-0.010, 0.0065]) == pytest.approx(0.710303, abs=1e-6)
 
 
-def test_crossing_refuses_a_falling_difference():
-    amplitudes = np.array([0.6, 0.7, 0.8])
-    with pytest.raises(MeasureError):
-        peak.crossing_amplitude(amplitudes, -(amplitudes - 0.72))
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_trip_in_both_orders_of_codes(order):
+    # a third of the swing less 237 mV trips at 0.711 V; the codes come rising or falling
+    swings = np.array([0.62, 0.67, 0.72, 0.77, 0.83, 0.88, 0.93])
+    differences = swings / 3 - 0.237
+    assert peak.trip_swing(swings[order], differences[order]) == pytest.approx(0.711, abs=1e-9)
 
 
-def test_crossing_refuses_no_crossing_or_two():
-    amplitudes = np.array([0.6, 0.7, 0.8, 0.9])
+def test_trip_uses_the_bracketing_runs_only():
+    # a bent curve: only the pair around zero sets the answer, 0.70 + 0.05 * 4/(4+6) = 0.72
+    swings = [0.60, 0.70, 0.75, 0.95]
+    differences = [-0.050, -0.004, 0.006, 0.200]
+    assert peak.trip_swing(swings, differences) == pytest.approx(0.72, abs=1e-9)
+
+
+def test_trip_fails_without_exactly_one_rising_crossing():
+    swings = [0.6, 0.7, 0.8, 0.9]
     with pytest.raises(MeasureError):
-        peak.crossing_amplitude(amplitudes, amplitudes - 0.5)
+        peak.trip_swing(swings, [0.01, 0.02, 0.03, 0.04])
     with pytest.raises(MeasureError):
-        peak.crossing_amplitude(amplitudes, np.array([-1.0, 1.0, -1.0, 1.0]))
+        peak.trip_swing(swings, [-0.04, -0.03, -0.02, -0.01])
     with pytest.raises(MeasureError):
-        peak.crossing_amplitude(amplitudes[:1], np.array([-1.0]))
+        peak.trip_swing(swings, [0.02, 0.01, -0.01, -0.02])
+    with pytest.raises(MeasureError):
+        peak.trip_swing(swings, [-0.01, 0.01, -0.01, 0.01])
+
+
+def test_trip_fails_on_missing_or_garbled_runs():
+    with pytest.raises(MeasureError):
+        peak.trip_swing([0.7], [-0.01])
+    with pytest.raises(MeasureError):
+        peak.trip_swing([0.6, 0.7, 0.8], [-0.01, 0.01])
+    with pytest.raises(MeasureError):
+        peak.trip_swing([0.6, np.nan, 0.8], [-0.02, -0.01, 0.01])
+    with pytest.raises(MeasureError):
+        peak.trip_swing([0.6, 0.7, 0.7], [-0.02, -0.01, 0.01])
+
+
+def tank_swing(amplitude, frequency=8e9, stop=20e-9, step=0.5e-12):
+    """Differential tank voltage at 8 GHz with the given envelope."""
+    time = np.arange(0.0, stop, step)
+    vd = amplitude(time) * np.sin(2 * np.pi * frequency * time)
+    return time, vd
+
+
+def test_envelope_of_a_steady_sine():
+    time, vd = tank_swing(lambda t: np.full(t.size, 0.39))
+    centres, swings = peak.envelope(time, vd)
+    assert swings == pytest.approx(np.full(swings.size, 0.39), abs=1e-4)
+    assert np.diff(centres) == pytest.approx(np.full(centres.size - 1, 125e-12), abs=1e-15)
+
+
+def test_envelope_follows_a_step_of_swing():
+    # 0.35 V up to 10 ns, then 0.45 V: every whole cycle reads its own amplitude
+    time, vd = tank_swing(lambda t: np.where(t < 10e-9, 0.35, 0.45))
+    centres, swings = peak.envelope(time, vd)
+    assert swings[centres < 9.8e-9] == pytest.approx(0.35, abs=1e-4)
+    assert swings[centres > 10.2e-9] == pytest.approx(0.45, abs=1e-4)
+
+
+@pytest.mark.parametrize("start", [0.74, 0.84])
+def test_settled_swing_of_a_decaying_envelope(start):
+    # 0.78 V approached with 3 ns from above or below reads 0.78 V, not the 15.5 ns level
+    time, vd = tank_swing(lambda t: 0.78 + (start - 0.78) * np.exp(-t / 3e-9))
+    assert peak.settled_swing(time, vd, (6.5e-9, 11e-9, 15.5e-9)) == pytest.approx(0.78, abs=2e-4)
+
+
+def steps_of_swing(levels, edges=(9e-9, 13.5e-9)):
+    """An envelope that holds each level between the edges, which fall between the sampling windows.
+
+    The step of 0.25 ps puts a sample on every crest, so the envelope reads each level exactly."""
+    return tank_swing(lambda t: np.select([t < edges[0], t < edges[1]], levels[:2], levels[2]), step=0.25e-12)
+
+
+def test_settled_swing_takes_a_wandering_envelope_as_it_stands():
+    # up 1.2 mV, then back 0.7 mV: no decay to extrapolate, and the last window reads 0.9255 V
+    time, vd = steps_of_swing((0.925, 0.9262, 0.9255))
+    assert peak.settled_swing(time, vd, (6.5e-9, 11e-9, 15.5e-9)) == pytest.approx(0.9255, abs=1e-5)
+
+
+def test_settled_swing_caps_a_slow_decay_at_the_slowest_pole():
+    # steps of -1 and -0.9 mV would be a 43 ns pole; at 10 ns the ratio is exp(-0.45) = 0.6376, so
+    # the final level is 0.9281 - 0.9 mV x 0.6376 / 0.3624 = 0.926517 V
+    time, vd = steps_of_swing((0.930, 0.929, 0.9281))
+    assert peak.settled_swing(time, vd, (6.5e-9, 11e-9, 15.5e-9)) == pytest.approx(0.926517, abs=2e-6)
+
+
+@pytest.mark.parametrize("levels", [(0.925, 0.930, 0.9265), (0.920, 0.921, 0.925)])
+def test_settled_swing_fails_while_the_envelope_still_moves(levels):
+    # back by 3.5 mV after a hump, or a rise that grows to 4 mV, both above the 2 mV of still
+    time, vd = steps_of_swing(levels)
+    with pytest.raises(MeasureError):
+        peak.settled_swing(time, vd, (6.5e-9, 11e-9, 15.5e-9))
+
+
+def test_settled_swing_needs_three_equal_spacings():
+    time, vd = steps_of_swing((0.925, 0.925, 0.925))
+    with pytest.raises(MeasureError):
+        peak.settled_swing(time, vd, (6.5e-9, 11e-9, 17e-9))
+    with pytest.raises(MeasureError):
+        peak.settled_swing(time, vd, (6.5e-9, 11e-9))
+
+
+def test_envelope_fails_on_garbled_or_short_input():
+    time, vd = tank_swing(lambda t: np.full(t.size, 0.4))
+    garbled = vd.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        peak.envelope(time, garbled)
+    with pytest.raises(MeasureError):
+        peak.envelope(time[:300], vd[:300])
+    with pytest.raises(MeasureError):
+        peak.envelope(time, vd[:-1])
+    with pytest.raises(MeasureError):
+        peak.envelope(time, np.full(time.size, 0.4))
+
+
+def test_bench_decks_follow_pll_top():
+    line = peak.instance("xtank", "tank_loaded", peak.TANK_NETS)
+    assert line.split()[1:3] == ["tank_p", "tank_n"] and line.split()[-1] == "tank_loaded"
+    divider = peak.derived_subckt(peak.TOP_FILE, "divider_chain", "first_divider", drop=peak.DIVIDER_DROPS)
+    assert "xdiv1" in divider and "xdiv2" not in divider
+    with pytest.raises(peak.NetlistError):
+        peak.instance("xtank", "tank_loaded", peak.TANK_NETS - {"ithr"})
 
 
 def decay(start_value, final, tau, step=0.0, stop=200e-9):
@@ -128,6 +237,21 @@ def test_decisions_sit_just_before_falling_edges():
     assert instants == pytest.approx([7.9e-9, 23.9e-9, 39.9e-9, 55.9e-9])
 
 
+def test_wrong_decisions_counts_each_mismatch():
+    # high until 40 ns, low after: read at 7.9, 23.9, 39.9, 55.9 and 71.9 ns, two reads are low
+    time = np.linspace(0.0, 80e-9, 8001)
+    out = np.where(time < 40e-9, 1.2, 0.0)
+    instants = peak.decisions(0.0, 80e-9)
+    assert peak.wrong_decisions(time, out, instants, 1, 0.6) == 2
+    assert peak.wrong_decisions(time, out, instants, 0, 0.6) == 3
+
+
+def test_wrong_decisions_fail_outside_the_waveform():
+    time = np.linspace(0.0, 80e-9, 8001)
+    with pytest.raises(MeasureError):
+        peak.wrong_decisions(time, np.zeros(time.size), [90e-9], 0, 0.6)
+
+
 def test_ripple_of_known_sine():
     time = np.linspace(0, 16e-9, 4000)
     values = 0.9 + 0.002 * np.sin(2 * np.pi * 16e9 * time)
@@ -138,3 +262,13 @@ def test_ripple_fails_on_empty_window():
     time = np.linspace(0, 16e-9, 4000)
     with pytest.raises(MeasureError):
         peak.ripple(time, np.full(4000, 0.9), 20e-9, 30e-9)
+
+
+def test_ripple_fails_on_garbled_input():
+    time = np.linspace(0, 16e-9, 4000)
+    values = np.full(4000, 0.9)
+    values[10] = np.nan
+    with pytest.raises(MeasureError):
+        peak.ripple(time, values, 0, 16e-9)
+    with pytest.raises(MeasureError):
+        peak.ripple(time, values[:-1], 0, 16e-9)
