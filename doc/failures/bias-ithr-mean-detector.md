@@ -16,5 +16,7 @@ swing has no such deficit, so the thresholds must stay flat.
 
 ## Fix
 
-`xmof` gives 2.07 units and `xqt` sinks 0.74 uA of PTAT current at 27 C through 136 kOhm (`xrp`). In the
-same runs `th_lo` less the replica level reads 213.7, 214.2 and 213.6 mV at -40, 27 and 105 C.
+`xmof` gives 2.07 units and `xqt` sinks 0.74 uA of PTAT current at 27 C through 136 kOhm (`xrp`). In
+operating points of the detector with both inputs at `vcc` (schematic, `tt`), `th_lo` less the replica
+level now reads 223.95, 224.64 and 224.76 mV at -40, 27 and 105 C, with the thresholds as resized for the
+average-responding detector.

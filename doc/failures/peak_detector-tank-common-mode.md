@@ -34,6 +34,6 @@ and `th_hi` between adjacent tail codes. It gives the trip points below (schemat
 
 | Corner | Low trip point | High trip point |
 |---|---|---|
-| `tt` | 698.1 mV | 894.8 mV |
-| `ss_hot` | 708.2 mV | 909.8 mV |
-| `ff_cold` | 690.4 mV | 886.6 mV |
+| `tt` | 698.1 mV | 896.7 mV |
+| `ss_hot` | 708.2 mV | 911.6 mV |
+| `ff_cold` | 690.4 mV | 888.4 mV |

@@ -15,5 +15,6 @@ copy into `th_hi`. Their drain voltages differ by 0.3 to 0.45 V and follow `vcc`
 ## Fix
 
 The `ithr` pin feeds the chain directly through `xr5`, and the replica's sink carries one unit more than
-the rectifier's to take the current back. The thresholds now follow the bias cell alone, and `th_lo`
-less the replica level spreads by 0.7 % over the three corners.
+the rectifier's to take the current back. The thresholds now follow the bias cell alone. In the same operating points `th_lo` less the replica
+level reads 224.64 mV at `tt`, 226.81 mV at `ss_hot` and 223.15 mV at `ff_cold`, a spread of 1.6 %,
+which is what `ithr` times rppd does over the corners.
