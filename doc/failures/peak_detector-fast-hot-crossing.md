@@ -4,14 +4,17 @@
 
 The `peak` bench at `ff_cold` with the temperature set to 105 C (schematic) puts the trip points at
 683.2 and 880.6 mV of differential peak, 16.8 and 19.4 mV below the window edges and outside the 15 mV
-that the rows allow. The three corners hold.
+that the rows allow. With `vcc` at 1.425 V the high trip point is still 16.3 mV low. The three corners
+and the slow process at -40 C hold.
 
-| Run | Low trip point | High trip point |
+| Run | Low trip point less 0.7 V | High trip point less 0.9 V |
 |---|---|---|
+| `ss_hot`, -40 C | +12.0 mV | +11.9 mV |
 | `ss_hot` | +8.2 mV | +11.6 mV |
 | `tt` | -1.9 mV | -3.3 mV |
 | `ff_cold` | -9.6 mV | -11.7 mV |
 | `ff_cold`, 105 C | -16.8 mV | -19.4 mV |
+| `ff_cold`, 105 C, `vcc` 1.425 V | -13.5 mV | -16.3 mV |
 
 ## Cause
 
@@ -37,4 +40,5 @@ between `ss_hot` and the fast corners.
 
 Not made. The threshold must come from a quantity that holds over the process corners, and the rectifier
 must follow the tank down through each crossing (a larger sink or more resistance ahead of `hold`) so
-that it reads the true mean. The crossing stays listed until then.
+that it reads the true mean. The spread of the high trip point over these runs is 31 mV, so no
+threshold setting alone can hold all of them within 15 mV. The crossing stays listed until then.
