@@ -19,18 +19,19 @@ and the slow process at -40 C hold.
 ## Cause
 
 One tank waveform from `ss_hot` (code 28, 906.4 mV) was replayed through the detector and bias cell alone,
-with the tank's mean placed at `vcc` (run by hand). Settled, `pk` less `th_lo` reads 63.98 mV at `ss_hot`, 66.71 mV at
-`tt`, 68.52 mV at `ff_cold` and 71.75 mV at the fast process and 105 C, a spread of 25 mV of swing. A
-waveform from the fast run at 105 C lands on the same line at a gain of 0.311, so the tank's harmonics are
-not the cause. Two parts add up:
+with the tank's mean placed at `vcc` (run by hand). Settled, `pk` less `th_lo` reads 63.98 mV at
+`ss_hot`, 66.71 mV at `tt`, 68.52 mV at `ff_cold` and 71.75 mV at the fast process and 105 C, a spread of
+25 mV of swing. A waveform from the fast run at 105 C lands on the same line at a gain of 0.311, so the
+tank's harmonics are not the cause. Two parts add up:
 
 - `th_lo` less the replica level is 226.81 mV at `ss_hot` and 223.34 mV at the fast process and 105 C.
   `ithr` times rppd does not hold over the process corners, and in operating points `th_lo` less the
   replica spreads by 1.6 % over `ss_hot`, `tt` and `ff_cold`.
 - `pk` less the replica level, settled, rises by 4.5 mV from `ss_hot` to the fast process at 105 C, and
-  by 3.6 mV from -40 to 105 C at the fast process. `rect` cannot fall further below `hold` than the sink
-  current times `xr1` (28.6 mV at `ss_hot`, 21.1 mV at the fast process and 105 C in the same replays),
-  so the detector is partly peak-responding, and its reading moves with the corner.
+  by 3.6 mV from -40 to 105 C at the fast process. The likely cause is that each follower turns on and
+  off once a cycle at 8 GHz, at a current far below that of the npn13G2's peak ft, so its mean drop
+  differs from the replica's DC drop by an amount that follows the HBT corner and temperature. With the
+  sink and the replica doubled to 200 uA, the same replay narrows this part to 3.3 mV only.
 
 The tank's own mean also sits 2.4 to 3.9 mV below `vcc` from the coil's DC drop, which grows with the tail
 code and falls with Q. The replica's base is at `vcc`, so this reads as a further 3 to 4 mV of swing
@@ -39,6 +40,5 @@ between `ss_hot` and the fast corners.
 ## Fix
 
 Not made. The threshold must come from a quantity that holds over the process corners, and the rectifier
-must follow the tank down through each crossing (a larger sink or more resistance ahead of `hold`) so
-that it reads the true mean. The spread of the high trip point over these runs is 31 mV, so no
-threshold setting alone can hold all of them within 15 mV. The crossing stays listed until then.
+must drop what the replica drops over the whole cycle. The high trip point spreads by 31 mV over these
+runs, so no threshold setting alone can hold all of them within 15 mV.
