@@ -68,9 +68,13 @@ named.
      - medium
      - The follower deficit moves the detector's trip points by about 40 mV over temperature against a
        50 mV code step.
-     - ``ithr`` carries a temperature term so that the trip points stay within 15 mV of the window.
-     - ``peak`` bench with the ``bias`` block's ``ithr``, rows ``swing_trip_low`` and
-       ``swing_trip_high`` at every corner. ``calibration_code`` is pending (model).
+     - ``ithr`` carries a temperature term so that the trip points stay within 15 mV of the window. The
+       detector responds to the mean of the rectified swing, which the tank's common-mode second
+       harmonic does not move, and its threshold ladder is fed from ``ithr``.
+     - ``peak`` bench on the loaded tank (``osc_core``, ``coil_pi``, WCK buffer, first divider,
+       ``vctrl`` held through the filter) in the band nearest 8 GHz, rows ``swing_trip_low`` and
+       ``swing_trip_high`` at every corner. The fast process at 105 °C misses by 17 and 19 mV and is
+       listed as open. ``calibration_code`` is pending (model).
    * - DR-8
      - medium
      - Comparators and logic acting on the same edge can leave the code one too high at ``ss_hot``.
