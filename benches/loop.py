@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from spice import SimulationError, corner_value, simulate, write_vectors
+from spice import SimulationError, corner_value, environment, simulate, write_vectors
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILE = ROOT / "analog" / "pll_top.sp"
@@ -47,6 +47,19 @@ SWING_AVERAGE = 1e-9
 SLOWEST_POLE = 25e-9
 STILL = 0.2e-3
 VCTRL_PROBE_STEP = 0.1
+
+# settled open runs, dividers held
+# the tank's start kicks the varactor bias network (vvar, its rppd string and taps), which has no DC path
+# that the swing changes, so it creeps back to its operating point with a time constant near 170 ns and
+# the oscillator drifts by more than 1 MHz over the closed run; every quiet net of that network is
+# therefore preloaded so that it stands at its operating point when the start-up has passed
+VARACTOR_BIAS = "vvar"
+SETTLED_STOP = 20e-9
+SETTLED_WINDOW = 4e-9
+QUIET = 10e-3
+HANDOVER_TOLERANCE = 0.3e-3
+SETTLED_TRIES = 4
+RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
 
 # whole loop
 RELEASE = FREQUENCY_STOP
@@ -212,6 +225,91 @@ def inlined(path, name, instances):
     return ports, flat
 
 
+def subckt_table(paths):
+    """Every subcircuit of the given files by lower-case name, as (ports, element lines)."""
+    table = {}
+    for path in paths:
+        lines = joined_lines(Path(path).read_text())
+        for start, line in enumerate(lines):
+            tokens = line.split()
+            if tokens[0].lower() != ".subckt":
+                continue
+            if len(tokens) < 2:
+                raise NetlistError(f"{Path(path).name}: .subckt without a name")
+            name = tokens[1].lower()
+            if name not in table:
+                table[name] = read_subckt(path, name)
+    return table
+
+
+def flat_elements(table, name, prefix="", mapping=None):
+    """(instance path, model, nets) of every leaf element below subcircuit name, nets named as ngspice
+    names them: a port takes its parent's net, an inner net gets the instance path."""
+    ports, elements = table[name.lower()]
+    mapping = mapping or {}
+
+    def net_name(net):
+        if net in mapping:
+            return mapping[net]
+        return net if net == "0" else f"{prefix}{net}"
+
+    flat = []
+    for line in elements:
+        if line.startswith("."):
+            continue
+        nets = element_nets(line)
+        tokens = [token for token in line.split() if "=" not in token]
+        model = tokens[len(nets) + 1].lower() if len(tokens) > len(nets) + 1 else tokens[0][0].lower()
+        names = [net_name(net) for net in nets]
+        if tokens[0][0].lower() == "x" and model in table:
+            child_ports, _ = table[model]
+            if len(child_ports) != len(names):
+                raise NetlistError(f"{element_name(line)} connects {len(names)} nets to {len(child_ports)} ports")
+            flat += flat_elements(table, model, f"{prefix}{element_name(line)}.", dict(zip(child_ports, names)))
+        else:
+            flat.append((f"{prefix}{element_name(line)}", model, names))
+    return flat
+
+
+def resistor_network(flat, start, stops):
+    """Nets reached from start through resistors only, stops not entered."""
+    reached = {start}
+    frontier = [start]
+    while frontier:
+        net = frontier.pop()
+        for instance, model, nets in flat:
+            resistor = model in RESISTOR_MODELS or instance.rsplit(".", 1)[-1].startswith("r")
+            if not resistor or net not in nets[:2]:
+                continue
+            for other in nets[:2]:
+                if other not in reached and other not in stops:
+                    reached.add(other)
+                    frontier.append(other)
+    return sorted(reached)
+
+
+def handover_levels(waves, nets, preload, rest, stop, width=SETTLED_WINDOW, quiet=QUIET):
+    """Next preload of each net from a settled open run: the preload less the distance of the net's
+    mean over the last width before stop from its operating point (rest). Nets that ripple by more than
+    quiet in that window are left out. Also returns the largest distance."""
+    time = waves["time"]
+    start = stop - width
+    late = (time >= start) & (time <= stop)
+    levels = {}
+    worst = 0.0
+    for net in nets:
+        values = waves[f"v({net})"]
+        time, values = measure.check_waveform(time, values)
+        if np.ptp(values[late]) > quiet:
+            continue
+        if net not in rest:
+            raise measure.MeasureError(f"no operating point of {net}")
+        distance = measure.average(time, values, start, stop) - rest[net]
+        levels[net] = preload.get(net, rest[net]) - distance
+        worst = max(worst, abs(distance))
+    return levels, worst
+
+
 # calibration by the logic's rules
 
 def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BANDS):
@@ -361,6 +459,9 @@ class Loop:
     fallbacks: int = 0
     points: dict = field(default_factory=dict)
     rest: dict = None
+    handover: dict = field(default_factory=dict)
+    network: list = None
+    network_rest: dict = None
 
     def settings(self, band=None, code=None):
         band = self.band if band is None else band
@@ -543,10 +644,57 @@ class Loop:
 
     # whole loop
 
+    def varactor_network(self):
+        """Nets of the varactor bias network in the simulated netlist, from pll_top down."""
+        ports, _ = read_subckt(TOP_FILE, "pll_top")
+        table = subckt_table([environment()["netlist"], TOP_FILE])
+        flat = flat_elements(table, "pll_top", "xtop.", {port: "0" if port == "vss" else port for port in ports})
+        stops = {"0", "vcc", "vdd", *FILTER_NODES, *TANK}
+        nets = resistor_network(flat, f"xtop.{VARACTOR_BIAS}", stops)
+        if len(nets) < 2:
+            raise NetlistError(f"no resistor reaches {VARACTOR_BIAS}")
+        return nets
+
+    def settled_open(self, name, vctrl):
+        """Oscillator run with the filter preloaded to vctrl, the network nets preloaded by handover and
+        the dividers held: frequency and vctrl at the end, and the network's next preload."""
+        if self.network is None:
+            self.network = self.varactor_network()
+        vectors = [f"v({node})" for node in (*TANK, "vctrl", *self.network)]
+        initial = {**self.kick(), **self.preload(vctrl), **self.handover}
+        waves = self.transient(name, SETTLED_STOP, vectors, kind="settled", top="oscillator_top",
+                               definitions=self.oscillator_deck(), release=None, initial=initial)
+        if self.network_rest is None:
+            if self.handover:
+                raise LoopError("the network's operating point needs a run without its preload")
+            self.network_rest = {net: float(waves[f"v({net})"][0]) for net in self.network}
+        frequency = self.oscillator_frequency(waves, SETTLED_STOP - FREQUENCY_WINDOW, SETTLED_STOP)
+        vctrl_end = measure.average(waves["time"], waves["v(vctrl)"], SETTLED_STOP - SETTLED_WINDOW, SETTLED_STOP)
+        levels, distance = handover_levels(waves, self.network, self.handover, self.network_rest, SETTLED_STOP)
+        return frequency, vctrl_end, levels, distance
+
+    def settled_vctrl(self, guess, slope, target=TARGET, tolerance=SEARCH_TOLERANCE / 2, tries=SETTLED_TRIES):
+        """Filter preload and network preload at which the settled oscillator runs at the target.
+
+        Each run moves the filter preload along slope (Hz/V) and takes the network's next preload from
+        its own end, until the frequency is within tolerance and every network net ends within
+        HANDOVER_TOLERANCE of its operating point."""
+        vctrl = guess
+        for attempt in range(tries):
+            frequency, vctrl_end, levels, distance = self.settled_open(f"settled{attempt}", vctrl)
+            result = (vctrl, frequency, vctrl_end, distance, dict(self.handover))
+            self.handover = levels
+            if abs(frequency - target) < tolerance and distance < HANDOVER_TOLERANCE:
+                break
+            vctrl = float(np.clip(vctrl + (target - frequency) / slope, 0.2, 1.0))
+        vctrl, frequency, vctrl_end, distance, used = result
+        self.handover = used
+        return vctrl, frequency, vctrl_end, distance, attempt + 1
+
     def open_loop(self, name, vctrl):
-        """Filter preloaded to vctrl, reference held low: oscillator frequency and first feedback edge."""
+        """Start of the closed run with the reference held low: frequency and first feedback edge."""
         vectors = [f"v({node})" for node in TANK] + ["v(fb)"]
-        initial = {**self.initial, **self.kick(), **self.preload(vctrl)}
+        initial = {**self.initial, **self.kick(), **self.preload(vctrl), **self.handover}
         waves = self.transient(name, RELEASE + FIRST_EDGE_WAIT, vectors, kind="search", initial=initial)
         frequency = self.oscillator_frequency(waves, RELEASE - FREQUENCY_WINDOW, RELEASE)
         fb_edges = measure.window(measure.crossings(waves["time"], waves["v(fb)"], corner_value("vdd") / 2), RELEASE)
@@ -555,18 +703,23 @@ class Loop:
         return frequency, float(fb_edges[0])
 
     def start_in_lock(self):
-        """Band and code by the logic's rules, then the vctrl of the target: first from oscillator runs,
-        then checked and refined on the whole loop, which also gives the first feedback edge."""
+        """Band and code by the logic's rules, then the vctrl of the target: first from short oscillator
+        runs, then from settled ones, which also set the network's preload. A short run of the whole
+        loop from the same start gives the first feedback edge."""
         self.calibrate()
         guess, slope = self.oscillator_vctrl()
-        (vctrl, frequency, first_fb), tries = find_vctrl(lambda attempt, v: self.open_loop(f"open{attempt}", v),
-                                                         (guess,), slope=slope)
+        vctrl, frequency, vctrl_end, distance, tries = self.settled_vctrl(guess, slope)
+        early, first_fb = self.open_loop("open", vctrl)
         report = {
             "band": self.band,
             "code": self.code,
             "icp": self.icp,
             "vctrl_start_v": vctrl,
+            "vctrl_settled_v": vctrl_end,
             "start_error_mhz": (frequency - TARGET) / 1e6,
+            "early_error_mhz": (early - TARGET) / 1e6,
+            "network_nets": len(self.handover),
+            "network_offset_mv": distance * 1e3,
             "oscillator_runs": len(self.points),
             "search_runs": tries,
         }
@@ -574,7 +727,7 @@ class Loop:
 
     def closed_loop(self, name, vctrl, ref_edge, stop, vectors=(), **kwargs):
         vectors = [f"v({node})" for node in TANK] + ["v(ref)", "v(fb)", "v(vctrl)", "i(vvdd)", "i(vvcc)", *vectors]
-        initial = {**self.initial, **self.kick(), **self.preload(vctrl)}
+        initial = {**self.initial, **self.kick(), **self.preload(vctrl), **self.handover}
         return self.transient(name, stop, vectors, ref_edge=ref_edge, initial=initial, **kwargs)
 
 
