@@ -294,6 +294,8 @@ def handover_levels(waves, nets, preload, rest, stop, width=SETTLED_WINDOW, quie
     quiet in that window are left out. Also returns the largest distance."""
     time = waves["time"]
     start = stop - width
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError("the handover window lies outside the run")
     late = (time >= start) & (time <= stop)
     levels = {}
     worst = 0.0

@@ -463,3 +463,114 @@ def test_a_klu_run_that_fails_is_repeated_with_the_default_solver(monkeypatch):
     monkeypatch.setenv("LOOP_SOLVER", "nosuch")
     with pytest.raises(loop.SimulationError):
         loop.solver()
+
+
+# varactor bias network and its preload
+
+NETWORK = Path(__file__).resolve().parent / "cases" / "loop_network.sp"
+
+
+def network_flat(top="net_top"):
+    table = loop.subckt_table([NETWORK])
+    return loop.flat_elements(table, top, "xtop.", {"tank": "tank", "vcc": "vcc", "vss": "0"})
+
+
+def test_flat_elements_name_nets_as_ngspice_does():
+    flat = {instance: (model, nets) for instance, model, nets in network_flat()}
+    assert flat["xtop.xcore.xrs0"] == ("rppd", ["xtop.xcore.tap0", "xtop.vbias", "0"])
+    assert flat["xtop.xcore.xck"] == ("cap_cmim", ["tank", "xtop.xcore.gate"])
+    assert flat["xtop.xbias.xroff"][1] == ["xtop.vbias", "xtop.xbias.vd", "0"]
+    assert flat["xtop.r_bleed"][1] == ["xtop.vbias", "xtop.other"]
+    assert "xtop.xcore" not in flat and "xtop.xbias" not in flat
+
+
+def test_resistor_network_stops_at_supplies_and_other_devices():
+    nets = loop.resistor_network(network_flat(), "xtop.vbias", {"0", "vcc", "tank"})
+    assert nets == ["xtop.other", "xtop.vbias", "xtop.xbias.vd", "xtop.xcore.gate", "xtop.xcore.tap0",
+                    "xtop.xcore.tap1"]
+    assert loop.resistor_network(network_flat(), "xtop.xcore.tap1", {"0", "vcc", "xtop.vbias"}) == [
+        "xtop.xcore.gate", "xtop.xcore.tap0", "xtop.xcore.tap1"]
+    assert loop.resistor_network(network_flat(), "xtop.xbias.pg", {"0", "vcc"}) == ["xtop.xbias.pg"]
+
+
+def test_network_netlists_that_do_not_fit_fail():
+    with pytest.raises(loop.NetlistError):
+        network_flat("wrong_top")
+    with pytest.raises(KeyError):
+        network_flat("nokit_top")
+
+
+def network_waves(levels, ripple=None):
+    """Nets that end on constant levels over the last 4 ns of 20 ns, one with a 50 mV ripple at 8 GHz."""
+    time = np.arange(0, 20e-9 + 1e-12, 2e-12)
+    waves = {"time": time}
+    for net, level in levels.items():
+        waves[f"v({net})"] = np.full(time.size, level)
+    if ripple:
+        waves[f"v({ripple})"] = waves[f"v({ripple})"] + 0.025 * np.sin(2 * np.pi * 8e9 * time)
+    return waves
+
+
+def test_handover_moves_each_net_by_its_distance_from_rest():
+    rest = {"a": 0.5, "b": 1.2}
+    waves = network_waves({"a": 0.498, "b": 1.2035})
+    levels, worst = loop.handover_levels(waves, ["a", "b"], {"a": 0.505}, rest, 20e-9)
+    assert levels["a"] == pytest.approx(0.507, abs=1e-9)
+    assert levels["b"] == pytest.approx(1.1965, abs=1e-9)
+    assert worst == pytest.approx(3.5e-3, abs=1e-9)
+    _, worst = loop.handover_levels(network_waves({"a": 0.4965, "b": 1.202}), ["a", "b"], {}, rest, 20e-9)
+    assert worst == pytest.approx(3.5e-3, abs=1e-9)
+
+
+def test_handover_leaves_out_a_net_that_ripples():
+    rest = {"a": 0.5, "gate": 0.8}
+    levels, worst = loop.handover_levels(network_waves({"a": 0.499, "gate": 0.7}, ripple="gate"), ["a", "gate"],
+                                         {}, rest, 20e-9)
+    assert list(levels) == ["a"] and worst == pytest.approx(1e-3, abs=1e-9)
+
+
+def test_handover_fails_on_missing_or_garbled_input():
+    waves = network_waves({"a": 0.5})
+    with pytest.raises(KeyError):
+        loop.handover_levels(waves, ["a", "b"], {}, {"a": 0.5, "b": 0.5}, 20e-9)
+    with pytest.raises(MeasureError):
+        loop.handover_levels(waves, ["a"], {}, {}, 20e-9)
+    waves["v(a)"][-10] = np.nan
+    with pytest.raises(MeasureError):
+        loop.handover_levels(waves, ["a"], {}, {"a": 0.5}, 20e-9)
+    with pytest.raises(MeasureError):
+        loop.handover_levels(network_waves({"a": 0.5}), ["a"], {}, {"a": 0.5}, 25e-9)
+
+
+def fake_settled(bench, kick, slope=280e6, lock=0.64):
+    """Oscillator whose settled frequency falls 1 MHz for each mV the tap ends above rest, the tap keeping
+    0.8 of its preload's offset and taking the kick."""
+    runs = []
+
+    def settled_open(name, vctrl):
+        tap = bench.handover.get("tap", 0.5)
+        distance = 0.8 * (tap - 0.5) + kick
+        runs.append((vctrl, tap))
+        frequency = 8e9 + slope * (vctrl - lock) - 1e9 * distance
+        return frequency, vctrl + 1e-3, {"tap": tap - distance}, abs(distance)
+
+    bench.settled_open = settled_open
+    return runs
+
+
+def test_settled_search_reaches_target_and_network_together():
+    bench = loop.Loop()
+    runs = fake_settled(bench, kick=-5e-3)
+    vctrl, frequency, vctrl_end, distance, tries = bench.settled_vctrl(0.62, 280e6, tries=6)
+    assert abs(frequency - 8e9) < loop.SEARCH_TOLERANCE / 2 and distance < loop.HANDOVER_TOLERANCE
+    assert tries == len(runs) and runs[0] == (0.62, 0.5)
+    assert bench.handover["tap"] == runs[-1][1] and vctrl == runs[-1][0] and vctrl_end == vctrl + 1e-3
+    assert runs[-1][1] == pytest.approx(0.5 + 5e-3 / 0.8, abs=0.3e-3)
+
+
+def test_settled_search_keeps_the_last_run_when_tries_run_out():
+    bench = loop.Loop()
+    runs = fake_settled(bench, kick=-5e-3)
+    _, _, _, distance, tries = bench.settled_vctrl(0.62, 280e6, tries=1)
+    assert tries == 1 and distance == pytest.approx(5e-3)
+    assert bench.handover == {} and runs == [(0.62, 0.5)]
