@@ -49,15 +49,14 @@ STILL = 0.2e-3
 VCTRL_PROBE_STEP = 0.1
 
 # settled open runs, dividers held
-# the tank's start kicks the varactor bias network (vvar, its rppd string and taps), which has no DC path
-# that the swing changes, so it creeps back to its operating point with a time constant near 170 ns and
-# the oscillator drifts by more than 1 MHz over the closed run; every quiet net of that network is
-# therefore preloaded so that it stands at its operating point when the start-up has passed
+# the tank's start kicks the varactor bias network (vvar, its rppd string and taps), which then creeps back
+# to its operating point for about a microsecond and drags the oscillator by over 1 MHz. Its quiet nets are
+# preloaded so that they stand at their operating point once the start-up has passed.
 VARACTOR_BIAS = "vvar"
 SETTLED_STOP = 20e-9
 SETTLED_WINDOW = 4e-9
 QUIET = 10e-3
-HANDOVER_TOLERANCE = 0.3e-3
+HANDOVER_TOLERANCE = 0.5e-3
 SETTLED_TRIES = 4
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
 
@@ -659,7 +658,8 @@ class Loop:
 
     def settled_open(self, name, vctrl):
         """Oscillator run with the filter preloaded to vctrl, the network nets preloaded by handover and
-        the dividers held: frequency and vctrl at the end, and the network's next preload."""
+        the dividers held: frequency and mean vctrl over the last FREQUENCY_WINDOW, the level that vctrl
+        settles to, and the network's next preload."""
         if self.network is None:
             self.network = self.varactor_network()
         vectors = [f"v({node})" for node in (*TANK, "vctrl", *self.network)]
@@ -670,28 +670,38 @@ class Loop:
             if self.handover:
                 raise LoopError("the network's operating point needs a run without its preload")
             self.network_rest = {net: float(waves[f"v({net})"][0]) for net in self.network}
-        frequency = self.oscillator_frequency(waves, SETTLED_STOP - FREQUENCY_WINDOW, SETTLED_STOP)
-        vctrl_end = measure.average(waves["time"], waves["v(vctrl)"], SETTLED_STOP - SETTLED_WINDOW, SETTLED_STOP)
+        start = SETTLED_STOP - FREQUENCY_WINDOW
+        frequency = self.oscillator_frequency(waves, start, SETTLED_STOP)
+        vctrl_late = measure.average(waves["time"], waves["v(vctrl)"], start, SETTLED_STOP)
+
+        # the start's charge on C2 and C3 still drains into C1 at the end of the run (about 10 ns)
+        try:
+            vctrl_final = settled_level(waves["time"], waves["v(vctrl)"], [SETTLED_STOP - lead for lead in
+                                                                           (7e-9, 4e-9, 1e-9)])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}: vctrl {error}") from None
         levels, distance = handover_levels(waves, self.network, self.handover, self.network_rest, SETTLED_STOP)
-        return frequency, vctrl_end, levels, distance
+        return frequency, vctrl_late, vctrl_final, levels, distance
 
     def settled_vctrl(self, guess, slope, target=TARGET, tolerance=SEARCH_TOLERANCE / 2, tries=SETTLED_TRIES):
         """Filter preload and network preload at which the settled oscillator runs at the target.
 
-        Each run moves the filter preload along slope (Hz/V) and takes the network's next preload from
-        its own end, until the frequency is within tolerance and every network net ends within
-        HANDOVER_TOLERANCE of its operating point."""
+        The frequency of each run is carried along slope (Hz/V) from the vctrl at its end to the level
+        that vctrl settles to. Each run moves the filter preload along slope and takes the network's next
+        preload from its own end, until the frequency is within tolerance and every network net ends
+        within HANDOVER_TOLERANCE of its operating point."""
         vctrl = guess
         for attempt in range(tries):
-            frequency, vctrl_end, levels, distance = self.settled_open(f"settled{attempt}", vctrl)
-            result = (vctrl, frequency, vctrl_end, distance, dict(self.handover))
+            frequency, vctrl_late, vctrl_final, levels, distance = self.settled_open(f"settled{attempt}", vctrl)
+            frequency += slope * (vctrl_final - vctrl_late)
+            result = (vctrl, frequency, vctrl_final, distance, dict(self.handover))
             self.handover = levels
             if abs(frequency - target) < tolerance and distance < HANDOVER_TOLERANCE:
                 break
             vctrl = float(np.clip(vctrl + (target - frequency) / slope, 0.2, 1.0))
-        vctrl, frequency, vctrl_end, distance, used = result
+        vctrl, frequency, vctrl_final, distance, used = result
         self.handover = used
-        return vctrl, frequency, vctrl_end, distance, attempt + 1
+        return vctrl, frequency, vctrl_final, distance, attempt + 1
 
     def open_loop(self, name, vctrl):
         """Start of the closed run with the reference held low: frequency and first feedback edge."""

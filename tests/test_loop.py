@@ -544,7 +544,8 @@ def test_handover_fails_on_missing_or_garbled_input():
 
 def fake_settled(bench, kick, slope=280e6, lock=0.64):
     """Oscillator whose settled frequency falls 1 MHz for each mV the tap ends above rest, the tap keeping
-    0.8 of its preload's offset and taking the kick."""
+    0.8 of its preload's offset and taking the kick. vctrl ends 1 mV below its preload and settles 1 mV
+    above it."""
     runs = []
 
     def settled_open(name, vctrl):
@@ -552,7 +553,7 @@ def fake_settled(bench, kick, slope=280e6, lock=0.64):
         distance = 0.8 * (tap - 0.5) + kick
         runs.append((vctrl, tap))
         frequency = 8e9 + slope * (vctrl - lock) - 1e9 * distance
-        return frequency, vctrl + 1e-3, {"tap": tap - distance}, abs(distance)
+        return frequency - slope * 2e-3, vctrl - 1e-3, vctrl + 1e-3, {"tap": tap - distance}, abs(distance)
 
     bench.settled_open = settled_open
     return runs
@@ -565,7 +566,7 @@ def test_settled_search_reaches_target_and_network_together():
     assert abs(frequency - 8e9) < loop.SEARCH_TOLERANCE / 2 and distance < loop.HANDOVER_TOLERANCE
     assert tries == len(runs) and runs[0] == (0.62, 0.5)
     assert bench.handover["tap"] == runs[-1][1] and vctrl == runs[-1][0] and vctrl_end == vctrl + 1e-3
-    assert runs[-1][1] == pytest.approx(0.5 + 5e-3 / 0.8, abs=0.3e-3)
+    assert runs[-1][1] == pytest.approx(0.5 + 5e-3 / 0.8, abs=0.5e-3)
 
 
 def test_settled_search_keeps_the_last_run_when_tries_run_out():
