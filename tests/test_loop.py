@@ -498,6 +498,8 @@ def test_network_netlists_that_do_not_fit_fail():
         network_flat("wrong_top")
     with pytest.raises(KeyError):
         network_flat("nokit_top")
+    with pytest.raises(loop.NetlistError):
+        loop.subckt_table([NETWORK.with_name("loop_network_garbled.sp")])
 
 
 def network_waves(levels, ripple=None):
