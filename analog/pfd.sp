@@ -35,26 +35,41 @@ xmrgp4 rg_b upbi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps
 * up outputs
 * up and upb, dn and dnb leave through the same devices, and each output carries the gates of one pump
 * switch of each type, its own and a dummy of the other side's, so the four edges see the same load
-xmup1n upt upi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; inverter toward up, fan-out of about three
-xmup1p upt upi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; inverter toward up, fan-out of about three
-xmuptgn upi vdd upbt vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; pass gate toward upb, as slow as the inverter
-xmuptgp upi vss upbt vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pass gate toward upb, as slow as the inverter
+* every node has to reach its rail within the late side's pulse, which the reset cuts short, or that
+* pulse comes out narrower than the early side's and the pump charge grows faster than the phase
+* error. No stage drives much more than twice its own gate, and the pass gate drives one inverter.
+xmup1n upt1 upi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; first inverter, light load so that its input settles
+xmup1p upt1 upi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; first inverter, light load so that its input settles
+xmuptgn upt1 vdd upbt2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; pass gate toward upb, as slow as the second inverter
+xmuptgp upt1 vss upbt2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pass gate toward upb, as slow as the second inverter
+xmup2n upt2 upt1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; second inverter toward up
+xmup2p upt2 upt1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; second inverter toward up
+xmup3n upt upt2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 ; predriver, fan-out of about two
+xmup3p upt upt2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06 ; predriver, fan-out of about two
+xmupb3n upbt upbt2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 ; predriver, fan-out of about two
+xmupb3p upbt upbt2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06 ; predriver, fan-out of about two
 xmupon up upt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; output driver, all four alike
-xmupop up upt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; output driver, p/n of 2.5 sets the up against down charge
+xmupop up upt vdd vdd sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6e-12 ad=3.6e-12 ps=2.144e-05 pd=2.144e-05 ; output driver, p/n of 3.75 centres the up against down charge over the corners
 xmupbon upb upbt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; output driver, all four alike
-xmupbop upb upbt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; output driver, p/n of 2.5 sets the up against down charge
+xmupbop upb upbt vdd vdd sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6e-12 ad=3.6e-12 ps=2.144e-05 pd=2.144e-05 ; output driver, p/n of 3.75 centres the up against down charge over the corners
 xmupd up vss vss vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2e-12 ad=1.9e-12 ps=1.64e-05 pd=1.38e-05 ; dummy of the pump's down switch on dn
 xmupbd upb vss vss vss sg13_lv_nmos w=10u l=0.13u ng=10 as=2.2e-12 ad=1.9e-12 ps=1.64e-05 pd=1.38e-05 ; dummy of the pump's down switch on dnb
 
 * down outputs
-xmdn1n dnt dni vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; inverter toward dn, fan-out of about three
-xmdn1p dnt dni vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; inverter toward dn, fan-out of about three
-xmdntgn dni vdd dnbt vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; pass gate toward dnb, as slow as the inverter
-xmdntgp dni vss dnbt vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pass gate toward dnb, as slow as the inverter
+xmdn1n dnt1 dni vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; first inverter, light load so that its input settles
+xmdn1p dnt1 dni vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; first inverter, light load so that its input settles
+xmdntgn dnt1 vdd dnbt2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; pass gate toward dnb, as slow as the second inverter
+xmdntgp dnt1 vss dnbt2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pass gate toward dnb, as slow as the second inverter
+xmdn2n dnt2 dnt1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; second inverter toward dn
+xmdn2p dnt2 dnt1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; second inverter toward dn
+xmdn3n dnt dnt2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 ; predriver, fan-out of about two
+xmdn3p dnt dnt2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06 ; predriver, fan-out of about two
+xmdnb3n dnbt dnbt2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 ; predriver, fan-out of about two
+xmdnb3p dnbt dnbt2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04e-12 ad=1.14e-12 ps=1.336e-05 pd=6.76e-06 ; predriver, fan-out of about two
 xmdnon dn dnt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; output driver, all four alike
-xmdnop dn dnt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; output driver, p/n of 2.5 sets the up against down charge
+xmdnop dn dnt vdd vdd sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6e-12 ad=3.6e-12 ps=2.144e-05 pd=2.144e-05 ; output driver, p/n of 3.75 centres the up against down charge over the corners
 xmdnbon dnb dnbt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; output driver, all four alike
-xmdnbop dnb dnbt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05 ; output driver, p/n of 2.5 sets the up against down charge
+xmdnbop dnb dnbt vdd vdd sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6e-12 ad=3.6e-12 ps=2.144e-05 pd=2.144e-05 ; output driver, p/n of 3.75 centres the up against down charge over the corners
 xmdnd dn vdd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4e-12 ad=3.8e-12 ps=2.84e-05 pd=2.38e-05 ; dummy of the pump's up switch on up
 xmdnbd dnb vdd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4e-12 ad=3.8e-12 ps=2.84e-05 pd=2.38e-05 ; dummy of the pump's up switch on upb
 
