@@ -82,8 +82,12 @@ xmrupc mid vss rep_up vdd sg13_lv_pmos w=2.86u l=0.13u ng=2 as=9.724e-13 ad=5.43
 * otherwise slew vbp and dump the difference of up and down into cp.
 xrslow vpre vpre_slow vss rppd w=0.5u l=200u ; about 100 kOhm
 xcslow vpre_slow vss cap_cmim w=36u l=36u ; 2 pF
-xmrinc_n cp presetb rin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; amplifier input from cp
-xmrinc_p cp preset rin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; amplifier input from cp
+* cp reaches it through the same filter. mid can follow a step of cp only by moving vbp, and without
+* the filter each pulse moved vbp, and the up source with it, for the next few reference cycles.
+xrcpslow cp cp_slow vss rppd w=0.5u l=200u ; about 100 kOhm
+xccpslow cp_slow vss cap_cmim w=36u l=36u ; 2 pF
+xmrinc_n cp_slow presetb rin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; amplifier input from the filtered cp
+xmrinc_p cp_slow preset rin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; amplifier input from the filtered cp
 xmrinp_n vpre_slow preset rin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; amplifier input from vpre
 xmrinp_p vpre_slow presetb rin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; amplifier input from vpre
 * rail-to-rail input so it works from 0.35 to 0.85 V
