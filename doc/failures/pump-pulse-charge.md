@@ -24,6 +24,11 @@ A run of the first three cycles with the pump's inner nodes saved shows two effe
 
 ## Fix
 
-Not made yet, since the PFD and the pump are being reworked. The PFD's UP and DN outputs must see equal
-loads (or be buffered for their own loads), and the steering pair must overlap rather than open a gap, so
-that `up_src` stays at the idle level through the change. `cycles` at every corner checks the result.
+The PFD's four outputs were given the same load, a pump switch of each type (see "pfd: up and down pulses
+of different width"). That brought the correction to 1.477 at `tt`, 1.36 at `ff_cold` and 1.725 at
+`ss_hot`, and two further causes then showed. The late side's pulse lost width in the PFD's output stages
+(see "pfd: the late side's pulse cut short by the reset"), and the replica amplifier moved the up source
+after every pulse (see "pump: the replica amplifier moves the up source after every pulse"). With both
+fixed, the correction is 0.988 at `tt`, 1.072 at `ss_hot` and 0.936 at `ff_cold` (`cycles`, schematic),
+and the excess over the ten cycles stays within -10.3 and 8.7 ps of pump current a cycle at every corner.
+The changeover of the up steering pair was left as it is.
