@@ -27,5 +27,14 @@ charge near its old place.
 With this change alone the correction at `ss_hot` fell to 1.322 (`cycles`, schematic). The remainder grew
 from cycle to cycle and came from the pump's replica amplifier (see "pump: the replica amplifier moves the
 up source after every pulse"). With both changes the correction is 0.988 at `tt`, 1.072 at `ss_hot` and
-0.936 at `ff_cold`. The `pfd` bench at `tt` gives a reset pulse of 160.8 ps, a width skew of -7.4 ps and a
-supply of 262.8 uA, up from 196 uA.
+0.936 at `ff_cold`. The reset pulse at the outputs came out longer, and the PFD draws more current. The
+`pfd` bench at `tt` (schematic) gives:
+
+| Figure | Before | After |
+|---|---|---|
+| Reset pulse (`reset_ps`) | 120.6 ps | 160.8 ps |
+| Width skew (`width_skew_ps`) | 3.6 ps | -7.4 ps |
+| Supply (`supply_ua`) | 196 uA | 262.8 uA |
+
+At `ss_hot` the reset pulse is 220.1 ps, and the `pump` bench's worst static phase offset over its eight
+mismatch samples is 22.38 ps against 25 ps.
