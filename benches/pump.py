@@ -49,6 +49,11 @@ GAIN_STOP = 4.5e-9
 TONE_WINDOW = 1e-9
 LEAST_SWING_V = 0.05
 
+# the core's varactor tap string hangs between current sources, so a gmin step of the operating point can
+# leave it without a path and stop on a singular matrix (xcore.var_tap1, var_tap2 at ss_hot); a starting
+# value for vvar only guides the search
+VVAR_GUESS = ".nodeset v(vvar)=0.5"
+
 BIAS_PORTS = ("en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_bufi ib_bufq ib_pk ithr "
               "iref vbase vvar vcc vdd 0")
 
@@ -234,6 +239,7 @@ def oscillator_circuit(band, code, vctrl, vdd, vcc):
         "cw_d2q_n d2q_n 0 4f",
         "",
         f".ic v(tank_p)={vcc + 5e-3:g} v(tank_n)={vcc - 5e-3:g} v(cp)={vctrl:.6f} v(vctrl)={vctrl:.6f}",
+        VVAR_GUESS,
         ".options method=trap",
     ]
     return "\n".join(lines)
@@ -299,6 +305,7 @@ def loop_circuit(vdd, vcc, vctrl, band=None, reference=None):
         ]
         # the operating point fails at ss_hot unless the tank nodes start at vcc
         preload += f" v(tank_p)={vcc:g} v(tank_n)={vcc:g}"
+        lines.append(VVAR_GUESS)
     lines += ["", preload, ".options method=trap"]
     return "\n".join(lines)
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from pump import charges, fundamental, gain_and_lock, predict_band, spur_dbc, tank_tone, zero_offset
+from pump import (charges, fundamental, gain_and_lock, loop_circuit, oscillator_circuit, predict_band, spur_dbc,
+                  tank_tone, zero_offset)
 
 PERIOD = 4e-9
 ICP = 250e-6
@@ -185,3 +186,10 @@ def test_predict_band_fails_on_bad_runs():
         predict_band([4, 12], [8.3e9, 7.6e9])
     with pytest.raises(MeasureError):
         predict_band([4, 12], [7.6e9, math.nan])
+
+
+def test_decks_with_the_core_guess_vvar():
+    guess = ".nodeset v(vvar)=0.5"
+    assert oscillator_circuit(8, 16, 0.6, 1.2, 1.5).splitlines().count(guess) == 1
+    assert loop_circuit(1.2, 1.5, 0.6, band=8).splitlines().count(guess) == 1
+    assert guess not in loop_circuit(1.2, 1.5, 0.6)
