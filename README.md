@@ -3,10 +3,11 @@
 viewtank-pll is an integer-N charge-pump PLL for IHP SG13G2 that multiplies a 245 to 255 MHz reference by
 32. It delivers the 7.84 to 8.16 GHz write clock (WCK) of a graphics-DRAM PHY and quadrature strobe clocks
 at half that rate. The oscillator is an npn13G2 cross-coupled pair on an LC tank whose bases are
-AC-coupled and biased apart from the collectors, tuned by a 16-band cap_cmim bank and staggered MOS
-varactors, with a 5-bit tail-current DAC that the control logic sets to the lowest code whose swing lands
-in the peak detector's window. Every block is a hand-written ngspice subcircuit on the kit's lv MOS,
-npn13G2, rppd, rsil and cap_cmim devices.
+AC-coupled and biased apart from the collectors, tuned by a 16-band cap_cmim bank and eleven staggered MOS
+varactors a side, with a 5-bit tail-current DAC that the control logic sets to the lowest code whose swing
+lands in the peak detector's window. The pump current is set by a linear 4-bit code, 0.7 to 1.4 of 250 uA.
+Every block is a hand-written ngspice subcircuit on the kit's lv MOS, npn13G2, rppd, rsil and cap_cmim
+devices.
 
 ```
 ref ─┬─► pfd ─► pump ─► loop_filter ─► vctrl ─► osc_core + coil_pi ──► cml_buffer ─► wck_p/n
@@ -25,83 +26,115 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and was printed by the named bench in
-`signoff run signoff/pll.toml`, the run that CI makes. Where a row holds at three corners, the worst corner
-is given.
+a `signoff sim` run at each corner. The `vco` and `divider` figures come from runs made before the last
+changes to the peak detector and the PFD, and the `lock`, `cycles` and `pump` figures from runs of the
+present design. The CI log prints every row of the present design. Where a row is judged at three corners,
+the worst corner is given.
 
 | Row | Specification | Result | Bench, corner |
 |---|---|---|---|
-| Lowest frequency of band 0 | at most 7.84 GHz | 7.683 GHz | `vco`, ff_cold |
-| Highest frequency of band 15 | at least 8.16 GHz | 8.342 GHz | `vco`, ss_hot |
-| Overlap of adjacent bands | at least 25 % | 36.6 % | `vco`, ff_cold |
-| Start-up gain at the safe code 24 | at least 3 | 5.58 | `vco`, ss_hot |
-| Wander over the last 10 reference cycles | at most 2 ps | 0.092 ps | `lock`, tt |
-| Oscillator cycles per feedback cycle | exactly 32 | 32 | `lock`, tt |
-| Static phase error | at most 25 ps | 9.74 ps | `lock`, tt |
-| Total power, both rails, locked | at most 36 mW | 28.6 mW | `lock`, tt |
-| Reference spur, loop bandwidth and margin, lock time, jitter, model agreement | see the specification | not built | listed in `signoff/pending` |
+| Lowest frequency of band 0 | at most 7.84 GHz | 7.719 GHz | `vco`, ff_cold |
+| Highest frequency of band 15 | at least 8.16 GHz | 8.320 GHz | `vco`, ss_hot |
+| Overlap of adjacent bands | at least 25 % | 56.7 % | `vco`, ss_hot |
+| Start-up gain at the safe code 10 | at least 3 | 3.64 | `vco`, ss_hot |
+| Wander over the last 10 reference cycles | at most 2 ps | 0.450 ps | `lock`, tt |
+| Oscillator cycles per feedback cycle, whole loop | exactly 32 | 32 | `lock`, tt |
+| Static phase error, whole loop | at most 25 ps | 3.01 ps | `lock`, tt |
+| Total power, both rails, locked | at most 36 mW | 29.25 mW | `lock`, tt |
+| Oscillator cycles per feedback cycle, ten cycles from lock | exactly 32 | 32 | `cycles`, every corner |
+| Pump charge against the correcting charge | 0.5 to 1.5 | 0.936 to 1.058 | `cycles`, ff_cold and ss_hot |
+| Reference spur and static phase with mismatch, 8 samples | at most -42 dBc, 25 ps | not measured: sample 5 fails at ss_hot and ff_cold; the others give -76.9 dBc and 21.4 ps | `pump`, ss_hot |
+| Settling run, bandwidth, phase margin, lock time, calibration code, model agreement, jitter, logic | see the specification | not built | listed in `signoff/pending` |
 
-The whole transistor loop in `lock` starts from band 8 and tail code 15 with the filter preloaded to the
-vctrl of 8.000 GHz, found by open-loop runs of the same deck (starting error -0.11 MHz), and with the
-reference 20 ps ahead of the first feedback edge. It settles as shown below. Its 300 ns and the search
-before them took 432 CPU seconds in the CI run. The wander is that of a noiseless transient and is not
-random jitter.
+The whole transistor loop in `lock` chooses its band and tail code by the logic's rules with its own
+oscillator runs and the real peak detector (band 8, code 15, `icp` 6 at tt). Settled open
+runs of 20 ns with the dividers held preload the filter to the vctrl of 32·fref (0.6385 V, settled
+starting error -0.21 MHz) and the varactor bias network to its operating point, and the reference is
+placed 20 ps ahead of the first feedback edge. The run fails when the mean phase error of its last ten
+cycles differs from that of the ten before by more than 0.5 ps; it moved 0.471 ps. The wander is that
+of a noiseless transient and is not random jitter. `cycles` runs ten reference cycles on transistors from
+lock at every corner, with a phase error near 80 ps, and judges the count and the pump's correction.
 
-![lock transient](doc/lock_tt.png) ![tuning curves](doc/tuning_tt.png)
+![lock transient](doc/lock_tt.png)
 
-The blocks' own rows, also from that run:
+The lock transient above was drawn by `doc/plots.py` from the `lock` run at tt named in the table. The
+tuning curves of the first oscillator were removed with it, and `make plots` draws the present ones at
+every corner from a sign-off run.
 
-| Row | Limit | Worst | Bench |
+The project's own rows, from the runs named:
+
+| Row | Limit | Worst | Bench, corner |
 |---|---|---|---|
 | Filter in the hand loop, bandwidth and margin | 4 to 6 MHz, at least 55 deg | 5.00 MHz, 65.0 deg | `filter`, tt |
 | `phase_ok` at -200, +200 ps and at -300, +300 ps | 1 inside, 0 outside | as required | `pfd`, every corner |
-| UP against DN current, code 4, vctrl 0.4 to 0.8 V | at most 2 % | 0.10 % | `pump_static`, ss_hot |
-| Least Vce in the first divider, tank drive | at least 0.3 V | 0.437 V | `divider`, ss_hot |
-| First divider halves 7.3 and 8.7 GHz | divides | divides | `divider`, every corner |
-| First divider input, a side | at most 25 fF | 22.3 fF | `divider`, ss_hot |
-| WCK and I/Q buffer swing into 150 fF | at least 300 mV | 376, 335 mV | `buffer`, ss_hot |
-| Detector trip points against 0.7 and 0.9 V | within 15 mV | 7.0, 8.6 mV | `peak`, ss_hot, ff_cold |
-| Comparator, falling edge, decisions, delay at 2 mV | edge only, no error, 2 ns | as required, 0.83 ns | `comparator`, ss_hot |
-| cml2cmos duty cycle | 45 to 55 % | 49.6 % | `tspc`, ff_cold |
+| UP against DN current, all 16 codes | at most 2 % | 0.117 % | `pump_static`, ss_hot |
+| Pump code linearity | at most 0.25 step | 0.043 step | `pump_static`, ss_hot |
+| Icp within 5 % after preset release | at most 20 ns | 5.41 ns | `pump_static`, ss_hot |
+| Least Vce in the first divider, tank drive | at least 0.3 V | 0.468 V | `divider`, ss_hot |
+| First divider I/Q error | at most 3 deg | 0.93 deg | `divider`, ss_hot |
+| First divider input, a side | at most 25 fF | 22.35 fF | `divider`, ss_hot |
+| Detector trip points against 0.7 and 0.9 V, loaded tank | within 15 mV | -9.6, -11.7 mV | `peak`, ff_cold |
+| Drift room of the lock vctrl, -40 to 105 C both ways | at least 0 mV | 19.3 mV | `vco`, ss_hot |
+| Swing at the safe code | at most 1200 mV | 804 mV | `vco` |
+| DAC saturation margin at code 31 | at least 50 mV | 66.9 mV | `vco`, ss_hot |
+| lv MOS stress at the calibrated code | at most 1.32 V | 1.274 V | `vco`, ff_cold |
+| Sideband from 20 mV of 62.5 MHz ripple on the band bits' supply | at most -60 dBc | -82.7 dBc | `vco`, ss_hot |
+
+Further figures of the `vco` runs: the oscillator gain at 0.6 V is 401.8, 383.2 and 411.9 MHz/V at tt,
+ss_hot and ff_cold, within 4.84 % of its mean over 0.4 to 0.8 V, and the frequency moves by 7.98,
+7.05 and 4.27 MHz from the safe code to the calibrated code.
+
+Known limits of the present design:
+- The pump's idle follower sources or sinks about 120 uA, so the idle node collapses during long one-sided
+  pulses. A class-AB follower that holds it lost the loop decks' operating point and is not taken yet.
+- The detector's trip points miss the window by 17 and 19 mV at the fast process and 105 °C, outside the
+  three corners.
+- The PFD draws 263 uA at tt, over the 0.25 mA planned for it, because of the five-stage outputs
+  that keep the late pulse's width.
 
 ## Blocks
 
 | Cell | Function | Supply at tt | Bench |
 |---|---|---|---|
-| `osc_core` | npn13G2 pair, bank, varactors, tail DAC (0.22 mA a code) | 3.43 mA on vcc at code 15 | `vco` |
+| `osc_core` | npn13G2 pair, 16-band bank, staggered varactors, tail DAC; safe code 10 | | `vco` |
 | `coil_pi` | 0.8 nH centre-tapped coil, pi model, Q from `coil_q` | | `vco` |
-| `cml_div2` | master-slave ÷2 with HBT latches over an NMOS clock pair | 2.99 mA, first instance | `divider` |
-| `cml2cmos` | 1 GHz CML to CMOS, preamplifier into AC-coupled self-biased inverters | 0.22 mA on vdd | `tspc` |
-| `tspc_div4` | two TSPC ÷2 stages with reset, buffered clock input | 0.07 mA at 1 GHz | `tspc` |
-| `pfd` | tristate PFD with 142 ps reset and the ±250 ps window detector | 0.14 mA | `pfd` |
-| `pump` | steered UP and DN sources, replica-biased UP, preset follower | 0.33 mA and Icp | `pump_static`, `pfd` |
+| `cml_div2` | master-slave ÷2 with HBT latches over an NMOS clock pair |  | `divider` |
+| `cml2cmos` | 1 GHz CML to CMOS, preamplifier into AC-coupled self-biased inverters | | `tspc` |
+| `tspc_div4` | two TSPC ÷2 stages with reset, buffered clock input | | `tspc` |
+| `pfd` | tristate PFD, identical UP and DN paths, and the ±250 ps window detector | 263 uA | `pfd` |
+| `pump` | cascoded 4-bit linear DAC sources, steered, replica-biased UP, hold capacitor on `vbn`, preset follower | 236 uA and Icp | `pump_static`, `pump` |
 | `loop_filter` | R1 6.8 kOhm, C1 30 pF, C2 0.8 pF, R3 2 kOhm, C3 0.3 pF | | `filter` |
-| `cml_buffer` | AC-coupled HBT CML stage into the PHY's 150 fF | 4.04 mA (WCK), 2.45 mA (I, Q) | `buffer` |
-| `peak_detector` | emitter followers onto a hold capacitor against a replica | 0.13 mA | `peak` |
-| `comparator` | StrongARM and latch, clocked on the falling edge | 4 uA | `comparator` |
-| `bias` | current-mode bandgap, 20 uA outputs, vbase, vvar, ithr, vpre | 0.37 mA | `bias` |
+| `cml_buffer` | AC-coupled HBT CML stage into the PHY's 150 fF |  | `buffer` |
+| `peak_detector` | emitter followers through 1 kOhm onto an RC mean, against a replica | 0.21 mA | `peak` |
+| `comparator` | StrongARM and latch, clocked on the falling edge | | `comparator` |
+| `bias` | current-mode bandgap, 20 uA outputs, vbase, vvar, ithr, vpre |  | `bias` |
 
-Supply currents are those printed by the named bench at tt (`make benches CORNER=tt`), from the
-schematic. `analog/pll_top.sp` holds the hierarchy and is included by the loop benches. Each block's failures on the
-way are kept in `doc/failures/`, the loop's bring-up from behavioural stand-ins is in `doc/loop_bringup.md`,
-and the design review's findings, with the run that covers each, are in
+`pll_top` has two resets: `por_n` for the reference divider and `div_rstb` for the feedback and count
+dividers. Supply currents are those printed by the named bench at tt in `signoff sim` runs, from the schematic; the others are printed in the CI log.
+`analog/pll_top.sp` holds the hierarchy and is included by the loop benches. Each block's failures on the
+way are kept in `doc/failures/`, the loop's bring-up from behavioural stand-ins is in
+`doc/loop_bringup.md`, and the design review's findings, with the run that covers each, are in
 `doc/design_review.rst`.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with the
-packages of `requirements.txt`, and `signoff`, the project's sign-off command. `signoff` supplies each
-bench with the kit's models at the corner and with the cells' netlists, and judges every figure against the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is open stands in
-`signoff/pending`.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator,
+Yosys, OpenROAD, Magic, KLayout and netgen, GNU make, Python 3 with the packages of `requirements.txt`, and
+`signoff`, the project's sign-off command. `.ci/tools` checks each of them and stops with its name when one
+is missing. `signoff` supplies each bench with the kit's models at the corner and with the cells'
+netlists, and judges every figure against the specification. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. What is open stands in `signoff/pending`.
 
 ## Set-up
 
 ```
-make loop            # the whole transistor loop at tt; CORNER=ss_hot or ff_cold for the others
+make loop            # lock at tt and ten cycles from lock; CORNER=ss_hot or ff_cold for the cycles there
 make test            # the measurement code's tests
 ```
 
-`make benches CORNER=x` runs the block benches, `make swap STAGE=n` runs the loop with the first n blocks on
-transistors and the rest behavioural, `make plots` redraws the figures above from the last sign-off run,
-and `make signoff` runs the whole sign-off. The targets `model`, `noise`, `logic`, `layout`, `datasheet` and
-`sweep` are not built yet; each says so and exits non-zero.
+Both set up `build/venv` from `requirements.txt` on first use. `make loop` exits non-zero while the
+settling run, which comes with the model, is missing. `make benches CORNER=x` runs the block benches,
+`make swap STAGE=n` runs the loop with the first n blocks on transistors and the rest behavioural,
+`make plots` redraws the figures above from the last sign-off run, and `make signoff` runs the whole
+sign-off. The targets `model`, `noise`, `logic`, `layout`, `datasheet` and `sweep` are not built yet; each
+says so and exits non-zero.
