@@ -145,8 +145,8 @@ revised plan was read once more with the first oscillator's measured data.
      - UP and DN paths are identical device for device, with dummy switch loads. The PFD and pump
        benches take ``fb`` from a ``tspc_div4``.
      - ``pfd`` prints the pulse-width skew at every corner. ``pump`` rows ``static_phase_mismatch`` and
-       ``ref_spur`` with 8 mismatch samples at every corner. ``settle`` row ``static_phase`` is pending
-       (model).
+       ``ref_spur`` with 8 mismatch samples at every corner, listed as open while sample 5 stops at
+       ``ss_hot`` and ``ff_cold``. ``settle`` row ``static_phase`` is pending (model).
    * - DR-15
      - medium
      - The safe code 24 gave 1.69 V differential peak at ``ff_cold`` during the band search, with open
