@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from measure import MeasureError, check_waveform, crossings, frequency, window
-from spice import SimulationError, corner_value, simulate, write_vectors
+from spice import VVAR_GUESS, SimulationError, corner_value, nodeset, simulate, write_vectors
 
 # pump code for about 250 uA
 ICP_CODE = 6
@@ -48,11 +48,6 @@ BAND_STOP = 3.5e-9
 GAIN_STOP = 4.5e-9
 TONE_WINDOW = 1e-9
 LEAST_SWING_V = 0.05
-
-# the core's varactor tap string hangs between current sources, so a gmin step of the operating point can
-# leave it without a path and stop on a singular matrix (xcore.var_tap1, var_tap2 at ss_hot); a starting
-# value for vvar only guides the search
-VVAR_GUESS = ".nodeset v(vvar)=0.5"
 
 BIAS_PORTS = ("en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_bufi ib_bufq ib_pk ithr "
               "iref vbase vvar vcc vdd 0")
@@ -239,7 +234,7 @@ def oscillator_circuit(band, code, vctrl, vdd, vcc):
         "cw_d2q_n d2q_n 0 4f",
         "",
         f".ic v(tank_p)={vcc + 5e-3:g} v(tank_n)={vcc - 5e-3:g} v(cp)={vctrl:.6f} v(vctrl)={vctrl:.6f}",
-        VVAR_GUESS,
+        nodeset(VVAR_GUESS),
         ".options method=trap",
     ]
     return "\n".join(lines)
@@ -303,9 +298,9 @@ def loop_circuit(vdd, vcc, vctrl, band=None, reference=None):
             "+ osc_core",
             "xcoil tank_p tank_n vcc coil_pi",
         ]
-        # the operating point fails at ss_hot unless the tank nodes start at vcc
-        preload += f" v(tank_p)={vcc:g} v(tank_n)={vcc:g}"
-        lines.append(VVAR_GUESS)
+        # the operating point fails at ss_hot unless the tank nodes start at vcc; held there by .ic rather than
+        # guided, it failed in one mismatch sample at ss_hot
+        lines.append(nodeset(VVAR_GUESS, f"v(tank_p)={vcc:g}", f"v(tank_n)={vcc:g}"))
     lines += ["", preload, ".options method=trap"]
     return "\n".join(lines)
 

@@ -18,6 +18,29 @@ class SimulationError(RuntimeError):
     pass
 
 
+# starting values for the operating point of a deck with the core and bias; each only guides the search.
+# The core's varactor tap string hangs between current sources, so a gmin step can leave it without a path
+# and stop on a singular matrix (xcore.var_tap1, var_tap2 at ss_hot).
+VVAR_GUESS = "v(vvar)=0.5"
+
+# the peak detector's nodes below the followers reach the rest only through rppd resistors, whose
+# conductance falls at the large voltages of a gmin step (xpeak.rect, th_lo, th_hi at ss_hot); the values
+# are the detector's at rest, at ss_hot, below vcc
+DETECTOR_REST_BELOW_VCC = {"rect": 0.744, "hold": 0.744, "pk": 0.744, "ref": 0.823, "th_lo": 0.596,
+                           "th_hi": 0.534}
+
+
+def detector_guesses(instance, vcc):
+    """Starting values for the nodes of a peak detector instance; ports are given by their bench nets."""
+    names = {"rect": f"{instance}.rect", "hold": f"{instance}.hold", "ref": f"{instance}.ref",
+             "pk": "pk", "th_lo": "th_lo", "th_hi": "th_hi"}
+    return [f"v({names[node]})={vcc - below:.3f}" for node, below in DETECTOR_REST_BELOW_VCC.items()]
+
+
+def nodeset(*guesses):
+    return ".nodeset " + " ".join(guesses)
+
+
 def environment():
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:

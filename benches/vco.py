@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, average, crossings, frequency
-from spice import corner_value, simulate, write_vectors
+from spice import VVAR_GUESS, corner_value, detector_guesses, nodeset, simulate, write_vectors
 
 SAFE_CODE = 10
 BANDS = 16
@@ -430,9 +430,8 @@ xbias en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_
 {chr(10).join(spares)}
 xvpre 0 vpre 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* the core's tap string leaves vvar to current sources while the operating point is sought, and at
-* ss_hot one band's search went singular there without a starting value
-.nodeset v(vvar)=0.5
+* starting values for the operating point (see spice.py)
+{nodeset(VVAR_GUESS, *detector_guesses("xpeak", vcc))}
 
 * tank
 vcore vcc core_vcc 0

@@ -191,5 +191,12 @@ def test_predict_band_fails_on_bad_runs():
 def test_decks_with_the_core_guess_vvar():
     guess = ".nodeset v(vvar)=0.5"
     assert oscillator_circuit(8, 16, 0.6, 1.2, 1.5).splitlines().count(guess) == 1
-    assert loop_circuit(1.2, 1.5, 0.6, band=8).splitlines().count(guess) == 1
-    assert guess not in loop_circuit(1.2, 1.5, 0.6)
+    assert "nodeset" not in loop_circuit(1.2, 1.5, 0.6)
+
+
+def test_loop_deck_with_the_core_guides_the_tank_and_holds_only_the_filter():
+    lines = loop_circuit(1.2, 1.425, 0.6, band=8).splitlines()
+    guesses = [line for line in lines if line.startswith(".nodeset")]
+    holds = [line for line in lines if line.startswith(".ic")]
+    assert guesses == [".nodeset v(vvar)=0.5 v(tank_p)=1.425 v(tank_n)=1.425"]
+    assert holds == [".ic v(cp)=0.600000 v(vctrl)=0.600000"]

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from spice import SimulationError, check_log, parse_measures, read_waves
+from spice import SimulationError, check_log, detector_guesses, nodeset, parse_measures, read_waves
 
 CASES = Path(__file__).parent / "cases"
 
@@ -41,3 +41,18 @@ def test_garbled_or_missing_waveforms_fail():
         read_waves(CASES / "waves_garbled.dat")
     with pytest.raises(SimulationError):
         read_waves(CASES / "no_such_file.dat")
+
+
+def test_detector_guesses_sit_below_vcc_by_the_rest_levels():
+    guesses = detector_guesses("xpeak", 1.5)
+    assert "v(xpeak.rect)=0.756" in guesses
+    assert "v(xpeak.ref)=0.677" in guesses
+    assert "v(pk)=0.756" in guesses
+    # th_hi stands above th_lo, both above the replica
+    values = dict(guess[2:].split(")=") for guess in guesses)
+    assert float(values["th_hi"]) > float(values["th_lo"]) > float(values["xpeak.ref"])
+    assert detector_guesses("xtank.xpeak", 1.5)[0] == "v(xtank.xpeak.rect)=0.756"
+
+
+def test_nodeset_joins_guesses_on_one_line():
+    assert nodeset("v(a)=1", "v(b)=0.5") == ".nodeset v(a)=1 v(b)=0.5"

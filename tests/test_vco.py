@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import MeasureError  # noqa: E402
 from vco import (  # noqa: E402
     COUNT_HZ, NoOscillation, bands_in_use, curve_at, decision_targets, drift_room, fm_sideband_dbc, kvco,
-    late_frequency, least_margin, lock_vctrl, loop_gain, lowest_code, overlap_pct, range_edges, spread_pct, tone,
-    worst_stress,
+    late_frequency, least_margin, lock_vctrl, loop_gain, lowest_code, netlist, overlap_pct, range_edges, spread_pct,
+    tone, worst_stress,
 )
 
 STEP = 2.3e-12
@@ -461,3 +461,12 @@ def test_lowest_code_out_of_reach_fails():
         lowest_code(lambda code: 0.02 * code, 0.7, 16)
     with pytest.raises(MeasureError):
         lowest_code(lambda code: 0.02 * code, 0.7, 31)
+
+
+# deck
+
+def test_deck_guides_vvar_and_the_detector_below_vcc():
+    guesses = [line for line in netlist(1.425, 1.14).splitlines() if line.startswith(".nodeset")]
+    assert len(guesses) == 1
+    assert guesses[0].startswith(".nodeset v(vvar)=0.5 v(xpeak.rect)=0.681 ")
+    assert "v(th_hi)=0.891" in guesses[0]
