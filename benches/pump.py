@@ -298,9 +298,12 @@ def loop_circuit(vdd, vcc, vctrl, band=None, reference=None):
             "+ osc_core",
             "xcoil tank_p tank_n vcc coil_pi",
         ]
-        # the operating point fails at ss_hot unless the tank nodes start at vcc; held there by .ic rather than
-        # guided, it failed in one mismatch sample at ss_hot
+        # the operating point fails at ss_hot unless the tank nodes start at vcc. At the quiet code the pair's
+        # emitters hang on a DAC that is nearly off, and mismatch samples 3 and 5 at ss_hot lost the operating
+        # point to NaN whether the tank was held or guided; 1 TOhm from every node to ground (1.5 pA at vcc,
+        # far below the pump's 10 nA leakage budget) gives each node a path
         lines.append(nodeset(VVAR_GUESS, f"v(tank_p)={vcc:g}", f"v(tank_n)={vcc:g}"))
+        lines.append(".options rshunt=1e12")
     lines += ["", preload, ".options method=trap"]
     return "\n".join(lines)
 

@@ -200,3 +200,5 @@ def test_loop_deck_with_the_core_guides_the_tank_and_holds_only_the_filter():
     holds = [line for line in lines if line.startswith(".ic")]
     assert guesses == [".nodeset v(vvar)=0.5 v(tank_p)=1.425 v(tank_n)=1.425"]
     assert holds == [".ic v(cp)=0.600000 v(vctrl)=0.600000"]
+    assert ".options rshunt=1e12" in lines
+    assert ".options rshunt=1e12" not in loop_circuit(1.2, 1.425, 0.6).splitlines()
