@@ -16,6 +16,10 @@ and the slow process at -40 C hold.
 | `ff_cold`, 105 C | -16.8 mV | -19.4 mV |
 | `ff_cold`, 105 C, `vcc` 1.425 V | -13.5 mV | -16.3 mV |
 
+These runs were made on an earlier core. After the thresholds were centred again on the present core
+(see the note on the trip after the core change), the same bench at `ff_cold` with the temperature set to
+105 C reads -16.5 and -17.8 mV (schematic).
+
 ## Cause
 
 One tank waveform from `ss_hot` (code 28, 906.4 mV) was replayed through the detector and bias cell alone,
