@@ -26,24 +26,23 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and was printed by the named bench in
-a `signoff sim` run at each corner. The `vco` and `divider` figures come from runs made before the last
-changes to the peak detector and the PFD, and the `lock`, `cycles` and `pump` figures from runs of the
-present design. The CI log prints every row of the present design. Where a row is judged at three corners,
-the worst corner is given.
+the CI run of `.ci/run` on a clean clone of commit ed8dcd9 with an empty HOME, which ended in SIGNOFF OPEN
+after 59 minutes on eight cores. Where a row is judged at three corners, the worst corner is given.
 
 | Row | Specification | Result | Bench, corner |
 |---|---|---|---|
-| Lowest frequency of band 0 | at most 7.84 GHz | 7.719 GHz | `vco`, ff_cold |
-| Highest frequency of band 15 | at least 8.16 GHz | 8.320 GHz | `vco`, ss_hot |
-| Overlap of adjacent bands | at least 25 % | 56.7 % | `vco`, ss_hot |
+| Lowest frequency of band 0 | at most 7.84 GHz | 7.722 GHz | `vco`, ff_cold |
+| Highest frequency of band 15 | at least 8.16 GHz | 8.324 GHz | `vco`, ss_hot |
+| Overlap of adjacent bands | at least 25 % | 56.8 % | `vco`, ss_hot |
 | Start-up gain at the safe code 10 | at least 3 | 3.64 | `vco`, ss_hot |
+| Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -76.2 dBc | `pump`, ss_hot sample 5 |
+| Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.41 ps | `pump`, ss_hot sample 2 |
 | Wander over the last 10 reference cycles | at most 2 ps | 0.450 ps | `lock`, tt |
 | Oscillator cycles per feedback cycle, whole loop | exactly 32 | 32 | `lock`, tt |
 | Static phase error, whole loop | at most 25 ps | 3.01 ps | `lock`, tt |
 | Total power, both rails, locked | at most 36 mW | 29.25 mW | `lock`, tt |
 | Oscillator cycles per feedback cycle, ten cycles from lock | exactly 32 | 32 | `cycles`, every corner |
 | Pump charge against the correcting charge | 0.5 to 1.5 | 0.936 to 1.058 | `cycles`, ff_cold and ss_hot |
-| Reference spur and static phase with mismatch, 8 samples | at most -42 dBc, 25 ps | not measured: sample 5 fails at ss_hot and ff_cold; the others give -76.9 dBc and 21.4 ps | `pump`, ss_hot |
 | Settling run, bandwidth, phase margin, lock time, calibration code, model agreement, jitter, logic | see the specification | not built | listed in `signoff/pending` |
 
 The whole transistor loop in `lock` chooses its band and tail code by the logic's rules with its own
@@ -54,14 +53,18 @@ placed 20 ps ahead of the first feedback edge. The run fails when the mean phase
 cycles differs from that of the ten before by more than 0.5 ps; it moved 0.471 ps. The wander is that
 of a noiseless transient and is not random jitter. `cycles` runs ten reference cycles on transistors from
 lock at every corner, with a phase error near 80 ps, and judges the count and the pump's correction.
+`lock` took 2092 CPU seconds in the CI run and is its longest bench.
 
 ![lock transient](doc/lock_tt.png)
 
-The lock transient above was drawn by `doc/plots.py` from the `lock` run at tt named in the table. The
-tuning curves of the first oscillator were removed with it, and `make plots` draws the present ones at
-every corner from a sign-off run.
+![tuning curves at tt](doc/tuning_tt.png) ![tuning curves at ss_hot](doc/tuning_ss_hot.png)
+![tuning curves at ff_cold](doc/tuning_ff_cold.png)
 
-The project's own rows, from the runs named:
+The lock transient and the tuning curves above were drawn by `doc/plots.py` (`make plots`) from the `lock`
+run at tt and the `vco` runs at each corner of that CI run; the grey band is the output range of the
+specification.
+
+The project's own rows, from the same CI run:
 
 | Row | Limit | Worst | Bench, corner |
 |---|---|---|---|
@@ -73,24 +76,27 @@ The project's own rows, from the runs named:
 | Least Vce in the first divider, tank drive | at least 0.3 V | 0.468 V | `divider`, ss_hot |
 | First divider I/Q error | at most 3 deg | 0.93 deg | `divider`, ss_hot |
 | First divider input, a side | at most 25 fF | 22.35 fF | `divider`, ss_hot |
-| Detector trip points against 0.7 and 0.9 V, loaded tank | within 15 mV | -9.6, -11.7 mV | `peak`, ff_cold |
-| Drift room of the lock vctrl, -40 to 105 C both ways | at least 0 mV | 19.3 mV | `vco`, ss_hot |
-| Swing at the safe code | at most 1200 mV | 804 mV | `vco` |
-| DAC saturation margin at code 31 | at least 50 mV | 66.9 mV | `vco`, ss_hot |
+| Detector trip points against 0.7 and 0.9 V, loaded tank | within 15 mV | -9.1, -11.3 mV | `peak`, ff_cold |
+| Drift room of the lock vctrl, -40 to 105 C both ways | at least 0 mV | 20.0 mV | `vco`, ss_hot |
+| Swing at the safe code | at most 1200 mV | 804.6 mV | `vco`, ff_cold |
+| DAC saturation margin at code 31 | at least 50 mV | 67.3 mV | `vco`, ss_hot |
 | lv MOS stress at the calibrated code | at most 1.32 V | 1.274 V | `vco`, ff_cold |
-| Sideband from 20 mV of 62.5 MHz ripple on the band bits' supply | at most -60 dBc | -82.7 dBc | `vco`, ss_hot |
+| Sideband from 20 mV of 62.5 MHz ripple on the band bits' supply | at most -60 dBc | -82.4 dBc | `vco`, ss_hot |
 
-Further figures of the `vco` runs: the oscillator gain at 0.6 V is 401.8, 383.2 and 411.9 MHz/V at tt,
-ss_hot and ff_cold, within 4.84 % of its mean over 0.4 to 0.8 V, and the frequency moves by 7.98,
-7.05 and 4.27 MHz from the safe code to the calibrated code.
+The detector's trip points at ss_hot are +8.8 and +11.0 mV, so the thresholds sit centred between ss_hot
+and ff_cold. Further figures of the `vco` runs: the oscillator gain at 0.6 V is 402.4, 383.2 and 412.4
+MHz/V at tt, ss_hot and ff_cold, within 4.65 % of its mean over 0.4 to 0.8 V (ss_hot), and the frequency
+moves by 7.55, 6.15 and 4.22 MHz from the safe code to the calibrated code.
 
 Known limits of the present design:
 - The pump's idle follower sources or sinks about 120 uA, so the idle node collapses during long one-sided
   pulses. A class-AB follower that holds it lost the loop decks' operating point and is not taken yet.
-- The detector's trip points miss the window by 17 and 19 mV at the fast process and 105 °C, outside the
-  three corners.
+- The detector's trip points miss the window by 16.5 and 17.8 mV at the fast process and 105 °C, outside
+  the three corners (a `peak` run at ff_cold with the temperature set, not part of CI).
 - The PFD draws 263 uA at tt, over the 0.25 mA planned for it, because of the five-stage outputs
   that keep the late pulse's width.
+- The CI run takes about twice the 30 minutes it aims at, because the whole transistor `lock` run at tt
+  alone takes about 35 minutes of one core.
 
 ## Blocks
 
@@ -110,7 +116,7 @@ Known limits of the present design:
 | `bias` | current-mode bandgap, 20 uA outputs, vbase, vvar, ithr, vpre |  | `bias` |
 
 `pll_top` has two resets: `por_n` for the reference divider and `div_rstb` for the feedback and count
-dividers. Supply currents are those printed by the named bench at tt in `signoff sim` runs, from the schematic; the others are printed in the CI log.
+dividers. Supply currents are those printed by the named bench at tt in the CI run named above, from the schematic; the others are printed in the CI log.
 `analog/pll_top.sp` holds the hierarchy and is included by the loop benches. Each block's failures on the
 way are kept in `doc/failures/`, the loop's bring-up from behavioural stand-ins is in
 `doc/loop_bringup.md`, and the design review's findings, with the run that covers each, are in
