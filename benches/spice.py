@@ -30,11 +30,14 @@ DETECTOR_REST_BELOW_VCC = {"rect": 0.744, "hold": 0.744, "pk": 0.744, "ref": 0.8
                            "th_hi": 0.534}
 
 
+# the detector's ports, which the benches wire to nets of the same name; the other nodes are internal
+DETECTOR_PORTS = ("pk", "th_lo", "th_hi")
+
+
 def detector_guesses(instance, vcc):
-    """Starting values for the nodes of a peak detector instance; ports are given by their bench nets."""
-    names = {"rect": f"{instance}.rect", "hold": f"{instance}.hold", "ref": f"{instance}.ref",
-             "pk": "pk", "th_lo": "th_lo", "th_hi": "th_hi"}
-    return [f"v({names[node]})={vcc - below:.3f}" for node, below in DETECTOR_REST_BELOW_VCC.items()]
+    """Starting values for the nodes of a peak detector instance."""
+    return [f"v({node if node in DETECTOR_PORTS else f'{instance}.{node}'})={vcc - below:.3f}"
+            for node, below in DETECTOR_REST_BELOW_VCC.items()]
 
 
 def nodeset(*guesses):
