@@ -74,7 +74,8 @@ named.
      - ``peak`` bench on the loaded tank (``osc_core``, ``coil_pi``, WCK buffer, first divider,
        ``vctrl`` held through the filter) in the band nearest 8 GHz, rows ``swing_trip_low`` and
        ``swing_trip_high`` at every corner. The fast process at 105 °C misses by 16.5 and 17.8 mV
-       (``peak`` at ``ff_cold`` with the temperature set, schematic) and is listed as open. ``calibration_code`` is pending (model).
+       (``peak`` at ``ff_cold`` with the temperature set, a ``signoff sim`` run outside CI, schematic)
+       and is listed as open. ``calibration_code`` is pending (model).
    * - DR-8
      - medium
      - Comparators and logic acting on the same edge can leave the code one too high at ``ss_hot``.
@@ -146,7 +147,7 @@ revised plan was read once more with the first oscillator's measured data.
        benches take ``fb`` from a ``tspc_div4``.
      - ``pfd`` prints the pulse-width skew at every corner. ``pump`` rows ``static_phase_mismatch`` and
        ``ref_spur`` with 8 mismatch samples at every corner: 21.41 ps and -76.2 dBc at worst
-       (``ss_hot``, schematic). ``settle`` row ``static_phase`` is pending (model).
+       (``ss_hot``, schematic, the CI run named in the README). ``settle`` row ``static_phase`` is pending (model).
    * - DR-15
      - medium
      - The safe code 24 gave 1.69 V differential peak at ``ff_cold`` during the band search, with open
