@@ -1,0 +1,295 @@
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+import measure
+import pump
+import pfd
+import tspc
+from cycles import pump_currents
+from loop import FREF, TARGET, Loop, comparator_states, cpu_figures, print_figures
+from spice import SimulationError, corner_value, simulate, write_vectors
+
+VCTRL_POINTS = (0.4, 0.6, 0.8)
+VCTRL_RANGE = (0.0, 1.2)
+
+# gain step of the logic: counts of clk_cnt over 8192 cycles of clk_ctl, 0.2 V apart
+GAIN_WINDOW_COUNTS = 51.2
+GAIN_SEGMENT_V = 0.2
+ICP_STEPS = 15
+ICP_BASE = 217
+ICP_STEP = 14
+ICP_BUDGET = 24774
+
+# pfd run: the reference alternately leads and lags the expected feedback edge, so that each pump
+# switch gives its shortest pulse in every other cycle
+PFD_OFFSET = 250e-12
+PFD_CYCLES = 4
+PFD_VCTRL = 0.6
+PFD_STEP = 5e-12
+
+# feedback clock run
+CLOCK_STOP = 40e-9
+CLOCK_SETTLED = 24e-9
+CLOCK_STEP = 5e-12
+EDGE_LOW = 0.2
+EDGE_HIGH = 0.8
+
+
+@dataclass
+class OscillatorFit:
+    """Oscillator frequency at the calibrated band and code against vctrl, from oscillator runs at
+    vctrl points driven through the filter.
+
+    frequency(vctrl) is the parabola through the three points, kvco(vctrl) its slope in Hz/V, and
+    vctrl_of(frequency) the vctrl at which the parabola reaches that frequency on its rising side."""
+    band: int
+    code: int
+    vctrl: tuple
+    hertz: tuple
+    coefficients: np.ndarray = field(init=False, repr=False)
+
+    def __post_init__(self):
+        vctrl = np.asarray(self.vctrl, dtype=float)
+        hertz = np.asarray(self.hertz, dtype=float)
+        if vctrl.ndim != 1 or vctrl.shape != hertz.shape or vctrl.size != 3:
+            raise measure.MeasureError("three vctrl points and three frequencies are needed")
+        if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(hertz))) or np.any(hertz <= 0):
+            raise measure.MeasureError("an oscillator point is not a frequency")
+        order = np.argsort(vctrl)
+        vctrl, hertz = vctrl[order], hertz[order]
+        if np.any(np.diff(vctrl) <= 0):
+            raise measure.MeasureError("two oscillator points share a vctrl")
+        if np.any(np.diff(hertz) <= 0):
+            raise measure.MeasureError("frequency does not rise with vctrl")
+        self.vctrl, self.hertz = tuple(vctrl), tuple(hertz)
+        self.coefficients = np.polyfit(vctrl, hertz, 2)
+
+    def frequency(self, vctrl):
+        return np.polyval(self.coefficients, vctrl)
+
+    def kvco(self, vctrl):
+        return np.polyval(np.polyder(self.coefficients), vctrl)
+
+    def vctrl_of(self, frequency, span=VCTRL_RANGE):
+        roots = np.roots(self.coefficients - np.array([0.0, 0.0, frequency]))
+        roots = [float(root.real) for root in roots if abs(root.imag) < 1e-9 * max(1.0, abs(root.real))]
+        rising = [root for root in roots if span[0] <= root <= span[1] and self.kvco(root) > 0]
+        if not rising:
+            raise measure.MeasureError(f"the fit does not reach {frequency / 1e6:.1f} MHz within "
+                                       f"{span[0]} to {span[1]} V")
+        return min(rising, key=lambda root: abs(root - self.vctrl[1]))
+
+    def segment_kvco(self, low, high):
+        return float((self.frequency(high) - self.frequency(low)) / (high - low))
+
+
+def gain_code(fit, fref=FREF, division=TARGET / FREF):
+    """icp that the logic's gain step chooses from counts at 0.4, 0.6 and 0.8 V.
+
+    The count difference over the segment below 0.6 V is taken when 0.6 V runs above the target,
+    otherwise the segment above it."""
+    if not np.isfinite(fref) or fref <= 0:
+        raise measure.MeasureError("the reference frequency must be positive")
+    middle = VCTRL_POINTS[1]
+    if fit.frequency(middle) > division * fref:
+        kvco = fit.segment_kvco(middle - GAIN_SEGMENT_V, middle)
+    else:
+        kvco = fit.segment_kvco(middle, middle + GAIN_SEGMENT_V)
+    counts = GAIN_WINDOW_COUNTS * kvco / fref
+    if counts <= 0:
+        raise measure.MeasureError("the gain count does not rise with vctrl")
+    return sum(1 for step in range(ICP_STEPS) if counts * (ICP_BASE + ICP_STEP * step) < ICP_BUDGET), counts
+
+
+def oscillator_fit(loop, vctrl_points=VCTRL_POINTS):
+    """Band and code by the logic's rules (Loop.calibrate), then one oscillator run at each vctrl
+    point at those codes, vctrl driven through the filter. Returns an OscillatorFit."""
+    loop.calibrate()
+    hertz = [loop.oscillator(loop.band, loop.code, vctrl)[0] for vctrl in vctrl_points]
+    return OscillatorFit(loop.band, loop.code, tuple(vctrl_points), tuple(hertz))
+
+
+@dataclass
+class PumpFit:
+    """UP and DN currents of the pump in A by icp code, cp held at vctrl."""
+    vctrl: float
+    up: dict
+    down: dict
+
+    def current(self, code):
+        return (self.up[code] + self.down[code]) / 2
+
+    def mismatch(self, code):
+        return (self.up[code] - self.down[code]) / self.current(code)
+
+
+def pump_fit(loop, vctrl, codes):
+    """UP and DN current at each icp code with cp held at vctrl, one operating-point run a code."""
+    codes = list(codes)
+    if not codes:
+        raise measure.MeasureError("no pump code to fit")
+    saved = loop.icp
+    up, down = {}, {}
+    try:
+        for code in codes:
+            loop.icp = code
+            up[code], down[code] = pump_currents(loop, vctrl)
+    finally:
+        loop.icp = saved
+    return PumpFit(vctrl, up, down)
+
+
+def shortest_pulses(up_pulses, down_pulses, period=pump.PERIOD):
+    """Width of the UP pulses that are shorter than their DN pulse, and of the DN pulses that are
+    shorter than their UP pulse, pairing each UP pulse with the DN pulse that starts nearest to it
+    within half a period."""
+    up_pulses = np.asarray(up_pulses, dtype=float)
+    down_pulses = np.asarray(down_pulses, dtype=float)
+    if up_pulses.ndim != 2 or down_pulses.ndim != 2 or up_pulses.size == 0 or down_pulses.size == 0:
+        raise measure.MeasureError("no pulses to pair")
+    up_short, down_short = [], []
+    for rise, fall in up_pulses:
+        nearest = down_pulses[np.argmin(np.abs(down_pulses[:, 0] - rise))]
+        if abs(nearest[0] - rise) >= period / 2:
+            raise measure.MeasureError(f"the up pulse at {rise:.4e} s has no down pulse in its cycle")
+        up_width, down_width = fall - rise, nearest[1] - nearest[0]
+        if min(up_width, down_width) <= 0:
+            raise measure.MeasureError("a pulse ends before it starts")
+        if up_width < down_width:
+            up_short.append(up_width)
+        else:
+            down_short.append(down_width)
+    return np.array(up_short), np.array(down_short)
+
+
+@dataclass
+class PfdFit:
+    """Shortest UP and DN pulse of the pfd in s, each the reset path seen from that side."""
+    up: float
+    down: float
+    cpu_s: float
+
+    @property
+    def reset(self):
+        return (self.up + self.down) / 2
+
+
+def pfd_fit(loop=None):
+    """Shortest UP and DN pulses of the transistor pfd in the pfd bench's deck (fb from a tspc_div4,
+    ref through 50 ohm), from one run in which the reference alternately leads and lags fb."""
+    vdd = corner_value("vdd")
+    vcc = corner_value("vcc")
+    half = vdd / 2
+    offsets = PFD_OFFSET * np.where(np.arange(PFD_CYCLES) % 2, -1.0, 1.0)
+    fb_edges = pump.feedback_guess() + pump.PERIOD * np.arange(PFD_CYCLES)
+    reference = pfd.reference_wave(fb_edges, offsets, vdd, 0.0)
+    stop = fb_edges[-1] + pump.PERIOD / 2
+    vectors = ["v(ref)", "v(fb)", "v(upb)", "v(dn)"]
+    result = simulate("fit_pfd", pump.loop_circuit(vdd, vcc, PFD_VCTRL, reference=reference),
+                      f"tran {PFD_STEP:g} {stop:.6e}\n" + write_vectors("fit_pfd.txt", vectors))
+    if loop is not None:
+        loop.spent("pfd", result.cpu_s)
+    waves = result.waves("fit_pfd.txt")
+    time = waves["time"]
+
+    # the pump switches to cp on the falling edge of upb and the rising edge of dn
+    start = pump.RELEASE
+    up_pulses = pfd.pulses(measure.crossings(time, waves["v(upb)"], half, "fall"),
+                           measure.crossings(time, waves["v(upb)"], half, "rise"), start)
+    down_pulses = pfd.pulses(measure.crossings(time, waves["v(dn)"], half, "rise"),
+                             measure.crossings(time, waves["v(dn)"], half, "fall"), start)
+    up_short, down_short = shortest_pulses(up_pulses, down_pulses)
+    if up_short.size == 0 or down_short.size == 0:
+        raise measure.MeasureError("the reference did not both lead and lag the feedback")
+    return PfdFit(float(np.min(up_short)), float(np.min(down_short)), result.cpu_s)
+
+
+def edge_times(time, values, low, high, start, stop):
+    """Mean rise and fall time from low to high level (and back) of the edges that start within
+    [start, stop]."""
+    if not low < high:
+        raise measure.MeasureError("the low level must lie below the high level")
+    times = {}
+    for edge, first, second in (("rise", low, high), ("fall", high, low)):
+        begins = measure.window(measure.crossings(time, values, first, edge), start, stop)
+        ends = measure.crossings(time, values, second, edge)
+        widths = []
+        for begin in begins:
+            later = ends[ends > begin]
+            if later.size == 0:
+                break
+            widths.append(later[0] - begin)
+        if not widths:
+            raise measure.MeasureError(f"no complete {edge} edge in the window")
+        times[edge] = float(np.mean(widths))
+    return times["rise"], times["fall"]
+
+
+@dataclass
+class FeedbackFit:
+    """The 1 GHz CMOS clock from cml2cmos into the feedback tspc_div4: 20 to 80 % rise and fall
+    times in s, duty in percent and the swing's rails in V."""
+    rise: float
+    fall: float
+    duty_pct: float
+    low: float
+    high: float
+    cpu_s: float
+
+
+def feedback_fit(loop=None):
+    """Edges of c1g from the tspc bench's deck (cml2cmos driven by the third divider's swing through
+    its loads, the three tspc_div4 behind it), over a short run."""
+    vdd = corner_value("vdd")
+    vectors = ["v(c1g)"]
+    result = simulate("fit_clock", tspc.circuit(), f"tran 1p {CLOCK_STOP:g} 0 {CLOCK_STEP:g}\n"
+                      + write_vectors("fit_clock.txt", vectors))
+    if loop is not None:
+        loop.spent("clock", result.cpu_s)
+    waves = result.waves("fit_clock.txt")
+    time, values = measure.check_waveform(waves["time"], waves["v(c1g)"])
+    late = time >= CLOCK_SETTLED
+    low, high = float(values[late].min()), float(values[late].max())
+    if high - low < vdd / 2:
+        raise measure.MeasureError(f"c1g swings {high - low:.3f} V, not a CMOS clock")
+    rise, fall = edge_times(time, values, low + EDGE_LOW * (high - low), low + EDGE_HIGH * (high - low),
+                            CLOCK_SETTLED, CLOCK_STOP)
+    duty = measure.duty_pct(time, values, vdd / 2, CLOCK_SETTLED, CLOCK_STOP)
+    return FeedbackFit(rise, fall, duty, low, high, result.cpu_s)
+
+
+def main():
+    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
+    oscillator = oscillator_fit(loop)
+    icp, counts = gain_code(oscillator)
+    lock = oscillator.vctrl_of(TARGET)
+    currents = pump_fit(loop, lock, [icp])
+    pulse = pfd_fit(loop)
+    clock = feedback_fit(loop)
+    figures = {"band": oscillator.band, "code": oscillator.code}
+    for vctrl, hertz in zip(oscillator.vctrl, oscillator.hertz):
+        figures[f"f_{round(vctrl * 1e3)}mv_mhz"] = hertz / 1e6
+    figures.update({
+        "vctrl_lock_v": lock,
+        "kvco_lock_mhz_v": oscillator.kvco(lock) / 1e6,
+        "gain_counts": counts,
+        "icp": icp,
+        "icp_up_ua": currents.up[icp] * 1e6,
+        "icp_dn_ua": currents.down[icp] * 1e6,
+        "pulse_up_ps": pulse.up * 1e12,
+        "pulse_dn_ps": pulse.down * 1e12,
+        "clock_rise_ps": clock.rise * 1e12,
+        "clock_fall_ps": clock.fall * 1e12,
+        "clock_duty_pct": clock.duty_pct,
+    })
+    figures.update(cpu_figures(loop))
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        sys.exit(f"fit: {error}")
