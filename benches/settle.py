@@ -1,0 +1,261 @@
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+import measure
+from fit import EDGE_HIGH, EDGE_LOW, edge_times, feedback_fit, gain_code, oscillator_fit, pump_fit
+from loop import (DRIFT_LIMIT, FIRST_EDGE_WAIT, NOMINAL_ICP, OP_RETRY, PERIOD, PRESET_VCTRL, RELEASE, TARGET,
+                  TOP_FILE, WINDOW_CYCLES, Loop, LoopError, cpu_figures, derived_subckt, drift, print_figures)
+from pump import CLOCK_SOURCE_OHM
+from spice import SimulationError, check_log, corner_value, environment, read_waves, write_vectors
+
+PHASE_STEP = 100e-12
+SEGMENT_CYCLES = 25
+MAX_CYCLES = 300
+# against 5 ps steps, 10 ps moves the phase errors of the first 200 ns by under 0.3 ps and 20 ps by up
+# to 3 ps
+STEP = 10e-12
+SETTLED_BAND = 10e-12
+DIVIDE_TO_CLOCK = 8
+
+# pll_top keeps its bias, pump, pfd, filter and tspc dividers; the tank, the cml chain and the
+# comparators give way to the fitted oscillator and clock
+DROPS = ("xtank", "xchain", "xlo", "xhi")
+CURRENT_OUTPUTS = ("ib_osc", "ib_div1", "ib_div2", "ib_div3", "ib_c2c", "ib_wck", "ib_bufi", "ib_bufq", "ib_pk",
+                   "ithr")
+PHASE = "xtop.xclock.phase"
+CLOCK = "xtop.c1g"
+NETLIST_LINE = ("netlist: oscillator and cml dividers behavioural, fitted at the corner (model); bias, pump, pfd, "
+                "loop_filter and tspc_div4 on transistors (schematic)")
+
+
+def clock_slope(edge, clock_frequency=TARGET / DIVIDE_TO_CLOCK):
+    """Slope k of vdd/2 (1 + tanh(k sin(theta))) whose 20 to 80 % edge lasts `edge` seconds."""
+    if not np.isfinite(edge) or edge <= 0:
+        raise measure.MeasureError("the clock edge must be positive")
+    half_angle = np.pi * clock_frequency * edge
+    if half_angle >= np.pi / 2:
+        raise measure.MeasureError(f"a {edge * 1e12:.1f} ps edge does not fit in the clock's half period")
+    return float(np.arctanh(0.6) / np.sin(half_angle))
+
+
+def fitted_clock(oscillator, clock):
+    """Oscillator as a phase integrator following the fitted f(vctrl), and the 1 GHz clock at its
+    phase over 8 with the fitted edges, driven through the cml2cmos output resistance.
+
+    The integrator holds only the deviation from the target, in radians of the oscillator, so that the
+    node stays near a few hundred volts at most and keeps its precision over microseconds."""
+    c2, c1, c0 = oscillator.coefficients
+    deviation = f"{c2:.9e} * v(vctrl) * v(vctrl) + {c1:.9e} * v(vctrl) + {c0 - TARGET:.9e}"
+    rise, fall = clock_slope(clock.rise), clock_slope(clock.fall)
+    theta = f"(2 * pi * {TARGET / DIVIDE_TO_CLOCK:.9e} * time + v(phase) / {DIVIDE_TO_CLOCK})"
+    slope = f"({(rise + fall) / 2:.6f} + {(rise - fall) / 2:.6f} * cos({theta}))"
+    return "\n".join([
+        ".subckt fitted_clock vctrl out vdd vss",
+        f"b_phase vss phase i = 2 * pi * ({deviation})",
+        "c_phase phase vss 1",
+        f"b_clock drive vss v = v(vdd) / 2 * (1 + tanh({slope} * sin({theta})))",
+        f"r_clock drive out {CLOCK_SOURCE_OHM:g}",
+        ".ends fitted_clock",
+    ])
+
+
+def settle_top(oscillator, clock):
+    """pll_top with the fitted clock driving the feedback tspc_div4 and the preset released at RELEASE,
+    and the definition of the fitted clock."""
+    extra = [
+        "xclock vctrl c1g vdd vss fitted_clock",
+        f"v_release release_drive vss pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 50e-12:.6e} 0)",
+        "r_release release_drive preset_held 1k",
+    ]
+    extra += [f"x_sink_{net} {net} {net} vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+              for net in CURRENT_OUTPUTS]
+    top = derived_subckt(TOP_FILE, "pll_top", "settle_top", drop=DROPS, rewire={"xpump": {"preset": "preset_held"}},
+                         extra=extra)
+    return [fitted_clock(oscillator, clock), top]
+
+
+def settle_time(ref_edges, errors, band=SETTLED_BAND, cycles=WINDOW_CYCLES):
+    """Time from the first reference edge to the edge after which every phase error stays within band
+    of the mean of the last `cycles` errors."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_edges.ndim != 1 or ref_edges.shape != errors.shape or errors.size < cycles + 1:
+        raise measure.MeasureError("reference edges and phase errors are missing or differ in count")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(errors))):
+        raise measure.MeasureError("a reference edge or phase error is not finite")
+    settled = np.mean(errors[-cycles:])
+    outside = np.nonzero(np.abs(errors - settled) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= errors.size - cycles:
+        raise measure.MeasureError("the phase error leaves the settled band within the last window")
+    return float(ref_edges[outside[-1] + 1] - ref_edges[0])
+
+
+class Session:
+    """One ngspice transient driven in segments through a pipe: each segment runs to a stop time,
+    writes its vectors and waits for the next command."""
+
+    def __init__(self, name, circuit, vectors, step, stop):
+        env = environment()
+        self.name = name
+        self.workdir = env["workdir"]
+        self.vectors = vectors
+        deck = self.workdir / f"{name}.sp"
+        deck.write_text(
+            f"* {name}\n"
+            f".include {env['header']}\n"
+            f".include {env['netlist']}\n"
+            f"{circuit.strip()}\n"
+            ".end\n"
+        )
+        self.log = []
+        self.marks = 0
+        self.started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.workdir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command("set num_threads=1", "set noaskquit", f"source {deck.name}",
+                     "save " + " ".join(vectors))
+        self.tran = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+        self.running = False
+
+    def command(self, *lines):
+        self.marks += 1
+        mark = f"segment_mark_{self.marks}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {mark}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.name}: ngspice stopped, see {self.name}.log") from None
+        text = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            text.append(line)
+        else:
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice stopped, see {self.name}.log")
+        text = "".join(text)
+        self.log.append(text)
+        (self.workdir / f"{self.name}.log").write_text("".join(self.log))
+        check_log(self.name, text, OP_RETRY)
+        return text
+
+    def run_to(self, time):
+        """Run on to time and return the vectors so far."""
+        stop = ["delete all", f"stop when time > {time:.6e}"]
+        self.command(*stop, "resume" if self.running else self.tran)
+        self.running = True
+        self.command(write_vectors(f"{self.name}.dat", self.vectors))
+        return read_waves(self.workdir / f"{self.name}.dat")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.communicate("quit\n", timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return end.ru_utime - self.started.ru_utime + end.ru_stime - self.started.ru_stime
+
+
+def phase_errors_so_far(waves, start, vdd):
+    """Reference edges from start to half a period before the end of the waves, and their phase errors."""
+    time = waves["time"]
+    ref_edges = measure.window(measure.crossings(time, waves["v(ref)"], vdd / 2), start, time[-1] - PERIOD / 2)
+    fb_edges = measure.crossings(time, waves["v(fb)"], vdd / 2)
+    return ref_edges, measure.phase_errors(ref_edges, fb_edges)
+
+
+def settle(loop, oscillator, clock):
+    """The settling run from the preset with the reference PHASE_STEP ahead of the first feedback edge,
+    in segments of SEGMENT_CYCLES until the error stops moving or MAX_CYCLES have passed: the report,
+    and whether the error had stopped moving."""
+    vdd = corner_value("vdd")
+    icp, counts = gain_code(oscillator)
+    loop.icp = icp
+    lock = oscillator.vctrl_of(TARGET)
+    currents = pump_fit(loop, lock, [icp])
+
+    loop.top = "settle_top"
+    loop.definitions = settle_top(oscillator, clock)
+    initial = {**loop.preload(PRESET_VCTRL), PHASE: 0.0}
+
+    # first feedback edge with the reference held low
+    probe = loop.transient("settle_probe", RELEASE + FIRST_EDGE_WAIT, ["v(fb)"], step=STEP, kind="probe",
+                           initial=initial)
+    fb_edges = measure.window(measure.crossings(probe["time"], probe["v(fb)"], vdd / 2), RELEASE)
+    if fb_edges.size == 0:
+        raise SimulationError(f"no feedback edge within {FIRST_EDGE_WAIT * 1e9:.1f} ns of the release")
+
+    # the reference leads the first feedback edge by PHASE_STEP
+    ref_edge = fb_edges[0] - PHASE_STEP
+    stop = ref_edge + MAX_CYCLES * PERIOD + PERIOD / 2
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", f"v({CLOCK})"]
+    circuit = loop.circuit(ref_edge=ref_edge, initial=initial)
+    session = Session("settle", circuit, vectors, STEP, stop)
+    moving = None
+    try:
+        for cycles in range(SEGMENT_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES):
+            waves = session.run_to(ref_edge + cycles * PERIOD + PERIOD / 2)
+            ref_edges, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
+            if errors.size < 2 * WINDOW_CYCLES:
+                continue
+            moving = drift(errors)
+            if abs(moving) <= DRIFT_LIMIT:
+                break
+    finally:
+        loop.spent("settle", session.close())
+
+    time = waves["time"]
+    window = errors[-WINDOW_CYCLES:]
+    start, end = ref_edges[-WINDOW_CYCLES], ref_edges[-1]
+    clock_rise, clock_fall = edge_times(time, waves[f"v({CLOCK})"], EDGE_LOW * vdd, EDGE_HIGH * vdd, start, end)
+    report = {
+        "band": oscillator.band,
+        "code": oscillator.code,
+        "icp": icp,
+        "icp_nominal": NOMINAL_ICP,
+        "gain_counts": counts,
+        "icp_up_ua": currents.up[icp] * 1e6,
+        "icp_dn_ua": currents.down[icp] * 1e6,
+        "kvco_lock_mhz_v": oscillator.kvco(lock) / 1e6,
+        "vctrl_lock_fit_v": lock,
+        "start_error_mhz": (oscillator.frequency(PRESET_VCTRL) - TARGET) / 1e6,
+        "start_phase_ps": errors[0] * 1e12,
+        "clock_rise_fit_ps": clock.rise * 1e12,
+        "clock_rise_ps": clock_rise * 1e12,
+        "clock_fall_fit_ps": clock.fall * 1e12,
+        "clock_fall_ps": clock_fall * 1e12,
+        "cycles": errors.size,
+        "settle_time_ns": settle_time(ref_edges, errors) * 1e9,
+        "drift_ps": moving * 1e12 if moving is not None else float("nan"),
+        "wander_ps": measure.wander(window) * 1e12,
+        "phase_error_ps": measure.mean_magnitude(window) * 1e12,
+        "mean_error_ps": float(np.mean(window)) * 1e12,
+        "vctrl_end_v": measure.average(time, waves["v(vctrl)"], start, end),
+    }
+    return report, moving is not None and abs(moving) <= DRIFT_LIMIT
+
+
+def main():
+    loop = Loop()
+    oscillator = oscillator_fit(loop)
+    clock = feedback_fit(loop)
+    report, settled = settle(loop, oscillator, clock)
+    report.update(cpu_figures(loop))
+    print(NETLIST_LINE)
+    print_figures(report)
+    if not settled:
+        raise LoopError(f"the phase error still moves after {report['cycles']} cycles")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoopError, SimulationError, measure.MeasureError) as error:
+        sys.exit(f"settle: {error}")

@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from fit import OscillatorFit
+from measure import MeasureError
+from settle import clock_slope, settle_time, settle_top
+
+
+def test_clock_slope_gives_the_edge():
+    slope = clock_slope(25e-12)
+    theta = np.linspace(-0.5, 0.5, 200001)
+    wave = 0.5 * (1 + np.tanh(slope * np.sin(theta)))
+    span = theta[wave >= 0.8][0] - theta[wave >= 0.2][0]
+    assert span / (2 * np.pi * 1e9) == pytest.approx(25e-12, rel=1e-3)
+    assert clock_slope(50e-12) < slope
+
+
+def test_clock_slope_of_an_impossible_edge_fails():
+    for edge in (0.0, -20e-12, float("nan"), 0.6e-9):
+        with pytest.raises(MeasureError):
+            clock_slope(edge)
+
+
+def decay(start, tau, cycles=200, period=4e-9, offset=3e-12):
+    edges = 10e-9 + period * np.arange(cycles)
+    return edges, offset + start * np.exp(-(edges - edges[0]) / tau)
+
+
+def test_settle_time_of_a_decay():
+    edges, errors = decay(100e-12, 100e-9)
+    # the error stays within 10 ps once exp(-t / tau) < 0.1
+    expected = np.ceil(100e-9 * np.log(10) / 4e-9) * 4e-9
+    assert settle_time(edges, errors) == pytest.approx(expected, abs=1e-15)
+    assert settle_time(edges, -errors) == pytest.approx(expected, abs=1e-15)
+
+
+def test_settle_time_of_a_settled_start_is_zero():
+    edges, errors = decay(5e-12, 100e-9)
+    assert settle_time(edges, errors) == 0.0
+
+
+def test_settle_time_of_an_unsettled_run_fails():
+    edges = 10e-9 + 4e-9 * np.arange(60)
+    errors = 100e-12 - 3e-12 * np.arange(60)
+    with pytest.raises(MeasureError):
+        settle_time(edges, errors)
+    with pytest.raises(MeasureError):
+        settle_time(edges[:-1], errors)
+    with pytest.raises(MeasureError):
+        settle_time(edges, np.where(np.arange(edges.size) == 3, np.nan, errors))
+    with pytest.raises(MeasureError):
+        settle_time(edges[:5], errors[:5])
+
+
+class Clock:
+    rise = 22e-12
+    fall = 20e-12
+
+
+def test_settle_top_replaces_the_tank_and_chain():
+    fit = OscillatorFit(8, 15, (0.4, 0.6, 0.8), (7.91e9, 7.99e9, 8.07e9))
+    clock, text = settle_top(fit, Clock())
+    assert clock.startswith(".subckt fitted_clock")
+    assert "c_phase phase vss 1" in clock
+    names = [line.split()[0].lower() for line in text.splitlines()[1:-1]]
+    for kept in ("xbias", "xpfd", "xpump", "xfilter", "xfbdiv", "xcntdiv", "xctldiv", "xclock"):
+        assert kept in names
+    for dropped in ("xtank", "xchain", "xlo", "xhi"):
+        assert dropped not in names
+    pump_line = next(line for line in text.splitlines() if line.lower().startswith("xpump"))
+    assert " preset_held " in pump_line and " preset " not in pump_line
