@@ -7,7 +7,8 @@ import numpy as np
 import measure
 from fit import EDGE_HIGH, EDGE_LOW, edge_times, feedback_fit, gain_code, oscillator_fit, pump_fit
 from loop import (DRIFT_LIMIT, FIRST_EDGE_WAIT, NOMINAL_ICP, OP_RETRY, PERIOD, PRESET_VCTRL, RELEASE, TARGET,
-                  TOP_FILE, WINDOW_CYCLES, Loop, LoopError, cpu_figures, derived_subckt, drift, print_figures)
+                  TOP_FILE, WINDOW_CYCLES, Loop, LoopError, cpu_figures, derived_subckt, drift, print_figures,
+                  solver)
 from pump import CLOCK_SOURCE_OHM
 from spice import SimulationError, check_log, corner_value, environment, read_waves, write_vectors
 
@@ -46,7 +47,7 @@ def fitted_clock(oscillator, clock):
     phase over 8 with the fitted edges, driven through the cml2cmos output resistance.
 
     The integrator holds only the deviation from the target, in radians of the oscillator, so that the
-    node stays near a few hundred volts at most and keeps its precision over microseconds."""
+    node stays within a few hundred volts and keeps its precision over microseconds."""
     c2, c1, c0 = oscillator.coefficients
     deviation = f"{c2:.9e} * v(vctrl) * v(vctrl) + {c1:.9e} * v(vctrl) + {c0 - TARGET:.9e}"
     rise, fall = clock_slope(clock.rise), clock_slope(clock.fall)
@@ -70,6 +71,8 @@ def settle_top(oscillator, clock):
         f"v_release release_drive vss pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 50e-12:.6e} 0)",
         "r_release release_drive preset_held 1k",
     ]
+
+    # spare bias outputs into diode loads
     extra += [f"x_sink_{net} {net} {net} vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
               for net in CURRENT_OUTPUTS]
     top = derived_subckt(TOP_FILE, "pll_top", "settle_top", drop=DROPS, rewire={"xpump": {"preset": "preset_held"}},
@@ -171,6 +174,37 @@ def phase_errors_so_far(waves, start, vdd):
     return ref_edges, measure.phase_errors(ref_edges, fb_edges)
 
 
+def segments(loop, ref_edge, initial, vdd):
+    """The closed run in segments of SEGMENT_CYCLES until the drift of the phase error is within
+    DRIFT_LIMIT or MAX_CYCLES have passed: waves, reference edges, phase errors and the last drift."""
+    stop = ref_edge + MAX_CYCLES * PERIOD + PERIOD / 2
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", f"v({CLOCK})"]
+
+    # klu can end an op in NaN where the default solver goes on, so the run is repeated without it
+    for klu in ((True, False) if solver() == "klu" else (False,)):
+        session = None
+        moving = None
+        try:
+            session = Session("settle", loop.circuit(ref_edge=ref_edge, initial=initial, klu=klu), vectors,
+                              STEP, stop)
+            for cycles in range(SEGMENT_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES):
+                waves = session.run_to(ref_edge + cycles * PERIOD + PERIOD / 2)
+                ref_edges, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
+                if errors.size < 2 * WINDOW_CYCLES:
+                    continue
+                moving = drift(errors)
+                if abs(moving) <= DRIFT_LIMIT:
+                    break
+            return waves, ref_edges, errors, moving
+        except SimulationError:
+            if not klu:
+                raise
+            loop.fallbacks += 1
+        finally:
+            if session is not None:
+                loop.spent("settle", session.close())
+
+
 def settle(loop, oscillator, clock):
     """The settling run from the preset with the reference PHASE_STEP ahead of the first feedback edge,
     in segments of SEGMENT_CYCLES until the error stops moving or MAX_CYCLES have passed: the report,
@@ -194,22 +228,7 @@ def settle(loop, oscillator, clock):
 
     # the reference leads the first feedback edge by PHASE_STEP
     ref_edge = fb_edges[0] - PHASE_STEP
-    stop = ref_edge + MAX_CYCLES * PERIOD + PERIOD / 2
-    vectors = ["v(ref)", "v(fb)", "v(vctrl)", f"v({CLOCK})"]
-    circuit = loop.circuit(ref_edge=ref_edge, initial=initial)
-    session = Session("settle", circuit, vectors, STEP, stop)
-    moving = None
-    try:
-        for cycles in range(SEGMENT_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES):
-            waves = session.run_to(ref_edge + cycles * PERIOD + PERIOD / 2)
-            ref_edges, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
-            if errors.size < 2 * WINDOW_CYCLES:
-                continue
-            moving = drift(errors)
-            if abs(moving) <= DRIFT_LIMIT:
-                break
-    finally:
-        loop.spent("settle", session.close())
+    waves, ref_edges, errors, moving = segments(loop, ref_edge, initial, vdd)
 
     time = waves["time"]
     window = errors[-WINDOW_CYCLES:]
