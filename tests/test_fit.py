@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fit import OscillatorFit, edge_times, gain_code, shortest_pulses
+from fit import OscillatorFit, PumpFit, edge_times, gain_code, shortest_pulses
 from measure import MeasureError
 
 
@@ -118,3 +118,12 @@ def test_edge_times_without_edges_or_levels_fail():
         edge_times(time, values, 0.96, 0.24, 2e-9, 8e-9)
     with pytest.raises(MeasureError):
         edge_times(time[::-1], values, 0.24, 0.96, 2e-9, 8e-9)
+
+
+def test_pump_fit_mismatch_keeps_its_sign():
+    fit = PumpFit(0.6, {6: 255e-6, 7: 260e-6}, {6: 245e-6, 7: 270e-6})
+    assert fit.current(6) == pytest.approx(250e-6)
+    assert fit.mismatch(6) == pytest.approx(0.04)
+    assert fit.mismatch(7) == pytest.approx(-10 / 265)
+    with pytest.raises(KeyError):
+        fit.current(8)
