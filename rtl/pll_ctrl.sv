@@ -97,8 +97,6 @@ module pll_ctrl (
     localparam logic [14:0] DRIFT_LIMIT = 15'd2;
 
     // gain step: icp counts the k in 0..14 with D * (217 + 14 k) < 24774
-    localparam logic signed [24:0] GAIN_BASE = 25'sd217;
-    localparam logic signed [24:0] GAIN_STEP = 25'sd14;
     localparam logic signed [24:0] GAIN_LIMIT = 25'sd24774;
     localparam logic [3:0] GAIN_LAST_K = 4'd14;
 
@@ -166,6 +164,7 @@ module pll_ctrl (
     logic [13:0]       count_040;
     logic [13:0]       count_060;
     logic [13:0]       count_080;
+    logic signed [24:0] gain_difference;
     logic signed [24:0] gain_product;
     logic signed [24:0] gain_increment;
     logic [3:0]        gain_k;
@@ -183,9 +182,21 @@ module pll_ctrl (
         return binary;
     endfunction
 
+    function automatic logic signed [24:0] times_217(input logic signed [24:0] value);
+        return (value <<< 7) + (value <<< 6) + (value <<< 4) + (value <<< 3) + value;
+    endfunction
+
+    function automatic logic signed [24:0] times_14(input logic signed [24:0] value);
+        return (value <<< 4) - (value <<< 1);
+    endfunction
+
     function automatic logic [14:0] distance(input logic [14:0] count, input logic [14:0] target);
         return (count >= target) ? count - target : target - count;
     endfunction
+
+    assign gain_difference = (count_060 > GAIN_WINDOW)
+                             ? $signed({11'd0, count_060}) - $signed({11'd0, count_040})
+                             : $signed({11'd0, count_080}) - $signed({11'd0, count_060});
 
     // clocks and resets
     reset_sync reset_sync_ctl (
@@ -609,13 +620,8 @@ module pll_ctrl (
                         end
 
                     STEP_GAIN_SLOPE: begin
-                        if (count_060 > GAIN_WINDOW) begin
-                            gain_product <= GAIN_BASE * ($signed({11'd0, count_060}) - $signed({11'd0, count_040}));
-                            gain_increment <= GAIN_STEP * ($signed({11'd0, count_060}) - $signed({11'd0, count_040}));
-                        end else begin
-                            gain_product <= GAIN_BASE * ($signed({11'd0, count_080}) - $signed({11'd0, count_060}));
-                            gain_increment <= GAIN_STEP * ($signed({11'd0, count_080}) - $signed({11'd0, count_060}));
-                        end
+                        gain_product <= times_217(gain_difference);
+                        gain_increment <= times_14(gain_difference);
                         gain_k <= 4'd0;
                         icp_count <= 4'd0;
                         step <= STEP_GAIN_ICP;
