@@ -78,12 +78,12 @@ module pll_ctrl (
     localparam logic [9:0] BAND_WAIT = 10'd16;
     localparam logic [9:0] CODE_WAIT = 10'd8;
 
-    // The pump's preset took 951 ns to bring vctrl to vpre at ss_hot in the first cut, and a 1 mV
-    // error moves an 8192-cycle gain count by about 0.4. Counting starts 512 cycles (8 us) after
-    // every change of preset or pre_sel, so the count sees vctrl settled well inside a count.
+    // The pump's preset took 951 ns to bring vctrl to vpre at ss_hot in the first cut, and 1 mV of
+    // vctrl moves an 8192-cycle gain count by about 0.4. Counting starts 512 cycles (8 us) after
+    // every change of preset or pre_sel, over eight times that settling time.
     localparam logic [9:0] PRESET_WAIT = 10'd512;
 
-    // count windows in clk_ctl cycles; at lock a window counts its own length
+    // count windows in clk_ctl cycles
     localparam logic [13:0] SEARCH_WINDOW = 14'd256;
     localparam logic [13:0] COMPARE_WINDOW = 14'd2048;
     localparam logic [13:0] TIE_WINDOW = 14'd4096;

@@ -582,8 +582,8 @@ module tb_pll_ctrl;
             @(posedge clk_ctl);
         check(!locked_seen, "locked rose on a railed loop");
         check(dut.state == dut.TRACK, $sformatf("state %0d, expected TRACK", dut.state));
-        $display("case %s: oscillator at %.2f MHz against %.2f MHz, locked %0d", name,
-                 tuning_mhz(band, code, WORKING_HIGH), target_mhz(), locked_seen);
+        $display("case %s: oscillator railed at %.2f MHz against %.2f MHz, locked %0d", name,
+                 tuning_mhz(band, code, lock_vctrl(band, code)), target_mhz(), locked_seen);
     endtask
 
     task automatic drift_case(input string name, input real error_mhz, input bit calibrate);

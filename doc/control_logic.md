@@ -90,7 +90,7 @@ In `TRACK` the count runs on back-to-back 64-cycle windows, and a count within o
 rises when `phase_ok` has been high for 64 consecutive samples and the last full window was good. In
 `LOCKED` the windows are 256 cycles long. Four consecutive samples with `phase_ok` low, or a window that
 reads 2 or more away from 256, are a loss of lock: `locked` falls and the logic goes back to `BAND` when
-`relock_calibrate` is set, otherwise to `TRACK`. A loop railed 5 MHz from its target at 8 GHz keeps
+`relock_calibrate` is set, otherwise to `TRACK`. `TRACK` waits for lock without a time limit. A loop railed 5 MHz from its target at 8 GHz keeps
 `phase_ok` high for about 50 samples in a row, short of the 64 that lock needs.
 
 ## Registers
@@ -143,6 +143,11 @@ of nominal.
 | `drift_0p5pct_recalibrate` | locked loop railed 0.5 % short with `relock_calibrate` set: `locked` falls, `BAND` runs and the loop locks in the new nearest band | DR-4 |
 | `decision_0.0ns` to `decision_2.0ns` | comparator decision 0 to 2 ns after the falling edge in 0.5 ns steps at 255 MHz: band and code as the reference | DR-8 |
 
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| `logic.failures` | 0 | 0 of 189 checks failed | `signoff sim signoff/pll.toml logic --corner tt`, RTL in Icarus around the model |
+| `logic.reset_unknowns` | 0 | 0 | the same run, RTL in Icarus |
+
 The planted fault `amplitude_search` (`tests/faults/amplitude_search.patch`) makes the upward amplitude
-search stop at the first code above the high threshold. The normal cases then end four codes high, and
-the `logic_bench` row fails.
+search stop at the first code above the high threshold. The cases that search upwards then end four codes
+high, and the `logic_bench` row fails with 13 failed checks.
