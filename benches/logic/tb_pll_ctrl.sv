@@ -427,6 +427,7 @@ module tb_pll_ctrl;
         decision_ns = 1.0;
         align_on = 1'b0;
         realign = 1'b0;
+        // another count clock phase for every case
         count_phase_ns = count_phase_ns + 1.37;
         if (count_phase_ns > 15.0)
             count_phase_ns = count_phase_ns - 14.0;
