@@ -17,17 +17,25 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	python3 -m pytest -q tests
 
-# lock holds typical rows and runs at tt alone; settle is not built, so the target always ends in failure
+# lock holds typical rows and runs at tt alone
 loop: $(VENV)/ready
-	@summary=""; \
+	@summary=""; status=0; \
 	if [ "$(CORNER)" = tt ]; then \
-		if $(SIM) lock --corner tt; then summary="lock passed"; else summary="lock FAILED"; fi; \
+		if $(SIM) lock --corner tt; then summary="lock passed"; else summary="lock FAILED"; status=1; fi; \
 	else \
 		summary="lock not run (tt alone)"; \
 	fi; \
+	if $(SIM) settle --corner $(CORNER); then summary="$$summary, settle passed"; \
+	else summary="$$summary, settle FAILED"; status=1; fi; \
 	if $(SIM) cycles --corner $(CORNER); then summary="$$summary, cycles passed"; \
-	else summary="$$summary, cycles FAILED"; fi; \
-	echo "loop $(CORNER): $$summary, settle NOT BUILT (the settling run with the fitted oscillator and dividers)"; \
+	else summary="$$summary, cycles FAILED"; status=1; fi; \
+	echo "loop $(CORNER): $$summary"; \
+	exit $$status
+
+# the logic's OpenROAD flow is not built, so the target always ends in failure
+logic: $(VENV)/ready
+	@if $(SIM) logic --corner tt; then summary="logic passed"; else summary="logic FAILED"; fi; \
+	echo "logic: $$summary, flow NOT BUILT (the stock OpenROAD flow on sg13g2_stdcell)"; \
 	exit 1
 
 benches: $(VENV)/ready
@@ -42,6 +50,6 @@ signoff: $(VENV)/ready
 plots: $(VENV)/ready
 	python3 doc/plots.py build/signoff/pll/spec
 
-model noise logic layout datasheet sweep:
+model noise layout datasheet sweep:
 	@echo "$@: not built yet"
 	@exit 1
