@@ -1,0 +1,606 @@
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import filter as loop_filter
+import fit
+import loopgain
+import measure
+from loop import (DETECTOR, FIRST_CODE, FREF, PERIOD, PRESET_VCTRL, TARGET, Loop, LoopError, check_start,
+                  comparator_states, cpu_figures, print_figures, settled_level)
+from spice import SimulationError, corner_value, environment, simulate, write_vectors
+from vco import SAFE_CODE
+
+ROOT = Path(__file__).resolve().parents[1]
+VA_SOURCE = ROOT / "model" / "vco_model.va"
+RTL = ROOT / "rtl"
+DIVISION = 32
+
+# gain step of the logic
+COUNT_WINDOW = 8192
+GAIN_POINTS = (0.4, 0.6, 0.8)
+ICP_CODES = 16
+ICP_BASE = 217
+ICP_STEP = 14
+ICP_LIMIT = 24774
+
+# cases of the loop equations
+LOCK_POINTS = (0.4, 0.6, 0.8)
+REFERENCES = (245e6, 255e6)
+COUNT_OFFSETS = (-2, 0, 2)
+BANDWIDTH_CENTRE = 5e6
+
+# behavioural phase detector and pump
+SAWTOOTH_SHARPNESS = 0.98
+WINDOW = 250e-12
+WINDOW_EDGE = 10e-12
+PRESET_CONDUCTANCE = 1e-3
+SWING_EDGE = 1e-3
+
+# cold start; the feedback phase at the release of preset is held a quarter of a reference period
+# behind, half the reach of the sawtooth, so that the start is neither trivially in lock nor balanced
+# on the sawtooth's unstable point
+START_PHASE = -0.25
+RESET_RELEASE = 100e-9
+COLD_STOP = 700e-6
+COLD_STEP = 1e-9
+AFTER_LOCK = 6e-6
+SETTLED_BAND = 10e-12
+SETTLED_TAIL = 1e-6
+
+# phase step against the transistors
+STEP = 100e-12
+STEP_SPAN = 200e-9
+STEP_SAMPLES = (125e-9, 155e-9, 185e-9)
+STEP_AVERAGE = 20e-9
+STEP_SLOWEST = 1e-6
+STEP_STILL = 0.01e-12
+MODEL_STEP_TIME = 0.05e-9
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# gain step
+
+def gain_counts(frequency_of, fref, offset=0):
+    """Counts of clk_cnt over COUNT_WINDOW cycles of clk_ctl at vpre 0.4, 0.6 and 0.8 V.
+
+    The offset is added to the 0.8 V count and taken from the 0.4 V count, so that the count difference
+    moves by it whichever segment the logic uses."""
+    counts = []
+    for vctrl in GAIN_POINTS:
+        frequency = float(frequency_of(vctrl))
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise measure.MeasureError(f"{frequency} Hz at {vctrl} V is not a frequency")
+        counts.append(int(np.floor(COUNT_WINDOW * frequency / (DIVISION * fref))))
+    counts[0] -= offset
+    counts[2] += offset
+    return tuple(counts)
+
+
+def icp_code(counts):
+    """icp from the three gain counts: the slope below 0.6 V when 0.6 V runs fast, else above it."""
+    if len(counts) != 3:
+        raise measure.MeasureError("three gain counts are needed")
+    low, middle, high = counts
+    difference = middle - low if middle > COUNT_WINDOW else high - middle
+    if difference <= 0:
+        raise measure.MeasureError(f"count difference {difference} does not rise with vctrl")
+    return sum(1 for k in range(ICP_CODES - 1) if difference * (ICP_BASE + ICP_STEP * k) < ICP_LIMIT)
+
+
+@dataclass
+class Case:
+    lock_v: float
+    fref: float
+    offset: int
+    icp: int = 0
+    kvco: float = 0.0
+    current: float = 0.0
+    bandwidth: float = 0.0
+    margin: float = 0.0
+
+
+def cases(oscillator):
+    """Every case with the tuning curve moved so that 32 fref falls at its lock point."""
+    result = []
+    for lock_v in LOCK_POINTS:
+        for fref in REFERENCES:
+            shift = DIVISION * fref - float(oscillator.frequency(lock_v))
+            for offset in COUNT_OFFSETS:
+                counts = gain_counts(lambda v: oscillator.frequency(v) + shift, fref, offset)
+                result.append(Case(lock_v, fref, offset, icp_code(counts), float(oscillator.kvco(lock_v))))
+    return result
+
+
+def worst(items, key):
+    """The item of largest key, the first of equals."""
+    items = list(items)
+    if not items:
+        raise measure.MeasureError("no case to choose from")
+    values = [key(item) for item in items]
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a case has no finite figure")
+    return items[int(np.argmax(values))]
+
+
+def worst_bandwidth(items):
+    return worst(items, lambda case: abs(case.bandwidth - BANDWIDTH_CENTRE))
+
+
+def worst_margin(items):
+    return worst(items, lambda case: -case.margin)
+
+
+def evaluate(case, frequency, impedance, delay):
+    gain = loopgain.open_loop(frequency, impedance, case.current, case.kvco, DIVISION, delay)
+    case.bandwidth = loopgain.bandwidth(frequency, gain)
+    case.margin = loopgain.crossover(frequency, gain)[1]
+    return case
+
+
+def filter_transimpedance():
+    result = simulate("model_filter", loop_filter.CIRCUIT,
+                      loop_filter.CONTROL + write_vectors("model_filter.txt", ["zr", "zi"]))
+    return loop_filter.transimpedance(result.waves("model_filter.txt")) + (result.cpu_s,)
+
+
+# phase error figures
+
+def lock_time(time, error, release, locked_rise, band=SETTLED_BAND, tail=SETTLED_TAIL):
+    """Time from release to the later of locked rising and the last sample outside band of the
+    settled error, the mean of the final tail."""
+    time, error = measure.check_waveform(time, error)
+    if locked_rise is None or not np.isfinite(locked_rise):
+        raise measure.MeasureError("locked never rose")
+    if time[-1] - tail <= release or locked_rise < release:
+        raise measure.MeasureError("the run does not reach past the release by the settled tail")
+    settled = float(np.mean(error[time >= time[-1] - tail]))
+    after = time >= release
+    outside = np.nonzero(after & (np.abs(error - settled) > band))[0]
+    settle = time[outside[-1] + 1] if outside.size else release
+    if outside.size and outside[-1] + 1 >= time.size:
+        raise measure.MeasureError("the error never settles within the run")
+    return max(locked_rise, settle) - release, settled
+
+
+def code_error(chosen, lowest):
+    for value in (chosen, lowest):
+        if value is None or int(value) != value or not 0 <= value < 32:
+            raise measure.MeasureError(f"code {value} is not a tail code")
+    return abs(int(chosen) - int(lowest))
+
+
+def step_error(time_a, error_a, time_b, error_b, step, samples=STEP_SAMPLES, width=STEP_AVERAGE):
+    """Largest difference of two phase-error trajectories, each from its own settled value, as a share
+    of the step in percent; samples are taken per reference edge, matched by their order."""
+    if not np.isfinite(step) or step == 0:
+        raise measure.MeasureError("the step must be finite and not zero")
+    settled = []
+    for time, error in ((time_a, error_a), (time_b, error_b)):
+        time, error = measure.check_waveform(time, error)
+        settled.append(settled_level(time - time[0], error, samples, width, STEP_SLOWEST, STEP_STILL))
+    count = min(len(error_a), len(error_b))
+    if count < 10:
+        raise measure.MeasureError("too few reference edges to compare")
+    a = np.asarray(error_a[:count]) - settled[0]
+    b = np.asarray(error_b[:count]) - settled[1]
+    return float(np.max(np.abs(a - b)) / abs(step) * 100), settled
+
+
+# behavioural loop in ngspice
+
+def compile_model(workdir):
+    target = workdir / "vco_model.osdi"
+    proc = subprocess.run(["openvaf", str(VA_SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if proc.returncode != 0 or not target.exists():
+        raise SimulationError(f"openvaf failed: {proc.stdout}{proc.stderr}")
+    return target
+
+
+def compile_logic(workdir):
+    sources = sorted(RTL.glob("*.sv"))
+    if not (RTL / "pll_ctrl.sv").exists():
+        raise SimulationError("rtl/pll_ctrl.sv is missing")
+    wrapper = workdir / "pll_ctrl_cosim.sv"
+    wrapper.write_text(COSIM_WRAPPER)
+    target = workdir / "pll_ctrl_cosim.vvp"
+    proc = subprocess.run(["iverilog", "-g2012", "-s", "pll_ctrl_cosim", "-o", str(target), str(wrapper),
+                           *map(str, sources)], capture_output=True, text=True)
+    if proc.returncode != 0 or not target.exists():
+        raise SimulationError(f"iverilog failed: {proc.stdout}{proc.stderr}")
+    return target
+
+
+# d_cosim takes one input and one output vector, listed from the top bit down
+LOGIC_INPUTS = ("clk_ctl", "clk_cnt", "rst_n", "swing_lo", "swing_hi", "phase_ok")
+LOGIC_OUTPUTS = ("band3", "band2", "band1", "band0", "code4", "code3", "code2", "code1", "code0",
+                 "icp3", "icp2", "icp1", "icp0", "preset", "pre_sel1", "pre_sel0", "bias_en", "div_rstb",
+                 "locked", "cal_fail")
+
+COSIM_WRAPPER = """`timescale 1ns/1ps
+module pll_ctrl_cosim(input logic [5:0] in, output logic [19:0] out);
+    logic [7:0] reg_rdata;
+
+    pll_ctrl control (
+        .clk_ctl(in[5]), .clk_cnt(in[4]), .rst_n(in[3]), .swing_lo(in[2]), .swing_hi(in[1]),
+        .phase_ok(in[0]), .reg_addr(4'd0), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata(reg_rdata),
+        .band(out[19:16]), .code(out[15:11]), .icp(out[10:7]), .preset(out[6]), .pre_sel(out[5:4]),
+        .bias_en(out[3]), .div_rstb(out[2]), .locked(out[1]), .cal_fail(out[0])
+    );
+endmodule
+"""
+
+
+@dataclass
+class Model:
+    """Fitted parameters of the behavioural loop at the corner."""
+    coefficients: tuple
+    band_a0: float
+    band_a1: float
+    band: int
+    code: int
+    code_slope: float
+    up: tuple
+    down: tuple
+    reset: float
+    margin_low: tuple
+    threshold_gap: float
+    vdd: float
+
+    def oscillator_line(self, theta0, fref=FREF):
+        c2, c1, c0 = self.coefficients
+        return (f".model vco_fit vco_model c0={c0:.9e} c1={c1:.9e} c2={c2:.9e} band_a0={self.band_a0:.9e} "
+                f"band_a1={self.band_a1:.9e} band_ref={self.band} code_ref={self.code} "
+                f"code_slope={self.code_slope:.6e} fref={fref:.9e} vdd={self.vdd} theta0={theta0:.9e}")
+
+    def behaviour(self, fref=FREF, start_hold=0.0):
+        """Phase detector, pump, preset and detector as behavioural sources on analog nets.
+
+        With start_hold, preset is held for that long from the start whatever the logic drives, so that
+        cp has a DC path at the operating point, before the logic's outputs are known."""
+        vdd = self.vdd
+        r = SAWTOOTH_SHARPNESS
+        hold = f"1-time/{start_hold:.3e}" if start_hold else "0"
+        bits = lambda prefix, count: " + ".join(f"{2 ** k}*v({prefix}{k})/{vdd}" for k in range(count))
+        up0, up1 = self.up
+        down0, down1 = self.down
+        code_fail, margin_fail, margin_pass = self.margin_low
+        window = WINDOW * fref
+        sharp = 1 / (2 * window * WINDOW_EDGE * fref)
+        return "\n".join([
+            f"b_icp icp_code 0 v={bits('icp', 4)}",
+            f"b_code code_value 0 v={bits('code', 5)}",
+            f"b_hold hold 0 v={vdd}*min(max(max(v(preset)/{vdd}, {hold}), 0), 1)",
+
+            # smooth sawtooth of the phase in feedback cycles, slope 1 within half a cycle
+            f"b_error pd_error 0 v=atan({r}*sin(2*pi*v(phase))/(1+{r}*cos(2*pi*v(phase))))*{(1 + r) / (2 * np.pi * r)}",
+            f"b_up iup 0 v={up0:.6e}+{up1:.6e}*v(icp_code)",
+            f"b_down idn 0 v={down0:.6e}+{down1:.6e}*v(icp_code)",
+            f"b_pump 0 cp i=(1-v(hold)/{vdd})*(-v(pd_error)*(v(iup)+v(idn))/2+abs(v(pd_error))*(v(iup)-v(idn))/2"
+            f"+(v(iup)-v(idn))*{self.reset * fref:.6e})+v(hold)/{vdd}*{PRESET_CONDUCTANCE}*(v(vpre)-v(cp))",
+            f"b_vpre vpre 0 v=0.4+0.2*min(v(pre_sel0)/{vdd}+2*v(pre_sel1)/{vdd}, 2)",
+            f"b_ok ok 0 v={vdd / 2}*(1+tanh(({window ** 2:.6e}-v(pd_error)*v(pd_error))*{sharp:.6e}))",
+            f"b_margin margin 0 v={margin_fail:.6e}+(v(code_value)-{code_fail})*{margin_pass - margin_fail:.6e}",
+            f"b_lo swing_lo 0 v={vdd / 2}*(1+tanh(v(margin)/{SWING_EDGE}))",
+            f"b_hi swing_hi 0 v={vdd / 2}*(1+tanh((v(margin)-{self.threshold_gap:.6e})/{SWING_EDGE}))",
+        ])
+
+
+def osc_instance():
+    return ("n_vco vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 hold div_rstb clk_cnt phase "
+            "vco_fit")
+
+
+def cold_start_deck(model, fref=FREF):
+    vdd = model.vdd
+    period_ctl = 4 / fref
+    adc = f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12"
+    dac = f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1e-10 t_fall=1e-10"
+    outputs = " ".join(LOGIC_OUTPUTS)
+    return "\n".join([
+        model.oscillator_line(START_PHASE, fref),
+        osc_instance(),
+        "xfilter cp vctrl 0 loop_filter",
+        model.behaviour(fref, RESET_RELEASE),
+        f"v_ctl clk_ctl 0 sin({vdd / 2} {vdd / 2} {1 / period_ctl:.9e})",
+        f"v_rst rst_n 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {vdd})",
+        f"a_in [{' '.join(LOGIC_INPUTS).replace('phase_ok', 'ok')}] "
+        f"[{' '.join('d_' + name for name in LOGIC_INPUTS)}] to_logic",
+        adc,
+        f"a_logic [{' '.join('d_' + name for name in LOGIC_INPUTS)}] [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] "
+        "pll_ctrl",
+        '.model pll_ctrl d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"]',
+        f"a_out [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] [{outputs}] to_analog",
+        dac,
+        ".option method=trap",
+    ])
+
+
+COLD_VECTORS = ("v(vctrl)", "v(pd_error)", "v(preset)", "v(locked)", "v(cal_fail)", "v(code_value)",
+                "v(band_value)")
+
+
+def run_cold_start(model, loop, workdir):
+    compile_model(workdir)
+    compile_logic(workdir)
+    band = " + ".join(f"{2 ** k}*v(band{k})/{model.vdd}" for k in range(4))
+
+    # output points fall on the reference edges, so each written error is the error of one edge
+    circuit = "\n".join([cold_start_deck(model), f"b_band band_value 0 v={band}", ".options interp"])
+    control = "\n".join([
+        "pre_osdi vco_model.osdi",
+        f"tran {PERIOD:.6e} {COLD_STOP:.6e} 0 {COLD_STEP:.3e}",
+        write_vectors("model_cold_start.txt", COLD_VECTORS),
+    ])
+    result = simulate("model_cold_start", circuit, control)
+    loop.spent("cold_start", result.cpu_s)
+    return result.waves("model_cold_start.txt")
+
+
+# fits at the corner
+
+def threshold_gap(loop):
+    """th_hi less th_lo of the detector at rest."""
+    vectors = [f"v({DETECTOR['th_lo']})", "v(xtop.th_hi)"]
+    waves = loop.transient("model_thresholds", 2e-12, vectors, step=1e-12, kind="oscillator", top="oscillator_top",
+                           definitions=loop.oscillator_deck(), release=None, initial=loop.preload(PRESET_VCTRL))
+    gap = float(waves["v(xtop.th_hi)"][0] - waves[f"v({DETECTOR['th_lo']})"][0])
+    if not gap > 0:
+        raise measure.MeasureError(f"th_hi lies {gap * 1e3:.1f} mV from th_lo, not above it")
+    return gap
+
+
+def band_curve(points, band, code, vctrl=PRESET_VCTRL):
+    """1/f^2 linear in band through the bands run at one code, least squares."""
+    bands = sorted(key[0] for key in points if key[1] == code and abs(key[2] - vctrl) < 1e-9)
+    if len(bands) < 2:
+        raise measure.MeasureError(f"{len(bands)} bands were run at code {code}, two are needed")
+    inverse = [points[(b, code, round(vctrl, 6))][0] ** -2 for b in bands]
+    slope, intercept = np.polyfit(bands, inverse, 1)
+    if not slope < 0:
+        raise measure.MeasureError("frequency does not rise with the band")
+    return float(intercept), float(slope), bands
+
+
+def code_curve(points, band, vctrl=PRESET_VCTRL):
+    codes = sorted(key[1] for key in points if key[0] == band and abs(key[2] - vctrl) < 1e-9)
+    if len(codes) < 2:
+        raise measure.MeasureError(f"{len(codes)} codes were run in band {band}, two are needed")
+    slope, _ = np.polyfit(codes, [points[(band, c, round(vctrl, 6))][0] for c in codes], 1)
+    return float(slope), codes
+
+
+def trip_codes(points, band, code, vctrl=PRESET_VCTRL):
+    """Detector margins of the lowest passing code and the code below it."""
+    below = points.get((band, code - 1, round(vctrl, 6)))
+    at = points.get((band, code, round(vctrl, 6)))
+    if below is None or at is None or below[2] is None or at[2] is None:
+        raise measure.MeasureError(f"no detector margins at codes {code - 1} and {code} in band {band}")
+    if not (below[2] < 0 <= at[2]):
+        raise measure.MeasureError(f"codes {code - 1} and {code} do not bracket the low trip point")
+    return code - 1, below[2], at[2]
+
+
+def pump_line(currents):
+    codes = sorted(currents.up)
+    if len(codes) < 2:
+        raise measure.MeasureError("two pump codes are needed for the line")
+    up = np.polyfit(codes, [currents.up[c] for c in codes], 1)
+    down = np.polyfit(codes, [currents.down[c] for c in codes], 1)
+    return (float(up[1]), float(up[0])), (float(down[1]), float(down[0]))
+
+
+def fitted_model(loop, oscillator, currents, pulse):
+    loop.oscillator(oscillator.band, SAFE_CODE)
+    a0, a1, bands = band_curve(loop.points, oscillator.band, FIRST_CODE)
+    slope, codes = code_curve(loop.points, oscillator.band)
+    up, down = pump_line(currents)
+    model = Model(tuple(float(c) for c in oscillator.coefficients), a0, a1, oscillator.band, oscillator.code, slope,
+                  up, down, pulse.reset, trip_codes(loop.points, oscillator.band, oscillator.code),
+                  threshold_gap(loop), corner_value("vdd"))
+    return model, bands, codes
+
+
+# cold start figures
+
+def rise_time(time, values, level, after=0.0):
+    edges = measure.window(measure.crossings(time, values, level, "rise"), after)
+    return float(edges[0]) if edges.size else None
+
+
+def cold_start_figures(waves, model, lowest):
+    time = waves["time"]
+    vdd = model.vdd
+    half = vdd / 2
+    if rise_time(time, waves["v(cal_fail)"], half) is not None:
+        raise ModelError("cal_fail rose in the cold start")
+    falls = measure.crossings(time, waves["v(preset)"], half, "fall")
+    if falls.size == 0:
+        raise ModelError("preset never fell, calibration did not finish")
+    release = float(falls[-1])
+    if time[-1] - release < AFTER_LOCK:
+        raise ModelError(f"calibration ended at {release * 1e6:.1f} us, too late for the run")
+    locked = rise_time(time, waves["v(locked)"], half, release)
+    error_s = -waves["v(pd_error)"] / FREF
+    lock_s, settled = lock_time(time, error_s, release, locked)
+    index = np.searchsorted(time, release)
+    chosen = int(round(float(waves["v(code_value)"][index])))
+    return {
+        "lock_us": lock_s * 1e6,
+        "code_error": code_error(chosen, lowest),
+        "code_chosen": chosen,
+        "code_lowest": lowest,
+        "band_chosen": int(round(float(waves["v(band_value)"][index]))),
+        "calibration_us": release * 1e6,
+        "locked_after_us": (locked - release) * 1e6,
+        "settled_error_ps": settled * 1e12,
+        "vctrl_locked_v": float(waves["v(vctrl)"][-1]),
+    }
+
+
+# runs
+
+def loop_cases(loop, oscillator, pulse):
+    frequency, impedance, cpu_s = filter_transimpedance()
+    loop.spent("filter", cpu_s)
+    every = cases(oscillator)
+    fits = {}
+    for lock_v in LOCK_POINTS:
+        codes = sorted({case.icp for case in every if case.lock_v == lock_v})
+        if lock_v == PRESET_VCTRL:
+            codes = sorted(set(codes) | {0, ICP_CODES - 1})
+        fits[lock_v] = fit.pump_fit(loop, lock_v, codes)
+        for case in every:
+            if case.lock_v == lock_v:
+                case.current = fits[lock_v].current(case.icp)
+
+    # the PFD samples once a reference period, which acts as half a period of delay, and its reset pulse
+    # delays the pump charge by about its own width
+    for case in every:
+        evaluate(case, frequency, impedance, 0.5 / case.fref + pulse.reset)
+    return every, fits[PRESET_VCTRL]
+
+
+def case_figures(prefix, case):
+    return {
+        f"{prefix}_lock_v": case.lock_v,
+        f"{prefix}_fref_mhz": case.fref / 1e6,
+        f"{prefix}_count_offset": case.offset,
+        f"{prefix}_icp": case.icp,
+        f"{prefix}_icp_ua": case.current * 1e6,
+        f"{prefix}_kvco_mhz_v": case.kvco / 1e6,
+    }
+
+
+def model_bench():
+    workdir = environment()["workdir"]
+    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
+    oscillator = fit.oscillator_fit(loop)
+    pulse = fit.pfd_fit(loop)
+    every, currents = loop_cases(loop, oscillator, pulse)
+    widest = worst_bandwidth(every)
+    lowest = worst_margin(every)
+
+    figures = {"band": oscillator.band, "code": oscillator.code}
+    figures["bandwidth_mhz"] = widest.bandwidth / 1e6
+    figures.update(case_figures("bandwidth_worst", widest))
+    figures["phase_margin_deg"] = lowest.margin
+    figures.update(case_figures("margin_worst", lowest))
+    figures["bandwidth_least_mhz"] = min(case.bandwidth for case in every) / 1e6
+    figures["bandwidth_most_mhz"] = max(case.bandwidth for case in every) / 1e6
+    figures["pfd_reset_ps"] = pulse.reset * 1e12
+    frequency, impedance, _ = filter_transimpedance()
+    bare = evaluate(Case(lowest.lock_v, lowest.fref, lowest.offset, lowest.icp, lowest.kvco, lowest.current),
+                    frequency, impedance, 0.5 / lowest.fref)
+    figures["reset_margin_cost_deg"] = bare.margin - lowest.margin
+    print_figures(figures)
+
+    model, bands, codes = fitted_model(loop, oscillator, currents, pulse)
+    print_figures({"model_bands_fitted": len(bands), "model_codes_fitted": len(codes),
+                   "model_code_slope_mhz": model.code_slope / 1e6, "threshold_gap_mv": model.threshold_gap * 1e3})
+    waves = run_cold_start(model, loop, workdir)
+    cold = cold_start_figures(waves, model, oscillator.code)
+    cold.update(cpu_figures(loop))
+    print_figures(cold)
+
+
+
+def step_deck(model, vctrl, icp, fref=FREF):
+    vdd = model.vdd
+    levels = {f"band{k}": (model.band >> k) & 1 for k in range(4)}
+    levels.update({f"code{k}": (model.code >> k) & 1 for k in range(5)})
+    levels.update({f"icp{k}": (icp >> k) & 1 for k in range(4)})
+    levels.update({"preset": 0, "div_rstb": 1, "pre_sel0": 1, "pre_sel1": 0})
+    lines = [model.oscillator_line(-STEP * fref, fref), osc_instance(), "xfilter cp vctrl 0 loop_filter",
+             model.behaviour(fref)]
+    lines += [f"v_{name} {name} 0 {vdd * bit}" for name, bit in levels.items()]
+    lines += [".option method=trap", ".options interp",
+              f".ic v(cp)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f} v(vctrl)={vctrl:.6f}"]
+    return "\n".join(lines)
+
+
+def model_step(model, vctrl, icp, loop, workdir):
+    """Phase error of the model at each reference period after the step, in s."""
+    compile_model(workdir)
+    control = "\n".join([
+        "pre_osdi vco_model.osdi",
+        f"tran {PERIOD:.6e} {STEP_SPAN + PERIOD / 2:.6e} 0 {MODEL_STEP_TIME:.3e}",
+        write_vectors("model_step.txt", ["v(pd_error)", "v(vctrl)"]),
+    ])
+    result = simulate("model_step", step_deck(model, vctrl, icp), control)
+    loop.spent("model_step", result.cpu_s)
+    waves = result.waves("model_step.txt")
+    return waves["time"], -waves["v(pd_error)"] / FREF
+
+
+def transistor_step(loop, vctrl, first_fb):
+    """Phase error of the whole transistor loop at each reference edge, the first STEP ahead of the
+    first feedback edge."""
+    ref_edge = first_fb - STEP
+    stop = ref_edge + STEP_SPAN + PERIOD / 2
+    waves = loop.closed_loop("compare", vctrl, ref_edge, stop)
+    vdd = corner_value("vdd")
+    time = waves["time"]
+    ref_edges = measure.crossings(time, waves["v(ref)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges <= stop - PERIOD / 4]
+    errors = measure.phase_errors(ref_edges, measure.crossings(time, waves["v(fb)"], vdd / 2))
+    return ref_edges, errors
+
+
+def compare_bench():
+    workdir = environment()["workdir"]
+    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
+    oscillator = fit.oscillator_fit(loop)
+    loop.icp = icp_code(gain_counts(oscillator.frequency, FREF))
+    lock_v = float(oscillator.vctrl_of(TARGET))
+    pulse = fit.pfd_fit(loop)
+    currents = fit.pump_fit(loop, lock_v, sorted({loop.icp, 0, ICP_CODES - 1}))
+    model, _, _ = fitted_model(loop, oscillator, currents, pulse)
+    model_time, model_errors = model_step(model, lock_v, loop.icp, loop, workdir)
+
+    report, vctrl, frequency, first_fb = loop.start_in_lock()
+    try:
+        check_start(frequency)
+    except LoopError:
+        print_figures(report)
+        raise
+    edges, errors = transistor_step(loop, vctrl, first_fb)
+    share, (settled_transistors, settled_model) = step_error(edges, errors, model_time, model_errors, STEP)
+    report.update({
+        "step_ps": STEP * 1e12,
+        "step_error_pct": share,
+        "settled_transistors_ps": settled_transistors * 1e12,
+        "settled_model_ps": settled_model * 1e12,
+        "first_error_transistors_ps": errors[0] * 1e12,
+        "first_error_model_ps": model_errors[0] * 1e12,
+        "edges_compared": min(len(errors), len(model_errors)),
+        "vctrl_model_v": lock_v,
+    })
+    report.update(cpu_figures(loop))
+    print_figures(report)
+    np.savetxt(workdir / "compare_errors.txt",
+               np.column_stack([edges[:len(model_errors)] - edges[0], errors[:len(model_errors)],
+                                model_errors[:len(errors)]]),
+               header="time_s transistors_s model_s")
+
+
+def main():
+    if sys.argv[1:] == ["compare"]:
+        compare_bench()
+    elif sys.argv[1:]:
+        raise SystemExit(f"model: unknown argument {' '.join(sys.argv[1:])}")
+    else:
+        model_bench()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, LoopError, SimulationError, measure.MeasureError) as error:
+        sys.exit(f"model: {error}")
