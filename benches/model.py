@@ -10,7 +10,7 @@ import fit
 import loopgain
 import measure
 from loop import (DETECTOR, FIRST_CODE, FREF, PERIOD, PRESET_VCTRL, TARGET, Loop, LoopError, check_start,
-                  comparator_states, cpu_figures, print_figures, settled_level)
+                  comparator_states, cpu_figures, print_figures)
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 from vco import SAFE_CODE
 
@@ -54,10 +54,8 @@ SETTLED_TAIL = 1e-6
 # phase step against the transistors
 STEP = 100e-12
 STEP_SPAN = 200e-9
-STEP_SAMPLES = (125e-9, 155e-9, 185e-9)
-STEP_AVERAGE = 20e-9
-STEP_SLOWEST = 1e-6
-STEP_STILL = 0.01e-12
+MODEL_SETTLE = 3e-6
+MODEL_TAIL = 0.5e-6
 MODEL_STEP_TIME = 0.05e-9
 
 
@@ -176,21 +174,24 @@ def code_error(chosen, lowest):
     return abs(int(chosen) - int(lowest))
 
 
-def step_error(time_a, error_a, time_b, error_b, step, samples=STEP_SAMPLES, width=STEP_AVERAGE):
-    """Largest difference of two phase-error trajectories, each from its own settled value, as a share
-    of the step in percent; samples are taken per reference edge, matched by their order."""
+def step_error(time, error, model_error, model_settled, step):
+    """Largest difference of the transistor and model phase-error trajectories, per reference edge
+    matched by order, each taken from its own settled value, as a share of the step in percent.
+
+    The transistors do not settle within the window, so their settled value is the offset that matches
+    the model's trajectory in the mean. Returns the share and that offset."""
     if not np.isfinite(step) or step == 0:
         raise measure.MeasureError("the step must be finite and not zero")
-    settled = []
-    for time, error in ((time_a, error_a), (time_b, error_b)):
-        time, error = measure.check_waveform(time, error)
-        settled.append(settled_level(time - time[0], error, samples, width, STEP_SLOWEST, STEP_STILL))
-    count = min(len(error_a), len(error_b))
+    time, error = measure.check_waveform(time, error)
+    model_error = np.asarray(model_error, dtype=float)
+    if not (np.all(np.isfinite(model_error)) and np.isfinite(model_settled)):
+        raise measure.MeasureError("the model's trajectory is not finite")
+    count = min(error.size, model_error.size)
     if count < 10:
         raise measure.MeasureError("too few reference edges to compare")
-    a = np.asarray(error_a[:count]) - settled[0]
-    b = np.asarray(error_b[:count]) - settled[1]
-    return float(np.max(np.abs(a - b)) / abs(step) * 100), settled
+    model_part = model_error[:count] - model_settled
+    settled = float(np.mean(error[:count] - model_part))
+    return float(np.max(np.abs(error[:count] - settled - model_part)) / abs(step) * 100), settled
 
 
 # behavioural loop in ngspice
@@ -526,17 +527,21 @@ def step_deck(model, vctrl, icp, fref=FREF):
 
 
 def model_step(model, vctrl, icp, loop, workdir):
-    """Phase error of the model at each reference period after the step, in s."""
+    """Phase error of the model at each reference period over the step span, in s, and its settled
+    value, the mean over the last MODEL_TAIL of a longer run."""
     compile_model(workdir)
     control = "\n".join([
         "pre_osdi vco_model.osdi",
-        f"tran {PERIOD:.6e} {STEP_SPAN + PERIOD / 2:.6e} 0 {MODEL_STEP_TIME:.3e}",
+        f"tran {PERIOD:.6e} {MODEL_SETTLE:.6e} 0 {MODEL_STEP_TIME:.3e}",
         write_vectors("model_step.txt", ["v(pd_error)", "v(vctrl)"]),
     ])
     result = simulate("model_step", step_deck(model, vctrl, icp), control)
     loop.spent("model_step", result.cpu_s)
     waves = result.waves("model_step.txt")
-    return waves["time"], -waves["v(pd_error)"] / FREF
+    time, error = waves["time"], -waves["v(pd_error)"] / FREF
+    settled = float(np.mean(error[time >= time[-1] - MODEL_TAIL]))
+    span = time <= STEP_SPAN + PERIOD / 4
+    return time[span], error[span], settled
 
 
 def transistor_step(loop, vctrl, first_fb):
@@ -562,7 +567,7 @@ def compare_bench():
     pulse = fit.pfd_fit(loop)
     currents = fit.pump_fit(loop, lock_v, sorted({loop.icp, 0, ICP_CODES - 1}))
     model, _, _ = fitted_model(loop, oscillator, currents, pulse)
-    model_time, model_errors = model_step(model, lock_v, loop.icp, loop, workdir)
+    _, model_errors, model_settled = model_step(model, lock_v, loop.icp, loop, workdir)
 
     report, vctrl, frequency, first_fb = loop.start_in_lock()
     try:
@@ -571,12 +576,12 @@ def compare_bench():
         print_figures(report)
         raise
     edges, errors = transistor_step(loop, vctrl, first_fb)
-    share, (settled_transistors, settled_model) = step_error(edges, errors, model_time, model_errors, STEP)
+    share, settled_transistors = step_error(edges, errors, model_errors, model_settled, STEP)
     report.update({
         "step_ps": STEP * 1e12,
         "step_error_pct": share,
         "settled_transistors_ps": settled_transistors * 1e12,
-        "settled_model_ps": settled_model * 1e12,
+        "settled_model_ps": model_settled * 1e12,
         "first_error_transistors_ps": errors[0] * 1e12,
         "first_error_model_ps": model_errors[0] * 1e12,
         "edges_compared": min(len(errors), len(model_errors)),
@@ -584,9 +589,9 @@ def compare_bench():
     })
     report.update(cpu_figures(loop))
     print_figures(report)
+    count = min(len(errors), len(model_errors))
     np.savetxt(workdir / "compare_errors.txt",
-               np.column_stack([edges[:len(model_errors)] - edges[0], errors[:len(model_errors)],
-                                model_errors[:len(errors)]]),
+               np.column_stack([edges[:count] - edges[0], errors[:count], model_errors[:count]]),
                header="time_s transistors_s model_s")
 
 
