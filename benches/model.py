@@ -319,7 +319,10 @@ def cold_start_deck(model, fref=FREF):
         '.model pll_ctrl d_cosim simulation="ivlng" sim_args=["pll_ctrl_cosim.vvp"]',
         f"a_out [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] [{outputs}] to_analog",
         dac,
-        ".option method=trap",
+
+        # the kit's rppd near zero current away from 27 C cuts the time step to a crawl at the default
+        # tolerances while preset holds the filter still; 0.1 nA and 10 uV are far below the loop's scale
+        ".option method=trap abstol=1e-10 vntol=1e-5",
     ])
 
 
