@@ -38,6 +38,10 @@ logic: $(VENV)/ready
 	echo "logic: $$summary, flow NOT BUILT (the stock OpenROAD flow on sg13g2_stdcell)"; \
 	exit 1
 
+model: $(VENV)/ready
+	$(SIM) model --corner $(CORNER)
+	$(SIM) compare --corner $(CORNER)
+
 benches: $(VENV)/ready
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner $(CORNER) || exit 1; done
 
@@ -50,6 +54,6 @@ signoff: $(VENV)/ready
 plots: $(VENV)/ready
 	python3 doc/plots.py build/signoff/pll/spec
 
-model noise layout datasheet sweep:
+noise layout datasheet sweep:
 	@echo "$@: not built yet"
 	@exit 1

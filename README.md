@@ -134,13 +134,14 @@ SIGNOFF PASS is signed off. What is open stands in `signoff/pending`.
 ## Set-up
 
 ```
-make loop            # lock at tt and ten cycles from lock; CORNER=ss_hot or ff_cold for the cycles there
+make loop            # lock at tt, the settling run and ten cycles from lock; CORNER=ss_hot or ff_cold
 make test            # the measurement code's tests
 ```
 
-Both set up `build/venv` from `requirements.txt` on first use. `make loop` exits non-zero while the
-settling run, which comes with the model, is missing. `make benches CORNER=x` runs the block benches,
-`make swap STAGE=n` runs the loop with the first n blocks on transistors and the rest behavioural,
-`make plots` redraws the figures above from the last sign-off run, and `make signoff` runs the whole
-sign-off. The targets `model`, `noise`, `logic`, `layout`, `datasheet` and `sweep` are not built yet; each
+Both set up `build/venv` from `requirements.txt` on first use. `make benches CORNER=x` runs the block
+benches, `make model CORNER=x` the behavioural loop model and its phase step against the transistor loop,
+`make logic` the control logic's testbench and reset test, `make swap STAGE=n` the loop with the first n
+blocks on transistors and the rest behavioural, `make plots` redraws the figures above from the last
+sign-off run, and `make signoff` runs the whole sign-off. `make logic` exits non-zero while the logic's
+OpenROAD flow is not built. The targets `noise`, `layout`, `datasheet` and `sweep` are not built yet; each
 says so and exits non-zero.

@@ -12,5 +12,5 @@ tolerances when the temperature differed from its nominal one. Neither a larger 
 
 The cold start deck now sets `abstol=1e-10` and `vntol=1e-5`. The loop's currents are some hundred
 microamperes and its voltages change by millivolts, so both are far below what the run resolves. The
-whole 700 µs cold start at ss_hot with 105 °C then took 81 seconds, and ended with the same band 12 and
-code 19 and with `locked` high.
+whole 700 µs cold start at ss_hot with 105 °C then took 81 seconds and ended in band 12 and code 19, those of the
+transistor calibration at ss_hot, with `locked` high.
