@@ -24,7 +24,8 @@ named.
        280 MHz/V, for 5.0 MHz and 65 degrees.
      - ``filter`` bench (AC run of the drawn filter values against the hand loop), rows
        ``filter_bandwidth`` and ``filter_margin``; ``tests/test_loopgain.py`` checks the arithmetic on a
-       second-order loop. The ``model`` rows at every corner are pending (model).
+       second-order loop. ``model`` rows ``bandwidth`` and ``phase_margin`` at every corner, on the
+       filter's own netlist.
    * - DR-2
      - high
      - Kvco moves by up to 15 % over vctrl, 6 % over the output range and 4 % with the oxide corner, which
@@ -32,22 +33,27 @@ named.
      - Varactor gates biased at staggered voltages that move with ``vvar``, which tracks the NMOS
        threshold, and a gain step in calibration that sets ``icp``. As built, the gates must sit about
        one threshold above vctrl, so the four taps run from ``vvar`` up towards vcc, about 200 mV apart.
-     - ``vco`` prints Kvco at vctrl 0.4, 0.6 and 0.8 V at every corner. The gain step and the ``model``
-       runs at 245 and 255 MHz are pending (control logic, model).
+     - ``vco`` prints Kvco at vctrl 0.4, 0.6 and 0.8 V at every corner. The logic bench checks the gain
+       step's ``icp`` in its normal cases at both reference ends. ``model`` rows ``bandwidth`` and
+       ``phase_margin`` take the worst over 245 and 255 MHz at every corner, each case with the ``icp``
+       that the gain step chooses.
    * - DR-3
      - high
      - A 256-cycle count resolves 31 MHz against an 80 to 90 MHz band step, so a tie can pick a band the
        loop cannot reach at ``ss_hot``.
-     - Binary search on 256-cycle windows, then the two nearest bands on 2048-cycle windows, with a
-       12-bit Gray counter.
-     - Pending (control logic and its bench).
+     - Binary search on 256-cycle windows, then the band found and both neighbours on 2048-cycle
+       windows, with a 14-bit Gray counter. Bands at equal distance are counted again on 4096 cycles.
+     - Logic-bench cases ``tie_upper_tied``, ``tie_upper_clear``, ``tie_lower_tied`` and
+       ``tie_lower_clear`` (bands at +0.7 and -1.99 counts, both orders and both sampling phases), row
+       ``logic_bench``. The model sweep of the reference at ``ss_hot`` and ``ff_cold`` is pending (sweeps).
    * - DR-4
      - high
      - A count lock detector accepts a loop railed 5 MHz short, and ``locked`` then toggles.
      - Lock judged on phase by a window detector in ``pfd`` giving ``phase_ok`` within 250 ps.
      - ``pfd`` bench prints ``phase_ok`` at -300, -200, +200 and +300 ps, rows ``pfd_window_inside_early``,
        ``pfd_window_inside_late``, ``pfd_window_outside_early`` and ``pfd_window_outside_late`` at every
-       corner. The logic-bench cases are pending (control logic).
+       corner. Logic-bench cases ``railed_5mhz`` and ``railed_0p5pct`` (``locked`` stays low) and
+       ``drift_5mhz_hold`` and ``drift_0p5pct_recalibrate`` (loss of lock acts), row ``logic_bench``.
    * - DR-5
      - high
      - A whole-loop run started with vctrl at mid range starts up to 40 MHz off and has not settled
@@ -55,7 +61,8 @@ named.
      - An oscillator run finds the vctrl of 32 times the reference, the filter is preloaded to it, and
        the reference is placed 20 ps ahead of the first feedback edge. The run fails above 5 MHz of
        starting error.
-     - ``lock`` prints ``start_error_mhz`` and ``start_phase_ps`` at ``tt``. ``compare`` is pending (model).
+     - ``lock`` prints ``start_error_mhz`` and ``start_phase_ps`` at ``tt``, and ``compare`` starts the
+       whole transistor loop the same way at every corner, row ``model_agreement``.
    * - DR-6
      - high
      - A three-level HBT latch does not fit on 1.5 V. The clock pair saturates at Vce = 0.08 V.
@@ -75,14 +82,15 @@ named.
        ``vctrl`` held through the filter) in the band nearest 8 GHz, rows ``swing_trip_low`` and
        ``swing_trip_high`` at every corner. The fast process at 105 °C misses by 16.5 and 17.8 mV
        (``peak`` at ``ff_cold`` with the temperature set, a ``signoff sim`` run outside CI, schematic)
-       and is listed as open. ``calibration_code`` is pending (model).
+       and is listed as open. ``model`` row ``calibration_code`` at every corner, with the detector's
+       margin fitted from transistor runs at the corner.
    * - DR-8
      - medium
      - Comparators and logic acting on the same edge can leave the code one too high at ``ss_hot``.
      - Comparators clocked on the falling edge of ``clk_ctl``, outputs registered once before fan-out.
-     - ``comparator`` bench, rows ``comparator_edge`` and ``comparator_decision`` at every corner. The
-       logic-bench sweep of the decision delay and the flow's half-cycle constraint are pending (control
-       logic).
+     - ``comparator`` bench, rows ``comparator_edge`` and ``comparator_decision`` at every corner.
+       Logic-bench cases ``decision_0.0ns`` to ``decision_2.0ns``, row ``logic_bench``. The flow's
+       half-cycle constraint is pending (flow).
    * - DR-9
      - medium
      - The CPU plan did not add up: a 300 ns transistor run costs about 19 minutes.
@@ -113,8 +121,9 @@ revised plan was read once more with the first oscillator's measured data.
      - A ``RECHECK`` state after ``AMP`` compares the band and both neighbours at the calibrated code on
        2048-cycle windows. The oscillator gain was raised to about 400 MHz/V and the safe code lowered
        to 10, which shrinks the shift.
-     - ``vco`` prints ``safe_shift_mhz`` at every corner. The logic-bench case of a band that moves and
-       the ``model`` cold start are pending (control logic, model).
+     - ``vco`` prints ``safe_shift_mhz`` at every corner. Logic-bench case ``band_moves``, row
+       ``logic_bench``. The ``model`` cold start with ``RECHECK`` at every corner, rows ``lock_time`` and
+       ``calibration_code``.
    * - DR-11
      - high
      - A band chosen at one end of -40 to 105 °C kept only about 12 MHz of the lock span at the other,
@@ -129,16 +138,17 @@ revised plan was read once more with the first oscillator's measured data.
        or a failed calibration left at a low safe code, passed.
      - ``code_error`` is the magnitude of the difference, and the cold start fails when ``cal_fail``
        rises.
-     - Pending (model): ``calibration_code`` at every corner and a unit test with codes one above and
-       one below.
+     - ``model`` row ``calibration_code`` at every corner; the bench fails when ``cal_fail`` rises.
+       ``tests/test_model.py`` checks the figure with codes one above and one below.
    * - DR-13
      - high
      - 2048-cycle gain counts 29 counts apart, 9 % ``icp`` steps and 10 % local gain spread took
        Icp·Kvco to 0.79 to 1.23 of nominal.
-     - ``icp[3:0]`` sets 0.7 to 1.4 of 250 uA in 16 equal steps (code 6 is nominal). 8192-cycle windows
-       and a 14-bit counter belong to the control logic.
+     - ``icp[3:0]`` sets 0.7 to 1.4 of 250 uA in 16 equal steps (code 6 is nominal). The gain step
+       counts on 8192-cycle windows with a 14-bit counter.
      - ``pump_static`` rows ``pump_match`` over all 16 codes and ``pump_linearity`` at every corner.
-       ``bandwidth`` and ``phase_margin`` at their worst case are pending (model).
+       Logic-bench cases ``gain_count_plus_2`` and ``gain_count_minus_2``. ``model`` rows ``bandwidth``
+       and ``phase_margin`` at their worst case over counts 2 off either way, at every corner.
    * - DR-14
      - medium
      - The PFD's UP and DN drivers differed, giving 9 to 18 ps of skew, and the ``pfd`` bench drove
@@ -147,7 +157,8 @@ revised plan was read once more with the first oscillator's measured data.
        benches take ``fb`` from a ``tspc_div4``.
      - ``pfd`` prints the pulse-width skew at every corner. ``pump`` rows ``static_phase_mismatch`` and
        ``ref_spur`` with 8 mismatch samples at every corner: 21.41 ps and -76.2 dBc at worst
-       (``ss_hot``, schematic, the CI run named in the README). ``settle`` row ``static_phase`` is pending (model).
+       (``ss_hot``, schematic, the CI run named in the README). ``settle`` row ``static_phase`` at every
+       corner.
    * - DR-15
      - medium
      - The safe code 24 gave 1.69 V differential peak at ``ff_cold`` during the band search, with open
@@ -165,7 +176,7 @@ revised plan was read once more with the first oscillator's measured data.
        ``lock`` hard-coded its band from it.
      - Benches drive ``vctrl`` through the loop filter. ``lock`` and ``cycles`` choose the band and the
        code by the logic's rules with their own oscillator runs and the real peak detector.
-     - ``vco``, ``lock`` and ``cycles`` benches. ``settle`` is pending (model).
+     - ``vco``, ``lock``, ``cycles`` and ``settle`` benches.
    * - DR-18
      - low
      - One reset held all dividers, and the band bits biased the bank plates through 20 kOhm straight
@@ -173,7 +184,7 @@ revised plan was read once more with the first oscillator's measured data.
      - ``pll_top`` has ``por_n`` for the reference divider and ``div_rstb`` for the feedback and count
        dividers. The band and code bits are re-driven and RC-filtered inside ``osc_core``.
      - ``vco`` row ``ripple_sideband`` (20 mV of 62.5 MHz ripple, at most -60 dBc) at every corner. The
-       logic reset test is pending (control logic).
+       Icarus reset test, row ``logic_reset``.
    * - DR-19
      - low
      - The preset release was never simulated, and the down sources' gate shared charge with ``vbn`` at
@@ -185,10 +196,10 @@ revised plan was read once more with the first oscillator's measured data.
      - high
      - At ``ss_hot`` the first oscillator's gain fell from 328 to 274 MHz/V between 0.6 and 0.8 V, so a
        gain step from the average set the loop 13 % low.
-     - Gain flat within 8 % over the lock span, from the staggered taps. The gain step's use of the
-       local slope belongs to the control logic.
-     - ``vco`` prints the gain at 0.4, 0.6 and 0.8 V and ``kvco_spread_pct`` at every corner.
-       ``bandwidth`` and ``phase_margin`` with the logic's ``icp`` are pending (model).
+     - Gain flat within 8 % over the lock span, from the staggered taps. The gain step counts at 0.4,
+       0.6 and 0.8 V and sets ``icp`` from the segment that holds the predicted lock point.
+     - ``vco`` prints the gain at 0.4, 0.6 and 0.8 V and ``kvco_spread_pct`` at every corner. ``model``
+       rows ``bandwidth`` and ``phase_margin`` with the ``icp`` of the gain step in every case.
    * - DR-21
      - high
      - The filter zero leaves a 125 ns closed-loop pole, so a transistor settle from 100 ps at every
@@ -196,7 +207,8 @@ revised plan was read once more with the first oscillator's measured data.
      - ``settle`` runs the fitted loop, ``cycles`` runs ten reference cycles on transistors from lock,
        and ``lock`` at ``tt`` checks that its error has stopped moving.
      - ``cycles`` rows ``lock_ratio`` and ``lock_correction`` at every corner. ``lock`` fails when its
-       last two ten-cycle means differ by more than 0.5 ps. ``settle`` is pending (model).
+       last two ten-cycle means differ by more than 0.5 ps. ``settle`` rows ``lock_settled`` and
+       ``static_phase`` at every corner, run until the error has stopped moving.
    * - DR-22
      - medium
      - The 60 MHz drift allowance had no room for the loop's offset from a forced ``vctrl``, and the
@@ -240,8 +252,7 @@ by the first-loop fixes named below.
      - The band is chosen at the safe code and never checked again after ``AMP`` changes the tail
        current, so the loop can lock outside its span.
      - As DR-10.
-     - ``vco`` prints ``safe_shift_mhz``. The ``RECHECK`` state and its logic-bench case are pending
-       (control logic).
+     - As DR-10.
    * - SR-2
      - high
      - Codes chosen at -40 °C leave about 0.3 % of tuning for a warm-up to 105 °C.
@@ -252,11 +263,10 @@ by the first-loop fixes named below.
      - A signed ``code_error`` with an upper limit passes a code that is too low and a failed
        calibration.
      - As DR-12.
-     - Pending (model).
+     - As DR-12.
    * - SR-4
      - high
      - Two-count errors on 2048-cycle windows and coarse ``icp`` steps let Icp·Kvco leave the range that
        the bandwidth row allows.
      - As DR-13 and DR-20.
-     - ``pump_static`` rows ``pump_match`` and ``pump_linearity``. The 8192-cycle windows and the worst-
-       case ``bandwidth`` are pending (control logic, model).
+     - As DR-13 and DR-20.
