@@ -321,8 +321,9 @@ def cold_start_deck(model, fref=FREF):
         dac,
 
         # the kit's rppd near zero current away from 27 C cuts the time step to a crawl at the default
-        # tolerances while preset holds the filter still; 0.1 nA and 10 uV are far below the loop's scale
-        ".option method=trap abstol=1e-10 vntol=1e-5",
+        # tolerances while preset holds the filter still; 0.1 nA and 10 uV are far below the loop's scale.
+        # Gear, because trap still crawled at ff_cold with R1 ten times too small
+        ".option method=gear abstol=1e-10 vntol=1e-5",
     ])
 
 

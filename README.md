@@ -25,25 +25,50 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by the named bench in
-the CI run of `.ci/run` on a clean clone of commit ed8dcd9 with an empty HOME, which ended in SIGNOFF OPEN
-after 59 minutes on eight cores. Where a row is judged at three corners, the worst corner is given.
+Every figure below was printed by the named bench in the CI run of `.ci/run` on a clean clone of commit
+7bae998 with an empty HOME, which took 100 minutes on eight cores. Its specification rows ended OPEN, 52 of
+56 met and the other 4 pending, but the run ended in SIGNOFF FAIL because the `filter_resistor` fault's
+`model` run at ff_cold reached its 30-minute limit in the cold start. The cold start has since moved to
+gear integration, which runs that deck in about a minute, and CI has not been run again. No block is
+drawn yet, so transistor figures come from the schematic. Model figures come from the behavioural loop
+fitted at each corner to transistor runs of the schematic, and logic figures from the RTL in Icarus.
+Where a row is judged at three corners, the worst corner is given.
 
-| Row | Specification | Result | Bench, corner |
-|---|---|---|---|
-| Lowest frequency of band 0 | at most 7.84 GHz | 7.722 GHz | `vco`, ff_cold |
-| Highest frequency of band 15 | at least 8.16 GHz | 8.324 GHz | `vco`, ss_hot |
-| Overlap of adjacent bands | at least 25 % | 56.8 % | `vco`, ss_hot |
-| Start-up gain at the safe code 10 | at least 3 | 3.64 | `vco`, ss_hot |
-| Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -76.2 dBc | `pump`, ss_hot sample 5 |
-| Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.41 ps | `pump`, ss_hot sample 2 |
-| Wander over the last 10 reference cycles | at most 2 ps | 0.450 ps | `lock`, tt |
-| Oscillator cycles per feedback cycle, whole loop | exactly 32 | 32 | `lock`, tt |
-| Static phase error, whole loop | at most 25 ps | 3.01 ps | `lock`, tt |
-| Total power, both rails, locked | at most 36 mW | 29.25 mW | `lock`, tt |
-| Oscillator cycles per feedback cycle, ten cycles from lock | exactly 32 | 32 | `cycles`, every corner |
-| Pump charge against the correcting charge | 0.5 to 1.5 | 0.936 to 1.058 | `cycles`, ff_cold and ss_hot |
-| Settling run, bandwidth, phase margin, lock time, calibration code, model agreement, jitter, logic | see the specification | not built | listed in `signoff/pending` |
+| Row | Specification | Result | Source | Bench, corner |
+|---|---|---|---|---|
+| Lowest frequency of band 0 | at most 7.84 GHz | 7.722 GHz | schematic | `vco`, ff_cold |
+| Highest frequency of band 15 | at least 8.16 GHz | 8.324 GHz | schematic | `vco`, ss_hot |
+| Overlap of adjacent bands | at least 25 % | 56.8 % | schematic | `vco`, ss_hot |
+| Start-up gain at the safe code 10 | at least 3 | 3.64 | schematic | `vco`, ss_hot |
+| Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -76.2 dBc | schematic | `pump`, ss_hot sample 5 |
+| Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.41 ps | schematic | `pump`, ss_hot sample 2 |
+| Closed-loop bandwidth, worst of 18 cases | 4 to 6 MHz | 4.55 to 5.51 MHz | model | `model`, ff_cold and ss_hot |
+| Phase margin, worst of 18 cases | at least 55 deg | 63.0 deg | model | `model`, ff_cold |
+| Lock after calibration done, cold start | at most 4 us | 1.152 us | model with RTL | `model`, ss_hot |
+| Tail code chosen less lowest passing code | 0 | 0 | model with RTL | `model`, every corner |
+| Phase step, model against transistors | at most 20 % | 8.04 % | model and schematic | `compare`, ss_hot |
+| Settling run, wander over the last 10 cycles | at most 2 ps | 0.331 ps | fitted oscillator, schematic PFD, pump, filter | `settle`, tt |
+| Settling run, static phase error | at most 25 ps | 4.47 ps | fitted oscillator, schematic PFD, pump, filter | `settle`, ss_hot |
+| Wander over the last 10 reference cycles | at most 2 ps | 0.450 ps | schematic | `lock`, tt |
+| Oscillator cycles per feedback cycle, whole loop | exactly 32 | 32 | schematic | `lock`, tt |
+| Static phase error, whole loop | at most 25 ps | 3.01 ps | schematic | `lock`, tt |
+| Total power, both rails, locked | at most 36 mW | 29.25 mW | schematic | `lock`, tt |
+| Oscillator cycles per feedback cycle, ten cycles from lock | exactly 32 | 32 | schematic | `cycles`, every corner |
+| Pump charge against the correcting charge | 0.5 to 1.5 | 0.936 to 1.058 | schematic | `cycles`, ff_cold and ss_hot |
+| Failed checks of the logic's testbench | 0 | 0 of 189 | RTL | `logic` |
+| Output bits unknown after reset | 0 | 0 | RTL | `logic` |
+| Jitter, logic timing and routing | see the specification | not built | | listed in `signoff/pending` |
+
+The bandwidth and margin are the worst over lock points at 0.4, 0.6 and 0.8 V, references of 245 and 255
+MHz and gain counts 2 off either way, each case with the `icp` that the logic's gain step chooses from its
+counts. The bandwidth farthest from 5 MHz is 5.51 MHz at ss_hot (0.6 V, 255 MHz, count 2 low, `icp` 10)
+and the least is 4.55 MHz at ff_cold (0.4 V, 245 MHz, count 2 high, `icp` 6). The cold start runs the
+control logic through d_cosim around the Verilog-A oscillator, the averaged phase detector and pump and
+the filter's own netlist, from reset to lock, and chooses the band and code that the transistor
+calibration chose at every corner (band 8 code 15, band 12 code 19 and band 3 code 12). `doc/model.md`
+describes the model, `doc/settle.md` the settling run and `doc/control_logic.md` the logic.
+
+![model cold start at tt](doc/model_cold_start_tt.png)
 
 The whole transistor loop in `lock` chooses its band and tail code by the logic's rules with its own
 oscillator runs and the real peak detector (band 8, code 15, `icp` 6 at tt). Settled open
@@ -53,16 +78,19 @@ placed 20 ps ahead of the first feedback edge. The run fails when the mean phase
 cycles differs from that of the ten before by more than 0.5 ps; it moved 0.471 ps. The wander is that
 of a noiseless transient and is not random jitter. `cycles` runs ten reference cycles on transistors from
 lock at every corner, with a phase error near 80 ps, and judges the count and the pump's correction.
-`lock` took 2092 CPU seconds in the CI run and is its longest bench.
+`compare` starts the same whole transistor loop in lock at every corner, places the reference 100 ps
+ahead and compares the phase error over 200 ns with the model's. The transistor loop has not settled
+within those 200 ns, so its settled value is taken as the offset that matches the model's trajectory in
+the mean. `lock` took 2054 CPU seconds in the CI run and `compare` up to 2027 at ff_cold.
 
 ![lock transient](doc/lock_tt.png)
 
 ![tuning curves at tt](doc/tuning_tt.png) ![tuning curves at ss_hot](doc/tuning_ss_hot.png)
 ![tuning curves at ff_cold](doc/tuning_ff_cold.png)
 
-The lock transient and the tuning curves above were drawn by `doc/plots.py` (`make plots`) from the `lock`
-run at tt and the `vco` runs at each corner of that CI run; the grey band is the output range of the
-specification.
+The cold start, the lock transient and the tuning curves above were drawn by `doc/plots.py` (`make plots`)
+from the `model` and `lock` runs at tt and the `vco` runs at each corner of that CI run; the grey band is
+the output range of the specification.
 
 The project's own rows, from the same CI run:
 
@@ -95,8 +123,9 @@ Known limits of the present design:
   the three corners (a `peak` run at ff_cold with the temperature set, not part of CI).
 - The PFD draws 263 uA at tt, over the 0.25 mA planned for it, because of the five-stage outputs
   that keep the late pulse's width.
-- The CI run takes about twice the 30 minutes it aims at, because the whole transistor `lock` run at tt
-  alone takes about 35 minutes of one core.
+- The CI run took 100 minutes against the 30 it aims at, 30 of them in the fault that timed out. The whole transistor `lock` run at tt and
+  the three `compare` runs each take about half an hour of one core, and the planted faults rerun `vco`
+  and `model` at every corner after them.
 
 ## Blocks
 

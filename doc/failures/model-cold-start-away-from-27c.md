@@ -14,3 +14,8 @@ The cold start deck now sets `abstol=1e-10` and `vntol=1e-5`. The loop's current
 microamperes and its voltages change by millivolts, so both are far below what the run resolves. The
 whole 700 µs cold start at ss_hot with 105 °C then took 81 seconds and ended in band 12 and code 19, those of the
 transistor calibration at ss_hot, with `locked` high.
+
+In the CI run of commit 7bae998 the cold start of the `filter_resistor` fault (R1 ten times too small) at
+ff_cold still crawled under trap integration and reached the bench's 30-minute limit, so the fault went
+uncaught. The same deck under gear integration ran the whole 700 µs in 63 seconds and ended locked in band
+3 with code 12. The cold start now uses gear.
