@@ -51,14 +51,20 @@ The bench fails when `cal_fail` rises or when `preset` has not fallen with 6 µs
 
 ## Results
 
-The figures below are from the model, fitted to the schematic, in single runs of `signoff sim` at each corner. The `ss_hot` run was stopped by its 30-minute limit in the cold start, so its row gives the loop equations that it printed before, and signoff recorded none of its rows.
+The figures below are from the model, fitted to the schematic, in the CI run of commit 7bae998. That run
+used trap integration in the cold start, which has since moved to gear (see below).
 
 | Corner | Band, code | `bandwidth_mhz` (worst case) | `phase_margin_deg` (worst case) | `lock_us` | `code_error` | CPU s |
 |---|---|---|---|---|---|---|
-| tt | 8, 15 | 5.302 (0.8 V, 255 MHz, −2, icp 8) | 64.64 (0.6 V, 245 MHz, +2, icp 6) | 1.136 | 0 | 416 |
-| ss_hot | 12, 19 | 5.514 (0.6 V, 255 MHz, −2, icp 10) | 64.78 (0.6 V, 255 MHz, −2, icp 10) | not finished | not finished | over 1800 |
-| ff_cold | 3, 12 | 4.551 (0.4 V, 245 MHz, +2, icp 6) | 63.02 (0.4 V, 245 MHz, +2, icp 6) | 1.136 | 0 | 1350 |
+| tt | 8, 15 | 5.302 (0.8 V, 255 MHz, −2, icp 8) | 64.64 (0.6 V, 245 MHz, +2, icp 6) | 1.136 | 0 | 413 |
+| ss_hot | 12, 19 | 5.514 (0.6 V, 255 MHz, −2, icp 10) | 64.78 (0.6 V, 255 MHz, −2, icp 10) | 1.152 | 0 | 378 |
+| ff_cold | 3, 12 | 4.551 (0.4 V, 245 MHz, +2, icp 6) | 63.02 (0.4 V, 245 MHz, +2, icp 6) | 1.136 | 0 | 434 |
 
-The phase step gave `step_error_pct` = 5.89 % at tt (1711 CPU s), 8.04 % at ss_hot (1398 CPU s) and 4.80 % at ff_cold (1762 CPU s) against the whole transistor loop. With the `filter_resistor` fault applied, `model` at tt gave 2.45 MHz and 9.9°, so the bandwidth row fails as it must.
-
-The cold start takes 58 CPU s at tt but 937 s at `ff_cold`, and more at `ss_hot`. The same deck with the `ff_cold` models at 27 °C runs as fast as at tt, so the cost follows the temperature of the run. Its cause is not found yet, and the bench exceeds its aim of 900 CPU s a corner away from tt.
+In the same run the phase step gave `step_error_pct` = 5.89 % at tt (1548 CPU s), 8.04 % at ss_hot (1474 CPU
+s) and 4.80 % at ff_cold (2027 CPU s) against the whole transistor loop. With the `filter_resistor` fault,
+`model` gave 2.45 MHz and 9.9° at tt and 2.23 MHz and 11.1° at ss_hot. At ff_cold its cold start reached
+the bench's 30-minute limit under trap integration. The cold start now runs with gear integration, `abstol`
+1e-10 and `vntol` 1e-5, because the kit's rppd held the time step to a crawl away from 27 °C
+(`doc/failures/model-cold-start-away-from-27c.md`). Under gear the decks of that run took 63 to 93 CPU s, and
+the unfaulted decks ended in the same band, code and `locked` time as under trap. CI has not been run
+again with gear.
