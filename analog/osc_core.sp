@@ -44,7 +44,8 @@ xmo4 gate4 code_n4 vss vss sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=
 * the re-drivers of every bit run from vdd through a 4 MHz low-pass, since their outputs hold the
 * switch gates and ripple on the logic supply would otherwise reach the tank through them
 xrvf vdd vdd_bits vss rppd w=0.5u l=38.5u ; 20 kOhm, the drivers draw no static current
-xcvf vdd_bits vss cap_cmim w=36.5u l=36.5u ; 2 pF, also holds the supply while a bit switches
+xcvfa vdd_bits vss cap_cmim w=25.81u l=25.81u ; 1 pF, with xcvfb 2 pF, also holds the supply while a bit switches
+xcvfb vdd_bits vss cap_cmim w=25.81u l=25.81u ; two halves, since a mim side stops at 30 um
 xmci0n code_n0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum input inverter
 xmci0p code_n0 code0 vdd_bits vdd_bits sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum input inverter
 xmcr0n code_b0 code_n0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the pass switch
@@ -209,12 +210,4 @@ xmv3nb vctrl var_n3 vctrl vctrl sg13_lv_nmos w=6.4u l=0.25u ng=4 rfmode=1 as=1.6
 xmv3nc vctrl var_n3 vctrl vctrl sg13_lv_nmos w=6.4u l=0.25u ng=4 rfmode=1 as=1.696p ad=1.216p ps=11.72u pd=7.92u ; matches xmv0pa
 xrv3n var_tap3 var_n3 vss rppd w=0.5u l=40u ; matches xrv0p
 
-* wire loads
-cw_tank_p tank_p vss 10f ; 100 um of Metal5 along the bank and varactors
-cw_tank_n tank_n vss 10f ; 100 um of Metal5
-cw_base_p base_p vss 3f ; 30 um of Metal3
-cw_base_n base_n vss 3f ; 30 um of Metal3
-cw_tail tail vss 10f ; 100 um of Metal2 across the dac
-cw_tail_bias tail_bias vss 20f ; 200 um of Metal2 along the dac gates
-cw_var_top var_top vss 5f ; 50 um of Metal2 up the tap string
 .ends osc_core
