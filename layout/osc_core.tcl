@@ -12,6 +12,8 @@ set tank_width 6.0
 set unit_pitch 3.9
 set dac_side 19
 set item_gap 1.6
+set npn_pitch 7.2
+set tap_reach 15.0
 set track_space 0.5
 set spine_space 0.6
 set wide_nets {vss 1.0 tail 1.0 vcc 0.6 vctrl 0.6 tail_bias 0.6}
@@ -275,12 +277,15 @@ proc item_res {x y name} {
     set l [param $name l]
     set count [expr {int(ceil($l / 50.0 - 1e-9))}]
     set segment [format %.4f [expr {$l / $count}]]
-    set cell [gencell rppd w $w l $segment bar 0 guard 0]
+    set cell [gencell rppd w $w l $segment bar 0 guard 0 vias 0]
     set pitch [expr {$w + 1.2}]
     set end [expr {$segment / 2.0 + 0.28}]
     for {set i 0} {$i < $count} {incr i} {
         set sx [expr {$x + $w / 2.0 + 0.2 + $i * $pitch}]
         place $cell $sx $y
+        foreach ey [list [expr {$y + $end}] [expr {$y - $end}]] {
+            rect m1 [expr {$sx-0.23}] [expr {$ey-0.2}] [expr {$sx+0.23}] [expr {$ey+0.2}]
+        }
         if {$i + 1 < $count} {
             set jy [expr {$i % 2 ? $y + $end : $y - $end}]
             hwire m1 $jy $sx [expr {$sx + $pitch}] 0.29
@@ -310,7 +315,7 @@ proc cap_at {cx y name {tank 0}} {
         stack $cx $y m6 m7
         extent [expr {$y+$h}] [expr {$y-$h-1.5}]
     } else {
-        set sy [expr {$y+$h+1.5}]
+        set sy [expr {$y+$h+2.2}]
         rect m6 [expr {$cx-0.9}] [expr {$y+$w/2.0-1.2}] [expr {$cx+0.9}] $sy
         stack $cx $sy m4 m6
         pin up $top $cx $sy m4
@@ -327,15 +332,15 @@ proc item_cap {x y name} {
 # differential pair: eight npn13G2 cells a side, collectors on Metal3 to the tank lines,
 # bases on Metal2, emitters on one Metal3 tail bar
 proc item_pair {x y} {
-    global tank_x
+    global tank_x npn_pitch
     set count 8
     foreach side {-1 1} q {xq1 xq2} {
         lassign [device $q nets] c b e
         set centers {}
-        for {set i 0} {$i < $count} {incr i} { lappend centers [expr {$side * (4.0 + 7.0 * $i)}] }
+        for {set i 0} {$i < $count} {incr i} { lappend centers [expr {$side * (4.0 + $npn_pitch * $i)}] }
         foreach cx $centers {
             place npn13G2 $cx $y
-            rect m2 [expr {$cx-0.8}] [expr {$y+1.01}] [expr {$cx+0.8}] [expr {$y+1.25}]
+            rect m2 [expr {$cx-0.8}] [expr {$y+1.02}] [expr {$cx+0.8}] [expr {$y+1.25}]
             cut via1 [expr {$cx-0.7}] [expr {$y+1.03}] [expr {$cx+0.7}] [expr {$y+1.23}]
             cut via2 [expr {$cx-0.7}] [expr {$y+1.03}] [expr {$cx+0.7}] [expr {$y+1.23}]
             cut via1 [expr {$cx-0.7}] [expr {$y-1.24}] [expr {$cx+0.7}] [expr {$y-1.04}]
@@ -346,14 +351,15 @@ proc item_pair {x y} {
         }
         set far [lindex $centers end]
         hwire m3 [expr {$y+1.13}] [lindex $centers 0] $far 0.3
-        rect m2 [expr {$side*0.5}] [expr {$y-1.26}] [expr {$far+$side*0.8}] [expr {$y-1.02}]
+        rect m2 [expr {$side*0.5}] [expr {$y-1.30}] [expr {$far+$side*0.8}] [expr {$y-1.04}]
         pin up $b [expr {$side*0.5}] [expr {$y-1.14}] m2bus
         stack [expr {$side*$tank_x}] [expr {$y+1.13}] m3 m7
     }
-    hwire m3 $y -53.0 53.0 0.6
+    set far [expr {4.0 + $npn_pitch * ($count - 1)}]
+    hwire m3 $y -$far $far 0.6
 
     # guard ring
-    set gx 58.0
+    set gx [expr {$far + 5.0}]
     set gt [expr {$y+5.0}]
     set gb [expr {$y-4.6}]
     foreach {a b c d} [list -$gx $gb -$gx $gt  $gx $gb $gx $gt  -$gx $gb $gx $gb  -$gx $gt $gx $gt] {
@@ -411,14 +417,19 @@ proc dac_order {} {
     return $order
 }
 
+# substrate taps at both ends and between columns 4 and 5 and 13 and 14
 proc item_dac_row {y row} {
     global dac_order dac_side unit_pitch
+    set gap [expr {$unit_pitch - 3.26}]
+    set x [expr {-(($dac_side * $unit_pitch) + 3 * (1.0 + $gap) + 1.0) / 2.0}]
+    set x [expr {[item_tap $x $y] - 1.6 + $gap}]
     for {set j 0} {$j < $dac_side} {incr j} {
+        if {$j == 5 || $j == 14} { set x [expr {[item_tap $x $y] - 1.6 + $gap}] }
         set name [lindex $dac_order [expr {$row * $dac_side + $j}]]
         lassign [device $name nets] d g s b
-        set x [expr {($j - ($dac_side - 1) / 2.0) * $unit_pitch - 1.63}]
-        mos_at n $x $y 1.8 0.36 4 $d $g $s $b
+        set x [expr {$x + [mos_at n $x $y 1.8 0.36 4 $d $g $s $b] + $gap}]
     }
+    item_tap $x $y
 }
 
 # rows, top to bottom
@@ -459,7 +470,7 @@ set support_left -70.0
 set varactor_groups {{xmv0pa xmv0pb xmv0pc} {xmv1pa xmv1pb} {xmv2pa xmv2pb xmv2pc} {xmv3pa xmv3pb xmv3pc}}
 
 proc draw_row {y content} {
-    global tank_x support_left varactor_groups item_gap
+    global tank_x support_left varactor_groups item_gap tap_reach
     set kind [lindex $content 0]
     switch $kind {
         fixed { item_fixed $y }
@@ -470,6 +481,8 @@ proc draw_row {y content} {
             lassign [mos_fingers xmb$k] nf finger
             set width [expr {$nf * (0.13 + 0.38) + 0.3}]
             item_mos [expr {-$width / 2.0}] $y xmb$k
+            item_tap [expr {-$width / 2.0 - 2.6}] $y
+            item_tap [expr {$width / 2.0 + 1.6}] $y
         }
         varactor {
             set k [lindex $content 1]
@@ -495,10 +508,13 @@ proc draw_row {y content} {
         dac { item_dac_row $y [lindex $content 1] }
         support {
             set x $support_left
+            set last_tap $x
             foreach name [lrange $content 1 end] {
-                if {$name eq "tap"} {
+                if {$name eq "tap" || $x - $last_tap > $tap_reach} {
                     set x [item_tap $x $y]
-                } else {
+                    set last_tap $x
+                }
+                if {$name ne "tap"} {
                     switch [device $name model] {
                         rppd { set x [item_res $x $y $name] }
                         cap_cmim { set x [item_cap $x $y $name] }
@@ -582,7 +598,7 @@ foreach p $pins {
     set ty [dict get $track_y $key]
     if {$layer ne "m4"} {
         if {$layer eq "m2"} { cut_square via1 $x $y 0.2 }
-        vwire m2 $x $y $ty 0.24
+        vwire m2 $x [expr {$y + ($ty > $y ? -0.05 : 0.05)}] [expr {$ty + ($ty > $y ? 0.05 : -0.05)}] 0.24
         cut_square via2 $x $ty 0.2
     } else {
         vwire m4 $x $y $ty 0.3
