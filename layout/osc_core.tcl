@@ -104,11 +104,11 @@ proc stack {x y from to} {
     }
 }
 
-proc place {cell x y} {
+proc place {cell x y {orient 0}} {
     global drawing
     if {!$drawing} { return }
     box [format %.3f $x]um [format %.3f $y]um [format %.3f $x]um [format %.3f $y]um
-    getcell $cell child 0 0
+    getcell $cell $orient child 0 0
 }
 
 # pins: each terminal is carried on a vertical wire to its net's track in the channel
@@ -302,6 +302,28 @@ proc item_res {x y name} {
     return [expr {$sx + $w / 2.0 + 0.2 + $item_gap}]
 }
 
+# rppd folded in two horizontal segments beside the tank, both ends at its inner side
+proc item_fold {inner y name side} {
+    lassign [device $name nets] top bottom
+    set w [param $name w]
+    set segment [format %.4f [expr {[param $name l] / 2.0}]]
+    set cell [gencell rppd w $w l $segment bar 0 guard 0 vias 0]
+    set end [expr {$segment / 2.0 + 0.28}]
+    set cx [expr {$inner + $side * ($end + 0.5)}]
+    set inside [expr {$cx - $side * $end}]
+    set outside [expr {$cx + $side * $end}]
+    foreach sy [list [expr {$y + 0.85}] [expr {$y - 0.85}]] {
+        place $cell $cx $sy 90
+        foreach ex [list $inside $outside] {
+            rect m1 [expr {$ex-0.2}] [expr {$sy-0.23}] [expr {$ex+0.2}] [expr {$sy+0.23}]
+        }
+    }
+    vwire m1 $outside [expr {$y + 0.85}] [expr {$y - 0.85}] 0.29
+    pin up $top $inside [expr {$y + 0.85}]
+    pin down $bottom $inside [expr {$y - 0.85}]
+    extent [expr {$y + 1.4}] [expr {$y - 1.4}]
+}
+
 # mim capacitor: the top plate rises on TopMetal1 to a stack beside the bottom plate
 proc cap_at {cx y name {tank 0}} {
     lassign [device $name nets] top bottom
@@ -458,15 +480,15 @@ set row {support tap}
 foreach k {0 1 2 3} { lappend row xrpu$k xrpd$k }
 lappend rows $row
 set row {support tap}
-foreach k {0 1 2 3} { lappend row xrcl$k xrb${k}p xrb${k}n xrv${k}p xrv${k}n }
-lappend row xr1 xr2 xrvf xrs0 xrs1 xrs2 xrs3 xrst
+foreach k {0 1 2 3} { lappend row xrcl$k }
+lappend row xrvf xrs0 xrs1 xrs2 xrs3 xrst
 lappend rows $row
 set row {support tap}
 foreach k {0 1 2 3} { lappend row xcpl$k xcgd$k xcs$k }
 lappend rows $row
 lappend rows {support tap xc3 xcvfa xcvfb}
 
-set support_left -70.0
+set support_left -78.0
 set varactor_groups {{xmv0pa xmv0pb xmv0pc} {xmv1pa xmv1pb} {xmv2pa xmv2pb xmv2pc} {xmv3pa xmv3pb xmv3pc}}
 
 proc draw_row {y content} {
@@ -483,6 +505,8 @@ proc draw_row {y content} {
             item_mos [expr {-$width / 2.0}] $y xmb$k
             item_tap [expr {-$width / 2.0 - 2.6}] $y
             item_tap [expr {$width / 2.0 + 1.6}] $y
+            item_fold [expr {-$tank_x - 7.5}] $y xrb${k}p -1
+            item_fold [expr {$tank_x + 7.5}] $y xrb${k}n 1
         }
         varactor {
             set k [lindex $content 1]
@@ -499,10 +523,14 @@ proc draw_row {y content} {
             set width [expr {$width - 0.6}]
             item_varactors [expr {-$inner - $width}] $y $left
             item_varactors $inner $y $right
+            item_fold [expr {-$inner - $width - 3.0}] $y xrv${k}p -1
+            item_fold [expr {$inner + $width + 3.0}] $y xrv${k}n 1
         }
         coupling {
             cap_at -$tank_x $y xc2 1
             cap_at $tank_x $y xc1 1
+            item_res -9.0 $y xr1
+            item_res 8.3 $y xr2
         }
         pair { item_pair 0 $y }
         dac { item_dac_row $y [lindex $content 1] }
@@ -554,14 +582,34 @@ foreach p $pins {
     set group [expr {$dir eq "up" ? "lower" : "upper"}]
     dict lappend channel_nets "$c $group" $net
 }
+proc track_key {c group net} {
+    global channel_nets
+    if {[dict exists $channel_nets "$c upper"] && [dict exists $channel_nets "$c lower"]
+            && [lsearch [dict get $channel_nets "$c upper"] $net] >= 0
+            && [lsearch [dict get $channel_nets "$c lower"] $net] >= 0} {
+        return "$c both $net"
+    }
+    return "$c $group $net"
+}
 set row_count [llength $rows]
 set track_y [dict create]
 set row_y {}
 set y -1.0
 for {set c 0} {$c <= $row_count} {incr c} {
-    foreach group {upper lower} {
+    foreach group {upper both lower} {
         set nets {}
-        if {[dict exists $channel_nets "$c $group"]} { set nets [lsort -unique [dict get $channel_nets "$c $group"]] }
+        foreach side {upper lower} {
+            if {![dict exists $channel_nets "$c $side"]} { continue }
+            foreach net [lsort -unique [dict get $channel_nets "$c $side"]] {
+                set key [track_key $c $side $net]
+                if {[lindex $key 1] eq $group} { lappend nets $net }
+            }
+        }
+        set nets [lsort -unique $nets]
+        foreach net {vss tail} {
+            set i [lsearch $nets $net]
+            if {$i >= 0} { set nets [linsert [lreplace $nets $i $i] 0 $net] }
+        }
         foreach net $nets {
             set w [net_width $net]
             set y [expr {$y - $w / 2.0}]
@@ -590,16 +638,30 @@ foreach content $rows y $row_y {
 
 # pin wires, Metal2 (or Metal4 from a stack) to the track
 set track_span [dict create]
+set track_vias [dict create]
 foreach p $pins {
     lassign $p r dir net x y layer
     set c [expr {$dir eq "up" ? $r : $r + 1}]
     set group [expr {$dir eq "up" ? "lower" : "upper"}]
-    set key "$c $group $net"
+    set key [track_key $c $group $net]
     set ty [dict get $track_y $key]
     if {$layer ne "m4"} {
         if {$layer eq "m2"} { cut_square via1 $x $y 0.2 }
         vwire m2 $x [expr {$y + ($ty > $y ? -0.05 : 0.05)}] [expr {$ty + ($ty > $y ? 0.05 : -0.05)}] 0.24
-        cut_square via2 $x $ty 0.2
+
+        # a stub next to another one of its net shares that one's via
+        set near ""
+        if {[dict exists $track_vias $key]} {
+            foreach other [dict get $track_vias $key] {
+                if {abs($other - $x) < 0.5} { set near $other }
+            }
+        }
+        if {$near eq ""} {
+            cut_square via2 $x $ty 0.2
+            dict lappend track_vias $key $x
+        } else {
+            hwire m2 $ty $x $near 0.24
+        }
     } else {
         vwire m4 $x $y $ty 0.3
         cut_square via3 $x $ty 0.2
@@ -637,12 +699,13 @@ dict for {key xs} $track_span {
     }
     hwire m3 $ty $lo $hi $w
 }
+set spine_top [dict create]
 foreach net [dict keys $spine_x] {
     set sx [dict get $spine_x $net]
     set ys {}
     foreach key [dict get $net_tracks $net] { lappend ys [dict get $track_y $key] }
-    set top [expr {max(-1.0, [tcl::mathfunc::max {*}$ys])}]
-    vwire m4 $sx $top [tcl::mathfunc::min {*}$ys] [net_width $net]
+    dict set spine_top $net [tcl::mathfunc::max {*}$ys]
+    vwire m4 $sx [expr {[dict get $spine_top $net] + 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [net_width $net]
 }
 
 # tank lines on TopMetal2 from the top edge to the collector stacks
@@ -664,7 +727,7 @@ port_label tank_p m7 [expr {-$tank_x}] -0.5
 port_label tank_n m7 $tank_x -0.5
 foreach net {vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 ibias vbase vvar vcc vdd vss} {
     if {![dict exists $spine_x $net]} { error "port $net has no spine" }
-    port_label $net m4 [dict get $spine_x $net] -1.0
+    port_label $net m4 [dict get $spine_x $net] [dict get $spine_top $net]
 }
 
 select top cell
