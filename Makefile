@@ -59,6 +59,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the drawn core, from its script and the kit's cells; the second step adds the rppd marker that Magic leaves out
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/osc_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "^osc_core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$$PYTHON_EXE layout/add_extblock.py build/layout/osc_core.gds

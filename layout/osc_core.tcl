@@ -530,7 +530,7 @@ proc draw_row {y content} {
             cap_at -$tank_x $y xc2 1
             cap_at $tank_x $y xc1 1
             item_res -9.0 $y xr1
-            item_res 8.3 $y xr2
+            item_res 8.1 $y xr2
         }
         pair { item_pair 0 $y }
         dac { item_dac_row $y [lindex $content 1] }
@@ -730,7 +730,7 @@ foreach net {vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 ibias v
     port_label $net m4 [dict get $spine_x $net] [dict get $spine_top $net]
 }
 
+gds write $output
 select top cell
 puts "osc_core: [box width] x [box height] um"
-gds write $output
 quit -noprompt

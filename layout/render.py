@@ -5,7 +5,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 900
+WIDTH = 700
 
 
 def main(gds, png):
@@ -17,9 +17,9 @@ def main(gds, png):
     view.load_layout(gds, True)
     view.load_layer_props(properties)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = int(WIDTH * box.height() / box.width())
+    view.zoom_fit()
     view.save_image(png, WIDTH, height)
     print(f"{png}: {WIDTH} x {height} pixels")
 
