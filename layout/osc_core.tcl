@@ -731,6 +731,7 @@ foreach net {vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 ibias v
 }
 
 gds write $output
+puts "spines: [lsort [dict keys $spine_x]]"
 select top cell
 puts "osc_core: [box width] x [box height] um"
 quit -noprompt

@@ -1,0 +1,85 @@
+# Oscillator core layout
+
+The oscillator core `osc_core` is the one drawn block of the PLL. It is drawn by the Magic script `layout/osc_core.tcl`, which places the kit's generators (cap_cmim, rppd, sg13_lv_nmos and sg13_lv_pmos) and the kit's npn13G2 cell from `sg13g2_pr.gds`, and draws every wire itself. `make layout` runs the script in batch from the project root and then `layout/add_extblock.py`, which adds the EXTBlock marker that Magic leaves out of its rppd cells. The result is `build/layout/osc_core.gds`, which is never committed. `layout/render.py` renders it to `doc/osc_core_layout.png`.
+
+The script reads the device sizes and nets from `analog/osc_core.sp`, so the drawing and the schematic cannot drift apart. The side of the fixed tank capacitor `xcf` is kept in the variable `xcf_side` at the top of the script, and the script stops if it differs from the schematic, since the capacitor is trimmed after extraction.
+
+![osc_core layout](osc_core_layout.png)
+
+## Floorplan
+
+The tank lies at the top of the cell, with the coil outside it. `tank_p` and `tank_n` leave the top edge on TopMetal2 lines, 6 um wide and 182 um long, that run down the cell 43 um apart (centre to centre), mirror-symmetric about the cell's axis, to the collectors of the pair. The rows below the top edge are, in order:
+
+| Rows | Contents |
+|---|---|
+| fixed capacitor | `xcf` on the axis, its top plate strapped to the `tank_p` line on TopMetal1 and its bottom plate to the `tank_n` line on Metal5 |
+| bank, 4 rows | each bit's capacitors under the two lines, its switch on the axis with a substrate tap on each side, and its two plate resistors folded beside the capacitors |
+| varactors, 4 rows | each group's coupling capacitors under the lines, its varactors outside them in an isolated p-well, and its feed resistors folded beyond the wells |
+| coupling | `xc1` and `xc2` under the lines and the base resistors `xr1` and `xr2` between them |
+| pair | `xq1` as eight npn13G2 cells left of the axis and `xq2` as eight cells right of it, on one emitter bar, inside a substrate guard ring |
+| tail DAC, 19 rows | 361 units of 7.2u/0.36u in common-centroid order, directly below the emitter bar |
+| support, 8 rows | tail reference and tap string, DAC switches, code re-drivers, band drivers and plate clamps, plate dividers, clamp and supply resistors, and the bias and supply capacitors |
+
+The DAC holds the 341 units of `xmt0` to `xmt4` and the 20 units of the gate-line diode `xmg` on a 19 by 19 grid. Each device's units are placed in pairs that are point-symmetric about the grid's centre, and the centre unit belongs to `xmt0`, so every device has its centroid at the centre of the array. The pairs are dealt out along the rows in proportion to each device's share, which spreads every bit over the array. Each DAC row has substrate taps at both ends and between columns 4 and 5 and 13 and 14.
+
+The emitters of all sixteen npn13G2 cells sit on one Metal3 bar, and each drops on Metal4 straight into the first DAC channel, so the tail return is a few micrometres long. The collectors of each side share a Metal3 bus that rises to its TopMetal2 line through one via stack. The bases of each side share a Metal2 bus.
+
+Each varactor group shares an n-buried-layer well whose n-well ring carries a 1 um wide n+ tap on `vcc`. Inside it, each varactor's p+ guard ring, drawn 0.9 um from the device by the generator, is the p-well tap on `vctrl`. Magic extracts such a device as `sg13_lv_nmos` with its body on the isolated p-well's net, which matches the schematic's varactors (source, drain and body on `vctrl`) without any change. The well's junction to the isolation appears in the extraction as capacitance from `vctrl` to `vcc`.
+
+## Wiring
+
+Devices stand in rows, and every terminal is taken on its own vertical wire to a horizontal track of its net in the channel above or below its row. The tracks of a net in different channels are joined by a vertical wire of that net at the left of the rows. The tank lines, the pair's buses and the capacitors' via stacks are drawn apart from this scheme.
+
+| Layer | Use |
+|---|---|
+| TopMetal2 | tank lines, 6 um wide |
+| TopMetal1 | MIM top plates and their straps |
+| Metal5 | MIM bottom plates |
+| Metal4 | vertical wires joining the channels, capacitor terminals and emitter drops |
+| Metal3 | channel tracks (1.0 um for `vss` and `tail`, 0.6 um for `vcc`, `vctrl` and `tail_bias`, 0.3 um elsewhere), collector buses and the emitter bar |
+| Metal2 | terminal wires and the base buses |
+| Metal1 | device terminals, resistor links and the taps |
+
+## Ports
+
+Every port of the subcircuit is labelled in the top cell with its schematic name.
+
+| Port | Layer | Place |
+|---|---|---|
+| `tank_p`, `tank_n` | TopMetal2 | top edge, on the left and right line |
+| `vctrl`, `band0` to `band3`, `code0` to `code4`, `ibias`, `vbase`, `vvar`, `vcc`, `vdd`, `vss` | Metal4 | top end of the net's vertical wire at the left of the rows |
+
+## Schematic changes for the layout
+
+| Change | Reason |
+|---|---|
+| the seven `cw_*` wire loads removed | ideal elements fail LVS, and the extraction now gives the wiring |
+| `xcvf` (36.5 um square) split into `xcvfa` and `xcvfb`, 25.81 um square each | a cap_cmim side stops at 30 um. The area is within 0.01 %, and the longer edge adds about 0.6 % of capacitance to this supply filter |
+
+Every other device is drawn as it stands. LVS merges the parallel DAC units and the multi-cell devices by width, and the series rppd segments by length. The long resistors are split into segments of at most 50 um, and the bank and varactor feed resistors into two folded segments.
+
+## Results
+
+Every figure below comes from the extracted layout. The runs were `make layout`, `signoff extract signoff/core.toml osc_core` and `signoff run signoff/core.toml` (log in `build/signoff/core`).
+
+| Item | Result |
+|---|---|
+| size | 271.66 x 729.87 um, `osc_core.area_um2` = 1.9828e+05 |
+| DRC, kit's KLayout deck | 0 errors (density and antenna rules not run) |
+| LVS, Magic and netgen | match |
+| fault `core_via` | LVS fails in the planted copy, and passes on the clean one |
+
+The capacitance that the extraction adds, summed over all of each net's capacitors:
+
+| Net | Total | Largest parts |
+|---|---|---|
+| `tank_p` | 45.7 fF | 27.6 fF to `vss`, 6.9 fF to `tail` |
+| `tank_n` | 47.0 fF | 28.9 fF to `vss`, 6.9 fF to `tail` |
+| `base_p` | 16.8 fF | 8.7 fF to `vss`, 4.6 fF to `tail`, 2.0 fF to `base_n` |
+| `base_n` | 16.9 fF | 8.8 fF to `vss`, 4.6 fF to `tail` |
+| `tail` | 1199 fF | 964 fF to `vss`, 74 fF to `tail_bias` |
+| `vctrl` | 149 fF | 84 fF to `vcc` (the isolation junctions), 32 fF to `vss` |
+
+The wire loads that the schematic carried were 10 fF on each tank line, 3 fF on each base and 10 fF on the tail, so the extracted tank holds about 35 fF more on each side. The trim of `xcf` takes this up. The switch of bank bit 3 carries 30.6 fF between its two plates in the extraction, against 2.7 fF for bit 0.
+
+Resistance is not extracted (parasitics "c"). Electromigration, antennas and density are not checked.
