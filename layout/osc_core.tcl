@@ -351,39 +351,43 @@ proc item_cap {x y name} {
     return [expr {$x + $w + 1.2 + 1.0 + $item_gap}]
 }
 
-# differential pair: eight npn13G2 cells a side, collectors on Metal3 to the tank lines,
-# bases on Metal2, emitters on one Metal3 tail bar
+# differential pair: eight npn13G2 cells a side in two rows of four, collectors on Metal3 to the tank
+# lines, bases on Metal2, emitters on a Metal3 bar in each row and Metal4 drops through both rows
 proc item_pair {x y} {
     global tank_x npn_pitch
-    set count 8
+    set columns 4
+    set upper [expr {$y + 3.75}]
+    set lower [expr {$y - 3.75}]
+    set far [expr {4.0 + $npn_pitch * ($columns - 1)}]
     foreach side {-1 1} q {xq1 xq2} {
         lassign [device $q nets] c b e
         set centers {}
-        for {set i 0} {$i < $count} {incr i} { lappend centers [expr {$side * (4.0 + $npn_pitch * $i)}] }
-        foreach cx $centers {
-            place npn13G2 $cx $y
-            rect m2 [expr {$cx-0.8}] [expr {$y+1.02}] [expr {$cx+0.8}] [expr {$y+1.25}]
-            cut via1 [expr {$cx-0.7}] [expr {$y+1.03}] [expr {$cx+0.7}] [expr {$y+1.23}]
-            cut via2 [expr {$cx-0.7}] [expr {$y+1.03}] [expr {$cx+0.7}] [expr {$y+1.23}]
-            cut via1 [expr {$cx-0.7}] [expr {$y-1.24}] [expr {$cx+0.7}] [expr {$y-1.04}]
-            square m3 $cx $y 0.7
-            cut_square via2 $cx $y 0.5
-            cut_square via3 $cx $y 0.2
-            pin down $e $cx [expr {$y + 0.15}] m4
+        for {set i 0} {$i < $columns} {incr i} { lappend centers [expr {$side * (4.0 + $npn_pitch * $i)}] }
+        foreach yr [list $upper $lower] {
+            foreach cx $centers {
+                place npn13G2 $cx $yr
+                rect m2 [expr {$cx-0.8}] [expr {$yr+1.02}] [expr {$cx+0.8}] [expr {$yr+1.25}]
+                cut via1 [expr {$cx-0.7}] [expr {$yr+1.03}] [expr {$cx+0.7}] [expr {$yr+1.23}]
+                cut via2 [expr {$cx-0.7}] [expr {$yr+1.03}] [expr {$cx+0.7}] [expr {$yr+1.23}]
+                cut via1 [expr {$cx-0.7}] [expr {$yr-1.24}] [expr {$cx+0.7}] [expr {$yr-1.04}]
+                square m3 $cx $yr 0.7
+                cut_square via2 $cx $yr 0.5
+                cut_square via3 $cx $yr 0.2
+            }
+            hwire m3 [expr {$yr+1.13}] [lindex $centers 0] [lindex $centers end] 0.3
+            rect m2 [expr {$side*0.5}] [expr {$yr-1.30}] [expr {$side*($far+0.8)}] [expr {$yr-1.04}]
+            stack [expr {$side*$tank_x}] [expr {$yr+1.13}] m3 m7
         }
-        set far [lindex $centers end]
-        hwire m3 [expr {$y+1.13}] [lindex $centers 0] $far 0.3
-        rect m2 [expr {$side*0.5}] [expr {$y-1.30}] [expr {$far+$side*0.8}] [expr {$y-1.04}]
-        pin up $b [expr {$side*0.5}] [expr {$y-1.14}] m2bus
-        stack [expr {$side*$tank_x}] [expr {$y+1.13}] m3 m7
+        foreach cx $centers { pin down $e $cx [expr {$upper + 0.15}] m4 }
+        rect m2 [expr {$side*0.38}] [expr {$lower-1.30}] [expr {$side*0.62}] [expr {$upper-1.04}]
+        pin up $b [expr {$side*0.5}] [expr {$upper-1.14}] m2bus
     }
-    set far [expr {4.0 + $npn_pitch * ($count - 1)}]
-    hwire m3 $y -$far $far 0.6
+    foreach yr [list $upper $lower] { hwire m3 $yr -$far $far 0.6 }
 
     # guard ring
     set gx [expr {$far + 5.0}]
-    set gt [expr {$y+5.0}]
-    set gb [expr {$y-4.6}]
+    set gt [expr {$upper+5.0}]
+    set gb [expr {$lower-4.6}]
     foreach {a b c d} [list -$gx $gb -$gx $gt  $gx $gb $gx $gt  -$gx $gb $gx $gb  -$gx $gt $gx $gt] {
         rect ptap [expr {$a-0.5}] [expr {$b-0.5}] [expr {$c+0.5}] [expr {$d+0.5}]
         rect m1 [expr {$a-0.5}] [expr {$b-0.5}] [expr {$c+0.5}] [expr {$d+0.5}]
@@ -391,6 +395,7 @@ proc item_pair {x y} {
     }
     pin down vss [expr {-$gx+1.0}] $gb
     extent [expr {$gt+0.6}] [expr {$gb-0.6}]
+    return $lower
 }
 
 # fixed capacitor between the lines: top plate to tank_p on TopMetal1, bottom plate to tank_n on Metal5
@@ -712,7 +717,7 @@ foreach net [dict keys $spine_x] {
 set pair_y [lindex $row_y [lsearch $rows pair]]
 foreach side {-1 1} {
     set cx [expr {$side * $tank_x}]
-    rect m7 [expr {$cx - $tank_width/2.0}] [expr {$pair_y + 1.13 - 1.3}] [expr {$cx + $tank_width/2.0}] 0
+    rect m7 [expr {$cx - $tank_width/2.0}] [expr {$pair_y - 3.75 + 1.13 - 1.3}] [expr {$cx + $tank_width/2.0}] 0
 }
 
 paint_cuts
