@@ -16,6 +16,7 @@ set npn_pitch 7.2
 set tap_reach 15.0
 set track_space 0.5
 set spine_space 0.6
+set bottom_space 1.5
 set wide_nets {vss 1.0 tail 1.0 vcc 0.6 vctrl 0.6 tail_bias 0.6}
 
 # the kit's npn13G2 keeps its own layers
@@ -459,45 +460,44 @@ proc item_dac_row {y row} {
     item_tap $x $y
 }
 
-# rows, top to bottom
+# rows: the core stack holds the tank, the pair and the dac from the top edge down, and the support
+# stack stands right of the dac
 set rows {}
-lappend rows {fixed}
-foreach k {0 1 2 3} {
-    lappend rows [list bank $k]
-}
-foreach k {0 1 2 3} {
-    lappend rows [list varactor $k]
-}
-lappend rows {coupling}
-lappend rows {pair}
-for {set r 0} {$r < $dac_side} {incr r} { lappend rows [list dac $r] }
-lappend rows {support tap xmdc xmd xmm xmc xmsn xmsc xmsk xmskc xmp1 xmp2 xmsd xmsp}
-set row {support tap}
+lappend rows {core fixed}
+foreach k {0 1 2 3} { lappend rows [list core bank $k] }
+foreach k {0 1 2 3} { lappend rows [list core varactor $k] }
+lappend rows {core coupling}
+lappend rows {core pair}
+for {set r 0} {$r < $dac_side} {incr r} { lappend rows [list core dac $r] }
+lappend rows {support support tap xmdc xmd xmm xmc xmsn xmsc xmsk xmskc xmp1 xmp2 xmsd xmsp}
+set row {support support tap}
 foreach k {0 1 2 3 4} { lappend row xms$k xmo$k }
 lappend rows $row
-set row {support tap}
+set row {support support tap}
 foreach k {0 1 2 3 4} { lappend row xmci${k}n xmci${k}p xmcr${k}n xmcr${k}p }
 lappend rows $row
-set row {support tap}
+set row {support support tap}
 foreach k {0 1 2 3} { lappend row xmbi${k}n xmbi${k}p xmbm${k}n xmbm${k}p xmbr${k}n xmbr${k}p xmpl$k }
 lappend rows $row
-set row {support tap}
+set row {support support tap}
 foreach k {0 1 2 3} { lappend row xrpu$k xrpd$k }
 lappend rows $row
-set row {support tap}
+set row {support support tap}
 foreach k {0 1 2 3} { lappend row xrcl$k }
 lappend row xrvf xrs0 xrs1 xrs2 xrs3 xrst
 lappend rows $row
-set row {support tap}
+set row {support support tap}
 foreach k {0 1 2 3} { lappend row xcpl$k xcgd$k xcs$k }
 lappend rows $row
-lappend rows {support tap xc3 xcvfa xcvfb}
+lappend rows {support support tap xc3 xcvfa xcvfb}
 
-set support_left -78.0
+set support_left 48.0
+set support_right $support_left
+set core_left -78.0
 set varactor_groups {{xmv0pa xmv0pb xmv0pc} {xmv1pa xmv1pb} {xmv2pa xmv2pb xmv2pc} {xmv3pa xmv3pb xmv3pc}}
 
 proc draw_row {y content} {
-    global tank_x support_left varactor_groups item_gap tap_reach
+    global tank_x support_left support_right varactor_groups item_gap tap_reach
     set kind [lindex $content 0]
     switch $kind {
         fixed { item_fixed $y }
@@ -555,6 +555,7 @@ proc draw_row {y content} {
                     }
                 }
             }
+            set support_right [expr {max($support_right, $x)}]
         }
     }
 }
@@ -564,28 +565,38 @@ set dac_order [dac_order]
 # first pass: extents and pins of every row, drawn at y = 0
 set row_top {}
 set row_bottom {}
+set row_channel {}
+set stack_rows [dict create core 0 support 0]
 set row_index 0
-foreach content $rows {
+foreach entry $rows {
+    set stack [lindex $entry 0]
+    lappend row_channel [list $stack [dict get $stack_rows $stack]]
+    dict incr stack_rows $stack
     set extent_top 0
     set extent_bottom 0
-    draw_row 0 $content
+    draw_row 0 [lrange $entry 1 end]
     lappend row_top $extent_top
     lappend row_bottom $extent_bottom
     incr row_index
 }
 
-# tracks: channel c lies above row c; its upper group serves the row above, its lower group the row below
+# tracks: channel c of a stack lies above its row c; its upper group serves the row above, its lower
+# group the row below, and a net on both sides has one track between them
 proc net_width {net} {
     global wide_nets
     if {[dict exists $wide_nets $net]} { return [dict get $wide_nets $net] }
     return 0.3
 }
+proc pin_channel {r dir} {
+    global row_channel
+    lassign [lindex $row_channel $r] stack pos
+    return "$stack:[expr {$dir eq "up" ? $pos : $pos + 1}]"
+}
 set channel_nets [dict create]
 foreach p $pins {
     lassign $p r dir net
-    set c [expr {$dir eq "up" ? $r : $r + 1}]
     set group [expr {$dir eq "up" ? "lower" : "upper"}]
-    dict lappend channel_nets "$c $group" $net
+    dict lappend channel_nets "[pin_channel $r $dir] $group" $net
 }
 proc track_key {c group net} {
     global channel_nets
@@ -596,39 +607,48 @@ proc track_key {c group net} {
     }
     return "$c $group $net"
 }
-set row_count [llength $rows]
-set track_y [dict create]
-set row_y {}
-set y -1.0
-for {set c 0} {$c <= $row_count} {incr c} {
-    foreach group {upper both lower} {
-        set nets {}
-        foreach side {upper lower} {
-            if {![dict exists $channel_nets "$c $side"]} { continue }
-            foreach net [lsort -unique [dict get $channel_nets "$c $side"]] {
-                set key [track_key $c $side $net]
-                if {[lindex $key 1] eq $group} { lappend nets $net }
+
+proc stack_place {stack y} {
+    global rows row_top row_bottom row_channel channel_nets track_y row_y track_space
+    set indices {}
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        if {[lindex $rows $r 0] eq $stack} { lappend indices $r }
+    }
+    for {set c 0} {$c <= [llength $indices]} {incr c} {
+        foreach group {upper both lower} {
+            set nets {}
+            foreach side {upper lower} {
+                if {![dict exists $channel_nets "$stack:$c $side"]} { continue }
+                foreach net [lsort -unique [dict get $channel_nets "$stack:$c $side"]] {
+                    if {[lindex [track_key $stack:$c $side $net] 1] eq $group} { lappend nets $net }
+                }
+            }
+            set nets [lsort -unique $nets]
+            foreach net {vss tail} {
+                set i [lsearch $nets $net]
+                if {$i >= 0} { set nets [linsert [lreplace $nets $i $i] 0 $net] }
+            }
+            foreach net $nets {
+                set w [net_width $net]
+                set y [expr {$y - $w / 2.0}]
+                dict set track_y "$stack:$c $group $net" $y
+                set y [expr {$y - $w / 2.0 - $track_space}]
             }
         }
-        set nets [lsort -unique $nets]
-        foreach net {vss tail} {
-            set i [lsearch $nets $net]
-            if {$i >= 0} { set nets [linsert [lreplace $nets $i $i] 0 $net] }
-        }
-        foreach net $nets {
-            set w [net_width $net]
-            set y [expr {$y - $w / 2.0}]
-            dict set track_y "$c $group $net" $y
-            set y [expr {$y - $w / 2.0 - $track_space}]
+        if {$c < [llength $indices]} {
+            set r [lindex $indices $c]
+            set y [expr {$y - 0.8 - [lindex $row_top $r]}]
+            lset row_y $r $y
+            set y [expr {$y + [lindex $row_bottom $r] - 0.8}]
         }
     }
-    if {$c < $row_count} {
-        set y [expr {$y - 0.8 - [lindex $row_top $c]}]
-        lappend row_y $y
-        set y [expr {$y + [lindex $row_bottom $c] - 0.8}]
-    }
+    return $y
 }
-set bottom_edge $y
+set track_y [dict create]
+set row_y [lrepeat [llength $rows] 0]
+set core_end [stack_place core -1.0]
+set pair_row [lsearch -exact $rows {core pair}]
+set support_end [stack_place support [expr {[lindex $row_y $pair_row] + [lindex $row_bottom $pair_row] - 1.0}]]
 
 # second pass: draw
 load osc_core -silent
@@ -636,8 +656,8 @@ box 0 0 0 0
 set drawing 1
 set pins {}
 set row_index 0
-foreach content $rows y $row_y {
-    draw_row $y $content
+foreach entry $rows y $row_y {
+    draw_row $y [lrange $entry 1 end]
     incr row_index
 }
 
@@ -646,9 +666,8 @@ set track_span [dict create]
 set track_vias [dict create]
 foreach p $pins {
     lassign $p r dir net x y layer
-    set c [expr {$dir eq "up" ? $r : $r + 1}]
     set group [expr {$dir eq "up" ? "lower" : "upper"}]
-    set key [track_key $c $group $net]
+    set key [track_key [pin_channel $r $dir] $group $net]
     set ty [dict get $track_y $key]
     if {$layer ne "m4"} {
         if {$layer eq "m2"} { cut_square via1 $x $y 0.2 }
@@ -674,47 +693,80 @@ foreach p $pins {
     dict lappend track_span $key $x
 }
 
-# spines on Metal4 left of the rows join the tracks of a net
-set spine_x [dict create]
+# spines on Metal4 join the tracks of a net, left of the core stack and right of the support
+# stack, and a net in both stacks crosses below them on a Metal3 track of its own
+set ports {vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 ibias vbase vvar vcc vdd vss}
 set net_tracks [dict create]
 dict for {key xs} $track_span {
-    dict lappend net_tracks [lindex $key 2] $key
+    lassign [split [lindex $key 0] :] stack
+    dict lappend net_tracks "$stack [lindex $key 2]" $key
 }
-set x [expr {$support_left - 2.0}]
-foreach net [lsort [dict keys $net_tracks]] {
-    set keys [dict get $net_tracks $net]
-    set ports {tank_p tank_n vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 ibias vbase vvar vcc vdd vss}
-    if {[llength $keys] < 2 && [lsearch $ports $net] < 0} { continue }
+proc tracks_of {stack net} {
+    global net_tracks
+    if {[dict exists $net_tracks "$stack $net"]} { return [dict get $net_tracks "$stack $net"] }
+    return {}
+}
+set nets {}
+dict for {key keys} $net_tracks { lappend nets [lindex $key 1] }
+set nets [lsort -unique $nets]
+set spine_x [dict create]
+set shared {}
+set left [expr {$core_left - 2.0}]
+set right [expr {$support_right + 2.0}]
+foreach net $nets {
+    set core_count [llength [tracks_of core $net]]
+    set support_count [llength [tracks_of support $net]]
+    set port [expr {[lsearch $ports $net] >= 0}]
+    if {$core_count && $support_count} { lappend shared $net }
     set w [net_width $net]
-    set x [expr {$x - $w / 2.0}]
-    dict set spine_x $net $x
-    set x [expr {$x - $w / 2.0 - $spine_space}]
+    if {($core_count && $support_count) || $core_count > 1 || ($port && !$support_count)} {
+        set left [expr {$left - $w / 2.0}]
+        dict set spine_x "core $net" $left
+        set left [expr {$left - $w / 2.0 - $spine_space}]
+    }
+    if {($core_count && $support_count) || $support_count > 1 || ($port && !$core_count)} {
+        set right [expr {$right + $w / 2.0}]
+        dict set spine_x "support $net" $right
+        set right [expr {$right + $w / 2.0 + $spine_space}]
+    }
 }
-set left_edge $x
+set y [expr {min($core_end, $support_end) - 1.0}]
+foreach net $shared {
+    set w [net_width $net]
+    set y [expr {$y - $w / 2.0}]
+    dict set track_y "bottom $net" $y
+    set lo [dict get $spine_x "core $net"]
+    set hi [dict get $spine_x "support $net"]
+    hwire m3 $y $lo $hi $w
+    cut_square via3 $lo $y 0.2
+    cut_square via3 $hi $y 0.2
+    set y [expr {$y - $w / 2.0 - $bottom_space}]
+}
 dict for {key xs} $track_span {
+    lassign [split [lindex $key 0] :] stack
     set net [lindex $key 2]
     set ty [dict get $track_y $key]
-    set w [net_width $net]
     set lo [tcl::mathfunc::min {*}$xs]
     set hi [tcl::mathfunc::max {*}$xs]
-    if {[dict exists $spine_x $net]} {
-        set sx [dict get $spine_x $net]
-        set lo $sx
+    if {[dict exists $spine_x "$stack $net"]} {
+        set sx [dict get $spine_x "$stack $net"]
+        if {$stack eq "core"} { set lo $sx } else { set hi $sx }
         cut_square via3 $sx $ty 0.2
     }
-    hwire m3 $ty $lo $hi $w
+    hwire m3 $ty $lo $hi [net_width $net]
 }
 set spine_top [dict create]
-foreach net [dict keys $spine_x] {
-    set sx [dict get $spine_x $net]
+dict for {key sx} $spine_x {
+    lassign $key stack net
     set ys {}
-    foreach key [dict get $net_tracks $net] { lappend ys [dict get $track_y $key] }
-    dict set spine_top $net [tcl::mathfunc::max {*}$ys]
-    vwire m4 $sx [expr {[dict get $spine_top $net] + 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [net_width $net]
+    foreach track [tracks_of $stack $net] { lappend ys [dict get $track_y $track] }
+    if {[lsearch $shared $net] >= 0} { lappend ys [dict get $track_y "bottom $net"] }
+    dict set spine_top $key [tcl::mathfunc::max {*}$ys]
+    vwire m4 $sx [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [net_width $net]
 }
 
-# tank lines on TopMetal2 from the top edge to the collector stacks
-set pair_y [lindex $row_y [lsearch $rows pair]]
+# tank lines on TopMetal2 from the top edge to the lower collector stacks
+set pair_y [lindex $row_y $pair_row]
 foreach side {-1 1} {
     set cx [expr {$side * $tank_x}]
     rect m7 [expr {$cx - $tank_width/2.0}] [expr {$pair_y - 3.75 + 1.13 - 1.3}] [expr {$cx + $tank_width/2.0}] 0
@@ -730,13 +782,17 @@ proc port_label {name layer x y} {
 }
 port_label tank_p m7 [expr {-$tank_x}] -0.5
 port_label tank_n m7 $tank_x -0.5
-foreach net {vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 ibias vbase vvar vcc vdd vss} {
-    if {![dict exists $spine_x $net]} { error "port $net has no spine" }
-    port_label $net m4 [dict get $spine_x $net] [dict get $spine_top $net]
+foreach net $ports {
+    foreach stack {core support} {
+        if {[dict exists $spine_x "$stack $net"]} {
+            port_label $net m4 [dict get $spine_x "$stack $net"] [dict get $spine_top "$stack $net"]
+            break
+        }
+    }
 }
 
 gds write $output
-puts "spines: [lsort [dict keys $spine_x]]"
+puts "spines: [llength [dict keys $spine_x]], shared nets: $shared"
 select top cell
 puts "osc_core: [box width] x [box height] um"
 quit -noprompt
