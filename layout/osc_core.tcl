@@ -188,6 +188,11 @@ proc mos_at {style x y finger l nf d g s b} {
         set yg [expr {$yc - $finger / 2.0 - 0.22}]
         rect m1 [expr {$gx-0.15}] [expr {$yg+0.08}] [expr {$gx+0.15}] [expr {$yg-0.45}]
         pin down $g $gx [expr {$yg - 0.3}]
+    } elseif {$g eq ""} {
+        # a dummy's gate is tied to its first strip on Metal1
+        set yg [expr {$yc + $finger / 2.0 + 0.22}]
+        set sx [expr {$cx - $outer}]
+        rect m1 [expr {$sx-0.13}] [expr {$yc + $finger / 2.0 - 0.3}] $gx [expr {$yg+0.08}]
     } else {
         set yg [expr {$yc + $finger / 2.0 + 0.22}]
         rect m1 [expr {$gx-0.15}] [expr {$yg-0.08}] [expr {$gx+0.15}] [expr {$yg+0.45}]
@@ -445,16 +450,20 @@ proc dac_order {} {
     return $order
 }
 
-# substrate taps at both ends and between columns 4 and 5 and 13 and 14
+# substrate taps at both ends and between columns 4 and 5 and 13 and 14, and a dummy unit on vss
+# at each end of a row and in the rows above and below the array, so every unit sees a neighbour
 proc item_dac_row {y row} {
     global dac_order dac_side unit_pitch
     set gap [expr {$unit_pitch - 3.26}]
-    set x [expr {-(($dac_side * $unit_pitch) + 3 * (1.0 + $gap) + 1.0) / 2.0}]
+    set x [expr {-((($dac_side + 2) * $unit_pitch) + 3 * (1.0 + $gap) + 1.0) / 2.0}]
     set x [expr {[item_tap $x $y] - 1.6 + $gap}]
-    for {set j 0} {$j < $dac_side} {incr j} {
+    for {set j -1} {$j <= $dac_side} {incr j} {
         if {$j == 5 || $j == 14} { set x [expr {[item_tap $x $y] - 1.6 + $gap}] }
-        set name [lindex $dac_order [expr {$row * $dac_side + $j}]]
-        lassign [device $name nets] d g s b
+        if {$row < 0 || $row >= $dac_side || $j < 0 || $j >= $dac_side} {
+            lassign {vss "" vss vss} d g s b
+        } else {
+            lassign [device [lindex $dac_order [expr {$row * $dac_side + $j}]] nets] d g s b
+        }
         set x [expr {$x + [mos_at n $x $y 1.8 0.36 4 $d $g $s $b] + $gap}]
     }
     item_tap $x $y
@@ -468,7 +477,7 @@ foreach k {0 1 2 3} { lappend rows [list core bank $k] }
 foreach k {0 1 2 3} { lappend rows [list core varactor $k] }
 lappend rows {core coupling}
 lappend rows {core pair}
-for {set r 0} {$r < $dac_side} {incr r} { lappend rows [list core dac $r] }
+for {set r -1} {$r <= $dac_side} {incr r} { lappend rows [list core dac $r] }
 lappend rows {support support tap xmdc xmd xmm xmc xmsn xmsc xmsk xmskc xmp1 xmp2 xmsd xmsp}
 set row {support support tap}
 foreach k {0 1 2 3 4} { lappend row xms$k xmo$k }
