@@ -8,7 +8,7 @@ The script reads the device sizes and nets from `analog/osc_core.sp`, so the dra
 
 ## Floorplan
 
-The tank lies at the top of the cell, with the coil outside it. `tank_p` and `tank_n` leave the top edge on TopMetal2 lines, 6 um wide and 182 um long, that run down the cell 43 um apart (centre to centre), mirror-symmetric about the cell's axis, to the collectors of the pair. The rows below the top edge are, in order:
+The tank lies at the top of the cell, with the coil outside it. `tank_p` and `tank_n` leave the top edge on TopMetal2 lines, 6 um wide and 190 um long, that run down the cell 43 um apart (centre to centre), mirror-symmetric about the cell's axis, to the collectors of the pair. The core stack holds these rows, from the top edge down:
 
 | Rows | Contents |
 |---|---|
@@ -16,19 +16,20 @@ The tank lies at the top of the cell, with the coil outside it. `tank_p` and `ta
 | bank, 4 rows | each bit's capacitors under the two lines, its switch on the axis with a substrate tap on each side, and its two plate resistors folded beside the capacitors |
 | varactors, 4 rows | each group's coupling capacitors under the lines, its varactors outside them in an isolated p-well, and its feed resistors folded beyond the wells |
 | coupling | `xc1` and `xc2` under the lines and the base resistors `xr1` and `xr2` between them |
-| pair | `xq1` as eight npn13G2 cells left of the axis and `xq2` as eight cells right of it, on one emitter bar, inside a substrate guard ring |
-| tail DAC, 19 rows | 361 units of 7.2u/0.36u in common-centroid order, directly below the emitter bar |
-| support, 8 rows | tail reference and tap string, DAC switches, code re-drivers, band drivers and plate clamps, plate dividers, clamp and supply resistors, and the bias and supply capacitors |
+| pair | `xq1` as eight npn13G2 cells left of the axis and `xq2` as eight cells right of it, in two rows of four, inside a substrate guard ring |
+| tail DAC, 21 rows | 361 units of 7.2u/0.36u in common-centroid order directly below the pair, inside a ring of dummy units |
 
-The DAC holds the 341 units of `xmt0` to `xmt4` and the 20 units of the gate-line diode `xmg` on a 19 by 19 grid. Each device's units are placed in pairs that are point-symmetric about the grid's centre, and the centre unit belongs to `xmt0`, so every device has its centroid at the centre of the array. The pairs are dealt out along the rows in proportion to each device's share, which spreads every bit over the array. Each DAC row has substrate taps at both ends and between columns 4 and 5 and 13 and 14.
+The support circuits stand in a second stack of rows right of the DAC, away from the tank: the tail reference and the tap string, the DAC switches, the code re-drivers, the band drivers and plate clamps, the plate dividers, the clamp and supply resistors, and the bias and supply capacitors.
 
-The emitters of all sixteen npn13G2 cells sit on one Metal3 bar, and each drops on Metal4 straight into the first DAC channel, so the tail return is a few micrometres long. The collectors of each side share a Metal3 bus that rises to its TopMetal2 line through one via stack. The bases of each side share a Metal2 bus.
+The DAC holds the 341 units of `xmt0` to `xmt4` and the 20 units of the gate-line diode `xmg` on a 19 by 19 grid. Each device's units are placed in pairs that are point-symmetric about the grid's centre, and the centre unit belongs to `xmt0`, so every device has its centroid at the centre of the array. The pairs are dealt out along the rows in proportion to each device's share, which spreads every bit over the array. A dummy unit with its gate, source and drain on `vss` stands at each end of every DAC row and in a row above and below the array, so every unit has the same neighbours. Each DAC row has substrate taps at both ends and between columns 4 and 5 and 13 and 14.
+
+The emitters of each row of npn13G2 cells sit on a Metal3 bar, and each column drops on Metal4 through both rows straight into the first DAC channel, so the tail return is a few micrometres long. The collectors of each row and side share a Metal3 bus that rises to its TopMetal2 line through a via stack, and the bases of each side share a Metal2 bus.
 
 Each varactor group shares an n-buried-layer well whose n-well ring carries a 1 um wide n+ tap on `vcc`. Inside it, each varactor's p+ guard ring, drawn 0.9 um from the device by the generator, is the p-well tap on `vctrl`. Magic extracts such a device as `sg13_lv_nmos` with its body on the isolated p-well's net, which matches the schematic's varactors (source, drain and body on `vctrl`) without any change. The well's junction to the isolation appears in the extraction as capacitance from `vctrl` to `vcc`.
 
 ## Wiring
 
-Devices stand in rows, and every terminal is taken on its own vertical wire to a horizontal track of its net in the channel above or below its row. The tracks of a net in different channels are joined by a vertical wire of that net at the left of the rows. The tank lines, the pair's buses and the capacitors' via stacks are drawn apart from this scheme.
+Devices stand in rows, and every terminal is taken on its own vertical wire to a horizontal track of its net in the channel above or below its row. A net with terminals on both sides of a channel has one track between the two groups. The tracks of a net in different channels of the core stack are joined by a vertical wire of that net left of the stack, and those of the support stack by one right of it. A net in both stacks crosses below them on a track of its own, 1.5 um from its neighbours. The tank lines, the pair's buses and the capacitors' via stacks are drawn apart from this scheme.
 
 | Layer | Use |
 |---|---|
@@ -47,7 +48,8 @@ Every port of the subcircuit is labelled in the top cell with its schematic name
 | Port | Layer | Place |
 |---|---|---|
 | `tank_p`, `tank_n` | TopMetal2 | top edge, on the left and right line |
-| `vctrl`, `band0` to `band3`, `code0` to `code4`, `ibias`, `vbase`, `vvar`, `vcc`, `vdd`, `vss` | Metal4 | top end of the net's vertical wire at the left of the rows |
+| `vctrl`, `vbase`, `vcc`, `vss` | Metal4 | top end of the net's vertical wire left of the core stack |
+| `band0` to `band3`, `code0` to `code4`, `ibias`, `vvar`, `vdd` | Metal4 | top end of the net's vertical wire right of the support stack |
 
 ## Schematic changes for the layout
 
@@ -56,7 +58,7 @@ Every port of the subcircuit is labelled in the top cell with its schematic name
 | the seven `cw_*` wire loads removed | ideal elements fail LVS, and the extraction now gives the wiring |
 | `xcvf` (36.5 um square) split into `xcvfa` and `xcvfb`, 25.81 um square each | a cap_cmim side stops at 30 um. The area is within 0.01 %, and the longer edge adds about 0.6 % of capacitance to this supply filter |
 
-Every other device is drawn as it stands. LVS merges the parallel DAC units and the multi-cell devices by width, and the series rppd segments by length. The long resistors are split into segments of at most 50 um, and the bank and varactor feed resistors into two folded segments.
+Every other device is drawn as it stands. LVS merges the parallel DAC units and the multi-cell devices by width and the series rppd segments by length, and drops the dummy units, whose terminals are all on `vss`. The long resistors are split into segments of at most 50 um, and the bank and varactor feed resistors into two folded segments.
 
 ## Results
 
@@ -64,7 +66,7 @@ Every figure below comes from the extracted layout. The runs were `make layout`,
 
 | Item | Result |
 |---|---|
-| size | 271.66 x 729.87 um, `osc_core.area_um2` = 1.9828e+05 |
+| size | 421.86 x 542.59 um, `osc_core.area_um2` = 2.289e+05 |
 | DRC, kit's KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS, Magic and netgen | match |
 | fault `core_via` | LVS fails in the planted copy, and passes on the clean one |
@@ -73,13 +75,13 @@ The capacitance that the extraction adds, summed over all of each net's capacito
 
 | Net | Total | Largest parts |
 |---|---|---|
-| `tank_p` | 45.7 fF | 27.6 fF to `vss`, 6.9 fF to `tail` |
-| `tank_n` | 47.0 fF | 28.9 fF to `vss`, 6.9 fF to `tail` |
-| `base_p` | 16.8 fF | 8.7 fF to `vss`, 4.6 fF to `tail`, 2.0 fF to `base_n` |
-| `base_n` | 16.9 fF | 8.8 fF to `vss`, 4.6 fF to `tail` |
-| `tail` | 1199 fF | 964 fF to `vss`, 74 fF to `tail_bias` |
-| `vctrl` | 149 fF | 84 fF to `vcc` (the isolation junctions), 32 fF to `vss` |
+| `tank_p` | 46.4 fF | 27.9 fF to `vss`, 7.1 fF to `tail` |
+| `tank_n` | 47.6 fF | 29.2 fF to `vss`, 7.1 fF to `tail` |
+| `base_p` | 17.1 fF | 8.4 fF to `vss`, 4.6 fF to `tail`, 2.4 fF to `base_n` |
+| `base_n` | 17.2 fF | 8.5 fF to `vss`, 4.6 fF to `tail` |
+| `tail` | 1138 fF | 905 fF to `vss`, 66 fF to `tail_bias` |
+| `vctrl` | 137 fF | 74 fF to `vcc` (the isolation junctions), 30 fF to `vss` |
 
-The wire loads that the schematic carried were 10 fF on each tank line, 3 fF on each base and 10 fF on the tail, so the extracted tank holds about 35 fF more on each side. The trim of `xcf` takes this up. The switch of bank bit 3 carries 30.6 fF between its two plates in the extraction, against 2.7 fF for bit 0.
+The wire loads that the schematic carried were 10 fF on each tank line, 3 fF on each base and 10 fF on the tail, so the extracted tank holds about 37 fF more on each side. The trim of `xcf` takes this up. The switch of bank bit 3 carries 30.6 fF between its two plates in the extraction, against 2.7 fF for bit 0, from its interleaved strips and their wires. Neighbouring control lines couple through their long parallel tracks, for example 111 fF between `band_n0` and `band_n1` and 267 fF between the DAC gate lines `gate3` and `gate4`.
 
 Resistance is not extracted (parasitics "c"). Electromigration, antennas and density are not checked.
