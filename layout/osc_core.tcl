@@ -212,23 +212,17 @@ proc mos_at {style x y finger l nf d g s b} {
     return [expr {2 * $half}]
 }
 
-proc item_mos {x y name {units 1}} {
+proc item_mos {x y name} {
     global item_gap
     lassign [device $name nets] d g s b
-    set model [device $name model]
     lassign [mos_fingers $name] nf finger
-    set l [param $name l]
-    if {$model eq "sg13_lv_pmos"} {
+    if {[device $name model] eq "sg13_lv_pmos"} {
         set style p
     } else {
         if {$b ne "vss"} { error "$name: an nmos body off the substrate" }
         set style n
     }
-    set nf [expr {$nf / $units}]
-    for {set u 0} {$u < $units} {incr u} {
-        set x [expr {$x + [mos_at $style $x $y $finger $l $nf $d $g $s $b] + $item_gap}]
-    }
-    return $x
+    return [expr {$x + [mos_at $style $x $y $finger [param $name l] $nf $d $g $s $b] + $item_gap}]
 }
 
 # varactors of one group share an isolated p-well on vctrl inside an n-well ring on vcc
