@@ -18,6 +18,7 @@ set track_space 0.5
 set spine_space 0.6
 set bottom_space 1.5
 set wide_nets {vss 1.0 tail 1.0 vcc 0.6 vctrl 0.6 tail_bias 0.6}
+set wide_spines {vss 3.0 tail 3.0 vcc 1.0}
 
 # the kit's npn13G2 keeps its own layers
 gds readonly true
@@ -370,15 +371,15 @@ proc item_pair {x y} {
                 cut via1 [expr {$cx-0.7}] [expr {$yr+1.03}] [expr {$cx+0.7}] [expr {$yr+1.23}]
                 cut via2 [expr {$cx-0.7}] [expr {$yr+1.03}] [expr {$cx+0.7}] [expr {$yr+1.23}]
                 cut via1 [expr {$cx-0.7}] [expr {$yr-1.24}] [expr {$cx+0.7}] [expr {$yr-1.04}]
-                square m3 $cx $yr 0.7
-                cut_square via2 $cx $yr 0.5
-                cut_square via3 $cx $yr 0.2
+                rect m3 [expr {$cx-0.7}] [expr {$yr-0.6}] [expr {$cx+0.7}] [expr {$yr+0.6}]
+                cut via2 [expr {$cx-0.6}] [expr {$yr-0.5}] [expr {$cx+0.6}] [expr {$yr+0.5}]
+                cut_square via3 $cx $yr 0.8
             }
             hwire m3 [expr {$yr+1.13}] [lindex $centers 0] [lindex $centers end] 0.3
             rect m2 [expr {$side*0.5}] [expr {$yr-1.30}] [expr {$side*($far+0.8)}] [expr {$yr-1.04}]
             stack [expr {$side*$tank_x}] [expr {$yr+1.13}] m3 m7
         }
-        foreach cx $centers { pin down $e $cx [expr {$upper + 0.15}] m4 }
+        foreach cx $centers { pin down $e $cx [expr {$upper + 0.5}] m4wide }
         rect m2 [expr {$side*0.38}] [expr {$lower-1.30}] [expr {$side*0.62}] [expr {$upper-1.04}]
         pin up $b [expr {$side*0.5}] [expr {$upper-1.14}] m2bus
     }
@@ -590,6 +591,17 @@ proc net_width {net} {
     if {[dict exists $wide_nets $net]} { return [dict get $wide_nets $net] }
     return 0.3
 }
+proc spine_width {net} {
+    global wide_spines
+    if {[dict exists $wide_spines $net]} { return [dict get $wide_spines $net] }
+    return [net_width $net]
+}
+
+# one via where a track meets a spine or a wide drop, with as many cuts as the narrower one holds
+proc join_via {x y w} {
+    set size [expr {max(0.2, $w - 0.2)}]
+    cut_square via3 $x $y $size
+}
 proc pin_channel {r dir} {
     global row_channel
     lassign [lindex $row_channel $r] stack pos
@@ -672,7 +684,7 @@ foreach p $pins {
     set group [expr {$dir eq "up" ? "lower" : "upper"}]
     set key [track_key [pin_channel $r $dir] $group $net]
     set ty [dict get $track_y $key]
-    if {$layer ne "m4"} {
+    if {$layer in {m2 m2bus}} {
         if {$layer eq "m2"} { cut_square via1 $x $y 0.2 }
         vwire m2 $x [expr {$y + ($ty > $y ? -0.05 : 0.05)}] [expr {$ty + ($ty > $y ? 0.05 : -0.05)}] 0.24
 
@@ -689,9 +701,14 @@ foreach p $pins {
         } else {
             hwire m2 $ty $x $near 0.24
         }
-    } else {
+    } elseif {$layer eq "m4wide"} {
+        vwire m4 $x $y $ty 1.0
+        join_via $x $ty [expr {min(1.0, [net_width $net])}]
+    } elseif {$layer eq "m4"} {
         vwire m4 $x $y $ty 0.3
         cut_square via3 $x $ty 0.2
+    } else {
+        error "pin on $layer"
     }
     dict lappend track_span $key $x
 }
@@ -721,7 +738,7 @@ foreach net $nets {
     set support_count [llength [tracks_of support $net]]
     set port [expr {[lsearch $ports $net] >= 0}]
     if {$core_count && $support_count} { lappend shared $net }
-    set w [net_width $net]
+    set w [spine_width $net]
     if {($core_count && $support_count) || $core_count > 1 || ($port && !$support_count)} {
         set left [expr {$left - $w / 2.0}]
         dict set spine_x "core $net" $left
@@ -741,8 +758,8 @@ foreach net $shared {
     set lo [dict get $spine_x "core $net"]
     set hi [dict get $spine_x "support $net"]
     hwire m3 $y $lo $hi $w
-    cut_square via3 $lo $y 0.2
-    cut_square via3 $hi $y 0.2
+    join_via $lo $y $w
+    join_via $hi $y $w
     set y [expr {$y - $w / 2.0 - $bottom_space}]
 }
 dict for {key xs} $track_span {
@@ -754,7 +771,7 @@ dict for {key xs} $track_span {
     if {[dict exists $spine_x "$stack $net"]} {
         set sx [dict get $spine_x "$stack $net"]
         if {$stack eq "core"} { set lo $sx } else { set hi $sx }
-        cut_square via3 $sx $ty 0.2
+        join_via $sx $ty [net_width $net]
     }
     hwire m3 $ty $lo $hi [net_width $net]
 }
@@ -765,7 +782,8 @@ dict for {key sx} $spine_x {
     foreach track [tracks_of $stack $net] { lappend ys [dict get $track_y $track] }
     if {[lsearch $shared $net] >= 0} { lappend ys [dict get $track_y "bottom $net"] }
     dict set spine_top $key [tcl::mathfunc::max {*}$ys]
-    vwire m4 $sx [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [net_width $net]
+    set w [spine_width $net]
+    vwire m4 $sx [expr {[tcl::mathfunc::max {*}$ys] + $w / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - $w / 2.0}] $w
 }
 
 # tank lines on TopMetal2 from the top edge to the lower collector stacks
