@@ -522,7 +522,7 @@ proc draw_row {y content} {
             cap_at -$tank_x $y xck${k}p 1
             cap_at $tank_x $y xck${k}n 1
             set left [lindex $varactor_groups $k]
-            set right [string map {p n} $left]
+            set right [lreverse [string map {p n} $left]]
             set inner [expr {$tank_x + 9.0}]
             set width 4.4
             foreach name $left {

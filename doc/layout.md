@@ -23,7 +23,7 @@ The support circuits stand in a second stack of rows right of the DAC, away from
 
 The DAC holds the 341 units of `xmt0` to `xmt4` and the 20 units of the gate-line diode `xmg` on a 19 by 19 grid. Each device's units are placed in pairs that are point-symmetric about the grid's centre, and the centre unit belongs to `xmt0`, so every device has its centroid at the centre of the array. The pairs are dealt out along the rows in proportion to each device's share, which spreads every bit over the array. A dummy unit with its gate, source and drain on `vss` stands at each end of every DAC row and in a row above and below the array, so every unit has the same neighbours. Each DAC row has substrate taps at both ends and between columns 4 and 5 and 13 and 14.
 
-The emitters of each row of npn13G2 cells sit on a Metal3 bar, and each column drops on Metal4 through both rows straight into the first DAC channel, so the tail return is a few micrometres long. The collectors of each row and side share a Metal3 bus that rises to its TopMetal2 line through a via stack, and the bases of each side share a Metal2 bus.
+The emitters of each row of npn13G2 cells sit on a Metal3 bar, and each column drops on a 1.0 um Metal4 wire through both rows straight into the first DAC channel, so the tail return is a few micrometres long. The `tail` and `vss` spines are 3.0 um wide for the DAC's current. The collectors of each row and side share a Metal3 bus that rises to its TopMetal2 line through a via stack, and the bases of each side share a Metal2 bus.
 
 Each varactor group shares an n-buried-layer well whose n-well ring carries a 1 um wide n+ tap on `vcc`. Inside it, each varactor's p+ guard ring, drawn 0.9 um from the device by the generator, is the p-well tap on `vctrl`. Magic extracts such a device as `sg13_lv_nmos` with its body on the isolated p-well's net, which matches the schematic's varactors (source, drain and body on `vctrl`) without any change. The well's junction to the isolation appears in the extraction as capacitance from `vctrl` to `vcc`.
 
@@ -66,7 +66,7 @@ Every figure below comes from the extracted layout. The runs were `make layout`,
 
 | Item | Result |
 |---|---|
-| size | 421.86 x 542.59 um, `osc_core.area_um2` = 2.289e+05 |
+| size | 428.66 x 544.89 um, `osc_core.area_um2` = 2.3357e+05 |
 | DRC, kit's KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS, Magic and netgen | match |
 | fault `core_via` | LVS fails in the planted copy, and passes on the clean one |
@@ -75,13 +75,13 @@ The capacitance that the extraction adds, summed over all of each net's capacito
 
 | Net | Total | Largest parts |
 |---|---|---|
-| `tank_p` | 46.4 fF | 27.9 fF to `vss`, 7.1 fF to `tail` |
-| `tank_n` | 47.6 fF | 29.2 fF to `vss`, 7.1 fF to `tail` |
-| `base_p` | 17.1 fF | 8.4 fF to `vss`, 4.6 fF to `tail`, 2.4 fF to `base_n` |
-| `base_n` | 17.2 fF | 8.5 fF to `vss`, 4.6 fF to `tail` |
-| `tail` | 1138 fF | 905 fF to `vss`, 66 fF to `tail_bias` |
-| `vctrl` | 137 fF | 74 fF to `vcc` (the isolation junctions), 30 fF to `vss` |
+| `tank_p` | 47.3 fF | 27.8 fF to `vss`, 8.0 fF to `tail` |
+| `tank_n` | 48.5 fF | 29.1 fF to `vss`, 8.0 fF to `tail` |
+| `base_p` | 17.3 fF | 8.4 fF to `vss`, 4.8 fF to `tail`, 2.4 fF to `base_n` |
+| `base_n` | 17.4 fF | 8.5 fF to `vss`, 4.8 fF to `tail` |
+| `tail` | 1157 fF | 917 fF to `vss`, 70 fF to `tail_bias` |
+| `vctrl` | 138 fF | 75 fF to `vcc` (the isolation junctions), 30 fF to `vss` |
 
-The wire loads that the schematic carried were 10 fF on each tank line, 3 fF on each base and 10 fF on the tail, so the extracted tank holds about 37 fF more on each side. The trim of `xcf` takes this up. The switch of bank bit 3 carries 30.6 fF between its two plates in the extraction, against 2.7 fF for bit 0, from its interleaved strips and their wires. Neighbouring control lines couple through their long parallel tracks, for example 111 fF between `band_n0` and `band_n1` and 267 fF between the DAC gate lines `gate3` and `gate4`.
+The wire loads that the schematic carried were 10 fF on each tank line, 3 fF on each base and 10 fF on the tail, so the extracted tank holds about 38 fF more on each side. The trim of `xcf` takes this up. The switch of bank bit 3 carries 30.6 fF between its two plates in the extraction, against 2.7 fF for bit 0, from its interleaved strips and their wires. Neighbouring control lines couple through their long parallel tracks, for example 111 fF between `band_n0` and `band_n1` and 267 fF between the DAC gate lines `gate3` and `gate4`.
 
 Resistance is not extracted (parasitics "c"). Electromigration, antennas and density are not checked.
