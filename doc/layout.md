@@ -25,7 +25,7 @@ The DAC holds the 341 units of `xmt0` to `xmt4` and the 20 units of the gate-lin
 
 The emitters of each row of npn13G2 cells sit on a Metal3 bar, and each column drops on a 1.0 um Metal4 wire through both rows straight into the first DAC channel, so the tail return is a few micrometres long. The `tail` and `vss` spines are 3.0 um wide for the DAC's current. The collectors of each row and side share a Metal3 bus that rises to its TopMetal2 line through a via stack, and the bases of each side share a Metal2 bus.
 
-Each varactor group shares an n-buried-layer well whose n-well ring carries a 1 um wide n+ tap on `vcc`. Inside it, each varactor's p+ guard ring, drawn 0.9 um from the device by the generator, is the p-well tap on `vctrl`. Magic extracts such a device as `sg13_lv_nmos` with its body on the isolated p-well's net, which matches the schematic's varactors (source, drain and body on `vctrl`) without any change. The well's junction to the isolation appears in the extraction as capacitance from `vctrl` to `vcc`.
+Each varactor group shares an n-buried-layer well whose n-well ring carries a 1 um wide n+ tap on `vcc`. Inside it, each varactor's p+ guard ring, drawn 0.9 um from the device by the generator, is the p-well tap on `vctrl`. Magic extracts such a device as `sg13_lv_nmos` with its body on the isolated p-well's net, which matches the schematic's varactors (source, drain and body on `vctrl`) without any change. The kit's Magic extraction gives no capacitance for wells, so the junction of these p-wells to their isolation, which loads `vctrl`, is not in the extracted netlist. The eight wells cover about 1,600 um² in all.
 
 ## Wiring
 
@@ -62,7 +62,7 @@ Every other device is drawn as it stands. LVS merges the parallel DAC units and 
 
 ## Results
 
-Every figure below comes from the extracted layout. The runs were `make layout`, `signoff extract signoff/core.toml osc_core` and `signoff run signoff/core.toml` (log in `build/signoff/core`).
+Every figure below comes from the drawn layout and its extraction. The runs were `make layout`, `signoff extract signoff/core.toml osc_core` and `signoff run signoff/core.toml` (log in `build/signoff/core`).
 
 | Item | Result |
 |---|---|
@@ -80,7 +80,7 @@ The capacitance that the extraction adds, summed over all of each net's capacito
 | `base_p` | 17.3 fF | 8.4 fF to `vss`, 4.8 fF to `tail`, 2.4 fF to `base_n` |
 | `base_n` | 17.4 fF | 8.5 fF to `vss`, 4.8 fF to `tail` |
 | `tail` | 1157 fF | 917 fF to `vss`, 70 fF to `tail_bias` |
-| `vctrl` | 138 fF | 75 fF to `vcc` (the isolation junctions), 30 fF to `vss` |
+| `vctrl` | 138 fF | 75 fF to `vcc`, 30 fF to `vss` (wiring only) |
 
 The wire loads that the schematic carried were 10 fF on each tank line, 3 fF on each base and 10 fF on the tail, so the extracted tank holds about 38 fF more on each side. The trim of `xcf` takes this up. The switch of bank bit 3 carries 30.6 fF between its two plates in the extraction, against 2.7 fF for bit 0, from its interleaved strips and their wires. Neighbouring control lines couple through their long parallel tracks, for example 111 fF between `band_n0` and `band_n1` and 267 fF between the DAC gate lines `gate3` and `gate4`.
 
