@@ -639,7 +639,7 @@ proc stack_place {stack y} {
                 }
             }
             set nets [lsort -unique $nets]
-            foreach net {vss tail} {
+            foreach net {vss tail vctrl} {
                 set i [lsearch $nets $net]
                 if {$i >= 0} { set nets [linsert [lreplace $nets $i $i] 0 $net] }
             }
@@ -728,7 +728,13 @@ proc tracks_of {stack net} {
 }
 set nets {}
 dict for {key keys} $net_tracks { lappend nets [lindex $key 1] }
+# vss runs between vctrl and vcc, so supply noise does not couple into the control line
 set nets [lsort -unique $nets]
+foreach net {vss vctrl} {
+    set i [lsearch $nets $net]
+    if {$i >= 0} { set nets [lreplace $nets $i $i] }
+}
+set nets [linsert $nets [expr {[lsearch $nets vcc] + 1}] vss vctrl]
 set spine_x [dict create]
 set shared {}
 set left [expr {$core_left - 2.0}]

@@ -29,7 +29,7 @@ Each varactor group shares an n-buried-layer well whose n-well ring carries a 1 
 
 ## Wiring
 
-Devices stand in rows, and every terminal is taken on its own vertical wire to a horizontal track of its net in the channel above or below its row. A net with terminals on both sides of a channel has one track between the two groups. The tracks of a net in different channels of the core stack are joined by a vertical wire of that net left of the stack, and those of the support stack by one right of it. A net in both stacks crosses below them on a track of its own, 1.5 um from its neighbours. The tank lines, the pair's buses and the capacitors' via stacks are drawn apart from this scheme.
+Devices stand in rows, and every terminal is taken on its own vertical wire to a horizontal track of its net in the channel above or below its row. A net with terminals on both sides of a channel has one track between the two groups. The tracks of a net in different channels of the core stack are joined by a vertical wire of that net left of the stack, and those of the support stack by one right of it. A net in both stacks crosses below them on a track of its own, 1.5 um from its neighbours. `vctrl` takes the first track of its group, and its spine has the `vss` spine between it and the `vcc` spine, which keeps the supply's coupling into the control line to 28 fF. The tank lines, the pair's buses and the capacitors' via stacks are drawn apart from this scheme.
 
 | Layer | Use |
 |---|---|
@@ -80,7 +80,7 @@ The capacitance that the extraction adds, summed over all of each net's capacito
 | `base_p` | 17.3 fF | 8.4 fF to `vss`, 4.8 fF to `tail`, 2.4 fF to `base_n` |
 | `base_n` | 17.4 fF | 8.5 fF to `vss`, 4.8 fF to `tail` |
 | `tail` | 1157 fF | 917 fF to `vss`, 70 fF to `tail_bias` |
-| `vctrl` | 138 fF | 75 fF to `vcc`, 30 fF to `vss` (wiring only) |
+| `vctrl` | 155 fF | 34 fF to `vss`, 28 fF to `vcc`, 13 fF to each of `var_tap0` and `var_tap3` (wiring only) |
 
 The wire loads that the schematic carried were 10 fF on each tank line, 3 fF on each base and 10 fF on the tail, so the extracted tank holds about 38 fF more on each side. The trim of `xcf` takes this up. The switch of bank bit 3 carries 30.6 fF between its two plates in the extraction, against 2.7 fF for bit 0, from its interleaved strips and their wires. Neighbouring control lines couple through their long parallel tracks, for example 111 fF between `band_n0` and `band_n1` and 267 fF between the DAC gate lines `gate3` and `gate4`.
 
