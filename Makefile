@@ -56,7 +56,7 @@ plots: $(VENV)/ready
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# the drawn core, from its script and the kit's cells; the second step adds the rppd marker that Magic leaves out
+# the drawn core from its script, then the rppd marker that Magic leaves out
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/osc_core.gds
