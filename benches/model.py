@@ -12,7 +12,7 @@ import measure
 from loop import (DETECTOR, FIRST_CODE, FREF, PERIOD, PRESET_VCTRL, TARGET, Loop, LoopError, check_start,
                   comparator_states, cpu_figures, print_figures)
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
-from vco import SAFE_CODE
+from startup import SAFE_CODE
 
 ROOT = Path(__file__).resolve().parents[1]
 VA_SOURCE = ROOT / "model" / "vco_model.va"

@@ -10,10 +10,8 @@ import numpy as np
 
 from measure import MeasureError, average, crossings, frequency
 from spice import VVAR_GUESS, corner_value, detector_guesses, nodeset, simulate, write_vectors
+from startup import BANDS, CODES, SAFE_CODE, admittances, band_survey, settings, temperature_line, weakest_band
 
-SAFE_CODE = 10
-BANDS = 16
-CODES = 32
 LSB_A = 0.22e-3
 VCTRL = (0.35, 0.4, 0.6, 0.8, 0.85)
 LOCK_SPAN = (0.4, 0.8)
@@ -28,12 +26,6 @@ LOCK_VCTRL = (0.4, 0.6, 0.8)
 
 # one count of the 2048-cycle band windows: fref / 64
 COUNT_HZ = 250e6 / 64
-
-# the varactors are most lossy in inversion, at the low end of vctrl
-GAIN_VCTRL = 0.35
-AC_POINTS = 226
-AC_START_HZ = 6e9
-AC_STOP_HZ = 10.5e9
 
 STEP = 2.3e-12
 TABLE_STOP = 2.2e-9
@@ -328,32 +320,6 @@ def least_margin(vds, vdsat):
     return float(np.min(vds - vdsat))
 
 
-def loop_gain(freq, y_on, y_off):
-    """gm times differential Rp at the resonance of the biased tank, and that frequency.
-
-    y_on is the differential admittance between the tank nodes with the pair biased, y_off with the tail
-    off. Their real parts differ by gm/2 of the pair seen through the coupling capacitors, and 1/Re(y_off)
-    is Rp with every load attached."""
-    freq = np.asarray(freq, dtype=float)
-    y_on = np.asarray(y_on, dtype=complex)
-    y_off = np.asarray(y_off, dtype=complex)
-    if freq.size < 2 or freq.shape != y_on.shape or freq.shape != y_off.shape:
-        raise MeasureError("admittance sweeps are missing or differ in length")
-    if not (np.all(np.isfinite(y_on)) and np.all(np.isfinite(y_off))):
-        raise MeasureError("an admittance is not finite")
-    susceptance = y_on.imag
-    rise = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
-    if rise.size != 1:
-        raise MeasureError(f"{rise.size} resonances in the sweep, expected one")
-    i = rise[0]
-    f0 = freq[i] - susceptance[i] * (freq[i + 1] - freq[i]) / (susceptance[i + 1] - susceptance[i])
-    g_on = np.interp(f0, freq, y_on.real)
-    g_off = np.interp(f0, freq, y_off.real)
-    if g_off <= 0:
-        raise MeasureError("the tank with the tail off is not lossy")
-    return float(2 * (g_off - g_on) / g_off), float(f0)
-
-
 def lowest_code(swing_of, threshold, guess, low=1, high=CODES - 1):
     """Lowest code in [low, high] whose swing reaches threshold, searched outward from a guess.
 
@@ -470,17 +436,6 @@ cw_d4q_n d4q_n 0 8f
 """
 
 
-def settings(band, code, vctrl, vdd):
-    lines = [f"alter vband{k} dc = {vdd * ((band >> k) & 1)}" for k in range(4)]
-    lines += [f"alter vcode{k} dc = {vdd * ((code >> k) & 1)}" for k in range(5)]
-    lines.append(f"alter vcp dc = {vctrl}")
-    return lines
-
-
-def temperature_line(temp):
-    return [] if temp is None else [f"option temp={temp:g}"]
-
-
 def kick():
     """A 0.35 pC charge put across the tank at the start, which brings the swing near its end value at once
     and lets the runs settle within about 2 ns."""
@@ -525,30 +480,6 @@ def transients(name, runs, circuit, vcc, vdd, temp=None):
         if run.probes:
             run.waves = waves
     return result
-
-
-def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain"):
-    """Differential admittance between the tank nodes of every band at the given codes."""
-    points = [(band, code) for band in range(BANDS) for code in codes]
-    control = temperature_line(temp)
-    for index, (band, code) in enumerate(points):
-        control += settings(band, code, GAIN_VCTRL, vdd)
-        control += [
-            f"ac lin {AC_POINTS} {AC_START_HZ} {AC_STOP_HZ}",
-            "let y = 1/(v(tank_p) - v(tank_n))",
-            "let yr = real(y)",
-            "let yi = imag(y)",
-            write_vectors(f"{name}_{index}.txt", ["yr", "yi"]),
-            "destroy all",
-        ]
-    # unit current between the tank nodes, the loop stays closed
-    inject = "iinject tank_n tank_p dc 0 ac 1\n"
-    result = simulate(name, circuit + inject, "\n".join(control))
-    sweeps = {}
-    for index, point in enumerate(points):
-        waves = result.waves(f"{name}_{index}.txt")
-        sweeps[point] = (waves["frequency"], waves["yr"] + 1j * waves["yi"])
-    return sweeps
 
 
 class Temperature:
@@ -600,11 +531,7 @@ class Bench:
     def survey(self, where):
         """Start-up gain, resonance and Rp of every band at the safe code, from .ac."""
         sweeps = admittances(self.circuit, self.vdd, temp=where.temp, name=self.name("vco_gain"))
-        for band in range(BANDS):
-            freq, y_on = sweeps[band, SAFE_CODE]
-            y_off = sweeps[band, 0][1]
-            where.gain[band], where.resonance[band] = loop_gain(freq, y_on, y_off)
-            where.rp[band] = 1 / float(np.interp(where.resonance[band], freq, y_off.real))
+        where.gain, where.resonance, where.rp = band_survey(sweeps)
 
     def calibrate(self, where, band, guess):
         """Lowest code whose settled swing at the preset vctrl reaches the detector's low trip point."""
@@ -699,7 +626,7 @@ def main():
         high = [table[band][-1] for band in range(BANDS)]
         f_low, f_high, low_band, high_band = range_edges(low, high)
         overlap, pair = overlap_pct(low, high)
-        weakest = min(corner.gain, key=lambda band: corner.gain[band])
+        weakest = weakest_band(corner.gain)
         preset = {band: table[band][VCTRL.index(PRESET)] for band in range(BANDS)}
         band_8g = min(range(BANDS), key=lambda band: abs(preset[band] - TARGET_HZ))
         print(f"f_low_ghz = {f_low / 1e9:.4f}")

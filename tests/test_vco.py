@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import MeasureError  # noqa: E402
 from vco import (  # noqa: E402
     COUNT_HZ, NoOscillation, bands_in_use, curve_at, decision_targets, drift_room, fm_sideband_dbc, kvco,
-    late_frequency, least_margin, lock_vctrl, loop_gain, lowest_code, netlist, overlap_pct, range_edges, spread_pct,
-    tone, worst_stress,
+    late_frequency, least_margin, lock_vctrl, lowest_code, netlist, overlap_pct, range_edges, spread_pct, tone,
+    worst_stress,
 )
 
 STEP = 2.3e-12
@@ -381,58 +381,6 @@ def test_margin_rejects_garbled_input():
         least_margin([0.2, np.nan], [0.1, 0.1])
     with pytest.raises(MeasureError):
         least_margin([], [])
-
-
-# start-up gain
-
-def pair_admittance(freq, gm, coupling, rp, inductance=0.8e-9, capacitance=0.5e-12):
-    """Differential admittance of a tank and a cross-coupled pair, solved node by node.
-
-    Each side holds half the tank to an AC ground (2 rp, inductance / 2, 2 capacitance) and a collector
-    that sinks gm times coupling times the opposite side's voltage."""
-    admittances = []
-    for f in freq:
-        omega = 2 * np.pi * f
-        side = 1 / (rp / 2) + 1j * omega * 2 * capacitance + 1 / (1j * omega * inductance / 2)
-        g = gm * coupling
-        nodes = np.array([[side, g], [g, side]], dtype=complex)
-        vp, vn = np.linalg.solve(nodes, np.array([1.0, -1.0], dtype=complex))
-        admittances.append(1 / (vp - vn))
-    return np.array(admittances)
-
-
-def test_loop_gain_of_a_cross_coupled_pair_worked_by_hand():
-    # 16 mS per device, 0.75 of the swing at the bases and Rp = 300 ohm differential: the pair's
-    # effective gm is 12 mS and gm * Rp = 3.6
-    freq = np.linspace(6e9, 10.5e9, 226)
-    y_on = pair_admittance(freq, 16e-3, 0.75, 300.0)
-    y_off = pair_admittance(freq, 0.0, 0.75, 300.0)
-    gain, f0 = loop_gain(freq, y_on, y_off)
-    assert gain == pytest.approx(3.6, rel=1e-6)
-    assert f0 == pytest.approx(1 / (2 * np.pi * np.sqrt(0.8e-9 * 0.5e-12)), rel=1e-3)
-
-
-def test_loop_gain_of_a_lossy_pair_is_below_one():
-    freq = np.linspace(6e9, 10.5e9, 226)
-    gain, _ = loop_gain(freq, pair_admittance(freq, 2e-3, 0.75, 300.0), pair_admittance(freq, 0.0, 0.75, 300.0))
-    assert gain == pytest.approx(2e-3 * 0.75 * 300.0)
-    assert gain < 1
-
-
-def test_loop_gain_needs_one_resonance_and_a_lossy_tank():
-    freq = np.linspace(6e9, 10.5e9, 226)
-    flat = pair_admittance(freq, 0.0, 0.75, 300.0, capacitance=0.1e-12)
-    with pytest.raises(MeasureError):
-        loop_gain(freq, flat, flat)
-    with pytest.raises(MeasureError):
-        loop_gain(freq, pair_admittance(freq, 0.0, 0.75, -300.0), pair_admittance(freq, 0.0, 0.75, -300.0))
-    y = pair_admittance(freq, 0.0, 0.75, 300.0)
-    with pytest.raises(MeasureError):
-        loop_gain(freq, y[:-1], y)
-    bad = y.copy()
-    bad[5] = np.nan
-    with pytest.raises(MeasureError):
-        loop_gain(freq, bad, y)
 
 
 # calibration search
