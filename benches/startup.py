@@ -26,7 +26,7 @@ def temperature_line(temp):
     return [] if temp is None else [f"option temp={temp:g}"]
 
 
-def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain"):
+def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain", may_fail=()):
     """Differential admittance between the tank nodes of every band at the given codes."""
     points = [(band, code) for band in range(BANDS) for code in codes]
     control = temperature_line(temp)
@@ -42,7 +42,7 @@ def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain"):
         ]
     # unit current between the tank nodes, the loop stays closed
     inject = "iinject tank_n tank_p dc 0 ac 1\n"
-    result = simulate(name, circuit + inject, "\n".join(control))
+    result = simulate(name, circuit + inject, "\n".join(control), may_fail=may_fail)
     sweeps = {}
     for index, point in enumerate(points):
         waves = result.waves(f"{name}_{index}.txt")
