@@ -3,7 +3,7 @@ import sys
 
 from measure import MeasureError
 from spice import VVAR_GUESS, corner_value, nodeset
-from startup import SAFE_CODE, admittances, band_survey, weakest_band
+from startup import CORE_GUESSES, CORE_SINGULAR_STEP, SAFE_CODE, admittances, band_survey, weakest_band
 
 # tank loads a side, as (farad, ohm) to ground, from .ac of each schematic at 8 GHz with the tank driven
 # differentially at its 1.5 V common mode; C at tt, R the least of tt, ss_hot and ff_cold
@@ -23,15 +23,8 @@ VVAR_A = 10e-6  # xmvv, one unit into xroff and xmvv2
 # (singular at vbase, ss_hot), so the operating point starts from one vbe and the resistor's drop
 VBASE_GUESS = ("v(vbase)=1.0", "v(vbd)=0.75")
 
-# the drawn core splits each long rppd into segments, and a gmin step can leave their inner nodes without
-# a path, so the plates start at their 0.6 V, which halves the gmin steps of the extracted core
-PLATE_GUESS = tuple(f"v(xcore.plate{k})=0.6" for k in range(4))
-
-# the first newton solve of an operating point can still pass one singular step, inside the drawn core
-# (an inner rppd node at ff_cold) or in the npn13G2 of vbase (ss_hot), before gmin stepping converges.
-# only those warnings are allowed; an operating point that fails aborts the run, and every sweep must
-# still show one resonance with finite admittances
-SINGULAR_STEP = [r"singular matrix:\s+check node (xcore\.|q\.xqvb\.)"]
+# the npn13G2 of vbase can pass one singular step too (ss_hot)
+SINGULAR_STEP = [CORE_SINGULAR_STEP, r"singular matrix:\s+check node q\.xqvb\."]
 
 
 def netlist(vcc, vdd):
@@ -64,7 +57,7 @@ ivvar vcc vvar dc {VVAR_A:g}
 xroff vvar vvd 0 rppd w=1u l=120u
 xmvv2 vvd vvd 0 0 sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
-{nodeset(VVAR_GUESS, *VBASE_GUESS, *PLATE_GUESS)}
+{nodeset(VVAR_GUESS, *VBASE_GUESS, *CORE_GUESSES)}
 
 * tank
 xcoil tank_p tank_n vcc coil_pi

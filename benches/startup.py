@@ -13,6 +13,15 @@ AC_POINTS = 226
 AC_START_HZ = 6e9
 AC_STOP_HZ = 10.5e9
 
+# starting values for the operating point of the core instance xcore. Gmin stepping stalled for over ten
+# minutes on the extracted core with the tail off at ss_hot, and these let it converge in seconds.
+CORE_GUESSES = tuple(f"v(xcore.plate{k})=0.6" for k in range(4)) + ("v(xcore.tail)=0.3",)
+
+# the drawn core splits each long rppd into segments, and the first newton solve of an operating point
+# can pass one singular step at an inner node before gmin stepping converges. only that warning is
+# allowed, since an operating point that fails aborts the run.
+CORE_SINGULAR_STEP = r"singular matrix:\s+check node xcore\."
+
 
 def settings(band, code, vctrl, vdd):
     """Alter lines for the bit sources vband0..3 and vcode0..4 and the vctrl level source vcp."""
