@@ -3,7 +3,7 @@ import sys
 
 from measure import MeasureError
 from spice import VVAR_GUESS, corner_value, nodeset
-from startup import CORE_GUESSES, CORE_SINGULAR_STEP, SAFE_CODE, admittances, band_survey, weakest_band
+from startup import CORE_GUESSES, CORE_OPTIONS, CORE_SINGULAR_STEP, SAFE_CODE, admittances, band_survey, weakest_band
 
 # tank loads a side, as (farad, ohm) to ground, from .ac of each schematic at 8 GHz with the tank driven
 # differentially at its 1.5 V common mode; C at tt, R the least of tt, ss_hot and ff_cold
@@ -58,6 +58,7 @@ xroff vvar vvd 0 rppd w=1u l=120u
 xmvv2 vvd vvd 0 0 sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
 {nodeset(VVAR_GUESS, *VBASE_GUESS, *CORE_GUESSES)}
+{CORE_OPTIONS}
 
 * tank
 xcoil tank_p tank_n vcc coil_pi

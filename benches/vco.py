@@ -10,8 +10,8 @@ import numpy as np
 
 from measure import MeasureError, average, crossings, frequency
 from spice import VVAR_GUESS, corner_value, detector_guesses, nodeset, simulate, write_vectors
-from startup import (BANDS, CODES, CORE_GUESSES, CORE_SINGULAR_STEP, SAFE_CODE, admittances, band_survey, settings,
-                     temperature_line, weakest_band)
+from startup import (BANDS, CODES, CORE_GUESSES, CORE_OPTIONS, CORE_SINGULAR_STEP, SAFE_CODE, admittances,
+                     band_survey, settings, temperature_line, weakest_band)
 
 LSB_A = 0.22e-3
 VCTRL = (0.35, 0.4, 0.6, 0.8, 0.85)
@@ -399,6 +399,7 @@ xvpre 0 vpre 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * starting values for the operating point (see spice.py)
 {nodeset(VVAR_GUESS, *detector_guesses("xpeak", vcc), *CORE_GUESSES)}
+{CORE_OPTIONS}
 
 * tank
 vcore vcc core_vcc 0
