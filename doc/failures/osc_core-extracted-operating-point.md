@@ -5,7 +5,7 @@ band 4 with the tail off, in dynamic gmin stepping. The `core` bench stopped on 
 at inner nodes of the core (`tt`, `ff_cold`) and at the npn13G2 of its own `vbase` branch (`ss_hot`).
 
 Magic draws each long rppd as series segments, and the extracted netlist holds every tail DAC finger as
-a device of its own (1648 lv NMOS against 60 in the schematic). The inner nodes of the segments reach the
+a device of its own (1648 lv NMOS against 76 in the schematic). The inner nodes of the segments reach the
 rest only through the resistors, whose conductance falls at the large voltages of a gmin step. Whether
 gmin stepping converged depended on where it started: a guess of 0.3 V on the tail cured the stall at
 `ss_hot` but caused one at `tt` after the core was redrawn.
