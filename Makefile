@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
 BENCHES := vco pump divider buffer peak comparator tspc pfd pump_static filter bias
 
-.PHONY: test loop benches swap plots model noise logic layout datasheet sweep signoff
+.PHONY: test loop benches swap plots model noise logic draw layout datasheet sweep signoff
 
 # python environment of requirements.txt, made once per clone
 $(VENV)/ready: requirements.txt
@@ -57,12 +57,18 @@ plots: $(VENV)/ready
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # the drawn core from its script, then the rppd marker that Magic leaves out
-layout:
+draw:
 	mkdir -p build/layout
 	rm -f build/layout/osc_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "^osc_core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$$PYTHON_EXE layout/add_extblock.py build/layout/osc_core.gds
+
+# the loop benches still simulate the core's schematic, so the target ends in failure
+layout: draw $(VENV)/ready
+	@if signoff run signoff/core.toml; then summary="drawn core passed"; else summary="drawn core FAILED"; fi; \
+	echo "layout: $$summary, extracted core NOT IN THE LOOP (signoff/pll.toml simulates the schematic)"; \
+	exit 1
 
 noise datasheet sweep:
 	@echo "$@: not built yet"

@@ -8,7 +8,7 @@ xc2 tank_p base_n cap_cmim w=10u l=10u ; matches xc1
 xr1 vbase base_p vss rppd w=0.5u l=8u ; 4.2 kOhm, far above the base reactance
 xr2 vbase base_n vss rppd w=0.5u l=8u ; matches xr1
 xc3 vbase vss cap_cmim w=30u l=30u ; 1.35 pF against the source resistance of vbase
-xcf tank_p tank_n cap_cmim w=11.97u l=11.97u ; 217 fF, trimmed on the extracted core so its band plan stays centred near 8.02 GHz at tt
+xcf tank_p tank_n cap_cmim w=13.26u l=13.26u ; 266 fF, centres the band plan on 7.35 to 8.65 GHz at tt
 
 * tail reference
 * a diode-connected cascode sits on top of the input diode, so every cascoded leg below holds its

@@ -24,7 +24,7 @@ VVAR_A = 10e-6  # xmvv, one unit into xroff and xmvv2
 VBASE_GUESS = ("v(vbase)=1.0", "v(vbd)=0.75")
 
 # the npn13G2 of vbase can pass one singular step too (ss_hot)
-SINGULAR_STEP = [CORE_SINGULAR_STEP, r"singular matrix:\s+check node q\.xqvb\."]
+SINGULAR_STEP = [CORE_SINGULAR_STEP, r"singular matrix:\s+check nodes? q\.xqvb\."]
 
 
 def netlist(vcc, vdd):

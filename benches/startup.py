@@ -22,7 +22,7 @@ CORE_OPTIONS = ".options rshunt=1e12"
 # the drawn core splits each long rppd into segments, and the first newton solve of an operating point
 # can pass one singular step at an inner node before gmin stepping converges. only that warning is
 # allowed, since an operating point that fails aborts the run.
-CORE_SINGULAR_STEP = r"singular matrix:\s+check node xcore\."
+CORE_SINGULAR_STEP = r"singular matrix:\s+check nodes? xcore\."
 
 
 def settings(band, code, vctrl, vdd):

@@ -10,8 +10,7 @@ import numpy as np
 
 from measure import MeasureError, average, crossings, frequency
 from spice import VVAR_GUESS, corner_value, detector_guesses, nodeset, simulate, write_vectors
-from startup import (BANDS, CODES, CORE_GUESSES, CORE_OPTIONS, CORE_SINGULAR_STEP, SAFE_CODE, admittances,
-                     band_survey, settings, temperature_line, weakest_band)
+from startup import BANDS, CODES, SAFE_CODE, admittances, band_survey, settings, temperature_line, weakest_band
 
 LSB_A = 0.22e-3
 VCTRL = (0.35, 0.4, 0.6, 0.8, 0.85)
@@ -398,8 +397,7 @@ xbias en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_
 xvpre 0 vpre 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * starting values for the operating point (see spice.py)
-{nodeset(VVAR_GUESS, *detector_guesses("xpeak", vcc), *CORE_GUESSES)}
-{CORE_OPTIONS}
+{nodeset(VVAR_GUESS, *detector_guesses("xpeak", vcc))}
 
 * tank
 vcore vcc core_vcc 0
@@ -465,7 +463,7 @@ def transients(name, runs, circuit, vcc, vdd, temp=None):
             write_vectors(f"{name}_{index}.txt", vectors),
             "destroy all",
         ]
-    result = simulate(name, circuit + kick(), "\n".join(control), may_fail=[CORE_SINGULAR_STEP])
+    result = simulate(name, circuit + kick(), "\n".join(control))
     for index, run in enumerate(runs):
         waves = result.waves(f"{name}_{index}.txt")
         time, end = waves["time"], waves["time"][-1]
@@ -532,8 +530,7 @@ class Bench:
 
     def survey(self, where):
         """Start-up gain, resonance and Rp of every band at the safe code, from .ac."""
-        sweeps = admittances(self.circuit, self.vdd, temp=where.temp, name=self.name("vco_gain"),
-                             may_fail=[CORE_SINGULAR_STEP])
+        sweeps = admittances(self.circuit, self.vdd, temp=where.temp, name=self.name("vco_gain"))
         where.gain, where.resonance, where.rp = band_survey(sweeps)
 
     def calibrate(self, where, band, guess):
@@ -668,8 +665,7 @@ def main():
                         "let vd = v(tank_p) - v(tank_n)"]
             control += [f"let vdsat{k} = {node}" for k, node in enumerate(vdsat)]
             control += [write_vectors(f"{name}.txt", ["vd", "v(xcore.tail)"] + [f"vdsat{k}" for k in range(len(vdsat))])]
-            result = simulate(name, bench.circuit + kick(), "\n".join(control), may_fail=[CORE_SINGULAR_STEP])
-            waves = result.waves(f"{name}.txt")
+            waves = simulate(name, bench.circuit + kick(), "\n".join(control)).waves(f"{name}.txt")
             late_frequency(waves["time"], waves["vd"])
             last = waves["time"] >= waves["time"][-1] - TAIL
             margin = min(least_margin(waves["v(xcore.tail)"][last], waves[f"vdsat{k}"][last])
@@ -682,8 +678,7 @@ def main():
                 control = [f"tran {STEP} {RIPPLE_STOP} 0 {STEP}", "let vd = v(tank_p) - v(tank_n)",
                            write_vectors(f"{name}.txt", ["vd"])]
                 circuit = netlist(bench.vcc, vdd, ripple=(band_8g, corner.code, amplitude))
-                result = simulate(name, circuit + kick(), "\n".join(control), may_fail=[CORE_SINGULAR_STEP])
-                waves = result.waves(f"{name}.txt")
+                waves = simulate(name, circuit + kick(), "\n".join(control)).waves(f"{name}.txt")
                 edges += [waves["time"], waves["vd"]]
             sideband = fm_sideband_dbc(*edges, RIPPLE_HZ, RIPPLE_STOP - RIPPLE_FIT, RIPPLE_STOP)
             return safe, swing_band, margin, margin_band, sideband

@@ -1,7 +1,7 @@
-# osc_core layout for IHP SG13G2, built by make layout from the project root
+# osc_core layout for IHP SG13G2, built by make draw from the project root
 
 # side of the fixed tank capacitor xcf, trimmed after extraction
-set xcf_side 11.97
+set xcf_side 13.26
 
 set schematic analog/osc_core.sp
 set output build/layout/osc_core.gds

@@ -29,10 +29,12 @@ Every figure below was printed by the named bench in the CI run of `.ci/run` on 
 7bae998 with an empty HOME, which took 100 minutes on eight cores. Its specification rows ended OPEN, 52 of
 56 met and the other 4 pending, but the run ended in SIGNOFF FAIL because the `filter_resistor` fault's
 `model` run at ff_cold reached its 30-minute limit in the cold start. The cold start has since moved to
-gear integration, which runs that deck in about a minute, and CI has not been run again. No block is
-drawn yet, so transistor figures come from the schematic. Model figures come from the behavioural loop
-fitted at each corner to transistor runs of the schematic, and logic figures from the RTL in Icarus.
-Where a row is judged at three corners, the worst corner is given.
+gear integration, and the CI run of commit 82bddd6 passed in 83 minutes. The oscillator core has since
+been drawn (see "Drawn core" below), which removed its `cw_*` wire loads from the schematic, and the rows
+below have not been rerun since. `signoff/pll.toml` still simulates the core's schematic, so transistor
+figures come from the schematic. Model figures come from the behavioural loop fitted at each corner to
+transistor runs of the schematic, and logic figures from the RTL in Icarus. Where a row is judged at three
+corners, the worst corner is given.
 
 | Row | Specification | Result | Source | Bench, corner |
 |---|---|---|---|---|
@@ -127,6 +129,31 @@ Known limits of the present design:
   the three `compare` runs each take about half an hour of one core, and the planted faults rerun `vco`
   and `model` at every corner after them.
 
+## Drawn core
+
+`osc_core` is drawn by the Magic script `layout/osc_core.tcl` and judged alone by `signoff/core.toml`,
+with the coil's pi model and modelled buffer, detector and divider loads outside the cell
+(`benches/core.py`). `doc/layout.md` describes the floorplan. The figures below come from the drawn layout
+and its capacitance extraction, in a run of `signoff run signoff/core.toml` on the commit that added them.
+
+| Row | Limit | Result | Source | Bench, corner |
+|---|---|---|---|---|
+| DRC, the kit's KLayout deck | 0 errors | 0 | drawn layout | `drc` |
+| LVS, Magic and netgen | match | match | drawn layout | `lvs` |
+| Start-up gain at the safe code, least over the bands | at least 3 | 3.707 (5.745 at tt, 8.726 at ff_cold) | extracted layout | `core`, ss_hot |
+| Area | reported | 428.66 by 544.89 um | drawn layout | `lvs` |
+
+The planted fault `core_via` leaves out the via between the fixed capacitor's bottom plate and the
+`tank_n` line, and LVS fails on it. The extracted core holds 1648 lv MOS, one for each finger of the tail
+DAC, against 76 devices in the schematic. A transient of the `vco` bench runs about 15 times slower on it,
+and the bench reached its 30-minute limit at tt and ss_hot, so the range rows are not yet judged on the
+extracted core and the fixed capacitor stays at the schematic's 266 fF. Band 0 at the safe code
+resonates at 7.24 GHz on the extracted core at tt (`core` bench). The extraction adds about 48 fF to each
+tank line against the 10 fF wire load that the schematic carried, and the bank's steps fall to about 75 %
+of the schematic's.
+
+![osc_core layout](doc/osc_core_layout.png)
+
 ## Blocks
 
 | Cell | Function | Supply at tt | Bench |
@@ -172,5 +199,7 @@ benches, `make model CORNER=x` the behavioural loop model and its phase step aga
 `make logic` the control logic's testbench and reset test, `make swap STAGE=n` the loop with the first n
 blocks on transistors and the rest behavioural, `make plots` redraws the figures above from the last
 sign-off run, and `make signoff` runs the whole sign-off. `make logic` exits non-zero while the logic's
-OpenROAD flow is not built. The targets `noise`, `layout`, `datasheet` and `sweep` are not built yet; each
-says so and exits non-zero.
+OpenROAD flow is not built. `make draw` builds the core's GDS in `build/layout`, and `make layout` draws it
+and runs `signoff/core.toml`, then exits non-zero because the loop benches still simulate the core's
+schematic. The targets `noise`, `datasheet` and `sweep` are not built yet; each says so and exits
+non-zero.

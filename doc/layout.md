@@ -1,6 +1,6 @@
 # Oscillator core layout
 
-The oscillator core `osc_core` is the one drawn block of the PLL. It is drawn by the Magic script `layout/osc_core.tcl`, which places the kit's generators (cap_cmim, rppd, sg13_lv_nmos and sg13_lv_pmos) and the kit's npn13G2 cell from `sg13g2_pr.gds`, and draws every wire itself. `make layout` runs the script in batch from the project root and then `layout/add_extblock.py`, which adds the EXTBlock marker that Magic leaves out of its rppd cells. The result is `build/layout/osc_core.gds`, which is never committed. `layout/render.py` renders it to `doc/osc_core_layout.png`.
+The oscillator core `osc_core` is the one drawn block of the PLL. It is drawn by the Magic script `layout/osc_core.tcl`, which places the kit's generators (cap_cmim, rppd, sg13_lv_nmos and sg13_lv_pmos) and the kit's npn13G2 cell from `sg13g2_pr.gds`, and draws every wire itself. `make draw` runs the script in batch from the project root and then `layout/add_extblock.py`, which adds the EXTBlock marker that Magic leaves out of its rppd cells, and `make layout` goes on to judge the drawn core alone with `signoff run signoff/core.toml`. The result is `build/layout/osc_core.gds`, which is never committed. `layout/render.py` renders it to `doc/osc_core_layout.png`.
 
 The script reads the device sizes and nets from `analog/osc_core.sp`, so the drawing and the schematic cannot drift apart. The side of the fixed tank capacitor `xcf` is kept in the variable `xcf_side` at the top of the script, and the script stops if it differs from the schematic, since the capacitor is trimmed after extraction.
 
@@ -62,7 +62,7 @@ Every other device is drawn as it stands. LVS merges the parallel DAC units and 
 
 ## Results
 
-Every figure below comes from the drawn layout and its extraction. The runs were `make layout`, `signoff extract signoff/core.toml osc_core` and `signoff run signoff/core.toml` (log in `build/signoff/core`).
+Every figure below comes from the drawn layout and its extraction. The runs were `make draw`, `signoff extract signoff/core.toml osc_core` and `signoff run signoff/core.toml` (log in `build/signoff/core`).
 
 | Item | Result |
 |---|---|

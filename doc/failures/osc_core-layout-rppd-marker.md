@@ -12,5 +12,5 @@ a resistor.
 
 ## Fix
 
-`layout/add_extblock.py` runs after Magic in `make layout` and adds EXTBlock over the pSD of every rppd
+`layout/add_extblock.py` runs after Magic in `make draw` and adds EXTBlock over the pSD of every rppd
 cell. It fails when the GDS holds no rppd cell or a cell without pSD.
