@@ -6,6 +6,7 @@ first operating point converged, but the second, with the pump steered down, fai
 stepping and then in the transient operating point, with singular steps inside a varactor feed resistor
 of the core.
 
-The deck now starts the four bank plates at 0.6 V and the tail at 0.3 V by `.nodeset`. Run by hand on
-the decks of that run, the operating point then converged at ss_hot, and at tt and ff_cold it gave the
-same up and down currents as before to 1e-9.
+Run by hand on the decks of that run and of a later one with another pump code, a `.nodeset` of the
+bank plates and the tail cured the first deck only, and `.options rshunt=1e12` cured both but stalled the
+operating point at tt and ff_cold. The deck is therefore run as before, and only when its operating point
+fails is it run again with the 1 TOhm shunt on every node (1 pA a volt).
