@@ -30,8 +30,12 @@ Every figure below was printed by the named bench in the CI run of `.ci/run` on 
 56 met and the other 4 pending, but the run ended in SIGNOFF FAIL because the `filter_resistor` fault's
 `model` run at ff_cold reached its 30-minute limit in the cold start. The cold start has since moved to
 gear integration, and the CI run of commit 82bddd6 passed in 83 minutes. The oscillator core has since
-been drawn (see "Drawn core" below), which removed its `cw_*` wire loads from the schematic, and the rows
-below have not been rerun since. `signoff/pll.toml` still simulates the core's schematic, so transistor
+been drawn (see "Drawn core" below), which removed its `cw_*` wire loads from the schematic. In the CI run
+of commit 1a1c440 that followed, the whole transistor `lock` run at tt no longer settled within its
+window (0.525 ps between the last two 10-cycle means, against 0.5 ps), so its four rows are listed as
+unmet in `signoff/pending`, and the `model` bench stopped at ss_hot in its static pump deck. That deck is
+now run a second time with a 1 TOhm shunt on every node when its operating point fails, and a `model` run
+at ss_hot then gave 5.56 MHz and 64.7 deg. The other rows below have not been updated from that run. `signoff/pll.toml` still simulates the core's schematic, so transistor
 figures come from the schematic. Model figures come from the behavioural loop fitted at each corner to
 transistor runs of the schematic, and logic figures from the RTL in Icarus. Where a row is judged at three
 corners, the worst corner is given.
