@@ -3,7 +3,18 @@ import sys
 
 from measure import MeasureError
 from spice import VVAR_GUESS, corner_value, nodeset
-from startup import CORE_GUESSES, CORE_OPTIONS, CORE_SINGULAR_STEP, SAFE_CODE, admittances, band_survey, weakest_band
+from startup import SAFE_CODE, admittances, band_survey, weakest_band
+
+# operating point of the core instance xcore. Gmin stepping stalled for over ten minutes at some bands and
+# codes of the extracted core, from one start or another, so every node gets a 1 TOhm shunt to ground
+# (1 pA a volt against a tank of about 3 mS) and the plates start at their 0.6 V.
+CORE_GUESSES = tuple(f"v(xcore.plate{k})=0.6" for k in range(4))
+CORE_OPTIONS = ".options rshunt=1e12"
+
+# the drawn core splits each long rppd into segments, and the first newton solve of an operating point
+# can pass one singular step at an inner node before gmin stepping converges. only that warning is
+# allowed, since an operating point that fails aborts the run.
+CORE_SINGULAR_STEP = r"singular matrix:\s+check nodes? xcore\."
 
 # tank loads a side, as (farad, ohm) to ground, from .ac of each schematic at 8 GHz with the tank driven
 # differentially at its 1.5 V common mode; C at tt, R the least of tt, ss_hot and ff_cold

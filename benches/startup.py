@@ -13,18 +13,6 @@ AC_POINTS = 226
 AC_START_HZ = 6e9
 AC_STOP_HZ = 10.5e9
 
-# operating point of the core instance xcore. Gmin stepping stalled for over ten minutes at some bands and
-# codes of the extracted core, from one start or another, so every node gets a 1 TOhm shunt to ground
-# (1 pA a volt against a tank of about 3 mS) and the plates start at their 0.6 V.
-CORE_GUESSES = tuple(f"v(xcore.plate{k})=0.6" for k in range(4))
-CORE_OPTIONS = ".options rshunt=1e12"
-
-# the drawn core splits each long rppd into segments, and the first newton solve of an operating point
-# can pass one singular step at an inner node before gmin stepping converges. only that warning is
-# allowed, since an operating point that fails aborts the run.
-CORE_SINGULAR_STEP = r"singular matrix:\s+check nodes? xcore\."
-
-
 def settings(band, code, vctrl, vdd):
     """Alter lines for the bit sources vband0..3 and vcode0..4 and the vctrl level source vcp."""
     lines = [f"alter vband{k} dc = {vdd * ((band >> k) & 1)}" for k in range(4)]
