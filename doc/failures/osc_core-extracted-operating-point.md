@@ -11,7 +11,7 @@ gmin stepping converged depended on where it started: a guess of 0.3 V on the ta
 `ss_hot` but caused one at `tt` after the core was redrawn.
 
 The `core` bench now shunts each node to ground by 1 TOhm (`rshunt`, 1 pA a volt against a tank
-conductance of about 3 mS) and starts the bank plates at their 0.6 V and the tail at 0.3 V. A singular
+conductance of about 3 mS) and starts the bank plates at their 0.6 V. A singular
 step inside the core, or in the bench's own `vbase` diode, is allowed in the log, since a failed
 operating point still aborts the run. With these the `core` bench ran at all three corners on the drawn
 core with the schematic's 266 fF fixed capacitor. The loop benches simulate the core's schematic and do
