@@ -35,7 +35,7 @@ of commit 1a1c440 that followed, the whole transistor `lock` run at tt no longer
 window (0.525 ps between the last two 10-cycle means, against 0.5 ps), so its four rows are listed as
 unmet in `signoff/pending`, and the `model` bench stopped at ss_hot in its static pump deck. That deck is
 now run a second time with a 1 TOhm shunt on every node when its operating point fails, and a `model` run
-at ss_hot then gave 5.56 MHz and 64.7 deg. The other rows below have not been updated from that run. `signoff/pll.toml` still simulates the core's schematic, so transistor
+at ss_hot on commit 5322888 then gave 5.56 MHz and 64.7 deg (model fitted to the schematic). The other rows below have not been updated from that run. `signoff/pll.toml` still simulates the core's schematic, so transistor
 figures come from the schematic. Model figures come from the behavioural loop fitted at each corner to
 transistor runs of the schematic, and logic figures from the RTL in Icarus. Where a row is judged at three
 corners, the worst corner is given.
