@@ -56,13 +56,17 @@ plots: $(VENV)/ready
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# the drawn core from its script, then the rppd marker that Magic leaves out
+# the drawn core from its script, the rppd marker that Magic leaves out, and the simulated netlist with
+# its parallel fingers merged
 draw:
 	mkdir -p build/layout
 	rm -f build/layout/osc_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "^osc_core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$$PYTHON_EXE layout/add_extblock.py build/layout/osc_core.gds
+	signoff extract signoff/core.toml osc_core -D merged=
+	cp build/extracted/osc_core.spice build/layout/osc_core_magic.spice
+	python3 layout/merge_extracted.py build/layout/osc_core_magic.spice build/layout/osc_core_merged.spice
 
 # the loop benches still simulate the core's schematic, so the target ends in failure
 layout: draw $(VENV)/ready
