@@ -1,20 +1,10 @@
 import resource
 import sys
 
+import core_op
 from measure import MeasureError
-from spice import VVAR_GUESS, corner_value, nodeset
+from spice import corner_value
 from startup import SAFE_CODE, admittances, band_survey, weakest_band
-
-# operating point of the core instance xcore. Gmin stepping stalled for over ten minutes at some bands and
-# codes of the extracted core, from one start or another, so every node gets a 1 TOhm shunt to ground
-# (1 pA a volt against a tank of about 3 mS) and the plates start at their 0.6 V.
-CORE_GUESSES = tuple(f"v(xcore.plate{k})=0.6" for k in range(4))
-CORE_OPTIONS = ".options rshunt=1e12"
-
-# the drawn core splits each long rppd into segments, and the first newton solve of an operating point
-# can pass one singular step at an inner node before gmin stepping converges. only that warning is
-# allowed, since an operating point that fails aborts the run.
-CORE_SINGULAR_STEP = r"singular matrix:\s+check nodes? xcore\."
 
 # tank loads a side, as (farad, ohm) to ground, from .ac of each schematic at 8 GHz with the tank driven
 # differentially at its 1.5 V common mode; C at tt, R the least of tt, ss_hot and ff_cold
@@ -33,9 +23,6 @@ VVAR_A = 10e-6  # xmvv, one unit into xroff and xmvv2
 # the ideal current into vbase leaves the node without a path while the diode is off in a gmin step
 # (singular at vbase, ss_hot), so the operating point starts from one vbe and the resistor's drop
 VBASE_GUESS = ("v(vbase)=1.0", "v(vbd)=0.75")
-
-# the npn13G2 of vbase can pass one singular step too (ss_hot)
-SINGULAR_STEP = [CORE_SINGULAR_STEP, r"singular matrix:\s+check nodes? q\.xqvb\."]
 
 
 def netlist(vcc, vdd):
@@ -68,8 +55,7 @@ ivvar vcc vvar dc {VVAR_A:g}
 xroff vvar vvd 0 rppd w=1u l=120u
 xmvv2 vvd vvd 0 0 sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
-{nodeset(VVAR_GUESS, *VBASE_GUESS, *CORE_GUESSES)}
-{CORE_OPTIONS}
+{core_op.start_line(extra=VBASE_GUESS)}
 
 * tank
 xcoil tank_p tank_n vcc coil_pi
@@ -86,7 +72,7 @@ cw_tank_n tank_n 0 {WIRE_F:g}
 def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     vdd = corner_value("vdd")
-    sweeps = admittances(netlist(corner_value("vcc"), vdd), vdd, name="core_gain", may_fail=SINGULAR_STEP)
+    sweeps = admittances(netlist(corner_value("vcc"), vdd), vdd, name="core_gain")
     gain, resonance, rp = band_survey(sweeps)
     weakest = weakest_band(gain)
     print(f"safe_gain = {gain[weakest]:.3f}")

@@ -2,10 +2,11 @@ import sys
 
 import numpy as np
 
+import core_op
 import measure
-from loop import (OP_RETRY, PERIOD, TANK, TOP_FILE, WINDOW_CYCLES, Loop, LoopError, check_start, comparator_states,
+from loop import (PERIOD, TANK, TOP_FILE, WINDOW_CYCLES, Loop, LoopError, check_start, comparator_states,
                   correction, cpu_figures, derived_subckt, print_figures)
-from spice import SimulationError, corner_value, simulate
+from spice import SimulationError, corner_value
 
 # 80 ps is eight times the static offset of the pfd and pump (up to about 10 ps), but the loop takes out
 # about half of it within the ten cycles, so such an offset still moves the correction by about a quarter
@@ -41,13 +42,8 @@ def pump_currents(loop, vctrl):
         "print icp_dn",
     ])
     circuit = loop.circuit(top="pump_top", definitions=[deck], release=None, initial={})
-    try:
-        result = simulate("pump_static", circuit, control, may_fail=OP_RETRY)
-    except SimulationError:
-        # without the core's wire loads this op failed at ss_hot in every stepping method for some pump
-        # codes, and a 1 TOhm shunt on each node (1 pA a volt) lets it converge; the shunt in turn stalls
-        # the op at tt and ff_cold, so it is only the second try
-        result = simulate("pump_static_shunt", circuit + "\n.options rshunt=1e12", control, may_fail=OP_RETRY)
+    result = core_op.simulate("pump_static", circuit, control, analysis="op")
+    loop.fallbacks += result.fallbacks
     loop.spent("pump", result.cpu_s)
     currents = result["icp_up"], result["icp_dn"]
     if min(currents) <= 0:

@@ -1,12 +1,11 @@
-import os
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+import core_op
 import measure
-from spice import SimulationError, corner_value, environment, simulate, write_vectors
+from spice import SimulationError, corner_value, environment, write_vectors
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILE = ROOT / "analog" / "pll_top.sp"
@@ -65,9 +64,8 @@ RELEASE = FREQUENCY_STOP
 FIRST_EDGE_WAIT = 3.5e-9
 OPEN_LOOP_TRIES = 3
 
-# the op's first Newton pass can meet a singular matrix at an internal node of a device model, after
-# which ngspice goes on with gmin stepping; an op that fails for good still stops the run
-OP_RETRY = (r"singular matrix:\s+check node",)
+# the singular step that an op's first Newton pass may meet (core_op.py)
+OP_RETRY = core_op.SINGULAR_STEP
 
 SUPPLIES = ("vcc", "vdd", "vss")
 LOGIC_INPUTS = ("en", "pre_sel0", "pre_sel1", "preset", "band0", "band1", "band2", "band3",
@@ -91,14 +89,6 @@ class NetlistError(ValueError):
 
 class LoopError(RuntimeError):
     pass
-
-
-def solver():
-    """Linear solver of the transient runs, klu unless LOOP_SOLVER says sparse."""
-    name = os.environ.get("LOOP_SOLVER", "klu")
-    if name not in ("klu", "sparse"):
-        raise SimulationError(f"LOOP_SOLVER must be klu or sparse, not {name}")
-    return name
 
 
 # netlist text
@@ -442,6 +432,24 @@ def settled_level(time, values, centres, width=SWING_AVERAGE, slowest=SLOWEST_PO
     return float(means[2] + second * ratio / (1 - ratio))
 
 
+def core_path(top, definitions):
+    """Path of the osc_core instance in a deck whose top is pll_top or one of the definitions, directly
+    or in tank_loaded, or None where the top holds no core."""
+    if top == "pll_top":
+        elements = read_subckt(TOP_FILE, top)[1]
+    else:
+        texts = [text for text in definitions if text.lower().startswith(f".subckt {top.lower()} ")]
+        elements = joined_lines(texts[0]) if texts else []
+    for line in elements:
+        if line.startswith("."):
+            continue
+        tokens = line.split()
+        cell = [token for token in tokens if "=" not in token][-1].lower()
+        if cell in ("osc_core", "tank_loaded"):
+            return f"xtop.{tokens[0].lower()}" + (".xcore" if cell == "tank_loaded" else "")
+    return None
+
+
 # the bench around pll_top
 
 @dataclass
@@ -479,17 +487,20 @@ class Loop:
         return bits
 
     def circuit(self, top=None, definitions=None, band=None, code=None, ref_edge=None, release=RELEASE,
-                initial=None, klu=None):
+                initial=None):
+        """The deck of one run; its solver and shunt come with each try (core_op.simulate)."""
         top = top or self.top
         ports, _ = read_subckt(TOP_FILE, "pll_top")
         unknown = sorted(set(ports) - BENCH_NETS)
         if unknown:
             raise NetlistError(f"pll_top port {', '.join(unknown)} has no place in the loop bench")
         lines = [f".include {path}" for path in self.includes]
-        lines += list(self.definitions if definitions is None else definitions)
+        definitions = list(self.definitions if definitions is None else definitions)
+        lines += definitions
         lines += [".option method=trap"]
-        if (solver() == "klu") if klu is None else klu:
-            lines.append(".options klu")
+        core = core_path(top, definitions)
+        if core:
+            lines.append(core_op.start_line(core, "xtop.vvar"))
         lines += [
             "vvdd vdd 0 {vdd}",
             "vvcc vcc 0 {vcc}",
@@ -537,19 +548,8 @@ class Loop:
             f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
             write_vectors(f"{name}.dat", vectors),
         ])
-        start = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            result = simulate(name, self.circuit(**kwargs), control, may_fail=OP_RETRY)
-        except SimulationError:
-            if solver() != "klu":
-                raise
-
-            # klu can end an op in NaN where the default solver goes on with gmin stepping, so the run
-            # is repeated with the default solver
-            end = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.spent(kind, end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime)
-            self.fallbacks += 1
-            result = simulate(name, self.circuit(klu=False, **kwargs), control, may_fail=OP_RETRY)
+        result = core_op.simulate(name, self.circuit(**kwargs), control)
+        self.fallbacks += result.fallbacks
         self.spent(kind, result.cpu_s)
         return result.waves(f"{name}.dat")
 

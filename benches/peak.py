@@ -1,9 +1,9 @@
 import math
-import resource
 import sys
 
 import numpy as np
 
+import core_op
 import measure
 from loop import OP_RETRY, TOP_FILE, NetlistError, derived_subckt, lowest_code, nearest_band, read_subckt, settled_level
 from measure import MeasureError, average
@@ -352,12 +352,10 @@ class Tank:
         self.cpu_s = 0.0
         self.fallbacks = 0
 
-    def circuit(self, band, code, initial, klu=True):
+    def circuit(self, band, code, initial):
         vdd = corner_value("vdd")
         divider = derived_subckt(TOP_FILE, "divider_chain", "first_divider", drop=DIVIDER_DROPS)
-        lines = [f".include {TOP_FILE}", divider, ".option method=trap"]
-        if klu:
-            lines.append(".options klu")
+        lines = [f".include {TOP_FILE}", divider, ".option method=trap", core_op.start_line("xtank.xcore")]
         lines += ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", bias(used=("ib_osc", "ib_wck", "ib_div1"))]
         for index in range(4):
             lines += [f"v_band{index} band{index}_drive 0 {vdd * ((band >> index) & 1)}",
@@ -398,17 +396,8 @@ class Tank:
             f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
             write_vectors(f"{name}.dat", vectors),
         ])
-        start = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            result = simulate(name, self.circuit(band, code, self.initial(preload)), control, may_fail=OP_RETRY)
-        except SimulationError:
-            # klu can end an op with a time step too small where the default solver goes on, so the run
-            # is repeated with the default solver
-            end = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu_s += end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
-            self.fallbacks += 1
-            result = simulate(name, self.circuit(band, code, self.initial(preload), klu=False), control,
-                              may_fail=OP_RETRY)
+        result = core_op.simulate(name, self.circuit(band, code, self.initial(preload)), control)
+        self.fallbacks += result.fallbacks
         self.cpu_s += result.cpu_s
         waves = result.waves(f"{name}.dat")
         for vector in ["time"] + vectors:

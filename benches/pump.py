@@ -3,8 +3,9 @@ import sys
 
 import numpy as np
 
+import core_op
 from measure import MeasureError, check_waveform, crossings, frequency, window
-from spice import VVAR_GUESS, SimulationError, corner_value, nodeset, simulate, write_vectors
+from spice import SimulationError, corner_value, write_vectors
 
 # pump code for about 250 uA
 ICP_CODE = 6
@@ -234,7 +235,7 @@ def oscillator_circuit(band, code, vctrl, vdd, vcc):
         "cw_d2q_n d2q_n 0 4f",
         "",
         f".ic v(tank_p)={vcc + 5e-3:g} v(tank_n)={vcc - 5e-3:g} v(cp)={vctrl:.6f} v(vctrl)={vctrl:.6f}",
-        nodeset(VVAR_GUESS),
+        core_op.start_line(),
         ".options method=trap",
     ]
     return "\n".join(lines)
@@ -298,12 +299,8 @@ def loop_circuit(vdd, vcc, vctrl, band=None, reference=None):
             "+ osc_core",
             "xcoil tank_p tank_n vcc coil_pi",
         ]
-        # the operating point fails at ss_hot unless the tank nodes start at vcc. At the quiet code the pair's
-        # emitters hang on a DAC that is nearly off, and mismatch samples 3 and 5 at ss_hot lost the operating
-        # point to NaN whether the tank was held or guided; 1 TOhm from every node to ground (1.5 pA at vcc,
-        # far below the pump's 10 nA leakage budget) gives each node a path
-        lines.append(nodeset(VVAR_GUESS, f"v(tank_p)={vcc:g}", f"v(tank_n)={vcc:g}"))
-        lines.append(".options rshunt=1e12")
+        # the operating point fails at ss_hot unless the tank nodes start at vcc
+        lines.append(core_op.start_line(extra=(f"v(tank_p)={vcc:g}", f"v(tank_n)={vcc:g}")))
     lines += ["", preload, ".options method=trap"]
     return "\n".join(lines)
 
@@ -322,6 +319,7 @@ class Bench:
         self.oscillator_cpu_s = 0.0
         self.runs = 0
         self.oscillator_runs = 0
+        self.fallbacks = 0
 
     def oscillate(self, band, code, vctrl, stop):
         name = f"osc{self.runs}"
@@ -332,7 +330,8 @@ class Bench:
             "let vd = v(tank_p) - v(tank_n)",
             write_vectors(f"{name}.txt", ["vd", "v(vctrl)"]),
         ])
-        result = simulate(name, oscillator_circuit(band, code, vctrl, self.vdd, self.vcc), control)
+        result = core_op.simulate(name, oscillator_circuit(band, code, vctrl, self.vdd, self.vcc), control)
+        self.fallbacks += result.fallbacks
         self.cpu_s += result.cpu_s
         self.oscillator_cpu_s += result.cpu_s
         waves = result.waves(f"{name}.txt")
@@ -364,6 +363,15 @@ class Bench:
             raise MeasureError(f"the lock point {lock:.3f} V lies outside the vctrl working range")
         return kvco, lock
 
+    def quiet(self, name, circuit, control):
+        """A run of the loop deck with the core at its quiet code. At that code the pair's emitters hang on a
+        DAC that is nearly off, and mismatch samples 3 and 5 at ss_hot lost the operating point to NaN whether
+        the tank was held or guided, so every try has the shunt (core_op.SHUNT)."""
+        result = core_op.simulate(name, circuit, control, shunt=True)
+        self.cpu_s += result.cpu_s
+        self.fallbacks += result.fallbacks
+        return result
+
     def loop(self, circuit, ref_source):
         """One run with the first reference edge of the source at ref_source: offset, charge and vctrl ripple."""
         name = f"loop{self.runs}"
@@ -379,8 +387,7 @@ class Bench:
             "let vd = v(tank_p) - v(tank_n)",
             write_vectors(f"{name}.txt", vectors),
         ])
-        result = simulate(name, circuit, control)
-        self.cpu_s += result.cpu_s
+        result = self.quiet(name, circuit, control)
         waves = result.waves(f"{name}.txt")
         time = waves["time"]
         if np.max(np.abs(waves["vd"])) > STILL_TANK_V:
@@ -416,8 +423,7 @@ class Bench:
             f"tran {LOOP_STEP:g} {stop:.6e}",
             write_vectors(f"{name}.txt", ["v(fb)"]),
         ])
-        result = simulate(name, circuit, control)
-        self.cpu_s += result.cpu_s
+        result = self.quiet(name, circuit, control)
         waves = result.waves(f"{name}.txt")
         edges = window(crossings(waves["time"], waves["v(fb)"], self.vdd / 2, "rise"), RELEASE)
         if edges.size == 0:
@@ -462,6 +468,7 @@ def main():
     print(f"charge_spread_fc = {nearest['charge_spread'] * 1e15:.3f}")
     print(f"oscillator_runs = {bench.oscillator_runs}")
     print(f"search_runs = {len(runs)}")
+    print(f"klu_fallbacks = {bench.fallbacks}")
     print(f"oscillator_cpu_s = {bench.oscillator_cpu_s:.1f}")
     print(f"cpu_s = {bench.cpu_s:.1f}")
 

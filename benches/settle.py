@@ -4,11 +4,11 @@ import sys
 
 import numpy as np
 
+import core_op
 import measure
 from fit import EDGE_HIGH, EDGE_LOW, edge_times, feedback_fit, gain_code, oscillator_fit, pump_fit
 from loop import (DRIFT_LIMIT, FIRST_EDGE_WAIT, NOMINAL_ICP, OP_RETRY, PERIOD, PRESET_VCTRL, RELEASE, TARGET,
-                  TOP_FILE, WINDOW_CYCLES, Loop, LoopError, cpu_figures, derived_subckt, drift, print_figures,
-                  solver)
+                  TOP_FILE, WINDOW_CYCLES, Loop, LoopError, cpu_figures, derived_subckt, drift, print_figures)
 from pump import CLOCK_SOURCE_OHM
 from spice import SimulationError, check_log, corner_value, environment, read_waves, write_vectors
 
@@ -180,13 +180,13 @@ def segments(loop, ref_edge, initial, vdd):
     stop = ref_edge + MAX_CYCLES * PERIOD + PERIOD / 2
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", f"v({CLOCK})"]
 
-    # klu can end an op in NaN where the default solver goes on, so the run is repeated without it
-    for klu in ((True, False) if solver() == "klu" else (False,)):
+    # each try on its solver and shunt (core_op.py)
+    def attempt(start):
         session = None
         moving = None
         try:
-            session = Session("settle", loop.circuit(ref_edge=ref_edge, initial=initial, klu=klu), vectors,
-                              STEP, stop)
+            deck = "\n".join([loop.circuit(ref_edge=ref_edge, initial=initial), *start.lines()])
+            session = Session("settle", deck, vectors, STEP, stop)
             for cycles in range(SEGMENT_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES):
                 waves = session.run_to(ref_edge + cycles * PERIOD + PERIOD / 2)
                 ref_edges, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
@@ -196,13 +196,13 @@ def segments(loop, ref_edge, initial, vdd):
                 if abs(moving) <= DRIFT_LIMIT:
                     break
             return waves, ref_edges, errors, moving
-        except SimulationError:
-            if not klu:
-                raise
-            loop.fallbacks += 1
         finally:
             if session is not None:
                 loop.spent("settle", session.close())
+
+    result, failed, _ = core_op.first_run(attempt, core_op.starts())
+    loop.fallbacks += failed
+    return result
 
 
 def settle(loop, oscillator, clock):

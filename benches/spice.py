@@ -18,10 +18,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-# starting values for the operating point of a deck with the core and bias; each only guides the search.
-# The core's varactor tap string hangs between current sources, so a gmin step can leave it without a path
-# and stop on a singular matrix (xcore.var_tap1, var_tap2 at ss_hot).
-VVAR_GUESS = "v(vvar)=0.5"
+# the core's own starting values, solver and shunt are in core_op.py
 
 # the peak detector's nodes below the followers reach the rest only through rppd resistors, whose
 # conductance falls at the large voltages of a gmin step (xpeak.rect, th_lo, th_hi at ss_hot); the values

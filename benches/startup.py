@@ -1,7 +1,8 @@
 import numpy as np
 
 from measure import MeasureError
-from spice import simulate, write_vectors
+import core_op
+from spice import write_vectors
 
 SAFE_CODE = 10
 BANDS = 16
@@ -25,7 +26,7 @@ def temperature_line(temp):
     return [] if temp is None else [f"option temp={temp:g}"]
 
 
-def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain", may_fail=()):
+def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain"):
     """Differential admittance between the tank nodes of every band at the given codes."""
     points = [(band, code) for band in range(BANDS) for code in codes]
     control = temperature_line(temp)
@@ -41,7 +42,7 @@ def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain", 
         ]
     # unit current between the tank nodes, the loop stays closed
     inject = "iinject tank_n tank_p dc 0 ac 1\n"
-    result = simulate(name, circuit + inject, "\n".join(control), may_fail=may_fail)
+    result = core_op.simulate(name, circuit + inject, "\n".join(control), analysis="ac")
     sweeps = {}
     for index, point in enumerate(points):
         waves = result.waves(f"{name}_{index}.txt")

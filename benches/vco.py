@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+import core_op
 from measure import MeasureError, average, crossings, frequency
-from spice import VVAR_GUESS, corner_value, detector_guesses, nodeset, simulate, write_vectors
+from spice import corner_value, detector_guesses, write_vectors
 from startup import BANDS, CODES, SAFE_CODE, admittances, band_survey, settings, temperature_line, weakest_band
 
 LSB_A = 0.22e-3
@@ -396,8 +397,8 @@ xbias en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_
 {chr(10).join(spares)}
 xvpre 0 vpre 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* starting values for the operating point (see spice.py)
-{nodeset(VVAR_GUESS, *detector_guesses("xpeak", vcc))}
+* starting values for the operating point (see core_op.py and spice.py)
+{core_op.start_line(extra=detector_guesses("xpeak", vcc))}
 
 * tank
 vcore vcc core_vcc 0
@@ -438,11 +439,8 @@ cw_d4q_n d4q_n 0 8f
 
 def kick():
     """A 0.35 pC charge put across the tank at the start, which brings the swing near its end value at once
-    and lets the runs settle within about 2 ns.
-
-    KLU runs a transient of the extracted core about twice as fast as the default solver, with the same
-    frequency within 1 ppm, because the extracted coupling capacitors fill the matrix."""
-    return f"ikick tank_n tank_p pwl(0 0 5p {KICK_A} 10p {KICK_A} 15p 0)\n.options method=trap\n.options klu\n"
+    and lets the runs settle within about 2 ns. The solver is core_op.py's."""
+    return f"ikick tank_n tank_p pwl(0 0 5p {KICK_A} 10p {KICK_A} 15p 0)\n.options method=trap\n"
 
 
 class Run:
@@ -466,7 +464,7 @@ def transients(name, runs, circuit, vcc, vdd, temp=None):
             write_vectors(f"{name}_{index}.txt", vectors),
             "destroy all",
         ]
-    result = simulate(name, circuit + kick(), "\n".join(control))
+    result = core_op.simulate(name, circuit + kick(), "\n".join(control))
     for index, run in enumerate(runs):
         waves = result.waves(f"{name}_{index}.txt")
         time, end = waves["time"], waves["time"][-1]
@@ -668,7 +666,7 @@ def main():
                         "let vd = v(tank_p) - v(tank_n)"]
             control += [f"let vdsat{k} = {node}" for k, node in enumerate(vdsat)]
             control += [write_vectors(f"{name}.txt", ["vd", "v(xcore.tail)"] + [f"vdsat{k}" for k in range(len(vdsat))])]
-            waves = simulate(name, bench.circuit + kick(), "\n".join(control)).waves(f"{name}.txt")
+            waves = core_op.simulate(name, bench.circuit + kick(), "\n".join(control)).waves(f"{name}.txt")
             late_frequency(waves["time"], waves["vd"])
             last = waves["time"] >= waves["time"][-1] - TAIL
             margin = min(least_margin(waves["v(xcore.tail)"][last], waves[f"vdsat{k}"][last])
@@ -681,7 +679,7 @@ def main():
                 control = [f"tran {STEP} {RIPPLE_STOP} 0 {STEP}", "let vd = v(tank_p) - v(tank_n)",
                            write_vectors(f"{name}.txt", ["vd"])]
                 circuit = netlist(bench.vcc, vdd, ripple=(band_8g, corner.code, amplitude))
-                waves = simulate(name, circuit + kick(), "\n".join(control)).waves(f"{name}.txt")
+                waves = core_op.simulate(name, circuit + kick(), "\n".join(control)).waves(f"{name}.txt")
                 edges += [waves["time"], waves["vd"]]
             sideband = fm_sideband_dbc(*edges, RIPPLE_HZ, RIPPLE_STOP - RIPPLE_FIT, RIPPLE_STOP)
             return safe, swing_band, margin, margin_band, sideband

@@ -70,6 +70,7 @@ def test_missing_vectors_or_edges_fail():
 import math  # noqa: E402
 from pathlib import Path  # noqa: E402
 
+import core_op  # noqa: E402
 import loop  # noqa: E402
 
 CASE = Path(__file__).resolve().parent / "cases" / "loop_top.sp"
@@ -441,28 +442,36 @@ class FakeResult:
 def test_a_klu_run_that_fails_is_repeated_with_the_default_solver(monkeypatch):
     decks = []
 
-    def fake_simulate(name, circuit, control, may_fail=()):
+    def fake_simulate(name, circuit, control, may_fail=(), workdir=None):
         decks.append(circuit)
         if ".options klu" in circuit:
             raise loop.SimulationError(f"{name}: Error: Transient op failed, timestep too small")
         return FakeResult()
 
-    monkeypatch.setattr(loop, "simulate", fake_simulate)
+    monkeypatch.setattr(core_op, "spice_simulate", fake_simulate)
     monkeypatch.setattr(loop, "corner_value", lambda name: 1.2)
-    monkeypatch.delenv("LOOP_SOLVER", raising=False)
+    monkeypatch.delenv("SPICE_SOLVER", raising=False)
     bench = loop.Loop()
     bench.transient("run", 1e-9, ["v(fb)"])
-    assert len(decks) == 2 and ".options klu" not in decks[1]
+    assert len(decks) == 2 and ".options klu" not in decks[1] and core_op.SHUNT not in decks[1]
     assert bench.fallbacks == 1 and bench.cpu_by_kind["loop"] >= 1.0
 
-    monkeypatch.setenv("LOOP_SOLVER", "sparse")
-    monkeypatch.setattr(loop, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
+    monkeypatch.setattr(core_op, "spice_simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
         loop.SimulationError("run: Error: Transient op failed")))
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(loop.SimulationError, match="with the shunt"):
         bench.transient("run", 1e-9, ["v(fb)"])
-    monkeypatch.setenv("LOOP_SOLVER", "nosuch")
-    with pytest.raises(loop.SimulationError):
-        loop.solver()
+
+
+def test_loop_decks_guess_the_core_where_their_top_holds_it():
+    bench = loop.Loop()
+    guess = core_op.start_line("xtop.xtank.xcore", "xtop.vvar")
+    assert guess in bench.circuit().splitlines()
+    assert guess in bench.circuit(top="oscillator_top", definitions=bench.oscillator_deck()).splitlines()
+    held = loop.derived_subckt(loop.TOP_FILE, "pll_top", "no_tank", drop=("xtank",))
+    assert ".nodeset" not in bench.circuit(top="no_tank", definitions=[held])
+    inline = ".subckt flat_top a vss\nxcore a b c osc_core\nxwck a b cml_buffer itail=4m\n.ends flat_top"
+    assert loop.core_path("flat_top", [inline]) == "xtop.xcore"
+    assert loop.core_path("other_top", [inline]) is None
 
 
 # varactor bias network and its preload

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+import core_op
 from measure import MeasureError
 from pump import (charges, fundamental, gain_and_lock, loop_circuit, oscillator_circuit, predict_band, spur_dbc,
                   tank_tone, zero_offset)
@@ -188,8 +189,8 @@ def test_predict_band_fails_on_bad_runs():
         predict_band([4, 12], [7.6e9, math.nan])
 
 
-def test_decks_with_the_core_guess_vvar():
-    guess = ".nodeset v(vvar)=0.5"
+def test_decks_with_the_core_take_its_guesses():
+    guess = core_op.start_line()
     assert oscillator_circuit(8, 16, 0.6, 1.2, 1.5).splitlines().count(guess) == 1
     assert "nodeset" not in loop_circuit(1.2, 1.5, 0.6)
 
@@ -198,7 +199,8 @@ def test_loop_deck_with_the_core_guides_the_tank_and_holds_only_the_filter():
     lines = loop_circuit(1.2, 1.425, 0.6, band=8).splitlines()
     guesses = [line for line in lines if line.startswith(".nodeset")]
     holds = [line for line in lines if line.startswith(".ic")]
-    assert guesses == [".nodeset v(vvar)=0.5 v(tank_p)=1.425 v(tank_n)=1.425"]
+    assert guesses == [core_op.start_line(extra=("v(tank_p)=1.425", "v(tank_n)=1.425"))]
+    assert guesses[0].endswith(" v(tank_p)=1.425 v(tank_n)=1.425")
     assert holds == [".ic v(cp)=0.600000 v(vctrl)=0.600000"]
-    assert ".options rshunt=1e12" in lines
-    assert ".options rshunt=1e12" not in loop_circuit(1.2, 1.425, 0.6).splitlines()
+    # the solver and shunt come with each try, not with the deck
+    assert core_op.SHUNT not in lines and core_op.KLU not in lines

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import core_op  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from vco import (  # noqa: E402
     COUNT_HZ, NoOscillation, bands_in_use, curve_at, decision_targets, drift_room, fm_sideband_dbc, kvco,
@@ -416,5 +417,5 @@ def test_lowest_code_out_of_reach_fails():
 def test_deck_guides_vvar_and_the_detector_below_vcc():
     guesses = [line for line in netlist(1.425, 1.14).splitlines() if line.startswith(".nodeset")]
     assert len(guesses) == 1
-    assert guesses[0].startswith(".nodeset v(vvar)=0.5 v(xpeak.rect)=0.681 ")
+    assert guesses[0].startswith(core_op.start_line() + " v(xpeak.rect)=0.681 ")
     assert "v(th_hi)=0.891" in guesses[0]

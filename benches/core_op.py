@@ -1,0 +1,123 @@
+"""Solver, starting values, shunt and allowed warnings of every deck that holds the oscillator core.
+
+The drawn core comes into the decks as Magic's netlist with its parallel fingers merged, 80 MOS instances,
+88 rfmode varactor fingers and about 1,500 coupling capacitors, which fill the matrix. Every bench that
+simulates a deck with the core builds and runs it through this module, so that the solver, the
+operating point's guesses and its shunt are chosen in one place:
+
+- transients run on KLU, about twice as fast as the default solver on the extracted core with the same
+  frequency within 1 ppm; where KLU fails an operating point, the run is repeated on the default solver
+- a deck that starts without the shunt is tried once more with 1 TOhm from every node to ground, and an
+  .ac has it from the start
+- the varactor bias net and the bank plates start from their operating levels
+"""
+import os
+import resource
+from dataclasses import dataclass
+
+from spice import SimulationError, nodeset
+from spice import simulate as spice_simulate
+
+KLU = ".options klu"
+
+# 1 TOhm from every node to ground, 1.5 pA at vcc against a tank of about 3 mS and the pump's 10 nA leakage
+# budget. It gives every node a path where a gmin step leaves one without: the extracted core's .ac stalled
+# in gmin stepping for over ten minutes at some bands and codes without it, and the pump's deck at its quiet
+# code and the static pump deck lost their operating point at ss_hot. It in turn stalled the static pump
+# deck's operating point at tt and ff_cold, so it is the first try only where a deck needs it every time.
+SHUNT = ".options rshunt=1e12"
+
+# the varactor tap string hangs between current sources, so a gmin step can leave it without a path and
+# stop on a singular matrix (var_tap1, var_tap2 at ss_hot); the bank plates sit at 0.6 V with their
+# switch open and nearer 0.1 V with it closed, and gmin stepping stalled from one start or another
+VVAR_V = 0.5
+PLATE_V = 0.6
+PLATES = 4
+
+# the first Newton pass of an operating point can meet a singular matrix at an inner node, an rppd
+# segment of the drawn core or an internal node of a device model, after which ngspice goes on with gmin
+# stepping. Only that warning is allowed; an operating point that fails for good prints its own error,
+# which still stops the run.
+SINGULAR_STEP = (r"singular matrix:\s+check nodes?\b",)
+
+
+def solver():
+    """Linear solver of the transients of decks with the core: klu, unless SPICE_SOLVER says sparse."""
+    name = os.environ.get("SPICE_SOLVER", "klu")
+    if name not in ("klu", "sparse"):
+        raise SimulationError(f"SPICE_SOLVER must be klu or sparse, not {name}")
+    return name
+
+
+@dataclass(frozen=True)
+class Start:
+    """One try at a deck with the core: its solver and whether every node has the shunt."""
+    klu: bool = False
+    shunt: bool = False
+
+    def lines(self):
+        return ([KLU] if self.klu else []) + ([SHUNT] if self.shunt else [])
+
+    def describe(self):
+        return ("klu" if self.klu else "default solver") + (" with the shunt" if self.shunt else "")
+
+
+ANALYSES = ("tran", "op", "ac")
+
+
+def starts(analysis="tran", shunt=False):
+    """Tries in turn for a deck whose longest analysis is `analysis`: a transient on KLU and then on the
+    default solver, an op on the default solver, each with the shunt where the deck needs it and one more
+    try with it where it does not; an .ac on the default solver with the shunt, since its gmin stepping
+    stalls rather than fails without it."""
+    if analysis not in ANALYSES:
+        raise SimulationError(f"analysis must be one of {', '.join(ANALYSES)}, not {analysis}")
+    shunt = shunt or analysis == "ac"
+    klus = (True, False) if analysis == "tran" and solver() == "klu" else (False,)
+    tries = [Start(klu, shunt) for klu in klus]
+    if not shunt:
+        tries.append(Start(False, True))
+    return tuple(tries)
+
+
+def guesses(core="xcore", vvar="vvar"):
+    """Starting values of the core instance at the path `core` whose varactor bias comes on net `vvar`."""
+    return [f"v({vvar})={VVAR_V:g}"] + [f"v({core}.plate{k})={PLATE_V:g}" for k in range(PLATES)]
+
+
+def start_line(core="xcore", vvar="vvar", extra=()):
+    """The .nodeset line of a deck with the core, with the deck's own guesses after the core's."""
+    return nodeset(*guesses(core, vvar), *extra)
+
+
+def first_run(attempt, tries):
+    """attempt(start) for each start in turn until one runs without a SimulationError.
+
+    Returns its result, the number of tries that failed and the CPU seconds that they took. Where every
+    try fails, the error names each."""
+    if not tries:
+        raise SimulationError("no try to run")
+    lost = 0.0
+    errors = []
+    for index, start in enumerate(tries):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return attempt(start), index, lost
+        except SimulationError as error:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            lost += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+            errors.append(f"{start.describe()}: {error}")
+    raise SimulationError("; then ".join(errors))
+
+
+def simulate(name, circuit, control, analysis="tran", shunt=False, may_fail=(), workdir=None):
+    """spice.simulate of a deck with the core through its tries (see starts); the result's cpu_s holds the
+    failed tries too, and its fallbacks counts them."""
+    def attempt(start):
+        deck = "\n".join([circuit.rstrip(), *start.lines()])
+        return spice_simulate(name, deck, control, may_fail=(*SINGULAR_STEP, *may_fail), workdir=workdir)
+
+    result, failed, lost = first_run(attempt, starts(analysis, shunt))
+    result.cpu_s += lost
+    result.fallbacks = failed
+    return result

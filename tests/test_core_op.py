@@ -1,0 +1,76 @@
+import pytest
+
+import core_op
+from spice import SimulationError, check_log
+
+
+class FakeResult:
+    def __init__(self):
+        self.cpu_s = 2.0
+
+
+def test_transients_try_klu_then_the_default_solver_then_the_shunt(monkeypatch):
+    monkeypatch.delenv("SPICE_SOLVER", raising=False)
+    assert core_op.starts() == (core_op.Start(klu=True), core_op.Start(), core_op.Start(shunt=True))
+    assert core_op.starts(shunt=True) == (core_op.Start(klu=True, shunt=True), core_op.Start(shunt=True))
+    assert core_op.starts("op") == (core_op.Start(), core_op.Start(shunt=True))
+    # an .ac stalls rather than fails without the shunt, so it has the shunt alone
+    assert core_op.starts("ac") == (core_op.Start(shunt=True),)
+    monkeypatch.setenv("SPICE_SOLVER", "sparse")
+    assert core_op.starts() == (core_op.Start(), core_op.Start(shunt=True))
+
+
+def test_an_unknown_solver_or_analysis_fails(monkeypatch):
+    monkeypatch.setenv("SPICE_SOLVER", "nosuch")
+    with pytest.raises(SimulationError):
+        core_op.solver()
+    monkeypatch.delenv("SPICE_SOLVER")
+    with pytest.raises(SimulationError):
+        core_op.starts("noise")
+
+
+def test_start_lines_name_the_solver_and_the_shunt():
+    assert core_op.Start(klu=True, shunt=True).lines() == [".options klu", ".options rshunt=1e12"]
+    assert core_op.Start().lines() == []
+
+
+def test_guesses_reach_the_plates_and_vvar_of_the_instance():
+    line = core_op.start_line("xtop.xtank.xcore", "xtop.vvar", extra=("v(tank_p)=1.5",))
+    assert line == (".nodeset v(xtop.vvar)=0.5 v(xtop.xtank.xcore.plate0)=0.6 v(xtop.xtank.xcore.plate1)=0.6 "
+                    "v(xtop.xtank.xcore.plate2)=0.6 v(xtop.xtank.xcore.plate3)=0.6 v(tank_p)=1.5")
+
+
+def test_a_failed_try_is_repeated_and_counted(monkeypatch):
+    monkeypatch.delenv("SPICE_SOLVER", raising=False)
+    decks = []
+
+    def fake(name, circuit, control, may_fail=(), workdir=None):
+        decks.append(circuit)
+        assert core_op.SINGULAR_STEP[0] in may_fail and "extra" in may_fail
+        if ".options klu" in circuit:
+            raise SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+        return FakeResult()
+
+    monkeypatch.setattr(core_op, "spice_simulate", fake)
+    result = core_op.simulate("run", "r1 a 0 1k\n", "tran 1p 1n", may_fail=("extra",))
+    assert decks == ["r1 a 0 1k\n.options klu", "r1 a 0 1k"]
+    assert result.fallbacks == 1 and result.cpu_s >= 2.0
+
+
+def test_every_try_failing_names_each(monkeypatch):
+    def fake(name, circuit, control, may_fail=(), workdir=None):
+        raise SimulationError(f"{name}: gmin stepping failed")
+
+    monkeypatch.setattr(core_op, "spice_simulate", fake)
+    with pytest.raises(SimulationError, match="klu: run: gmin.*default solver: run: gmin.*with the shunt: run"):
+        core_op.simulate("run", "r1 a 0 1k", "op")
+    with pytest.raises(SimulationError):
+        core_op.first_run(lambda start: None, ())
+
+
+def test_only_the_singular_step_is_allowed():
+    check_log("case", "Warning: singular matrix:  check node xcore.net12\n", core_op.SINGULAR_STEP)
+    check_log("case", "singular matrix:  check nodes q.xqvb.qnpn13g2#c and vbd\n", core_op.SINGULAR_STEP)
+    with pytest.raises(SimulationError):
+        check_log("case", "Warning: singular matrix:  check node xcore.net12\nError: gmin stepping failed\n",
+                  core_op.SINGULAR_STEP)
