@@ -1,10 +1,12 @@
 import resource
 import sys
+from pathlib import Path
 
 import core_op
 from measure import MeasureError
-from spice import corner_value
-from startup import SAFE_CODE, admittances, band_survey, weakest_band
+from spice import corner_value, environment, write_vectors
+from startup import SAFE_CODE, admittances, band_survey, settings, weakest_band
+from vco import STEP, SWING_STOP, kick, tone
 
 # tank loads a side, as (farad, ohm) to ground, from .ac of each schematic at 8 GHz with the tank driven
 # differentially at its 1.5 V common mode; C at tt, R the least of tt, ss_hot and ff_cold
@@ -85,8 +87,69 @@ def main():
     print(f"cpu_s = {(end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime):.1f}")
 
 
+# core_tone: one settled oscillator run in each of the outer bands, on whichever netlist of the core the
+# configuration simulates, to compare Magic's netlist with the merged one (doc/layout.md)
+TONE_BANDS = (0, 15)
+TONE_CODE = 16
+TONE_VCTRL = 0.35
+
+
+def core_elements(path, cell="osc_core"):
+    """MOS instances and capacitors of the cell's subcircuit in a netlist file, as counts."""
+    inside, mos, capacitors = False, 0, 0
+    for line in Path(path).read_text().splitlines():
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == cell
+        elif tokens[0].lower() == ".ends":
+            inside = False
+        elif inside and tokens[0][0] in "xXmM" and any(token.lower() in ("sg13_lv_nmos", "sg13_lv_pmos")
+                                                       for token in tokens):
+            mos += 1
+        elif inside and tokens[0][0] in "cC":
+            capacitors += 1
+    if mos == 0:
+        raise MeasureError(f"no MOS in {cell} of {Path(path).name}")
+    return mos, capacitors
+
+
+def tone_main():
+    vdd = corner_value("vdd")
+    circuit = netlist(corner_value("vcc"), vdd) + kick()
+    mos, capacitors = core_elements(environment()["netlist"])
+    print(f"netlist_mos = {mos}")
+    print(f"netlist_capacitors = {capacitors}")
+    total = 0.0
+    for band in TONE_BANDS:
+        name = f"core_tone_b{band}"
+        control = settings(band, TONE_CODE, TONE_VCTRL, vdd) + [
+            f"tran {STEP} {SWING_STOP} 0 {STEP}",
+            "let vd = v(tank_p) - v(tank_n)",
+            write_vectors(f"{name}.txt", ["vd"]),
+        ]
+        result = core_op.simulate(name, circuit, "\n".join(control))
+        waves = result.waves(f"{name}.txt")
+        try:
+            freq, swing = tone(waves["time"], waves["vd"])
+        except MeasureError as error:
+            raise MeasureError(f"band {band}: {error}") from None
+        total += result.cpu_s
+        print(f"f_b{band}_ghz = {freq / 1e9:.6f}")
+        print(f"swing_b{band}_mv = {swing * 1e3:.2f}")
+        print(f"cpu_b{band}_s = {result.cpu_s:.1f}")
+    print(f"code {TONE_CODE}, vctrl {TONE_VCTRL} V, {SWING_STOP * 1e9:g} ns from a kick, loads as in benches/core.py")
+    print(f"cpu_s = {total:.1f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["tone"]:
+            tone_main()
+        elif sys.argv[1:]:
+            sys.exit(f"core: unknown argument {' '.join(sys.argv[1:])}")
+        else:
+            main()
     except (MeasureError, RuntimeError) as error:
         sys.exit(f"core: {error}")
