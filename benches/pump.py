@@ -26,8 +26,12 @@ CHARGE_CYCLES = 2
 LOOP_STEP = 5e-12
 
 DIVIDER_DELAY_GUESS = 0.4e-9
-# net charge against offset near lock, for the first step only; the secant takes over after it
-SLOPE_GUESS = 0.8e-3
+# net charge a cycle against offset near lock, for the first step only; the secant takes over after it.
+# An offset lengthens one pump pulse against the other, so the slope is about the pump current, 250 uA at
+# ICP_CODE (0.26 fC/ps measured at tt on the extracted core). The 0.8 mC/s taken before moved the first
+# step a third of the way, which cost a third run in most samples and let a first run within 0.5 ps of its
+# own short target stand for an offset up to 1.5 ps away.
+SLOPE_GUESS = 0.25e-3
 OFFSET_TOLERANCE = 0.5e-12
 VCTRL_DRIFT = 0.01
 SEARCH_RUNS = 6
