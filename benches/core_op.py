@@ -12,6 +12,7 @@ operating point's guesses and its shunt are chosen in one place:
 - the varactor bias net and the bank plates start from their operating levels
 """
 import os
+import re
 import resource
 from dataclasses import dataclass
 
@@ -90,8 +91,14 @@ def start_line(core="xcore", vvar="vvar", extra=()):
     return nodeset(*guesses(core, vvar), *extra)
 
 
+# errors of the deck itself, which no other solver or shunt mends, so the next try is not made
+DECK_ERROR = re.compile(r"no such vector|could not find|unknown subckt|too few parameters|checkvalid|"
+                        r"not available|unknown (?:device|model|parameter)|undefined", re.IGNORECASE)
+
+
 def first_run(attempt, tries):
-    """attempt(start) for each start in turn until one runs without a SimulationError.
+    """attempt(start) for each start in turn until one runs without a SimulationError, or until one
+    fails on an error of the deck itself (DECK_ERROR).
 
     Returns its result, the number of tries that failed and the CPU seconds that they took. Where every
     try fails, the error names each."""
@@ -107,6 +114,8 @@ def first_run(attempt, tries):
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             lost += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
             errors.append(f"{start.describe()}: {error}")
+            if DECK_ERROR.search(str(error)):
+                break
     raise SimulationError("; then ".join(errors))
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 import core_op
 from measure import MeasureError, average, crossings, frequency
-from spice import corner_value, detector_guesses, write_vectors
+from spice import corner_value, detector_guesses, environment, write_vectors
 from startup import BANDS, CODES, SAFE_CODE, admittances, band_survey, settings, temperature_line, weakest_band
 
 LSB_A = 0.22e-3
@@ -59,7 +59,8 @@ VARACTOR_DEVICES = [("vctrl", f"var_{side}{i}", "vctrl", "vctrl") for i in range
 DAC_DEVICES = ([("tail", f"gate{k}", "0", "0") for k in range(5)]
                + [("tail_bias", f"code_b{k}", f"gate{k}", "0") for k in range(5)]
                + [(f"gate{k}", f"code_n{k}", "0", "0") for k in range(5)])
-DAC_UNITS = [f"xmt{k}" for k in range(5)]
+# the dac units xmt0 to xmt4 of the schematic, by their nets (drain, gate, source, bulk) in the core
+DAC_UNITS = [("tail", f"gate{k}", "vss", "vss") for k in range(5)]
 
 
 class NoOscillation(MeasureError):
@@ -352,6 +353,32 @@ def lowest_code(swing_of, threshold, guess, low=1, high=CODES - 1):
         else:
             failing = middle
     return passing
+
+
+def unit_instances(path, units=DAC_UNITS, cell="osc_core"):
+    """Name in the cell's subcircuit of the first MOS on each unit's nets. An extracted netlist names its
+    devices anew (X2 with m=352 in the merged one, one X for each finger in Magic's), so the devices whose
+    operating point is probed are found by their nets."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    found, inside = {}, False
+    for line in lines:
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
+        elif tokens[0] == ".ends":
+            inside = False
+        elif inside and len(tokens) > 5 and tokens[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            found.setdefault(tuple(tokens[1:5]), tokens[0])
+    missing = [nets for nets in units if nets not in found]
+    if missing:
+        raise MeasureError(f"no MOS on nets {' '.join(missing[0])} in {cell} of {Path(path).name}")
+    return [found[nets] for nets in units]
 
 
 def netlist(vcc, vdd, ripple=None):
@@ -659,7 +686,8 @@ def main():
 
             # every dac unit at code 31, in the band of least Rp where the swing lifts the tail least
             margin_band = min(corner.rp, key=lambda band: corner.rp[band])
-            vdsat = [f"@n.xcore.{unit}.nsg13_lv_nmos[vdss]" for unit in DAC_UNITS]
+            units = unit_instances(environment()["netlist"])
+            vdsat = [f"@n.xcore.{unit}.nsg13_lv_nmos[vdss]" for unit in units]
             name = bench.name("vco_margin")
             control = temperature_line(corner.temp) + settings(margin_band, CODES - 1, VCTRL[0], vdd)
             control += ["save all " + " ".join(vdsat), f"tran {STEP} {SWING_STOP} 0 {STEP}",

@@ -74,3 +74,17 @@ def test_only_the_singular_step_is_allowed():
     with pytest.raises(SimulationError):
         check_log("case", "Warning: singular matrix:  check node xcore.net12\nError: gmin stepping failed\n",
                   core_op.SINGULAR_STEP)
+
+
+def test_an_error_of_the_deck_is_not_tried_again(monkeypatch):
+    decks = []
+
+    def fake(name, circuit, control, may_fail=(), workdir=None):
+        decks.append(circuit)
+        raise SimulationError(f"{name}: Warning from checkvalid: vector @n.xcore.xmt0.nsg13_lv_nmos[vdss] is not "
+                              "available or has zero length.")
+
+    monkeypatch.setattr(core_op, "spice_simulate", fake)
+    with pytest.raises(SimulationError, match="checkvalid"):
+        core_op.simulate("run", "r1 a 0 1k", "tran 1p 1n")
+    assert len(decks) == 1

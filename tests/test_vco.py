@@ -11,6 +11,7 @@ from measure import MeasureError  # noqa: E402
 from vco import (  # noqa: E402
     COUNT_HZ, NoOscillation, bands_in_use, curve_at, decision_targets, drift_room, fm_sideband_dbc, kvco,
     late_frequency, least_margin, lock_vctrl, lowest_code, netlist, overlap_pct, range_edges, spread_pct, tone,
+    unit_instances,
     worst_stress,
 )
 
@@ -419,3 +420,17 @@ def test_deck_guides_vvar_and_the_detector_below_vcc():
     assert len(guesses) == 1
     assert guesses[0].startswith(core_op.start_line() + " v(xpeak.rect)=0.681 ")
     assert "v(th_hi)=0.891" in guesses[0]
+
+
+def test_dac_units_are_found_by_their_nets_in_any_netlist(tmp_path):
+    schematic = (Path(__file__).resolve().parents[1] / "analog" / "osc_core.sp")
+    assert unit_instances(schematic) == [f"xmt{k}" for k in range(5)]
+    merged = tmp_path / "merged.spice"
+    merged.write_text(".subckt osc_core tail vss\n"
+                      + "".join(f"X{k + 2} tail gate{k} vss vss sg13_lv_nmos w=1.8u l=0.36u\n+ m={11 << k}\n"
+                                for k in range(5))
+                      + "X9 vss code_n0 gate0 vss sg13_lv_nmos w=1u l=0.13u\n.ends osc_core\n"
+                      + ".subckt other tail vss\nX1 tail gate0 vss vss sg13_lv_nmos w=1u l=1u\n.ends other\n")
+    assert unit_instances(merged) == [f"x{k + 2}" for k in range(5)]
+    with pytest.raises(MeasureError):
+        unit_instances(merged, cell="other")
