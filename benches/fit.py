@@ -1,5 +1,5 @@
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -8,19 +8,8 @@ import pump
 import pfd
 import tspc
 from cycles import pump_currents
-from loop import FREF, TARGET, Loop, comparator_states, cpu_figures, print_figures
+from loop import GAIN_POINTS, TARGET, Loop, comparator_states, cpu_figures, gain_code, print_figures
 from spice import SimulationError, corner_value, simulate, write_vectors
-
-VCTRL_POINTS = (0.4, 0.6, 0.8)
-VCTRL_RANGE = (0.0, 1.2)
-
-# gain step of the logic: counts of clk_cnt over 8192 cycles of clk_ctl, 0.2 V apart
-GAIN_WINDOW_COUNTS = 51.2
-GAIN_SEGMENT_V = 0.2
-ICP_STEPS = 15
-ICP_BASE = 217
-ICP_STEP = 14
-ICP_BUDGET = 24774
 
 # pfd run: the reference alternately leads and lags the expected feedback edge, so that each pump
 # switch gives its shortest pulse in every other cycle
@@ -37,78 +26,11 @@ EDGE_LOW = 0.2
 EDGE_HIGH = 0.8
 
 
-@dataclass
-class OscillatorFit:
-    """Oscillator frequency at the calibrated band and code against vctrl, from oscillator runs at
-    vctrl points driven through the filter.
-
-    frequency(vctrl) is the parabola through the three points, kvco(vctrl) its slope in Hz/V, and
-    vctrl_of(frequency) the vctrl at which the parabola reaches that frequency on its rising side."""
-    band: int
-    code: int
-    vctrl: tuple
-    hertz: tuple
-    coefficients: np.ndarray = field(init=False, repr=False)
-
-    def __post_init__(self):
-        vctrl = np.asarray(self.vctrl, dtype=float)
-        hertz = np.asarray(self.hertz, dtype=float)
-        if vctrl.ndim != 1 or vctrl.shape != hertz.shape or vctrl.size != 3:
-            raise measure.MeasureError("three vctrl points and three frequencies are needed")
-        if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(hertz))) or np.any(hertz <= 0):
-            raise measure.MeasureError("an oscillator point is not a frequency")
-        order = np.argsort(vctrl)
-        vctrl, hertz = vctrl[order], hertz[order]
-        if np.any(np.diff(vctrl) <= 0):
-            raise measure.MeasureError("two oscillator points share a vctrl")
-        if np.any(np.diff(hertz) <= 0):
-            raise measure.MeasureError("frequency does not rise with vctrl")
-        self.vctrl, self.hertz = tuple(vctrl), tuple(hertz)
-        self.coefficients = np.polyfit(vctrl, hertz, 2)
-
-    def frequency(self, vctrl):
-        return np.polyval(self.coefficients, vctrl)
-
-    def kvco(self, vctrl):
-        return np.polyval(np.polyder(self.coefficients), vctrl)
-
-    def vctrl_of(self, frequency, span=VCTRL_RANGE):
-        roots = np.roots(self.coefficients - np.array([0.0, 0.0, frequency]))
-        roots = [float(root.real) for root in roots if abs(root.imag) < 1e-9 * max(1.0, abs(root.real))]
-        rising = [root for root in roots if span[0] <= root <= span[1] and self.kvco(root) > 0]
-        if not rising:
-            raise measure.MeasureError(f"the fit does not reach {frequency / 1e6:.1f} MHz within "
-                                       f"{span[0]} to {span[1]} V")
-        return min(rising, key=lambda root: abs(root - self.vctrl[1]))
-
-    def segment_kvco(self, low, high):
-        return float((self.frequency(high) - self.frequency(low)) / (high - low))
-
-
-def gain_code(fit, fref=FREF, division=TARGET / FREF):
-    """icp that the logic's gain step chooses from counts at 0.4, 0.6 and 0.8 V.
-
-    The count difference over the segment below 0.6 V is taken when 0.6 V runs above the target,
-    otherwise the segment above it."""
-    if not np.isfinite(fref) or fref <= 0:
-        raise measure.MeasureError("the reference frequency must be positive")
-    middle = VCTRL_POINTS[1]
-    if fit.frequency(middle) > division * fref:
-        kvco = fit.segment_kvco(middle - GAIN_SEGMENT_V, middle)
-    else:
-        kvco = fit.segment_kvco(middle, middle + GAIN_SEGMENT_V)
-    counts = GAIN_WINDOW_COUNTS * kvco / fref
-    if counts <= 0:
-        raise measure.MeasureError("the gain count does not rise with vctrl")
-    return sum(1 for step in range(ICP_STEPS) if counts * (ICP_BASE + ICP_STEP * step) < ICP_BUDGET), counts
-
-
-def oscillator_fit(loop, vctrl_points=VCTRL_POINTS):
+def oscillator_fit(loop, vctrl_points=GAIN_POINTS):
     """Band and code by the logic's rules (Loop.calibrate), then one oscillator run at each vctrl
     point at those codes, vctrl driven through the filter. Returns an OscillatorFit."""
     loop.calibrate()
-    hertz = [loop.oscillator(loop.band, loop.code, vctrl)[0] for vctrl in vctrl_points]
-    return OscillatorFit(loop.band, loop.code, tuple(vctrl_points), tuple(hertz))
+    return loop.oscillator_fit(vctrl_points)
 
 
 @dataclass
@@ -263,7 +185,7 @@ def feedback_fit(loop=None):
 def main():
     loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
     oscillator = oscillator_fit(loop)
-    icp, counts = gain_code(oscillator)
+    icp, counts = gain_code(oscillator.frequency)
     lock = oscillator.vctrl_of(TARGET)
     currents = pump_fit(loop, lock, [icp])
     pulse = pfd_fit(loop)
@@ -274,7 +196,9 @@ def main():
     figures.update({
         "vctrl_lock_v": lock,
         "kvco_lock_mhz_v": oscillator.kvco(lock) / 1e6,
-        "gain_counts": counts,
+        "gain_count_040": counts[0],
+        "gain_count_060": counts[1],
+        "gain_count_080": counts[2],
         "icp": icp,
         "icp_up_ua": currents.up[icp] * 1e6,
         "icp_dn_ua": currents.down[icp] * 1e6,

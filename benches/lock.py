@@ -1,18 +1,22 @@
 import sys
 
 import measure
-from loop import (PERIOD, WINDOW_CYCLES, Loop, LoopError, check_settled, check_start, comparator_states, drift,
-                  cpu_figures, lock_figures, print_figures, window_edges)
+from loop import (LOCKED_START_LIMIT, PERIOD, WINDOW_CYCLES, Loop, LoopError, check_settled, check_start,
+                  comparator_states, cpu_figures, drift, lock_figures, print_figures, window_edges)
 from spice import SimulationError, corner_value
 
-PHASE_STEP = 20e-12
+# The loop keeps what the start puts into its slow mode (135 ns at tt), where 1 MHz of frequency error
+# counts as much as 17 ps of phase, and it settles to its static error, not to zero. The run therefore
+# starts within 0.2 MHz with the reference PHASE_STEP from the settled phase that the pfd and pump runs
+# predict, from which the drift check holds with twice its margin after about 200 ns.
+PHASE_STEP = 5e-12
 SETTLE = 300e-9
 
 
-def settle(loop, vctrl, first_fb, name="loop"):
-    """The closed loop for SETTLE from the reference PHASE_STEP ahead of the first feedback edge: the
-    figures of its last ten cycles and the phase errors of the last twenty."""
-    ref_edge = first_fb - PHASE_STEP
+def settle(loop, vctrl, first_fb, name="loop", lead=PHASE_STEP):
+    """The closed loop for SETTLE from the reference lead ahead of the first feedback edge: the figures of
+    its last ten cycles and the phase errors of the last twenty."""
+    ref_edge = first_fb - lead
     stop = ref_edge + SETTLE + PERIOD / 2
     waves = loop.closed_loop(name, vctrl, ref_edge, stop)
     vdd = corner_value("vdd")
@@ -27,11 +31,13 @@ def main():
     loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
     report, vctrl, frequency, first_fb = loop.start_in_lock()
     try:
-        check_start(frequency)
+        check_start(frequency, limit=LOCKED_START_LIMIT)
     except LoopError:
         print_figures(report)
         raise
-    figures, errors = settle(loop, vctrl, first_fb)
+    predicted, lead, runs = loop.static_phase(vctrl)
+    report.update({"predicted_phase_ps": predicted * 1e12, "settled_lead_ps": lead * 1e12, "static_runs": runs})
+    figures, errors = settle(loop, vctrl, first_fb, lead=lead + PHASE_STEP)
     report.update(figures)
     report.update(cpu_figures(loop))
     print_figures(report)

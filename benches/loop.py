@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import pump
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,12 +22,26 @@ WINDOW_CYCLES = 10
 START_ERROR_LIMIT = 5e6
 SEARCH_TOLERANCE = 0.5e6
 
+# 1 MHz of starting error excites the loop's slow mode (135 ns at tt) as much as 17 ps of phase, so the runs
+# that must settle start within 0.2 MHz
+LOCKED_START_LIMIT = 0.2e6
+
 # the loop has stopped moving when the mean error of the last ten cycles lies within 0.5 ps of that of
 # the ten before, a quarter of the wander that the specification allows
 DRIFT_LIMIT = 0.5e-12
 
-# pump code nearest the nominal 250 uA
+# pump code nearest the nominal 250 uA, which the logic holds until its gain step
 NOMINAL_ICP = 6
+
+# gain step of the logic: clk_cnt counted over 8192 cycles of clk_ctl at vpre 0.4, 0.6 and 0.8 V, and icp the
+# number of k in 0 to 14 with D (217 + 14 k) below 24774, D the count difference on the side of the lock point
+GAIN_POINTS = (0.4, 0.6, 0.8)
+VCTRL_RANGE = (0.0, 1.2)
+COUNT_WINDOW = 8192
+ICP_CODES = 16
+ICP_BASE = 217
+ICP_STEP = 14
+ICP_LIMIT = 24774
 
 # calibration, as the logic does it, with vctrl held at the preset
 PRESET_VCTRL = 0.6
@@ -35,6 +50,8 @@ CODES = 32
 FIRST_CODE = 16
 FIRST_BANDS = (4, 11)
 CALIBRATION_ROUNDS = 4
+# the detector's low trip point, differential peak
+TRIP_PEAK = 0.7
 
 # oscillator runs; every frequency is taken over the same window, in which the whole loop's
 # dividers are still held
@@ -46,7 +63,6 @@ SWING_SAMPLES = (6e-9, 11.5e-9, 17e-9)
 SWING_AVERAGE = 1e-9
 SLOWEST_POLE = 25e-9
 STILL = 0.2e-3
-VCTRL_PROBE_STEP = 0.1
 
 # settled open runs, dividers held
 # the tank's start kicks the varactor bias network (vvar, its rppd string and taps), which then creeps back
@@ -57,8 +73,16 @@ SETTLED_STOP = 20e-9
 SETTLED_WINDOW = 4e-9
 QUIET = 10e-3
 HANDOVER_TOLERANCE = 0.5e-3
-SETTLED_TRIES = 4
+SETTLED_TRIES = 5
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
+
+# settled phase: short runs of the pfd, pump, filter and feedback tspc_div4 in the pump bench's deck at the
+# loop's icp, each two cycles to settle and two to measure
+STATIC_SETTLE_CYCLES = 2
+STATIC_CHARGE_CYCLES = 2
+STATIC_SLOPE_GUESS = 0.25e-3
+STATIC_TOLERANCE = 0.5e-12
+STATIC_TRIES = 4
 
 # whole loop
 RELEASE = FREQUENCY_STOP
@@ -402,12 +426,15 @@ def lowest_code(margin_of, codes=CODES, first=FIRST_CODE, slope=None, tries=CODE
     raise measure.MeasureError("code search did not close")
 
 
-def calibrate(frequency_of, margin_of, target=TARGET, code=FIRST_CODE, slope_of=None, rounds=CALIBRATION_ROUNDS):
+def calibrate(frequency_of, margin_of, target=TARGET, code=FIRST_CODE, slope_of=None, rounds=CALIBRATION_ROUNDS,
+              first_of=None):
     """Band and code by the logic's rules: the lowest code that passes the low trip point in the band,
     and the band nearest the target at that code. The band is found first, then the code, and the band
     is checked again at that code until neither moves. slope_of(band, code), where given, seeds the
-    code search with a margin step a code."""
+    code search with a margin step a code, and first_of(band), where given, is the first code it tries."""
     band = nearest_band(lambda b: frequency_of(b, code), target)
+    if first_of is not None:
+        code = int(np.clip(first_of(band), 0, CODES - 1))
     for _ in range(rounds):
         slope = slope_of(band, code) if slope_of else None
         code = lowest_code(lambda c: margin_of(band, c), first=code, slope=slope)
@@ -416,6 +443,90 @@ def calibrate(frequency_of, margin_of, target=TARGET, code=FIRST_CODE, slope_of=
             return band, code
         band = moved
     raise measure.MeasureError(f"band and code still moving after {rounds} rounds")
+
+
+
+# gain step by the logic's rule
+
+def gain_counts(frequency_of, fref=FREF, offset=0):
+    """Counts of clk_cnt over COUNT_WINDOW cycles of clk_ctl at each of GAIN_POINTS, floored as the
+    counter reads them.
+
+    The offset is added to the 0.8 V count and taken from the 0.4 V count, so that the count difference
+    moves by it whichever segment the logic uses."""
+    if not np.isfinite(fref) or fref <= 0:
+        raise measure.MeasureError("the reference frequency must be positive")
+    counts = []
+    for vctrl in GAIN_POINTS:
+        frequency = float(frequency_of(vctrl))
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise measure.MeasureError(f"{frequency} Hz at {vctrl} V is not a frequency")
+        counts.append(int(np.floor(COUNT_WINDOW * frequency / (DIVISION * fref))))
+    counts[0] -= offset
+    counts[2] += offset
+    return tuple(counts)
+
+
+def icp_code(counts):
+    """icp from the three gain counts: the slope below 0.6 V when 0.6 V runs fast, else above it."""
+    if len(counts) != 3:
+        raise measure.MeasureError("three gain counts are needed")
+    low, middle, high = (int(count) for count in counts)
+    difference = middle - low if middle > COUNT_WINDOW else high - middle
+    if difference <= 0:
+        raise measure.MeasureError(f"count difference {difference} does not rise with vctrl")
+    return sum(1 for k in range(ICP_CODES - 1) if difference * (ICP_BASE + ICP_STEP * k) < ICP_LIMIT)
+
+
+def gain_code(frequency_of, fref=FREF, offset=0):
+    """icp that the logic's gain step chooses for the tuning curve frequency_of, and its counts."""
+    counts = gain_counts(frequency_of, fref, offset)
+    return icp_code(counts), counts
+
+
+@dataclass
+class OscillatorFit:
+    """Oscillator frequency at the calibrated band and code against vctrl, from oscillator runs at
+    vctrl points driven through the filter.
+
+    frequency(vctrl) is the parabola through the three points, kvco(vctrl) its slope in Hz/V, and
+    vctrl_of(frequency) the vctrl at which the parabola reaches that frequency on its rising side."""
+    band: int
+    code: int
+    vctrl: tuple
+    hertz: tuple
+    coefficients: np.ndarray = field(init=False, repr=False)
+
+    def __post_init__(self):
+        vctrl = np.asarray(self.vctrl, dtype=float)
+        hertz = np.asarray(self.hertz, dtype=float)
+        if vctrl.ndim != 1 or vctrl.shape != hertz.shape or vctrl.size != 3:
+            raise measure.MeasureError("three vctrl points and three frequencies are needed")
+        if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(hertz))) or np.any(hertz <= 0):
+            raise measure.MeasureError("an oscillator point is not a frequency")
+        order = np.argsort(vctrl)
+        vctrl, hertz = vctrl[order], hertz[order]
+        if np.any(np.diff(vctrl) <= 0):
+            raise measure.MeasureError("two oscillator points share a vctrl")
+        if np.any(np.diff(hertz) <= 0):
+            raise measure.MeasureError("frequency does not rise with vctrl")
+        self.vctrl, self.hertz = tuple(vctrl), tuple(hertz)
+        self.coefficients = np.polyfit(vctrl, hertz, 2)
+
+    def frequency(self, vctrl):
+        return np.polyval(self.coefficients, vctrl)
+
+    def kvco(self, vctrl):
+        return np.polyval(np.polyder(self.coefficients), vctrl)
+
+    def vctrl_of(self, frequency, span=VCTRL_RANGE):
+        roots = np.roots(self.coefficients - np.array([0.0, 0.0, frequency]))
+        roots = [float(root.real) for root in roots if abs(root.imag) < 1e-9 * max(1.0, abs(root.real))]
+        rising = [root for root in roots if span[0] <= root <= span[1] and self.kvco(root) > 0]
+        if not rising:
+            raise measure.MeasureError(f"the fit does not reach {frequency / 1e6:.1f} MHz within "
+                                       f"{span[0]} to {span[1]} V")
+        return min(rising, key=lambda root: abs(root - self.vctrl[1]))
 
 
 def settled_level(time, values, centres, width=SWING_AVERAGE, slowest=SLOWEST_POLE, still=STILL):
@@ -463,6 +574,8 @@ class Loop:
     handover: dict = field(default_factory=dict)
     network: list = None
     network_rest: dict = None
+    swing_runs: dict = field(default_factory=dict)
+    static_runs: tuple = None
 
     def settings(self, band=None, code=None):
         band = self.band if band is None else band
@@ -596,11 +709,14 @@ class Loop:
         if swing:
             if self.rest is None:
                 self.rest = self.detector_rest()
+            if self.network is None:
+                self.network = self.varactor_network()
             initial[DETECTOR["pk"]] = self.rest["th_lo"]
             initial[DETECTOR["hold"]] = self.rest["th_lo"] + self.rest["hold"] - self.rest["pk"]
-            vectors += [f"v({DETECTOR['pk']})", f"v({DETECTOR['th_lo']})"]
+            vectors += [f"v({DETECTOR['pk']})", f"v({DETECTOR['th_lo']})", "v(vctrl)"]
+            vectors += [f"v({net})" for net in self.network]
             stop = SWING_STOP
-        name = f"oscillator_b{band}_c{code}_{round(vctrl * 1e3)}mv"
+        name = f"oscillator_b{band}_c{code}_{vctrl * 1e3:.1f}mv".replace(".", "p")
         waves = self.transient(name, stop, vectors, kind="oscillator", top="oscillator_top",
                                definitions=self.oscillator_deck(),
                                band=band, code=code, release=None, initial=initial)
@@ -615,6 +731,12 @@ class Loop:
                 margin = settled_level(waves["time"], trace, SWING_SAMPLES)
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"{name}: {error}") from None
+
+            # a swing run is as long as a settled run and starts from the network's operating point, so it
+            # stands for the first settled run
+            if self.network_rest is None:
+                self.network_rest = {net: float(waves[f"v({net})"][0]) for net in self.network}
+            self.swing_runs[(band, code)] = (vctrl, self.settled_figures(name, waves, SWING_STOP, {}))
         self.points[key] = (frequency, peak, margin)
         return self.points[key]
 
@@ -624,24 +746,27 @@ class Loop:
         def slope(band, code):
             return self.oscillator(band, code)[1] / 2 / code if code else None
 
+        # the swing grows about in proportion to the code, and the band search's runs already give it at
+        # FIRST_CODE, so the code search starts where the swing reaches the low trip point
+        def first(band):
+            return int(np.ceil(FIRST_CODE * TRIP_PEAK / self.oscillator(band, FIRST_CODE)[1]))
+
         self.band, self.code = calibrate(lambda band, code: self.oscillator(band, code)[0],
                                          lambda band, code: self.oscillator(band, code, swing=True)[2],
-                                         slope_of=slope)
+                                         slope_of=slope, first_of=first)
         return self.band, self.code
 
-    def oscillator_vctrl(self, target=TARGET, tolerance=SEARCH_TOLERANCE / 2, tries=4):
-        """vctrl of the target in the oscillator runs at the calibrated codes, and the slope there."""
-        def run(_, vctrl):
-            return self.oscillator(self.band, self.code, vctrl)[0], None
+    def oscillator_fit(self, points=GAIN_POINTS):
+        """Parabola through oscillator runs at the calibrated codes and the given vctrl points."""
+        hertz = [self.oscillator(self.band, self.code, vctrl)[0] for vctrl in points]
+        return OscillatorFit(self.band, self.code, tuple(points), tuple(hertz))
 
-        start = self.oscillator(self.band, self.code, PRESET_VCTRL)[0]
-        probe = PRESET_VCTRL + np.copysign(VCTRL_PROBE_STEP, target - start)
-        (vctrl, _, _), _ = find_vctrl(run, (PRESET_VCTRL, probe), target, tolerance, tries)
-        points = [(key[2], value[0]) for key, value in self.points.items() if key[:2] == (self.band, self.code)]
-        if len(points) < 2:
-            raise LoopError("fewer than two oscillator runs for the tuning slope")
-        (v0, f0), (v1, f1) = sorted(sorted(points, key=lambda point: abs(point[1] - target))[:2])
-        return vctrl, (f1 - f0) / (v1 - v0)
+    def gain_step(self):
+        """icp by the logic's gain step at the calibrated codes, from oscillator runs at GAIN_POINTS: the
+        fit through them and the counts."""
+        fit = self.oscillator_fit()
+        self.icp, counts = gain_code(fit.frequency)
+        return fit, counts
 
     # whole loop
 
@@ -670,20 +795,25 @@ class Loop:
             if self.handover:
                 raise LoopError("the network's operating point needs a run without its preload")
             self.network_rest = {net: float(waves[f"v({net})"][0]) for net in self.network}
-        start = SETTLED_STOP - FREQUENCY_WINDOW
-        frequency = self.oscillator_frequency(waves, start, SETTLED_STOP)
-        vctrl_late = measure.average(waves["time"], waves["v(vctrl)"], start, SETTLED_STOP)
+        return self.settled_figures(name, waves, SETTLED_STOP, self.handover)
+
+    def settled_figures(self, name, waves, stop, handover):
+        """Frequency and mean vctrl over the last FREQUENCY_WINDOW before stop, the level that vctrl settles
+        to, and the network's next preload and largest distance from its operating point."""
+        start = stop - FREQUENCY_WINDOW
+        frequency = self.oscillator_frequency(waves, start, stop)
+        vctrl_late = measure.average(waves["time"], waves["v(vctrl)"], start, stop)
 
         # the start's charge on C2 and C3 still drains into C1 at the end of the run (about 10 ns)
         try:
-            vctrl_final = settled_level(waves["time"], waves["v(vctrl)"], [SETTLED_STOP - lead for lead in
+            vctrl_final = settled_level(waves["time"], waves["v(vctrl)"], [stop - lead for lead in
                                                                            (7e-9, 4e-9, 1e-9)])
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{name}: vctrl {error}") from None
-        levels, distance = handover_levels(waves, self.network, self.handover, self.network_rest, SETTLED_STOP)
+        levels, distance = handover_levels(waves, self.network, handover, self.network_rest, stop)
         return frequency, vctrl_late, vctrl_final, levels, distance
 
-    def settled_vctrl(self, guess, slope, target=TARGET, tolerance=SEARCH_TOLERANCE / 2, tries=SETTLED_TRIES):
+    def settled_vctrl(self, guess, slope, target=TARGET, tolerance=LOCKED_START_LIMIT, tries=SETTLED_TRIES):
         """Filter preload and network preload at which the settled oscillator runs at the target.
 
         The frequency of each run is carried along slope (Hz/V) from the vctrl at its end to the level
@@ -715,17 +845,32 @@ class Loop:
         return frequency, float(fb_edges[0])
 
     def start_in_lock(self):
-        """Band and code by the logic's rules, then the vctrl of the target: first from short oscillator
-        runs, then from settled ones, which also set the network's preload. A short run of the whole
-        loop from the same start gives the first feedback edge."""
+        """Band, code and icp by the logic's rules, then the vctrl of the target: first from the oscillator
+        runs of the gain step, then from settled runs, which also set the network's preload. A short run of
+        the whole loop from the same start gives the first feedback edge.
+
+        The swing run at the calibrated codes stands for the first settled run: the fit through the gain
+        runs, moved by what that run settled to at its vctrl, gives the first guess, and its network end
+        the first preload."""
         self.calibrate()
-        guess, slope = self.oscillator_vctrl()
-        vctrl, frequency, vctrl_end, distance, tries = self.settled_vctrl(guess, slope)
+        fit, counts = self.gain_step()
+        bias = 0.0
+        if (self.band, self.code) in self.swing_runs:
+            swing_vctrl, (swing_frequency, late, final, levels, _) = self.swing_runs[(self.band, self.code)]
+            bias = swing_frequency + fit.kvco(late) * (final - late) - fit.frequency(swing_vctrl)
+            self.handover = levels
+        guess = fit.vctrl_of(TARGET - bias)
+        vctrl, frequency, vctrl_end, distance, tries = self.settled_vctrl(guess, float(fit.kvco(guess)))
         early, first_fb = self.open_loop("open", vctrl)
         report = {
             "band": self.band,
             "code": self.code,
             "icp": self.icp,
+            "icp_nominal": NOMINAL_ICP,
+            "gain_count_040": counts[0],
+            "gain_count_060": counts[1],
+            "gain_count_080": counts[2],
+            "kvco_fit_mhz_v": fit.kvco(vctrl) / 1e6,
             "vctrl_start_v": vctrl,
             "vctrl_settled_v": vctrl_end,
             "start_error_mhz": (frequency - TARGET) / 1e6,
@@ -736,6 +881,68 @@ class Loop:
             "search_runs": tries,
         }
         return report, vctrl, frequency, first_fb
+
+    def static_run(self, name, vctrl, ref_source=None, settle=STATIC_SETTLE_CYCLES):
+        """One run of the pfd and pump deck, the reference's first edge at ref_source or held low."""
+        vdd = corner_value("vdd")
+        if ref_source is None:
+            reference = "0"
+            stop = pump.feedback_guess() + pump.CLOCK_PERIOD
+        else:
+            half = PERIOD / 2 - pump.REF_EDGE
+            reference = (f"pulse(0 {vdd:g} {ref_source - pump.REF_EDGE / 2:.6e} {pump.REF_EDGE:g} {pump.REF_EDGE:g} "
+                         f"{half:.6e} {PERIOD:.6e})")
+            stop = ref_source + (settle + STATIC_CHARGE_CYCLES - 0.5) * PERIOD + 0.1e-9
+        vectors = ["v(ref)", "v(fb)", "i(vsense)"]
+        control = "\n".join([f"tran {pump.LOOP_STEP:g} {stop:.6e}", write_vectors(f"{name}.txt", vectors)])
+        circuit = pump.loop_circuit(vdd, corner_value("vcc"), vctrl, reference=reference, icp=self.icp)
+        result = simulate(name, circuit, control)
+        self.spent("static", result.cpu_s)
+        return result.waves(f"{name}.txt")
+
+    def static_charge(self, name, vctrl, fb_edge, lead, settle=STATIC_SETTLE_CYCLES):
+        """Mean offset (fb less ref) and net pump charge a cycle over the measured cycles of one run with
+        the reference lead ahead of the feedback edge at fb_edge, after settle cycles."""
+        vdd = corner_value("vdd")
+        waves = self.static_run(name, vctrl, fb_edge - lead, settle)
+        time = waves["time"]
+        ref_edges = measure.window(measure.crossings(time, waves["v(ref)"], vdd / 2), fb_edge - lead - PERIOD / 4)
+        measured = ref_edges[settle:settle + STATIC_CHARGE_CYCLES]
+        if measured.size < STATIC_CHARGE_CYCLES:
+            raise measure.MeasureError(f"{name}: {ref_edges.size} reference edges, too few")
+        offset = np.mean(measure.phase_errors(measured, measure.crossings(time, waves["v(fb)"], vdd / 2)))
+        return float(offset), float(np.mean(pump.charges(time, waves["i(vsense)"], measured - PERIOD / 2)))
+
+    def static_phase(self, vctrl):
+        """Phase error at which the locked loop settles: the offset (fb less ref) of zero net pump charge in
+        the pump bench's deck of the pfd, pump, filter and feedback tspc_div4 at the loop's icp, cp at vctrl.
+
+        A run with the reference held low gives the feedback edges, the first charge run puts the
+        reference on them, and each later one at the zero of the line through the runs so far. The
+        measured offset sits a picosecond or two from the reference's lead (its edge through 50 ohm, and the
+        pfd's load on fb), so each lead is corrected by what the run before it gave. Returns the offset, the
+        lead at which a run settles there, and the number of charge runs; the feedback edge, the runs, the
+        offset and that lead are kept in static_runs."""
+        vdd = corner_value("vdd")
+        probe = self.static_run("static_probe", vctrl)
+        fb_edges = measure.window(measure.crossings(probe["time"], probe["v(fb)"], vdd / 2), pump.RELEASE)
+        if fb_edges.size == 0:
+            raise measure.MeasureError("static_probe: no feedback edge after the release")
+        fb_edge = float(fb_edges[0])
+        runs = []
+        lead = 0.0
+        for attempt in range(STATIC_TRIES):
+            runs.append(self.static_charge(f"static{attempt}", vctrl, fb_edge, lead))
+            offsets, charges = zip(*runs)
+            if len(runs) == 1:
+                target = offsets[0] - charges[0] / STATIC_SLOPE_GUESS
+            else:
+                target = pump.zero_offset(offsets, charges)
+            lead = target - (offsets[-1] - lead)
+            if min(abs(offset - target) for offset in offsets) < STATIC_TOLERANCE:
+                self.static_runs = (fb_edge, runs, target, lead)
+                return target, lead, len(runs)
+        raise measure.MeasureError(f"the offset of zero pump charge did not settle in {STATIC_TRIES} runs")
 
     def closed_loop(self, name, vctrl, ref_edge, stop, vectors=(), **kwargs):
         vectors = [f"v({node})" for node in TANK] + ["v(ref)", "v(fb)", "v(vctrl)", "i(vvdd)", "i(vvcc)", *vectors]
@@ -774,7 +981,7 @@ def find_vctrl(open_loop, guesses, target=TARGET, tolerance=SEARCH_TOLERANCE, tr
 def check_start(frequency, target=TARGET, limit=START_ERROR_LIMIT):
     error = frequency - target
     if not np.isfinite(error) or abs(error) > limit:
-        raise LoopError(f"starting frequency error {error / 1e6:.2f} MHz exceeds {limit / 1e6:.0f} MHz")
+        raise LoopError(f"starting frequency error {error / 1e6:.3f} MHz exceeds {limit / 1e6:g} MHz")
     return error
 
 

@@ -9,8 +9,11 @@ import filter as loop_filter
 import fit
 import loopgain
 import measure
-from loop import (DETECTOR, FIRST_CODE, FREF, PERIOD, PRESET_VCTRL, TARGET, Loop, LoopError, check_start,
-                  comparator_states, cpu_figures, print_figures)
+from loop import (DETECTOR, DRIFT_LIMIT, OP_RETRY, OSCILLATOR_DROPS, TOP_FILE, FIRST_CODE, FREF, ICP_CODES, LOCKED_START_LIMIT, PERIOD, PRESET_VCTRL,
+                  STEP as TIME_STEP, TARGET, WINDOW_CYCLES, Loop, LoopError, check_settled, check_start,
+                  comparator_states, cpu_figures, derived_subckt, drift, flat_elements, gain_code, print_figures,
+                  read_subckt, solver, subckt_table)
+from settle import Session, phase_errors_so_far
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 from startup import SAFE_CODE
 
@@ -19,19 +22,26 @@ VA_SOURCE = ROOT / "model" / "vco_model.va"
 RTL = ROOT / "rtl"
 DIVISION = 32
 
-# gain step of the logic
-COUNT_WINDOW = 8192
-GAIN_POINTS = (0.4, 0.6, 0.8)
-ICP_CODES = 16
-ICP_BASE = 217
-ICP_STEP = 14
-ICP_LIMIT = 24774
-
 # cases of the loop equations
 LOCK_POINTS = (0.4, 0.6, 0.8)
 REFERENCES = (245e6, 255e6)
 COUNT_OFFSETS = (-2, 0, 2)
 BANDWIDTH_CENTRE = 5e6
+
+# the core on vctrl: an AC run of the oscillator deck with cp held at the lock point through an inductor
+CORE_AC = "dec 200 1e4 1e9"
+HOLD_HENRY = 1e3
+# the behavioural core's three elements are fitted to the transimpedance ratio over the loop's band
+CORE_FIT_BAND = (0.7e6, 8e6)
+CORE_SHARES = np.arange(0.0, 0.3, 0.005)
+CORE_TAUS = np.logspace(-8, -5.5, 51)
+CORE_LOADS = np.arange(0.0, 4e-12, 0.1e-12)
+FILTER_R3 = 2e3
+FILTER_C3 = 0.31e-12
+
+# the pump's charge a cycle for the gain is taken once its pulses have run for PUMP_GAIN_SETTLE cycles, by
+# when its bias has settled to about 1 % at ss_hot (within 7 % after two)
+PUMP_GAIN_SETTLE = 8
 
 # behavioural phase detector and pump
 SAWTOOTH_SHARPNESS = 0.98
@@ -51,45 +61,19 @@ AFTER_LOCK = 6e-6
 SETTLED_BAND = 10e-12
 SETTLED_TAIL = 1e-6
 
-# phase step against the transistors
+# phase step against the transistors: each loop runs in lock until its ten-cycle mean stops moving, which
+# is its settled value, then every later reference edge comes STEP earlier
 STEP = 100e-12
 STEP_SPAN = 200e-9
-MODEL_SETTLE = 3e-6
-MODEL_TAIL = 0.5e-6
+BEFORE_SEGMENT = 5
+BEFORE_LIMIT = 60
+MODEL_BEFORE = 1e-6
 MODEL_STEP_TIME = 0.05e-9
+MODEL_STEP_WIDTH = 50e-12
 
 
 class ModelError(RuntimeError):
     pass
-
-
-# gain step
-
-def gain_counts(frequency_of, fref, offset=0):
-    """Counts of clk_cnt over COUNT_WINDOW cycles of clk_ctl at vpre 0.4, 0.6 and 0.8 V.
-
-    The offset is added to the 0.8 V count and taken from the 0.4 V count, so that the count difference
-    moves by it whichever segment the logic uses."""
-    counts = []
-    for vctrl in GAIN_POINTS:
-        frequency = float(frequency_of(vctrl))
-        if not np.isfinite(frequency) or frequency <= 0:
-            raise measure.MeasureError(f"{frequency} Hz at {vctrl} V is not a frequency")
-        counts.append(int(np.floor(COUNT_WINDOW * frequency / (DIVISION * fref))))
-    counts[0] -= offset
-    counts[2] += offset
-    return tuple(counts)
-
-
-def icp_code(counts):
-    """icp from the three gain counts: the slope below 0.6 V when 0.6 V runs fast, else above it."""
-    if len(counts) != 3:
-        raise measure.MeasureError("three gain counts are needed")
-    low, middle, high = counts
-    difference = middle - low if middle > COUNT_WINDOW else high - middle
-    if difference <= 0:
-        raise measure.MeasureError(f"count difference {difference} does not rise with vctrl")
-    return sum(1 for k in range(ICP_CODES - 1) if difference * (ICP_BASE + ICP_STEP * k) < ICP_LIMIT)
 
 
 @dataclass
@@ -111,8 +95,8 @@ def cases(oscillator):
         for fref in REFERENCES:
             shift = DIVISION * fref - float(oscillator.frequency(lock_v))
             for offset in COUNT_OFFSETS:
-                counts = gain_counts(lambda v: oscillator.frequency(v) + shift, fref, offset)
-                result.append(Case(lock_v, fref, offset, icp_code(counts), float(oscillator.kvco(lock_v))))
+                icp, _ = gain_code(lambda v: oscillator.frequency(v) + shift, fref, offset)
+                result.append(Case(lock_v, fref, offset, icp, float(oscillator.kvco(lock_v))))
     return result
 
 
@@ -174,24 +158,29 @@ def code_error(chosen, lowest):
     return abs(int(chosen) - int(lowest))
 
 
-def step_error(time, error, model_error, model_settled, step):
-    """Largest difference of the transistor and model phase-error trajectories, per reference edge
-    matched by order, each taken from its own settled value, as a share of the step in percent.
-
-    The transistors do not settle within the window, so their settled value is the offset that matches
-    the model's trajectory in the mean. Returns the share and that offset."""
+def step_error(error, settled, model_error, model_settled, step):
+    """Largest difference of the transistor and model phase-error trajectories after the step, per
+    reference edge matched by order, each taken from its own settled value, as a share of the step in
+    percent."""
     if not np.isfinite(step) or step == 0:
         raise measure.MeasureError("the step must be finite and not zero")
-    time, error = measure.check_waveform(time, error)
+    error = np.asarray(error, dtype=float)
     model_error = np.asarray(model_error, dtype=float)
-    if not (np.all(np.isfinite(model_error)) and np.isfinite(model_settled)):
-        raise measure.MeasureError("the model's trajectory is not finite")
+    values = [error, model_error, np.array([settled, model_settled], dtype=float)]
+    if any(value.ndim != 1 or not np.all(np.isfinite(value)) for value in values):
+        raise measure.MeasureError("a trajectory or settled value is missing or not finite")
     count = min(error.size, model_error.size)
     if count < 10:
         raise measure.MeasureError("too few reference edges to compare")
-    model_part = model_error[:count] - model_settled
-    settled = float(np.mean(error[:count] - model_part))
-    return float(np.max(np.abs(error[:count] - settled - model_part)) / abs(step) * 100), settled
+    difference = (error[:count] - settled) - (model_error[:count] - model_settled)
+    return float(np.max(np.abs(difference)) / abs(step) * 100)
+
+
+def settled_value(errors, cycles=WINDOW_CYCLES):
+    """Mean of the last `cycles` phase errors, which must lie within DRIFT_LIMIT of the mean of the
+    `cycles` before them, and that drift."""
+    moving = check_settled(errors, cycles=cycles)
+    return float(np.mean(np.asarray(errors, dtype=float)[-cycles:])), moving
 
 
 # behavioural loop in ngspice
@@ -253,6 +242,8 @@ class Model:
     margin_low: tuple
     threshold_gap: float
     vdd: float
+    core: tuple = (0.0, 1e-7, 0.0)
+    pump_gain: float = 1.0
 
     def oscillator_line(self, theta0, fref=FREF):
         c2, c1, c0 = self.coefficients
@@ -269,9 +260,10 @@ class Model:
         r = SAWTOOTH_SHARPNESS
         hold = f"1-time/{start_hold:.3e}" if start_hold else "0"
         bits = lambda prefix, count: " + ".join(f"{2 ** k}*v({prefix}{k})/{vdd}" for k in range(count))
-        up0, up1 = self.up
-        down0, down1 = self.down
+        up0, up1 = (self.pump_gain * value for value in self.up)
+        down0, down1 = (self.pump_gain * value for value in self.down)
         code_fail, margin_fail, margin_pass = self.margin_low
+        share, tau, load = self.core
         window = WINDOW * fref
         sharp = 1 / (2 * window * WINDOW_EDGE * fref)
         return "\n".join([
@@ -290,11 +282,18 @@ class Model:
             f"b_margin margin 0 v={margin_fail:.6e}+(v(code_value)-{code_fail})*{margin_pass - margin_fail:.6e}",
             f"b_lo swing_lo 0 v={vdd / 2}*(1+tanh(v(margin)/{SWING_EDGE}))",
             f"b_hi swing_hi 0 v={vdd / 2}*(1+tanh((v(margin)-{self.threshold_gap:.6e})/{SWING_EDGE}))",
+
+            # the core's load on vctrl, and the varactor gates that follow vctrl by share and creep back
+            f"c_core vctrl 0 {load:.6e}",
+            "b_track track 0 v=v(vctrl)",
+            f"r_track track lag {tau / 1e-12:.6e}",
+            "c_track lag 0 1p",
+            f"b_tune tune 0 v=v(vctrl)-{share:.6e}*(v(vctrl)-v(lag))",
         ])
 
 
 def osc_instance():
-    return ("n_vco vctrl band0 band1 band2 band3 code0 code1 code2 code3 code4 hold div_rstb clk_cnt phase "
+    return ("n_vco tune band0 band1 band2 band3 code0 code1 code2 code3 code4 hold div_rstb clk_cnt phase "
             "vco_fit")
 
 
@@ -401,14 +400,99 @@ def pump_line(currents):
     return (float(up[1]), float(up[0])), (float(down[1]), float(down[0]))
 
 
-def fitted_model(loop, oscillator, currents, pulse):
+def varactor_gates(flat, control="vctrl"):
+    """Gate nets of the varactors among flat elements (instance, model, nets), the MOS devices with drain,
+    source and bulk on control, and how many devices each gate has."""
+    gates = {}
+    for _, model_name, nets in flat:
+        if model_name.startswith("sg13_lv_") and len(nets) == 4 and nets[0] == nets[2] == nets[3] == control:
+            gates[nets[1]] = gates.get(nets[1], 0) + 1
+    if not gates:
+        raise measure.MeasureError(f"no varactor has its drain, source and bulk on {control}")
+    return gates
+
+
+def core_transimpedance(loop, vctrl):
+    """Control voltage of the varactors (vctrl less the mean of their gates) per ampere into cp, from an
+    AC run of the oscillator deck at the calibrated codes with cp held at vctrl through an inductor: the
+    frequencies, the effective transimpedance and that of vctrl alone."""
+    ports, _ = read_subckt(TOP_FILE, "pll_top")
+    table = subckt_table([environment()["netlist"], TOP_FILE])
+    weights = varactor_gates(flat_elements(table, "pll_top", "xtop.", {port: "0" if port == "vss" else port
+                                                                       for port in ports}))
+    gates = sorted(weights)
+    deck = derived_subckt(TOP_FILE, "pll_top", "core_ac_top", drop=OSCILLATOR_DROPS,
+                          extra=["i_inject vss cp dc 0 ac 1", f"v_hold hold vss {vctrl:.6f}",
+                                 f"l_hold hold cp {HOLD_HENRY:g}"])
+    circuit = loop.circuit(top="core_ac_top", definitions=[deck], release=None, initial={}, klu=False)
+    nets = ["vctrl", *gates]
+    lets = []
+    for index, net in enumerate(nets):
+        lets += [f"let re{index} = real(v({net}))", f"let im{index} = imag(v({net}))"]
+    columns = [f"re{index}" for index in range(len(nets))] + [f"im{index}" for index in range(len(nets))]
+    control = "\n".join(["op", f"ac {CORE_AC}", *lets, write_vectors("model_core_ac.txt", columns)])
+    result = simulate("model_core_ac", circuit, control, may_fail=OP_RETRY)
+    loop.spent("core_ac", result.cpu_s)
+    waves = result.waves("model_core_ac.txt")
+    voltage = {net: waves[f"re{index}"] + 1j * waves[f"im{index}"] for index, net in enumerate(nets)}
+    total = sum(weights.values())
+    gate_mean = sum(weights[gate] * voltage[gate] for gate in gates) / total
+    return np.asarray(waves["frequency"], dtype=float), voltage["vctrl"] - gate_mean, voltage["vctrl"]
+
+
+def core_elements(frequency, effective, filter_frequency, impedance, band=CORE_FIT_BAND):
+    """Share and time constant of the varactor gates' following, and the load on vctrl, of the
+    behavioural core whose transimpedance ratio to the bare filter best matches the measured one over
+    band: the largest complex distance there and the three elements."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance)
+    bare = np.interp(frequency, filter_frequency, impedance.real) + 1j * np.interp(frequency, filter_frequency,
+                                                                                    impedance.imag)
+    ratio = np.asarray(effective) / bare
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3 or not np.all(np.isfinite(ratio[inside])):
+        raise measure.MeasureError("too few usable points of the core's transimpedance in the loop's band")
+    s = 2j * np.pi * frequency[inside]
+    best = None
+    for share in CORE_SHARES:
+        for tau in CORE_TAUS:
+            following = 1 - share * s * tau / (1 + s * tau)
+            loads = CORE_LOADS[:, None]
+            fitted = following * (1 + s * FILTER_R3 * FILTER_C3) / (1 + s * FILTER_R3 * (FILTER_C3 + loads))
+            distance = np.max(np.abs(fitted - ratio[inside]), axis=1)
+            index = int(np.argmin(distance))
+            if best is None or distance[index] < best[0]:
+                best = (float(distance[index]), (float(share), float(tau), float(CORE_LOADS[index])))
+    return best
+
+
+def core_figures(core, distance):
+    share, tau, load = core
+    return {"core_gate_share": share, "core_gate_tau_ns": tau * 1e9, "core_load_pf": load * 1e12,
+            "core_fit_distance": distance}
+
+
+def pump_gain(loop, vctrl, currents):
+    """Net pump charge per second of offset from the settled phase to STEP beyond it, in the pump bench's
+    deck at the loop's icp with cp at vctrl, against the static current at that code."""
+    if loop.static_runs is None:
+        loop.static_phase(vctrl)
+    fb_edge, runs, settled, lead = loop.static_runs
+    offset, charge = loop.static_charge("static_gain", vctrl, fb_edge, lead + STEP, settle=PUMP_GAIN_SETTLE)
+    near_offset, near_charge = min(runs, key=lambda run: abs(run[0] - settled))
+    if not offset - near_offset > STEP / 2:
+        raise measure.MeasureError(f"the gain run sits {(offset - near_offset) * 1e12:.1f} ps from the settled one")
+    return (charge - near_charge) / (offset - near_offset) / currents.current(loop.icp)
+
+
+def fitted_model(loop, oscillator, currents, pulse, core=(0.0, 1e-7, 0.0), pump_gain=1.0):
     loop.oscillator(oscillator.band, SAFE_CODE)
     a0, a1, bands = band_curve(loop.points, oscillator.band, FIRST_CODE)
     slope, codes = code_curve(loop.points, oscillator.band)
     up, down = pump_line(currents)
     model = Model(tuple(float(c) for c in oscillator.coefficients), a0, a1, oscillator.band, oscillator.code, slope,
                   up, down, pulse.reset, trip_codes(loop.points, oscillator.band, oscillator.code),
-                  threshold_gap(loop), corner_value("vdd"))
+                  threshold_gap(loop), corner_value("vdd"), core, pump_gain)
     return model, bands, codes
 
 
@@ -452,24 +536,26 @@ def cold_start_figures(waves, model, lowest):
 # runs
 
 def loop_cases(loop, oscillator, pulse):
-    frequency, impedance, cpu_s = filter_transimpedance()
-    loop.spent("filter", cpu_s)
+    """Every case of the loop equations, with the transimpedance of the filter loaded by the core at its
+    lock point and the pump current times the pump's gain at the calibrated icp: the cases, the pump fit
+    at PRESET_VCTRL, the gain, and the core's transimpedances by lock point."""
     every = cases(oscillator)
     fits = {}
     for lock_v in LOCK_POINTS:
-        codes = sorted({case.icp for case in every if case.lock_v == lock_v})
+        codes = sorted({case.icp for case in every if case.lock_v == lock_v} | {loop.icp})
         if lock_v == PRESET_VCTRL:
             codes = sorted(set(codes) | {0, ICP_CODES - 1})
         fits[lock_v] = fit.pump_fit(loop, lock_v, codes)
-        for case in every:
-            if case.lock_v == lock_v:
-                case.current = fits[lock_v].current(case.icp)
+    gain = pump_gain(loop, PRESET_VCTRL, fits[PRESET_VCTRL])
+    cores = {lock_v: core_transimpedance(loop, lock_v) for lock_v in LOCK_POINTS}
 
     # the PFD samples once a reference period, which acts as half a period of delay, and its reset pulse
     # delays the pump charge by about its own width
     for case in every:
-        evaluate(case, frequency, impedance, 0.5 / case.fref + pulse.reset)
-    return every, fits[PRESET_VCTRL]
+        case.current = gain * fits[case.lock_v].current(case.icp)
+        frequency, effective, _ = cores[case.lock_v]
+        evaluate(case, frequency, effective, 0.5 / case.fref + pulse.reset)
+    return every, fits[PRESET_VCTRL], gain, cores
 
 
 def case_figures(prefix, case):
@@ -487,8 +573,9 @@ def model_bench():
     workdir = environment()["workdir"]
     loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
     oscillator = fit.oscillator_fit(loop)
+    loop.icp, _ = gain_code(oscillator.frequency)
     pulse = fit.pfd_fit(loop)
-    every, currents = loop_cases(loop, oscillator, pulse)
+    every, currents, gain, cores = loop_cases(loop, oscillator, pulse)
     widest = worst_bandwidth(every)
     lowest = worst_margin(every)
 
@@ -500,13 +587,25 @@ def model_bench():
     figures["bandwidth_least_mhz"] = min(case.bandwidth for case in every) / 1e6
     figures["bandwidth_most_mhz"] = max(case.bandwidth for case in every) / 1e6
     figures["pfd_reset_ps"] = pulse.reset * 1e12
-    frequency, impedance, _ = filter_transimpedance()
+    frequency, effective, _ = cores[lowest.lock_v]
     bare = evaluate(Case(lowest.lock_v, lowest.fref, lowest.offset, lowest.icp, lowest.kvco, lowest.current),
-                    frequency, impedance, 0.5 / lowest.fref)
+                    frequency, effective, 0.5 / lowest.fref)
     figures["reset_margin_cost_deg"] = bare.margin - lowest.margin
+    figures["pump_gain"] = gain
+
+    # the same cases on the bare filter with the static pump current, the loop equations before the core's
+    # load and the pump's gain were fitted
+    filter_frequency, impedance, cpu_s = filter_transimpedance()
+    loop.spent("filter", cpu_s)
+    plain = [evaluate(Case(case.lock_v, case.fref, case.offset, case.icp, case.kvco, case.current / gain),
+                      filter_frequency, impedance, 0.5 / case.fref + pulse.reset) for case in every]
+    figures["bandwidth_bare_mhz"] = worst_bandwidth(plain).bandwidth / 1e6
+    figures["phase_margin_bare_deg"] = worst_margin(plain).margin
+    distance, core = core_elements(frequency, cores[PRESET_VCTRL][1], filter_frequency, impedance)
+    figures.update(core_figures(core, distance))
     print_figures(figures)
 
-    model, bands, codes = fitted_model(loop, oscillator, currents, pulse)
+    model, bands, codes = fitted_model(loop, oscillator, currents, pulse, core, gain)
     print_figures({"model_bands_fitted": len(bands), "model_codes_fitted": len(codes),
                    "model_code_slope_mhz": model.code_slope / 1e6, "threshold_gap_mv": model.threshold_gap * 1e3})
     waves = run_cold_start(model, loop, workdir)
@@ -516,76 +615,144 @@ def model_bench():
 
 
 
-def step_deck(model, vctrl, icp, fref=FREF):
+def step_deck(model, vctrl, icp, step_time, fref=FREF):
+    """The fitted loop at its lock point, with the reference phase stepped by STEP just before the
+    reference edge at step_time: a charge of STEP fref drawn from the oscillator's phase node, whose
+    unit capacitance holds the phase in feedback cycles."""
     vdd = model.vdd
     levels = {f"band{k}": (model.band >> k) & 1 for k in range(4)}
     levels.update({f"code{k}": (model.code >> k) & 1 for k in range(5)})
     levels.update({f"icp{k}": (icp >> k) & 1 for k in range(4)})
     levels.update({"preset": 0, "div_rstb": 1, "pre_sel0": 1, "pre_sel1": 0})
-    lines = [model.oscillator_line(-STEP * fref, fref), osc_instance(), "xfilter cp vctrl 0 loop_filter",
-             model.behaviour(fref)]
+    lines = [model.oscillator_line(0.0, fref), osc_instance(), "xfilter cp vctrl 0 loop_filter", model.behaviour(fref)]
     lines += [f"v_{name} {name} 0 {vdd * bit}" for name, bit in levels.items()]
+    start, end = step_time - 2 * MODEL_STEP_WIDTH, step_time - MODEL_STEP_WIDTH
+    current = STEP * fref / (end - start)
+    lines.append(f"i_step phase 0 pwl(0 0 {start:.6e} 0 {start + 1e-12:.6e} {current:.6e} {end:.6e} {current:.6e} "
+                 f"{end + 1e-12:.6e} 0)")
     lines += [".option method=trap", ".options interp",
-              f".ic v(cp)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f} v(vctrl)={vctrl:.6f}"]
+              f".ic v(cp)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f} v(vctrl)={vctrl:.6f} v(lag)={vctrl:.6f}"]
     return "\n".join(lines)
 
 
-def model_step(model, vctrl, icp, loop, workdir):
-    """Phase error of the model at each reference period over the step span, in s, and its settled
-    value, the mean over the last MODEL_TAIL of a longer run."""
+def model_step(model, vctrl, icp, loop, workdir, name="model_step"):
+    """Phase error of the model at each reference period, from MODEL_BEFORE in lock to STEP_SPAN after the
+    step: the errors before the step and from it on, in s."""
     compile_model(workdir)
+    step_time = round(MODEL_BEFORE / PERIOD) * PERIOD
     control = "\n".join([
         "pre_osdi vco_model.osdi",
-        f"tran {PERIOD:.6e} {MODEL_SETTLE:.6e} 0 {MODEL_STEP_TIME:.3e}",
-        write_vectors("model_step.txt", ["v(pd_error)", "v(vctrl)"]),
+        f"tran {PERIOD:.6e} {step_time + STEP_SPAN + PERIOD / 2:.6e} 0 {MODEL_STEP_TIME:.3e}",
+        write_vectors(f"{name}.txt", ["v(pd_error)", "v(vctrl)"]),
     ])
-    result = simulate("model_step", step_deck(model, vctrl, icp), control)
+    result = simulate(name, step_deck(model, vctrl, icp, step_time), control)
     loop.spent("model_step", result.cpu_s)
-    waves = result.waves("model_step.txt")
+    waves = result.waves(f"{name}.txt")
     time, error = waves["time"], -waves["v(pd_error)"] / FREF
-    settled = float(np.mean(error[time >= time[-1] - MODEL_TAIL]))
-    span = time <= STEP_SPAN + PERIOD / 4
-    return time[span], error[span], settled
+    after = (time >= step_time - PERIOD / 4) & (time <= step_time + STEP_SPAN + PERIOD / 4)
+    return error[time < step_time - PERIOD / 4], error[after]
 
 
-def transistor_step(loop, vctrl, first_fb):
-    """Phase error of the whole transistor loop at each reference edge, the first STEP ahead of the
-    first feedback edge."""
-    ref_edge = first_fb - STEP
-    stop = ref_edge + STEP_SPAN + PERIOD / 2
-    waves = loop.closed_loop("compare", vctrl, ref_edge, stop)
+def transistor_step(loop, vctrl, first_fb, lead):
+    """Phase errors of the whole transistor loop at each reference edge, the first lead ahead of the first
+    feedback edge. The run goes on in segments of BEFORE_SEGMENT cycles from twice WINDOW_CYCLES until the
+    ten-cycle mean no longer drifts, then every later reference edge comes STEP earlier for STEP_SPAN: the
+    errors before the step, the reference edges from the step on and their errors."""
     vdd = corner_value("vdd")
-    time = waves["time"]
-    ref_edges = measure.crossings(time, waves["v(ref)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges <= stop - PERIOD / 4]
-    errors = measure.phase_errors(ref_edges, measure.crossings(time, waves["v(fb)"], vdd / 2))
-    return ref_edges, errors
+    ref_edge = first_fb - lead
+    stop = ref_edge + BEFORE_LIMIT * PERIOD + STEP_SPAN + PERIOD
+    initial = {**loop.initial, **loop.kick(), **loop.preload(vctrl), **loop.handover}
+    pulse = f"50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e}"
+
+    # klu can end an op in NaN where the default solver goes on, so the run is repeated without it
+    for klu in ((True, False) if solver() == "klu" else (False,)):
+        session = None
+        try:
+            session = Session("compare", loop.circuit(ref_edge=ref_edge, initial=initial, klu=klu),
+                              ["v(ref)", "v(fb)", "v(vctrl)"], TIME_STEP, stop)
+            cycles = 2 * WINDOW_CYCLES
+            while True:
+                waves = session.run_to(ref_edge + (cycles - 0.25) * PERIOD)
+                _, before = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
+                moving = drift(before)
+                if abs(moving) <= DRIFT_LIMIT:
+                    break
+                if cycles >= BEFORE_LIMIT:
+                    raise LoopError(f"the phase error still moves after {cycles} cycles, {moving * 1e12:.3f} ps "
+                                    f"between the last two {WINDOW_CYCLES}-cycle means")
+                cycles += BEFORE_SEGMENT
+
+            # the reference is low a quarter period before its next edge, so moving its pulse leaves no jump
+            step_edge = ref_edge + cycles * PERIOD - STEP
+            session.command(f"alter @v_ref[pulse] = [ 0 {vdd:g} {ref_edge - 25e-12 - STEP:.6e} {pulse} ]")
+            waves = session.run_to(step_edge + STEP_SPAN + 0.75 * PERIOD)
+            ref_edges, errors = phase_errors_so_far(waves, step_edge - PERIOD / 4, vdd)
+            span = ref_edges <= step_edge + STEP_SPAN + PERIOD / 4
+            return before, ref_edges[span], errors[span]
+        except SimulationError:
+            if not klu:
+                raise
+            loop.fallbacks += 1
+        finally:
+            if session is not None:
+                loop.spent("compare", session.close())
 
 
 def compare_bench():
     workdir = environment()["workdir"]
     loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
     oscillator = fit.oscillator_fit(loop)
-    loop.icp = icp_code(gain_counts(oscillator.frequency, FREF))
+    loop.icp, _ = gain_code(oscillator.frequency)
     lock_v = float(oscillator.vctrl_of(TARGET))
-    pulse = fit.pfd_fit(loop)
-    currents = fit.pump_fit(loop, lock_v, sorted({loop.icp, 0, ICP_CODES - 1}))
-    model, _, _ = fitted_model(loop, oscillator, currents, pulse)
-    _, model_errors, model_settled = model_step(model, lock_v, loop.icp, loop, workdir)
 
+    # the transistor loop starts within LOCKED_START_LIMIT and at the settled phase that the pfd and
+    # pump runs predict, so that its run before the step is about as short as the drift check allows
     report, vctrl, frequency, first_fb = loop.start_in_lock()
     try:
-        check_start(frequency)
+        check_start(frequency, limit=LOCKED_START_LIMIT)
     except LoopError:
         print_figures(report)
         raise
-    edges, errors = transistor_step(loop, vctrl, first_fb)
-    share, settled_transistors = step_error(edges, errors, model_errors, model_settled, STEP)
+    predicted, lead, static_runs = loop.static_phase(vctrl)
+    report.update({"predicted_phase_ps": predicted * 1e12, "settled_lead_ps": lead * 1e12, "static_runs": static_runs})
+
+    # the model, its pump and core fitted at the lock point
+    pulse = fit.pfd_fit(loop)
+    currents = fit.pump_fit(loop, lock_v, sorted({loop.icp, 0, ICP_CODES - 1}))
+    gain = pump_gain(loop, vctrl, currents)
+    frequency, effective, _ = core_transimpedance(loop, lock_v)
+    filter_frequency, impedance, cpu_s = filter_transimpedance()
+    loop.spent("filter", cpu_s)
+    distance, core = core_elements(frequency, effective, filter_frequency, impedance)
+    report["pump_gain"] = gain
+    report.update(core_figures(core, distance))
+    model, _, _ = fitted_model(loop, oscillator, currents, pulse, core, gain)
+    model_before, model_errors = model_step(model, lock_v, loop.icp, loop, workdir)
+    model_settled, model_drift = settled_value(model_before)
+
+    try:
+        before, edges, errors = transistor_step(loop, vctrl, first_fb, lead)
+    except LoopError:
+        report.update(cpu_figures(loop))
+        print_figures(report)
+        raise
+    settled, moving = settled_value(before)
+    share = step_error(errors, settled, model_errors, model_settled, STEP)
+
+    # the same trajectories against the model on the bare filter with the static pump current
+    plain, _, _ = fitted_model(loop, oscillator, currents, pulse)
+    plain_before, plain_errors = model_step(plain, lock_v, loop.icp, loop, workdir, "model_step_bare")
+    plain_share = step_error(errors, settled, plain_errors, settled_value(plain_before)[0], STEP)
     report.update({
         "step_ps": STEP * 1e12,
         "step_error_pct": share,
-        "settled_transistors_ps": settled_transistors * 1e12,
+        "step_error_bare_pct": plain_share,
+        "settled_transistors_ps": settled * 1e12,
         "settled_model_ps": model_settled * 1e12,
+        "drift_ps": moving * 1e12,
+        "drift_model_ps": model_drift * 1e12,
+        "start_phase_ps": before[0] * 1e12,
+        "cycles_before_step": before.size,
         "first_error_transistors_ps": errors[0] * 1e12,
         "first_error_model_ps": model_errors[0] * 1e12,
         "edges_compared": min(len(errors), len(model_errors)),
@@ -593,10 +760,12 @@ def compare_bench():
     })
     report.update(cpu_figures(loop))
     print_figures(report)
-    count = min(len(errors), len(model_errors))
+    count = min(len(errors), len(model_errors), len(plain_errors))
     np.savetxt(workdir / "compare_errors.txt",
-               np.column_stack([edges[:count] - edges[0], errors[:count], model_errors[:count]]),
-               header="time_s transistors_s model_s")
+               np.column_stack([edges[:count] - edges[0], errors[:count] - settled,
+                                model_errors[:count] - model_settled,
+                                plain_errors[:count] - settled_value(plain_before)[0]]),
+               header="time_s transistors_s model_s bare_model_s, each less its settled value")
 
 
 def main():

@@ -240,8 +240,8 @@ def oscillator_circuit(band, code, vctrl, vdd, vcc):
     return "\n".join(lines)
 
 
-def loop_circuit(vdd, vcc, vctrl, band=None, reference=None):
-    """PFD, pump and filter preloaded to vctrl, fb from the last divider and ref through 50 ohm.
+def loop_circuit(vdd, vcc, vctrl, band=None, reference=None, icp=ICP_CODE):
+    """PFD, pump at code icp and filter preloaded to vctrl, fb from the last divider and ref through 50 ohm.
 
     With a band, the core loads vctrl; reference is the waveform of the ref source, a pulse at time 0 unless
     given, which the control section can move."""
@@ -251,7 +251,7 @@ def loop_circuit(vdd, vcc, vctrl, band=None, reference=None):
     spares = ["ib_div1", "ib_div2", "ib_div3", "ib_c2c", "ib_wck", "ib_bufi", "ib_bufq", "ib_pk", "ithr"]
     lines = [f"vdd vdd 0 {vdd:g}", f"vcc vcc 0 {vcc:g}"]
     for index in range(4):
-        lines += logic(f"icp{index}", (ICP_CODE >> index) & 1, vdd)
+        lines += logic(f"icp{index}", (icp >> index) & 1, vdd)
     lines += logic("preset", 0, vdd)
     lines += bias(vdd, spares if band is not None else ["ib_osc"] + spares)
     lines += [

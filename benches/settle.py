@@ -5,10 +5,10 @@ import sys
 import numpy as np
 
 import measure
-from fit import EDGE_HIGH, EDGE_LOW, edge_times, feedback_fit, gain_code, oscillator_fit, pump_fit
+from fit import EDGE_HIGH, EDGE_LOW, edge_times, feedback_fit, oscillator_fit, pump_fit
 from loop import (DRIFT_LIMIT, FIRST_EDGE_WAIT, NOMINAL_ICP, OP_RETRY, PERIOD, PRESET_VCTRL, RELEASE, TARGET,
-                  TOP_FILE, WINDOW_CYCLES, Loop, LoopError, cpu_figures, derived_subckt, drift, print_figures,
-                  solver)
+                  TOP_FILE, WINDOW_CYCLES, Loop, LoopError, cpu_figures, derived_subckt, drift, gain_code,
+                  print_figures, solver)
 from pump import CLOCK_SOURCE_OHM
 from spice import SimulationError, check_log, corner_value, environment, read_waves, write_vectors
 
@@ -210,7 +210,7 @@ def settle(loop, oscillator, clock):
     in segments of SEGMENT_CYCLES until the error stops moving or MAX_CYCLES have passed: the report,
     and whether the error had stopped moving."""
     vdd = corner_value("vdd")
-    icp, counts = gain_code(oscillator)
+    icp, counts = gain_code(oscillator.frequency)
     loop.icp = icp
     lock = oscillator.vctrl_of(TARGET)
     currents = pump_fit(loop, lock, [icp])
@@ -239,7 +239,9 @@ def settle(loop, oscillator, clock):
         "code": oscillator.code,
         "icp": icp,
         "icp_nominal": NOMINAL_ICP,
-        "gain_counts": counts,
+        "gain_count_040": counts[0],
+        "gain_count_060": counts[1],
+        "gain_count_080": counts[2],
         "icp_up_ua": currents.up[icp] * 1e6,
         "icp_dn_ua": currents.down[icp] * 1e6,
         "kvco_lock_mhz_v": oscillator.kvco(lock) / 1e6,

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from fit import OscillatorFit, PumpFit, edge_times, gain_code, shortest_pulses
+from fit import PumpFit, edge_times, shortest_pulses
+from loop import OscillatorFit
 from measure import MeasureError
 
 
@@ -44,31 +45,6 @@ def test_oscillator_fit_rejects_falling_or_garbled_points():
 def test_target_beyond_the_fit_fails():
     with pytest.raises(MeasureError):
         fitted().vctrl_of(20e9)
-
-
-def test_gain_code_of_the_nominal_gain():
-    icp, counts = gain_code(fitted(model=lambda v: 8e9 + 410e6 * (v - 0.6)))
-    assert counts == pytest.approx(51.2 * 410e6 / 250e6)
-    assert icp == 6
-
-
-def test_gain_code_takes_the_segment_toward_the_lock_point():
-    # 300 MHz/V below 0.6 V and 500 MHz/V above it
-    def bent(v):
-        return 8e9 + 400e6 * (v - 0.6) + 250e6 * (v - 0.6) ** 2
-
-    above_target = fitted(model=lambda v: bent(v) + 20e6)
-    below_target = fitted(model=lambda v: bent(v) - 20e6)
-    assert gain_code(above_target)[1] == pytest.approx(51.2 * 350e6 / 250e6)
-    assert gain_code(below_target)[1] == pytest.approx(51.2 * 450e6 / 250e6)
-    assert gain_code(above_target)[0] > gain_code(below_target)[0]
-
-
-def test_gain_code_at_the_ends_of_the_code():
-    assert gain_code(fitted(model=lambda v: 8e9 + 100e6 * (v - 0.6)))[0] == 15
-    assert gain_code(fitted(model=lambda v: 8e9 + 2e9 * (v - 0.6)))[0] == 0
-    with pytest.raises(MeasureError):
-        gain_code(fitted(), fref=0)
 
 
 def test_shortest_pulses_sort_by_the_side_that_leads():

@@ -258,6 +258,25 @@ def test_calibration_rechecks_the_band_at_the_chosen_code():
     assert band == brute_nearest([frequency_of(b, code) for b in range(16)], target)
 
 
+def test_calibration_from_a_first_code_guess_ends_at_the_same_codes():
+    table = band_table()
+    target = table[8] + 0.55 * (table[9] - table[8])
+    tried = []
+
+    def margin_of(band, code):
+        tried.append((band, code))
+        return 0.02 * (code - 10.5)
+
+    plain = loop.calibrate(lambda band, code: table[band], margin_of, target)
+    tried.clear()
+    guessed = loop.calibrate(lambda band, code: table[band], margin_of, target, first_of=lambda band: 12)
+    assert guessed == plain == (9, 11)
+    assert tried[0] == (9, 12)
+    tried.clear()
+    assert loop.calibrate(lambda band, code: table[band], margin_of, target, first_of=lambda band: 40) == (9, 11)
+    assert tried[0] == (9, 31)
+
+
 # detector margin
 
 def approach(final, start, tau=15e-9, ripple=1e-3):
@@ -577,3 +596,45 @@ def test_settled_search_keeps_the_last_run_when_tries_run_out():
     _, _, _, distance, tries = bench.settled_vctrl(0.62, 280e6, tries=1)
     assert tries == 1 and distance == pytest.approx(5e-3)
     assert bench.handover == {} and runs == [(0.62, 0.5)]
+
+
+# settled phase from the pfd and pump deck
+
+def fake_static(bench, zero=-5.5e-12, placement=-2.3e-12, slope=0.26e-3):
+    """Pump deck whose measured offset sits placement from the lead, and whose net charge rises by slope
+    from zero charge at zero."""
+    leads = []
+
+    def static_run(name, vctrl, ref_source=None, settle=loop.STATIC_SETTLE_CYCLES):
+        assert ref_source is None and name == "static_probe"
+        time = np.arange(0, 8e-9, 1e-12)
+        return {"time": time, "v(fb)": np.where(time > 3e-9, 1.2, 0.0)}
+
+    def static_charge(name, vctrl, fb_edge, lead, settle=loop.STATIC_SETTLE_CYCLES):
+        leads.append(lead)
+        offset = lead + placement
+        return offset, slope * (offset - zero)
+
+    bench.static_run = static_run
+    bench.static_charge = static_charge
+    return leads
+
+
+def test_static_phase_corrects_each_lead_by_the_offset_it_gave(monkeypatch):
+    monkeypatch.setattr(loop, "corner_value", lambda name: 1.2)
+    bench = loop.Loop()
+    leads = fake_static(bench)
+    settled, lead, runs = bench.static_phase(0.6)
+    assert settled == pytest.approx(-5.5e-12, abs=0.5e-12)
+    assert lead == pytest.approx(-3.2e-12, abs=0.5e-12)
+    assert runs == len(leads) <= 3 and leads[0] == 0.0
+    fb_edge, kept, offset, kept_lead = bench.static_runs
+    assert fb_edge == pytest.approx(3e-9, abs=2e-12) and len(kept) == runs and kept_lead == lead
+
+
+def test_static_phase_fails_when_the_charge_does_not_rise(monkeypatch):
+    monkeypatch.setattr(loop, "corner_value", lambda name: 1.2)
+    bench = loop.Loop()
+    fake_static(bench, slope=-0.26e-3)
+    with pytest.raises(MeasureError):
+        bench.static_phase(0.6)

@@ -5,57 +5,6 @@ import model
 from measure import MeasureError
 
 
-def line(f06, kvco):
-    return lambda vctrl: f06 + kvco * (vctrl - 0.6)
-
-
-# gain step
-
-def test_counts_at_the_target():
-    assert model.gain_counts(line(8e9, 410e6), 250e6) == (8108, 8192, 8275)
-
-
-def test_counts_scale_with_the_reference():
-    # 82 MHz over 7.84 GHz is 1.046 % at 245 MHz
-    assert model.gain_counts(line(7.84e9, 410e6), 245e6) == (8106, 8192, 8277)
-    assert model.gain_counts(line(8e9, 410e6), 255e6)[1] == 8031
-
-
-def test_count_offset_moves_the_far_counts_apart():
-    assert model.gain_counts(line(8e9, 410e6), 250e6, 2) == (8106, 8192, 8277)
-    assert model.gain_counts(line(8e9, 410e6), 250e6, -2) == (8110, 8192, 8273)
-
-
-def test_counts_need_a_frequency():
-    with pytest.raises(MeasureError):
-        model.gain_counts(lambda vctrl: float("nan"), 250e6)
-    with pytest.raises(MeasureError):
-        model.gain_counts(lambda vctrl: -1.0, 250e6)
-
-
-def test_icp_of_the_nominal_slope():
-    assert model.icp_code((8108, 8192, 8275)) == 6
-
-
-def test_icp_takes_the_lower_segment_when_fast():
-    # 93 counts below 0.6 V and 108 above
-    assert model.icp_code((8100, 8193, 8301)) == 4
-    assert model.icp_code((8100, 8192, 8300)) == 1
-
-
-def test_icp_of_a_slope_half_as_steep():
-    assert model.icp_code((8150, 8192, 8234)) == 15
-    assert model.icp_code((8192 - 83, 8192, 8192 + 83)) == 6
-    assert model.icp_code((8192 - 166, 8192, 8192 + 166)) == 0
-
-
-def test_icp_needs_rising_counts():
-    with pytest.raises(MeasureError):
-        model.icp_code((8300, 8192, 8100))
-    with pytest.raises(MeasureError):
-        model.icp_code((8108, 8192))
-
-
 # worst case
 
 def case(bandwidth, margin):
@@ -145,38 +94,134 @@ def step_response(step=100e-12, scale=1.0, offset=0.0, edges=51):
     return time, error
 
 
-def test_step_error_of_equal_trajectories_from_different_offsets():
-    time, transistors = step_response(offset=3e-12)
+def test_step_error_of_equal_trajectories_about_their_own_settled_values():
+    _, transistors = step_response(offset=3e-12)
     _, model_errors = step_response(offset=-1e-12)
-    share, settled = model.step_error(time, transistors, model_errors, -1e-12, 100e-12)
-    assert share == pytest.approx(0, abs=0.01)
-    assert settled == pytest.approx(3e-12, abs=0.01e-12)
+    assert model.step_error(transistors, 3e-12, model_errors, -1e-12, 100e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_error_shows_a_constant_offset_in_full():
+    _, model_errors = step_response()
+    transistors = model_errors + 20e-12
+    assert model.step_error(transistors, 0.0, model_errors, 0.0, 100e-12) == pytest.approx(20, rel=1e-9)
+    assert model.step_error(model_errors, 0.0, transistors, 0.0, 100e-12) == pytest.approx(20, rel=1e-9)
+    # the same trajectories, each from a settled value 1.2 ps off its own
+    assert model.step_error(transistors, -1.2e-12, model_errors, 0.0, 100e-12) == pytest.approx(21.2, rel=1e-9)
 
 
 def test_step_error_of_a_larger_response_in_both_orders():
-    time, small = step_response()
+    _, small = step_response()
     _, large = step_response(scale=1.1)
-    first = model.step_error(time, large, small, 0.0, 100e-12)[0]
-    second = model.step_error(time, small, large, 0.0, 100e-12)[0]
-    assert 7 < first <= 10
+    first = model.step_error(large, 0.0, small, 0.0, 100e-12)
+    second = model.step_error(small, 0.0, large, 0.0, 100e-12)
+    assert first == pytest.approx(10, rel=1e-9)
     assert second == pytest.approx(first, rel=1e-9)
 
 
 def test_step_error_of_a_response_twice_as_large():
-    time, single = step_response()
+    _, single = step_response()
     _, double = step_response(scale=2)
-    assert 70 < model.step_error(time, double, single, 0.0, 100e-12)[0] <= 100
+    assert model.step_error(double, 0.0, single, 0.0, 100e-12) == pytest.approx(100, rel=1e-9)
+
+
+def test_step_error_compares_the_common_edges():
+    _, short = step_response(edges=20)
+    _, long = step_response(edges=51)
+    assert model.step_error(short, 0.0, long, 0.0, 100e-12) == pytest.approx(0, abs=1e-9)
 
 
 def test_step_error_needs_a_step_and_edges():
-    time, error = step_response()
+    _, error = step_response()
     with pytest.raises(MeasureError):
-        model.step_error(time, error, error, 0.0, 0)
+        model.step_error(error, 0.0, error, 0.0, 0)
     with pytest.raises(MeasureError):
-        model.step_error(time[:5], error[:5], error[:5], 0.0, 100e-12)
+        model.step_error(error[:5], 0.0, error[:5], 0.0, 100e-12)
     with pytest.raises(MeasureError):
-        model.step_error(time, error, error, float("nan"), 100e-12)
+        model.step_error(error, 0.0, error, float("nan"), 100e-12)
     broken = error.copy()
     broken[3] = np.inf
     with pytest.raises(MeasureError):
-        model.step_error(time, broken, error, 0.0, 100e-12)
+        model.step_error(broken, 0.0, error, 0.0, 100e-12)
+
+
+def test_settled_value_is_the_last_ten_cycles_once_still():
+    errors = np.concatenate([np.full(10, 5.2e-12), np.full(10, 5.0e-12)])
+    settled, moving = model.settled_value(errors)
+    assert settled == pytest.approx(5.0e-12) and moving == pytest.approx(-0.2e-12)
+
+
+def test_settled_value_of_a_moving_error_fails():
+    with pytest.raises(model.LoopError):
+        model.settled_value(np.linspace(10e-12, 0, 20))
+    with pytest.raises(MeasureError):
+        model.settled_value(np.zeros(12))
+
+
+# the core on vctrl
+
+def core_ratio(frequency, share, tau, load):
+    s = 2j * np.pi * frequency
+    return (1 - share * s * tau / (1 + s * tau)) * (1 + s * model.FILTER_R3 * model.FILTER_C3) / (
+        1 + s * model.FILTER_R3 * (model.FILTER_C3 + load))
+
+
+def test_core_elements_recover_a_known_core():
+    frequency = np.logspace(4, 9, 1001)
+    impedance = 1e4 / (1 + 1j * frequency / 1e6)
+    effective = impedance * core_ratio(frequency, 0.12, 2e-7, 1.5e-12)
+    distance, (share, tau, load) = model.core_elements(frequency, effective, frequency, impedance)
+    assert distance < 0.005
+    assert share == pytest.approx(0.12, abs=0.01)
+    assert load == pytest.approx(1.5e-12, abs=0.15e-12)
+    assert tau == pytest.approx(2e-7, rel=0.3)
+    distance, (share, _, load) = model.core_elements(frequency, impedance, frequency, impedance)
+    assert distance < 1e-9 and share == 0 and load == 0
+
+
+def test_core_elements_need_points_in_the_band():
+    frequency = np.logspace(4, 5, 11)
+    with pytest.raises(MeasureError):
+        model.core_elements(frequency, np.ones(11), frequency, np.ones(11))
+    frequency = np.logspace(4, 9, 101)
+    broken = np.ones(101, dtype=complex)
+    broken[50] = np.nan
+    with pytest.raises(MeasureError):
+        model.core_elements(frequency, broken, frequency, np.ones(101))
+
+
+def test_varactor_gates_are_the_devices_on_vctrl():
+    flat = [
+        ("xtop.xcore.xmv0a", "sg13_lv_nmos", ["vctrl", "xtop.xcore.var_p0", "vctrl", "vctrl"]),
+        ("xtop.xcore.xmv0b", "sg13_lv_nmos", ["vctrl", "xtop.xcore.var_p0", "vctrl", "vctrl"]),
+        ("xtop.xcore.xmv1a", "sg13_lv_nmos", ["vctrl", "xtop.xcore.var_n1", "vctrl", "vctrl"]),
+        ("xtop.xcore.xsw", "sg13_lv_nmos", ["vctrl", "xtop.xcore.gate", "xtop.xcore.plate", "0"]),
+        ("xtop.xcore.xck", "cap_cmim", ["xtop.tank_p", "xtop.xcore.var_p0"]),
+    ]
+    assert model.varactor_gates(flat) == {"xtop.xcore.var_p0": 2, "xtop.xcore.var_n1": 1}
+    with pytest.raises(MeasureError):
+        model.varactor_gates(flat[3:])
+
+
+def test_model_step_draws_the_step_as_charge_from_the_phase_node():
+    fitted = model.Model((0.0, 4e8, 7.76e9), 1.5625e-20, -1e-22, 8, 15, 0.0, (1e-5, 4e-5), (1e-5, 4e-5), 1e-10,
+                         (14, -0.01, 0.01), 0.2, 1.2)
+    deck = fitted.behaviour() + "\n" + model.step_deck(fitted, 0.6, 6, 1e-6)
+    line = next(line for line in deck.splitlines() if line.startswith("i_step phase 0 pwl("))
+    values = [float(value) for value in line[len("i_step phase 0 pwl("):-1].split()]
+    time, current = np.array(values[0::2]), np.array(values[1::2])
+    assert np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)) == pytest.approx(model.STEP * 250e6, rel=1e-9)
+    assert time[-1] < 1e-6
+    assert "c_core vctrl 0 0.000000e+00" in deck and "n_vco tune" in deck
+
+
+def test_pump_gain_is_the_charge_slope_over_the_static_current():
+    class Bench:
+        icp = 7
+        static_runs = (3e-9, [(-5.4e-12, 0.02e-15), (-2.2e-12, 0.85e-15)], -5.5e-12, -3.2e-12)
+
+        def static_charge(self, name, vctrl, fb_edge, lead, settle):
+            assert settle == model.PUMP_GAIN_SETTLE and lead == pytest.approx(-3.2e-12 + model.STEP)
+            return lead - 2.3e-12, 0.24e-3 * (lead - 2.3e-12 + 5.5e-12)
+
+    currents = model.fit.PumpFit(0.6, {7: 0.255e-3}, {7: 0.245e-3})
+    assert model.pump_gain(Bench(), 0.6, currents) == pytest.approx(0.24 / 0.25, rel=0.01)

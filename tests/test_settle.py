@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fit import OscillatorFit
+from loop import OscillatorFit
 from measure import MeasureError
 from settle import clock_slope, settle_time, settle_top
 
