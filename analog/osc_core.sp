@@ -8,7 +8,7 @@ xc2 tank_p base_n cap_cmim w=10u l=10u ; matches xc1
 xr1 vbase base_p vss rppd w=0.5u l=8u ; 4.2 kOhm, far above the base reactance
 xr2 vbase base_n vss rppd w=0.5u l=8u ; matches xr1
 xc3 vbase vss cap_cmim w=30u l=30u ; 1.35 pF against the source resistance of vbase
-xcf tank_p tank_n cap_cmim w=13.26u l=13.26u ; 266 fF, centres the band plan on 7.35 to 8.65 GHz at tt
+xcf tank_p tank_n cap_cmim w=12.79u l=12.79u ; 247 fF, trimmed on the extracted core: band 0 at 0.35 V at ff_cold and band 15 at 0.85 V at ss_hot lie about as far beyond 7.84 and 8.16 GHz
 
 * tail reference
 * a diode-connected cascode sits on top of the input diode, so every cascoded leg below holds its
@@ -70,17 +70,21 @@ xmcr4p code_b4 code_n4 vdd_bits vdd_bits sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p
 * band bank
 * a set band bit opens its switch and lets its plates rise to 0.4 of vcc, so the band code rises with
 * frequency; a clear bit closes the switch and clamps the plates to about 0.1 V
-xcb0p tank_p bank_p0 cap_cmim w=3.75u l=3.75u ; 22 fF, the step of about 77 MHz at 8 GHz
-xcb0n tank_n bank_n0 cap_cmim w=3.75u l=3.75u ; matches xcb0p
+* whatever the drawing puts between the two plates of a bit stays in series with its capacitors once the
+* switch opens, so the layout straps each switch's drain and source strips on opposite sides and takes each
+* plate out on its own side (layout/osc_core.tcl). The capacitors are 5 % above their first sizes, which
+* gives back the span that the plates' wiring to ground still takes
+xcb0p tank_p bank_p0 cap_cmim w=3.84u l=3.84u ; 23 fF, the step of about 61 MHz at 8 GHz on the extracted core
+xcb0n tank_n bank_n0 cap_cmim w=3.84u l=3.84u ; matches xcb0p
 xmb0 bank_p0 band_n0 bank_n0 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; about 40 ohm, bank q near 40
-xcb1p tank_p bank_p1 cap_cmim w=5.175u l=5.175u ; 0.952 of twice bit 0, because its switch parasitics weigh less
-xcb1n tank_n bank_n1 cap_cmim w=5.175u l=5.175u ; matches xcb1p
+xcb1p tank_p bank_p1 cap_cmim w=5.3u l=5.3u ; 0.952 of twice bit 0, because its switch parasitics weigh less
+xcb1n tank_n bank_n1 cap_cmim w=5.3u l=5.3u ; matches xcb1p
 xmb1 bank_p1 band_n1 bank_n1 vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; width scales with the capacitor
-xcb2p tank_p bank_p2 cap_cmim w=7.234u l=7.234u ; 0.93 of four times bit 0, because its switch parasitics weigh less
-xcb2n tank_n bank_n2 cap_cmim w=7.234u l=7.234u ; matches xcb2p
+xcb2p tank_p bank_p2 cap_cmim w=7.41u l=7.41u ; 0.93 of four times bit 0, because its switch parasitics weigh less
+xcb2n tank_n bank_n2 cap_cmim w=7.41u l=7.41u ; matches xcb2p
 xmb2 bank_p2 band_n2 bank_n2 vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; width scales with the capacitor
-xcb3p tank_p bank_p3 cap_cmim w=10.174u l=10.174u ; 0.92 of eight times bit 0, because its switch parasitics weigh less
-xcb3n tank_n bank_n3 cap_cmim w=10.174u l=10.174u ; matches xcb3p
+xcb3p tank_p bank_p3 cap_cmim w=10.43u l=10.43u ; 0.92 of eight times bit 0, because its switch parasitics weigh less
+xcb3n tank_n bank_n3 cap_cmim w=10.43u l=10.43u ; matches xcb3p
 xmb3 bank_p3 band_n3 bank_n3 vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u ; width scales with the capacitor
 
 * plate bias and band drivers

@@ -25,8 +25,8 @@ xm5 ref ibias vss vss sg13_lv_nmos w=48u l=4u ng=12 as=10.32p ad=9.12p ps=61.16u
 
 * thresholds above the replica
 xr5 ithr th_hi vss rppd w=1u l=3.6u ; 1 kOhm keeps the kick on th_hi off the ithr wire
-xr3 th_hi th_lo vss rppd w=1u l=11.69u ; 3.08 kOhm, moves the trip from 0.7 to 0.9 V at the rectifier's gain of 0.31, centred between ss_hot and ff_cold
-xr4 th_lo ref vss rppd w=1u l=43.6u ; 11.27 kOhm, 0.7 V of swing at that gain and offset, centred between ss_hot and ff_cold
+xr3 th_hi th_lo vss rppd w=1u l=11.65u ; 3.07 kOhm, moves the trip from 0.7 to 0.9 V at the rectifier's gain of 0.31, centred between ss_hot and ff_cold on the extracted core
+xr4 th_lo ref vss rppd w=1u l=43.17u ; 11.16 kOhm, 0.7 V of swing at that gain and offset, centred between ss_hot and ff_cold on the extracted core
 xc3 th_lo vss cap_cmim w=26u l=26u ; 1 pF, holds one comparator's kick
 xc4 th_hi vss cap_cmim w=26u l=26u ; 1 pF, holds one comparator's kick
 

@@ -25,12 +25,12 @@ def temperature_line(temp):
     return [] if temp is None else [f"option temp={temp:g}"]
 
 
-def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain", may_fail=()):
-    """Differential admittance between the tank nodes of every band at the given codes."""
+def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain", may_fail=(), vctrl=GAIN_VCTRL):
+    """Differential admittance between the tank nodes of every band at the given codes and vctrl."""
     points = [(band, code) for band in range(BANDS) for code in codes]
     control = temperature_line(temp)
     for index, (band, code) in enumerate(points):
-        control += settings(band, code, GAIN_VCTRL, vdd)
+        control += settings(band, code, vctrl, vdd)
         control += [
             f"ac lin {AC_POINTS} {AC_START_HZ} {AC_STOP_HZ}",
             "let y = 1/(v(tank_p) - v(tank_n))",
@@ -49,6 +49,26 @@ def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain", 
     return sweeps
 
 
+def resonance(freq, y):
+    """Frequency at which the susceptance of an admittance sweep rises through zero, linear between points.
+
+    The sweep must hold exactly one such crossing."""
+    freq = np.asarray(freq, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if freq.ndim != 1 or freq.size < 2 or freq.shape != y.shape:
+        raise MeasureError("admittance sweep is missing or differs in length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(y))):
+        raise MeasureError("an admittance is not finite")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("the sweep's frequency does not rise")
+    susceptance = y.imag
+    rise = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if rise.size != 1:
+        raise MeasureError(f"{rise.size} resonances in the sweep, expected one")
+    i = rise[0]
+    return float(freq[i] - susceptance[i] * (freq[i + 1] - freq[i]) / (susceptance[i + 1] - susceptance[i]))
+
+
 def loop_gain(freq, y_on, y_off):
     """gm times differential Rp at the resonance of the biased tank, and that frequency.
 
@@ -62,12 +82,7 @@ def loop_gain(freq, y_on, y_off):
         raise MeasureError("admittance sweeps are missing or differ in length")
     if not (np.all(np.isfinite(y_on)) and np.all(np.isfinite(y_off))):
         raise MeasureError("an admittance is not finite")
-    susceptance = y_on.imag
-    rise = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
-    if rise.size != 1:
-        raise MeasureError(f"{rise.size} resonances in the sweep, expected one")
-    i = rise[0]
-    f0 = freq[i] - susceptance[i] * (freq[i + 1] - freq[i]) / (susceptance[i + 1] - susceptance[i])
+    f0 = resonance(freq, y_on)
     g_on = np.interp(f0, freq, y_on.real)
     g_off = np.interp(f0, freq, y_off.real)
     if g_off <= 0:

@@ -1,7 +1,7 @@
 # osc_core layout for IHP SG13G2, built by make draw from the project root
 
 # side of the fixed tank capacitor xcf, trimmed after extraction
-set xcf_side 13.26
+set xcf_side 12.79
 
 set schematic analog/osc_core.sp
 set output build/layout/osc_core.gds
@@ -304,7 +304,7 @@ proc item_res {x y name} {
 }
 
 # rppd folded in two horizontal segments beside the tank, both ends at its inner side
-proc item_fold {inner y name side} {
+proc item_fold {inner y name side {bottom_pin 1}} {
     lassign [device $name nets] top bottom
     set w [param $name w]
     set segment [format %.4f [expr {[param $name l] / 2.0}]]
@@ -321,19 +321,20 @@ proc item_fold {inner y name side} {
     }
     vwire m1 $outside [expr {$y + 0.85}] [expr {$y - 0.85}] 0.29
     pin up $top $inside [expr {$y + 0.85}]
-    pin down $bottom $inside [expr {$y - 0.85}]
+    if {$bottom_pin} { pin down $bottom $inside [expr {$y - 0.85}] }
     extent [expr {$y + 1.4}] [expr {$y - 1.4}]
+    return [list $inside [expr {$y - 0.85}]]
 }
 
 # mim capacitor: the top plate rises on TopMetal1 to a stack beside the bottom plate
-proc cap_at {cx y name {tank 0}} {
+proc cap_at {cx y name {tank 0} {bottom_pin 1}} {
     lassign [device $name nets] top bottom
     set w [param $name w]
     place [gencell cap_cmim w $w l $w] $cx $y
     set h [expr {$w / 2.0 + 0.6}]
     rect m5 [expr {$cx-0.4}] [expr {$y-$h+0.3}] [expr {$cx+0.4}] [expr {$y-$h-1.5}]
     stack $cx [expr {$y-$h-1.1}] m4 m5
-    pin down $bottom $cx [expr {$y-$h-1.1}] m4
+    if {$bottom_pin} { pin down $bottom $cx [expr {$y-$h-1.1}] m4 }
     if {$tank} {
         stack $cx $y m6 m7
         extent [expr {$y+$h}] [expr {$y-$h-1.5}]
@@ -397,6 +398,76 @@ proc item_pair {x y} {
     pin down vss [expr {-$gx+1.0}] $gb
     extent [expr {$gt+0.6}] [expr {$gb-0.6}]
     return $lower
+}
+
+# Metal2 to Metal4 with a Metal3 pad of the least area
+proc strap_stack {x y} {
+    stack $x $y m2 m4
+    square m3 $x $y 0.4
+}
+
+# bank switch on the axis, its plates wired inside the row: the drain strips (bank_p) drop to a Metal2
+# strap below the device and the source strips (bank_n) rise over the gate contacts to a strap above it,
+# so no wire of one plate runs beside one of the other. bank_p leaves the lower strap to the left on
+# Metal4 under its capacitor to the plate resistor, bank_n the upper strap to the right; each meets its
+# capacitor's bottom plate by a Metal4 drop under that plate. The gate contact is taken out left of the
+# strips. Only the gate and the substrate taps join the channels.
+proc item_switch {y k} {
+    global tank_x
+    set name xmb$k
+    lassign [device $name nets] d g s b
+    lassign [mos_fingers $name] nf finger
+    set l [param $name l]
+    set pitch [expr {$l + 0.38}]
+    set outer [expr {$nf * $pitch / 2.0}]
+    set half [expr {$outer + 0.15}]
+    place [mos_cell n $finger $l $nf] 0 $y
+    set yc [expr {$y - 0.095}]
+    set top [expr {$yc + $finger / 2.0}]
+    set bottom [expr {$yc - $finger / 2.0}]
+    set yg [expr {$top + 0.22}]
+    set upper [expr {$yg + 0.6}]
+    set lower [expr {$bottom - 0.6}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {-$outer + $i * $pitch}]
+        if {$i % 2} {
+            cut_square via1 $sx [expr {$top - 0.3}] 0.2
+            vwire m2 $sx [expr {$top - 0.35}] $upper 0.24
+        } else {
+            cut_square via1 $sx [expr {$bottom + 0.3}] 0.2
+            vwire m2 $sx [expr {$bottom + 0.35}] $lower 0.24
+        }
+    }
+    set first_s [expr {-$outer + $pitch}]
+    set last_s [expr {$outer - $pitch}]
+    hwire m2 $upper $first_s $last_s 0.3
+    hwire m2 $lower -$outer $outer 0.3
+
+    # gate: the contact bar runs on past the first strip to a pad of its own
+    set gx [expr {-$outer - 0.45}]
+    rect m1 [expr {-$outer}] [expr {$yg - 0.08}] $gx [expr {$yg + 0.08}]
+    rect m1 [expr {$gx - 0.15}] [expr {$yg - 0.18}] [expr {$gx + 0.15}] [expr {$yg + 0.18}]
+    pin up $g $gx $yg
+
+    # plates: bank_p from the lower strap to the left, bank_n from the upper strap to the right
+    set hp [expr {[param xcb${k}p w] / 2.0 + 0.6}]
+    set hn [expr {[param xcb${k}n w] / 2.0 + 0.6}]
+    lassign [item_fold [expr {-$tank_x - 7.5}] $y xrb${k}p -1 0] rpx rpy
+    lassign [item_fold [expr {$tank_x + 7.5}] $y xrb${k}n 1 0] rnx rny
+    foreach {x1 y1 x2} [list -$outer $lower $rpx  $last_s $upper $tank_x] {
+        strap_stack $x1 $y1
+        hwire m4 $y1 $x1 $x2 0.5
+    }
+    vwire m4 -$tank_x $lower [expr {$y - $hp - 1.1}] 0.5
+    vwire m4 $tank_x $upper [expr {$y - $hn - 1.1}] 0.5
+    hwire m4 $lower $tank_x $rnx 0.5
+    foreach {rx ry} [list $rpx $rpy $rnx $rny] {
+        strap_stack $rx $lower
+        cut_square via1 $rx $ry 0.2
+        vwire m2 $rx $lower [expr {$ry + 0.05}] 0.24
+    }
+    extent [expr {$upper + 0.5}] [expr {$lower - 0.5}]
+    return [expr {2 * $half}]
 }
 
 # fixed capacitor between the lines: top plate to tank_p on TopMetal1, bottom plate to tank_n on Metal5
@@ -507,15 +578,11 @@ proc draw_row {y content} {
         fixed { item_fixed $y }
         bank {
             set k [lindex $content 1]
-            cap_at -$tank_x $y xcb${k}p 1
-            cap_at $tank_x $y xcb${k}n 1
-            lassign [mos_fingers xmb$k] nf finger
-            set width [expr {$nf * (0.13 + 0.38) + 0.3}]
-            item_mos [expr {-$width / 2.0}] $y xmb$k
+            cap_at -$tank_x $y xcb${k}p 1 0
+            cap_at $tank_x $y xcb${k}n 1 0
+            set width [item_switch $y $k]
             item_tap [expr {-$width / 2.0 - 2.6}] $y
             item_tap [expr {$width / 2.0 + 1.6}] $y
-            item_fold [expr {-$tank_x - 7.5}] $y xrb${k}p -1
-            item_fold [expr {$tank_x + 7.5}] $y xrb${k}n 1
         }
         varactor {
             set k [lindex $content 1]
