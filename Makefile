@@ -68,11 +68,15 @@ draw:
 	cp build/extracted/osc_core.spice build/layout/osc_core_magic.spice
 	python3 layout/merge_extracted.py build/layout/osc_core_magic.spice build/layout/osc_core_merged.spice
 
-# the loop benches still simulate the core's schematic, so the target ends in failure
+# the drawn core alone, then the loop, which simulates the core from its merged extracted netlist; each
+# configuration passes with SIGNOFF PASS or OPEN
 layout: draw $(VENV)/ready
-	@if signoff run signoff/core.toml; then summary="drawn core passed"; else summary="drawn core FAILED"; fi; \
-	echo "layout: $$summary, extracted core NOT IN THE LOOP (signoff/pll.toml simulates the schematic)"; \
-	exit 1
+	@status=0; \
+	if signoff run signoff/core.toml; then summary="drawn core passed"; else summary="drawn core FAILED"; status=1; fi; \
+	if signoff run $(CONFIG); then summary="$$summary, loop on the extracted core passed"; \
+	else summary="$$summary, loop on the extracted core FAILED"; status=1; fi; \
+	echo "layout: $$summary"; \
+	exit $$status
 
 noise datasheet sweep:
 	@echo "$@: not built yet"

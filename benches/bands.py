@@ -1,11 +1,3 @@
-"""Band table of the core by .ac: the resonance of every band where the logic's band search counts.
-
-The band search of pll_ctrl runs at the safe code with vctrl held at the preset 0.6 V, and its binary
-search needs each band above the one below it. The bench takes the resonance of the biased tank in all
-16 bands there, with the core bench's coil, loads and bias (benches/core.py), and judges the least step
-between adjacent bands against the mean step. A bank whose bit weights are wrong shows here at once,
-which the vco bench's transient band table would find only after about 80 runs a corner."""
-
 import resource
 import sys
 
@@ -16,7 +8,8 @@ from measure import MeasureError
 from spice import corner_value
 from startup import BANDS, SAFE_CODE, admittances, resonance
 
-# the band search's conditions: the safe code and the preset vctrl
+# the band search counts at the safe code with vctrl at the preset, and its binary search needs every band
+# above the one below it. A bank whose bit weights are wrong shows here, in one .ac run a corner.
 BAND_CODE = SAFE_CODE
 BAND_VCTRL = 0.6
 

@@ -1,16 +1,3 @@
-"""Solver, starting values, shunt and allowed warnings of every deck that holds the oscillator core.
-
-The drawn core comes into the decks as Magic's netlist with its parallel fingers merged, 80 MOS instances,
-88 rfmode varactor fingers and about 1,500 coupling capacitors, which fill the matrix. Every bench that
-simulates a deck with the core builds and runs it through this module, so that the solver, the
-operating point's guesses and its shunt are chosen in one place:
-
-- transients run on KLU, about twice as fast as the default solver on the extracted core with the same
-  frequency within 1 ppm; where KLU fails an operating point, the run is repeated on the default solver
-- a deck that starts without the shunt is tried once more with 1 TOhm from every node to ground, and an
-  .ac has it from the start
-- the varactor bias net and the bank plates start from their operating levels
-"""
 import os
 import re
 import resource
@@ -19,6 +6,8 @@ from dataclasses import dataclass
 from spice import SimulationError, nodeset
 from spice import simulate as spice_simulate
 
+# transients run on KLU, about twice as fast as the default solver on the extracted core's dense coupling
+# capacitors, with the same frequency within 1 ppm
 KLU = ".options klu"
 
 # 1 TOhm from every node to ground, 1.5 pA at vcc against a tank of about 3 mS and the pump's 10 nA leakage

@@ -6,7 +6,7 @@ import numpy as np
 import core_op
 import measure
 import pump
-from spice import SimulationError, corner_value, environment, simulate, write_vectors
+from spice import SimulationError, corner_value, environment, write_vectors
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_FILE = ROOT / "analog" / "pll_top.sp"
@@ -896,7 +896,10 @@ class Loop:
         vectors = ["v(ref)", "v(fb)", "i(vsense)"]
         control = "\n".join([f"tran {pump.LOOP_STEP:g} {stop:.6e}", write_vectors(f"{name}.txt", vectors)])
         circuit = pump.loop_circuit(vdd, corner_value("vcc"), vctrl, reference=reference, icp=self.icp)
-        result = simulate(name, circuit, control)
+        # the pump deck's operating point failed at ss_hot at icp 8 on the default solver without the shunt,
+        # so it takes the tries of the decks with the core
+        result = core_op.simulate(name, circuit, control)
+        self.fallbacks += result.fallbacks
         self.spent("static", result.cpu_s)
         return result.waves(f"{name}.txt")
 

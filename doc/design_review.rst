@@ -270,3 +270,86 @@ by the first-loop fixes named below.
        the bandwidth row allows.
      - As DR-13 and DR-20.
      - As DR-13 and DR-20.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed from its extraction, the benches that simulate it and the CI run that
+followed it. Each finding below names its fix and the test or run that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-25
+     - high
+     - When ``osc_core`` was drawn its ``cw_*`` wire loads were removed, but the loop configuration kept
+       simulating its schematic, because Magic's netlist (2021 lv MOS, one a finger, 320 of them shorted
+       dummies) ran the ``vco`` bench past its limit. The range, overlap and start-up rows then held on a
+       netlist with neither wire loads nor extraction.
+     - ``layout/merge_extracted.py`` writes the simulated netlist from Magic's: parallel fingers with the
+       same nets, model and sizes as one instance with the kit's ``m``, shorted dummies dropped,
+       ``rfmode`` fingers, resistors and capacitors kept as extracted. ``make draw`` and ``.ci/run``
+       build it, and both configurations point ``osc_core`` at it. Transients of decks with the core run
+       on KLU (``benches/core_op.py``).
+     - ``tests/test_merge.py`` (parallel fingers with drain and source swapped, a shorted dummy, an
+       ``rfmode`` pair, resistors and capacitors, a pair that only ``m`` keeps exact, an empty and a
+       garbled input). The ``core_tone`` runs in bands 0 and 15 on both netlists (``doc/layout.md``).
+       Every bench of ``signoff/pll.toml`` on the merged netlist.
+   * - DR-26
+     - high
+     - On the extracted core the bands spanned 75 % of the schematic's, because the switch strips and the
+       plate wires put up to 30.6 fF across an open switch, in series with its capacitors. No fixed
+       capacitor covered both ends of the range with room.
+     - Each switch's drain strips are strapped below it and its source strips above it, and each plate
+       leaves on its own side, so no wire of one plate runs beside one of the other; the bank
+       capacitors are 5 % larger, and ``xcf`` and the detector's thresholds are trimmed on the merged
+       netlist.
+     - ``vco`` rows ``range_low``, ``range_high``, ``band_overlap``, ``startup_gain`` and
+       ``drift_room`` and the ``peak`` rows ``swing_trip_low`` and ``swing_trip_high`` at every corner
+       on the extracted core. The ``bands`` bench
+       (row ``band_steps``, an ``.ac`` band table), at which the ``bank_weights`` fault is aimed.
+   * - DR-27
+     - high
+     - The ``lock`` run's settle check missed by 0.025 ps once the wire loads went. From a 20 ps start
+       and a -0.21 MHz starting error the loop's slow mode (135 ns at tt) still moved 0.33 to 0.57 ps
+       between the last two 10-cycle means at 300 ns.
+     - The preload is refined until the starting error is at most 0.2 MHz, the bench is gated there,
+       and the reference is placed 5 ps from the settled phase that the bench's own PFD and pump runs
+       predict (``Loop.static_phase``). The check itself is unchanged.
+     - ``lock`` at tt, rows ``lock_typical``, ``lock_ratio_typical``, ``static_phase_typical`` and
+       ``power``; ``tests/test_loop.py`` (the static phase search).
+   * - DR-28
+     - medium
+     - The logic's gain step was written twice, on continuous and on floored counts, and the two differed
+       by one ``icp`` code in 1014 of 14014 line fits near ss_hot; ``lock`` and ``cycles`` ran at the
+       nominal 6.
+     - One rule, ``loop.gain_code`` on floored counts as ``rtl/pll_ctrl.sv`` reads them, for
+       ``settle``, ``model``, ``compare``, ``lock`` and ``cycles``; ``lock`` and ``cycles`` run at the
+       ``icp`` it gives.
+     - ``tests/test_gain.py``: the same counts through the function and through the RTL's gain step in
+       Icarus (``tests/cases/tb_gain_step.sv``), including cases where the two old rules differed.
+   * - DR-29
+     - medium
+     - ``compare`` took the transistor loop's settled value as the offset that best matched the model
+       in the mean, so a constant 20 ps disagreement scored 0 %.
+     - Each trajectory is taken from its own measured settled value, the mean over ten cycles before the
+       step, from a start within 0.2 MHz and 5 ps of the predicted settled phase; the run fails when that
+       mean still drifts beyond the ``lock`` bench's limit. The model's pump is scaled by the pump's
+       measured charge slope about the settled phase, and the core's load on ``vctrl`` and the varactor
+       gates' following are fitted from an ``.ac`` run of the loop deck.
+     - ``compare`` at every corner; ``tests/test_model.py`` (a constant 20 ps offset shows as 20 ps, the
+       settled value of a moving error fails, the core's elements of a known core are recovered).
+   * - DR-31
+     - high
+     - CI took 97 minutes on 8 cores against a 30-minute aim and a 120-minute landing limit, and the
+       ``bank_weights`` fault reran ``vco`` at every corner.
+     - The bank fault is aimed at the ``bands`` bench, ``lock`` and ``compare`` start near their settled
+       phase, the extracted core runs on KLU, and ``signoff/core.toml`` runs beside ``signoff/pll.toml``.
+     - The CI log ends with its wall time, the CPU of every bench run and the five longest
+       (``tools/run_times.py``, ``tests/test_run_times.py``).

@@ -1,11 +1,3 @@
-"""Write the simulated netlist of a drawn cell from Magic's extraction, one instance per group of fingers.
-
-Parallel MOS fingers with the same four nets, model and parameters become one instance with the kit's m,
-keeping the per-finger width, ng and the mean of their junction areas, which is exact because the junction
-charge is linear in area and perimeter. Summing the fingers into ng instead is not exact, since the kit's
-fringe term goes as 1/ng.
-"""
-
 import re
 import sys
 from pathlib import Path
@@ -87,6 +79,9 @@ class Mos:
         return (self.drain, self.gate, self.source, self.bulk, self.model.lower(), tuple(sorted(shape.items())), zeros)
 
 
+# the kit's m keeps each finger's width, ng and the mean of the junction areas, which is exact because the
+# junction charge is linear in area and perimeter; summing the fingers into ng is not, since the kit's
+# fringe term goes as 1/ng
 def merged_line(group):
     first = group[0]
     parameters = {k: v for k, v in first.parameters.items() if k not in JUNCTION}

@@ -1,13 +1,3 @@
-"""Time table of a sign-off run: the wall time of the whole run, the CPU of every bench run and the
-longest bench runs by CPU.
-
-Every bench prints its own CPU time as `cpu_s = N` (the ngspice processes that it ran, in seconds),
-which signoff keeps in the command.log of each run's folder under build/signoff. A run whose log has
-no such line, or more than one, or a value that is not a finite number of seconds, is named and makes
-the table fail, so that a bench cannot drop out of the sum unseen.
-
-    python3 tools/run_times.py build/signoff --wall 5832 [--longest 5]
-"""
 import argparse
 import math
 import re
@@ -82,7 +72,7 @@ def table(runs, wall=None, longest=5):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="wall time, CPU of every bench run and the longest runs of a sign-off run")
     parser.add_argument("root", help="folder of the sign-off runs, such as build/signoff")
     parser.add_argument("--wall", type=float, help="wall time of the whole run, in seconds")
     parser.add_argument("--longest", type=int, default=5, help="how many of the longest runs to list")
