@@ -2,7 +2,7 @@
 
 The oscillator core `osc_core` is the one drawn block of the PLL. It is drawn by the Magic script `layout/osc_core.tcl`, which places the kit's generators (cap_cmim, rppd, sg13_lv_nmos and sg13_lv_pmos) and the kit's npn13G2 cell from `sg13g2_pr.gds`, and draws every wire itself. `make draw` runs the script in batch from the project root and then `layout/add_extblock.py`, which adds the EXTBlock marker that Magic leaves out of its rppd cells, and `make layout` goes on to judge the drawn core alone with `signoff run signoff/core.toml`. The result is `build/layout/osc_core.gds`, which is never committed. `layout/render.py` renders it to `doc/osc_core_layout.png`.
 
-The script reads the device sizes and nets from `analog/osc_core.sp`, so the drawing and the schematic cannot drift apart. The side of the fixed tank capacitor `xcf` is kept in the variable `xcf_side` at the top of the script, and the script stops if it differs from the schematic, since the capacitor is trimmed after extraction.
+The script reads the device sizes and nets from `analog/osc_core.sp`, so the drawing and the schematic cannot drift apart. `make draw` then extracts the drawn core with `signoff extract` and writes the netlist that every bench simulates, `build/layout/osc_core_merged.spice`, with `layout/merge_extracted.py`. The script writes each group of parallel MOS fingers with the same nets, model and sizes as one instance with the kit's `m`, drops the dummies whose terminals are all on `vss`, and keeps the `rfmode` varactor fingers, every resistor and every capacitor as extracted. It turns 1613 fingers into 80 instances and drops 320 dummies. The side of the fixed tank capacitor `xcf` is kept in the variable `xcf_side` at the top of the script, and the script stops if it differs from the schematic, since the capacitor is trimmed after extraction.
 
 ![osc_core layout](osc_core_layout.png)
 
@@ -13,7 +13,7 @@ The tank lies at the top of the cell, with the coil outside it. `tank_p` and `ta
 | Rows | Contents |
 |---|---|
 | fixed capacitor | `xcf` on the axis, its top plate strapped to the `tank_p` line on TopMetal1 and its bottom plate to the `tank_n` line on Metal5 |
-| bank, 4 rows | each bit's capacitors under the two lines, its switch on the axis with a substrate tap on each side, and its two plate resistors folded beside the capacitors |
+| bank, 4 rows | each bit's capacitors under the two lines, its switch on the axis with a substrate tap on each side, and its two plate resistors folded beside the capacitors; the switch's drain strips (`bank_p`) join on a Metal2 strap below it and its source strips (`bank_n`) on one above it, and each plate leaves on Metal4 on its own side |
 | varactors, 4 rows | each group's coupling capacitors under the lines, its varactors outside them in an isolated p-well, and its feed resistors folded beyond the wells |
 | coupling | `xc1` and `xc2` under the lines and the base resistors `xr1` and `xr2` between them |
 | pair | `xq1` as eight npn13G2 cells left of the axis and `xq2` as eight cells right of it, in two rows of four, inside a substrate guard ring |
@@ -62,26 +62,37 @@ Every other device is drawn as it stands. LVS merges the parallel DAC units and 
 
 ## Results
 
-Every figure below comes from the drawn layout and its extraction. The runs were `make draw`, `signoff extract signoff/core.toml osc_core` and `signoff run signoff/core.toml` (log in `build/signoff/core`).
+Every figure below comes from the drawn layout and its extraction. The runs were `make draw` and `signoff run signoff/core.toml --only drc,lvs` on commit 9bebd4a.
 
 | Item | Result |
 |---|---|
-| size | 428.66 x 544.89 um, `osc_core.area_um2` = 2.3357e+05 |
+| size | 428.66 x 538.87 um, `osc_core.area_um2` = 2.3099e+05 |
 | DRC, kit's KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS, Magic and netgen | match |
 | fault `core_via` | LVS fails in the planted copy, and passes on the clean one |
 
 The capacitance that the extraction adds, summed over all of each net's capacitors:
 
-| Net | Total | Largest parts |
-|---|---|---|
-| `tank_p` | 47.3 fF | 27.8 fF to `vss`, 8.0 fF to `tail` |
-| `tank_n` | 48.5 fF | 29.1 fF to `vss`, 8.0 fF to `tail` |
-| `base_p` | 17.3 fF | 8.4 fF to `vss`, 4.8 fF to `tail`, 2.4 fF to `base_n` |
-| `base_n` | 17.4 fF | 8.5 fF to `vss`, 4.8 fF to `tail` |
-| `tail` | 1157 fF | 917 fF to `vss`, 70 fF to `tail_bias` |
-| `vctrl` | 155 fF | 34 fF to `vss`, 28 fF to `vcc`, 13 fF to each of `var_tap0` and `var_tap3` (wiring only) |
+| Net | Total |
+|---|---|
+| `tank_p` | 45.8 fF |
+| `tank_n` | 46.9 fF |
+| `base_p` | 17.3 fF |
+| `base_n` | 17.4 fF |
+| `tail` | 1157 fF |
+| `vctrl` | 154 fF |
 
-The wire loads that the schematic carried were 10 fF on each tank line, 3 fF on each base and 10 fF on the tail, so the extracted tank holds about 38 fF more on each side. The trim of `xcf` takes this up. The switch of bank bit 3 carries 30.6 fF between its two plates in the extraction, against 2.7 fF for bit 0, from its interleaved strips and their wires. Neighbouring control lines couple through their long parallel tracks, for example 111 fF between `band_n0` and `band_n1` and 267 fF between the DAC gate lines `gate3` and `gate4`.
+The wire loads that the schematic carried were 10 fF on each tank line, 3 fF on each base and 10 fF on the tail, so the extracted tank holds about 36 fF more on each side, which the trim of `xcf` (247 fF) takes up. Between the two plates of bank bits 0 to 3 the extraction finds 0.9, 1.8, 3.5 and 7.1 fF. In the first drawing, whose plate wires ran beside each other across the switch, it found 2.7, 5.9, 13.3 and 30.6 fF, in series with each bit's capacitors once its switch opened, and the bands spanned 75 % of the schematic's. Neighbouring control lines couple through their long parallel tracks, for example 111 fF between `band_n0` and `band_n1` and 267 fF between the DAC gate lines `gate3` and `gate4`.
+
+## Merged netlist against Magic's
+
+The `core_tone` bench of `signoff/core.toml` runs the core with the coil and the `core` bench's loads and bias for a settled transient in bands 0 and 15 at the safe code. It was run at tt on commit e76ea2d on both netlists, with `signoff sim signoff/core.toml core_tone --corner tt` and again with `-D merged=build/layout/osc_core_magic.spice`.
+
+| Netlist | lv MOS | Band 0 | Band 15 | CPU |
+|---|---|---|---|---|
+| Magic's | 2021 | 7.3621 GHz, 666.94 mV | 8.3237 GHz, 1062.1 mV | 159.4 s |
+| merged | 168 | 7.3621 GHz, 666.94 mV | 8.3237 GHz, 1062.1 mV | 20.4 s |
+
+The two agree to every printed digit, because `m` is exact. Summing the fingers into `ng` instead is not exact, since the kit's fringe term goes as 1/`ng`, and the kit simulates `rfmode` devices finger by finger, so the varactor fingers are kept as extracted.
 
 Resistance is not extracted (parasitics "c"). Electromigration, antennas and density are not checked.
