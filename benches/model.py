@@ -56,7 +56,10 @@ SWING_EDGE = 1e-3
 # on the sawtooth's unstable point
 START_PHASE = -0.25
 RESET_RELEASE = 100e-9
-COLD_STOP = 700e-6
+
+# at ss_hot on the extracted core the band search ran again after the code search and RECHECK once more,
+# so the gain step's three 131 us windows ended near 720 us
+COLD_STOP = 900e-6
 COLD_STEP = 1e-9
 AFTER_LOCK = 6e-6
 SETTLED_BAND = 10e-12

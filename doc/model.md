@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model bench (`benches/model.py`, bench `model`) measures the blocks at the corner, evaluates the loop equations for the bandwidth and phase margin rows, and runs the cold start of the whole PLL with the control logic in ngspice. The same script with the argument `compare` (bench `compare`) applies one phase step to the model and to the whole transistor loop and compares the two responses. Every figure of `model` comes from the model, fitted to transistor runs of the schematic at the same corner. `compare` also reports a figure of the whole transistor loop.
+The model bench (`benches/model.py`, bench `model`) measures the blocks at the corner, evaluates the loop equations for the bandwidth and phase margin rows, and runs the cold start of the whole PLL with the control logic in ngspice. The same script with the argument `compare` (bench `compare`) applies one phase step to the model and to the whole transistor loop and compares the two responses. Every figure of `model` comes from the model, fitted to transistor runs at the same corner, with the core from its extracted layout. `compare` also reports a figure of the whole transistor loop.
 
 ## Block fits
 
@@ -16,6 +16,8 @@ The fits use `benches/fit.py` and the project's own subcircuits through the corn
 | PFD reset pulse | mean of the shortest UP and DN pulses of the transistor PFD |
 | Detector | margin of `pk` over `th_lo` at the lowest passing code and the code below it, and the rest distance of `th_hi` above `th_lo` |
 | Filter | transimpedance of `loop_filter` by AC analysis, kit devices |
+| Pump gain | net pump charge a cycle against the reference's offset, from the settled phase to 100 ps beyond it, in the pump bench's deck at the loop's `icp`, over its static current at that code (`pump_gain`) |
+| Core on `vctrl` | AC run of the loop deck at the lock point, a current into `cp`: the load on `vctrl` and the share and time constant with which the varactor gates follow it, fitted from 0.7 to 8 MHz |
 
 ## Loop equations
 
@@ -47,7 +49,9 @@ The bench fails when `cal_fail` rises or when `preset` has not fallen with 6 µs
 
 ## Phase step against transistors
 
-`compare` starts the whole transistor loop in lock (`Loop.start_in_lock`), with the `icp` that the gain step chooses, and places the first reference edge 100 ps ahead of the first feedback edge. The model starts from the same `vctrl` with the same step. A 100 ps step is the largest that the comparison allows. It is about thirty times the static phase error of the transistor loop, and it keeps the detector within its linear range and inside the ±250 ps window. Both trajectories are taken per reference edge over 200 ns. The model settles in a 3 µs run. The transistor loop does not settle within 200 ns, so its settled value is the offset that matches the model's trajectory in the mean. `step_error_pct` is the largest remaining difference as a share of the step.
+`compare` starts the whole transistor loop in lock (`Loop.start_in_lock`) within 0.2 MHz of 32·fref, with the `icp` that the gain step chooses, and places the first reference edge 5 ps from the settled phase that its own PFD and pump runs predict (`Loop.static_phase`). The run goes on in steps of five cycles until the mean phase error of the last ten cycles lies within 0.5 ps of the ten before, and fails when it still moves after 60 cycles. That mean is the settled value of the transistor loop. Every later reference edge then comes 100 ps earlier, and the error is taken at each reference edge for 200 ns. The model runs 1 µs in lock at the same `icp`, takes its settled value the same way, and draws the same step as a charge from its phase node.
+
+A 100 ps step is about thirty times the static phase error of the transistor loop, and it keeps the detector within its linear range and inside the ±250 ps window. `step_error_pct` is the largest difference between the two trajectories, each less its own settled value, as a share of the step, so a constant offset between the loops shows in full. `step_error_bare_pct` is the same against the model on the bare filter with the static pump current.
 
 ## Results
 
