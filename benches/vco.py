@@ -10,7 +10,7 @@ import numpy as np
 
 import core_op
 from measure import MeasureError, average, crossings, frequency
-from spice import corner_value, detector_guesses, environment, write_vectors
+from spice import SimulationError, corner_value, detector_guesses, environment, read_waves, simulate, write_vectors
 from startup import BANDS, CODES, SAFE_CODE, admittances, band_survey, settings, temperature_line, weakest_band
 
 LSB_A = 0.22e-3
@@ -478,22 +478,53 @@ class Run:
         self.waves = None
 
 
+def finished(path, stop):
+    """Whether a run's vectors reach its stop time."""
+    try:
+        time = read_waves(path)["time"]
+    except (OSError, ValueError, KeyError, SimulationError, MeasureError):
+        return False
+    return time.size > 1 and time[-1] >= stop * (1 - 1e-6)
+
+
 def transients(name, runs, circuit, vcc, vdd, temp=None):
     """Every run from the kick; frequency, the swing where it must settle, and the mean vctrl."""
-    control = temperature_line(temp)
+    workdir = environment()["workdir"]
+    left = list(range(len(runs)))
+    errors = []
+
+    # each run's operating point starts from the one before, so at ss_hot a KLU deck lost one 78 runs in;
+    # the next try takes only the runs that have not finished
+    for attempt, start in enumerate(core_op.starts()):
+        control = temperature_line(temp)
+        for index in left:
+            run = runs[index]
+            (workdir / f"{name}_{index}.txt").unlink(missing_ok=True)
+            control += settings(run.band, run.code, run.vctrl, vdd)
+            vectors = ["vd", "icore", "vctrl"] + [f"v({node})" for node in run.probes]
+            control += [
+                f"tran {STEP} {run.stop} 0 {STEP}",
+                "let vd = v(tank_p) - v(tank_n)",
+                "let icore = i(vcore) + i(vcoil)",
+                write_vectors(f"{name}_{index}.txt", vectors),
+                "destroy all",
+            ]
+        deck = "\n".join([circuit + kick(), *start.lines()])
+        try:
+            simulate(name if attempt == 0 else f"{name}_try{attempt}", deck, "\n".join(control),
+                     may_fail=core_op.SINGULAR_STEP)
+            left = []
+            break
+        except SimulationError as error:
+            errors.append(f"{start.describe()}: {error}")
+            if core_op.DECK_ERROR.search(str(error)):
+                break
+            left = [index for index in left if not finished(workdir / f"{name}_{index}.txt", runs[index].stop)]
+    if left:
+        raise SimulationError("; then ".join(errors))
+
     for index, run in enumerate(runs):
-        control += settings(run.band, run.code, run.vctrl, vdd)
-        vectors = ["vd", "icore", "vctrl"] + [f"v({node})" for node in run.probes]
-        control += [
-            f"tran {STEP} {run.stop} 0 {STEP}",
-            "let vd = v(tank_p) - v(tank_n)",
-            "let icore = i(vcore) + i(vcoil)",
-            write_vectors(f"{name}_{index}.txt", vectors),
-            "destroy all",
-        ]
-    result = core_op.simulate(name, circuit + kick(), "\n".join(control))
-    for index, run in enumerate(runs):
-        waves = result.waves(f"{name}_{index}.txt")
+        waves = read_waves(workdir / f"{name}_{index}.txt")
         time, end = waves["time"], waves["time"][-1]
         where = f"band {run.band} code {run.code} vctrl {run.vctrl}"
         try:
@@ -507,7 +538,6 @@ def transients(name, runs, circuit, vcc, vdd, temp=None):
             raise type(error)(f"{where}: {error}") from None
         if run.probes:
             run.waves = waves
-    return result
 
 
 class Temperature:

@@ -434,3 +434,60 @@ def test_dac_units_are_found_by_their_nets_in_any_netlist(tmp_path):
     assert unit_instances(merged) == [f"x{k + 2}" for k in range(5)]
     with pytest.raises(MeasureError):
         unit_instances(merged, cell="other")
+
+
+# tries of a deck of several runs
+
+def write_run(path, stop, freq=8e9):
+    time = np.linspace(0, stop, int(round(stop / STEP)) + 1)
+    vd = 0.8 * np.sin(2 * np.pi * freq * time)
+    rows = "\n".join(f"{t:.6e} {v:.6e} 3e-3 0.6" for t, v in zip(time, vd))
+    path.write_text(f"time vd icore vctrl\n{rows}\n")
+
+
+def test_a_try_that_stops_partway_leaves_only_the_unfinished_runs(tmp_path, monkeypatch):
+    import vco
+    from spice import SimulationError
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SPICE_SOLVER", "klu")
+    stop = 3e-9
+    runs = [vco.Run(band, 10, 0.6, stop=stop) for band in range(3)]
+    decks = []
+
+    def fake(name, deck, control, may_fail=()):
+        decks.append((name, deck, control))
+        if len(decks) == 1:
+            write_run(tmp_path / "t_0.txt", stop)
+            write_run(tmp_path / "t_1.txt", stop / 2)
+            raise SimulationError("t: Transient op failed, timestep too small")
+        for index in range(3):
+            if f"t_{index}.txt" in control:
+                write_run(tmp_path / f"t_{index}.txt", stop, 7.9e9)
+
+    monkeypatch.setattr(vco, "simulate", fake)
+    vco.transients("t", runs, "* deck", 1.5, 1.2)
+    assert [name for name, _, _ in decks] == ["t", "t_try1"]
+    assert ".options klu" in decks[0][1] and ".options klu" not in decks[1][1]
+    assert "t_0.txt" not in decks[1][2] and "t_1.txt" in decks[1][2] and "t_2.txt" in decks[1][2]
+    assert runs[0].freq == pytest.approx(8e9, rel=1e-3)
+    assert runs[1].freq == pytest.approx(7.9e9, rel=1e-3)
+
+
+def test_every_try_failing_names_each(tmp_path, monkeypatch):
+    import vco
+    from spice import SimulationError
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SPICE_SOLVER", "klu")
+
+    def fake(name, deck, control, may_fail=()):
+        raise SimulationError(f"{name}: Transient op failed")
+
+    monkeypatch.setattr(vco, "simulate", fake)
+    with pytest.raises(SimulationError, match="klu.*then default solver.*then default solver with the shunt"):
+        vco.transients("t", [vco.Run(0, 10, 0.6, stop=3e-9)], "* deck", 1.5, 1.2)
