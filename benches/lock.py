@@ -1,8 +1,8 @@
 import sys
 
 import measure
-from loop import (LOCKED_START_LIMIT, PERIOD, WINDOW_CYCLES, Loop, LoopError, check_settled, check_start,
-                  comparator_states, cpu_figures, drift, lock_figures, print_figures, window_edges)
+from loop import (PERIOD, WINDOW_CYCLES, Loop, LoopError, check_settled, comparator_states, cpu_figures, drift,
+                  lock_figures, print_figures, window_edges)
 from spice import SimulationError, corner_value
 
 # The loop keeps what the start puts into its slow mode (135 ns at tt), where 1 MHz of frequency error
@@ -29,14 +29,7 @@ def settle(loop, vctrl, first_fb, name="loop", lead=PHASE_STEP):
 
 def main():
     loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
-    report, vctrl, frequency, first_fb = loop.start_in_lock()
-    try:
-        check_start(frequency, limit=LOCKED_START_LIMIT)
-    except LoopError:
-        print_figures(report)
-        raise
-    predicted, lead, runs = loop.static_phase(vctrl)
-    report.update({"predicted_phase_ps": predicted * 1e12, "settled_lead_ps": lead * 1e12, "static_runs": runs})
+    report, vctrl, first_fb, lead = loop.start_settled()
     figures, errors = settle(loop, vctrl, first_fb, lead=lead + PHASE_STEP)
     report.update(figures)
     report.update(cpu_figures(loop))

@@ -882,6 +882,19 @@ class Loop:
         }
         return report, vctrl, frequency, first_fb
 
+    def start_settled(self):
+        """start_in_lock within LOCKED_START_LIMIT, then the settled phase that the pfd and pump runs predict:
+        the report with both, vctrl, the first feedback edge and the lead at which the loop settles."""
+        report, vctrl, frequency, first_fb = self.start_in_lock()
+        try:
+            check_start(frequency, limit=LOCKED_START_LIMIT)
+        except LoopError:
+            print_figures(report)
+            raise
+        predicted, lead, runs = self.static_phase(vctrl)
+        report.update({"predicted_phase_ps": predicted * 1e12, "settled_lead_ps": lead * 1e12, "static_runs": runs})
+        return report, vctrl, first_fb, lead
+
     def static_run(self, name, vctrl, ref_source=None, settle=STATIC_SETTLE_CYCLES):
         """One run of the pfd and pump deck, the reference's first edge at ref_source or held low."""
         vdd = corner_value("vdd")

@@ -10,10 +10,10 @@ import filter as loop_filter
 import fit
 import loopgain
 import measure
-from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, ICP_CODES, LOCKED_START_LIMIT, OSCILLATOR_DROPS, PERIOD,
-                  PRESET_VCTRL, STEP as TIME_STEP, TARGET, TOP_FILE, WINDOW_CYCLES, Loop, LoopError, check_settled,
-                  check_start, comparator_states, cpu_figures, derived_subckt, drift, flat_elements, gain_code,
-                  print_figures, read_subckt, subckt_table)
+from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, ICP_CODES, OSCILLATOR_DROPS, PERIOD, PRESET_VCTRL,
+                  STEP as TIME_STEP, TARGET, TOP_FILE, WINDOW_CYCLES, Loop, LoopError, check_settled,
+                  comparator_states, cpu_figures, derived_subckt, drift, flat_elements, gain_code, print_figures,
+                  read_subckt, subckt_table)
 from settle import Session, phase_errors_so_far
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 from startup import SAFE_CODE
@@ -712,14 +712,7 @@ def compare_bench():
 
     # the transistor loop starts within LOCKED_START_LIMIT and at the settled phase that the pfd and
     # pump runs predict, so that its run before the step is about as short as the drift check allows
-    report, vctrl, frequency, first_fb = loop.start_in_lock()
-    try:
-        check_start(frequency, limit=LOCKED_START_LIMIT)
-    except LoopError:
-        print_figures(report)
-        raise
-    predicted, lead, static_runs = loop.static_phase(vctrl)
-    report.update({"predicted_phase_ps": predicted * 1e12, "settled_lead_ps": lead * 1e12, "static_runs": static_runs})
+    report, vctrl, first_fb, lead = loop.start_settled()
 
     # the model, its pump and core fitted at the lock point
     pulse = fit.pfd_fit(loop)
