@@ -67,6 +67,10 @@ class NoOscillation(MeasureError):
     pass
 
 
+class StillMoving(MeasureError):
+    pass
+
+
 def tone(time, vd, tail=TAIL, settled=SETTLED):
     """Frequency and differential peak swing over the last `tail` of a run, once the swing holds."""
     time = np.asarray(time, dtype=float)
@@ -83,7 +87,7 @@ def tone(time, vd, tail=TAIL, settled=SETTLED):
     if swing < LEAST_SWING_V:
         raise NoOscillation(f"no oscillation, {swing * 1e3:.1f} mV at the end of the run")
     if abs(swing - earlier) > settled * swing:
-        raise MeasureError(f"swing still moving, {earlier * 1e3:.0f} mV then {swing * 1e3:.0f} mV")
+        raise StillMoving(f"swing still moving, {earlier * 1e3:.0f} mV then {swing * 1e3:.0f} mV")
     edges = crossings(time[last], vd[last], 0.0, "rise")
     if edges.size < 4:
         raise MeasureError("fewer than four cycles in the measuring window")
@@ -487,8 +491,9 @@ def finished(path, stop):
     return time.size > 1 and time[-1] >= stop * (1 - 1e-6)
 
 
-def transients(name, runs, circuit, vcc, vdd, temp=None):
-    """Every run from the kick; frequency, the swing where it must settle, and the mean vctrl."""
+def transients(name, runs, circuit, vcc, vdd, temp=None, longer=True):
+    """Every run from the kick; frequency, the swing where it must settle, and the mean vctrl. A run whose
+    swing still moves at its end is run once more for twice as long."""
     workdir = environment()["workdir"]
     left = list(range(len(runs)))
     errors = []
@@ -523,6 +528,9 @@ def transients(name, runs, circuit, vcc, vdd, temp=None):
     if left:
         raise SimulationError("; then ".join(errors))
 
+    # near its start-up threshold the swing can still grow by a few percent at the end of a run (band 15,
+    # code 16 at ss_hot)
+    moving = []
     for index, run in enumerate(runs):
         waves = read_waves(workdir / f"{name}_{index}.txt")
         time, end = waves["time"], waves["time"][-1]
@@ -534,10 +542,19 @@ def transients(name, runs, circuit, vcc, vdd, temp=None):
                 run.freq = late_frequency(time, waves["vd"])
             run.vctrl_mean = average(time, waves["vctrl"], end - TAIL, end)
             run.current = average(time, waves["icore"], end - TAIL, end)
+        except StillMoving as error:
+            if not longer:
+                raise StillMoving(f"{where}: {error}") from None
+            moving.append(run)
+            continue
         except MeasureError as error:
             raise type(error)(f"{where}: {error}") from None
         if run.probes:
             run.waves = waves
+    if moving:
+        for run in moving:
+            run.stop *= 2
+        transients(f"{name}_longer", moving, circuit, vcc, vdd, temp, longer=False)
 
 
 class Temperature:

@@ -491,3 +491,52 @@ def test_every_try_failing_names_each(tmp_path, monkeypatch):
     monkeypatch.setattr(vco, "simulate", fake)
     with pytest.raises(SimulationError, match="klu.*then default solver.*then default solver with the shunt"):
         vco.transients("t", [vco.Run(0, 10, 0.6, stop=3e-9)], "* deck", 1.5, 1.2)
+
+
+def test_a_swing_still_moving_is_run_once_more_for_twice_as_long(tmp_path, monkeypatch):
+    import vco
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stop = 4.5e-9
+    runs = [vco.Run(15, 16, 0.6, stop=stop, settle=True), vco.Run(15, 17, 0.6, stop=stop, settle=True)]
+    decks = []
+
+    def fake(name, deck, control, may_fail=()):
+        decks.append((name, control))
+        for index in range(2):
+            if f"{name}_{index}.txt" not in control:
+                continue
+            run_stop = float(control.split("tran ")[index + 1].split()[1])
+            time = np.linspace(0, run_stop, int(round(run_stop / STEP)) + 1)
+            growth = 0.3 if name == "t" and index == 0 else 0.0
+            vd = 0.7 * (1 + growth * time / run_stop) * np.sin(2 * np.pi * 8.2e9 * time)
+            rows = "\n".join(f"{t:.6e} {v:.6e} 3e-3 0.6" for t, v in zip(time, vd))
+            (tmp_path / f"{name}_{index}.txt").write_text(f"time vd icore vctrl\n{rows}\n")
+
+    monkeypatch.setattr(vco, "simulate", fake)
+    vco.transients("t", runs, "* deck", 1.5, 1.2)
+    assert [name for name, _ in decks] == ["t", "t_longer"]
+    assert f"tran {vco.STEP} {2 * stop}" in decks[1][1]
+    assert runs[0].stop == pytest.approx(2 * stop) and runs[1].stop == pytest.approx(stop)
+    assert runs[0].swing == pytest.approx(0.7, rel=0.02)
+
+
+def test_a_swing_that_still_moves_when_run_longer_fails(tmp_path, monkeypatch):
+    import vco
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def fake(name, deck, control, may_fail=()):
+        run_stop = float(control.split("tran ")[1].split()[1])
+        time = np.linspace(0, run_stop, int(round(run_stop / STEP)) + 1)
+        vd = 0.7 * (1 + 1.0 * time / run_stop) * np.sin(2 * np.pi * 8.2e9 * time)
+        rows = "\n".join(f"{t:.6e} {v:.6e} 3e-3 0.6" for t, v in zip(time, vd))
+        (tmp_path / f"{name}_0.txt").write_text(f"time vd icore vctrl\n{rows}\n")
+
+    monkeypatch.setattr(vco, "simulate", fake)
+    with pytest.raises(vco.StillMoving, match="band 15 code 16"):
+        vco.transients("t", [vco.Run(15, 16, 0.6, stop=4.5e-9, settle=True)], "* deck", 1.5, 1.2)
