@@ -55,20 +55,15 @@ A 100 ps step is about thirty times the static phase error of the transistor loo
 
 ## Results
 
-The figures below are from the model, fitted to the schematic, in the CI run of commit 7bae998. That run
-used trap integration in the cold start, which has since moved to gear (see below).
+The figures below are from the model, fitted to transistor runs with the core from its extracted layout, in
+the CI run of commit ac90093.
 
-| Corner | Band, code | `bandwidth_mhz` (worst case) | `phase_margin_deg` (worst case) | `lock_us` | `code_error` | CPU s |
-|---|---|---|---|---|---|---|
-| tt | 8, 15 | 5.302 (0.8 V, 255 MHz, −2, icp 8) | 64.64 (0.6 V, 245 MHz, +2, icp 6) | 1.136 | 0 | 413 |
-| ss_hot | 12, 19 | 5.514 (0.6 V, 255 MHz, −2, icp 10) | 64.78 (0.6 V, 255 MHz, −2, icp 10) | 1.152 | 0 | 378 |
-| ff_cold | 3, 12 | 4.551 (0.4 V, 245 MHz, +2, icp 6) | 63.02 (0.4 V, 245 MHz, +2, icp 6) | 1.136 | 0 | 434 |
+| Corner | Band, code | `bandwidth_mhz` (worst case) | `phase_margin_deg` (worst case) | `lock_us` | `code_error` | `pump_gain` | Core load, gate share |
+|---|---|---|---|---|---|---|---|
+| tt | 9, 14 | 4.233 (0.4 V, 245 MHz, 0, icp 7) | 58.31 (0.4 V, 245 MHz, 0, icp 7) | 1.152 | 0 | 0.951 | 1.5 pF, 0.135 |
+| ss_hot | 13, 18 | 4.409 (0.4 V, 245 MHz, +2, icp 7) | 59.53 (0.4 V, 255 MHz, -2, icp 9) | 1.168 | 0 | 0.963 | 1.5 pF, 0.13 |
+| ff_cold | 4, 11 | 4.049 (0.4 V, 245 MHz, 0, icp 7) | 55.35 (0.4 V, 245 MHz, 0, icp 7) | 1.312 | 0 | 0.949 | 1.4 pF, 0.15 |
 
-In the same run the phase step gave `step_error_pct` = 5.89 % at tt (1548 CPU s), 8.04 % at ss_hot (1474 CPU
-s) and 4.80 % at ff_cold (2027 CPU s) against the whole transistor loop. With the `filter_resistor` fault,
-`model` gave 2.45 MHz and 9.9° at tt and 2.23 MHz and 11.1° at ss_hot. At ff_cold its cold start reached
-the bench's 30-minute limit under trap integration. The cold start now runs with gear integration, `abstol`
-1e-10 and `vntol` 1e-5, because the kit's rppd held the time step to a crawl away from 27 °C
-(`doc/failures/model-cold-start-away-from-27c.md`). Under gear the decks of that run took 63 to 93 CPU s, and
-the unfaulted decks ended in the same band, code and `locked` time as under trap. CI has not been run
-again with gear.
+On the bare filter with the static pump current the same cases give 5.35, 5.42 and 4.56 MHz and 64.7,
+64.8 and 63.0 deg (`bandwidth_bare_mhz`, `phase_margin_bare_deg`), so the core's load on `vctrl` and the
+varactor gates' following take about 1 MHz of bandwidth and 5 to 8 deg of margin.
