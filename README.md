@@ -74,7 +74,10 @@ transistor runs, and logic figures from the RTL in Icarus. Each row gives its wo
 The bandwidth and margin are the worst over lock points at 0.4, 0.6 and 0.8 V, references of 245 and 255
 MHz and gain counts 2 off either way, each case with the `icp` that the logic's gain step chooses from its
 counts, the pump current scaled by the pump's measured gain about the settled phase and the filter loaded
-by the core's fitted load on `vctrl` (`doc/model.md`). Every wander above comes from a noiseless transient
+by the core's fitted load on `vctrl` (`doc/model.md`). In the same CI run the detector's trip points lie
++7.6 and +9.8 mV from 0.7 and 0.9 V at ss_hot and -7.6 and -9.7 mV at ff_cold, within their 15 mV
+(`peak`), and the least step between adjacent bands is 0.846 of the mean step at ss_hot (`bands`, row
+`band_steps`, at least 0.5). Every wander above comes from a noiseless transient
 and is not random jitter.
 
 ![lock transient](doc/lock_tt.png) ![model cold start at tt](doc/model_cold_start_tt.png)
