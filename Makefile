@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
 BENCHES := vco pump divider buffer peak comparator tspc pfd pump_static filter bias
 
-.PHONY: test loop benches swap plots model noise logic draw layout datasheet sweep signoff
+.PHONY: test loop benches swap plots model noise logic gds draw layout datasheet sweep signoff
 
 # python environment of requirements.txt, made once per clone
 $(VENV)/ready: requirements.txt
@@ -56,14 +56,17 @@ plots: $(VENV)/ready
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# the drawn core from its script, the rppd marker that Magic leaves out, and the simulated netlist with
-# its parallel fingers merged
-draw:
+# the drawn core from its script and the rppd marker that Magic leaves out
+gds:
 	mkdir -p build/layout
 	rm -f build/layout/osc_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "^osc_core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$$PYTHON_EXE layout/add_extblock.py build/layout/osc_core.gds
+
+# the drawn core and its simulated netlist, Magic's with the parallel fingers merged; the extraction
+# refuses a layout that does not match its schematic
+draw: gds
 	signoff extract signoff/core.toml osc_core -D merged=
 	cp build/extracted/osc_core.spice build/layout/osc_core_magic.spice
 	python3 layout/merge_extracted.py build/layout/osc_core_magic.spice build/layout/osc_core_merged.spice

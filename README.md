@@ -151,7 +151,7 @@ make layout          # draws the core, then runs signoff/core.toml and signoff/p
 make test            # the measurement code's tests
 ```
 
-Both set up `build/venv` from `requirements.txt` on first use. `make draw` builds the core's GDS and its
+Both set up `build/venv` from `requirements.txt` on first use. `make gds` draws the core's GDS, and `make draw` also extracts it and writes its
 merged netlist in `build/layout`. `make loop CORNER=x` runs `lock` (tt only), `settle` and `cycles`, `make
 benches CORNER=x` the block benches, `make model CORNER=x` the behavioural loop and its phase step against
 the transistor loop, `make logic` the control logic's testbench and reset test, `make swap STAGE=n` the
