@@ -350,6 +350,7 @@ followed it. Each finding below names its fix and the test or run that covers it
      - CI took 97 minutes on 8 cores against a 30-minute aim and a 120-minute landing limit, and the
        ``bank_weights`` fault reran ``vco`` at every corner.
      - The bank fault is aimed at the ``bands`` bench, ``lock`` and ``compare`` start near their settled
-       phase, the extracted core runs on KLU, and ``signoff/core.toml`` runs beside ``signoff/pll.toml``.
+       phase, the extracted core runs on KLU, and ``signoff/core.toml`` runs first on every core so that
+       ``signoff/pll.toml`` has them all.
      - The CI log ends with its wall time, the CPU of every bench run and the five longest
        (``tools/run_times.py``, ``tests/test_run_times.py``).

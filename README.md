@@ -160,8 +160,8 @@ and `make signoff` runs `signoff/pll.toml` alone. `make logic` exits non-zero wh
 flow is not built. The targets `noise`, `datasheet` and `sweep` are not built yet; each says so and exits
 non-zero.
 
-`.ci/run` runs the tests, draws the core and runs both configurations, `signoff/core.toml` beside
-`signoff/pll.toml`. Its log ends with its wall time, the total CPU and the five longest bench runs. The
+`.ci/run` runs the tests, draws the core and runs both configurations on every core, the short
+`signoff/core.toml` first. Its log ends with its wall time, the total CPU and the five longest bench runs. The
 CI run of commit ac90093 on eight cores was still running `compare` after 80 minutes, over the 75
 minutes that CI must stay under. By CPU its longest bench runs up to then were `lock` at tt (2649 s),
 `vco` at ff_cold (1525 s), `vco` at tt (1443 s), `cycles` at ff_cold (1388 s) and `model` at ff_cold
