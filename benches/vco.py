@@ -496,11 +496,13 @@ def transients(name, runs, circuit, vcc, vdd, temp=None, longer=True):
     swing still moves at its end is run once more for twice as long."""
     workdir = environment()["workdir"]
     left = list(range(len(runs)))
-    errors = []
 
     # each run's operating point starts from the one before, so at ss_hot a KLU deck lost one 78 runs in;
     # the next try takes only the runs that have not finished
-    for attempt, start in enumerate(core_op.starts()):
+    tries = []
+
+    def attempt(start):
+        nonlocal left
         control = temperature_line(temp)
         for index in left:
             run = runs[index]
@@ -515,18 +517,15 @@ def transients(name, runs, circuit, vcc, vdd, temp=None, longer=True):
                 "destroy all",
             ]
         deck = "\n".join([circuit + kick(), *start.lines()])
+        tries.append(start)
         try:
-            simulate(name if attempt == 0 else f"{name}_try{attempt}", deck, "\n".join(control),
+            simulate(name if len(tries) == 1 else f"{name}_try{len(tries) - 1}", deck, "\n".join(control),
                      may_fail=core_op.SINGULAR_STEP)
-            left = []
-            break
-        except SimulationError as error:
-            errors.append(f"{start.describe()}: {error}")
-            if core_op.DECK_ERROR.search(str(error)):
-                break
+        except SimulationError:
             left = [index for index in left if not finished(workdir / f"{name}_{index}.txt", runs[index].stop)]
-    if left:
-        raise SimulationError("; then ".join(errors))
+            raise
+
+    core_op.first_run(attempt, core_op.starts())
 
     # near its start-up threshold the swing can still grow by a few percent at the end of a run (band 15,
     # code 16 at ss_hot)
