@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import core_op
+from loop import NetlistError, read_subckt
 from measure import MeasureError, average, crossings, frequency
 from spice import SimulationError, corner_value, detector_guesses, environment, read_waves, simulate, write_vectors
 from startup import BANDS, CODES, SAFE_CODE, admittances, band_survey, settings, temperature_line, weakest_band
@@ -363,21 +364,14 @@ def unit_instances(path, units=DAC_UNITS, cell="osc_core"):
     """Name in the cell's subcircuit of the first MOS on each unit's nets. An extracted netlist names its
     devices anew (X2 with m=352 in the merged one, one X for each finger in Magic's), so the devices whose
     operating point is probed are found by their nets."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split(";", 1)[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    found, inside = {}, False
-    for line in lines:
+    try:
+        _, elements = read_subckt(path, cell)
+    except NetlistError as error:
+        raise MeasureError(str(error)) from None
+    found = {}
+    for line in elements:
         tokens = line.lower().split()
-        if tokens[0] == ".subckt":
-            inside = len(tokens) > 1 and tokens[1] == cell
-        elif tokens[0] == ".ends":
-            inside = False
-        elif inside and len(tokens) > 5 and tokens[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        if len(tokens) > 5 and tokens[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
             found.setdefault(tuple(tokens[1:5]), tokens[0])
     missing = [nets for nets in units if nets not in found]
     if missing:
