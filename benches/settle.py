@@ -99,6 +99,17 @@ def settle_time(ref_edges, errors, band=SETTLED_BAND, cycles=WINDOW_CYCLES):
     return float(ref_edges[outside[-1] + 1] - ref_edges[0])
 
 
+def segment_commands(time, vectors, tran, running):
+    """Commands that run a session on to time. ngspice's 'delete all' removes the saves with the
+    breakpoints, and a transient started without its saves keeps every node (about 9 GB for the 280 ns
+    of the compare bench's whole loop), so the first segment gives its saves after the delete. A
+    transient that has started keeps the saves it started with."""
+    commands = ["delete all", f"stop when time > {time:.6e}"]
+    if running:
+        return commands + ["resume"]
+    return commands + ["save " + " ".join(vectors), tran]
+
+
 class Session:
     """One ngspice transient driven in segments through a pipe: each segment runs to a stop time,
     writes its vectors and waits for the next command."""
@@ -121,8 +132,7 @@ class Session:
         self.started = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.workdir, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.command("set num_threads=1", "set noaskquit", f"source {deck.name}",
-                     "save " + " ".join(vectors))
+        self.command("set num_threads=1", "set noaskquit", f"source {deck.name}")
         self.tran = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
         self.running = False
 
@@ -150,8 +160,7 @@ class Session:
 
     def run_to(self, time):
         """Run on to time and return the vectors so far."""
-        stop = ["delete all", f"stop when time > {time:.6e}"]
-        self.command(*stop, "resume" if self.running else self.tran)
+        self.command(*segment_commands(time, self.vectors, self.tran, self.running))
         self.running = True
         self.command(write_vectors(f"{self.name}.dat", self.vectors))
         return read_waves(self.workdir / f"{self.name}.dat")

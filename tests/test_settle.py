@@ -1,9 +1,11 @@
+import subprocess
+
 import numpy as np
 import pytest
 
 from loop import OscillatorFit
 from measure import MeasureError
-from settle import clock_slope, settle_time, settle_top
+from settle import clock_slope, segment_commands, settle_time, settle_top
 
 
 def test_clock_slope_gives_the_edge():
@@ -69,3 +71,31 @@ def test_settle_top_replaces_the_tank_and_chain():
         assert dropped not in names
     pump_line = next(line for line in text.splitlines() if line.lower().startswith("xpump"))
     assert " preset_held " in pump_line and " preset " not in pump_line
+
+
+# sessions
+
+def test_the_first_segment_saves_after_the_delete_and_later_ones_resume():
+    first = segment_commands(2e-9, ["v(a)", "v(b)"], "tran 1p 10n 0 1p", running=False)
+    assert first[0] == "delete all"
+    assert first.index("save v(a) v(b)") < first.index("tran 1p 10n 0 1p")
+    assert first[1] == "stop when time > 2.000000e-09"
+    later = segment_commands(4e-9, ["v(a)", "v(b)"], "tran 1p 10n 0 1p", running=True)
+    assert later == ["delete all", "stop when time > 4.000000e-09", "resume"]
+
+
+def test_a_session_keeps_only_its_saved_vectors(tmp_path):
+    """Two segments of an RC ladder through ngspice's pipe: the vectors after the second are the saved
+    one and time, not every node."""
+    lines = ["* ladder", "v1 n0 0 sin(0 1 1g)"]
+    for k in range(20):
+        lines += [f"r{k} n{k} n{k + 1} 1k", f"c{k} n{k + 1} 0 1f"]
+    (tmp_path / "ladder.sp").write_text("\n".join(lines + [".end", ""]))
+    tran = "tran 1p 2n 0 1p"
+    commands = ["set noaskquit", "source ladder.sp", *segment_commands(1e-9, ["v(n5)"], tran, False),
+                *segment_commands(2e-9, ["v(n5)"], tran, True), "display", "quit"]
+    text = subprocess.run(["ngspice", "-p"], cwd=tmp_path, input="\n".join(commands) + "\n", capture_output=True,
+                          text=True, timeout=60).stdout
+    names = [line.split(":")[0].strip() for line in text.split("vectors currently active")[1].splitlines()
+             if ": voltage" in line or ": time" in line]
+    assert names == ["n5", "time"]
