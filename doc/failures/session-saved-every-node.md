@@ -1,7 +1,7 @@
 # The compare bench's session kept every node and ran out of memory
 
 **Seen.** In the CI run of commit beed564 every `compare` run stopped at its 60-minute time-out, and
-the same bench run alone at the three corners on commit a7c1b0e (four benches at once on eight cores)
+the same bench run alone at the three corners on commit 4242d55 (with up to seven other runs on eight cores)
 did too. The kernel's log showed ngspice killed for want of memory at about 9 GB, after which the bench's
 next try (the default solver, about twice as slow as KLU) could not finish in time.
 
