@@ -351,8 +351,7 @@ followed it. Each finding below names its fix and the test or run that covers it
        ``bank_weights`` fault reran ``vco`` at every corner.
      - The bank fault is aimed at the ``bands`` bench and the filter fault at the ``filter`` bench's AC
        run, ``lock`` and ``compare`` start near their settled phase, the extracted core runs on KLU,
-       ``signoff/core.toml`` runs first on every core so that ``signoff/pll.toml`` has them all, and
-       ``signoff/pll.toml`` lists its benches longest first. The session that ``compare`` and ``settle``
+       ``signoff/core.toml`` runs first on every core so that ``signoff/pll.toml`` has them all. The session that ``compare`` and ``settle``
        drive through ngspice's pipe lost its saves to its own ``delete all`` and kept every node, about
        9 GB for a ``compare`` run, so that the kernel killed runs and their slower retries timed out;
        the first segment now gives its saves after the delete
