@@ -68,7 +68,10 @@ SETTLED_TAIL = 1e-6
 # phase step against the transistors: each loop runs in lock until its ten-cycle mean stops moving, which
 # is its settled value, then every later reference edge comes STEP earlier
 STEP = 100e-12
-STEP_SPAN = 200e-9
+# the step response is compared over 150 ns after the step; the bench fails unless both trajectories
+# have crossed their settled values by then (at ss_hot the transistor loop crossed at 140 ns, the model at
+# 92 ns), so the window holds the whole first swing of each and the undershoot after it
+STEP_SPAN = 150e-9
 BEFORE_SEGMENT = 5
 BEFORE_LIMIT = 60
 MODEL_BEFORE = 1e-6
@@ -178,6 +181,22 @@ def step_error(error, settled, model_error, model_settled, step):
         raise measure.MeasureError("too few reference edges to compare")
     difference = (error[:count] - settled) - (model_error[:count] - model_settled)
     return float(np.max(np.abs(difference)) / abs(step) * 100)
+
+
+def first_crossing(edges, error, settled):
+    """Time from the first edge to the first edge at which the error, less its settled value, has left
+    the sign that the step gave it; fails when it never does within the edges."""
+    edges = np.asarray(edges, dtype=float)
+    error = np.asarray(error, dtype=float) - settled
+    if edges.ndim != 1 or edges.shape != error.shape or edges.size < 2 or not np.all(np.isfinite(error)):
+        raise measure.MeasureError("a trajectory or its edges are missing or not finite")
+    if error[0] == 0:
+        raise measure.MeasureError("the trajectory starts at its settled value, with no step to follow")
+    crossed = np.nonzero(np.sign(error) != np.sign(error[0]))[0]
+    if crossed.size == 0:
+        raise measure.MeasureError(f"the trajectory has not crossed its settled value within "
+                                   f"{(edges[-1] - edges[0]) * 1e9:.0f} ns of the step")
+    return float(edges[crossed[0]] - edges[0])
 
 
 def settled_value(errors, cycles=WINDOW_CYCLES):
@@ -736,6 +755,10 @@ def compare_bench():
         raise
     settled, moving = settled_value(before)
     share = step_error(errors, settled, model_errors, model_settled, STEP)
+    count = min(len(errors), len(model_errors))
+    model_edges = edges[0] + PERIOD * np.arange(len(model_errors))
+    crossing = first_crossing(edges[:count], errors[:count], settled)
+    model_crossing = first_crossing(model_edges[:count], model_errors[:count], model_settled)
 
     # the same trajectories against the model on the bare filter with the static pump current
     plain, _, _ = fitted_model(loop, oscillator, currents, pulse)
@@ -754,6 +777,8 @@ def compare_bench():
         "first_error_transistors_ps": errors[0] * 1e12,
         "first_error_model_ps": model_errors[0] * 1e12,
         "edges_compared": min(len(errors), len(model_errors)),
+        "crossing_transistors_ns": crossing * 1e9,
+        "crossing_model_ns": model_crossing * 1e9,
         "vctrl_model_v": lock_v,
     })
     report.update(cpu_figures(loop))

@@ -225,3 +225,36 @@ def test_pump_gain_is_the_charge_slope_over_the_static_current():
 
     currents = model.fit.PumpFit(0.6, {7: 0.255e-3}, {7: 0.245e-3})
     assert model.pump_gain(Bench(), 0.6, currents) == pytest.approx(0.24 / 0.25, rel=0.01)
+
+
+def ringing(start, settled=0.0, cycles=50, period=4e-9, tau=60e-9, zero=100e-9):
+    edges = 1e-6 + period * np.arange(cycles)
+    time = edges - edges[0]
+    return edges, settled + start * np.exp(-time / tau) * np.cos(np.pi / 2 * time / zero)
+
+
+def test_first_crossing_of_a_ringing_step_in_both_signs():
+    edges, error = ringing(100e-12, settled=3e-12, zero=102e-9)
+    assert model.first_crossing(edges, error, 3e-12) == pytest.approx(104e-9, abs=1e-15)
+    edges, error = ringing(-100e-12, settled=-2e-12, zero=62e-9)
+    assert model.first_crossing(edges, error, -2e-12) == pytest.approx(64e-9, abs=1e-15)
+
+
+def test_first_crossing_is_taken_from_the_settled_value():
+    edges, error = ringing(100e-12, settled=0.0)
+    # measured from 20 ps higher, the same trajectory crosses earlier
+    assert model.first_crossing(edges, error, 20e-12) < model.first_crossing(edges, error, 0.0)
+
+
+def test_first_crossing_fails_without_a_crossing_or_with_garbled_input():
+    edges, error = ringing(100e-12, cycles=20)
+    with pytest.raises(MeasureError):
+        model.first_crossing(edges, error, 0.0)
+    with pytest.raises(MeasureError):
+        model.first_crossing(edges[:-1], ringing(100e-12)[1], 0.0)
+    broken = ringing(100e-12)[1].copy()
+    broken[3] = float("nan")
+    with pytest.raises(MeasureError):
+        model.first_crossing(ringing(100e-12)[0], broken, 0.0)
+    with pytest.raises(MeasureError):
+        model.first_crossing(edges, np.zeros(edges.size), 0.0)
