@@ -343,8 +343,10 @@ followed it. Each finding below names its fix and the test or run that covers it
        mean still drifts beyond the ``lock`` bench's limit. The model's pump is scaled by the pump's
        measured charge slope about the settled phase, and the core's load on ``vctrl`` and the varactor
        gates' following are fitted from an ``.ac`` run of the loop deck.
-     - ``compare`` at every corner; ``tests/test_model.py`` (a constant 20 ps offset shows as 20 ps, the
-       settled value of a moving error fails, the core's elements of a known core are recovered).
+     - ``compare`` at every corner, over 150 ns after the step, failing unless both trajectories cross
+       their settled values within it; ``tests/test_model.py`` (a constant 20 ps offset shows as 20 ps,
+       the settled value of a moving error fails, the core's elements of a known core are recovered, the
+       first crossing of a ringing step in both signs, and a trajectory that does not cross fails).
    * - DR-31
      - high
      - CI took 97 minutes on 8 cores against a 30-minute aim and a 120-minute landing limit, and the

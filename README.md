@@ -36,22 +36,20 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 
 ## Results
 
-Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit ac90093 with an
-empty HOME, except where the bench column names another run. That CI run's `vco` bench at ss_hot stopped
-in its code search on a swing still growing at the end of its run, which commit f2c2c00 mends by running
-such a run again for twice as long, so the `vco` figures at ss_hot come from `signoff sim signoff/pll.toml
-vco --corner ss_hot` on that commit. The `compare` runs of that CI run had not ended when this table was
-written, so the phase step's figure comes from a `compare` run at ss_hot on commit e76ea2d. The oscillator
-core is simulated from its extracted layout (merged netlist) and every other block from its schematic with
-its `cw_*` wire loads. Model figures come from the behavioural loop fitted at each corner to those
-transistor runs, and logic figures from the RTL in Icarus. Each row gives its worst corner.
+Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit eebc392 with an
+empty HOME, except the phase step: that run's `compare` runs stopped at their 60-minute time-out, so its
+figure comes from `signoff sim signoff/pll.toml compare --corner C` at each corner on commit COMPARE_COMMIT,
+which compares the step over 150 ns and allows 75 minutes. The oscillator core is simulated from its
+extracted layout (merged netlist) and every other block from its schematic with its `cw_*` wire loads.
+Model figures come from the behavioural loop fitted at each corner to those transistor runs, and logic
+figures from the RTL in Icarus. Each row gives its worst corner.
 
 | Row | Specification | Worst | Source | Bench, corner |
 |---|---|---|---|---|
 | Lowest frequency of band 0 | at most 7.84 GHz | 7.6957 GHz | extracted core | `vco`, ff_cold |
-| Highest frequency of band 15 | at least 8.16 GHz | 8.2248 GHz | extracted core | `vco`, ss_hot (f2c2c00) |
-| Overlap of adjacent bands | at least 25 % | 59.07 % | extracted core | `vco`, ss_hot (f2c2c00) |
-| Start-up gain at the safe code 10 | at least 3 | 3.356 | extracted core | `vco`, ss_hot (f2c2c00) |
+| Highest frequency of band 15 | at least 8.16 GHz | 8.2248 GHz | extracted core | `vco`, ss_hot |
+| Overlap of adjacent bands | at least 25 % | 59.07 % | extracted core | `vco`, ss_hot |
+| Start-up gain at the safe code 10 | at least 3 | 3.356 | extracted core | `vco`, ss_hot |
 | Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -76.8 dBc | extracted core | `pump`, ss_hot sample 5 |
 | Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.22 ps | extracted core | `pump`, ss_hot sample 2 |
 | Wander over the last 10 reference cycles, whole loop | at most 2 ps | 0.0133 ps | extracted core | `lock`, tt |
@@ -85,9 +83,9 @@ and is not random jitter.
 ![tuning curves at tt](doc/tuning_tt.png) ![tuning curves at ss_hot](doc/tuning_ss_hot.png)
 ![tuning curves at ff_cold](doc/tuning_ff_cold.png)
 
-`doc/plots.py` (`make plots`) drew these from the `lock`, `model` and `vco` runs of the CI run named above,
-and the tuning curves at ss_hot from the `vco` run of commit f2c2c00; the grey band is the output range
-of the specification.
+`doc/plots.py` (`make plots`) drew these from the `lock`, `model` and `vco` runs of the CI run named
+above; the grey band is the output range of the specification. The tuning curves of the core's schematic
+are not drawn beside them, since the schematic without its wire loads is not simulated.
 
 ## Known limits
 
@@ -162,7 +160,9 @@ non-zero.
 
 `.ci/run` runs the tests, draws the core and runs both configurations on every core, the short
 `signoff/core.toml` first. Its log ends with its wall time, the total CPU and the five longest bench runs. The
-CI run of commit ac90093 on eight cores was still running `compare` after 80 minutes, over the 75
-minutes that CI must stay under. By CPU its longest bench runs up to then were `lock` at tt (2649 s),
-`vco` at ff_cold (1525 s), `vco` at tt (1443 s), `cycles` at ff_cold (1388 s) and `model` at ff_cold
-(1167 s).
+CI run of commit eebc392 on eight cores took 112.5 minutes (6750 s), over the 75 minutes that CI must
+stay under, and failed: its three `compare` runs, which signoff starts after the other loop benches since
+it takes the benches in the order of their rows, stopped at their 60-minute time-out in the 200 ns after
+the step. The other 71 bench runs took 29911 CPU s, the longest `lock` at tt (3217 s), `vco` at ff_cold
+(1835 s), `vco` at tt (1790 s), `cycles` at ff_cold (1713 s) and `vco` at ss_hot (1651 s). `compare` now
+compares 150 ns after the step and has 75 minutes; no whole CI run of that has been made yet.
