@@ -38,7 +38,7 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 
 Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit eebc392 with an
 empty HOME, except the phase step: that run's `compare` runs stopped at their 60-minute time-out, so its
-figure comes from `signoff sim signoff/pll.toml compare --corner C` at each corner on commit COMPARE_COMMIT,
+figure comes from `signoff sim signoff/pll.toml compare --corner C` at each corner on commit 0f8a11d,
 which compares the step over 150 ns and allows 75 minutes. The oscillator core is simulated from its
 extracted layout (merged netlist) and every other block from its schematic with its `cw_*` wire loads.
 Model figures come from the behavioural loop fitted at each corner to those transistor runs, and logic
@@ -64,7 +64,7 @@ figures from the RTL in Icarus. Each row gives its worst corner.
 | Phase margin, worst of 18 cases | at least 55 deg | 55.35 deg | model | `model`, ff_cold |
 | Lock after calibration done, cold start | at most 4 us | 1.312 us | model with RTL | `model`, ff_cold |
 | Tail code chosen less lowest passing code | 0 | 0 | model with RTL | `model`, every corner |
-| Phase step, model against transistors | at most 20 % | 11.89 % | model and extracted core | `compare`, ss_hot (e76ea2d) |
+| Phase step, model against transistors | at most 20 % | 12.80 % | model and extracted core | `compare`, tt (0f8a11d) |
 | Failed checks of the logic's testbench | 0 | 0 | RTL | `logic` |
 | Output bits unknown after reset | 0 | 0 | RTL | `logic` |
 | Jitter, logic timing and routing | see the specification | not built | | listed in `signoff/pending` |
@@ -165,4 +165,6 @@ stay under, and failed: its three `compare` runs, which signoff starts after the
 it takes the benches in the order of their rows, stopped at their 60-minute time-out in the 200 ns after
 the step. The other 71 bench runs took 29911 CPU s, the longest `lock` at tt (3217 s), `vco` at ff_cold
 (1835 s), `vco` at tt (1790 s), `cycles` at ff_cold (1713 s) and `vco` at ss_hot (1651 s). `compare` now
-compares 150 ns after the step and has 75 minutes; no whole CI run of that has been made yet.
+compares 150 ns after the step and has 75 minutes: run alone at the three corners on commit 0f8a11d, three
+at once, it took 2949 to 3282 CPU s and gave 12.80, 11.89 and 11.54 % at tt, ss_hot and ff_cold. No whole CI
+run of that has been made yet.
