@@ -757,10 +757,9 @@ def compare_bench():
         raise
     settled, moving = settled_value(before)
     share = step_error(errors, settled, model_errors, model_settled, STEP)
-    count = min(len(errors), len(model_errors))
-    model_edges = edges[0] + PERIOD * np.arange(len(model_errors))
-    crossing = first_crossing(edges[:count], errors[:count], settled)
-    model_crossing = first_crossing(model_edges[:count], model_errors[:count], model_settled)
+    compared = min(len(errors), len(model_errors))
+    crossing = first_crossing(edges[:compared], errors[:compared], settled)
+    model_crossing = first_crossing(edges[0] + PERIOD * np.arange(compared), model_errors[:compared], model_settled)
 
     # the same trajectories against the model on the bare filter with the static pump current
     plain, _, _ = fitted_model(loop, oscillator, currents, pulse)
@@ -778,7 +777,7 @@ def compare_bench():
         "cycles_before_step": before.size,
         "first_error_transistors_ps": errors[0] * 1e12,
         "first_error_model_ps": model_errors[0] * 1e12,
-        "edges_compared": min(len(errors), len(model_errors)),
+        "edges_compared": compared,
         "crossing_transistors_ns": crossing * 1e9,
         "crossing_model_ns": model_crossing * 1e9,
         "vctrl_model_v": lock_v,
