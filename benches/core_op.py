@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -119,3 +120,42 @@ def simulate(name, circuit, control, analysis="tran", shunt=False, may_fail=(), 
     result.cpu_s += lost
     result.fallbacks = failed
     return result
+
+
+# a line of ngspice's wrnodev
+SAVED_NODE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
+
+
+def saved_nodeset(text):
+    """The .nodeset line of the node voltages that ngspice's wrnodev wrote."""
+    guesses = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = SAVED_NODE.match(line)
+        if not match:
+            raise SimulationError(f"saved operating point: cannot read '{line}'")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"saved operating point: '{match.group(2)}' is not a voltage") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"saved operating point: v({match.group(1)}) is not finite")
+        guesses.append(f"v({match.group(1)})={value:.9g}")
+    if not guesses:
+        raise SimulationError("saved operating point holds no node")
+    return nodeset(*guesses)
+
+
+def operating_point(name, circuit, shunt=False, workdir=None):
+    """The deck's operating point through its op tries, as a .nodeset line of every node, and the result.
+
+    Later transients of the same deck start from it on KLU, which takes a .nodeset only where every node
+    has a diagonal entry, so they need the shunt as well."""
+    name = name.lower()
+    result = simulate(name, circuit, f"op\nwrnodev {name}.ic", analysis="op", shunt=shunt, workdir=workdir)
+    path = result.workdir / f"{name}.ic"
+    if not path.exists():
+        raise SimulationError(f"{name}: the operating point was not written")
+    return saved_nodeset(path.read_text()), result

@@ -434,9 +434,19 @@ class Bench:
             raise MeasureError(f"{name}: no feedback edge within a clock period of the expected one")
         return float(edges[0])
 
+    def start(self, circuit):
+        """The loop deck with its own operating point as a .nodeset. Without it KLU lost the operating
+        point to NaN and every run repeated it on the default solver, a third of the sample's time."""
+        name = f"op{self.runs}"
+        self.runs += 1
+        guesses, result = core_op.operating_point(name, circuit, shunt=True)
+        self.cpu_s += result.cpu_s
+        self.fallbacks += result.fallbacks
+        return "\n".join([circuit, guesses])
+
     def search(self, band, vctrl):
         """Offset of zero net charge per reference cycle. Offsets are fb less ref, positive when fb lags."""
-        circuit = loop_circuit(self.vdd, self.vcc, vctrl, band)
+        circuit = self.start(loop_circuit(self.vdd, self.vcc, vctrl, band))
         runs = [self.loop(circuit, self.probe(circuit))]
         while True:
             if len(runs) == 1:

@@ -88,3 +88,34 @@ def test_an_error_of_the_deck_is_not_tried_again(monkeypatch):
     with pytest.raises(SimulationError, match="checkvalid"):
         core_op.simulate("run", "r1 a 0 1k", "tran 1p 1n")
     assert len(decks) == 1
+
+
+def test_a_saved_operating_point_becomes_one_nodeset():
+    text = ("* Intermediate Transient Solution\n* Circuit: * loop\n.ic v(vdd) = 1.2\n"
+            ".ic v(xcore.plate0) = -2.5e-08\n\n.ic v(cp) = 0.606689\n")
+    assert core_op.saved_nodeset(text) == ".nodeset v(vdd)=1.2 v(xcore.plate0)=-2.5e-08 v(cp)=0.606689"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "* Circuit: * loop\n",
+    ".ic v(cp) = 0.6\n.ic i(vdd) = 1e-3\n",
+    ".ic v(cp) = 0.6\nv(vctrl) 0.6\n",
+    ".ic v(cp) = nan\n",
+    ".ic v(cp) = 0.6x\n",
+])
+def test_an_empty_or_garbled_operating_point_fails(text):
+    with pytest.raises(SimulationError):
+        core_op.saved_nodeset(text)
+
+
+def test_an_operating_point_of_a_divider_through_ngspice(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    guesses, result = core_op.operating_point("dividerOp", "v1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n")
+    values = dict(item.split("=") for item in guesses.split()[1:])
+    assert float(values["v(a)"]) == pytest.approx(1.0)
+    assert float(values["v(b)"]) == pytest.approx(0.75)
+    assert result.fallbacks == 0
