@@ -84,8 +84,11 @@ STATIC_SLOPE_GUESS = 0.25e-3
 STATIC_TOLERANCE = 0.5e-12
 STATIC_TRIES = 4
 
-# whole loop
-RELEASE = FREQUENCY_STOP
+# whole loop. The dividers start as the settled runs end: over the first 20 ns after the start the
+# oscillator still runs 1 to 2 MHz fast while vctrl and the varactor network settle. Released at 5 ns, that
+# pulled the phase by 1 to 2 ps and the compare bench's drift check held only after 40 cycles at tt and
+# ss_hot; released at 20 ns it held after 25 and 30
+RELEASE = SETTLED_STOP
 FIRST_EDGE_WAIT = 3.5e-9
 OPEN_LOOP_TRIES = 3
 
