@@ -29,7 +29,7 @@ EDGE_HIGH = 0.8
 def oscillator_fit(loop, vctrl_points=GAIN_POINTS):
     """Band and code by the logic's rules (Loop.calibrate), then one oscillator run at each vctrl
     point at those codes, vctrl driven through the filter. Returns an OscillatorFit."""
-    loop.calibrated()
+    loop.calibrate()
     return loop.oscillator_fit(vctrl_points)
 
 

@@ -6,7 +6,6 @@ import numpy as np
 import core_op
 import measure
 import pump
-import shared
 from spice import SimulationError, corner_value, environment, write_vectors
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -565,11 +564,6 @@ def core_path(top, definitions):
     return None
 
 
-# what each shared stage of the start leaves in the loop
-CALIBRATION_STATE = ("band", "code", "points", "rest", "network", "network_rest", "swing_runs")
-START_STATE = (*CALIBRATION_STATE, "icp", "handover")
-
-
 # the bench around pll_top
 
 @dataclass
@@ -749,16 +743,6 @@ class Loop:
         self.points[key] = (frequency, peak, margin)
         return self.points[key]
 
-    def calibrated(self):
-        """calibrate and the gain step's oscillator runs, simulated once a corner (shared.once)."""
-        def simulate():
-            self.calibrate()
-            self.oscillator_fit()
-
-        # icp drives nothing in the oscillator deck, so it is not a setting of the stage
-        shared.once(self, "calibration", CALIBRATION_STATE, simulate, settings=(self.pre_sel,))
-        return self.band, self.code
-
     def calibrate(self):
         # pk follows one side's peak, half the differential swing, which grows about in proportion
         # to the tail code
@@ -864,12 +848,6 @@ class Loop:
         return frequency, float(fb_edges[0])
 
     def start_in_lock(self):
-        """simulated_start, once a corner (shared.once)."""
-        # the start sets its own icp by the gain step before the first run that holds the pump
-        settings = (self.pre_sel, self.top, list(self.definitions), sorted(self.initial.items()))
-        return shared.once(self, "start", START_STATE, self.simulated_start, settings=settings)
-
-    def simulated_start(self):
         """Band, code and icp by the logic's rules, then the vctrl of the target: first from the oscillator
         runs of the gain step, then from settled runs, which also set the network's preload. A short run of
         the whole loop from the same start gives the first feedback edge.
@@ -877,7 +855,7 @@ class Loop:
         The swing run at the calibrated codes stands for the first settled run: the fit through the gain
         runs, moved by what that run settled to at its vctrl, gives the first guess, and its network end
         the first preload."""
-        self.calibrated()
+        self.calibrate()
         fit, counts = self.gain_step()
         bias = 0.0
         if (self.band, self.code) in self.swing_runs:
@@ -955,11 +933,6 @@ class Loop:
         return float(offset), float(np.mean(pump.charges(time, waves["i(vsense)"], measured - PERIOD / 2)))
 
     def static_phase(self, vctrl):
-        """simulated_static_phase at vctrl, once a corner (shared.once)."""
-        return shared.once(self, "static_phase", ("static_runs",), lambda: self.simulated_static_phase(vctrl),
-                           settings=(self.icp, round(vctrl, 9)))
-
-    def simulated_static_phase(self, vctrl):
         """Phase error at which the locked loop settles: the offset (fb less ref) of zero net pump charge in
         the pump bench's deck of the pfd, pump, filter and feedback tspc_div4 at the loop's icp, cp at vctrl.
 

@@ -633,7 +633,7 @@ def test_static_phase_corrects_each_lead_by_the_offset_it_gave(monkeypatch):
     monkeypatch.setattr(loop, "corner_value", lambda name: 1.2)
     bench = loop.Loop()
     leads = fake_static(bench)
-    settled, lead, runs = bench.simulated_static_phase(0.6)
+    settled, lead, runs = bench.static_phase(0.6)
     assert settled == pytest.approx(-5.5e-12, abs=0.5e-12)
     assert lead == pytest.approx(-3.2e-12, abs=0.5e-12)
     assert runs == len(leads) <= 3 and leads[0] == 0.0
@@ -646,4 +646,4 @@ def test_static_phase_fails_when_the_charge_does_not_rise(monkeypatch):
     bench = loop.Loop()
     fake_static(bench, slope=-0.26e-3)
     with pytest.raises(MeasureError):
-        bench.simulated_static_phase(0.6)
+        bench.static_phase(0.6)
