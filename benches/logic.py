@@ -42,6 +42,17 @@ def read_figure(text, name):
     return values[0]
 
 
+def counted_checks(text):
+    """The testbench's checks and cases. A case that checks nothing, or a run with no check, would pass
+    on its failures alone, so fewer checks than cases fail the bench."""
+    checks, cases = read_figure(text, "checks"), read_figure(text, "cases")
+    if cases == 0:
+        raise LogicError("the testbench ran no case")
+    if checks < cases:
+        raise LogicError(f"{checks} checks in {cases} cases")
+    return checks, cases
+
+
 def reported_lines(text):
     return [line.strip() for line in text.splitlines() if line.startswith(REPORTED)]
 
@@ -92,6 +103,8 @@ def main():
             for line in reported_lines(output):
                 print(line)
             figures[figure] = read_figure(output, figure)
+            if figure == "failures":
+                figures["checks"], figures["cases"] = counted_checks(output)
     except LogicError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

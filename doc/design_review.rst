@@ -321,7 +321,8 @@ followed it. Each finding below names its fix and the test or run that covers it
        between the last two 10-cycle means at 300 ns.
      - The preload is refined until the starting error is at most 0.2 MHz, the bench is gated there,
        and the reference is placed 5 ps from the settled phase that the bench's own PFD and pump runs
-       predict (``Loop.static_phase``). The check itself is unchanged.
+       predict (``Loop.static_phase``). The run goes on in five-cycle segments until the drift is within
+       half its limit, for at most 75 cycles. The check itself is unchanged.
      - ``lock`` at tt, rows ``lock_typical``, ``lock_ratio_typical``, ``static_phase_typical`` and
        ``power``; ``tests/test_loop.py`` (the static phase search).
    * - DR-28
@@ -339,14 +340,22 @@ followed it. Each finding below names its fix and the test or run that covers it
      - ``compare`` took the transistor loop's settled value as the offset that best matched the model
        in the mean, so a constant 20 ps disagreement scored 0 %.
      - Each trajectory is taken from its own measured settled value, the mean over ten cycles before the
-       step, from a start within 0.2 MHz and 5 ps of the predicted settled phase; the run fails when that
-       mean still drifts beyond the ``lock`` bench's limit. The model's pump is scaled by the pump's
+       step, from a start within 0.2 MHz at the predicted settled phase, with the dividers released at
+       20 ns as the settled runs end; the run fails when that mean still drifts beyond the ``lock``
+       bench's limit. The model's pump is scaled by the pump's
        measured charge slope about the settled phase, and the core's load on ``vctrl`` and the varactor
        gates' following are fitted from an ``.ac`` run of the loop deck.
      - ``compare`` at every corner, over 150 ns after the step, failing unless both trajectories cross
        their settled values within it; ``tests/test_model.py`` (a constant 20 ps offset shows as 20 ps,
        the settled value of a moving error fails, the core's elements of a known core are recovered, the
        first crossing of a ringing step in both signs, and a trajectory that does not cross fails).
+   * - DR-30
+     - low
+     - The logic bench read only ``failures``, so a testbench whose checks were all skipped passed.
+     - The testbench counts its cases, and the bench fails when ``checks`` or ``cases`` is missing,
+       when no case ran, or when there are fewer checks than cases.
+     - ``tests/test_logic.py`` (a known count, a missing count, zero checks, no case, fewer checks than
+       cases, a garbled count); the ``logic`` bench prints both counts.
    * - DR-31
      - high
      - CI took 97 minutes on 8 cores against a 30-minute aim and a 120-minute landing limit, and the

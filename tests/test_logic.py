@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from logic import LogicError, read_figure, reported_lines
+from logic import LogicError, counted_checks, read_figure, reported_lines
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -43,3 +43,21 @@ def test_garbled_line_fails():
 def test_repeated_line_fails():
     with pytest.raises(LogicError, match="2 lines"):
         read_figure("failures = 0\nfailures = 4\n", "failures")
+
+
+def test_checks_are_counted_against_the_cases():
+    assert counted_checks((CASES / "logic_bench.log").read_text()) == (189, 25)
+    assert counted_checks("cases = 3\nchecks = 3\nfailures = 0\n") == (3, 3)
+
+
+@pytest.mark.parametrize("text", [
+    "checks = 40\nfailures = 0\n",
+    "cases = 4\nfailures = 0\n",
+    "cases = 4\nchecks = 0\nfailures = 0\n",
+    "cases = 0\nchecks = 0\nfailures = 0\n",
+    "cases = 4\nchecks = 3\nfailures = 0\n",
+    "cases = 4\nchecks = four\nfailures = 0\n",
+])
+def test_a_bench_with_skipped_checks_fails(text):
+    with pytest.raises(LogicError):
+        counted_checks(text)

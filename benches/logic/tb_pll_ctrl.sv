@@ -88,6 +88,7 @@ module tb_pll_ctrl;
 
     int    failures = 0;
     int    checks = 0;
+    int    cases = 0;
     string case_name = "";
 
     real preset_fall_ns;
@@ -417,6 +418,7 @@ module tb_pll_ctrl;
 
     // runs
     task automatic start_case(input string name, input int corner, input real reference_mhz);
+        cases++;
         case_name = name;
         rst_n = 1'b0;
         load_corner(corner);
@@ -684,6 +686,7 @@ module tb_pll_ctrl;
         for (int index = 0; index <= 4; index++)
             decision_case(0.5 * index);
 
+        $display("cases = %0d", cases);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
