@@ -109,11 +109,13 @@ def first_run(attempt, tries):
     raise SimulationError("; then ".join(errors))
 
 
-def simulate(name, circuit, control, analysis="tran", shunt=False, may_fail=(), workdir=None):
+def simulate(name, circuit, control, analysis="tran", shunt=False, may_fail=(), workdir=None, klu_guesses=""):
     """spice.simulate of a deck with the core through its tries (see starts); the result's cpu_s holds the
-    failed tries too, and its fallbacks counts them."""
+    failed tries too, and its fallbacks counts them. klu_guesses, a .nodeset line, goes into the KLU tries
+    alone, so that the default solver's try is the deck as it stands."""
     def attempt(start):
-        deck = "\n".join([circuit.rstrip(), *start.lines()])
+        guesses = [klu_guesses] if start.klu and klu_guesses else []
+        deck = "\n".join([circuit.rstrip(), *guesses, *start.lines()])
         return spice_simulate(name, deck, control, may_fail=(*SINGULAR_STEP, *may_fail), workdir=workdir)
 
     result, failed, lost = first_run(attempt, starts(analysis, shunt))
@@ -126,8 +128,8 @@ def simulate(name, circuit, control, analysis="tran", shunt=False, may_fail=(), 
 SAVED_NODE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
 
 
-def saved_nodeset(text):
-    """The .nodeset line of the node voltages that ngspice's wrnodev wrote."""
+def saved_nodeset(text, held=()):
+    """The .nodeset line of the node voltages that ngspice's wrnodev wrote, but for the nodes held."""
     guesses = []
     for line in text.splitlines():
         line = line.strip()
@@ -142,20 +144,30 @@ def saved_nodeset(text):
             raise SimulationError(f"saved operating point: '{match.group(2)}' is not a voltage") from None
         if not math.isfinite(value):
             raise SimulationError(f"saved operating point: v({match.group(1)}) is not finite")
-        guesses.append(f"v({match.group(1)})={value:.9g}")
+        if match.group(1) not in held:
+            guesses.append(f"v({match.group(1)})={value:.9g}")
     if not guesses:
         raise SimulationError("saved operating point holds no node")
     return nodeset(*guesses)
 
 
-def operating_point(name, circuit, shunt=False, workdir=None):
-    """The deck's operating point through its op tries, as a .nodeset line of every node, and the result.
+# a transient this short ends at its own operating point
+START_STOP = 1e-13
 
-    Later transients of the same deck start from it on KLU, which takes a .nodeset only where every node
-    has a diagonal entry, so they need the shunt as well."""
+
+def operating_point(name, circuit, shunt=False, workdir=None, held=()):
+    """The operating point that the deck's transients start from, through the op tries, as a .nodeset
+    line of every node but those held, and the result.
+
+    It is taken from a transient of START_STOP rather than an op, which ignores the deck's .ic and lost
+    the pump deck's operating point at ss_hot and at tt, mismatch sample 5. Later transients of the same
+    deck take it on KLU (simulate's klu_guesses), which takes a .nodeset only where every node has a
+    diagonal entry, so they need the shunt as well. A guess on a node that the deck's .ic already holds,
+    or that a source ties to one, can stop the operating point; such nodes are held."""
     name = name.lower()
-    result = simulate(name, circuit, f"op\nwrnodev {name}.ic", analysis="op", shunt=shunt, workdir=workdir)
+    control = f"tran {START_STOP:g} {START_STOP:g}\nwrnodev {name}.ic"
+    result = simulate(name, circuit, control, analysis="op", shunt=shunt, workdir=workdir)
     path = result.workdir / f"{name}.ic"
     if not path.exists():
         raise SimulationError(f"{name}: the operating point was not written")
-    return saved_nodeset(path.read_text()), result
+    return saved_nodeset(path.read_text(), held), result

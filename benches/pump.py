@@ -54,6 +54,10 @@ GAIN_STOP = 4.5e-9
 TONE_WINDOW = 1e-9
 LEAST_SWING_V = 0.05
 
+# nodes of the loop deck that its .ic holds, directly or through the sense source; a guess on them as
+# well stopped KLU's operating point at ss_hot
+HELD_NODES = ("cp", "vctrl", "pump_out")
+
 BIAS_PORTS = ("en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_bufi ib_bufq ib_pk ithr "
               "iref vbase vvar vcc vdd 0")
 
@@ -324,6 +328,7 @@ class Bench:
         self.runs = 0
         self.oscillator_runs = 0
         self.fallbacks = 0
+        self.guesses = ""
 
     def oscillate(self, band, code, vctrl, stop):
         name = f"osc{self.runs}"
@@ -371,7 +376,7 @@ class Bench:
         """A run of the loop deck with the core at its quiet code. At that code the pair's emitters hang on a
         DAC that is nearly off, and mismatch samples 3 and 5 at ss_hot lost the operating point to NaN whether
         the tank was held or guided, so every try has the shunt (core_op.SHUNT)."""
-        result = core_op.simulate(name, circuit, control, shunt=True)
+        result = core_op.simulate(name, circuit, control, shunt=True, klu_guesses=self.guesses)
         self.cpu_s += result.cpu_s
         self.fallbacks += result.fallbacks
         return result
@@ -435,18 +440,19 @@ class Bench:
         return float(edges[0])
 
     def start(self, circuit):
-        """The loop deck with its own operating point as a .nodeset. Without it KLU lost the operating
-        point to NaN and every run repeated it on the default solver, a third of the sample's time."""
+        """The loop deck's own operating point, for the KLU tries of its runs. Without it KLU lost the
+        operating point to NaN and every run repeated it on the default solver, a third of the sample's
+        time."""
         name = f"op{self.runs}"
         self.runs += 1
-        guesses, result = core_op.operating_point(name, circuit, shunt=True)
+        self.guesses, result = core_op.operating_point(name, circuit, shunt=True, held=HELD_NODES)
         self.cpu_s += result.cpu_s
         self.fallbacks += result.fallbacks
-        return "\n".join([circuit, guesses])
 
     def search(self, band, vctrl):
         """Offset of zero net charge per reference cycle. Offsets are fb less ref, positive when fb lags."""
-        circuit = self.start(loop_circuit(self.vdd, self.vcc, vctrl, band))
+        circuit = loop_circuit(self.vdd, self.vcc, vctrl, band)
+        self.start(circuit)
         runs = [self.loop(circuit, self.probe(circuit))]
         while True:
             if len(runs) == 1:

@@ -119,3 +119,36 @@ def test_an_operating_point_of_a_divider_through_ngspice(tmp_path, monkeypatch):
     assert float(values["v(a)"]) == pytest.approx(1.0)
     assert float(values["v(b)"]) == pytest.approx(0.75)
     assert result.fallbacks == 0
+
+
+def test_the_operating_point_keeps_the_decks_initial_conditions(tmp_path, monkeypatch):
+    """An op would put the capacitor at 1 V; the transients start it at the .ic's 0.25 V."""
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    guesses, _ = core_op.operating_point("held", "v1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.ic v(b)=0.25\n")
+    values = dict(item.split("=") for item in guesses.split()[1:])
+    assert float(values["v(b)"]) == pytest.approx(0.25, abs=1e-3)
+    assert float(values["v(a)"]) == pytest.approx(1.0)
+
+
+def test_held_nodes_are_left_out_of_the_saved_point():
+    text = ".ic v(vdd) = 1.2\n.ic v(cp) = 0.6\n.ic v(pump_out) = 0.6\n.ic v(xfilter.zero) = 0.6\n"
+    assert core_op.saved_nodeset(text, ("cp", "pump_out")) == ".nodeset v(vdd)=1.2 v(xfilter.zero)=0.6"
+
+
+def test_the_saved_point_goes_into_the_klu_tries_alone(monkeypatch):
+    monkeypatch.delenv("SPICE_SOLVER", raising=False)
+    decks = []
+
+    def fake(name, circuit, control, may_fail=(), workdir=None):
+        decks.append(circuit)
+        if ".options klu" in circuit:
+            raise SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+        return FakeResult()
+
+    monkeypatch.setattr(core_op, "spice_simulate", fake)
+    core_op.simulate("run", "r1 a 0 1k", "tran 1p 1n", shunt=True, klu_guesses=".nodeset v(a)=0")
+    assert decks == ["r1 a 0 1k\n.nodeset v(a)=0\n.options klu\n.options rshunt=1e12",
+                     "r1 a 0 1k\n.options rshunt=1e12"]
