@@ -32,11 +32,14 @@ loop: $(VENV)/ready
 	echo "loop $(CORNER): $$summary"; \
 	exit $$status
 
-# the logic's OpenROAD flow is not built, so the target always ends in failure
+# the logic bench with its reset test, then the stock OpenROAD flow on sg13g2_stdcell (about 10 minutes)
 logic: $(VENV)/ready
-	@if $(SIM) logic --corner tt; then summary="logic passed"; else summary="logic FAILED"; fi; \
-	echo "logic: $$summary, flow NOT BUILT (the stock OpenROAD flow on sg13g2_stdcell)"; \
-	exit 1
+	@status=0; \
+	if $(SIM) logic --corner tt; then summary="logic bench and reset test passed"; \
+	else summary="logic bench or reset test FAILED"; status=1; fi; \
+	if $(SIM) flow; then summary="$$summary, flow passed"; else summary="$$summary, flow FAILED"; status=1; fi; \
+	echo "logic: $$summary"; \
+	exit $$status
 
 model: $(VENV)/ready
 	$(SIM) model --corner $(CORNER)

@@ -89,8 +89,9 @@ named.
      - Comparators and logic acting on the same edge can leave the code one too high at ``ss_hot``.
      - Comparators clocked on the falling edge of ``clk_ctl``, outputs registered once before fan-out.
      - ``comparator`` bench, rows ``comparator_edge`` and ``comparator_decision`` at every corner.
-       Logic-bench cases ``decision_0.0ns`` to ``decision_2.0ns``, row ``logic_bench``. The flow's
-       half-cycle constraint is pending (flow).
+       Logic-bench cases ``decision_0.0ns`` to ``decision_2.0ns``, row ``logic_bench``. The ``flow``
+       bench, rows ``logic_setup`` and ``logic_hold``, with ``swing_lo`` and ``swing_hi`` constrained
+       from the falling edge of ``clk_ctl`` (``flow/pll_ctrl.sdc``).
    * - DR-9
      - medium
      - The CPU plan did not add up: a 300 ns transistor run costs about 19 minutes.

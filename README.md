@@ -96,8 +96,10 @@ are not drawn beside them, since the schematic without its wire loads is not sim
 - The PFD draws 263 uA at tt, over the 0.25 mA planned for it, because of its five-stage outputs.
 - The phase margin at ff_cold is 55.35 deg and the drift room at ss_hot 0.1 mV, both just inside their
   limits on the extracted core.
-- The jitter estimate, the logic's OpenROAD flow, the datasheet and the long sweeps are not built yet, so
-  their rows stand in `signoff/pending`.
+- The jitter estimate, the datasheet and the long sweeps are not built yet, so their rows stand in
+  `signoff/pending`.
+- The logic draws 2.338 mW at the typical corner against the 1 mW stretch row, mostly in its flops and clock
+  tree, because the RTL gates no clock.
 
 ## Drawn core
 
@@ -154,8 +156,8 @@ merged netlist in `build/layout`. `make loop CORNER=x` runs `lock` (tt only), `s
 benches CORNER=x` the block benches, `make model CORNER=x` the behavioural loop and its phase step against
 the transistor loop, `make logic` the control logic's testbench and reset test, `make swap STAGE=n` the
 loop with the first n blocks on transistors, `make plots` redraws the figures from the last sign-off run,
-and `make signoff` runs `signoff/pll.toml` alone. `make logic` exits non-zero while the logic's OpenROAD
-flow is not built. The targets `noise`, `datasheet` and `sweep` are not built yet; each says so and exits
+and `make signoff` runs `signoff/pll.toml` alone. `make logic` also runs the logic's OpenROAD flow
+(`flow/run.sh`, the `flow` bench) and exits zero when the bench, the reset test and the flow pass. The targets `noise`, `datasheet` and `sweep` are not built yet; each says so and exits
 non-zero.
 
 `.ci/run` runs the tests, draws the core and runs both configurations on every core, the short

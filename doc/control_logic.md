@@ -151,3 +151,72 @@ of nominal.
 The planted fault `amplitude_search` (`tests/faults/amplitude_search.patch`) makes the upward amplitude
 search stop at the first code above the high threshold. The cases that search upwards then end four codes
 high, and the `logic_bench` row fails with 13 failed checks.
+
+## Implementation
+
+The logic is taken from RTL to a routed layout by the stock OpenROAD flow scripts (ORFS) on the kit's
+`ihp-sg13g2` platform with `sg13g2_stdcell`. `flow/run.sh` empties the folder it is given (the `flow`
+bench's run folder, or `build/flow`), runs the flow there to its `finish` target on one core
+(`NUM_CORES=1`), and then reads the routed design with its extracted
+parasitics in one OpenROAD session (`flow/figures.tcl`) for the slack at each corner, the power and the
+cells. The design configuration is `flow/config.mk` and the constraints are `flow/pll_ctrl.sdc`. Yosys
+reads the SystemVerilog with its built-in `read_slang`.
+
+### Clocks and constraints
+
+Port budgets count from the mean arrival of `clk_ctl` at the registers (signoff's `at_mean_arrival`), so
+that they follow the clock tree. Before the tree is built they count from the clock port. Slack is judged
+at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners.
+
+| Item | Constraint | Reason |
+|---|---|---|
+| `clk_ctl` | 16 ns (62.5 MHz) | reference divided by 4 |
+| `clk_cnt` | 14 ns | feedback divided by 4, 62.5 MHz in lock; calibration can run the oscillator above 8 GHz, and 14 ns covers 9.1 GHz |
+| uncertainty | 0.4 ns setup, 0.05 ns hold, both clocks | a 255 MHz reference shortens `clk_ctl` to 15.69 ns, and 0.09 ns is left for divider jitter |
+| `clk_ctl`, `clk_cnt` | asynchronous groups | the count crosses as a Gray code through two flops, and `div_rstb` releases the counter while `clk_cnt` is stopped |
+| derate | 0.95 early, 1.05 late, cells and nets | |
+| `swing_lo`, `swing_hi` | input delay 0 to 2 ns after the falling edge of `clk_ctl` | half-cycle path (DR-8); row `comparator_delay` bounds the comparators' decision at 2 ns |
+| `reg_addr`, `reg_wdata`, `reg_we` | input delay 0.1 to 8 ns | launched by the host on `clk_ctl`, half a period for its flop and the wire |
+| `reg_rdata` | output delay 0 to 4 ns | read combinationally from `reg_addr`, which leaves the read mux 3.6 ns |
+| `rst_n`, `phase_ok` | input delay 0.1 to 8 ns | each passes two flops, and the budget bounds the wire |
+| `band`, `code`, `icp`, `preset`, `pre_sel`, `bias_en`, `div_rstb`, `locked`, `cal_fail` | output delay 0 to 8 ns | codes and flags from flops that the sequencer waits on for whole cycles; half a period for the wire and the receiving gate |
+| inputs, outputs | driven by `sg13g2_buf_4`, loaded with 20 fF | |
+
+### Flow settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| `CORNERS` | `slow fast` | timing is repaired at both Liberty corners, not at the typical one alone |
+| `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.05 ns, 0.2 ns | |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 35 %, 0.60 | |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 µm | the Liberty fanout limit of 8 binds the clock nets too |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | once the tree is built, the hook sets `clock_tree_built`, reads the SDC again so that the budgets count from the tree, then repairs timing and legalises |
+| `MAKE_TRACKS` | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 | the platform's tracks miss the cell grid |
+| `FASTROUTE_TCL` | layer adjustment 0.3, Metal2 to Metal5 | |
+| `FILL_CELLS` | `sg13g2_fill_1`, `sg13g2_fill_2` | fillers go in after detailed routing, and the decaps carry Metal1 that the router never saw |
+
+### Results
+
+The figures come from the routed logic (`6_final.odb`) with the parasitics that OpenRCX extracted with
+the platform's rules, printed by `signoff sim signoff/pll.toml flow`, the `flow` bench. The whole flow took
+594 s on one core (590 s of CPU).
+
+| Figure | Row | Limit | Result |
+|---|---|---|---|
+| `flow.setup_slack_ns` | `logic_setup` | at least 0 | 1.88 ns (slow; 2.919 ns at fast) |
+| `flow.hold_slack_ns` | `logic_hold` | at least 0 | 0.0655 ns (fast; 0.1414 ns at slow) |
+| `flow.drc_violations` | `logic_routing` | 0 | 0 |
+| `flow.power_mw` | `logic_power` (stretch) | at most 1 mW | 2.338 mW, missed |
+| `flow.cells`, `flow.area_um2` | | | 3441 cells, 50497 µm² without fillers |
+
+The die is 406.5 µm square. The worst setup path is the combinational read from `reg_addr` to `reg_rdata`
+at the slow corner, and the worst hold path is the second flop of a synchroniser at the fast corner. The
+half-cycle path from `swing_lo` keeps 5.23 ns at the slow corner.
+
+Power is the timer's at the typical corner (1.2 V, 25 °C) with both clocks at 62.5 MHz and the default
+activity on the inputs. Of the 2.338 mW, 1.284 mW is in the 375 flops and 1.002 mW in the clock tree,
+which switch on every cycle whatever the data, and only 0.051 mW in the rest of the logic. The RTL gates no
+clock, so the stretch row of 1 mW is missed.
+
+`drc_violations` counts what the detailed router left. The flow's KLayout DRC was not run. Its own
+`make lvs` is not used because it fails as installed, so the layout is not compared with its netlist.
