@@ -109,28 +109,29 @@ def test_an_empty_or_garbled_operating_point_fails(text):
         core_op.saved_nodeset(text)
 
 
+def saved_point(folder, monkeypatch, name, circuit):
+    """The operating point of a deck through ngspice, in a run folder with an empty header and netlist,
+    as node voltages, and the result."""
+    for part in ("header", "netlist"):
+        (folder / f"{part}.spice").write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{part.upper()}", str(folder / f"{part}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    guesses, result = core_op.operating_point(name, circuit)
+    return {node: float(value) for node, value in (item.split("=") for item in guesses.split()[1:])}, result
+
+
 def test_an_operating_point_of_a_divider_through_ngspice(tmp_path, monkeypatch):
-    for name in ("header", "netlist"):
-        (tmp_path / f"{name}.spice").write_text("* empty\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    guesses, result = core_op.operating_point("dividerOp", "v1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n")
-    values = dict(item.split("=") for item in guesses.split()[1:])
-    assert float(values["v(a)"]) == pytest.approx(1.0)
-    assert float(values["v(b)"]) == pytest.approx(0.75)
+    values, result = saved_point(tmp_path, monkeypatch, "dividerOp", "v1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n")
+    assert values["v(a)"] == pytest.approx(1.0)
+    assert values["v(b)"] == pytest.approx(0.75)
     assert result.fallbacks == 0
 
 
 def test_the_operating_point_keeps_the_decks_initial_conditions(tmp_path, monkeypatch):
     """An op would put the capacitor at 1 V; the transients start it at the .ic's 0.25 V."""
-    for name in ("header", "netlist"):
-        (tmp_path / f"{name}.spice").write_text("* empty\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    guesses, _ = core_op.operating_point("held", "v1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.ic v(b)=0.25\n")
-    values = dict(item.split("=") for item in guesses.split()[1:])
-    assert float(values["v(b)"]) == pytest.approx(0.25, abs=1e-3)
-    assert float(values["v(a)"]) == pytest.approx(1.0)
+    values, _ = saved_point(tmp_path, monkeypatch, "held", "v1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.ic v(b)=0.25\n")
+    assert values["v(b)"] == pytest.approx(0.25, abs=1e-3)
+    assert values["v(a)"] == pytest.approx(1.0)
 
 
 def test_held_nodes_are_left_out_of_the_saved_point():
