@@ -85,11 +85,6 @@ STATIC_TRIES = 4
 
 # whole loop
 RELEASE = FREQUENCY_STOP
-# Over the first 20 ns after the start the oscillator still runs 1 to 2 MHz fast while vctrl and the
-# varactor network settle, so a loop released at 5 ns moves 1 to 2 ps from where it started. The compare
-# bench releases as the settled runs end: its drift check then held after 25 and 30 cycles at tt and
-# ss_hot, against 40 at both with the release at 5 ns
-SETTLED_RELEASE = SETTLED_STOP
 FIRST_EDGE_WAIT = 3.5e-9
 OPEN_LOOP_TRIES = 3
 
@@ -566,10 +561,6 @@ def core_path(top, definitions):
     return None
 
 
-# the release of a deck that takes the loop's own
-LOOP_RELEASE = object()
-
-
 # the bench around pll_top
 
 @dataclass
@@ -593,7 +584,6 @@ class Loop:
     network_rest: dict = None
     swing_runs: dict = field(default_factory=dict)
     static_runs: tuple = None
-    release: float = RELEASE
 
     def settings(self, band=None, code=None):
         band = self.band if band is None else band
@@ -609,11 +599,9 @@ class Loop:
             bits[f"icp{index}"] = (self.icp >> index) & 1
         return bits
 
-    def circuit(self, top=None, definitions=None, band=None, code=None, ref_edge=None, release=LOOP_RELEASE,
+    def circuit(self, top=None, definitions=None, band=None, code=None, ref_edge=None, release=RELEASE,
                 initial=None):
-        """The deck of one run, both resets released at `release` (None holds them, and the loop's own
-        release is the default); its solver and shunt come with each try (core_op.simulate)."""
-        release = self.release if release is LOOP_RELEASE else release
+        """The deck of one run; its solver and shunt come with each try (core_op.simulate)."""
         top = top or self.top
         ports, _ = read_subckt(TOP_FILE, "pll_top")
         unknown = sorted(set(ports) - BENCH_NETS)
@@ -849,10 +837,9 @@ class Loop:
         """Start of the closed run with the reference held low: frequency and first feedback edge."""
         vectors = [f"v({node})" for node in TANK] + ["v(fb)"]
         initial = {**self.initial, **self.kick(), **self.preload(vctrl), **self.handover}
-        waves = self.transient(name, self.release + FIRST_EDGE_WAIT, vectors, kind="search", initial=initial)
-        frequency = self.oscillator_frequency(waves, self.release - FREQUENCY_WINDOW, self.release)
-        fb_edges = measure.window(measure.crossings(waves["time"], waves["v(fb)"], corner_value("vdd") / 2),
-                                  self.release)
+        waves = self.transient(name, RELEASE + FIRST_EDGE_WAIT, vectors, kind="search", initial=initial)
+        frequency = self.oscillator_frequency(waves, RELEASE - FREQUENCY_WINDOW, RELEASE)
+        fb_edges = measure.window(measure.crossings(waves["time"], waves["v(fb)"], corner_value("vdd") / 2), RELEASE)
         if fb_edges.size == 0:
             raise SimulationError(f"{name}: no feedback edge within {FIRST_EDGE_WAIT * 1e9:.1f} ns of the release")
         return frequency, float(fb_edges[0])

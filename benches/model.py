@@ -11,9 +11,9 @@ import fit
 import loopgain
 import measure
 from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, ICP_CODES, OSCILLATOR_DROPS, PERIOD, PRESET_VCTRL,
-                  SETTLED_RELEASE, STEP as TIME_STEP, TARGET, TOP_FILE, WINDOW_CYCLES, Loop, LoopError,
-                  check_settled, comparator_states, cpu_figures, derived_subckt, drift, flat_elements, gain_code,
-                  print_figures, read_subckt, subckt_table)
+                  STEP as TIME_STEP, TARGET, TOP_FILE, WINDOW_CYCLES, Loop, LoopError, check_settled,
+                  comparator_states, cpu_figures, derived_subckt, drift, flat_elements, gain_code, print_figures,
+                  read_subckt, subckt_table)
 from settle import Session, phase_errors_so_far
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 from startup import SAFE_CODE
@@ -726,7 +726,7 @@ def transistor_step(loop, vctrl, first_fb, lead):
 
 def compare_bench():
     workdir = environment()["workdir"]
-    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"), release=SETTLED_RELEASE)
+    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
     oscillator = fit.oscillator_fit(loop)
     loop.icp, _ = gain_code(oscillator.frequency)
     lock_v = float(oscillator.vctrl_of(TARGET))

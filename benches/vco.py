@@ -681,9 +681,7 @@ def main():
             bench.calibrate(where, cal_band, corner.code)
             bench.preset_table(where, corner.resonance)
 
-    # one ngspice at a time, in the order the jobs are given: signoff runs a bench on each core, and a second
-    # ngspice here would take a core from the pump and loop benches that run beside this one
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         table_job = pool.submit(corner_table)
         end_job = pool.submit(end_tables)
         table_job.result()

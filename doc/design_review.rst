@@ -341,9 +341,8 @@ followed it. Each finding below names its fix and the test or run that covers it
      - ``compare`` took the transistor loop's settled value as the offset that best matched the model
        in the mean, so a constant 20 ps disagreement scored 0 %.
      - Each trajectory is taken from its own measured settled value, the mean over ten cycles before the
-       step, from a start within 0.2 MHz at the predicted settled phase, with the dividers released at
-       20 ns as the settled runs end; the run fails when that mean still drifts beyond the ``lock``
-       bench's limit. The model's pump is scaled by the pump's
+       step, from a start within 0.2 MHz at the predicted settled phase; the run fails when that mean
+       still drifts beyond the ``lock`` bench's limit. The model's pump is scaled by the pump's
        measured charge slope about the settled phase, and the core's load on ``vctrl`` and the varactor
        gates' following are fitted from an ``.ac`` run of the loop deck.
      - ``compare`` at every corner, over 150 ns after the step, failing unless both trajectories cross

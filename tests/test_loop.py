@@ -481,18 +481,6 @@ def test_a_klu_run_that_fails_is_repeated_with_the_default_solver(monkeypatch):
         bench.transient("run", 1e-9, ["v(fb)"])
 
 
-def test_resets_follow_the_loop_release_unless_held_or_given():
-    def resets(deck):
-        return [line for line in deck.splitlines() if line.startswith(("v_por_n", "v_div_rstb"))]
-
-    assert all("pwl(0 0 5.000000e-09 0 5.050000e-09 {vdd})" in line for line in resets(loop.Loop().circuit()))
-    late = loop.Loop(release=loop.SETTLED_RELEASE)
-    assert all("pwl(0 0 2.000000e-08 0 2.005000e-08 {vdd})" in line for line in resets(late.circuit()))
-    assert resets(late.circuit(release=None)) == ["v_por_n por_n_drive 0 0", "v_div_rstb div_rstb_drive 0 0"]
-    assert all("pwl(0 0 1.000000e-09" in line for line in resets(late.circuit(release=1e-9)))
-    assert len(resets(late.circuit())) == 2
-
-
 def test_loop_decks_guess_the_core_where_their_top_holds_it():
     bench = loop.Loop()
     guess = core_op.start_line("xtop.xtank.xcore", "xtop.vvar")

@@ -49,7 +49,7 @@ The bench fails when `cal_fail` rises or when `preset` has not fallen with 6 µs
 
 ## Phase step against transistors
 
-`compare` starts the whole transistor loop in lock (`Loop.start_in_lock`) within 0.2 MHz of 32·fref, with the `icp` that the gain step chooses, releases its dividers at 20 ns, as the settled runs of the start end, and places the first reference edge at the settled phase that the PFD and pump runs predict (`Loop.static_phase`). The run goes on in steps of five cycles until the mean phase error of the last ten cycles lies within 0.5 ps of the ten before, and fails when it still moves after 60 cycles. That mean is the settled value of the transistor loop. Every later reference edge then comes 100 ps earlier, and the error is taken at each reference edge for 150 ns; the bench fails unless the transistor and model trajectories have both crossed their settled values by then, so the window holds each one's first swing and the undershoot after it. The model runs 1 µs in lock at the same `icp`, takes its settled value the same way, and draws the same step as a charge from its phase node.
+`compare` starts the whole transistor loop in lock (`Loop.start_in_lock`) within 0.2 MHz of 32·fref, with the `icp` that the gain step chooses, and places the first reference edge at the settled phase that its own PFD and pump runs predict (`Loop.static_phase`). The run goes on in steps of five cycles until the mean phase error of the last ten cycles lies within 0.5 ps of the ten before, and fails when it still moves after 60 cycles. That mean is the settled value of the transistor loop. Every later reference edge then comes 100 ps earlier, and the error is taken at each reference edge for 150 ns; the bench fails unless the transistor and model trajectories have both crossed their settled values by then, so the window holds each one's first swing and the undershoot after it. The model runs 1 µs in lock at the same `icp`, takes its settled value the same way, and draws the same step as a charge from its phase node.
 
 A 100 ps step is about thirty times the static phase error of the transistor loop, and it keeps the detector within its linear range and inside the ±250 ps window. `step_error_pct` is the largest difference between the two trajectories, each less its own settled value, as a share of the step, so a constant offset between the loops shows in full. `step_error_bare_pct` is the same against the model on the bare filter with the static pump current.
 
