@@ -361,12 +361,16 @@ followed it. Each finding below names its fix and the test or run that covers it
      - CI took 97 minutes on 8 cores against a 30-minute aim and a 120-minute landing limit, and the
        ``bank_weights`` fault reran ``vco`` at every corner.
      - The bank fault is aimed at the ``bands`` bench and the filter fault at the ``filter`` bench's AC
-       run, ``lock`` and ``compare`` start near their settled phase, the extracted core runs on KLU,
-       ``signoff/core.toml`` runs first on every core so that ``signoff/pll.toml`` has them all. The session that ``compare`` and ``settle``
+       run, ``lock`` and ``compare`` start near their settled phase, and the extracted core runs on KLU.
+       The session that ``compare`` and ``settle``
        drive through ngspice's pipe lost its saves to its own ``delete all`` and kept every node, about
        9 GB for a ``compare`` run, so that the kernel killed runs and their slower retries timed out;
        the first segment now gives its saves after the delete
-       (``doc/failures/session-saved-every-node.md``).
+       (``doc/failures/session-saved-every-node.md``). The ``pump`` bench solves its loop deck's
+       operating point once a sample and starts its runs from it on KLU, ``lock`` stops once its drift is
+       within half its limit, and ``signoff/core.toml`` runs beside ``signoff/pll.toml``. CI is not yet
+       inside 75 minutes: the CI run of commit b028e7c took 119 minutes on this machine (``review-DR-31``
+       in ``signoff/pending``).
      - The CI log ends with its wall time, the CPU of every bench run and the five longest
        (``tools/run_times.py``, ``tests/test_run_times.py``); ``tests/test_settle.py`` runs a two-segment
        session on an RC ladder and finds only the saved vector.

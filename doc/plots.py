@@ -80,7 +80,7 @@ def lock(run, corner, output):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.5), dpi=100)
     top.plot(ref * 1e9, errors * 1e12, marker=".", linewidth=1)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Whole transistor loop from a 20 ps phase step, {corner}")
+    top.set_title(f"Whole transistor loop started 5 ps from its predicted settled phase, {corner}")
     # the varactors put a 16 GHz ripple on vctrl, so it is averaged over one oscillator cycle
     grid = np.arange(time[0], time[-1], 1e-12)
     vctrl = np.convolve(np.interp(grid, time, waves["v(vctrl)"]), np.ones(125) / 125, mode="valid")

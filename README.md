@@ -36,13 +36,14 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 
 ## Results
 
-Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit eebc392 with an
-empty HOME, except the phase step: that run's `compare` runs stopped at their 60-minute time-out, so its
-figure comes from `signoff sim signoff/pll.toml compare --corner C` at each corner on commit 0f8a11d,
-which compares the step over 150 ns and allows 75 minutes. The oscillator core is simulated from its
-extracted layout (merged netlist) and every other block from its schematic with its `cw_*` wire loads.
-Model figures come from the behavioural loop fitted at each corner to those transistor runs, and logic
-figures from the RTL in Icarus. Each row gives its worst corner.
+Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit b028e7c with an
+empty HOME, except the phase step. That run failed: its `compare` run at ff_cold passed its 75-minute
+time-out, and its `compare` runs released the dividers at 20 ns, which the benches no longer do. The phase
+step therefore comes from `signoff sim signoff/pll.toml compare --corner C` at each corner on commit
+0f8a11d, whose `compare` is the present one. The oscillator core is simulated from its extracted layout
+(merged netlist) and every other block from its schematic with its `cw_*` wire loads. Model figures come
+from the behavioural loop fitted at each corner to those transistor runs, logic figures from the RTL in
+Icarus, and logic timing from the routed logic. Each row gives its worst corner.
 
 | Row | Specification | Worst | Source | Bench, corner |
 |---|---|---|---|---|
@@ -52,10 +53,11 @@ figures from the RTL in Icarus. Each row gives its worst corner.
 | Start-up gain at the safe code 10 | at least 3 | 3.356 | extracted core | `vco`, ss_hot |
 | Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -76.8 dBc | extracted core | `pump`, ss_hot sample 5 |
 | Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.22 ps | extracted core | `pump`, ss_hot sample 2 |
-| Wander over the last 10 reference cycles, whole loop | at most 2 ps | 0.0133 ps | extracted core | `lock`, tt |
+| Wander over the last 10 reference cycles, whole loop | at most 2 ps | 0.118 ps | extracted core | `lock`, tt |
 | Oscillator cycles per feedback cycle, whole loop | exactly 32 | 32 | extracted core | `lock`, tt |
-| Static phase error, whole loop | at most 25 ps | 1.298 ps | extracted core | `lock`, tt |
+| Static phase error, whole loop | at most 25 ps | 1.271 ps | extracted core | `lock`, tt |
 | Total power, both rails, locked | at most 36 mW | 28.84 mW | extracted core | `lock`, tt |
+| Total power with the logic (goal) | at most 36 mW | 31.18 mW | extracted core and routed logic | `lock` and `flow`, tt |
 | Settling run, wander over the last 10 cycles | at most 2 ps | 0.342 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
 | Settling run, static phase error | at most 25 ps | 4.10 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
 | Oscillator cycles per feedback cycle, ten cycles from lock | exactly 32 | 32 | extracted core | `cycles`, every corner |
@@ -65,9 +67,13 @@ figures from the RTL in Icarus. Each row gives its worst corner.
 | Lock after calibration done, cold start | at most 4 us | 1.312 us | model with RTL | `model`, ff_cold |
 | Tail code chosen less lowest passing code | 0 | 0 | model with RTL | `model`, every corner |
 | Phase step, model against transistors | at most 20 % | 12.80 % | model and extracted core | `compare`, tt (0f8a11d) |
-| Failed checks of the logic's testbench | 0 | 0 | RTL | `logic` |
+| Failed checks of the logic's testbench (189 checks in 25 cases) | 0 | 0 | RTL | `logic` |
 | Output bits unknown after reset | 0 | 0 | RTL | `logic` |
-| Jitter, logic timing and routing | see the specification | not built | | listed in `signoff/pending` |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 1.88 ns | routed logic | `flow`, slow corner |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.0655 ns | routed logic | `flow`, fast corner |
+| Violations after detailed routing | 0 | 0 | routed logic | `flow` |
+| Logic power at 62.5 MHz (stretch) | at most 1 mW | 2.338 mW, missed | routed logic | `flow`, typical corner |
+| Jitter | see the specification | not built | | listed in `signoff/pending` |
 
 The bandwidth and margin are the worst over lock points at 0.4, 0.6 and 0.8 V, references of 245 and 255
 MHz and gain counts 2 off either way, each case with the `icp` that the logic's gain step chooses from its
@@ -160,13 +166,16 @@ and `make signoff` runs `signoff/pll.toml` alone. `make logic` also runs the log
 (`flow/run.sh`, the `flow` bench) and exits zero when the bench, the reset test and the flow pass. The targets `noise`, `datasheet` and `sweep` are not built yet; each says so and exits
 non-zero.
 
-`.ci/run` runs the tests, draws the core and runs both configurations on every core, the short
-`signoff/core.toml` first. Its log ends with its wall time, the total CPU and the five longest bench runs. The
-CI run of commit eebc392 on eight cores took 112.5 minutes (6750 s), over the 75 minutes that CI must
-stay under, and failed: its three `compare` runs, which signoff starts after the other loop benches since
-it takes the benches in the order of their rows, stopped at their 60-minute time-out in the 200 ns after
-the step. The other 71 bench runs took 29911 CPU s, the longest `lock` at tt (3217 s), `vco` at ff_cold
-(1835 s), `vco` at tt (1790 s), `cycles` at ff_cold (1713 s) and `vco` at ss_hot (1651 s). `compare` now
-compares 150 ns after the step and has 75 minutes: run alone at the three corners on commit 0f8a11d, three
-at once, it took 2949 to 3282 CPU s and gave 12.80, 11.89 and 11.54 % at tt, ss_hot and ff_cold. No whole CI
-run of that has been made yet.
+`.ci/run` runs the tests, draws the core and runs both configurations at once on every core, and prints
+the log of `signoff/core.toml` when `signoff/pll.toml` ends. Its log ends with its wall time, the total CPU
+and the five longest bench runs. signoff starts the bench runs in the order of their rows, so `compare`,
+whose row comes after the other loop rows, starts last among the loop benches and sets the wall time.
+The landing CI of commit fe14671 took 94.6 minutes (5678 s) on eight cores, over the 75 minutes that CI must
+stay under. The CI run of commit b028e7c on this machine took 119 minutes (7143 s) and failed, because
+`compare` at ff_cold passed its 75-minute time-out after 29.5 minutes of start and fits under load and a
+closed run that released its dividers at 20 ns. Its other 74 bench runs took 35132 CPU s, the longest
+`compare` at ss_hot (3787 s) and tt (3577 s), `lock` at tt (2228 s), `cycles` at ff_cold (1766 s) and
+`vco` at ff_cold (1587 s); its 24 `pump` samples took 5604 CPU s, against 7391 s in the CI run of commit
+eebc392, and `lock` stopped after 40 cycles. The release at 20 ns and the `vco` bench's one-at-a-time runs
+that it also carried are undone, and `compare` now has 90 minutes; no whole CI run of that state has
+been made.

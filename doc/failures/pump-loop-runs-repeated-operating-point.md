@@ -1,6 +1,6 @@
 # The pump bench solved each loop run's operating point twice
 
-**Seen.** In the CI run of commit eebc392 the 24 `pump` samples took 7600 CPU s, a quarter of all bench
+**Seen.** In the CI run of commit eebc392 the 24 `pump` samples took 7391 CPU s, a quarter of all bench
 runs but `compare`, and 170 to 500 s each. Every sample counted four solver fallbacks. The last loop run
 of ff_cold sample 7 took 78 s run alone: 11.5 s for a KLU try that failed, 19 s for the operating point on
 the default solver with the shunt, after dynamic and true gmin stepping had both failed and source
