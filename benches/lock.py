@@ -39,15 +39,14 @@ def settle(loop, vctrl, first_fb, name="loop", lead=PHASE_STEP):
                 _, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
                 if abs(drift(errors)) <= SETTLED_DRIFT:
                     break
-            return waves, stop, cycles
+            return waves, stop, cycles, errors
         finally:
             if session is not None:
                 loop.spent("loop", session.close())
 
-    (waves, stop, cycles), failed, _ = core_op.first_run(attempt, core_op.starts())
+    (waves, stop, cycles, errors), failed, _ = core_op.first_run(attempt, core_op.starts())
     loop.fallbacks += failed
     figures = lock_figures(waves, stop, vdd, corner_value("vcc"))
-    _, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
     errors = errors[-2 * WINDOW_CYCLES:]
     figures["drift_ps"] = drift(errors) * 1e12
     figures["cycles"] = cycles
