@@ -4,7 +4,7 @@ import core_op
 import measure
 from loop import (DRIFT_LIMIT, PERIOD, STEP, TANK, WINDOW_CYCLES, Loop, LoopError, check_settled, comparator_states,
                   cpu_figures, drift, lock_figures, print_figures)
-from settle import Session, phase_errors_so_far
+from settle import Session, run_until_still
 from spice import SimulationError, corner_value
 
 # The loop keeps what the start puts into its slow mode (135 ns at tt), where 1 MHz of frequency error
@@ -33,13 +33,9 @@ def settle(loop, vctrl, first_fb, name="loop", lead=PHASE_STEP):
         try:
             deck = "\n".join([loop.circuit(ref_edge=ref_edge, initial=initial), *start.lines()])
             session = Session(name, deck, vectors, STEP, ref_edge + MAX_CYCLES * PERIOD + PERIOD)
-            for cycles in range(2 * WINDOW_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES):
-                stop = ref_edge + cycles * PERIOD + PERIOD / 2
-                waves = session.run_to(stop)
-                _, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
-                if abs(drift(errors)) <= SETTLED_DRIFT:
-                    break
-            return waves, stop, cycles, errors
+            counts = range(2 * WINDOW_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES)
+            waves, cycles, _, errors, _ = run_until_still(session, ref_edge, vdd, counts, SETTLED_DRIFT)
+            return waves, ref_edge + cycles * PERIOD + PERIOD / 2, cycles, errors
         finally:
             if session is not None:
                 loop.spent("loop", session.close())

@@ -12,9 +12,9 @@ import loopgain
 import measure
 from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, ICP_CODES, OSCILLATOR_DROPS, PERIOD, PRESET_VCTRL,
                   STEP as TIME_STEP, TARGET, TOP_FILE, WINDOW_CYCLES, Loop, LoopError, check_settled,
-                  comparator_states, cpu_figures, derived_subckt, drift, flat_elements, gain_code, print_figures,
+                  comparator_states, cpu_figures, derived_subckt, flat_elements, gain_code, print_figures,
                   read_subckt, subckt_table)
-from settle import Session, phase_errors_so_far
+from settle import Session, phase_errors_so_far, run_until_still
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 from startup import SAFE_CODE
 
@@ -696,17 +696,13 @@ def transistor_step(loop, vctrl, first_fb, lead):
         try:
             deck = "\n".join([loop.circuit(ref_edge=ref_edge, initial=initial), *start.lines()])
             session = Session("compare", deck, ["v(ref)", "v(fb)", "v(vctrl)"], TIME_STEP, stop)
-            cycles = 2 * WINDOW_CYCLES
-            while True:
-                waves = session.run_to(ref_edge + (cycles - 0.25) * PERIOD)
-                _, before = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
-                moving = drift(before)
-                if abs(moving) <= DRIFT_LIMIT:
-                    break
-                if cycles >= BEFORE_LIMIT:
-                    raise LoopError(f"the phase error still moves after {cycles} cycles, {moving * 1e12:.3f} ps "
-                                    f"between the last two {WINDOW_CYCLES}-cycle means")
-                cycles += BEFORE_SEGMENT
+            counts = range(2 * WINDOW_CYCLES, BEFORE_LIMIT + 1, BEFORE_SEGMENT)
+            _, cycles, _, before, moving = run_until_still(session, ref_edge, vdd, counts, DRIFT_LIMIT,
+                                                           end=-PERIOD / 4)
+            if moving is None or abs(moving) > DRIFT_LIMIT:
+                shown = "no" if moving is None else f"{moving * 1e12:.3f} ps"
+                raise LoopError(f"the phase error still moves after {cycles} cycles, {shown} drift between "
+                                f"the last two {WINDOW_CYCLES}-cycle means")
 
             # the reference is low a quarter period before its next edge, so moving its pulse leaves no jump
             step_edge = ref_edge + cycles * PERIOD - STEP

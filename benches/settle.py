@@ -184,6 +184,22 @@ def phase_errors_so_far(waves, start, vdd):
     return ref_edges, measure.phase_errors(ref_edges, fb_edges)
 
 
+def run_until_still(session, ref_edge, vdd, counts, limit, end=PERIOD / 2):
+    """Runs session on to end past each count of reference cycles from ref_edge in turn, until the drift
+    of the phase error is within limit: the waves, the cycles run, the reference edges, their errors and
+    the last drift, which is None where no run held two windows and beyond limit where counts ran out."""
+    moving = None
+    for cycles in counts:
+        waves = session.run_to(ref_edge + cycles * PERIOD + end)
+        ref_edges, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
+        if errors.size < 2 * WINDOW_CYCLES:
+            continue
+        moving = drift(errors)
+        if abs(moving) <= limit:
+            break
+    return waves, cycles, ref_edges, errors, moving
+
+
 def segments(loop, ref_edge, initial, vdd):
     """The closed run in segments of SEGMENT_CYCLES until the drift of the phase error is within
     DRIFT_LIMIT or MAX_CYCLES have passed: waves, reference edges, phase errors and the last drift."""
@@ -193,18 +209,11 @@ def segments(loop, ref_edge, initial, vdd):
     # each try on its solver and shunt (core_op.py)
     def attempt(start):
         session = None
-        moving = None
         try:
             deck = "\n".join([loop.circuit(ref_edge=ref_edge, initial=initial), *start.lines()])
             session = Session("settle", deck, vectors, STEP, stop)
-            for cycles in range(SEGMENT_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES):
-                waves = session.run_to(ref_edge + cycles * PERIOD + PERIOD / 2)
-                ref_edges, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
-                if errors.size < 2 * WINDOW_CYCLES:
-                    continue
-                moving = drift(errors)
-                if abs(moving) <= DRIFT_LIMIT:
-                    break
+            counts = range(SEGMENT_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES)
+            waves, _, ref_edges, errors, moving = run_until_still(session, ref_edge, vdd, counts, DRIFT_LIMIT)
             return waves, ref_edges, errors, moving
         finally:
             if session is not None:

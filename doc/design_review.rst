@@ -368,9 +368,11 @@ followed it. Each finding below names its fix and the test or run that covers it
        the first segment now gives its saves after the delete
        (``doc/failures/session-saved-every-node.md``). The ``pump`` bench solves its loop deck's
        operating point once a sample and starts its runs from it on KLU, ``lock`` stops once its drift is
-       within half its limit, and ``signoff/core.toml`` runs beside ``signoff/pll.toml``. CI is not yet
-       inside 75 minutes: the CI run of commit b028e7c took 119 minutes on this machine (``review-DR-31``
-       in ``signoff/pending``).
+       within half its limit, and ``signoff/core.toml`` runs beside ``signoff/pll.toml``. CI is not
+       inside 75 minutes after three recorded attempts (``signoff/attempts/review-DR-31.md``): the best
+       landing CI took 94.6 minutes (commit fe14671) and the landing CI of commit db7418e 109 minutes, with
+       40052 CPU s that need 83 minutes on eight perfectly packed cores (``review-DR-31`` in
+       ``signoff/pending``).
      - The CI log ends with its wall time, the CPU of every bench run and the five longest
        (``tools/run_times.py``, ``tests/test_run_times.py``); ``tests/test_settle.py`` runs a two-segment
        session on an RC ladder and finds only the saved vector.

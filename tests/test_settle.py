@@ -3,9 +3,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from loop import OscillatorFit
+from loop import PERIOD, OscillatorFit
 from measure import MeasureError
-from settle import clock_slope, segment_commands, settle_time, settle_top
+from settle import clock_slope, run_until_still, segment_commands, settle_time, settle_top
 
 
 def test_clock_slope_gives_the_edge():
@@ -99,3 +99,50 @@ def test_a_session_keeps_only_its_saved_vectors(tmp_path):
     names = [line.split(":")[0].strip() for line in text.split("vectors currently active")[1].splitlines()
              if ": voltage" in line or ": time" in line]
     assert names == ["n5", "time"]
+
+
+class SteppedSession:
+    """Reference and feedback edges from ref_edge on, the feedback errors(k) late at reference cycle k."""
+
+    def __init__(self, ref_edge, errors):
+        self.ref_edge = ref_edge
+        self.errors = errors
+        self.stops = []
+
+    def run_to(self, stop):
+        self.stops.append(stop)
+        time = np.arange(0.0, stop, 1e-12)
+        since = time - self.ref_edge
+        late = np.array([self.errors(k) for k in np.round(since / PERIOD)])
+        ref = 0.6 * (1 + np.tanh(30 * np.sin(2 * np.pi * since / PERIOD)))
+        fb = 0.6 * (1 + np.tanh(30 * np.sin(2 * np.pi * (since - late) / PERIOD)))
+        return {"time": time, "v(ref)": ref, "v(fb)": fb}
+
+
+def falling_error(cycle):
+    """1 ps a cycle down to zero at cycle 30, so the drift holds within 0.5 ps from 50 cycles on."""
+    return max(0.0, 30.0 - cycle) * 1e-12
+
+
+@pytest.mark.parametrize("end", [PERIOD / 2, -PERIOD / 4])
+def test_run_until_still_stops_at_the_first_count_within_the_limit(end):
+    session = SteppedSession(2e-9, falling_error)
+    waves, cycles, ref_edges, errors, moving = run_until_still(session, 2e-9, 1.2, range(20, 76, 5), 0.5e-12, end)
+    assert cycles == 50
+    assert session.stops == pytest.approx([2e-9 + count * PERIOD + end for count in range(20, 51, 5)])
+    assert abs(moving) <= 0.5e-12
+    assert errors[0] == pytest.approx(30e-12, abs=0.1e-12)
+    assert errors.size == ref_edges.size >= 2 * 10
+
+
+def test_run_until_still_returns_a_drift_beyond_the_limit_when_counts_run_out():
+    session = SteppedSession(2e-9, lambda cycle: -cycle * 0.1e-12)
+    _, cycles, _, _, moving = run_until_still(session, 2e-9, 1.2, range(20, 31, 5), 0.5e-12)
+    assert cycles == 30
+    assert moving == pytest.approx(-1e-12, abs=0.05e-12)
+
+
+def test_run_until_still_gives_no_drift_before_two_windows():
+    session = SteppedSession(2e-9, falling_error)
+    _, cycles, _, _, moving = run_until_still(session, 2e-9, 1.2, range(5, 16, 5), 0.5e-12)
+    assert cycles == 15 and moving is None

@@ -1,0 +1,19 @@
+# CI inside 75 minutes on 8 cores
+
+The design review's DR-31 asks for CI inside 75 minutes on 8 cores. The row stays open in
+`signoff/pending` with its best figure. Each attempt below names its commit and the run that measured it.
+
+| Attempt | Commit | Run | Result |
+|---|---|---|---|
+| Bank fault at the `.ac` band table, filter fault at the filter's AC run, merged extraction of the core, `lock` and `compare` started near their settled phase | 259ec5c to fe14671 | landing CI of fe14671 | 94.6 minutes (5678 s) |
+| Pump deck's operating point solved once a sample and handed to the KLU tries | 948288d, e127f7a | CI run of b028e7c | `pump` 7391 to 5604 CPU s over 24 samples, same worst figures |
+| `lock` run in five-cycle segments until its drift is within half its limit | 39c1862 | CI run of b028e7c | `lock` 3217 to 2228 CPU s at tt |
+| Dividers of `compare` released at 20 ns | 8e4cf3d, 879962b | CI run of b028e7c | drift check from 40 to 25 cycles at tt, but `compare` at ff_cold took 29.5 minutes to its start and passed its time-out; undone in eb9438d |
+| `vco` one ngspice at a time | 3364aed | CI run of b028e7c | its runs held three cores until 30 to 34 minutes in, later than with two runs at a time; undone in eb9438d |
+
+The landing CI of commit db7418e took 109 minutes (6557 s) and 40052 CPU s over 74 bench runs. At that
+CPU time eight perfectly packed cores need 83 minutes, above the 75 that DR-31 sets. signoff starts the
+bench runs in the order of the locked rows, so the three `compare` runs (3079 to 3424 CPU s, one thread
+each) started 38 to 42 minutes into the CI run of commit b028e7c and set its wall time. Sharing one calibration and start between the loop
+benches at a corner (d82a2d1) would save about 400 to 900 CPU s a run in 13 runs, but the tool notes
+forbid benches to share results, so it was undone in ef350f5 before any CI ran it.
