@@ -84,6 +84,14 @@ layout: draw $(VENV)/ready
 	echo "layout: $$summary"; \
 	exit $$status
 
-noise datasheet sweep:
+# the jitter estimate at three corners; the typical corner's phase noise plot goes into the documents
+noise: $(VENV)/ready
+	@for corner in tt ss_hot ff_cold; do \
+		$(SIM) noise --corner $$corner --out build/signoff/noise_$$corner || exit 1; \
+	done
+	mkdir -p doc
+	cp build/signoff/noise_tt/spec/noise/tt/phase_noise.png doc/phase_noise_tt.png
+
+datasheet sweep:
 	@echo "$@: not built yet"
 	@exit 1

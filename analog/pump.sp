@@ -143,8 +143,43 @@ xmfp11 fb3 fb3 vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.76e-12 ad=5.76e-12 ps=3
 xmfp12 idle fb3 vdd vdd sg13_lv_pmos w=24u l=2u ng=3 as=5.76e-12 ad=5.76e-12 ps=3.344e-05 pd=3.344e-05 ; sources into the output, matches p11
 xmpre_n idle preset cp vss sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35e-12 ad=7.6e-12 ps=5.168e-05 pd=4.608e-05 ; ties cp to idle during preset, carries the steered current
 xmpre_p idle presetb cp vdd sg13_lv_pmos w=80u l=0.13u ng=32 as=1.595e-11 ad=1.52e-11 ps=9.776e-05 pd=9.216e-05 ; ties cp to idle during preset, carries the steered current
-* the follower gives about 120 uA at most, so idle drifts during the long one-sided pulses of acquisition
-xcidle idle vss cap_cmim w=36u l=36u ; 2 pF holds idle through short one-sided pulses
+xcidle idle vss cap_cmim w=90u l=90u ; 12.5 pF, slows the sag of a one-sided pulse to the hold stage's turn-on
+
+* idle hold stage
+* the follower gives about 120 uA, and a one-sided pulse steers the whole code's current into idle,
+* so this stage carries it. each output is a 64x mirror of a diode that conducts only the part of the
+* pair currents beyond a 2:1 split, so the stage rests off within about 25 mV of the follower's input
+* and never fights it. it takes the follower's inputs, because with cp and idle wired to it directly
+* the preset operating point needed source stepping; it then helps drive cp to vpre in preset.
+xmhtn htn vbn vss vss sg13_lv_nmos w=3u l=1u ng=6 as=7.2e-13 ad=5.7e-13 ps=6.88e-06 pd=5.28e-06 ; about 10 uA tail, as xmrtn
+xmhn1 ha1 fin htn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; nmos pair, works above 0.5 V
+xmhn2 ha2 ffb htn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; nmos pair, works above 0.5 V
+xmhp3 ha1 ha1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; short diode load, fast
+xmhp4 ha2 ha2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; short diode load, fast
+xmhtp htp pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 ; 10 uA tail, as xmrtp
+xmhp1 hb1 fin htp htp sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pmos pair, works below 0.65 V
+xmhp2 hb2 ffb htp htp sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 ; pmos pair, works below 0.65 V
+xmhn3 hb1 hb1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; short diode load, fast
+xmhn4 hb2 hb2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; short diode load, fast
+* the nmos pair's fin current folded down, the pmos pair's fin current folded up
+xmhp5 hf1 ha1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; copies p3
+xmhn5 hf1 hf1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; diode for the folded current
+xmhn6 hf2 hb1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; copies n3
+xmhp6 hf2 hf2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; diode for the folded current
+* source side, pulled down by the currents that rise as idle falls
+xmhn7 hsrc hf1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 1x n5
+xmhn8 hsrc hb2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 1x n4
+xmhp7 hsrc ha2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=8.2e-13 ad=6.8e-13 ps=6.82e-06 pd=5.36e-06 ; 2x p4, sets the 2:1 dead zone
+xmhp8 hsrc hf2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=8.2e-13 ad=6.8e-13 ps=6.82e-06 pd=5.36e-06 ; 2x p6, sets the 2:1 dead zone
+xmhpd hsrc hsrc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; output diode, takes the excess pull-down
+xmhpo idle hsrc vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6.8e-12 ad=6.08e-12 ps=3.62e-05 pd=3.22e-05 ; 64x pd, 640 uA from one pair
+* sink side, pulled up by the currents that rise as idle rises
+xmhp9 hsnk ha2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; 1x p4
+xmhp10 hsnk hf2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; 1x p6
+xmhn9 hsnk hf1 vss vss sg13_lv_nmos w=2u l=0.5u ng=2 as=4.1e-13 ad=3.4e-13 ps=3.82e-06 pd=2.68e-06 ; 2x n5, sets the 2:1 dead zone
+xmhn10 hsnk hb2 vss vss sg13_lv_nmos w=2u l=0.5u ng=2 as=4.1e-13 ad=3.4e-13 ps=3.82e-06 pd=2.68e-06 ; 2x n4, sets the 2:1 dead zone
+xmhnd hsnk hsnk vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=8.5e-14 ad=8.5e-14 ps=1.18e-06 pd=1.18e-06 ; output diode, takes the excess pull-up
+xmhno idle hsnk vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4e-12 ad=3.04e-12 ps=2.02e-05 pd=1.82e-05 ; 64x nd, 640 uA from one pair
 
 * wires
 cw_cp cp vss 5f ; 50 um of Metal2

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, average, crossings
+from measure import MeasureError, average, check_waveform, crossings
 from spice import corner_value, environment, simulate, write_vectors
 
 CODES = range(16)
@@ -26,6 +26,15 @@ PULSE_WIDTH = 0.5e-9
 EDGE = 50e-12
 LOGIC_EDGE = 100e-12
 SETTLED_PULSES = 4
+ONE_SIDED_LEVELS = (0.4, 0.6, 0.8)
+ONE_SIDED_START = 2e-9
+ONE_SIDED_GAP = 0.5e-9
+# width and count of each train, the last one watching the recovery
+ONE_SIDED_TRAINS = ((0.5e-9, 1), (2e-9, 2), (4e-9, 3), (0.5e-9, 3))
+ONE_SIDED_STEP = 200e-12
+HOLD_OFFSET = 0.15
+# drain currents of the hold stage's output devices, as the kit's subcircuits name them
+HOLD_DEVICES = ("@n.xpump0.xmhpo.nsg13_lv_pmos[ids]", "@n.xpump0.xmhno.nsg13_lv_nmos[ids]")
 
 SUPPLIES = """
 vdd vdd 0 {vdd}
@@ -85,6 +94,105 @@ def pump_cell(n, vdd, up, dn, code, vpre, preset="0", pulsed=False):
         + PUMP.format(n=n)
         + FILTER.format(n=n)
     )
+
+
+def one_sided_pulses(start=ONE_SIDED_START):
+    """Rise, width and charge window of every pulse of the one-sided trains."""
+    pulses = []
+    rise = start
+    for width, count in ONE_SIDED_TRAINS:
+        # a 4 ns pulse keeps a gap after it so that its charge can be told from the next one's
+        period = max(PERIOD, width + ONE_SIDED_GAP)
+        for _ in range(count):
+            first = rise - ONE_SIDED_GAP / 2
+            pulses.append((rise, width, first, first + period))
+            rise += period
+    return pulses
+
+
+def one_sided_wave(pulses, low, high):
+    points = [f"0 {low:g}"]
+    for rise, width, _, _ in pulses:
+        points += [f"{rise:.6g} {low:g}", f"{rise + EDGE:.6g} {high:g}",
+                   f"{rise + width:.6g} {high:g}", f"{rise + width + EDGE:.6g} {low:g}"]
+    return f"pwl({' '.join(points)})"
+
+
+def one_sided_cell(n, vdd, side, code, vctrl, pulses):
+    levels = {net: logic(0, vdd) for net in ("up", "dn")}
+    levels.update({f"{net}b": logic(1, vdd) for net in ("up", "dn")})
+    levels[side] = one_sided_wave(pulses, 0, vdd)
+    levels[f"{side}b"] = one_sided_wave(pulses, vdd, 0)
+    levels.update({f"icp{bit}": logic(code >> bit & 1, vdd) for bit in range(BITS)})
+    levels["preset"] = "0"
+    return (
+        REFERENCE.format(n=n)
+        + "".join(DRIVE.format(net=net, n=n, level=level) for net, level in levels.items())
+        + f"vpre{n} vpre{n} 0 {vctrl}\n"
+        + PUMP.format(n=n)
+        + f"vcp{n} cp{n} 0 {vctrl}\n"
+    )
+
+
+def pulse_currents(time, current, pulses):
+    """Charge in each pulse's window over the pulse's width."""
+    time, current = check_waveform(time, current)
+    currents = []
+    for _, width, first, last in pulses:
+        if width <= 0:
+            raise MeasureError("a pulse width is not positive")
+        currents.append(average(time, current, first, last) * (last - first) / width)
+    return np.array(currents)
+
+
+def one_sided_pct(currents):
+    """Largest departure of a pulse's current from the first, short pulse's, in percent."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size < 2:
+        raise MeasureError("fewer than two pulses")
+    if not np.all(np.isfinite(currents)):
+        raise MeasureError("a pulse current is not finite")
+    if currents[0] == 0:
+        raise MeasureError("the short pulse carries no charge")
+    return float(np.max(np.abs(currents / currents[0] - 1)) * 100)
+
+
+def drive_ratio(source, sink, top):
+    """The weaker of the stage's source and sink currents over the top code's current."""
+    source = np.asarray(source, dtype=float)
+    sink = np.asarray(sink, dtype=float)
+    if source.size == 0 or source.shape != sink.shape:
+        raise MeasureError("source and sink currents differ in shape or are empty")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(sink)) and np.isfinite(top)) or top <= 0:
+        raise MeasureError("a drive current is not finite or the top code's current is not positive")
+    # sourcing is current into idle, sinking current out of it
+    if np.any(source <= 0) or np.any(sink >= 0):
+        raise MeasureError("the stage drives idle the wrong way")
+    return float(min(np.min(source), np.min(-sink)) / top)
+
+
+def one_sided_circuit(vdd, code, pulses):
+    cells, names = [], []
+    for side in ("up", "dn"):
+        for level in ONE_SIDED_LEVELS:
+            n = f"{side}{code}v{round(level * 10)}"
+            names.append(n)
+            cells.append(one_sided_cell(n, vdd, side, code, level, pulses))
+    return "".join(cells), names
+
+
+def drive_control():
+    lines = [SHUNT, f"save {' '.join(HOLD_DEVICES)}"]
+    for index, level in enumerate(ONE_SIDED_LEVELS):
+        lines += [
+            f"alter vcp dc={level}",
+            f"dc vhold {level - HOLD_OFFSET:.3f} {level + HOLD_OFFSET + 1e-3:.3f} {2 * HOLD_OFFSET:.3f}",
+            f"let point = {HOLD_DEVICES[0]}[0]",
+            f"echo hold_source_v{index} = $&point",
+            f"let point = {HOLD_DEVICES[1]}[1]",
+            f"echo hold_sink_v{index} = $&point",
+        ]
+    return "\n".join(lines)
 
 
 def mismatch_pct(up, dn):
@@ -301,6 +409,27 @@ def main():
         error = abs(charges[check] / np.mean(charges[-SETTLED_PULSES:]) - 1) * 100
         release_error = max(release_error, error)
 
+    # one-sided trains, a deck a code, because one deck of all 96 pumps ran about twice as slow
+    pulses = one_sided_pulses()
+    control = f"{SHUNT}\ntran {ONE_SIDED_STEP:g} {pulses[-1][3] + PERIOD / 8:.6g}\n"
+    deviation, one_sided_cpu = {}, 0.0
+    for code in CODES:
+        cells, names = one_sided_circuit(vdd, code, pulses)
+        vectors = [f"i(vcp{n})" for n in names]
+        name = f"pump_one_sided{code}"
+        run = simulate(name, supplies + cells, control + write_vectors(f"{name}.txt", vectors))
+        waves = run.waves(f"{name}.txt")
+        deviation.update({n: one_sided_pct(pulse_currents(waves["time"], waves[f"i(vcp{n})"], pulses)) for n in names})
+        one_sided_cpu += run.cpu_s
+    worst = max(deviation, key=deviation.get)
+
+    # hold stage forced either side of cp at the top code
+    circuit = supplies + pump_cell("0", vdd, 0, 0, CODES[-1], 0.6) + "vcp cp0 0 0.6\nvhold xpump0.idle 0 0.6\n"
+    drive = simulate("pump_drive", circuit, drive_control())
+    source = [drive[f"hold_source_v{index}"] for index in range(len(ONE_SIDED_LEVELS))]
+    sink = [-drive[f"hold_sink_v{index}"] for index in range(len(ONE_SIDED_LEVELS))]
+    drive_ratio_top = drive_ratio(source, sink, middle[CODES[-1]])
+
     for code in CODES:
         print(f"icp_ua_code{code} = {middle[code] * 1e6:.2f}")
     print(f"icp_nominal_ua = {middle[NOMINAL_CODE] * 1e6:.2f}")
@@ -318,7 +447,17 @@ def main():
     print(f"leak_na = {np.max(np.abs(leakage)) * 1e9:.2f}")
     print(f"iref_ua = {static['iref_a'] * 1e6:.2f}")
     print(f"supply_ua = {supply * 1e6:.1f}")
-    print(f"cpu_s = {static.cpu_s + preset.cpu_s + release.cpu_s:.2f}")
+    for side in ("up", "dn"):
+        print(f"one_sided_{side}_pct = {max(value for n, value in deviation.items() if n.startswith(side)):.2f}")
+    print(f"one_sided_pct = {deviation[worst]:.2f}")
+    code, level = re.fullmatch(r"(?:up|dn)(\d+)v(\d)", worst).groups()
+    print(f"one_sided_worst_code = {code}")
+    print(f"one_sided_worst_vctrl_v = {int(level) / 10:.1f}")
+    print(f"hold_source_ua = {min(source) * 1e6:.1f}")
+    print(f"hold_sink_ua = {min(-value for value in sink) * 1e6:.1f}")
+    print(f"idle_drive_ratio = {drive_ratio_top:.3f}")
+    print(f"one_sided_cpu_s = {one_sided_cpu:.2f}")
+    print(f"cpu_s = {static.cpu_s + preset.cpu_s + release.cpu_s + one_sided_cpu + drive.cpu_s:.2f}")
 
 
 if __name__ == "__main__":

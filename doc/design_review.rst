@@ -376,3 +376,20 @@ followed it. Each finding below names its fix and the test or run that covers it
      - The CI log ends with its wall time, the CPU of every bench run and the five longest
        (``tools/run_times.py``, ``tests/test_run_times.py``); ``tests/test_settle.py`` runs a two-segment
        session on an RC ladder and finds only the saved vector.
+   * - DR-32
+     - medium
+     - The varactor taps' bias noise alone gives 0.36 to 0.64 ps of jitter at tt unfiltered, and a
+       filter corner far below 100 kHz would leave the taps short of their level when ``BAND`` counts.
+     - Not built yet. The ``noise`` bench estimates the jitter by source from the core's impulse
+       sensitivity and the blocks' ``.noise`` runs, and prints the taps' share (``review-DR-32`` in
+       ``signoff/pending``).
+     - ``noise`` at every corner (``tests/test_noise.py`` for its measurements).
+   * - DR-33
+     - medium
+     - At ``icp`` 15 a one-sided pulse steers about 350 uA into ``idle`` against a 120 uA follower, so
+       Icp ran up to 42 % low for about 60 ns during acquisition.
+     - An idle hold stage on the follower's inputs, biased from vbn and pbias, sources and sinks 1.5 to
+       2.7 times the top code's current, and ``idle`` holds 12.5 pF. The model's pump is still fitted
+       to short pulses.
+     - ``pump_static`` row ``pump_one_sided`` (at most 5 %) through one-sided trains at every code and
+       three ``vctrl`` levels, with ``idle_drive_ratio`` printed (``tests/test_pump_static.py``).

@@ -5,10 +5,14 @@ import pytest
 
 from measure import MeasureError
 from pump_static import (
+    drive_ratio,
     filter_r1,
     linearity_steps,
     mismatch_pct,
+    one_sided_pct,
+    one_sided_pulses,
     pulse_charges,
+    pulse_currents,
     release_time,
     settle_time,
     step_error_steps,
@@ -167,3 +171,78 @@ def test_filter_r1_without_the_filter_or_its_rppd_fails():
         filter_r1(CASES / "divider_netlist.sp")
     with pytest.raises(FileNotFoundError):
         filter_r1(CASES / "no_such_netlist.sp")
+
+
+def one_sided_train(amplitudes, pulses, edge=50e-12):
+    time = np.arange(int(pulses[-1][3] / 10e-12) + 2) * 10e-12
+    current = np.zeros_like(time)
+    for amplitude, (rise, width, _, _) in zip(amplitudes, pulses):
+        current += amplitude * np.interp(time, [rise, rise + edge, rise + width, rise + width + edge], [0, 1, 1, 0])
+    return time, current
+
+
+def test_one_sided_pulses_fit_their_windows():
+    pulses = one_sided_pulses()
+    widths = sorted({width for _, width, _, _ in pulses})
+    assert widths == pytest.approx([0.5e-9, 2e-9, 4e-9])
+    for (rise, width, first, last), following in zip(pulses, pulses[1:] + [None]):
+        assert first < rise and rise + width + 50e-12 < last
+        if following:
+            assert following[2] == pytest.approx(last)
+
+
+def test_pulse_currents_give_the_amplitude_of_every_width():
+    pulses = one_sided_pulses()
+    amplitudes = np.full(len(pulses), -350e-6)
+    amplitudes[5] = -175e-6
+    time, current = one_sided_train(amplitudes, pulses)
+    assert pulse_currents(time, current, pulses) == pytest.approx(amplitudes, rel=1e-6)
+
+
+def test_pulse_currents_of_a_short_or_garbled_wave_fail():
+    pulses = one_sided_pulses()
+    time, current = one_sided_train(np.full(len(pulses), 350e-6), pulses)
+    with pytest.raises(MeasureError):
+        pulse_currents(time[: time.size // 2], current[: time.size // 2], pulses)
+    with pytest.raises(MeasureError):
+        pulse_currents(time, current[:-1], pulses)
+    current[100] = np.nan
+    with pytest.raises(MeasureError):
+        pulse_currents(time, current, pulses)
+
+
+def test_one_sided_pct_is_the_worst_departure_from_the_first_pulse():
+    # 42 % low and 3 % high against the first pulse, either order, either sign of current
+    currents = np.array([350e-6, 203e-6, 360.5e-6, 350e-6])
+    assert one_sided_pct(currents) == pytest.approx(42)
+    assert one_sided_pct(-currents) == pytest.approx(42)
+    assert one_sided_pct(np.array([350e-6, 360.5e-6, 343e-6])) == pytest.approx(3)
+    assert one_sided_pct(np.array([350e-6, 343e-6, 360.5e-6])) == pytest.approx(3)
+    assert one_sided_pct(np.full(16, 250e-6)) == 0
+
+
+def test_one_sided_pct_without_a_reference_fails():
+    with pytest.raises(MeasureError):
+        one_sided_pct(np.array([350e-6]))
+    with pytest.raises(MeasureError):
+        one_sided_pct(np.array([0.0, 350e-6]))
+    with pytest.raises(MeasureError):
+        one_sided_pct(np.array([350e-6, np.inf]))
+
+
+def test_drive_ratio_takes_the_weaker_side():
+    assert drive_ratio([600e-6, 500e-6], [-700e-6, -800e-6], 400e-6) == pytest.approx(1.25)
+    assert drive_ratio([800e-6, 700e-6], [-500e-6, -600e-6], 400e-6) == pytest.approx(1.25)
+
+
+def test_drive_ratio_of_a_stage_driving_the_wrong_way_or_missing_fails():
+    with pytest.raises(MeasureError):
+        drive_ratio([-600e-6], [-700e-6], 400e-6)
+    with pytest.raises(MeasureError):
+        drive_ratio([600e-6], [700e-6], 400e-6)
+    with pytest.raises(MeasureError):
+        drive_ratio([], [], 400e-6)
+    with pytest.raises(MeasureError):
+        drive_ratio([600e-6], [-700e-6, -800e-6], 400e-6)
+    with pytest.raises(MeasureError):
+        drive_ratio([600e-6], [-700e-6], 0.0)

@@ -163,8 +163,9 @@ benches CORNER=x` the block benches, `make model CORNER=x` the behavioural loop 
 the transistor loop, `make logic` the control logic's testbench and reset test, `make swap STAGE=n` the
 loop with the first n blocks on transistors, `make plots` redraws the figures from the last sign-off run,
 and `make signoff` runs `signoff/pll.toml` alone. `make logic` also runs the logic's OpenROAD flow
-(`flow/run.sh`, the `flow` bench) and exits zero when the bench, the reset test and the flow pass. The targets `noise`, `datasheet` and `sweep` are not built yet; each says so and exits
-non-zero.
+(`flow/run.sh`, the `flow` bench) and exits zero when the bench, the reset test and the flow pass. `make
+noise` runs the jitter estimate at the three corners and copies the plot of phase noise by source at tt
+into `doc/`. The targets `datasheet` and `sweep` are not built yet. Each says so and exits non-zero.
 
 `.ci/run` runs the tests, draws the core and runs both configurations at once on every core, and prints
 the log of `signoff/core.toml` when `signoff/pll.toml` ends. Its log ends with its wall time, the total CPU

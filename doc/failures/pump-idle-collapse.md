@@ -20,8 +20,9 @@ channel.
 
 ## Fix
 
-Not fixed. Larger hold capacitors on iref and vbn (4 pF each) halved the dip but slowed its recovery, and
-a separate gate line for the output cascodes through 5 kOhm did not help, because the charge still came
-from iref. The release case in `pump_static` is judged with 0.5 ns pulses, which keep idle up, as a loop
-near lock does. The case still occurs while the loop slips cycles during acquisition. A follower that can
-source and sink the full pump current, with a larger capacitor on idle, would remove it.
+Larger hold capacitors on iref and vbn (4 pF each) halved the dip but slowed its recovery, and a separate
+gate line for the output cascodes through 5 kOhm did not help, because the charge still came from iref.
+The pump now has an idle hold stage that sources and sinks 1.5 to 2.7 times the top code's current at
+each corner, from its own pairs on vbn and pbias, with 12.5 pF on idle. Through one-sided trains of 0.5,
+2 and 4 ns pulses at every code the charge per pulse stays within 3.27 % of a lone short pulse's
+(`pump_static`, row `pump_one_sided`, at tt, ss_hot and ff_cold on the schematic).
