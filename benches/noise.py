@@ -276,14 +276,20 @@ def tail_weight(collector_1, collector_2):
 
 # spectra
 
-def white_and_flicker(frequency, density_squared):
-    """White floor (the least density over the sweep) and the flicker excess above it, A^2/Hz or V^2/Hz."""
+def spectrum(frequency, values):
+    """Frequencies and densities as arrays, once both are whole, finite and not negative."""
     frequency = np.asarray(frequency, dtype=float)
-    values = np.asarray(density_squared, dtype=float)
+    values = np.asarray(values, dtype=float)
     if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 2:
         raise measure.MeasureError("a noise spectrum is missing or differs in length from its frequencies")
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(frequency))) or np.any(values < 0):
         raise measure.MeasureError("a noise spectrum holds a negative or non-finite value")
+    return frequency, values
+
+
+def white_and_flicker(frequency, density_squared):
+    """White floor (the least density over the sweep) and the flicker excess above it, A^2/Hz or V^2/Hz."""
+    frequency, values = spectrum(frequency, density_squared)
     floor = float(np.min(values))
     return floor, values - floor
 
@@ -314,12 +320,7 @@ def in_loop_noise(current_squared, closed, icp, divide=DIVISION):
 
 def integrated_jitter(offset, ssb, carrier, band=BAND):
     """rms jitter in s of a single-sideband spectrum (1/Hz) over band, trapezoidal."""
-    offset = np.asarray(offset, dtype=float)
-    ssb = np.asarray(ssb, dtype=float)
-    if offset.ndim != 1 or offset.shape != ssb.shape or offset.size < 2:
-        raise measure.MeasureError("a phase noise spectrum is missing or differs in length from its offsets")
-    if not (np.all(np.isfinite(ssb)) and np.all(np.isfinite(offset))) or np.any(ssb < 0):
-        raise measure.MeasureError("a phase noise spectrum holds a negative or non-finite value")
+    offset, ssb = spectrum(offset, ssb)
     if np.any(np.diff(offset) <= 0) or offset[0] > band[0] * 1.0001 or offset[-1] < band[1] * 0.9999:
         raise measure.MeasureError("the offsets do not cover the band")
     inside = (offset >= band[0] * 0.9999) & (offset <= band[1] * 1.0001)
