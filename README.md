@@ -43,7 +43,7 @@ step therefore comes from `signoff sim signoff/pll.toml compare --corner C` at e
 0f8a11d, whose `compare` is the present one. The oscillator core is simulated from its extracted layout
 (merged netlist) and every other block from its schematic with its `cw_*` wire loads. Model figures come
 from the behavioural loop fitted at each corner to those transistor runs, logic figures from the RTL in
-Icarus, and logic timing from the routed logic. Each row gives its worst corner.
+Icarus, and logic timing from the routed logic. Each row gives its worst corner. The jitter estimate comes from the CI run of commit 610ad9f.
 
 | Row | Specification | Worst | Source | Bench, corner |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ Icarus, and logic timing from the routed logic. Each row gives its worst corner.
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.0655 ns | routed logic | `flow`, fast corner |
 | Violations after detailed routing | 0 | 0 | routed logic | `flow` |
 | Logic power at 62.5 MHz (stretch) | at most 1 mW | 2.338 mW, missed | routed logic | `flow`, typical corner |
-| Jitter | see the specification | not built | | listed in `signoff/pending` |
+| Integrated jitter, 10 kHz to 100 MHz, estimate without the PFD and dividers | at most 1.5 ps (stretch 1.2 ps) | 1.150 ps | extracted core, schematic blocks, device noise | `noise`, ff_cold (the CI run of commit 610ad9f) |
 
 The bandwidth and margin are the worst over lock points at 0.4, 0.6 and 0.8 V, references of 245 and 255
 MHz and gain counts 2 off either way, each case with the `icp` that the logic's gain step chooses from its
@@ -83,6 +83,11 @@ by the core's fitted load on `vctrl` (`doc/model.md`). In the same CI run the de
 (`peak`), and the least step between adjacent bands is 0.846 of the mean step at ss_hot (`bands`, row
 `band_steps`, at least 0.5). Every wander above comes from a noiseless transient
 and is not random jitter.
+
+The jitter is an estimate from the core's impulse sensitivity and the blocks' device noise from `.noise`,
+combined through the loop equations, and not a transient noise run. In the CI run of commit 610ad9f it came to 0.960, 0.773 and 1.150 ps at tt, ss_hot and ff_cold, of which the unfiltered varactor taps gave 0.358, 0.289 and 0.325 ps. The edge noise of the PFD and the dividers is not in it. In the same run the pump's charge per pulse through one-sided trains up to a reference period stayed within 2.18, 3.26 and 3.27 % of a short pulse's (`pump_static`, row `pump_one_sided`, at most 5 %).
+
+![phase noise by source at tt](doc/phase_noise_tt.png)
 
 ![lock transient](doc/lock_tt.png) ![model cold start at tt](doc/model_cold_start_tt.png)
 
@@ -95,15 +100,17 @@ are not drawn beside them, since the schematic without its wire loads is not sim
 
 ## Known limits
 
-- The pump's idle follower sources or sinks about 120 uA, so the idle node collapses during one-sided pulses
-  longer than about 3.5 ns at the top codes (`cell-pump` in `signoff/pending`).
+- The varactor taps are not filtered inside the core yet, so their bias noise is a large share of the
+  jitter estimate (`review-DR-32` in `signoff/pending`).
+- The jitter estimate leaves out the edge noise of the PFD and the dividers (`noise-pfd-divider`).
+- The model's pump is fitted to short pulses, though the pump now holds its current through one-sided
+  pulses.
 - The detector's trip points miss their window by -16.75 and -17.77 mV at ff and 105 C, outside the three
   corners (`peak` at ff_cold with the temperature set, commit e76ea2d).
 - The PFD draws 263 uA at tt, over the 0.25 mA planned for it, because of its five-stage outputs.
 - The phase margin at ff_cold is 55.35 deg and the drift room at ss_hot 0.1 mV, both just inside their
   limits on the extracted core.
-- The jitter estimate, the datasheet and the long sweeps are not built yet, so their rows stand in
-  `signoff/pending`.
+- The datasheet and the long sweeps are not built yet, so their rows stand in `signoff/pending`.
 - The logic draws 2.338 mW at the typical corner against the 1 mW stretch row, mostly in its flops and clock
   tree, because the RTL gates no clock.
 
