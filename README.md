@@ -43,7 +43,8 @@ step therefore comes from `signoff sim signoff/pll.toml compare --corner C` at e
 0f8a11d, whose `compare` is the present one. The oscillator core is simulated from its extracted layout
 (merged netlist) and every other block from its schematic with its `cw_*` wire loads. Model figures come
 from the behavioural loop fitted at each corner to those transistor runs, logic figures from the RTL in
-Icarus, and logic timing from the routed logic. Each row gives its worst corner. The jitter estimate comes from the CI run of commit 610ad9f.
+Icarus, and logic timing from the routed logic. Each row gives its worst corner. The rows that name the CI
+run of commit 610ad9f, which added the pump's idle hold stage, come from that run.
 
 | Row | Specification | Worst | Source | Bench, corner |
 |---|---|---|---|---|
@@ -62,11 +63,11 @@ Icarus, and logic timing from the routed logic. Each row gives its worst corner.
 | Settling run, static phase error | at most 25 ps | 4.10 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
 | Oscillator cycles per feedback cycle, ten cycles from lock | exactly 32 | 32 | extracted core | `cycles`, every corner |
 | Pump charge against the correcting charge | 0.5 to 1.5 | 0.931 to 1.055 | extracted core | `cycles`, ff_cold and ss_hot |
-| Closed-loop bandwidth, worst of 18 cases | 4 to 6 MHz | 4.049 MHz | model | `model`, ff_cold |
-| Phase margin, worst of 18 cases | at least 55 deg | 55.35 deg | model | `model`, ff_cold |
+| Closed-loop bandwidth, worst of 18 cases | 4 to 6 MHz | 4.007 MHz | model | `model`, ff_cold (the CI run of commit 610ad9f) |
+| Phase margin, worst of 18 cases | at least 55 deg | 55.25 deg | model | `model`, ff_cold (the CI run of commit 610ad9f) |
 | Lock after calibration done, cold start | at most 4 us | 1.312 us | model with RTL | `model`, ff_cold |
 | Tail code chosen less lowest passing code | 0 | 0 | model with RTL | `model`, every corner |
-| Phase step, model against transistors | at most 20 % | 12.80 % | model and extracted core | `compare`, tt (0f8a11d) |
+| Phase step, model against transistors | at most 20 % | 11.75 % | model and extracted core | `compare`, ss_hot (the CI run of commit 610ad9f) |
 | Failed checks of the logic's testbench (189 checks in 25 cases) | 0 | 0 | RTL | `logic` |
 | Output bits unknown after reset | 0 | 0 | RTL | `logic` |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 1.88 ns | routed logic | `flow`, slow corner |
@@ -85,7 +86,12 @@ by the core's fitted load on `vctrl` (`doc/model.md`). In the same CI run the de
 and is not random jitter.
 
 The jitter is an estimate from the core's impulse sensitivity and the blocks' device noise from `.noise`,
-combined through the loop equations, and not a transient noise run. In the CI run of commit 610ad9f it came to 0.960, 0.773 and 1.150 ps at tt, ss_hot and ff_cold, of which the unfiltered varactor taps gave 0.358, 0.289 and 0.325 ps. The edge noise of the PFD and the dividers is not in it. In the same run the pump's charge per pulse through one-sided trains up to a reference period stayed within 2.18, 3.26 and 3.27 % of a short pulse's (`pump_static`, row `pump_one_sided`, at most 5 %).
+combined through the loop equations, and not a transient noise run. In the CI run of commit 610ad9f it
+came to 0.960, 0.773 and 1.150 ps at tt, ss_hot and ff_cold, of which the unfiltered varactor taps gave
+0.358, 0.289 and 0.325 ps. The edge noise of the PFD and the dividers is not in it. In the same run the
+pump's charge per pulse through one-sided trains up to a reference period stayed within 2.18, 3.26 and
+3.27 % of a short pulse's (`pump_static` on the schematic pump, row `pump_one_sided`, at most 5 %), and the
+phase step gave 11.71, 11.75 and 10.69 % at tt, ss_hot and ff_cold.
 
 ![phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -108,8 +114,9 @@ are not drawn beside them, since the schematic without its wire loads is not sim
 - The detector's trip points miss their window by -16.75 and -17.77 mV at ff and 105 C, outside the three
   corners (`peak` at ff_cold with the temperature set, commit e76ea2d).
 - The PFD draws 263 uA at tt, over the 0.25 mA planned for it, because of its five-stage outputs.
-- The phase margin at ff_cold is 55.35 deg and the drift room at ss_hot 0.1 mV, both just inside their
-  limits on the extracted core.
+- The bandwidth at ff_cold is 4.007 MHz and the phase margin there 55.25 deg (model, the CI run of commit
+  610ad9f), and the drift room at ss_hot 0.1 mV (extracted core, the CI run of commit b028e7c), each just
+  inside its limit.
 - The datasheet and the long sweeps are not built yet, so their rows stand in `signoff/pending`.
 - The logic draws 2.338 mW at the typical corner against the 1 mW stretch row, mostly in its flops and clock
   tree, because the RTL gates no clock.
@@ -178,12 +185,8 @@ into `doc/`. The targets `datasheet` and `sweep` are not built yet. Each says so
 the log of `signoff/core.toml` when `signoff/pll.toml` ends. Its log ends with its wall time, the total CPU
 and the five longest bench runs. signoff starts the bench runs in the order of their rows, so `compare`,
 whose row comes after the other loop rows, starts last among the loop benches and sets the wall time.
-The landing CI of commit fe14671 took 94.6 minutes (5678 s) on eight cores, over the 75 minutes that CI must
-stay under. The CI run of commit b028e7c on this machine took 119 minutes (7143 s) and failed, because
-`compare` at ff_cold passed its 75-minute time-out after 29.5 minutes of start and fits under load and a
-closed run that released its dividers at 20 ns. Its other 74 bench runs took 35132 CPU s, the longest
-`compare` at ss_hot (3787 s) and tt (3577 s), `lock` at tt (2228 s), `cycles` at ff_cold (1766 s) and
-`vco` at ff_cold (1587 s); its 24 `pump` samples took 5604 CPU s, against 7391 s in the CI run of commit
-eebc392, and `lock` stopped after 40 cycles. The release at 20 ns and the `vco` bench's one-at-a-time runs
-that it also carried are undone, and `compare` now has 90 minutes; no whole CI run of that state has
-been made.
+The landing CI of commit fe14671 took 94.6 minutes (5678 s) on eight cores, the best so far and over
+the 75 minutes that CI must stay under. The CI run of commit 610ad9f on a clean clone with an empty HOME
+on this machine passed in 107 minutes (6420 s). Its 78 bench runs took 41461 CPU s, the longest `compare`
+at ss_hot (3680 s), ff_cold (3603 s) and tt (3317 s), `lock` at tt (2313 s) and `vco` at ff_cold (1769 s).
+Its 24 `pump` samples took 5980 CPU s.
