@@ -339,7 +339,7 @@ def coil_inductance(path=COIL_FILE):
 
 # runs
 
-def isf_run(loop, vctrl, frequency):
+def isf_run(loop, vctrl, frequency, instances):
     period = 1 / frequency
     kicks = ISF_START + np.arange(ISF_KICKS) * (ISF_SPACING + 1 / ISF_KICKS) * period
     stop = kicks[-1] + ISF_SPACING * period
@@ -349,7 +349,7 @@ def isf_run(loop, vctrl, frequency):
         points += [f"{kick:.6e} 0", f"{kick + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{kick + KICK_WIDTH:.6e} 0"]
     deck = derived_subckt(TOP_FILE, "pll_top", "isf_top", drop=OSCILLATOR_DROPS,
                           extra=[f"i_kick tank_n tank_p pwl({' '.join(points)})"])
-    pair = pair_devices()
+    pair = pair_devices(instances)
     vectors = ["v(xtop.tank_p)", "v(xtop.tank_n)"] + [f"@q.{path}.qnpn13g2[ic]" for path in pair]
     initial = {**loop.kick(), **loop.preload(vctrl)}
     waves = loop.transient("isf", stop, vectors, step=period / ISF_STEPS, kind="isf", top="isf_top",
@@ -357,10 +357,10 @@ def isf_run(loop, vctrl, frequency):
     return waves, kicks, stop, pair
 
 
-def pair_devices():
+def pair_devices(instances):
     """The two pair transistors, the one on tank_p first."""
     found = {}
-    for path, (model, nets) in top_elements().items():
+    for path, (model, nets) in instances.items():
         if path.startswith(CORE) and model.startswith("npn13g2") and nets[0] in ("xtop.tank_p", "xtop.tank_n"):
             found[nets[0]] = path
     if len(found) != 2:
@@ -494,7 +494,8 @@ def main():
     carrier = TARGET
 
     # impulse sensitivity
-    waves, kicks, stop, pair = isf_run(loop, vctrl, carrier)
+    instances = top_elements()
+    waves, kicks, stop, pair = isf_run(loop, vctrl, carrier, instances)
     phases, gamma, q_max, swing, x, currents = isf_figures(waves, kicks, stop, pair, carrier)
     _, gamma_grid = on_grid(phases, gamma)
     _, pair_grid = on_grid(x, pair_weight(*currents, rest=np.mean(currents[0] + currents[1]) / 2))
@@ -505,7 +506,6 @@ def main():
 
     # device noise is taken at the core's dc operating point; only the pair's is weighted along the cycle
     # (by its collector currents), the other devices' is taken as stationary
-    instances = top_elements()
     gates = varactor_taps(instances)
     runs = core_noise(loop, vctrl, carrier, gates)
     gain = tap_gain(loop, vctrl)

@@ -83,6 +83,10 @@ def drives(n, vdd, up, dn, code, preset="0", pulsed=False):
             levels[net], levels[f"{net}b"] = logic(active, vdd), logic(not active, vdd)
     levels.update({f"icp{bit}": logic(code >> bit & 1, vdd) for bit in range(BITS)})
     levels["preset"] = preset
+    return drive_lines(n, levels)
+
+
+def drive_lines(n, levels):
     return "".join(DRIVE.format(net=net, n=n, level=level) for net, level in levels.items())
 
 
@@ -127,7 +131,7 @@ def one_sided_cell(n, vdd, side, code, vctrl, pulses):
     levels["preset"] = "0"
     return (
         REFERENCE.format(n=n)
-        + "".join(DRIVE.format(net=net, n=n, level=level) for net, level in levels.items())
+        + drive_lines(n, levels)
         + f"vpre{n} vpre{n} 0 {vctrl}\n"
         + PUMP.format(n=n)
         + f"vcp{n} cp{n} 0 {vctrl}\n"
