@@ -70,9 +70,9 @@ xqvb vbd vbd vss vss npn13G2 Nx=1 ; vbe like that of the oscillator pair
 * vvar
 * the replica runs in weak inversion, so vvar falls about 0.35 mV/K faster than the varactors'
 * threshold and lowers their capacitance at hot against the tank's drift at fixed codes
-xmvv vvar pg vcc vcc sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; unit, 10 uA
-xroff vvar vvd vss rppd w=1u l=120u ; 31 kOhm, brings vvar back to about 0.5 V at tt
-xmvv2 vvd vvd vss vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 0.125 uA/um, weak inversion
+xmvv vvar pg vcc vcc sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; four units, 40 uA, so vvar's source is about 9 kOhm
+xroff vvar vvd vss rppd w=4u l=120u ; 7.8 kOhm, brings vvar back to about 0.5 V at tt
+xmvv2 vvd vvd vss vss sg13_lv_nmos w=320u l=1u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u ; 0.125 uA/um, weak inversion
 
 * vpre ladder and selector
 * pre_sel1 takes precedence, so pre_sel = 3 also gives 0.8 V.

@@ -151,24 +151,38 @@ xmbr3p band_n3 band_b3 vdd_bits vdd_bits sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p
 xcgd3 band_n3 vss cap_cmim w=18u l=18u ; 490 fF, scaled with the switch
 
 * varactor gate taps
-* a 10 uA string stands on vvar, fed from the top and drained at the bottom by matched cascoded
-* mirrors, so the taps sit at fixed offsets above the threshold replica and vvar carries almost no
-* current; the offsets go as ibias times rppd and do not move with the resistor corner
+* a 10 uA string stands on vvar, fed from the top and drained at the bottom by matched mirrors of one
+* copy of the tail reference, so the taps sit at fixed offsets above the threshold replica and vvar
+* carries almost no current; the offsets go as ibias times rppd and do not move with the resistor corner.
+* Every mirror of the string is 2 um long for its flicker, except xmsn, which copies the dac unit and so
+* keeps its length: a 2 um copy of the 0.36 um unit moved 14 % from ss_hot to ff_cold
 xmsn str_cas ibias_d vss vss sg13_lv_nmos w=3.6u l=0.36u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u ; half of xmd, 10 uA
 xmsc str_gate ibias str_cas vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of xmdc
-xmsd str_gate str_gate vcc vcc sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; weak inversion, so its mirror works with 0.15 V across it
-xmsp var_top str_gate vcc vcc sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; matches xmsd
-xmsk sink_cas ibias_d vss vss sg13_lv_nmos w=3.75u l=0.36u ng=2 as=1.275p ad=0.7125p ps=8.86u pd=4.51u ; 4 % above xmsn, evens out the pmos mirror's loss
+xmsd str_gate str_gate vcc vcc sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; weak inversion, so its mirror works with 0.15 V across it; 2 um for its flicker
+xmsp var_top str_gate vcc vcc sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; matches xmsd, feeds the string
+xmsq sink_ref str_gate vcc vcc sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; matches xmsd, the sink's copy of the string current
+xmsr sink_ref sink_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; sink diode, 2 um for its flicker
+xmsk sink_cas sink_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches xmsr, drains the string
 xmskc vvar ibias sink_cas vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xmsc
-xrs0 var_tap0 vvar vss rppd w=1u l=7.69u ; 2 kOhm, 20 mV
-xrs1 var_tap1 var_tap0 vss rppd w=1u l=92.31u ; 24 kOhm, 240 mV
-xrs2 var_tap2 var_tap1 vss rppd w=1u l=100u ; 26 kOhm, 260 mV
-xrs3 var_tap3 var_tap2 vss rppd w=1u l=84.62u ; 22 kOhm, 220 mV
-xrst var_top var_tap3 vss rppd w=1u l=2u ; short to the mirror
-xcs0 var_tap0 vss cap_cmim w=15u l=15u ; quiet tap
-xcs1 var_tap1 vss cap_cmim w=15u l=15u ; quiet tap
-xcs2 var_tap2 vss cap_cmim w=15u l=15u ; quiet tap
-xcs3 var_tap3 vss cap_cmim w=15u l=15u ; quiet tap
+xrs0 str_tap0 vvar vss rppd w=1u l=7.69u ; 2 kOhm, 20 mV
+xrs1 str_tap1 str_tap0 vss rppd w=1u l=92.31u ; 24 kOhm, 240 mV
+xrs2 str_tap2 str_tap1 vss rppd w=1u l=100u ; 26 kOhm, 260 mV
+xrs3 str_tap3 str_tap2 vss rppd w=1u l=84.62u ; 22 kOhm, 220 mV
+xrst var_top str_tap3 vss rppd w=1u l=2u ; short to the mirror
+
+* tap filters
+* each tap reaches its varactors through a low-pass, which takes the string's and vvar's noise off the
+* gates. The taps rise from 0 V when the bias comes on and must be within 1 mV of their level when the
+* logic's band search opens its first count window, 9.2 us later. The string and vvar's source add to
+* the filter's own 0.43 us, so the taps settle with 0.94 us at tt and 1.0 us at ss_hot on the extracted core
+xrq0 str_tap0 var_tap0 vss rppd w=0.5u l=624u ; 319 kOhm, 13 segments of 48 um
+xcq0 var_tap0 vss cap_cmim w=30u l=30u ; 1.35 pF, the largest mim side
+xrq1 str_tap1 var_tap1 vss rppd w=0.5u l=624u ; matches xrq0
+xcq1 var_tap1 vss cap_cmim w=30u l=30u ; matches xcq0
+xrq2 str_tap2 var_tap2 vss rppd w=0.5u l=624u ; matches xrq0
+xcq2 var_tap2 vss cap_cmim w=30u l=30u ; matches xcq0
+xrq3 str_tap3 var_tap3 vss rppd w=0.5u l=624u ; matches xrq0
+xcq3 var_tap3 vss cap_cmim w=30u l=30u ; matches xcq0
 
 * varactors
 * inversion-mode lv nmos with source, drain and p-well on vctrl, in isolated wells tied to vcc, so the

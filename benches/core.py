@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import core_op
+import taps
 from measure import MeasureError
 from spice import corner_value, environment, write_vectors
 from startup import SAFE_CODE, admittances, band_survey, settings, weakest_band
@@ -20,15 +21,21 @@ WIRE_F = 6e-15  # cw_tank of tank_loaded in pll_top, 60 um of Metal5 to the thre
 # resistor corner (low at ss_hot), which this bench leaves out and the vco bench keeps.
 IB_OSC_A = 20e-6  # xmo_ib_osc, two units
 VBASE_A = 80e-6  # xmvb, eight units into xrvb and xqvb
-VVAR_A = 10e-6  # xmvv, one unit into xroff and xmvv2
+VVAR_A = 40e-6  # xmvv, four units into xroff and xmvv2
 
 # the ideal current into vbase leaves the node without a path while the diode is off in a gmin step
 # (singular at vbase, ss_hot), so the operating point starts from one vbe and the resistor's drop
 VBASE_GUESS = ("v(vbase)=1.0", "v(vbd)=0.75")
 
 
-def netlist(vcc, vdd):
-    """osc_core and coil_pi with the loads, the bias and the loop filter's output as models."""
+def netlist(vcc, vdd, bias_rise=None):
+    """osc_core and coil_pi with the loads, the bias and the loop filter's output as models; with
+    bias_rise, the bias currents ramp on from zero over that time at the start of a transient."""
+    def source(amps):
+        if bias_rise is None:
+            return f"dc {amps:g}"
+        return f"pwl(0 0 {bias_rise:g} {amps:g})"
+
     drives = []
     for name in [f"band{k}" for k in range(4)] + [f"code{k}" for k in range(5)]:
         drives.append(f"v{name} {name}_drive 0 dc 0")
@@ -49,13 +56,13 @@ rfilter cp vctrl 2k
 cfilter vctrl 0 0.3p
 
 * bias outputs
-iosc vcc ib_osc dc {IB_OSC_A:g}
-ivbase vcc vbase dc {VBASE_A:g}
+iosc vcc ib_osc {source(IB_OSC_A)}
+ivbase vcc vbase {source(VBASE_A)}
 xrvb vbase vbd 0 rppd w=1u l=13.3u
 xqvb vbd vbd 0 0 npn13G2 Nx=1
-ivvar vcc vvar dc {VVAR_A:g}
-xroff vvar vvd 0 rppd w=1u l=120u
-xmvv2 vvd vvd 0 0 sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+ivvar vcc vvar {source(VVAR_A)}
+xroff vvar vvd 0 rppd w=4u l=120u
+xmvv2 vvd vvd 0 0 sg13_lv_nmos w=320u l=1u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u
 
 {core_op.start_line(extra=VBASE_GUESS)}
 
@@ -82,7 +89,16 @@ def main():
     print(f"safe_code = {SAFE_CODE}")
     print(f"safe_rp_ohm = {rp[weakest]:.1f}")
     print(f"safe_f0_ghz = {resonance[weakest] / 1e9:.4f}")
-    print("bias currents at their nominal 10 uA a unit, loads and vctrl as modelled in benches/core.py")
+
+    settling = taps.settling()
+    print(f"tap_settle_mv = {settling.error_mv:.3f}")
+    print(f"tap_settle_worst = {settling.worst_tap}")
+    print(f"tap_tau_us = {settling.tau_s * 1e6:.3f}")
+    for k, level in enumerate(settling.settled_v):
+        print(f"tap{k}_v = {level:.4f}")
+    print(f"cpu_taps_s = {settling.cpu_s:.1f}")
+    print("bias currents at their nominal 10 uA a unit, loads and vctrl as modelled in benches/core.py; "
+          f"the taps' error {taps.WINDOW_OPENS * 1e6:g} us after the bias steps on, tail dac off")
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {(end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime):.1f}")
 

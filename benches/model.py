@@ -1,6 +1,6 @@
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -10,10 +10,11 @@ import filter as loop_filter
 import fit
 import loopgain
 import measure
-from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, ICP_CODES, OSCILLATOR_DROPS, PERIOD, PRESET_VCTRL,
-                  STEP as TIME_STEP, TARGET, TOP_FILE, WINDOW_CYCLES, Loop, LoopError, check_settled,
-                  comparator_states, cpu_figures, derived_subckt, flat_elements, gain_code, print_figures,
-                  read_subckt, subckt_table)
+import taps
+from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, FREQUENCY_STOP, FREQUENCY_WINDOW, ICP_CODES,
+                  OSCILLATOR_DROPS, PERIOD, PRESET_VCTRL, STEP as TIME_STEP, TANK, TARGET, TOP_FILE, WINDOW_CYCLES,
+                  Loop, LoopError, check_settled, comparator_states, core_path, cpu_figures, derived_subckt,
+                  flat_elements, gain_code, print_figures, read_subckt, subckt_table)
 from settle import Session, phase_errors_so_far, run_until_still
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 from startup import SAFE_CODE
@@ -64,6 +65,15 @@ COLD_STEP = 1e-9
 AFTER_LOCK = 6e-6
 SETTLED_BAND = 10e-12
 SETTLED_TAIL = 1e-6
+
+# the varactor taps reach the varactors through low-passes and rise from 0 V when bias_en comes on. The
+# band search's first window opens 9.2 us after bias on, when their deficit is below 1e-3 at every corner,
+# so the excess is fitted at small deficits; near 0 V the varactors pass their capacitance minimum and the
+# excess falls again, which the quadratic does not follow
+TAP_NETS = ("var_tap0", "var_tap1", "var_tap2", "var_tap3")
+TAP_DEFICITS = (0.1, 0.3)
+TAP_PRELOAD_TOLERANCE = 1e-3
+TAP_FRACTION_TOLERANCE = 1e-3
 
 # phase step against the transistors: each loop runs in lock until its ten-cycle mean stops moving, which
 # is its settled value, then every later reference edge comes STEP earlier
@@ -269,12 +279,15 @@ class Model:
     vdd: float
     core: tuple = (0.0, 1e-7, 0.0)
     pump_gain: float = 1.0
+    taps: tuple = (0.0, 0.0)
 
     def oscillator_line(self, theta0, fref=FREF):
         c2, c1, c0 = self.coefficients
+        tap_a1, tap_a2 = self.taps
         return (f".model vco_fit vco_model c0={c0:.9e} c1={c1:.9e} c2={c2:.9e} band_a0={self.band_a0:.9e} "
                 f"band_a1={self.band_a1:.9e} band_ref={self.band} code_ref={self.code} "
-                f"code_slope={self.code_slope:.6e} fref={fref:.9e} vdd={self.vdd} theta0={theta0:.9e}")
+                f"code_slope={self.code_slope:.6e} tap_a1={tap_a1:.9e} tap_a2={tap_a2:.9e} fref={fref:.9e} "
+                f"vdd={self.vdd} theta0={theta0:.9e}")
 
     def behaviour(self, fref=FREF, start_hold=0.0):
         """Phase detector, pump, preset and detector as behavioural sources on analog nets.
@@ -318,11 +331,24 @@ class Model:
 
 
 def osc_instance():
-    return ("n_vco tune band0 band1 band2 band3 code0 code1 code2 code3 code4 hold div_rstb clk_cnt phase "
+    return ("n_vco tune band0 band1 band2 band3 code0 code1 code2 code3 code4 hold div_rstb taps clk_cnt phase "
             "vco_fit")
 
 
-def cold_start_deck(model, fref=FREF):
+def tap_lines(vdd, tau=None):
+    """The taps' settled fraction: a lag of bias_en with time constant tau from 0 at the start, or 1 without
+    tau."""
+    if tau is None:
+        return ["v_taps taps 0 1"]
+    if not (np.isfinite(tau) and tau > 0):
+        raise measure.MeasureError(f"the taps' time constant {tau} s is not a positive time")
+    return [f"b_bias bias_level 0 v=v(bias_en)/{vdd}",
+            f"r_taps bias_level taps {tau / 1e-12:.6e}",
+            "c_taps taps 0 1p",
+            ".ic v(taps)=0"]
+
+
+def cold_start_deck(model, fref=FREF, tap_tau=None):
     vdd = model.vdd
     period_ctl = 4 / fref
     adc = f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12"
@@ -331,6 +357,7 @@ def cold_start_deck(model, fref=FREF):
     return "\n".join([
         model.oscillator_line(START_PHASE, fref),
         osc_instance(),
+        *tap_lines(vdd, tap_tau),
         "xfilter cp vctrl 0 loop_filter",
         model.behaviour(fref, RESET_RELEASE),
         f"v_ctl clk_ctl 0 sin({vdd / 2} {vdd / 2} {1 / period_ctl:.9e})",
@@ -352,24 +379,90 @@ def cold_start_deck(model, fref=FREF):
 
 
 COLD_VECTORS = ("v(vctrl)", "v(pd_error)", "v(preset)", "v(locked)", "v(cal_fail)", "v(code_value)",
-                "v(band_value)")
+                "v(band_value)", "v(taps)")
 
 
-def run_cold_start(model, loop, workdir):
+def run_cold_start(model, loop, workdir, name="model_cold_start", tap_tau=None):
     compile_model(workdir)
     compile_logic(workdir)
     band = " + ".join(f"{2 ** k}*v(band{k})/{model.vdd}" for k in range(4))
 
     # output points fall on the reference edges, so each written error is the error of one edge
-    circuit = "\n".join([cold_start_deck(model), f"b_band band_value 0 v={band}", ".options interp"])
+    circuit = "\n".join([cold_start_deck(model, tap_tau=tap_tau), f"b_band band_value 0 v={band}", ".options interp"])
     control = "\n".join([
         "pre_osdi vco_model.osdi",
         f"tran {PERIOD:.6e} {COLD_STOP:.6e} 0 {COLD_STEP:.3e}",
-        write_vectors("model_cold_start.txt", COLD_VECTORS),
+        write_vectors(f"{name}.txt", COLD_VECTORS),
     ])
-    result = simulate("model_cold_start", circuit, control)
-    loop.spent("cold_start", result.cpu_s)
-    return result.waves("model_cold_start.txt")
+    result = simulate(name, circuit, control)
+    loop.spent(name.removeprefix("model_"), result.cpu_s)
+    return result.waves(f"{name}.txt")
+
+
+# varactor taps' settling
+
+def tap_fit(deficits, excess):
+    """tap_a1 and tap_a2 of the excess a1 d + a2 d^2 in the deficit d, least squares."""
+    deficits = np.asarray(deficits, dtype=float)
+    excess = np.asarray(excess, dtype=float)
+    if deficits.ndim != 1 or deficits.shape != excess.shape or np.unique(deficits).size < 2:
+        raise measure.MeasureError("two deficits or more, each with its excess, are needed")
+    if not (np.all(np.isfinite(deficits)) and np.all(np.isfinite(excess))):
+        raise measure.MeasureError("a deficit or an excess is not finite")
+    if np.any(deficits <= 0) or np.any(deficits > 1):
+        raise measure.MeasureError("a deficit lies outside 0 to 1")
+    (a1, a2), *_ = np.linalg.lstsq(np.column_stack([deficits, deficits ** 2]), excess, rcond=None)
+    return float(a1), float(a2)
+
+
+def tap_run(loop, name, band, code, nets, start, vctrl=PRESET_VCTRL):
+    """Frequency of one oscillator run at band and code with the filtered taps started at start, by net, and
+    the taps at its first point."""
+    initial = {**loop.kick(), **loop.preload(vctrl), **start}
+    waves = loop.transient(name, FREQUENCY_STOP, [f"v({node})" for node in (*TANK, *nets)], kind="taps_oscillator",
+                           top="oscillator_top", definitions=loop.oscillator_deck(), band=band, code=code,
+                           release=None, initial=initial)
+    levels = {net: float(waves[f"v({net})"][0]) for net in nets}
+    return loop.oscillator_frequency(waves, FREQUENCY_STOP - FREQUENCY_WINDOW, FREQUENCY_STOP), levels
+
+
+def tap_excess(loop, band, code, deficits=TAP_DEFICITS, vctrl=PRESET_VCTRL):
+    """tap_a1 and tap_a2 from oscillator runs at band and code: one from the operating point, whose first
+    point gives the taps' levels, and one for each deficit with the filtered taps started that share below
+    their levels."""
+    core = core_path("oscillator_top", loop.oscillator_deck())
+    if core is None:
+        raise ModelError("the oscillator deck holds no core")
+    nets = [f"{core}.{net}" for net in TAP_NETS]
+    settled, levels = tap_run(loop, "model_taps_settled", band, code, nets, {}, vctrl)
+    if min(levels.values()) <= 0:
+        raise ModelError("a varactor tap does not stand above 0 V at the operating point")
+    excess = []
+    for deficit in deficits:
+        start = {net: (1 - deficit) * level for net, level in levels.items()}
+        hertz, began = tap_run(loop, f"model_taps_{deficit * 100:.0f}pct", band, code, nets, start, vctrl)
+        off = max(abs(began[net] - start[net]) for net in nets)
+        if off > TAP_PRELOAD_TOLERANCE:
+            raise ModelError(f"a tap started {off * 1e3:.1f} mV from its preload at deficit {deficit}")
+        excess.append(hertz - settled)
+    return tap_fit(deficits, excess)
+
+
+def tap_figures(waves, model, lowest, settled, tau):
+    """Band and code that the logic chose with the taps settling, and their distances from those of the
+    settled start."""
+    fraction = waves["v(taps)"]
+    if not (abs(fraction[0]) < TAP_FRACTION_TOLERANCE and abs(fraction[-1] - 1) < TAP_FRACTION_TOLERANCE):
+        raise ModelError(f"the taps' fraction runs from {fraction[0]:.3g} to {fraction[-1]:.3g}, not from 0 to 1")
+    chosen = cold_start_figures(waves, model, lowest)
+    return {
+        "taps_band_chosen": chosen["band_chosen"],
+        "taps_code_chosen": chosen["code_chosen"],
+        "taps_band_shift": abs(chosen["band_chosen"] - settled["band_chosen"]),
+        "taps_code_shift": abs(chosen["code_chosen"] - settled["code_chosen"]),
+        "taps_tau_us": tau * 1e6,
+        "taps_excess_10pct_mhz": (model.taps[0] * 0.1 + model.taps[1] * 0.01) / 1e6,
+    }
 
 
 # fits at the corner
@@ -636,8 +729,16 @@ def model_bench():
                    "model_code_slope_mhz": model.code_slope / 1e6, "threshold_gap_mv": model.threshold_gap * 1e3})
     waves = run_cold_start(model, loop, workdir)
     cold = cold_start_figures(waves, model, oscillator.code)
-    cold.update(cpu_figures(loop))
     print_figures(cold)
+
+    # the same start with the varactor taps rising from bias on, their time constant from the core
+    settling = taps.settling()
+    loop.spent("taps_settling", settling.cpu_s)
+    tapped = replace(model, taps=tap_excess(loop, oscillator.band, oscillator.code))
+    waves = run_cold_start(tapped, loop, workdir, "model_taps_start", settling.tau_s)
+    figures = tap_figures(waves, tapped, oscillator.code, cold, settling.tau_s)
+    figures.update(cpu_figures(loop))
+    print_figures(figures)
 
 
 
@@ -650,7 +751,8 @@ def step_deck(model, vctrl, icp, step_time, fref=FREF):
     levels.update({f"code{k}": (model.code >> k) & 1 for k in range(5)})
     levels.update({f"icp{k}": (icp >> k) & 1 for k in range(4)})
     levels.update({"preset": 0, "div_rstb": 1, "pre_sel0": 1, "pre_sel1": 0})
-    lines = [model.oscillator_line(0.0, fref), osc_instance(), "xfilter cp vctrl 0 loop_filter", model.behaviour(fref)]
+    lines = [model.oscillator_line(0.0, fref), osc_instance(), *tap_lines(vdd), "xfilter cp vctrl 0 loop_filter",
+             model.behaviour(fref)]
     lines += [f"v_{name} {name} 0 {vdd * bit}" for name, bit in levels.items()]
     start, end = step_time - 2 * MODEL_STEP_WIDTH, step_time - MODEL_STEP_WIDTH
     current = STEP * fref / (end - start)

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 import core_op
+import pump_static
 from measure import MeasureError, check_waveform, crossings, frequency, window
 from spice import SimulationError, corner_value, write_vectors
 
@@ -486,6 +487,9 @@ def main():
     print(f"ripple_uv = {nearest['ripple'] * 1e6:.3f}")
     print(f"spur_dbc = {spur_dbc(kvco, nearest['ripple']):.1f}")
     print(f"charge_spread_fc = {nearest['charge_spread'] * 1e15:.3f}")
+    ratio, ratio_cpu = pump_static.idle_drive_ratio()
+    bench.cpu_s += ratio_cpu
+    print(f"idle_drive_ratio = {ratio:.3f}")
     print(f"oscillator_runs = {bench.oscillator_runs}")
     print(f"search_runs = {len(runs)}")
     print(f"klu_fallbacks = {bench.fallbacks}")

@@ -199,6 +199,44 @@ def drive_control():
     return "\n".join(lines)
 
 
+def hold_drive(supplies):
+    """Source and sink currents of the idle hold stage forced either side of cp at the top code, at each
+    one-sided level, and the run's CPU seconds."""
+    vdd = corner_value("vdd")
+    circuit = supplies + pump_cell("0", vdd, 0, 0, CODES[-1], 0.6) + "vcp cp0 0 0.6\nvhold xpump0.idle 0 0.6\n"
+    drive = simulate("pump_drive", circuit, drive_control())
+    source = [drive[f"hold_source_v{index}"] for index in range(len(ONE_SIDED_LEVELS))]
+    sink = [-drive[f"hold_sink_v{index}"] for index in range(len(ONE_SIDED_LEVELS))]
+    return source, sink, drive.cpu_s
+
+
+def top_code_current(supplies):
+    """Mean of the up and down currents at the top code with cp at 0.6 V, and the run's CPU seconds."""
+    vdd = corner_value("vdd")
+    circuit = supplies + pump_cell("0", vdd, 0, 0, CODES[-1], 0.6) + "vcp cp0 0 0.6\n"
+    control = [SHUNT]
+    for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+        control += [
+            f"alter vup0 dc={logic(up, vdd)}",
+            f"alter vupb0 dc={logic(not up, vdd)}",
+            f"alter vdn0 dc={logic(dn, vdd)}",
+            f"alter vdnb0 dc={logic(not dn, vdd)}",
+            "op",
+            "let point = i(vcp)",
+            f"echo top_{name} = $&point",
+        ]
+    run = simulate("pump_top_code", circuit, "\n".join(control))
+    return (run["top_up"] - run["top_dn"]) / 2, run.cpu_s
+
+
+def idle_drive_ratio():
+    """drive_ratio of the hold stage against the top code's current at the corner, and the CPU seconds."""
+    supplies = SUPPLIES.format(vdd=f"{corner_value('vdd'):g}", vcc=f"{corner_value('vcc'):g}")
+    top, top_cpu = top_code_current(supplies)
+    source, sink, drive_cpu = hold_drive(supplies)
+    return drive_ratio(source, sink, top), top_cpu + drive_cpu
+
+
 def mismatch_pct(up, dn):
     """Largest |up - dn| as a share of their mean, in percent."""
     up = np.asarray(up, dtype=float)
@@ -427,11 +465,7 @@ def main():
         one_sided_cpu += run.cpu_s
     worst = max(deviation, key=deviation.get)
 
-    # hold stage forced either side of cp at the top code
-    circuit = supplies + pump_cell("0", vdd, 0, 0, CODES[-1], 0.6) + "vcp cp0 0 0.6\nvhold xpump0.idle 0 0.6\n"
-    drive = simulate("pump_drive", circuit, drive_control())
-    source = [drive[f"hold_source_v{index}"] for index in range(len(ONE_SIDED_LEVELS))]
-    sink = [-drive[f"hold_sink_v{index}"] for index in range(len(ONE_SIDED_LEVELS))]
+    source, sink, drive_cpu = hold_drive(supplies)
     drive_ratio_top = drive_ratio(source, sink, middle[CODES[-1]])
 
     for code in CODES:
@@ -461,7 +495,7 @@ def main():
     print(f"hold_sink_ua = {min(-value for value in sink) * 1e6:.1f}")
     print(f"idle_drive_ratio = {drive_ratio_top:.3f}")
     print(f"one_sided_cpu_s = {one_sided_cpu:.2f}")
-    print(f"cpu_s = {static.cpu_s + preset.cpu_s + release.cpu_s + one_sided_cpu + drive.cpu_s:.2f}")
+    print(f"cpu_s = {static.cpu_s + preset.cpu_s + release.cpu_s + one_sided_cpu + drive_cpu:.2f}")
 
 
 if __name__ == "__main__":

@@ -380,10 +380,13 @@ followed it. Each finding below names its fix and the test or run that covers it
      - medium
      - The varactor taps' bias noise alone gives 0.36 to 0.64 ps of jitter at tt unfiltered, and a
        filter corner far below 100 kHz would leave the taps short of their level when ``BAND`` counts.
-     - Not built yet. The ``noise`` bench estimates the jitter by source from the core's impulse
-       sensitivity and the blocks' ``.noise`` runs, and prints the taps' share (``review-DR-32`` in
-       ``signoff/pending``).
-     - ``noise`` at every corner (``tests/test_noise.py`` for its measurements).
+     - Each tap reaches its varactors through 319 kOhm and 1.35 pF inside ``osc_core``, every mirror of
+       the string but the DAC unit's copy ``xmsn`` is 2 um long, and ``vvar`` has about 9 kOhm of source
+       impedance instead of 34. The filters, the string and ``vvar``'s source together settle the taps
+       with 0.78 to 1.0 us, about 160 to 200 kHz.
+     - ``core`` row ``core_tap_settle`` (at most 1 mV 9.2 us after the bias steps on, extracted core,
+       ``tests/test_taps.py``); ``noise`` at every corner gives the taps 0.078 to 0.087 ps against 0.29 to
+       0.36 ps before; ``model`` row ``taps_start`` runs the cold start with the taps' settling.
    * - DR-33
      - medium
      - At ``icp`` 15 a one-sided pulse steers about 350 uA into ``idle`` against a 120 uA follower, so
@@ -392,4 +395,5 @@ followed it. Each finding below names its fix and the test or run that covers it
        2.7 times the top code's current, and ``idle`` holds 12.5 pF. The model's pump is still fitted
        to short pulses.
      - ``pump_static`` row ``pump_one_sided`` (at most 5 %) through one-sided trains at every code and
-       three ``vctrl`` levels, with ``idle_drive_ratio`` printed (``tests/test_pump_static.py``).
+       three ``vctrl`` levels, with ``idle_drive_ratio`` printed (``tests/test_pump_static.py``); the
+       ``pump`` bench prints the same ratio for each mismatch sample.

@@ -544,7 +544,7 @@ foreach k {0 1 2 3} { lappend rows [list core varactor $k] }
 lappend rows {core coupling}
 lappend rows {core pair}
 for {set r -1} {$r <= $dac_side} {incr r} { lappend rows [list core dac $r] }
-lappend rows {support support tap xmdc xmd xmm xmc xmsn xmsc xmsk xmskc xmp1 xmp2 xmsd xmsp}
+lappend rows {support support tap xmdc xmd xmm xmc xmsn xmsc xmsr xmsk xmskc xmp1 xmp2 xmsd xmsp xmsq}
 set row {support support tap}
 foreach k {0 1 2 3 4} { lappend row xms$k xmo$k }
 lappend rows $row
@@ -556,13 +556,17 @@ foreach k {0 1 2 3} { lappend row xmbi${k}n xmbi${k}p xmbm${k}n xmbm${k}p xmbr${
 lappend rows $row
 set row {support support tap}
 foreach k {0 1 2 3} { lappend row xrpu$k xrpd$k }
+foreach k {0 1 2 3} { lappend row xrq$k }
 lappend rows $row
 set row {support support tap}
 foreach k {0 1 2 3} { lappend row xrcl$k }
 lappend row xrvf xrs0 xrs1 xrs2 xrs3 xrst
 lappend rows $row
 set row {support support tap}
-foreach k {0 1 2 3} { lappend row xcpl$k xcgd$k xcs$k }
+foreach k {0 1 2 3} { lappend row xcpl$k xcgd$k }
+lappend rows $row
+set row {support support tap}
+foreach k {0 1 2 3} { lappend row xcq$k }
 lappend rows $row
 lappend rows {support support tap xc3 xcvfa xcvfb}
 

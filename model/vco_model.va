@@ -2,10 +2,10 @@
 `include "constants.vams"
 
 module vco_model(vctrl, band0, band1, band2, band3, code0, code1, code2, code3, code4, preset, div_rstb,
-                 count, phase);
-    input vctrl, band0, band1, band2, band3, code0, code1, code2, code3, code4, preset, div_rstb;
+                 taps, count, phase);
+    input vctrl, band0, band1, band2, band3, code0, code1, code2, code3, code4, preset, div_rstb, taps;
     output count, phase;
-    electrical vctrl, band0, band1, band2, band3, code0, code1, code2, code3, code4, preset, div_rstb;
+    electrical vctrl, band0, band1, band2, band3, code0, code1, code2, code3, code4, preset, div_rstb, taps;
     electrical count, phase, count_phase;
 
     // tuning curve of the calibrated band and code, f = c2 v^2 + c1 v + c0
@@ -20,19 +20,25 @@ module vco_model(vctrl, band0, band1, band2, band3, code0, code1, code2, code3, 
     parameter real code_ref = 10;
     parameter real code_slope = 0;
 
+    // excess while the varactor taps settle, tap_a1 d + tap_a2 d^2 in the deficit d = 1 - taps
+    parameter real tap_a1 = 0;
+    parameter real tap_a2 = 0;
+
     parameter real fref = 250e6;
     parameter real vdd = 1.2;
     parameter real theta0 = 0;
     parameter real hold = 10e-9;
 
-    real band, code, scale, fvco, p, run;
+    real band, code, scale, deficit, fvco, p, run;
 
     analog begin
         band = V(band0) / vdd + 2 * V(band1) / vdd + 4 * V(band2) / vdd + 8 * V(band3) / vdd;
         code = V(code0) / vdd + 2 * V(code1) / vdd + 4 * V(code2) / vdd + 8 * V(code3) / vdd
                + 16 * V(code4) / vdd;
         scale = sqrt((band_a0 + band_a1 * band_ref) / (band_a0 + band_a1 * band));
-        fvco = (c0 + c1 * V(vctrl) + c2 * V(vctrl) * V(vctrl)) * scale + code_slope * (code - code_ref);
+        deficit = 1 - min(max(V(taps), 0), 1);
+        fvco = (c0 + c1 * V(vctrl) + c2 * V(vctrl) * V(vctrl)) * scale + code_slope * (code - code_ref)
+               + tap_a1 * deficit + tap_a2 * deficit * deficit;
         p = min(max(V(preset) / vdd, 0), 1);
         run = min(max(V(div_rstb) / vdd, 0), 1);
 

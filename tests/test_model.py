@@ -258,3 +258,109 @@ def test_first_crossing_fails_without_a_crossing_or_with_garbled_input():
         model.first_crossing(ringing(100e-12)[0], broken, 0.0)
     with pytest.raises(MeasureError):
         model.first_crossing(edges, np.zeros(edges.size), 0.0)
+
+
+# varactor taps' settling
+
+def test_tap_fit_recovers_a_known_quadratic():
+    deficits = np.array([0.1, 0.3])
+    assert model.tap_fit(deficits, 4e8 * deficits + 1e8 * deficits ** 2) == pytest.approx((4e8, 1e8), rel=1e-9)
+    deficits = np.array([0.05, 0.1, 0.3, 1.0])
+    assert model.tap_fit(deficits, 6e8 * deficits - 4.5e8 * deficits ** 2) == pytest.approx((6e8, -4.5e8), rel=1e-9)
+
+
+def test_tap_fit_needs_two_deficits_within_0_to_1():
+    for deficits, excess in [([0.1], [4e7]), ([0.1, 0.1], [4e7, 4e7]), ([0.1, 0.3], [4e7]),
+                             ([0.0, 0.3], [0.0, 1.3e8]), ([0.1, 1.5], [4e7, 6e8]), ([0.1, 0.3], [4e7, np.nan]),
+                             ([np.nan, 0.3], [4e7, 1.3e8])]:
+        with pytest.raises(MeasureError):
+            model.tap_fit(deficits, excess)
+
+
+def test_tap_lines_hold_the_settled_fraction_or_lag_bias_en():
+    assert model.tap_lines(1.2) == ["v_taps taps 0 1"]
+    lines = model.tap_lines(1.2, 1.06e-6)
+    assert "b_bias bias_level 0 v=v(bias_en)/1.2" in lines
+    assert "r_taps bias_level taps 1.060000e+06" in lines and "c_taps taps 0 1p" in lines
+    assert ".ic v(taps)=0" in lines
+    for tau in (0.0, -1e-6, float("nan"), float("inf")):
+        with pytest.raises(MeasureError):
+            model.tap_lines(1.2, tau)
+
+
+def fitted(taps=(0.0, 0.0)):
+    return model.Model((0.0, 4e8, 7.76e9), 1.5625e-20, -1e-22, 8, 15, 0.0, (1e-5, 4e-5), (1e-5, 4e-5), 1e-10,
+                       (14, -0.01, 0.01), 0.2, 1.2, taps=taps)
+
+
+def test_oscillator_line_carries_the_tap_excess():
+    assert "tap_a1=0.000000000e+00 tap_a2=0.000000000e+00" in fitted().oscillator_line(0.0)
+    assert "tap_a1=4.000000000e+08 tap_a2=1.000000000e+08" in fitted((4e8, 1e8)).oscillator_line(0.0)
+    assert "hold div_rstb taps clk_cnt phase" in model.osc_instance()
+
+
+class TapBench:
+    """Oscillator runs whose frequency follows the taps' start, 8 GHz + 400 MHz d + 100 MHz d^2."""
+    levels = {"xtop.xtank.xcore.var_tap0": 0.52, "xtop.xtank.xcore.var_tap1": 0.75,
+              "xtop.xtank.xcore.var_tap2": 1.0, "xtop.xtank.xcore.var_tap3": 1.22}
+
+    def __init__(self, preload_taken=True):
+        self.preload_taken = preload_taken
+        self.names = []
+
+    def oscillator_deck(self):
+        return [".subckt oscillator_top tank_p tank_n vctrl vss\nxtank tank_p tank_n vctrl vss tank_loaded\n"
+                ".ends oscillator_top"]
+
+    def kick(self):
+        return {"xtop.tank_p": 1.525, "xtop.tank_n": 1.475}
+
+    def preload(self, vctrl):
+        return {"vctrl": vctrl}
+
+    def transient(self, name, stop, vectors, initial, **kwargs):
+        self.names.append(name)
+        waves = {"time": np.array([0.0, stop])}
+        for net, level in self.levels.items():
+            start = initial.get(net, level) if self.preload_taken else level
+            waves[f"v({net})"] = np.array([start, level])
+        return waves
+
+    def oscillator_frequency(self, waves, start, stop):
+        net = "xtop.xtank.xcore.var_tap2"
+        deficit = 1 - waves[f"v({net})"][0] / self.levels[net]
+        return 8e9 + 4e8 * deficit + 1e8 * deficit ** 2
+
+
+def test_tap_excess_starts_the_filtered_taps_below_their_operating_point():
+    bench = TapBench()
+    assert model.tap_excess(bench, 9, 14) == pytest.approx((4e8, 1e8), rel=1e-6)
+    assert bench.names == ["model_taps_settled", "model_taps_10pct", "model_taps_30pct"]
+
+
+def test_tap_excess_fails_where_the_taps_ignore_their_preload():
+    with pytest.raises(model.ModelError):
+        model.tap_excess(TapBench(preload_taken=False), 9, 14)
+
+
+def start_waves(fraction, band=9, code=14):
+    time = np.arange(0, 20e-6, 4e-9)
+    preset = np.where(time < 10e-6, 1.2, 0.0)
+    locked = np.where(time < 11e-6, 0.0, 1.2)
+    return {"time": time, "v(cal_fail)": np.zeros(time.size), "v(preset)": preset, "v(locked)": locked,
+            "v(pd_error)": np.zeros(time.size), "v(code_value)": np.full(time.size, float(code)),
+            "v(band_value)": np.full(time.size, float(band)), "v(vctrl)": np.full(time.size, 0.6),
+            "v(taps)": fraction(time)}
+
+
+def test_tap_figures_against_the_settled_start():
+    waves = start_waves(lambda time: 1 - np.exp(-time / 1e-6), band=8, code=15)
+    figures = model.tap_figures(waves, fitted((4e8, 1e8)), 14, {"band_chosen": 9, "code_chosen": 14}, 1.06e-6)
+    assert figures == pytest.approx({"taps_band_chosen": 8, "taps_code_chosen": 15, "taps_band_shift": 1,
+                                     "taps_code_shift": 1, "taps_tau_us": 1.06, "taps_excess_10pct_mhz": 41})
+
+
+def test_tap_figures_need_the_taps_to_rise_from_0_to_1():
+    for fraction in (lambda time: np.ones(time.size), lambda time: np.zeros(time.size)):
+        with pytest.raises(model.ModelError):
+            model.tap_figures(start_waves(fraction), fitted(), 14, {"band_chosen": 9, "code_chosen": 14}, 1e-6)

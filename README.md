@@ -106,8 +106,6 @@ are not drawn beside them, since the schematic without its wire loads is not sim
 
 ## Known limits
 
-- The varactor taps are not filtered inside the core yet, so their bias noise is a large share of the
-  jitter estimate (`review-DR-32` in `signoff/pending`).
 - The jitter estimate leaves out the edge noise of the PFD and the dividers (`noise-pfd-divider`).
 - The model's pump is fitted to short pulses, though the pump now holds its current through one-sided
   pulses.

@@ -47,6 +47,17 @@ The logic is `rtl/pll_ctrl.sv`, run by Icarus through d_cosim behind a wrapper w
 
 The bench fails when `cal_fail` rises or when `preset` has not fallen with 6 µs of the run left. The run writes `model_cold_start.txt` with `vctrl`, the detector output, `preset`, `locked`, `cal_fail`, the code and the band at every reference edge, and `make plots` draws its lock transient into `doc/model_cold_start_tt.png`.
 
+### Start with the taps settling
+
+The varactor taps rise from 0 V through their filters when `bias_en` is asserted, and the oscillator runs fast until they settle. A second cold start gives the oscillator a settled fraction of the taps, a first-order lag of `bias_en` with the time constant that the `core` bench's run from bias off gives on the extracted core (`benches/taps.py`), and adds a1·d + a2·d² to its frequency for the deficit d. a1 and a2 are fitted to oscillator runs at the calibrated band and code at 0.6 V with the filtered taps started 10 % and 30 % below their levels. The fit holds for small deficits only. Near 0 V the varactors pass their capacitance minimum and the excess falls again, but that part of the rise lies inside the logic's bias wait, before any count.
+
+| Figure | Definition |
+|---|---|
+| `taps_band_chosen`, `taps_code_chosen` | band and code that the logic chooses with the taps settling |
+| `taps_band_shift`, `taps_code_shift` | their distance from the band and code of the settled cold start (row `taps_start` on the band) |
+| `taps_tau_us` | the taps' slowest time constant |
+| `taps_excess_10pct_mhz` | frequency excess of the fit at a 10 % deficit |
+
 ## Phase step against transistors
 
 `compare` starts the whole transistor loop in lock (`Loop.start_in_lock`) within 0.2 MHz of 32·fref, with the `icp` that the gain step chooses, and places the first reference edge at the settled phase that its own PFD and pump runs predict (`Loop.static_phase`). The run goes on in steps of five cycles until the mean phase error of the last ten cycles lies within 0.5 ps of the ten before, and fails when it still moves after 60 cycles. That mean is the settled value of the transistor loop. Every later reference edge then comes 100 ps earlier, and the error is taken at each reference edge for 150 ns; the bench fails unless the transistor and model trajectories have both crossed their settled values by then, so the window holds each one's first swing and the undershoot after it. The model runs 1 µs in lock at the same `icp`, takes its settled value the same way, and draws the same step as a charge from its phase node.
