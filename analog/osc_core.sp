@@ -155,7 +155,8 @@ xcgd3 band_n3 vss cap_cmim w=18u l=18u ; 490 fF, scaled with the switch
 * copy of the tail reference, so the taps sit at fixed offsets above the threshold replica and vvar
 * carries almost no current; the offsets go as ibias times rppd and do not move with the resistor corner.
 * Every mirror of the string is 2 um long for its flicker, except xmsn, which copies the dac unit and so
-* keeps its length: a 2 um copy of the 0.36 um unit moved 14 % from ss_hot to ff_cold
+* keeps its length: at the same gate voltage a 2 um device carried a third more of the 0.36 um copy's
+* current at ff_cold than at ss_hot
 xmsn str_cas ibias_d vss vss sg13_lv_nmos w=3.6u l=0.36u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u ; half of xmd, 10 uA
 xmsc str_gate ibias str_cas vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of xmdc
 xmsd str_gate str_gate vcc vcc sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; weak inversion, so its mirror works with 0.15 V across it; 2 um for its flicker
