@@ -370,9 +370,9 @@ followed it. Each finding below names its fix and the test or run that covers it
        operating point once a sample and starts its runs from it on KLU, ``lock`` stops once its drift is
        within half its limit, and ``signoff/core.toml`` runs beside ``signoff/pll.toml``. CI is not
        inside 75 minutes after three recorded attempts (``signoff/attempts/review-DR-31.md``): the best
-       landing CI took 94.6 minutes (commit fe14671) and the landing CI of commit db7418e 109 minutes, with
-       40052 CPU s that need 83 minutes on eight perfectly packed cores (``review-DR-31`` in
-       ``signoff/pending``).
+       landing CI took 86.2 minutes (commit 23fb180) and the landing CI of commit db7418e 109 minutes, with
+       40052 CPU s that need 83 minutes on eight perfectly packed cores. The CI run of commit c2a7a5e took
+       44540 CPU s (``review-DR-31`` in ``signoff/pending``).
      - The CI log ends with its wall time, the CPU of every bench run and the five longest
        (``tools/run_times.py``, ``tests/test_run_times.py``); ``tests/test_settle.py`` runs a two-segment
        session on an RC ladder and finds only the saved vector.
@@ -396,4 +396,5 @@ followed it. Each finding below names its fix and the test or run that covers it
        to short pulses.
      - ``pump_static`` row ``pump_one_sided`` (at most 5 %) through one-sided trains at every code and
        three ``vctrl`` levels, with ``idle_drive_ratio`` printed (``tests/test_pump_static.py``); the
-       ``pump`` bench prints the same ratio for each mismatch sample.
+       ``pump`` bench prints the same ratio for each mismatch sample, which fell to 0.902 at ss_hot in the
+       CI run of commit c2a7a5e, so the fault stays open (``review-DR-33`` in ``signoff/pending``).

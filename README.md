@@ -36,62 +36,60 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 
 ## Results
 
-Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit b028e7c with an
-empty HOME, except the phase step. That run failed: its `compare` run at ff_cold passed its 75-minute
-time-out, and its `compare` runs released the dividers at 20 ns, which the benches no longer do. The phase
-step therefore comes from `signoff sim signoff/pll.toml compare --corner C` at each corner on commit
-0f8a11d, whose `compare` is the present one. The oscillator core is simulated from its extracted layout
-(merged netlist) and every other block from its schematic with its `cw_*` wire loads. Model figures come
-from the behavioural loop fitted at each corner to those transistor runs, logic figures from the RTL in
-Icarus, and logic timing from the routed logic. Each row gives its worst corner. The rows that name the CI
-run of commit 610ad9f, which added the pump's idle hold stage, come from that run.
+Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit c2a7a5e with an
+empty HOME, which ended SIGNOFF PASS for both configurations. The oscillator core is simulated from its
+extracted layout (merged netlist) and every other block from its schematic with its `cw_*` wire loads.
+Model figures come from the behavioural loop fitted at each corner to those transistor runs, logic figures
+from the RTL in Icarus, and logic timing from the routed logic. Each row gives its worst corner.
 
 | Row | Specification | Worst | Source | Bench, corner |
 |---|---|---|---|---|
-| Lowest frequency of band 0 | at most 7.84 GHz | 7.6957 GHz | extracted core | `vco`, ff_cold |
-| Highest frequency of band 15 | at least 8.16 GHz | 8.2248 GHz | extracted core | `vco`, ss_hot |
-| Overlap of adjacent bands | at least 25 % | 59.07 % | extracted core | `vco`, ss_hot |
-| Start-up gain at the safe code 10 | at least 3 | 3.356 | extracted core | `vco`, ss_hot |
-| Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -76.8 dBc | extracted core | `pump`, ss_hot sample 5 |
-| Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.22 ps | extracted core | `pump`, ss_hot sample 2 |
-| Wander over the last 10 reference cycles, whole loop | at most 2 ps | 0.118 ps | extracted core | `lock`, tt |
+| Lowest frequency of band 0 | at most 7.84 GHz | 7.6919 GHz | extracted core | `vco`, ff_cold |
+| Highest frequency of band 15 | at least 8.16 GHz | 8.2197 GHz | extracted core | `vco`, ss_hot |
+| Overlap of adjacent bands | at least 25 % | 59.03 % | extracted core | `vco`, ss_hot |
+| Start-up gain at the safe code 10 | at least 3 | 3.354 | extracted core | `vco`, ss_hot |
+| Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -76.9 dBc | extracted core | `pump`, ss_hot sample 5 |
+| Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.83 ps | extracted core | `pump`, ss_hot sample 2 |
+| Wander over the last 10 reference cycles, whole loop | at most 2 ps | 0.039 ps | extracted core | `lock`, tt |
 | Oscillator cycles per feedback cycle, whole loop | exactly 32 | 32 | extracted core | `lock`, tt |
-| Static phase error, whole loop | at most 25 ps | 1.271 ps | extracted core | `lock`, tt |
-| Total power, both rails, locked | at most 36 mW | 28.84 mW | extracted core | `lock`, tt |
-| Total power with the logic (goal) | at most 36 mW | 31.18 mW | extracted core and routed logic | `lock` and `flow`, tt |
-| Settling run, wander over the last 10 cycles | at most 2 ps | 0.342 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
-| Settling run, static phase error | at most 25 ps | 4.10 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
+| Static phase error, whole loop | at most 25 ps | 1.881 ps | extracted core | `lock`, tt |
+| Total power, both rails, locked | at most 36 mW | 28.98 mW | extracted core | `lock`, tt |
+| Total power with the logic (goal) | at most 36 mW | 31.32 mW | extracted core and routed logic | `lock` and `flow`, tt |
+| Settling run, wander over the last 10 cycles | at most 2 ps | 0.268 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, tt |
+| Settling run, static phase error | at most 25 ps | 4.61 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
 | Oscillator cycles per feedback cycle, ten cycles from lock | exactly 32 | 32 | extracted core | `cycles`, every corner |
-| Pump charge against the correcting charge | 0.5 to 1.5 | 0.931 to 1.055 | extracted core | `cycles`, ff_cold and ss_hot |
-| Closed-loop bandwidth, worst of 18 cases | 4 to 6 MHz | 4.007 MHz | model | `model`, ff_cold (the CI run of commit 610ad9f) |
-| Phase margin, worst of 18 cases | at least 55 deg | 55.25 deg | model | `model`, ff_cold (the CI run of commit 610ad9f) |
-| Lock after calibration done, cold start | at most 4 us | 1.312 us | model with RTL | `model`, ff_cold |
+| Pump charge against the correcting charge | 0.5 to 1.5 | 0.906 to 1.011 | extracted core | `cycles`, ff_cold and ss_hot |
+| Closed-loop bandwidth, worst of 18 cases | 4 to 6 MHz | 4.180 MHz | model | `model`, ff_cold |
+| Phase margin, worst of 18 cases | at least 55 deg | 57.36 deg | model | `model`, ff_cold |
+| Lock after calibration done, cold start | at most 4 us | 1.296 us | model with RTL | `model`, ff_cold |
 | Tail code chosen less lowest passing code | 0 | 0 | model with RTL | `model`, every corner |
-| Phase step, model against transistors | at most 20 % | 11.75 % | model and extracted core | `compare`, ss_hot (the CI run of commit 610ad9f) |
+| Phase step, model against transistors | at most 20 % | 13.48 % | model and extracted core | `compare`, tt |
 | Failed checks of the logic's testbench (189 checks in 25 cases) | 0 | 0 | RTL | `logic` |
 | Output bits unknown after reset | 0 | 0 | RTL | `logic` |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 1.88 ns | routed logic | `flow`, slow corner |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.0655 ns | routed logic | `flow`, fast corner |
 | Violations after detailed routing | 0 | 0 | routed logic | `flow` |
 | Logic power at 62.5 MHz (stretch) | at most 1 mW | 2.338 mW, missed | routed logic | `flow`, typical corner |
-| Integrated jitter, 10 kHz to 100 MHz, estimate without the PFD and dividers | at most 1.5 ps (stretch 1.2 ps) | 1.150 ps | extracted core, schematic blocks, device noise | `noise`, ff_cold (the CI run of commit 610ad9f) |
+| Integrated jitter, 10 kHz to 100 MHz, estimate without the PFD and dividers | at most 1.5 ps (stretch 1.2 ps) | 1.068 ps | extracted core, schematic blocks, device noise | `noise`, ff_cold |
 
 The bandwidth and margin are the worst over lock points at 0.4, 0.6 and 0.8 V, references of 245 and 255
 MHz and gain counts 2 off either way, each case with the `icp` that the logic's gain step chooses from its
 counts, the pump current scaled by the pump's measured gain about the settled phase and the filter loaded
 by the core's fitted load on `vctrl` (`doc/model.md`). In the same CI run the detector's trip points lie
-+7.6 and +9.8 mV from 0.7 and 0.9 V at ss_hot and -7.6 and -9.7 mV at ff_cold, within their 15 mV
++7.6 and +10.1 mV from 0.7 and 0.9 V at ss_hot and -7.6 and -9.7 mV at ff_cold, within their 15 mV
 (`peak`), and the least step between adjacent bands is 0.846 of the mean step at ss_hot (`bands`, row
-`band_steps`, at least 0.5). Every wander above comes from a noiseless transient
-and is not random jitter.
+`band_steps`, at least 0.5). Every wander above comes from a noiseless transient and is not random jitter.
 
 The jitter is an estimate from the core's impulse sensitivity and the blocks' device noise from `.noise`,
-combined through the loop equations, and not a transient noise run. In the CI run of commit 610ad9f it
-came to 0.960, 0.773 and 1.150 ps at tt, ss_hot and ff_cold, of which the unfiltered varactor taps gave
-0.358, 0.289 and 0.325 ps. The edge noise of the PFD and the dividers is not in it. In the same run the
-pump's charge per pulse through one-sided trains up to a reference period stayed within 2.18, 3.26 and
-3.27 % of a short pulse's (`pump_static` on the schematic pump, row `pump_one_sided`, at most 5 %), and the
-phase step gave 11.71, 11.75 and 10.69 % at tt, ss_hot and ff_cold.
+combined through the loop equations, and not a transient noise run. In the same CI run it came to 0.843,
+0.699 and 1.068 ps at tt, ss_hot and ff_cold, of which the filtered varactor taps gave 0.087, 0.078 and
+0.078 ps (0.358, 0.289 and 0.325 ps before the filters, in the CI run of commit 610ad9f). The largest
+source is now the bias current into the tail, 0.65, 0.40 and 0.96 ps. The edge noise of the PFD and the
+dividers is not in it. In the same run the taps came within 0.07, 0.14 and 0.008 mV of their level 9.2 us
+after the bias steps on (`core`, row `core_tap_settle`, at most 1 mV), the model's cold start with the taps
+settling chose the same band at every corner (row `taps_start`), and the pump's charge per pulse through
+one-sided trains up to a reference period stayed within 2.18, 3.26 and 3.27 % of a short pulse's
+(`pump_static` on the schematic pump, row `pump_one_sided`, at most 5 %).
 
 ![phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -109,12 +107,16 @@ are not drawn beside them, since the schematic without its wire loads is not sim
 - The jitter estimate leaves out the edge noise of the PFD and the dividers (`noise-pfd-divider`).
 - The model's pump is fitted to short pulses, though the pump now holds its current through one-sided
   pulses.
+- With mismatch the pump's idle hold stage drives only 0.902 times the top code's current at ss_hot
+  (`pump` sample 3 in the CI run of commit c2a7a5e, `review-DR-33`), against the 1.25 that the design
+  review asks.
 - The detector's trip points miss their window by -16.75 and -17.77 mV at ff and 105 C, outside the three
   corners (`peak` at ff_cold with the temperature set, commit e76ea2d).
 - The PFD draws 263 uA at tt, over the 0.25 mA planned for it, because of its five-stage outputs.
-- The bandwidth at ff_cold is 4.007 MHz and the phase margin there 55.25 deg (model, the CI run of commit
-  610ad9f), and the drift room at ss_hot 0.1 mV (extracted core, the CI run of commit b028e7c), each just
-  inside its limit.
+- The DAC margin at ss_hot is 65.1 mV against 50 mV, and the start-up gain there 3.354 against 3
+  (extracted core, the CI run of commit c2a7a5e).
+- The string's mirror `xmsn` keeps the 0.36 um of the tail DAC unit that it copies, so its flicker reaches
+  the taps, filtered.
 - The datasheet and the long sweeps are not built yet, so their rows stand in `signoff/pending`.
 - The logic draws 2.338 mW at the typical corner against the 1 mW stretch row, mostly in its flops and clock
   tree, because the RTL gates no clock.
@@ -139,7 +141,7 @@ the floorplan, the bank's switches and the agreement of the merged netlist with 
 | `cml2cmos` | 1 GHz CML to CMOS, preamplifier into AC-coupled self-biased inverters | | `tspc` |
 | `tspc_div4` | two TSPC ÷2 stages with reset, buffered clock input | | `tspc` |
 | `pfd` | tristate PFD, identical UP and DN paths, and the ±250 ps window detector | 263 uA | `pfd` |
-| `pump` | cascoded 4-bit linear DAC sources, steered, replica-biased UP, hold capacitor on `vbn`, preset follower | 236 uA and Icp | `pump_static`, `pump` |
+| `pump` | cascoded 4-bit linear DAC sources, steered, replica-biased UP, hold capacitor on `vbn`, preset follower, idle hold stage | 287 uA and Icp | `pump_static`, `pump` |
 | `loop_filter` | R1 6.8 kOhm, C1 30 pF, C2 0.8 pF, R3 2 kOhm, C3 0.3 pF | | `filter` |
 | `cml_buffer` | AC-coupled HBT CML stage into the PHY's 150 fF |  | `buffer` |
 | `peak_detector` | emitter followers through 1 kOhm onto an RC mean, against a replica | 0.21 mA | `peak` |
@@ -183,8 +185,8 @@ into `doc/`. The targets `datasheet` and `sweep` are not built yet. Each says so
 the log of `signoff/core.toml` when `signoff/pll.toml` ends. Its log ends with its wall time, the total CPU
 and the five longest bench runs. signoff starts the bench runs in the order of their rows, so `compare`,
 whose row comes after the other loop rows, starts last among the loop benches and sets the wall time.
-The landing CI of commit fe14671 took 94.6 minutes (5678 s) on eight cores, the best so far and over
-the 75 minutes that CI must stay under. The CI run of commit 610ad9f on a clean clone with an empty HOME
-on this machine passed in 107 minutes (6420 s). Its 78 bench runs took 41461 CPU s, the longest `compare`
-at ss_hot (3680 s), ff_cold (3603 s) and tt (3317 s), `lock` at tt (2313 s) and `vco` at ff_cold (1769 s).
-Its 24 `pump` samples took 5980 CPU s.
+The landing CI of commit 23fb180 took 86.2 minutes (5173 s) on eight cores, the best so far and over
+the 75 minutes that CI must stay under. The CI run of commit c2a7a5e on a clean clone with an empty HOME
+on this machine passed in 119.6 minutes (7177 s). Its 78 bench runs took 44540 CPU s, the longest `compare`
+at ss_hot (4227 s), ff_cold (4073 s) and tt (3366 s), `lock` at tt (2189 s) and `vco` at ff_cold (1939 s),
+about 3100 CPU s more than the CI run of commit 610ad9f, mostly in `compare`.

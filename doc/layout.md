@@ -2,7 +2,7 @@
 
 The oscillator core `osc_core` is the one drawn block of the PLL. It is drawn by the Magic script `layout/osc_core.tcl`, which places the kit's generators (cap_cmim, rppd, sg13_lv_nmos and sg13_lv_pmos) and the kit's npn13G2 cell from `sg13g2_pr.gds`, and draws every wire itself. `make draw` runs the script in batch from the project root and then `layout/add_extblock.py`, which adds the EXTBlock marker that Magic leaves out of its rppd cells, and `make layout` goes on to judge the drawn core alone with `signoff run signoff/core.toml`. The result is `build/layout/osc_core.gds`, which is never committed. `layout/render.py` renders it to `doc/osc_core_layout.png`.
 
-The script reads the device sizes and nets from `analog/osc_core.sp`, so the drawing and the schematic cannot drift apart. `make draw` then extracts the drawn core with `signoff extract` and writes the netlist that every bench simulates, `build/layout/osc_core_merged.spice`, with `layout/merge_extracted.py`. The script writes each group of parallel MOS fingers with the same nets, model and sizes as one instance with the kit's `m`, drops the dummies whose terminals are all on `vss`, and keeps the `rfmode` varactor fingers, every resistor and every capacitor as extracted. It turns 1613 fingers into 80 instances and drops 320 dummies. The side of the fixed tank capacitor `xcf` is kept in the variable `xcf_side` at the top of the script, and the script stops if it differs from the schematic, since the capacitor is trimmed after extraction.
+The script reads the device sizes and nets from `analog/osc_core.sp`, so the drawing and the schematic cannot drift apart. `make draw` then extracts the drawn core with `signoff extract` and writes the netlist that every bench simulates, `build/layout/osc_core_merged.spice`, with `layout/merge_extracted.py`. The script writes each group of parallel MOS fingers with the same nets, model and sizes as one instance with the kit's `m`, drops the dummies whose terminals are all on `vss`, and keeps the `rfmode` varactor fingers, every resistor and every capacitor as extracted. It turns 1631 fingers into 82 instances and drops 320 dummies (`make draw` in the CI run of commit c2a7a5e). The side of the fixed tank capacitor `xcf` is kept in the variable `xcf_side` at the top of the script, and the script stops if it differs from the schematic, since the capacitor is trimmed after extraction.
 
 ![osc_core layout](osc_core_layout.png)
 
@@ -19,7 +19,7 @@ The tank lies at the top of the cell, with the coil outside it. `tank_p` and `ta
 | pair | `xq1` as eight npn13G2 cells left of the axis and `xq2` as eight cells right of it, in two rows of four, inside a substrate guard ring |
 | tail DAC, 21 rows | 361 units of 7.2u/0.36u in common-centroid order directly below the pair, inside a ring of dummy units |
 
-The support circuits stand in a second stack of rows right of the DAC, away from the tank: the tail reference and the tap string, the DAC switches, the code re-drivers, the band drivers and plate clamps, the plate dividers, the clamp and supply resistors, and the bias and supply capacitors.
+The support circuits stand in a second stack of rows right of the DAC, away from the tank: the tail reference and the tap string, the DAC switches, the code re-drivers, the band drivers and plate clamps, the plate dividers and tap filter resistors, the clamp and supply resistors, the plate and gate capacitors, the tap filter capacitors, and the bias and supply capacitors.
 
 The DAC holds the 341 units of `xmt0` to `xmt4` and the 20 units of the gate-line diode `xmg` on a 19 by 19 grid. Each device's units are placed in pairs that are point-symmetric about the grid's centre, and the centre unit belongs to `xmt0`, so every device has its centroid at the centre of the array. The pairs are dealt out along the rows in proportion to each device's share, which spreads every bit over the array. A dummy unit with its gate, source and drain on `vss` stands at each end of every DAC row and in a row above and below the array, so every unit has the same neighbours. Each DAC row has substrate taps at both ends and between columns 4 and 5 and 13 and 14.
 
@@ -62,11 +62,11 @@ Every other device is drawn as it stands. LVS merges the parallel DAC units and 
 
 ## Results
 
-Every figure below comes from the drawn layout and its extraction. The runs were `make draw` and `signoff run signoff/core.toml --only drc,lvs` on commit 9bebd4a.
+Every figure below comes from the drawn layout and its extraction. The size, DRC, LVS and the fault come from `make draw` and `signoff run signoff/core.toml` in the CI run of commit c2a7a5e, after the tap filters were added; the capacitance table comes from `make draw` on commit 9bebd4a, before them.
 
 | Item | Result |
 |---|---|
-| size | 428.66 x 538.87 um, `osc_core.area_um2` = 2.3099e+05 |
+| size | 405.2 x 586.77 um, `osc_core.area_um2` = 2.3776e+05 |
 | DRC, kit's KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS, Magic and netgen | match |
 | fault `core_via` | LVS fails in the planted copy, and passes on the clean one |

@@ -19,5 +19,4 @@ Each tap now reaches its varactors through 319 kOhm and 1.35 pF, every mirror of
 34 to 8.6 kOhm at tt (`bias` bench, schematic). `xmsn` keeps the DAC unit's 0.36 um, because it copies
 the tail reference's diode. At that diode's gate voltage a 2 um device carried 0.169, 0.147 and 0.196 of
 the short copy's current at tt, ss_hot and ff_cold (operating points of the two devices alone). With the filters the taps give 0.087, 0.078 and 0.078 ps of 0.843, 0.699 and
-1.068 ps (single `signoff sim` runs of the `noise` bench at each corner on this netlist, made before it
-was committed, extracted core). The largest source is now the bias block's current into the tail.
+1.068 ps (`noise` in the CI run of commit c2a7a5e, extracted core). The largest source is now the bias block's current into the tail.
