@@ -70,7 +70,6 @@ SETTLED_TAIL = 1e-6
 # band search's first window opens 9.2 us after bias on, when their deficit is below 1e-3 at every corner,
 # so the excess is fitted at small deficits; near 0 V the varactors pass their capacitance minimum and the
 # excess falls again, which the quadratic does not follow
-TAP_NETS = ("var_tap0", "var_tap1", "var_tap2", "var_tap3")
 TAP_DEFICITS = (0.1, 0.3)
 TAP_PRELOAD_TOLERANCE = 1e-3
 TAP_FRACTION_TOLERANCE = 1e-3
@@ -433,7 +432,7 @@ def tap_excess(loop, band, code, deficits=TAP_DEFICITS, vctrl=PRESET_VCTRL):
     core = core_path("oscillator_top", loop.oscillator_deck())
     if core is None:
         raise ModelError("the oscillator deck holds no core")
-    nets = [f"{core}.{net}" for net in TAP_NETS]
+    nets = [f"{core}.{net}" for net in taps.NETS]
     settled, levels = tap_run(loop, "model_taps_settled", band, code, nets, {}, vctrl)
     if min(levels.values()) <= 0:
         raise ModelError("a varactor tap does not stand above 0 V at the operating point")

@@ -199,12 +199,15 @@ def drive_control():
     return "\n".join(lines)
 
 
+def top_code_cell(supplies):
+    """One pump at the top code, switches off, cp held at 0.6 V."""
+    return supplies + pump_cell("0", corner_value("vdd"), 0, 0, CODES[-1], 0.6) + "vcp cp0 0 0.6\n"
+
+
 def hold_drive(supplies):
     """Source and sink currents of the idle hold stage forced either side of cp at the top code, at each
     one-sided level, and the run's CPU seconds."""
-    vdd = corner_value("vdd")
-    circuit = supplies + pump_cell("0", vdd, 0, 0, CODES[-1], 0.6) + "vcp cp0 0 0.6\nvhold xpump0.idle 0 0.6\n"
-    drive = simulate("pump_drive", circuit, drive_control())
+    drive = simulate("pump_drive", top_code_cell(supplies) + "vhold xpump0.idle 0 0.6\n", drive_control())
     source = [drive[f"hold_source_v{index}"] for index in range(len(ONE_SIDED_LEVELS))]
     sink = [-drive[f"hold_sink_v{index}"] for index in range(len(ONE_SIDED_LEVELS))]
     return source, sink, drive.cpu_s
@@ -213,19 +216,10 @@ def hold_drive(supplies):
 def top_code_current(supplies):
     """Mean of the up and down currents at the top code with cp at 0.6 V, and the run's CPU seconds."""
     vdd = corner_value("vdd")
-    circuit = supplies + pump_cell("0", vdd, 0, 0, CODES[-1], 0.6) + "vcp cp0 0 0.6\n"
     control = [SHUNT]
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
-        control += [
-            f"alter vup0 dc={logic(up, vdd)}",
-            f"alter vupb0 dc={logic(not up, vdd)}",
-            f"alter vdn0 dc={logic(dn, vdd)}",
-            f"alter vdnb0 dc={logic(not dn, vdd)}",
-            "op",
-            "let point = i(vcp)",
-            f"echo top_{name} = $&point",
-        ]
-    run = simulate("pump_top_code", circuit, "\n".join(control))
+        control += steering(up, dn, vdd) + ["op", "let point = i(vcp)", f"echo top_{name} = $&point"]
+    run = simulate("pump_top_code", top_code_cell(supplies), "\n".join(control))
     return (run["top_up"] - run["top_dn"]) / 2, run.cpu_s
 
 
@@ -349,6 +343,16 @@ def filter_r1(netlist):
     return f"xr1copy r1_top 0 0 {line.group(1).strip()}\nvr1 r1_top 0 1\n"
 
 
+def steering(up, dn, vdd):
+    """Alter lines that set the first pump's up and down switches."""
+    return [
+        f"alter vup0 dc={logic(up, vdd)}",
+        f"alter vupb0 dc={logic(not up, vdd)}",
+        f"alter vdn0 dc={logic(dn, vdd)}",
+        f"alter vdnb0 dc={logic(not dn, vdd)}",
+    ]
+
+
 def static_control(vdd):
     lines = [SHUNT]
     for code in CODES:
@@ -357,11 +361,7 @@ def static_control(vdd):
         for name, up, dn in (("up", 1, 0), ("dn", 0, 1), ("off", 0, 0)):
             if name == "off" and code != NOMINAL_CODE:
                 continue
-            lines += [
-                f"alter vup0 dc={logic(up, vdd)}",
-                f"alter vupb0 dc={logic(not up, vdd)}",
-                f"alter vdn0 dc={logic(dn, vdd)}",
-                f"alter vdnb0 dc={logic(not dn, vdd)}",
+            lines += steering(up, dn, vdd) + [
                 f"dc vcp {LEVELS[0]} {LEVELS[-1] + 1e-3} 0.1",
                 "let pumped = i(vcp)",
                 "let drawn = -i(vdd)",

@@ -7,6 +7,7 @@ from measure import MeasureError, check_waveform
 from spice import corner_value, write_vectors
 
 TAPS = 4
+NETS = tuple(f"var_tap{k}" for k in range(TAPS))
 
 # the band search opens its first count window about 9.2 us after the bias comes on (64 and 512 control
 # cycles of 16 ns); the taps must be within 1 mV of their settled level by then
@@ -95,7 +96,7 @@ def settling(core="xcore"):
     from core import netlist
 
     circuit = netlist(corner_value("vcc"), corner_value("vdd"), bias_rise=BIAS_RISE)
-    vectors = [f"v({core}.var_tap{k})" for k in range(TAPS)]
+    vectors = [f"v({core}.{net})" for net in NETS]
     control = [f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}", write_vectors("taps_settling.txt", vectors)]
     result = core_op.simulate("taps_settling", circuit, "\n".join(control))
     waves = result.waves("taps_settling.txt")
