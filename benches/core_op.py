@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import resource
 from dataclasses import dataclass
 
 from spice import SimulationError, nodeset
@@ -97,12 +96,10 @@ def first_run(attempt, tries):
     lost = 0.0
     errors = []
     for index, start in enumerate(tries):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             return attempt(start), index, lost
         except SimulationError as error:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            lost += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+            lost += error.cpu_s
             errors.append(f"{start.describe()}: {error}")
             if DECK_ERROR.search(str(error)):
                 break

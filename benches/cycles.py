@@ -43,8 +43,7 @@ def pump_currents(loop, vctrl):
     ])
     circuit = loop.circuit(top="pump_top", definitions=[deck], release=None, initial={})
     result = core_op.simulate("pump_static", circuit, control, analysis="op")
-    loop.fallbacks += result.fallbacks
-    loop.spent("pump", result.cpu_s)
+    loop.spent("pump", result.cpu_s, result.fallbacks)
     currents = result["icp_up"], result["icp_dn"]
     if min(currents) <= 0:
         raise measure.MeasureError(f"pump currents {currents[0]:.3e} and {currents[1]:.3e} A do not pump")

@@ -1,4 +1,5 @@
-from dataclasses import dataclass, field
+import threading
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -561,6 +562,31 @@ def core_path(top, definitions):
     return None
 
 
+# runs side by side
+
+def side_by_side(*calls):
+    """Each callable in a thread of its own at once, for runs that wait on their own ngspice: their results in
+    call order once every one has ended. Where any raised, the first error in call order is raised."""
+    results = [None] * len(calls)
+    errors = [None] * len(calls)
+
+    def run(index):
+        try:
+            results[index] = calls[index]()
+        except BaseException as error:
+            errors[index] = error
+
+    threads = [threading.Thread(target=run, args=(index,)) for index in range(len(calls))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for error in errors:
+        if error is not None:
+            raise error
+    return results
+
+
 # the bench around pll_top
 
 @dataclass
@@ -584,6 +610,8 @@ class Loop:
     network_rest: dict = None
     swing_runs: dict = field(default_factory=dict)
     static_runs: tuple = None
+    # the counters and points of runs that go side by side (side_by_side) are changed under it
+    guard: object = field(default_factory=threading.Lock, init=False, repr=False, compare=False)
 
     def settings(self, band=None, code=None):
         band = self.band if band is None else band
@@ -650,10 +678,30 @@ class Loop:
             lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
         return "\n".join(lines)
 
-    def spent(self, kind, cpu_s):
-        self.cpu_s += cpu_s
-        self.cpu_by_kind[kind] = self.cpu_by_kind.get(kind, 0.0) + cpu_s
-        self.runs += 1
+    def spent(self, kind, cpu_s, fallbacks=0):
+        with self.guard:
+            self.cpu_s += cpu_s
+            self.cpu_by_kind[kind] = self.cpu_by_kind.get(kind, 0.0) + cpu_s
+            self.runs += 1
+            self.fallbacks += fallbacks
+
+    def side(self):
+        """A copy at the same codes and starting values for runs beside this loop's own, with counters of its
+        own and a copy of the points; join adds them back."""
+        return replace(self, definitions=list(self.definitions), includes=list(self.includes),
+                       initial=dict(self.initial), cpu_s=0.0, cpu_by_kind={}, runs=0, fallbacks=0,
+                       points=dict(self.points), handover=dict(self.handover), swing_runs=dict(self.swing_runs))
+
+    def join(self, other):
+        """The CPU seconds, runs, fallbacks and points of a side copy, added to this loop's."""
+        with self.guard:
+            self.cpu_s += other.cpu_s
+            for kind, cpu_s in other.cpu_by_kind.items():
+                self.cpu_by_kind[kind] = self.cpu_by_kind.get(kind, 0.0) + cpu_s
+            self.runs += other.runs
+            self.fallbacks += other.fallbacks
+            for key, point in other.points.items():
+                self.points.setdefault(key, point)
 
     def transient(self, name, stop, vectors, step=STEP, kind="loop", **kwargs):
         control = "\n".join([
@@ -662,8 +710,7 @@ class Loop:
             write_vectors(f"{name}.dat", vectors),
         ])
         result = core_op.simulate(name, self.circuit(**kwargs), control)
-        self.fallbacks += result.fallbacks
-        self.spent(kind, result.cpu_s)
+        self.spent(kind, result.cpu_s, result.fallbacks)
         return result.waves(f"{name}.dat")
 
     def oscillator_frequency(self, waves, start, stop):
@@ -740,7 +787,26 @@ class Loop:
         self.points[key] = (frequency, peak, margin)
         return self.points[key]
 
+    def prefetch(self, keys, rest=False):
+        """Oscillator runs at each (band, code, vctrl) of keys that points lacks, two at a time side by side,
+        and with rest the detector's rest run beside the first pair. Only runs that the next steps ask for
+        whatever the earlier ones give are fetched, so the points and their order of use are the same as one
+        at a time."""
+        missing = [key for key in dict.fromkeys(keys) if (key[0], key[1], round(key[2], 6)) not in self.points]
+        groups = [[lambda key=key: self.oscillator(*key) for key in missing[first:first + 2]]
+                  for first in range(0, len(missing), 2)]
+        if rest and self.rest is None:
+            def detector():
+                self.rest = self.detector_rest()
+            groups = [groups[0] + [detector]] + groups[1:] if groups else [[detector]]
+        for group in groups:
+            side_by_side(*group)
+
     def calibrate(self):
+        # the band search always starts from FIRST_BANDS at FIRST_CODE, and the code search's first swing
+        # run needs the detector's rest, so those three go side by side
+        self.prefetch([(band, FIRST_CODE, PRESET_VCTRL) for band in FIRST_BANDS], rest=True)
+
         # pk follows one side's peak, half the differential swing, which grows about in proportion
         # to the tail code
         def slope(band, code):
@@ -758,6 +824,7 @@ class Loop:
 
     def oscillator_fit(self, points=GAIN_POINTS):
         """Parabola through oscillator runs at the calibrated codes and the given vctrl points."""
+        self.prefetch([(self.band, self.code, vctrl) for vctrl in points])
         hertz = [self.oscillator(self.band, self.code, vctrl)[0] for vctrl in points]
         return OscillatorFit(self.band, self.code, tuple(points), tuple(hertz))
 
@@ -844,14 +911,17 @@ class Loop:
             raise SimulationError(f"{name}: no feedback edge within {FIRST_EDGE_WAIT * 1e9:.1f} ns of the release")
         return frequency, float(fb_edges[0])
 
-    def start_in_lock(self):
+    def start_in_lock(self, beside=None):
         """Band, code and icp by the logic's rules, then the vctrl of the target: first from the oscillator
         runs of the gain step, then from settled runs, which also set the network's preload. A short run of
         the whole loop from the same start gives the first feedback edge.
 
         The swing run at the calibrated codes stands for the first settled run: the fit through the gain
         runs, moved by what that run settled to at its vctrl, gives the first guess, and its network end
-        the first preload."""
+        the first preload.
+
+        beside(vctrl), where given, runs side by side with the short run of the whole loop, and its result or
+        error is returned as a fifth item (value, error)."""
         self.calibrate()
         fit, counts = self.gain_step()
         bias = 0.0
@@ -861,7 +931,15 @@ class Loop:
             self.handover = levels
         guess = fit.vctrl_of(TARGET - bias)
         vctrl, frequency, vctrl_end, distance, tries = self.settled_vctrl(guess, float(fit.kvco(guess)))
-        early, first_fb = self.open_loop("open", vctrl)
+        if beside is None:
+            early, first_fb = self.open_loop("open", vctrl)
+        else:
+            def aside():
+                try:
+                    return beside(vctrl), None
+                except Exception as error:
+                    return None, error
+            (early, first_fb), outcome = side_by_side(lambda: self.open_loop("open", vctrl), aside)
         report = {
             "band": self.band,
             "code": self.code,
@@ -880,18 +958,22 @@ class Loop:
             "oscillator_runs": len(self.points),
             "search_runs": tries,
         }
-        return report, vctrl, frequency, first_fb
+        if beside is None:
+            return report, vctrl, frequency, first_fb
+        return report, vctrl, frequency, first_fb, outcome
 
     def start_settled(self):
-        """start_in_lock within LOCKED_START_LIMIT, then the settled phase that the pfd and pump runs predict:
-        the report with both, vctrl, the first feedback edge and the lead at which the loop settles."""
-        report, vctrl, frequency, first_fb = self.start_in_lock()
+        """start_in_lock within LOCKED_START_LIMIT, and beside its open run the settled phase that the pfd and
+        pump runs predict: the report with both, vctrl, the first feedback edge and the lead at which the loop settles."""
+        report, vctrl, frequency, first_fb, (static, error) = self.start_in_lock(beside=self.static_phase)
         try:
             check_start(frequency, limit=LOCKED_START_LIMIT)
         except LoopError:
             print_figures(report)
             raise
-        predicted, lead, runs = self.static_phase(vctrl)
+        if error is not None:
+            raise error
+        predicted, lead, runs = static
         report.update({"predicted_phase_ps": predicted * 1e12, "settled_lead_ps": lead * 1e12, "static_runs": runs})
         return report, vctrl, first_fb, lead
 
@@ -912,8 +994,7 @@ class Loop:
         # the pump deck's operating point failed at ss_hot at icp 8 on the default solver without the shunt,
         # so it takes the tries of the decks with the core
         result = core_op.simulate(name, circuit, control)
-        self.fallbacks += result.fallbacks
-        self.spent("static", result.cpu_s)
+        self.spent("static", result.cpu_s, result.fallbacks)
         return result.waves(f"{name}.txt")
 
     def static_charge(self, name, vctrl, fb_edge, lead, settle=STATIC_SETTLE_CYCLES):

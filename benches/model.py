@@ -14,7 +14,7 @@ import taps
 from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, FREQUENCY_STOP, FREQUENCY_WINDOW, ICP_CODES,
                   OSCILLATOR_DROPS, PERIOD, PRESET_VCTRL, STEP as TIME_STEP, TANK, TARGET, TOP_FILE, WINDOW_CYCLES,
                   Loop, LoopError, check_settled, comparator_states, core_path, cpu_figures, derived_subckt,
-                  flat_elements, gain_code, print_figures, read_subckt, subckt_table)
+                  flat_elements, gain_code, print_figures, read_subckt, side_by_side, subckt_table)
 from settle import Session, phase_errors_so_far, run_until_still
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 from startup import SAFE_CODE
@@ -549,8 +549,7 @@ def core_transimpedance(loop, vctrl):
     columns = [f"re{index}" for index in range(len(nets))] + [f"im{index}" for index in range(len(nets))]
     control = "\n".join(["op", f"ac {CORE_AC}", *lets, write_vectors("model_core_ac.txt", columns)])
     result = core_op.simulate("model_core_ac", circuit, control, analysis="ac")
-    loop.fallbacks += result.fallbacks
-    loop.spent("core_ac", result.cpu_s)
+    loop.spent("core_ac", result.cpu_s, result.fallbacks)
     waves = result.waves("model_core_ac.txt")
     voltage = {net: waves[f"re{index}"] + 1j * waves[f"im{index}"] for index, net in enumerate(nets)}
     total = sum(weights.values())
@@ -829,29 +828,61 @@ def compare_bench():
     lock_v = float(oscillator.vctrl_of(TARGET))
 
     # the transistor loop starts within LOCKED_START_LIMIT and at the settled phase that the pfd and
-    # pump runs predict, so that its run before the step is about as short as the drift check allows
-    report, vctrl, first_fb, lead = loop.start_settled()
+    # pump runs predict, so that its run before the step is about as short as the drift check allows.
+    # Beside its start, a copy of the loop at the same codes fits the model's pfd, pump and core at the
+    # lock point; their runs are the same one at a time or side by side
+    fitting = loop.side()
 
-    # the model, its pump and core fitted at the lock point
-    pulse = fit.pfd_fit(loop)
-    currents = fit.pump_fit(loop, lock_v, sorted({loop.icp, 0, ICP_CODES - 1}))
-    gain = pump_gain(loop, vctrl, currents)
-    frequency, effective, _ = core_transimpedance(loop, lock_v)
-    filter_frequency, impedance, cpu_s = filter_transimpedance()
-    loop.spent("filter", cpu_s)
-    distance, core = core_elements(frequency, effective, filter_frequency, impedance)
-    report["pump_gain"] = gain
-    report.update(core_figures(core, distance))
-    model, _, _ = fitted_model(loop, oscillator, currents, pulse, core, gain)
-    model_before, model_errors = model_step(model, lock_v, loop.icp, loop, workdir)
-    model_settled, model_drift = settled_value(model_before)
+    def fits():
+        pulse = fit.pfd_fit(fitting)
+        currents = fit.pump_fit(fitting, lock_v, sorted({fitting.icp, 0, ICP_CODES - 1}))
+        frequency, effective, _ = core_transimpedance(fitting, lock_v)
+        filter_frequency, impedance, cpu_s = filter_transimpedance()
+        fitting.spent("filter", cpu_s)
+        return pulse, currents, core_elements(frequency, effective, filter_frequency, impedance)
 
     try:
-        before, edges, errors = transistor_step(loop, vctrl, first_fb, lead)
-    except LoopError:
+        (report, vctrl, first_fb, lead), (pulse, currents, (distance, core)) = side_by_side(loop.start_settled, fits)
+    finally:
+        loop.join(fitting)
+    report.update(core_figures(core, distance))
+
+    # beside the transistor step, a second copy, which holds the start's static runs, measures the pump's
+    # gain and runs the model's step, on the fitted core and filter and on the bare filter with the
+    # static pump current
+    modelling = loop.side()
+
+    def models():
+        gain = pump_gain(modelling, vctrl, currents)
+        model, _, _ = fitted_model(modelling, oscillator, currents, pulse, core, gain)
+        fitted = model_step(model, lock_v, modelling.icp, modelling, workdir)
+        plain, _, _ = fitted_model(modelling, oscillator, currents, pulse)
+        bare = model_step(plain, lock_v, modelling.icp, modelling, workdir, "model_step_bare")
+        return gain, fitted, bare
+
+    def outcome(call):
+        try:
+            return call(), None
+        except Exception as error:
+            return None, error
+
+    try:
+        (result, failure), (modelled, model_failure) = side_by_side(
+            lambda: outcome(lambda: transistor_step(loop, vctrl, first_fb, lead)), lambda: outcome(models))
+    finally:
+        loop.join(modelling)
+    if isinstance(failure, LoopError):
+        if model_failure is None:
+            report["pump_gain"] = modelled[0]
         report.update(cpu_figures(loop))
         print_figures(report)
-        raise
+    for error in (failure, model_failure):
+        if error is not None:
+            raise error
+    gain, (model_before, model_errors), (plain_before, plain_errors) = modelled
+    report["pump_gain"] = gain
+    before, edges, errors = result
+    model_settled, model_drift = settled_value(model_before)
     settled, moving = settled_value(before)
     share = step_error(errors, settled, model_errors, model_settled, STEP)
     compared = min(len(errors), len(model_errors))
@@ -859,8 +890,6 @@ def compare_bench():
     model_crossing = first_crossing(edges[0] + PERIOD * np.arange(compared), model_errors[:compared], model_settled)
 
     # the same trajectories against the model on the bare filter with the static pump current
-    plain, _, _ = fitted_model(loop, oscillator, currents, pulse)
-    plain_before, plain_errors = model_step(plain, lock_v, loop.icp, loop, workdir, "model_step_bare")
     plain_share = step_error(errors, settled, plain_errors, settled_value(plain_before)[0], STEP)
     report.update({
         "step_ps": STEP * 1e12,

@@ -10,7 +10,7 @@ import loopgain
 import measure
 from loop import (DIVISION, FREF, FREQUENCY_STOP, FREQUENCY_WINDOW, OSCILLATOR_DROPS, PRESET_VCTRL, TARGET,
                   TOP_FILE, Loop, LoopError, comparator_states, cpu_figures, derived_subckt, flat_elements,
-                  print_figures, read_subckt, subckt_table)
+                  print_figures, read_subckt, side_by_side, subckt_table)
 from model import filter_transimpedance
 from spice import SimulationError, environment
 
@@ -439,8 +439,7 @@ def core_noise(loop, vctrl, frequency, gates):
     for index, (name, output, source, sweep) in enumerate(runs):
         control += [f"noise {output} {source} {sweep} 1", f"setplot noise{2 * index + 1}", f"write {name}.raw all"]
     result = core_op.simulate("core_noise", circuit, "\n".join(control), analysis="ac")
-    loop.fallbacks += result.fallbacks
-    loop.spent("noise", result.cpu_s)
+    loop.spent("noise", result.cpu_s, result.fallbacks)
     return {name: read_raw(result.workdir / f"{name}.raw") for name, *_ in runs}
 
 
@@ -456,8 +455,7 @@ def pump_noise(loop, vctrl):
     control = ["set filetype=ascii", f"noise v(vctrl) i.xtop.i_test {NOISE_SWEEP} 1", "setplot noise1",
                "write pump_noise.raw all"]
     result = core_op.simulate("pump_noise", circuit, "\n".join(control), analysis="ac")
-    loop.fallbacks += result.fallbacks
-    loop.spent("noise", result.cpu_s)
+    loop.spent("noise", result.cpu_s, result.fallbacks)
     return read_raw(result.workdir / "pump_noise.raw")
 
 
@@ -493,9 +491,29 @@ def main():
     kvco = float(oscillator.kvco(vctrl))
     carrier = TARGET
 
-    # impulse sensitivity
+    # impulse sensitivity, and beside its transient the noise runs and fits on a copy of the loop at the
+    # same codes; their runs are the same one at a time or side by side
     instances = top_elements()
-    waves, kicks, stop, pair = isf_run(loop, vctrl, carrier, instances)
+    gates = varactor_taps(instances)
+    side = loop.side()
+
+    def sources():
+        # device noise is taken at the core's dc operating point; only the pair's is weighted along the
+        # cycle (by its collector currents), the other devices' is taken as stationary
+        runs = core_noise(side, vctrl, carrier, gates)
+        gain = tap_gain(side, vctrl)
+        pump = pump_noise(side, vctrl)
+        pulse = fit.pfd_fit(side)
+        currents_fit = fit.pump_fit(side, vctrl, [side.icp])
+        offset, impedance, cpu_s = filter_transimpedance()
+        side.spent("filter", cpu_s)
+        return runs, gain, pump, pulse, currents_fit, offset, impedance
+
+    try:
+        (waves, kicks, stop, pair), (runs, gain, pump, pulse, currents_fit, offset, impedance) = side_by_side(
+            lambda: isf_run(loop, vctrl, carrier, instances), sources)
+    finally:
+        loop.join(side)
     phases, gamma, q_max, swing, x, currents = isf_figures(waves, kicks, stop, pair, carrier)
     _, gamma_grid = on_grid(phases, gamma)
     _, pair_grid = on_grid(x, pair_weight(*currents, rest=np.mean(currents[0] + currents[1]) / 2))
@@ -503,20 +521,9 @@ def main():
     gamma_rms, gamma_dc = rms_and_dc(gamma_grid)
     pair_rms, pair_dc = rms_and_dc(gamma_grid * np.sqrt(pair_grid))
     tail_rms, tail_dc = rms_and_dc(gamma_grid * tail_grid)
-
-    # device noise is taken at the core's dc operating point; only the pair's is weighted along the cycle
-    # (by its collector currents), the other devices' is taken as stationary
-    gates = varactor_taps(instances)
-    runs = core_noise(loop, vctrl, carrier, gates)
-    gain = tap_gain(loop, vctrl)
-    pump = pump_noise(loop, vctrl)
-    pulse = fit.pfd_fit(loop)
-    currents_fit = fit.pump_fit(loop, vctrl, [loop.icp])
     icp = currents_fit.current(loop.icp)
 
     # loop transfer from the model's equations
-    offset, impedance, cpu_s = filter_transimpedance()
-    loop.spent("filter", cpu_s)
     inside = (offset >= BAND[0] * 0.9999) & (offset <= BAND[1] * 1.0001)
     offset, impedance = offset[inside], impedance[inside]
     open_gain = loopgain.open_loop(offset, impedance, icp, kvco, DIVISION, 0.5 / FREF + pulse.reset)

@@ -1,6 +1,6 @@
-import resource
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -11,7 +11,7 @@ from loop import (DRIFT_LIMIT, FIRST_EDGE_WAIT, NOMINAL_ICP, OP_RETRY, PERIOD, P
                   TOP_FILE, WINDOW_CYCLES, Loop, LoopError, cpu_figures, derived_subckt, drift, gain_code,
                   print_figures)
 from pump import CLOCK_SOURCE_OHM
-from spice import SimulationError, check_log, corner_value, environment, read_waves, write_vectors
+from spice import SimulationError, check_log, corner_value, environment, read_waves, wait_alone, write_vectors
 
 PHASE_STEP = 100e-12
 SEGMENT_CYCLES = 25
@@ -21,6 +21,8 @@ MAX_CYCLES = 300
 STEP = 10e-12
 SETTLED_BAND = 10e-12
 DIVIDE_TO_CLOCK = 8
+# seconds that a session's ngspice has to quit before it is killed
+QUIT_WAIT = 60
 
 # pll_top keeps its bias, pump, pfd, filter and tspc dividers; the tank, the cml chain and the
 # comparators give way to the fitted oscillator and clock
@@ -129,7 +131,7 @@ class Session:
         )
         self.log = []
         self.marks = 0
-        self.started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s = None
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.workdir, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.command("set num_threads=1", "set noaskquit", f"source {deck.name}")
@@ -166,14 +168,23 @@ class Session:
         return read_waves(self.workdir / f"{self.name}.dat")
 
     def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.communicate("quit\n", timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        end = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return end.ru_utime - self.started.ru_utime + end.ru_stime - self.started.ru_stime
+        """Ends ngspice, killed where it has not quit a minute after being told to: the CPU seconds that
+        this session's ngspice spent, its own alone, so that runs side by side count right."""
+        if self.cpu_s is not None:
+            return self.cpu_s
+        killer = threading.Timer(QUIT_WAIT, self.process.kill)
+        killer.start()
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        try:
+            self.process.stdout.read()
+        finally:
+            _, self.cpu_s = wait_alone(self.process)
+            killer.cancel()
+        return self.cpu_s
 
 
 def phase_errors_so_far(waves, start, vdd):

@@ -1,7 +1,7 @@
 import os
 import re
-import resource
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +15,11 @@ FAILURE = re.compile(
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed; cpu_s holds what its ngspice spent, where one ran."""
+
+    def __init__(self, message, cpu_s=0.0):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 # the core's own starting values, solver and shunt are in core_op.py
@@ -111,17 +115,39 @@ def simulate(name, circuit, control, may_fail=(), workdir=None):
         ".end\n"
     )
 
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
-
-    log = proc.stdout + proc.stderr
+    code, stdout, stderr, cpu_s = run_alone(["ngspice", "-b", deck.name], workdir)
+    log = stdout + stderr
     (workdir / f"{name}.log").write_text(log)
-    if proc.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {proc.returncode}, see {name}.log")
-    check_log(name, log, may_fail)
-    return Result(name, log, parse_measures(proc.stdout), cpu_s, workdir)
+    try:
+        if code != 0:
+            raise SimulationError(f"{name}: ngspice exited with {code}, see {name}.log")
+        check_log(name, log, may_fail)
+    except SimulationError as error:
+        error.cpu_s = cpu_s
+        raise
+    return Result(name, log, parse_measures(stdout), cpu_s, workdir)
+
+
+def cpu_of(usage):
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_alone(argv, workdir):
+    """argv run to its end in workdir: its exit code, its two streams and the CPU seconds of that process
+    alone, which stay right when a bench runs several at once."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(argv, cwd=workdir, stdin=subprocess.DEVNULL, stdout=out, stderr=err, text=True)
+        code, cpu_s = wait_alone(process)
+        out.seek(0)
+        err.seek(0)
+        return code, out.read(), err.read(), cpu_s
+
+
+def wait_alone(process):
+    """Waits for a Popen process to end: its exit code and the CPU seconds of that process alone."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, cpu_of(usage)
 
 
 def read_waves(path):

@@ -647,3 +647,116 @@ def test_static_phase_fails_when_the_charge_does_not_rise(monkeypatch):
     fake_static(bench, slope=-0.26e-3)
     with pytest.raises(MeasureError):
         bench.static_phase(0.6)
+
+
+# runs side by side
+
+import threading  # noqa: E402
+import time  # noqa: E402
+
+
+def test_side_by_side_runs_at_once_and_keeps_the_call_order():
+    both = threading.Barrier(2, timeout=5)
+
+    def slow():
+        both.wait()
+        time.sleep(0.05)
+        return "slow"
+
+    def fast():
+        both.wait()
+        return "fast"
+
+    # each waits for the other at the barrier, so one at a time would time out
+    assert loop.side_by_side(slow, fast) == ["slow", "fast"]
+    assert loop.side_by_side(fast, slow) == ["fast", "slow"]
+
+
+def test_side_by_side_raises_the_first_error_in_call_order_after_all_end():
+    ended = []
+
+    def first():
+        time.sleep(0.05)
+        raise ValueError("first")
+
+    def second():
+        raise KeyError("second")
+
+    def quiet():
+        time.sleep(0.1)
+        ended.append(True)
+
+    with pytest.raises(ValueError, match="first"):
+        loop.side_by_side(first, second, quiet)
+    assert ended == [True]
+    with pytest.raises(KeyError):
+        loop.side_by_side(second, first)
+
+
+def test_side_copy_counts_apart_and_joins_back():
+    main = loop.Loop(band=7, code=12, icp=9, points={(7, 12, 0.6): (8e9, 0.5, None)})
+    main.spent("oscillator", 10.0)
+    side = main.side()
+    assert (side.band, side.code, side.icp) == (7, 12, 9)
+    assert (side.cpu_s, side.runs, side.fallbacks, side.cpu_by_kind) == (0.0, 0, 0, {})
+
+    # a fit that moves the side's icp and adds points leaves the loop's own alone until the join
+    side.icp = 15
+    side.points[(7, 13, 0.6)] = (8.1e9, 0.6, None)
+    side.spent("oscillator", 3.0, fallbacks=1)
+    side.spent("pump", 5.0)
+    assert main.icp == 9 and (7, 13, 0.6) not in main.points and main.cpu_s == 10.0
+    main.join(side)
+    assert main.cpu_s == 18.0 and main.runs == 3 and main.fallbacks == 1
+    assert main.cpu_by_kind == {"oscillator": 13.0, "pump": 5.0}
+    assert main.points[(7, 13, 0.6)] == (8.1e9, 0.6, None) and main.icp == 9
+
+
+def test_counters_hold_every_run_of_many_threads():
+    main = loop.Loop()
+    loop.side_by_side(*[lambda: [main.spent("loop", 0.5) for _ in range(2000)] for _ in range(4)])
+    assert main.runs == 8000 and main.cpu_s == 4000.0
+
+
+class _Fetching(loop.Loop):
+    """A loop whose oscillator runs only note what was asked, at once or not."""
+
+    def oscillator(self, band, code, vctrl=loop.PRESET_VCTRL, swing=False):
+        with self.guard:
+            self.asked.append((band, code, vctrl))
+            self.running += 1
+            self.most = max(self.most, self.running)
+        time.sleep(0.05)
+        with self.guard:
+            self.running -= 1
+        self.points[(band, code, round(vctrl, 6))] = (8e9 + band * 1e7, 0.5, None)
+        return self.points[(band, code, round(vctrl, 6))]
+
+    def detector_rest(self):
+        with self.guard:
+            self.asked.append("rest")
+        return {"pk": 0.1, "th_lo": 0.2, "hold": 0.3}
+
+
+def fetching():
+    probe = _Fetching(points={(4, 16, 0.6): (8e9, 0.5, None)})
+    probe.asked, probe.running, probe.most = [], 0, 0
+    return probe
+
+
+def test_prefetch_runs_the_missing_points_two_at_a_time():
+    probe = fetching()
+    probe.prefetch([(4, 16, 0.6), (5, 16, 0.6), (6, 16, 0.6), (5, 16, 0.6), (7, 16, 0.6)])
+    assert sorted(probe.asked) == [(5, 16, 0.6), (6, 16, 0.6), (7, 16, 0.6)]
+    assert probe.most == 2
+    assert probe.rest is None
+
+
+def test_prefetch_with_the_rest_runs_it_beside_the_first_pair_once():
+    probe = fetching()
+    probe.prefetch([(11, 16, 0.6), (12, 16, 0.6)], rest=True)
+    assert probe.most == 2 and "rest" in probe.asked and len(probe.asked) == 3
+    assert probe.rest == {"pk": 0.1, "th_lo": 0.2, "hold": 0.3}
+    probe.asked = []
+    probe.prefetch([(11, 16, 0.6)], rest=True)
+    assert probe.asked == []

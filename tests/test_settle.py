@@ -146,3 +146,24 @@ def test_run_until_still_gives_no_drift_before_two_windows():
     session = SteppedSession(2e-9, falling_error)
     _, cycles, _, _, moving = run_until_still(session, 2e-9, 1.2, range(5, 16, 5), 0.5e-12)
     assert cycles == 15 and moving is None
+
+
+def test_a_session_counts_its_own_cpu_once(tmp_path, monkeypatch):
+    """A session of an RC ladder: close gives the CPU of its ngspice, the same on a second call, and the
+    ngspice has ended."""
+    from settle import Session
+
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    lines = ["v1 n0 0 sin(0 1 1g)"]
+    for k in range(20):
+        lines += [f"r{k} n{k} n{k + 1} 1k", f"c{k} n{k + 1} 0 1f"]
+    session = Session("ladder", "\n".join(lines), ["v(n5)"], 1e-12, 20e-9)
+    waves = session.run_to(10e-9)
+    assert waves["time"][-1] >= 10e-9
+    spent = session.close()
+    assert 0 < spent < 30
+    assert session.close() == spent
+    assert session.process.returncode is not None

@@ -56,3 +56,29 @@ def test_detector_guesses_sit_below_vcc_by_the_rest_levels():
 
 def test_nodeset_joins_guesses_on_one_line():
     assert nodeset("v(a)=1", "v(b)=0.5") == ".nodeset v(a)=1 v(b)=0.5"
+
+
+BURN = "import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end:\n    pass\n"
+
+
+def test_run_alone_counts_its_own_process_while_another_runs(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from spice import run_alone
+
+    # 0.6 s and 0.2 s of CPU side by side: each run counts its own, not the other's
+    with ThreadPoolExecutor(2) as pool:
+        long = pool.submit(run_alone, ["python3", "-c", BURN.format(seconds=0.6)], tmp_path)
+        short = pool.submit(run_alone, ["python3", "-c", BURN.format(seconds=0.2)], tmp_path)
+        (code_long, _, _, cpu_long), (code_short, _, _, cpu_short) = long.result(), short.result()
+    assert code_long == code_short == 0
+    assert 0.55 < cpu_long < 0.9
+    assert 0.15 < cpu_short < 0.45
+
+
+def test_run_alone_keeps_both_streams_and_the_exit_code(tmp_path):
+    from spice import run_alone
+
+    code, out, err, _ = run_alone(["python3", "-c", "import sys; print('out'); print('err', file=sys.stderr); sys.exit(3)"],
+                                  tmp_path)
+    assert (code, out, err) == (3, "out\n", "err\n")
