@@ -372,7 +372,8 @@ followed it. Each finding below names its fix and the test or run that covers it
        inside 75 minutes after three recorded attempts (``signoff/attempts/review-DR-31.md``): the best
        landing CI took 86.2 minutes (commit 23fb180) and the landing CI of commit db7418e 109 minutes, with
        40052 CPU s that need 83 minutes on eight perfectly packed cores. The CI run of commit c2a7a5e took
-       44540 CPU s (``review-DR-31`` in ``signoff/pending``).
+       44540 CPU s, and the CI run of commit 7e78f65, which runs each loop bench's independent runs side
+       by side, 109.5 minutes and 41786 CPU s (``review-DR-31`` in ``signoff/pending``).
      - The CI log ends with its wall time, the CPU of every bench run and the five longest
        (``tools/run_times.py``, ``tests/test_run_times.py``); ``tests/test_settle.py`` runs a two-segment
        session on an RC ladder and finds only the saved vector.

@@ -10,6 +10,7 @@ The design review's DR-31 asks for CI inside 75 minutes on 8 cores. The row stay
 | `lock` run in five-cycle segments until its drift is within half its limit | 39c1862 | CI run of b028e7c | `lock` 3217 to 2228 CPU s at tt |
 | Dividers of `compare` released at 20 ns | 8e4cf3d, 879962b | CI run of b028e7c | drift check from 40 to 25 cycles at tt, but `compare` at ff_cold took 29.5 minutes to its start and passed its time-out; undone in eb9438d |
 | `vco` one ngspice at a time | 3364aed | CI run of b028e7c | its runs held three cores until 30 to 34 minutes in, later than with two runs at a time; undone in eb9438d |
+| Independent ngspice runs of each loop bench side by side (calibration's first band runs and detector rest, gain-step oscillator runs in pairs, static phase beside the open run, compare's fits and model steps, noise sources beside the impulse-sensitivity run) | 7e78f65 | CI run of 7e78f65 | 109.5 minutes (6569 s), 41786 CPU s against 119.6 minutes and 44540 CPU s for c2a7a5e; `compare` 2852 to 3486 CPU s against 3366 to 4227 s, but it still starts 49 to 50 minutes in and its transistor step runs alone, so CI stays over 75 minutes |
 
 The landing CI of commit db7418e took 109 minutes (6557 s) and 40052 CPU s over 74 bench runs. At that
 CPU time eight perfectly packed cores need 83 minutes, above the 75 that DR-31 sets. signoff starts the
