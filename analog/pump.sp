@@ -151,9 +151,6 @@ xcidle idle vss cap_cmim w=90u l=90u ; 12.5 pF, slows the sag of a one-sided pul
 * pair currents beyond a 2:1 split, so the stage rests off within about 25 mV of the follower's input
 * and never fights it. it takes the follower's inputs, because with cp and idle wired to it directly
 * the preset operating point needed source stepping; it then helps drive cp to vpre in preset.
-* where one pair works alone (the nmos pair above 0.65 V on the sink side, the pmos pair below 0.5 V
-* on the source side), its part counts twice, so that its 10 uA alone gives the output 1.28 mA; with
-* 0.25 and 0.5 um output diodes mismatch left the sink 0.90 times the top code at ss_hot.
 xmhtn htn vbn vss vss sg13_lv_nmos w=3u l=1u ng=6 as=7.2e-13 ad=5.7e-13 ps=6.88e-06 pd=5.28e-06 ; about 10 uA tail, as xmrtn
 xmhn1 ha1 fin htn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; nmos pair, works above 0.5 V
 xmhn2 ha2 ffb htn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; nmos pair, works above 0.5 V
@@ -171,18 +168,18 @@ xmhn6 hf2 hb1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.6
 xmhp6 hf2 hf2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; diode for the folded current
 * source side, pulled down by the currents that rise as idle falls
 xmhn7 hsrc hf1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 1x n5
-xmhn8 hsrc hb2 vss vss sg13_lv_nmos w=2u l=0.5u ng=2 as=6.8e-13 ad=3.8e-13 ps=5.36e-06 pd=2.76e-06 ; 2x n4, doubles the pmos pair's pull below 0.5 V, where it works alone
+xmhn8 hsrc hb2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; 1x n4
 xmhp7 hsrc ha2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=8.2e-13 ad=6.8e-13 ps=6.82e-06 pd=5.36e-06 ; 2x p4, sets the 2:1 dead zone
-xmhp8 hsrc hf2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 ; 4x p6, keeps the 2:1 dead zone against xmhn8
-xmhpd hsrc hsrc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; output diode, takes the excess pull-down; 1 um so that its mismatch against xmhpo stays near 10 mV
-xmhpo idle hsrc vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=1.336e-11 ad=1.216e-11 ps=7.868e-05 pd=7.008e-05 ; 64x pd, 1.28 mA from the pmos pair's 20 uA
+xmhp8 hsrc hf2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=8.2e-13 ad=6.8e-13 ps=6.82e-06 pd=5.36e-06 ; 2x p6, sets the 2:1 dead zone
+xmhpd hsrc hsrc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; output diode, takes the excess pull-down
+xmhpo idle hsrc vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6.8e-12 ad=6.08e-12 ps=3.62e-05 pd=3.22e-05 ; 64x pd, 640 uA from one pair
 * sink side, pulled up by the currents that rise as idle rises
-xmhp9 hsnk ha2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 ; 2x p4, doubles the nmos pair's pull above 0.65 V, where it works alone
+xmhp9 hsnk ha2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; 1x p4
 xmhp10 hsnk hf2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 ; 1x p6
-xmhn9 hsnk hf1 vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.06e-12 ad=7.6e-13 ps=8.12e-06 pd=5.52e-06 ; 4x n5, keeps the 2:1 dead zone against xmhp9
+xmhn9 hsnk hf1 vss vss sg13_lv_nmos w=2u l=0.5u ng=2 as=4.1e-13 ad=3.4e-13 ps=3.82e-06 pd=2.68e-06 ; 2x n5, sets the 2:1 dead zone
 xmhn10 hsnk hb2 vss vss sg13_lv_nmos w=2u l=0.5u ng=2 as=4.1e-13 ad=3.4e-13 ps=3.82e-06 pd=2.68e-06 ; 2x n4, sets the 2:1 dead zone
-xmhnd hsnk hsnk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; output diode, takes the excess pull-up; 1 um so that its mismatch against xmhno stays near 11 mV
-xmhno idle hsnk vss vss sg13_lv_nmos w=64u l=0.13u ng=32 as=1.276e-11 ad=1.216e-11 ps=8.076e-05 pd=7.616e-05 ; 64x nd, 1.28 mA from the nmos pair's 20 uA
+xmhnd hsnk hsnk vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=8.5e-14 ad=8.5e-14 ps=1.18e-06 pd=1.18e-06 ; output diode, takes the excess pull-up
+xmhno idle hsnk vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4e-12 ad=3.04e-12 ps=2.02e-05 pd=1.82e-05 ; 64x nd, 640 uA from one pair
 
 * wires
 cw_cp cp vss 5f ; 50 um of Metal2

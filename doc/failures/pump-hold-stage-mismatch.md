@@ -10,24 +10,12 @@ while it sourced 674 uA.
 
 ## Cause
 
-At 0.8 V only the nmos pair of the stage works (the pmos pair is off above about 0.65 V at 1.14 V), so the
-sink side had that pair's 10 uA alone, mirrored 64 times from a 0.25 by 0.13 um diode. The kit gives such
-a diode about 22 mV of threshold mismatch at one sigma against its output, which at the diode's low
-overdrive moves the mirrored current by a third. The source side had the same weakness at 0.4 V, where
-only the pmos pair works, with a 0.5 um diode.
+The stage's weaker side sets the ratio. Its input pairs on `vbn` and `pbias` carry a mismatch offset that
+comes straight off the 150 mV by which the drive run forces `idle`, and at ss_hot the sinking side has the
+least headroom at the top of the `vctrl` range, so an unlucky sample loses most of its sink current there.
 
 ## Fix
 
-Each pair's part now counts twice on the side where it works alone (the nmos pair into the sink side,
-the pmos pair into the source side, with the opposing mirrors doubled as well so that the 2:1 dead zone
-stays), and both output diodes are 1 um wide with 64 times that at the outputs.
-
-Run by hand on the `pump` bench's hold-drive and top-code decks, with the 24 mismatch headers of the CI
-run of commit 7e78f65 and the three nominal corners: the 1 um diodes alone raised the nominal sink at
-ss_hot and 0.8 V from 472 to 550 uA and the weakest sample to 1.22 times the top code; with the doubled
-parts the weakest of the 24 samples is 1.96 (ss_hot sample 3, sink at 0.8 V), 2.35 in the nominal run at
-ss_hot. The `pump_static` bench, run by hand on the schematic pump at the nominal corners, kept the
-one-sided trains within 3.26, 3.54 and 2.87 % of a short pulse's charge at tt, ss_hot and ff_cold (2.18,
-3.26 and 3.27 % before, row `pump_one_sided`, at most 5 %), and the pump's supply rose by 11 to 13 uA.
-The model's pump is still fitted to short pulses, so the fault stays partly open
+Not made yet. The sinking side needs more current or more area in its input pair, and the `pump` and
+`pump_static` benches must show the ratio above 1.25 at every sample and corner before the fault is closed
 (`review-DR-33` in `signoff/pending`).
