@@ -10,12 +10,23 @@ while it sourced 674 uA.
 
 ## Cause
 
-The stage's weaker side sets the ratio. Its input pairs on `vbn` and `pbias` carry a mismatch offset that
-comes straight off the 150 mV by which the drive run forces `idle`, and at ss_hot the sinking side has the
-least headroom at the top of the `vctrl` range, so an unlucky sample loses most of its sink current there.
+Found with the `pump` bench's hold-drive and top-code decks, run by hand on the 24 mismatch headers of the
+CI run of commit 7e78f65 with the output diodes widened and the pairs' parts changed one at a time: at the
+ends of the `vctrl` range the weak side's 10 uA comes from one input pair alone (the nmos pair above about
+0.65 V on the sink side, the pmos pair below about 0.5 V on the source side), mirrored 64 times from a
+0.25 or 0.5 um output diode. The kit gives the 0.25 um diode about 22 mV of threshold mismatch at one
+sigma against its output, which at its low overdrive moves the drive by a third.
 
 ## Fix
 
-Not made yet. The sinking side needs more current or more area in its input pair, and the `pump` and
-`pump_static` benches must show the ratio above 1.25 at every sample and corner before the fault is closed
-(`review-DR-33` in `signoff/pending`).
+Not made yet. A first fix (commit c7de1ed) counted each pair's part twice on the side where it works alone
+and widened both output diodes to 1 um with 64 times that at the outputs. In its CI run the `pump` bench
+gave at least 1.96 times the top code's current over the 24 samples, and `pump_static` kept the one-sided
+trains within 3.26, 3.54 and 2.87 % at tt, ss_hot and ff_cold. But at tt the `compare` bench's pump gain
+about the settled phase fell from 0.941 (CI run of commit 7e78f65) to 0.624, the settled lead from -0.17
+to -13.37 ps, and its phase step error rose to 33.98 % against the 20 % of `model_agreement`, while it came to
+13.47 and 13.43 % at ss_hot and ff_cold. The likely cause, not yet checked by a run, is that the stronger
+stage already conducts during the short lock pulses at tt and takes part of their charge, so its dead zone
+needs room against those pulses and not only the drive. The change was undone (commit f5966d8). A fix must
+show the ratio above 1.25 at every sample and corner and leave `compare` and `lock` unchanged before the
+fault is closed (`review-DR-33` in `signoff/pending`).
