@@ -193,4 +193,5 @@ about 3100 CPU s more than the CI run of commit 610ad9f, mostly in `compare`.
 The CI run of commit 7e78f65, which runs the independent ngspice runs of each loop bench side by side,
 passed in 109.5 minutes (6569 s) on the same machine with 41786 CPU s over 78 bench runs. Its three
 `compare` runs started 49 to 50 minutes in and took 48 to 58 minutes, with 2852 (tt), 3486 (ss_hot) and
-3455 CPU s (ff_cold), of which the transistor step alone took 1918 to 2510 s.
+3455 CPU s (ff_cold), of which the transistor step alone took 1918 to 2510 s; the next longest runs were
+`lock` at tt (2143 s) and `vco` at ff_cold (2011 s).
