@@ -17,18 +17,12 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	python3 -m pytest -q tests
 
-# lock holds typical rows and runs at tt alone
+# the settling run, then the whole transistor loop from its start in lock through the phase step
 loop: $(VENV)/ready
-	@summary=""; status=0; \
-	if [ "$(CORNER)" = tt ]; then \
-		if $(SIM) lock --corner tt; then summary="lock passed"; else summary="lock FAILED"; status=1; fi; \
-	else \
-		summary="lock not run (tt alone)"; \
-	fi; \
-	if $(SIM) settle --corner $(CORNER); then summary="$$summary, settle passed"; \
-	else summary="$$summary, settle FAILED"; status=1; fi; \
-	if $(SIM) cycles --corner $(CORNER); then summary="$$summary, cycles passed"; \
-	else summary="$$summary, cycles FAILED"; status=1; fi; \
+	@status=0; \
+	if $(SIM) settle --corner $(CORNER); then summary="settle passed"; else summary="settle FAILED"; status=1; fi; \
+	if $(SIM) loop --corner $(CORNER); then summary="$$summary, loop passed"; \
+	else summary="$$summary, loop FAILED"; status=1; fi; \
 	echo "loop $(CORNER): $$summary"; \
 	exit $$status
 
@@ -43,7 +37,7 @@ logic: $(VENV)/ready
 
 model: $(VENV)/ready
 	$(SIM) model --corner $(CORNER)
-	$(SIM) compare --corner $(CORNER)
+	$(SIM) loop --corner $(CORNER)
 
 benches: $(VENV)/ready
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner $(CORNER) || exit 1; done

@@ -9,7 +9,7 @@ from spice import corner_value
 from startup import BANDS, SAFE_CODE, admittances, resonance
 
 # the band search counts at the safe code with vctrl at the preset, and its binary search needs every band
-# above the one below it. A bank whose bit weights are wrong shows here, in one .ac run a corner.
+# above the one below it. A bank whose bit weights are wrong shows here, in two short .ac runs a corner.
 BAND_CODE = SAFE_CODE
 BAND_VCTRL = 0.6
 

@@ -81,14 +81,13 @@ cw_tank_n tank_n 0 {WIRE_F:g}
 def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     vdd = corner_value("vdd")
-    sweeps = admittances(netlist(corner_value("vcc"), vdd), vdd, name="core_gain")
-    gain, resonance, rp = band_survey(sweeps)
+    gain, f0, rp = band_survey(admittances(netlist(corner_value("vcc"), vdd), vdd, name="core_gain"))
     weakest = weakest_band(gain)
     print(f"safe_gain = {gain[weakest]:.3f}")
     print(f"safe_gain_band = {weakest}")
     print(f"safe_code = {SAFE_CODE}")
     print(f"safe_rp_ohm = {rp[weakest]:.1f}")
-    print(f"safe_f0_ghz = {resonance[weakest] / 1e9:.4f}")
+    print(f"safe_f0_ghz = {f0[weakest] / 1e9:.4f}")
 
     settling = taps.settling()
     print(f"tap_settle_mv = {settling.error_mv:.3f}")

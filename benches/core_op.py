@@ -55,15 +55,15 @@ class Start:
 ANALYSES = ("tran", "op", "ac")
 
 
-def starts(analysis="tran", shunt=False):
-    """Tries in turn for a deck whose longest analysis is `analysis`: a transient on KLU and then on the
-    default solver, an op on the default solver, each with the shunt where the deck needs it and one more
-    try with it where it does not; an .ac on the default solver with the shunt, since its gmin stepping
-    stalls rather than fails without it."""
+def starts(analysis="tran", shunt=False, klu=True):
+    """Tries in turn for a deck whose longest analysis is `analysis`: a transient on KLU, unless klu is false,
+    and then on the default solver, an op on the default solver, each with the shunt where the deck needs it
+    and one more try with it where it does not; an .ac on the default solver with the shunt, since its gmin
+    stepping stalls rather than fails without it."""
     if analysis not in ANALYSES:
         raise SimulationError(f"analysis must be one of {', '.join(ANALYSES)}, not {analysis}")
     shunt = shunt or analysis == "ac"
-    klus = (True, False) if analysis == "tran" and solver() == "klu" else (False,)
+    klus = (True, False) if analysis == "tran" and klu and solver() == "klu" else (False,)
     tries = [Start(klu, shunt) for klu in klus]
     if not shunt:
         tries.append(Start(False, True))
@@ -106,16 +106,17 @@ def first_run(attempt, tries):
     raise SimulationError("; then ".join(errors))
 
 
-def simulate(name, circuit, control, analysis="tran", shunt=False, may_fail=(), workdir=None, klu_guesses=""):
-    """spice.simulate of a deck with the core through its tries (see starts); the result's cpu_s holds the
-    failed tries too, and its fallbacks counts them. klu_guesses, a .nodeset line, goes into the KLU tries
-    alone, so that the default solver's try is the deck as it stands."""
+def simulate(name, circuit, control, analysis="tran", shunt=False, may_fail=(), workdir=None, klu_guesses="",
+             klu=True):
+    """spice.simulate of a deck with the core through its tries (see starts, and klu there); the result's
+    cpu_s holds the failed tries too, and its fallbacks counts them. klu_guesses, a .nodeset line, goes into
+    the KLU tries alone, so that the default solver's try is the deck as it stands."""
     def attempt(start):
         guesses = [klu_guesses] if start.klu and klu_guesses else []
         deck = "\n".join([circuit.rstrip(), *guesses, *start.lines()])
         return spice_simulate(name, deck, control, may_fail=(*SINGULAR_STEP, *may_fail), workdir=workdir)
 
-    result, failed, lost = first_run(attempt, starts(analysis, shunt))
+    result, failed, lost = first_run(attempt, starts(analysis, shunt, klu))
     result.cpu_s += lost
     result.fallbacks = failed
     return result

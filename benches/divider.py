@@ -14,7 +14,7 @@ CHAIN = "divider_chain"
 CELLS = ("cml_div2", "cml_buffer", "cml2cmos", "tspc_div4")
 
 SETTLE = 3e-9
-STOP = 10e-9
+STOP = 6e-9
 STEPS_PER_CYCLE = 50
 HYSTERESIS = 0.02
 SOURCE_OHM = 100

@@ -3,12 +3,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
+import core_op
 import measure
 import pump
 import pfd
 import tspc
-from cycles import pump_currents
-from loop import GAIN_POINTS, TARGET, Loop, comparator_states, cpu_figures, gain_code, print_figures
+from loop import (GAIN_POINTS, ICP_CODES, OP_RETRY, TARGET, TOP_FILE, Loop, comparator_states, cpu_figures,
+                  derived_subckt, gain_code, print_figures)
 from spice import SimulationError, corner_value, simulate, write_vectors
 
 # pfd run: the reference alternately leads and lags the expected feedback edge, so that each pump
@@ -47,20 +48,47 @@ class PumpFit:
         return (self.up[code] - self.down[code]) / self.current(code)
 
 
-def pump_fit(loop, vctrl, codes):
-    """UP and DN current at each icp code with cp held at vctrl, one operating-point run a code."""
-    codes = list(codes)
-    if not codes:
-        raise measure.MeasureError("no pump code to fit")
-    saved = loop.icp
-    up, down = {}, {}
-    try:
-        for code in codes:
-            loop.icp = code
-            up[code], down[code] = pump_currents(loop, vctrl)
-    finally:
-        loop.icp = saved
-    return PumpFit(vctrl, up, down)
+def pump_points(loop, points):
+    """UP and DN current of the pump in pll_top at each (vctrl, code) of points, cp held at vctrl and the
+    pfd replaced by static levels: a PumpFit for each vctrl.
+
+    Every point is an operating point of one deck, its code, steering and vctrl set by alter. An op of a deck
+    with the extracted core spends most of its time factoring, which KLU does about twice as fast as the
+    default solver with the same currents to six digits, so KLU is tried first."""
+    points = sorted(set(points))
+    if not points:
+        raise measure.MeasureError("no pump point to run")
+    vdd = corner_value("vdd")
+    extra = ["v_up up vss {vdd}", "v_upb upb vss 0", "v_dn dn vss 0", "v_dnb dnb vss {vdd}",
+             f"v_hold_cp cp vss {points[0][0]:.6f}"]
+    deck = derived_subckt(TOP_FILE, "pll_top", "pump_top", drop=("xpfd", "xfilter"), extra=extra)
+    circuit = loop.circuit(top="pump_top", definitions=[deck], release=None, initial={})
+
+    control = []
+    for index, (vctrl, code) in enumerate(points):
+        if not 0 <= code < ICP_CODES or int(code) != code:
+            raise measure.MeasureError(f"{code} is not a pump code")
+        control.append(f"alter v.xtop.v_hold_cp dc = {vctrl:.6f}")
+        control += [f"alter v_icp{bit} dc = {vdd if (int(code) >> bit) & 1 else 0}" for bit in range(4)]
+        for side, levels, sign in (("up", (vdd, 0, 0, vdd), ""), ("dn", (0, vdd, vdd, 0), "-")):
+            control += [f"alter v.xtop.v_{net} dc = {level}" for net, level in zip(("up", "upb", "dn", "dnb"), levels)]
+            control += ["op", f"let icp_{side}_{index} = {sign}i(v.xtop.v_hold_cp)", f"print icp_{side}_{index}"]
+
+    def attempt(start):
+        return simulate("pump_points", "\n".join([circuit, *start.lines()]), "\n".join(control), may_fail=OP_RETRY)
+
+    tries = ((core_op.Start(klu=True),) if core_op.solver() == "klu" else ()) + core_op.starts("op")
+    result, failed, lost = core_op.first_run(attempt, tries)
+    loop.spent("pump", result.cpu_s + lost, failed)
+
+    fits = {}
+    for index, (vctrl, code) in enumerate(points):
+        up, down = result[f"icp_up_{index}"], result[f"icp_dn_{index}"]
+        if min(up, down) <= 0:
+            raise measure.MeasureError(f"pump currents {up:.3e} and {down:.3e} A at code {code} do not pump")
+        fit = fits.setdefault(vctrl, PumpFit(vctrl, {}, {}))
+        fit.up[int(code)], fit.down[int(code)] = up, down
+    return fits
 
 
 def shortest_pulses(up_pulses, down_pulses, period=pump.PERIOD):
@@ -187,7 +215,7 @@ def main():
     oscillator = oscillator_fit(loop)
     icp, counts = gain_code(oscillator.frequency)
     lock = oscillator.vctrl_of(TARGET)
-    currents = pump_fit(loop, lock, [icp])
+    currents = pump_points(loop, [(lock, icp)])[lock]
     pulse = pfd_fit(loop)
     clock = feedback_fit(loop)
     figures = {"band": oscillator.band, "code": oscillator.code}

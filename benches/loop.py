@@ -16,8 +16,11 @@ FREF = 250e6
 DIVISION = 32
 PERIOD = 1 / FREF
 TARGET = DIVISION * FREF
+# trapezoidal steps, 50 a cycle of 32 fref. The tank runs slow by about the square of the step, 0.09 % at
+# this one and 0.07 % at 2.27 ps in 12 ns whole-loop runs at tt with 1.5, 2.27 and 3.03 ps steps, so every
+# fit and loop run that must agree takes the same step
 STEPS_PER_CYCLE = 50
-STEP = 1 / (1.1 * TARGET * STEPS_PER_CYCLE)
+STEP = 1 / (TARGET * STEPS_PER_CYCLE)
 WINDOW_CYCLES = 10
 START_ERROR_LIMIT = 5e6
 SEARCH_TOLERANCE = 0.5e6
@@ -89,6 +92,9 @@ RELEASE = FREQUENCY_STOP
 FIRST_EDGE_WAIT = 3.5e-9
 OPEN_LOOP_TRIES = 3
 
+# ngspice runs that one bench takes at once where the next steps are known ahead
+SIDE_RUNS = 2
+
 # the singular step that an op's first Newton pass may meet (core_op.py)
 OP_RETRY = core_op.SINGULAR_STEP
 
@@ -101,11 +107,15 @@ LOGIC_LOADS = ("clk_ctl", "clk_cnt", "phase_ok", "swing_lo", "swing_hi")
 BENCH_NETS = set(SUPPLIES) | set(LOGIC_INPUTS) | set(RESETS) | set(PHY_LOADS) | set(LOGIC_LOADS) | {
     "ref", "fb", "vctrl"}
 
-# the oscillator runs keep the bias, tank, divider chain, feedback divider and filter of pll_top
-OSCILLATOR_DROPS = ("xpfd", "xpump", "xcntdiv", "xctldiv", "xlo", "xhi")
+# the oscillator runs keep the bias, tank, divider chain and filter of pll_top. The held feedback divider
+# goes too: without it an oscillator run at tt took 8 % less CPU with the tank's crossings within 0.001 fs
+OSCILLATOR_DROPS = ("xpfd", "xpump", "xfbdiv", "xcntdiv", "xctldiv", "xlo", "xhi")
 FILTER_NODES = ("xtop.cp", "xtop.xfilter.zero", "vctrl")
 DETECTOR = {"pk": "xtop.pk", "th_lo": "xtop.th_lo", "hold": "xtop.xtank.xpeak.hold"}
 TANK = ("xtop.tank_p", "xtop.tank_n")
+
+# 0 V source between the pump output and the filter in metered_top
+METER = "v.xtop.v_meter_cp#branch"
 
 
 class NetlistError(ValueError):
@@ -328,12 +338,16 @@ def handover_levels(waves, nets, preload, rest, stop, width=SETTLED_WINDOW, quie
 
 # calibration by the logic's rules
 
-def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BANDS):
+def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BANDS, ahead=None):
     """Band whose frequency lies nearest target; the lower band on an exact tie.
 
     frequency_of(band) must rise with band. Each guess comes from the two measured bands nearest
     the target, with 1/f^2 taken as linear in the band (a binary-weighted bank), and the search
-    stops once two adjacent bands bracket the target."""
+    stops once two adjacent bands bracket the target.
+
+    ahead(bands), where given, is told the bands that the search is about to run: the first bands, then
+    each guess, and beside a guess from two bands the band above it, which closes the bracket where
+    the estimate holds."""
     measured = {}
 
     def frequency(band):
@@ -347,6 +361,8 @@ def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BAN
                 raise measure.MeasureError("frequency does not rise with the band")
         return measured[band]
 
+    if ahead:
+        ahead(list(first))
     for band in first:
         frequency(band)
     for _ in range(tries):
@@ -361,6 +377,7 @@ def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BAN
             return low if target - measured[low] <= measured[high] - target else high
         low = max(below) if below else -1
         high = min(above) if above else bands
+        closing = []
         if len(measured) == 1:
             guess = low + 1 if below else high - 1
         else:
@@ -370,16 +387,25 @@ def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BAN
             guess = int(np.floor(estimate))
             if guess in measured or not low < guess < high:
                 guess += 1
-        frequency(int(np.clip(guess, low + 1, high - 1)))
+            elif guess + 1 < high:
+                closing = [guess + 1]
+        guess = int(np.clip(guess, low + 1, high - 1))
+        if ahead:
+            ahead([guess] + closing)
+        frequency(guess)
     raise measure.MeasureError("band search did not close")
 
 
-def lowest_code(margin_of, codes=CODES, first=FIRST_CODE, slope=None, tries=CODES):
+def lowest_code(margin_of, codes=CODES, first=FIRST_CODE, slope=None, tries=CODES, ahead=None):
     """Lowest code whose detector margin (pk less th_lo) is not negative.
 
-    margin_of(code) must rise with code. The second guess steps from the first by slope (V a code)
-    where one is given, later guesses interpolate the two measured codes nearest a zero margin, and
-    the search stops once a failing code sits just below a passing one."""
+    margin_of(code) must rise with code. The second guess steps from the first by slope (V a code, or a
+    function that gives it once the first code has run) where one is given, later guesses interpolate
+    the two measured codes nearest a zero margin, and the search stops once a failing code sits just
+    below a passing one.
+
+    ahead(codes), where given, is told before the first run its code and the code below it, which
+    ends the search where the first code is the lowest to pass."""
     measured = {}
 
     def margin(code):
@@ -393,6 +419,8 @@ def lowest_code(margin_of, codes=CODES, first=FIRST_CODE, slope=None, tries=CODE
                 raise measure.MeasureError("detector margin does not rise with the code")
         return measured[code]
 
+    if ahead:
+        ahead([first, first - 1] if first > 0 else [first])
     margin(first)
     for _ in range(tries):
         failing = [c for c in measured if measured[c] < 0]
@@ -407,6 +435,7 @@ def lowest_code(margin_of, codes=CODES, first=FIRST_CODE, slope=None, tries=CODE
         low = max(failing) if failing else -1
         high = min(passing) if passing else codes
         if len(measured) == 1:
+            slope = slope() if callable(slope) else slope
             step = -measured[first] / slope if slope and slope > 0 else (4 if measured[first] < 0 else -4)
             guess = first + (int(np.ceil(step)) if step > 0 else int(np.floor(step)))
         else:
@@ -418,18 +447,30 @@ def lowest_code(margin_of, codes=CODES, first=FIRST_CODE, slope=None, tries=CODE
 
 
 def calibrate(frequency_of, margin_of, target=TARGET, code=FIRST_CODE, slope_of=None, rounds=CALIBRATION_ROUNDS,
-              first_of=None):
+              first_of=None, ahead=None):
     """Band and code by the logic's rules: the lowest code that passes the low trip point in the band,
     and the band nearest the target at that code. The band is found first, then the code, and the band
     is checked again at that code until neither moves. slope_of(band, code), where given, seeds the
-    code search with a margin step a code, and first_of(band), where given, is the first code it tries."""
-    band = nearest_band(lambda b: frequency_of(b, code), target)
+    code search with a margin step a code, asked for once the first code has run, and first_of(band),
+    where given, is the first code it tries.
+
+    ahead(runs, holding), where given, is told the (band, code, swing) runs that the searches are about
+    to ask for (nearest_band, lowest_code), with holding the band and code that a band check keeps
+    where it keeps them, else None."""
+    def told(runs, holding=None):
+        if ahead:
+            ahead(runs, holding)
+
+    band = nearest_band(lambda b: frequency_of(b, code), target,
+                        ahead=lambda bands: told([(b, code, False) for b in bands]))
     if first_of is not None:
         code = int(np.clip(first_of(band), 0, CODES - 1))
     for _ in range(rounds):
-        slope = slope_of(band, code) if slope_of else None
-        code = lowest_code(lambda c: margin_of(band, c), first=code, slope=slope)
-        moved = nearest_band(lambda b: frequency_of(b, code), target, first=(band,))
+        slope = (lambda first=code: slope_of(band, first)) if slope_of else None
+        code = lowest_code(lambda c: margin_of(band, c), first=code, slope=slope,
+                           ahead=lambda codes: told([(band, c, True) for c in codes]))
+        moved = nearest_band(lambda b: frequency_of(b, code), target, first=(band,),
+                             ahead=lambda bands: told([(b, code, False) for b in bands], (band, code)))
         if moved == band:
             return band, code
         band = moved
@@ -544,6 +585,10 @@ def settled_level(time, values, centres, width=SWING_AVERAGE, slowest=SLOWEST_PO
     return float(means[2] + second * ratio / (1 - ratio))
 
 
+def oscillator_name(band, code, vctrl):
+    return f"oscillator_b{band}_c{code}_{vctrl * 1e3:.1f}mv".replace(".", "p")
+
+
 def core_path(top, definitions):
     """Path of the osc_core instance in a deck whose top is pll_top or one of the definitions, directly
     or in tank_loaded, or None where the top holds no core."""
@@ -563,6 +608,14 @@ def core_path(top, definitions):
 
 
 # runs side by side
+
+def outcome(call, *arguments):
+    """(value, None) of call(*arguments), or (None, error) where it raised."""
+    try:
+        return call(*arguments), None
+    except Exception as error:
+        return None, error
+
 
 def side_by_side(*calls):
     """Each callable in a thread of its own at once, for runs that wait on their own ngspice: their results in
@@ -609,6 +662,8 @@ class Loop:
     network: list = None
     network_rest: dict = None
     swing_runs: dict = field(default_factory=dict)
+    # waves of oscillator runs fetched ahead, by (band, code, vctrl, swing), until oscillator asks for them
+    spare: dict = field(default_factory=dict)
     static_runs: tuple = None
     # the counters and points of runs that go side by side (side_by_side) are changed under it
     guard: object = field(default_factory=threading.Lock, init=False, repr=False, compare=False)
@@ -690,7 +745,8 @@ class Loop:
         own and a copy of the points; join adds them back."""
         return replace(self, definitions=list(self.definitions), includes=list(self.includes),
                        initial=dict(self.initial), cpu_s=0.0, cpu_by_kind={}, runs=0, fallbacks=0,
-                       points=dict(self.points), handover=dict(self.handover), swing_runs=dict(self.swing_runs))
+                       points=dict(self.points), handover=dict(self.handover), swing_runs=dict(self.swing_runs),
+                       spare={})
 
     def join(self, other):
         """The CPU seconds, runs, fallbacks and points of a side copy, added to this loop's."""
@@ -739,34 +795,45 @@ class Loop:
                                definitions=self.oscillator_deck(), release=None, initial=self.preload(PRESET_VCTRL))
         return {name: float(waves[f"v({node})"][0]) for name, node in DETECTOR.items()}
 
-    def oscillator(self, band, code, vctrl=PRESET_VCTRL, swing=False):
-        """Frequency, differential peak swing and, with swing, the settled detector margin pk less th_lo
-        of one oscillator run.
+    def swing_setup(self):
+        """The detector's rest and the varactor network's nets, which every swing run needs, each found once."""
+        if self.rest is None:
+            self.rest = self.detector_rest()
+        if self.network is None:
+            self.network = self.varactor_network()
+
+    def oscillator_run(self, band, code, vctrl=PRESET_VCTRL, swing=False):
+        """Waves of one oscillator run; a swing run also saves the detector and the varactor network.
 
         For the margin, pk starts at th_lo and the hold node at the same distance above it as at rest,
         so that the detector's slow poles (15 to 20 ns) start near the decision and a short run
         resolves it."""
-        key = (band, code, round(vctrl, 6))
-        if key in self.points and (not swing or self.points[key][2] is not None):
-            return self.points[key]
-
         initial = {**self.kick(), **self.preload(vctrl)}
         vectors = [f"v({node})" for node in TANK]
         stop = FREQUENCY_STOP
         if swing:
-            if self.rest is None:
-                self.rest = self.detector_rest()
-            if self.network is None:
-                self.network = self.varactor_network()
+            self.swing_setup()
             initial[DETECTOR["pk"]] = self.rest["th_lo"]
             initial[DETECTOR["hold"]] = self.rest["th_lo"] + self.rest["hold"] - self.rest["pk"]
             vectors += [f"v({DETECTOR['pk']})", f"v({DETECTOR['th_lo']})", "v(vctrl)"]
             vectors += [f"v({net})" for net in self.network]
             stop = SWING_STOP
-        name = f"oscillator_b{band}_c{code}_{vctrl * 1e3:.1f}mv".replace(".", "p")
-        waves = self.transient(name, stop, vectors, kind="oscillator", top="oscillator_top",
-                               definitions=self.oscillator_deck(),
-                               band=band, code=code, release=None, initial=initial)
+        return self.transient(oscillator_name(band, code, vctrl), stop, vectors, kind="oscillator",
+                              top="oscillator_top", definitions=self.oscillator_deck(),
+                              band=band, code=code, release=None, initial=initial)
+
+    def oscillator(self, band, code, vctrl=PRESET_VCTRL, swing=False):
+        """Frequency, differential peak swing and, with swing, the settled detector margin pk less th_lo
+        of one oscillator run, from the waves fetched ahead where spare holds them."""
+        key = (band, code, round(vctrl, 6))
+        if key in self.points and (not swing or self.points[key][2] is not None):
+            return self.points[key]
+
+        with self.guard:
+            waves = self.spare.pop((*key, swing), None)
+        if waves is None:
+            waves = self.oscillator_run(band, code, vctrl, swing)
+        name = oscillator_name(band, code, vctrl)
         frequency = self.oscillator_frequency(waves, FREQUENCY_STOP - FREQUENCY_WINDOW, FREQUENCY_STOP)
         tank = waves[f"v({TANK[0]})"] - waves[f"v({TANK[1]})"]
         late = (waves["time"] >= FREQUENCY_STOP - FREQUENCY_WINDOW) & (waves["time"] <= FREQUENCY_STOP)
@@ -787,28 +854,53 @@ class Loop:
         self.points[key] = (frequency, peak, margin)
         return self.points[key]
 
+    def missing(self, keys):
+        """The (band, code, vctrl, swing) keys, swing false where left out, that neither points nor spare holds."""
+        missing = []
+        for key in keys:
+            band, code, vctrl, swing = (*key, False) if len(key) == 3 else key
+            key = (band, code, round(vctrl, 6), swing)
+            point = self.points.get(key[:3])
+            if (point is not None and (not swing or point[2] is not None)) or key in self.spare or key in missing:
+                continue
+            missing.append(key)
+        return missing
+
     def prefetch(self, keys, rest=False):
-        """Oscillator runs at each (band, code, vctrl) of keys that points lacks, two at a time side by side,
-        and with rest the detector's rest run beside the first pair. Only runs that the next steps ask for
-        whatever the earlier ones give are fetched, so the points and their order of use are the same as one
-        at a time."""
-        missing = [key for key in dict.fromkeys(keys) if (key[0], key[1], round(key[2], 6)) not in self.points]
-        groups = [[lambda key=key: self.oscillator(*key) for key in missing[first:first + 2]]
-                  for first in range(0, len(missing), 2)]
-        if rest and self.rest is None:
-            def detector():
-                self.rest = self.detector_rest()
-            groups = [groups[0] + [detector]] + groups[1:] if groups else [[detector]]
+        """Oscillator runs at each (band, code, vctrl) or (band, code, vctrl, swing) of keys that neither points
+        nor spare holds, SIDE_RUNS at a time side by side, their waves kept in spare until oscillator asks for
+        them, so that the points and their order of use are the same as one at a time. With rest, the
+        detector's rest run takes a free place beside the last group; the swing runs need it first."""
+        missing = self.missing(keys)
+        if any(swing for *_, swing in missing):
+            self.swing_setup()
+
+        def fetch(key):
+            waves = self.oscillator_run(*key)
+            with self.guard:
+                self.spare[key] = waves
+
+        def detector():
+            self.rest = self.detector_rest()
+
+        groups = [[lambda key=key: fetch(key) for key in missing[first:first + SIDE_RUNS]]
+                  for first in range(0, len(missing), SIDE_RUNS)]
+        if rest and self.rest is None and groups and len(groups[-1]) < SIDE_RUNS:
+            groups[-1].append(detector)
         for group in groups:
             side_by_side(*group)
 
     def calibrate(self):
-        # the band search always starts from FIRST_BANDS at FIRST_CODE, and the code search's first swing
-        # run needs the detector's rest, so those three go side by side
-        self.prefetch([(band, FIRST_CODE, PRESET_VCTRL) for band in FIRST_BANDS], rest=True)
+        # the runs that a search is about to ask for go side by side, with the likely next one, and a band
+        # check that keeps the band with the gain step's first run at the same codes
+        def ahead(runs, holding):
+            keys = self.missing([(band, code, PRESET_VCTRL, swing) for band, code, swing in runs])
+            if keys and holding is not None:
+                keys += self.missing([(*holding, vctrl) for vctrl in GAIN_POINTS])
+            self.prefetch(keys[:SIDE_RUNS], rest=True)
 
         # pk follows one side's peak, half the differential swing, which grows about in proportion
-        # to the tail code
+        # to the tail code. The code search asks for it once its first swing run holds the peak.
         def slope(band, code):
             return self.oscillator(band, code)[1] / 2 / code if code else None
 
@@ -819,7 +911,7 @@ class Loop:
 
         self.band, self.code = calibrate(lambda band, code: self.oscillator(band, code)[0],
                                          lambda band, code: self.oscillator(band, code, swing=True)[2],
-                                         slope_of=slope, first_of=first)
+                                         slope_of=slope, first_of=first, ahead=ahead)
         return self.band, self.code
 
     def oscillator_fit(self, points=GAIN_POINTS):
@@ -880,16 +972,32 @@ class Loop:
         levels, distance = handover_levels(waves, self.network, handover, self.network_rest, stop)
         return frequency, vctrl_late, vctrl_final, levels, distance
 
-    def settled_vctrl(self, guess, slope, target=TARGET, tolerance=LOCKED_START_LIMIT, tries=SETTLED_TRIES):
+    def settled_vctrl(self, guess, slope, target=TARGET, tolerance=LOCKED_START_LIMIT, tries=SETTLED_TRIES,
+                      beside=None):
         """Filter preload and network preload at which the settled oscillator runs at the target.
 
         The frequency of each run is carried along slope (Hz/V) from the vctrl at its end to the level
         that vctrl settles to. Each run moves the filter preload along slope and takes the network's next
         preload from its own end, until the frequency is within tolerance and every network net ends
-        within HANDOVER_TOLERANCE of its operating point."""
+        within HANDOVER_TOLERANCE of its operating point.
+
+        beside(vctrl, handover), where given, runs side by side with each run after the first, from that
+        run's two preloads, which are the search's result should the run end it. Its outcome (value, error)
+        beside the run that ends the search is returned as a sixth item, None where no call went beside it."""
         vctrl = guess
+        outcomes = {}
         for attempt in range(tries):
-            frequency, vctrl_late, vctrl_final, levels, distance = self.settled_open(f"settled{attempt}", vctrl)
+            def settled(attempt=attempt, vctrl=vctrl):
+                return self.settled_open(f"settled{attempt}", vctrl)
+
+            # the first run, from the swing run's guess, ends 0.6 to 0.8 MHz below the target at each corner,
+            # so only the later runs take the start's next runs beside them
+            if beside is not None and attempt > 0:
+                handover = dict(self.handover)
+                figures, outcomes[attempt] = side_by_side(settled, lambda: outcome(beside, vctrl, handover))
+            else:
+                figures = settled()
+            frequency, vctrl_late, vctrl_final, levels, distance = figures
             frequency += slope * (vctrl_final - vctrl_late)
             result = (vctrl, frequency, vctrl_final, distance, dict(self.handover))
             self.handover = levels
@@ -898,12 +1006,16 @@ class Loop:
             vctrl = float(np.clip(vctrl + (target - frequency) / slope, 0.2, 1.0))
         vctrl, frequency, vctrl_final, distance, used = result
         self.handover = used
-        return vctrl, frequency, vctrl_final, distance, attempt + 1
+        if beside is None:
+            return vctrl, frequency, vctrl_final, distance, attempt + 1
+        return vctrl, frequency, vctrl_final, distance, attempt + 1, outcomes.get(attempt)
 
-    def open_loop(self, name, vctrl):
-        """Start of the closed run with the reference held low: frequency and first feedback edge."""
+    def open_loop(self, name, vctrl, handover=None):
+        """Start of the closed run with the reference held low, from the network preload handover or the
+        loop's own: frequency and first feedback edge."""
         vectors = [f"v({node})" for node in TANK] + ["v(fb)"]
-        initial = {**self.initial, **self.kick(), **self.preload(vctrl), **self.handover}
+        handover = self.handover if handover is None else handover
+        initial = {**self.initial, **self.kick(), **self.preload(vctrl), **handover}
         waves = self.transient(name, RELEASE + FIRST_EDGE_WAIT, vectors, kind="search", initial=initial)
         frequency = self.oscillator_frequency(waves, RELEASE - FREQUENCY_WINDOW, RELEASE)
         fb_edges = measure.window(measure.crossings(waves["time"], waves["v(fb)"], corner_value("vdd") / 2), RELEASE)
@@ -920,8 +1032,9 @@ class Loop:
         runs, moved by what that run settled to at its vctrl, gives the first guess, and its network end
         the first preload.
 
-        beside(vctrl), where given, runs side by side with the short run of the whole loop, and its result or
-        error is returned as a fifth item (value, error)."""
+        The short run goes beside each settled run after the first, followed by beside(vctrl) where given,
+        and is kept from the run that ends the search. Where that is the first, the two go side by side
+        after it. The result or error of beside is returned as a fifth item (value, error)."""
         self.calibrate()
         fit, counts = self.gain_step()
         bias = 0.0
@@ -930,16 +1043,24 @@ class Loop:
             bias = swing_frequency + fit.kvco(late) * (final - late) - fit.frequency(swing_vctrl)
             self.handover = levels
         guess = fit.vctrl_of(TARGET - bias)
-        vctrl, frequency, vctrl_end, distance, tries = self.settled_vctrl(guess, float(fit.kvco(guess)))
-        if beside is None:
+
+        # the open run, then beside(vctrl), go beside a settled run that may end the search
+        def start(vctrl, handover):
+            opened = self.open_loop("open", vctrl, handover)
+            return opened, outcome(beside, vctrl) if beside is not None else None
+
+        vctrl, frequency, vctrl_end, distance, tries, ahead = self.settled_vctrl(guess, float(fit.kvco(guess)),
+                                                                                 beside=start)
+        if ahead is not None:
+            opened, error = ahead
+            if error is not None:
+                raise error
+            (early, first_fb), aside = opened
+        elif beside is None:
             early, first_fb = self.open_loop("open", vctrl)
         else:
-            def aside():
-                try:
-                    return beside(vctrl), None
-                except Exception as error:
-                    return None, error
-            (early, first_fb), outcome = side_by_side(lambda: self.open_loop("open", vctrl), aside)
+            (early, first_fb), aside = side_by_side(lambda: self.open_loop("open", vctrl),
+                                                    lambda: outcome(beside, vctrl))
         report = {
             "band": self.band,
             "code": self.code,
@@ -960,11 +1081,12 @@ class Loop:
         }
         if beside is None:
             return report, vctrl, frequency, first_fb
-        return report, vctrl, frequency, first_fb, outcome
+        return report, vctrl, frequency, first_fb, aside
 
     def start_settled(self):
-        """start_in_lock within LOCKED_START_LIMIT, and beside its open run the settled phase that the pfd and
-        pump runs predict: the report with both, vctrl, the first feedback edge and the lead at which the loop settles."""
+        """start_in_lock within LOCKED_START_LIMIT, and with its open run the settled phase that the pfd and
+        pump runs predict: the report with both, vctrl, the first feedback edge and the lead at which the loop
+        settles."""
         report, vctrl, frequency, first_fb, (static, error) = self.start_in_lock(beside=self.static_phase)
         try:
             check_start(frequency, limit=LOCKED_START_LIMIT)
@@ -1047,6 +1169,12 @@ class Loop:
         return self.transient(name, stop, vectors, ref_edge=ref_edge, initial=initial, **kwargs)
 
 
+def metered_top():
+    """pll_top with a 0 V source between the pump output and the filter to meter the pump current."""
+    return derived_subckt(TOP_FILE, "pll_top", "metered_top", rewire={"xfilter": {"cp": "cp_filter"}},
+                          extra=["v_meter_cp cp cp_filter 0"])
+
+
 def find_vctrl(open_loop, guesses, target=TARGET, tolerance=SEARCH_TOLERANCE, tries=OPEN_LOOP_TRIES, slope=None):
     """Secant search on the preloaded vctrl, open_loop(attempt, vctrl) giving (frequency, first feedback edge).
 
@@ -1122,6 +1250,29 @@ def lock_figures(waves, stop, vdd, vcc, cycles=WINDOW_CYCLES):
         "ratio": measure.cycle_ratio(tank_edges, window_fb),
         "power_mw": power * 1e3,
         "vctrl_end_v": measure.average(time, waves["v(vctrl)"], start, end),
+    }
+
+
+def step_figures(waves, start, settled, icp, vdd, cycles=WINDOW_CYCLES):
+    """Oscillator cycles per feedback cycle and pump correction over the first `cycles` reference cycles
+    from start, in a run of metered_top. The pump puts no net charge into the filter at the settled phase,
+    so the error that it corrects is each phase error less the settled value."""
+    time = waves["time"]
+    ref_edges = measure.window(measure.crossings(time, waves["v(ref)"], vdd / 2), start)
+    if ref_edges.size < cycles + 1:
+        raise measure.MeasureError(f"{ref_edges.size} reference edges after the step, {cycles + 1} are needed")
+    if not np.isfinite(settled):
+        raise measure.MeasureError("the settled value is not finite")
+    window = ref_edges[:cycles + 1]
+    errors = measure.phase_errors(window, measure.crossings(time, waves["v(fb)"], vdd / 2))
+    tank_edges = measure.crossings(time, waves[f"v({TANK[0]})"] - waves[f"v({TANK[1]})"], 0.0, "rise")
+    departures = errors[:-1] - settled
+    figure, charge = correction(time, waves[METER], window[:-1], departures, icp)
+    return {
+        "step_ratio": measure.cycle_ratio(tank_edges, window + errors),
+        "correction": figure,
+        "step_charge_fc": charge * 1e15,
+        "step_error_sum_ps": float(np.sum(departures)) * 1e12,
     }
 
 

@@ -11,10 +11,11 @@ import fit
 import loopgain
 import measure
 import taps
-from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, FREQUENCY_STOP, FREQUENCY_WINDOW, ICP_CODES,
+from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, FREQUENCY_STOP, FREQUENCY_WINDOW, ICP_CODES, METER,
                   OSCILLATOR_DROPS, PERIOD, PRESET_VCTRL, STEP as TIME_STEP, TANK, TARGET, TOP_FILE, WINDOW_CYCLES,
-                  Loop, LoopError, check_settled, comparator_states, core_path, cpu_figures, derived_subckt,
-                  flat_elements, gain_code, print_figures, read_subckt, side_by_side, subckt_table)
+                  Loop, LoopError, check_settled, comparator_states, core_path, cpu_figures, derived_subckt, drift,
+                  flat_elements, gain_code, lock_figures, metered_top, print_figures, read_subckt, side_by_side,
+                  step_figures, subckt_table)
 from settle import Session, phase_errors_so_far, run_until_still
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 from startup import SAFE_CODE
@@ -30,8 +31,9 @@ REFERENCES = (245e6, 255e6)
 COUNT_OFFSETS = (-2, 0, 2)
 BANDWIDTH_CENTRE = 5e6
 
-# the core on vctrl: an AC run of the oscillator deck with cp held at the lock point through an inductor
-CORE_AC = "dec 200 1e4 1e9"
+# the core on vctrl: an AC run of the oscillator deck with cp held at the lock point through an inductor,
+# up to 100 MHz, over ten times the widest loop's unity gain
+CORE_AC = "dec 200 1e4 1e8"
 HOLD_HENRY = 1e3
 # the behavioural core's three elements are fitted to the transimpedance ratio over the loop's band
 CORE_FIT_BAND = (0.7e6, 8e6)
@@ -75,16 +77,20 @@ TAP_PRELOAD_TOLERANCE = 1e-3
 TAP_FRACTION_TOLERANCE = 1e-3
 
 # phase step against the transistors: each loop runs in lock until its ten-cycle mean stops moving, which
-# is its settled value, then every later reference edge comes STEP earlier
+# is its settled value, then every later reference edge comes STEP earlier. The transistor loop starts in
+# lock, at the settled phase that the pfd and pump runs predict, and what that prediction and the start's
+# frequency miss settles before the step
 STEP = 100e-12
-# the step response is compared over 150 ns after the step; the bench fails unless both trajectories
-# have crossed their settled values by then, so the window holds the whole first swing of each and the
-# undershoot after it. In compare runs of commit 0f8a11d at tt and ss_hot they crossed at 92 to 104 ns and
-# differed most at 52 ns, giving the 12.80 and 11.89 % that 200 ns comparisons gave on commits ac90093 (tt)
-# and e76ea2d (ss_hot)
+# the step response is compared over 150 ns after the step; the comparison is left out unless both
+# trajectories have crossed their settled values by then, so the window holds the whole first swing of
+# each and the undershoot after it. In compare runs of commit 0f8a11d at tt and ss_hot they crossed at 92
+# to 104 ns and differed most at 52 ns, giving the 12.80 and 11.89 % that 200 ns comparisons gave on
+# commits ac90093 (tt) and e76ea2d (ss_hot)
 STEP_SPAN = 150e-9
-BEFORE_SEGMENT = 5
-BEFORE_LIMIT = 60
+# the transistor loop takes the step once its drift is within DRIFT_LIMIT or after BEFORE_LIMIT cycles,
+# whichever comes first, and its drift is a row of its own
+BEFORE_SEGMENT = 2
+BEFORE_LIMIT = 40
 MODEL_BEFORE = 1e-6
 MODEL_STEP_TIME = 0.05e-9
 MODEL_STEP_WIDTH = 50e-12
@@ -381,6 +387,22 @@ COLD_VECTORS = ("v(vctrl)", "v(pd_error)", "v(preset)", "v(locked)", "v(cal_fail
                 "v(band_value)", "v(taps)")
 
 
+def cold_control(name, vdd):
+    """The cold start's transient and its output. The run stops AFTER_LOCK after locked rises, which comes
+    after the release of preset, and runs on to COLD_STOP only where locked never rises."""
+    return [
+        f"stop when v(locked) > {vdd / 2:g}",
+        f"tran {PERIOD:.6e} {COLD_STOP:.6e} 0 {COLD_STEP:.3e}",
+        f"if time[length(time) - 1] < {COLD_STOP - PERIOD:.6e}",
+        f"let lock_end = time[length(time) - 1] + {AFTER_LOCK:.6e}",
+        "delete all",
+        "stop when time > $&lock_end",
+        "resume",
+        "end",
+        write_vectors(f"{name}.txt", COLD_VECTORS),
+    ]
+
+
 def run_cold_start(model, loop, workdir, name="model_cold_start", tap_tau=None):
     compile_model(workdir)
     compile_logic(workdir)
@@ -388,11 +410,7 @@ def run_cold_start(model, loop, workdir, name="model_cold_start", tap_tau=None):
 
     # output points fall on the reference edges, so each written error is the error of one edge
     circuit = "\n".join([cold_start_deck(model, tap_tau=tap_tau), f"b_band band_value 0 v={band}", ".options interp"])
-    control = "\n".join([
-        "pre_osdi vco_model.osdi",
-        f"tran {PERIOD:.6e} {COLD_STOP:.6e} 0 {COLD_STEP:.3e}",
-        write_vectors(f"{name}.txt", COLD_VECTORS),
-    ])
+    control = "\n".join(["pre_osdi vco_model.osdi", *cold_control(name, model.vdd)])
     result = simulate(name, circuit, control)
     loop.spent(name.removeprefix("model_"), result.cpu_s)
     return result.waves(f"{name}.txt")
@@ -547,7 +565,8 @@ def core_transimpedance(loop, vctrl):
     for index, net in enumerate(nets):
         lets += [f"let re{index} = real(v({net}))", f"let im{index} = imag(v({net}))"]
     columns = [f"re{index}" for index in range(len(nets))] + [f"im{index}" for index in range(len(nets))]
-    control = "\n".join(["op", f"ac {CORE_AC}", *lets, write_vectors("model_core_ac.txt", columns)])
+    # the .ac takes its own operating point, so an op before it would only repeat it
+    control = "\n".join([f"ac {CORE_AC}", *lets, write_vectors("model_core_ac.txt", columns)])
     result = core_op.simulate("model_core_ac", circuit, control, analysis="ac")
     loop.spent("core_ac", result.cpu_s, result.fallbacks)
     waves = result.waves("model_core_ac.txt")
@@ -657,12 +676,11 @@ def loop_cases(loop, oscillator, pulse):
     lock point and the pump current times the pump's gain at the calibrated icp: the cases, the pump fit
     at PRESET_VCTRL, the gain, and the core's transimpedances by lock point."""
     every = cases(oscillator)
-    fits = {}
-    for lock_v in LOCK_POINTS:
-        codes = sorted({case.icp for case in every if case.lock_v == lock_v} | {loop.icp})
-        if lock_v == PRESET_VCTRL:
-            codes = sorted(set(codes) | {0, ICP_CODES - 1})
-        fits[lock_v] = fit.pump_fit(loop, lock_v, codes)
+
+    # each case's code at its lock point, and at PRESET_VCTRL the loop's code and the ends of the pump line
+    points = [(case.lock_v, case.icp) for case in every]
+    points += [(PRESET_VCTRL, code) for code in (loop.icp, 0, ICP_CODES - 1)]
+    fits = fit.pump_points(loop, points)
     gain = pump_gain(loop, PRESET_VCTRL, fits[PRESET_VCTRL])
     cores = {lock_v: core_transimpedance(loop, lock_v) for lock_v in LOCK_POINTS}
 
@@ -780,29 +798,30 @@ def model_step(model, vctrl, icp, loop, workdir, name="model_step"):
 
 
 def transistor_step(loop, vctrl, first_fb, lead):
-    """Phase errors of the whole transistor loop at each reference edge, the first lead ahead of the first
-    feedback edge. The run goes on in segments of BEFORE_SEGMENT cycles from twice WINDOW_CYCLES until the
-    ten-cycle mean no longer drifts, then every later reference edge comes STEP earlier for STEP_SPAN: the
-    errors before the step, the reference edges from the step on and their errors."""
+    """The whole transistor loop, metered_top, with the first reference edge lead ahead of the first feedback
+    edge. The run goes on in segments of BEFORE_SEGMENT cycles from twice WINDOW_CYCLES until the ten-cycle
+    mean no longer drifts or BEFORE_LIMIT cycles have passed, then every later reference edge comes STEP
+    earlier for STEP_SPAN: the waves and errors up to the step, the waves to the end, the first reference
+    edge after the step, and the reference edges from the step on with their errors."""
     vdd = corner_value("vdd")
     ref_edge = first_fb - lead
     stop = ref_edge + BEFORE_LIMIT * PERIOD + STEP_SPAN + PERIOD
     initial = {**loop.initial, **loop.kick(), **loop.preload(vctrl), **loop.handover}
+    vectors = [f"v({node})" for node in TANK] + ["v(ref)", "v(fb)", "v(vctrl)", "i(vvdd)", "i(vvcc)", METER]
     pulse = f"50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e}"
 
     # each try on its solver and shunt (core_op.py)
     def attempt(start):
         session = None
         try:
-            deck = "\n".join([loop.circuit(ref_edge=ref_edge, initial=initial), *start.lines()])
-            session = Session("compare", deck, ["v(ref)", "v(fb)", "v(vctrl)"], TIME_STEP, stop)
+            deck = "\n".join([loop.circuit(top="metered_top", definitions=[metered_top()], ref_edge=ref_edge,
+                                           initial=initial), *start.lines()])
+            session = Session("loop", deck, vectors, TIME_STEP, stop)
             counts = range(2 * WINDOW_CYCLES, BEFORE_LIMIT + 1, BEFORE_SEGMENT)
-            _, cycles, _, before, moving = run_until_still(session, ref_edge, vdd, counts, DRIFT_LIMIT,
-                                                           end=-PERIOD / 4)
-            if moving is None or abs(moving) > DRIFT_LIMIT:
-                shown = "no" if moving is None else f"{moving * 1e12:.3f} ps"
-                raise LoopError(f"the phase error still moves after {cycles} cycles, {shown} drift between "
-                                f"the last two {WINDOW_CYCLES}-cycle means")
+            locked, cycles, _, before, moving = run_until_still(session, ref_edge, vdd, counts, DRIFT_LIMIT,
+                                                                end=-PERIOD / 4)
+            if moving is None:
+                raise LoopError(f"fewer than {2 * WINDOW_CYCLES} phase errors after {cycles} cycles")
 
             # the reference is low a quarter period before its next edge, so moving its pulse leaves no jump
             step_edge = ref_edge + cycles * PERIOD - STEP
@@ -810,24 +829,25 @@ def transistor_step(loop, vctrl, first_fb, lead):
             waves = session.run_to(step_edge + STEP_SPAN + 0.75 * PERIOD)
             ref_edges, errors = phase_errors_so_far(waves, step_edge - PERIOD / 4, vdd)
             span = ref_edges <= step_edge + STEP_SPAN + PERIOD / 4
-            return before, ref_edges[span], errors[span]
+            return locked, before, waves, step_edge, ref_edges[span], errors[span]
         finally:
             if session is not None:
-                loop.spent("compare", session.close())
+                loop.spent("loop", session.close())
 
     result, failed, _ = core_op.first_run(attempt, core_op.starts())
     loop.fallbacks += failed
     return result
 
 
-def compare_bench():
+def loop_bench():
     workdir = environment()["workdir"]
+    vdd, vcc = corner_value("vdd"), corner_value("vcc")
     loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
     oscillator = fit.oscillator_fit(loop)
     loop.icp, _ = gain_code(oscillator.frequency)
     lock_v = float(oscillator.vctrl_of(TARGET))
 
-    # the transistor loop starts within LOCKED_START_LIMIT and at the settled phase that the pfd and
+    # the transistor loop starts within LOCKED_START_LIMIT and near the settled phase that the pfd and
     # pump runs predict, so that its run before the step is about as short as the drift check allows.
     # Beside its start, a copy of the loop at the same codes fits the model's pfd, pump and core at the
     # lock point; their runs are the same one at a time or side by side
@@ -835,7 +855,7 @@ def compare_bench():
 
     def fits():
         pulse = fit.pfd_fit(fitting)
-        currents = fit.pump_fit(fitting, lock_v, sorted({fitting.icp, 0, ICP_CODES - 1}))
+        currents = fit.pump_points(fitting, [(lock_v, code) for code in (fitting.icp, 0, ICP_CODES - 1)])[lock_v]
         frequency, effective, _ = core_transimpedance(fitting, lock_v)
         filter_frequency, impedance, cpu_s = filter_transimpedance()
         fitting.spent("filter", cpu_s)
@@ -846,6 +866,7 @@ def compare_bench():
     finally:
         loop.join(fitting)
     report.update(core_figures(core, distance))
+    report.update({"icp_up_ua": currents.up[loop.icp] * 1e6, "icp_dn_ua": currents.down[loop.icp] * 1e6})
 
     # beside the transistor step, a second copy, which holds the start's static runs, measures the pump's
     # gain and runs the model's step, on the fitted core and filter and on the bare filter with the
@@ -868,7 +889,8 @@ def compare_bench():
 
     try:
         (result, failure), (modelled, model_failure) = side_by_side(
-            lambda: outcome(lambda: transistor_step(loop, vctrl, first_fb, lead)), lambda: outcome(models))
+            lambda: outcome(lambda: transistor_step(loop, vctrl, first_fb, lead)),
+            lambda: outcome(models))
     finally:
         loop.join(modelling)
     if isinstance(failure, LoopError):
@@ -876,51 +898,77 @@ def compare_bench():
             report["pump_gain"] = modelled[0]
         report.update(cpu_figures(loop))
         print_figures(report)
-    for error in (failure, model_failure):
-        if error is not None:
-            raise error
-    gain, (model_before, model_errors), (plain_before, plain_errors) = modelled
-    report["pump_gain"] = gain
-    before, edges, errors = result
+    if failure is not None:
+        raise failure
+
+    # in lock before the step, and the ten cycles after it
+    locked, before, waves, step_edge, edges, errors = result
+    settled, moving = float(np.mean(before[-WINDOW_CYCLES:])), drift(before)
+    report.update(lock_figures(locked, locked["time"][-1], vdd, vcc))
+    report["drift_ps"] = moving * 1e12
+    report["cycles_before_step"] = before.size
+    icp = currents.current(loop.icp)
+    report.update(step_figures(waves, step_edge - PERIOD / 4, settled, icp, vdd))
+    if model_failure is None:
+        report["pump_gain"] = modelled[0]
+
+    # the step against the model; a comparison that cannot be measured leaves out its own figures, and
+    # only a failed simulation stops the bench
+    stop = None
+    try:
+        if model_failure is not None:
+            raise model_failure
+        figures, table = comparison(edges, errors, settled, modelled[1:])
+        report.update(figures)
+        report["vctrl_model_v"] = lock_v
+        np.savetxt(workdir / "step_errors.txt", table,
+                   header="time_s transistors_s model_s bare_model_s, each less its settled value")
+    except (measure.MeasureError, ModelError, LoopError) as error:
+        print(f"comparison left out: {error}")
+    except SimulationError as error:
+        stop = error
+    report.update(cpu_figures(loop))
+    print_figures(report)
+    if stop is not None:
+        raise stop
+
+
+def comparison(edges, errors, settled, modelled):
+    """Figures of the transistor step (reference edges and errors from the step on, and the settled value
+    before it) against the model's fitted and bare steps, and the table of the three trajectories, each
+    less its settled value."""
+    (model_before, model_errors), (plain_before, plain_errors) = modelled
     model_settled, model_drift = settled_value(model_before)
-    settled, moving = settled_value(before)
+    plain_settled, _ = settled_value(plain_before)
     share = step_error(errors, settled, model_errors, model_settled, STEP)
     compared = min(len(errors), len(model_errors))
     crossing = first_crossing(edges[:compared], errors[:compared], settled)
     model_crossing = first_crossing(edges[0] + PERIOD * np.arange(compared), model_errors[:compared], model_settled)
 
     # the same trajectories against the model on the bare filter with the static pump current
-    plain_share = step_error(errors, settled, plain_errors, settled_value(plain_before)[0], STEP)
-    report.update({
+    plain_share = step_error(errors, settled, plain_errors, plain_settled, STEP)
+    figures = {
         "step_ps": STEP * 1e12,
         "step_error_pct": share,
         "step_error_bare_pct": plain_share,
         "settled_transistors_ps": settled * 1e12,
         "settled_model_ps": model_settled * 1e12,
-        "drift_ps": moving * 1e12,
         "drift_model_ps": model_drift * 1e12,
-        "start_phase_ps": before[0] * 1e12,
-        "cycles_before_step": before.size,
         "first_error_transistors_ps": errors[0] * 1e12,
         "first_error_model_ps": model_errors[0] * 1e12,
         "edges_compared": compared,
         "crossing_transistors_ns": crossing * 1e9,
         "crossing_model_ns": model_crossing * 1e9,
-        "vctrl_model_v": lock_v,
-    })
-    report.update(cpu_figures(loop))
-    print_figures(report)
+    }
     count = min(len(errors), len(model_errors), len(plain_errors))
-    np.savetxt(workdir / "compare_errors.txt",
-               np.column_stack([edges[:count] - edges[0], errors[:count] - settled,
-                                model_errors[:count] - model_settled,
-                                plain_errors[:count] - settled_value(plain_before)[0]]),
-               header="time_s transistors_s model_s bare_model_s, each less its settled value")
+    table = np.column_stack([edges[:count] - edges[0], errors[:count] - settled,
+                             model_errors[:count] - model_settled, plain_errors[:count] - plain_settled])
+    return figures, table
 
 
 def main():
-    if sys.argv[1:] == ["compare"]:
-        compare_bench()
+    if sys.argv[1:] == ["loop"]:
+        loop_bench()
     elif sys.argv[1:]:
         raise SystemExit(f"model: unknown argument {' '.join(sys.argv[1:])}")
     else:

@@ -23,11 +23,11 @@ CARRIER_POINTS = 5
 CARRIER_SPAN = 0.04
 
 # impulse sensitivity: one transient at 200 steps a cycle, the kicks ISF_SPACING cycles apart and each
-# a further 1/ISF_KICKS of a cycle later in phase. 24 kicks 3 cycles apart after 2.5 ns of start-up make
-# an 11.6 ns run, about 150 CPU s on the extracted core, which with the calibration's oscillator runs keeps
-# the bench near 600 s. The phase after a kick is read from 1.5 cycles on, once the tank's amplitude has
-# mostly recovered.
-ISF_KICKS = 24
+# a further 1/ISF_KICKS of a cycle later in phase. 20 kicks 3 cycles apart after 2.5 ns of start-up make
+# a 10.1 ns run. The isf is interpolated linearly between kicks, so fewer kicks read its rms lower: at tt
+# 16 kicks gave an rms 0.8 % and a jitter 0.5 % below those of 24 kicks.
+# The phase after a kick is read from 1.5 cycles on, once the tank's amplitude has mostly recovered.
+ISF_KICKS = 20
 ISF_SPACING = 3
 ISF_START = 2.5e-9
 ISF_STEPS = 200
@@ -504,7 +504,7 @@ def main():
         gain = tap_gain(side, vctrl)
         pump = pump_noise(side, vctrl)
         pulse = fit.pfd_fit(side)
-        currents_fit = fit.pump_fit(side, vctrl, [side.icp])
+        currents_fit = fit.pump_points(side, [(vctrl, side.icp)])[vctrl]
         offset, impedance, cpu_s = filter_transimpedance()
         side.spent("filter", cpu_s)
         return runs, gain, pump, pulse, currents_fit, offset, impedance

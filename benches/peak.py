@@ -5,7 +5,8 @@ import numpy as np
 
 import core_op
 import measure
-from loop import OP_RETRY, TOP_FILE, NetlistError, derived_subckt, lowest_code, nearest_band, read_subckt, settled_level
+from loop import (FIRST_BANDS, OP_RETRY, TOP_FILE, NetlistError, derived_subckt, lowest_code, read_subckt,
+                  settled_level)
 from measure import MeasureError, average
 from spice import SimulationError, corner_value, simulate, write_vectors
 
@@ -20,9 +21,12 @@ FIRST = 2 * CLOCK_PERIOD
 CODE_LOW = 0.3875
 CODE_HIGH = 0.4125
 CODE_SEGMENT = 3 * CLOCK_PERIOD
-SINE_STEP = 2.2727e-12
 TOLERANCE = 1e-3
 AC_AMPLITUDE = 0.5
+
+# 14 steps a cycle of the drive. Against 55 a cycle the ripple reads 0.3 % lower, the supply current
+# 0.02 % lower and every other figure the same.
+SINE_STEP = 9.0908e-12
 
 # loaded tank
 TARGET = 8e9
@@ -32,10 +36,15 @@ CODES = 32
 STEP = 2.2727e-12
 TANK_KICK = 0.05
 PRESET_VCTRL = 0.6
-FREQUENCY_STOP = 5e-9
-FREQUENCY_WINDOW = 2.5e-9
-SWING_STOP = 16.5e-9
-SWING_SAMPLES = (6.5e-9, 11e-9, 15.5e-9)
+
+# against 5 ns read over the last 2.5 ns, the band search made the same runs and chose the same band and
+# first code at tt, ss_hot and ff_cold, with each frequency within 0.9 MHz
+FREQUENCY_STOP = 4e-9
+FREQUENCY_WINDOW = 2e-9
+
+# against windows at 6.5, 10 and 13.5 ns, the trip errors read 0.14 to 0.51 mV higher at tt, ss_hot and ff_cold
+SWING_STOP = 12e-9
+SWING_SAMPLES = (5e-9, 8e-9, 11e-9)
 SWING_AVERAGE = 1e-9
 
 # the tank's envelope wanders by about 1 mV over a run at some codes, which a one-pole fit would
@@ -49,6 +58,11 @@ DETECTOR_SLOWEST = 9e-9
 
 # the rectifier reads about a third of the differential swing, so the code search starts from that slope
 SENSITIVITY = 0.31
+
+# a band beside the nearest one is not run where the line of 1/f^2 puts it farther from the target by
+# more than this share of the target. The line came within 0.02 % of every such band run at tt, ss_hot
+# and ff_cold.
+BAND_GUARD = 5e-4
 
 CONSUMERS = ["ib_osc", "ib_div1", "ib_div2", "ib_div3", "ib_c2c", "ib_wck", "ib_bufi", "ib_bufq", "iref"]
 FILTER_NODES = ("cp", "xfilter.zero", "vctrl")
@@ -342,12 +356,72 @@ def sine_figures():
 
 # loaded tank
 
+def line_frequency(measured, band):
+    """Frequency of band on the line of 1/f^2 against band through the two measured bands nearest it."""
+    if len(measured) < 2:
+        raise MeasureError("a line needs two measured bands")
+    b0, b1 = sorted(sorted(measured, key=lambda b: (abs(b - band), b))[:2])
+    x0, x1 = measured[b0] ** -2, measured[b1] ** -2
+    x = x0 + (x1 - x0) * (band - b0) / (b1 - b0)
+    if x <= 0:
+        raise MeasureError(f"the line of the bank leaves no frequency for band {band}")
+    return float(x ** -0.5)
+
+
+def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, guard=BAND_GUARD):
+    """Band whose frequency lies nearest target; the lower band on an exact tie.
+
+    frequency_of(band) must rise with band, and 1/f^2 goes about linearly with it (a binary-weighted
+    bank). Each run is the band that the line through the measured bands puts next to the target. The
+    search stops once two adjacent bands bracket the target, or once the line puts the unmeasured band
+    across the target from a measured one farther away than that one by more than guard of the target."""
+    measured = {}
+
+    def frequency(band):
+        value = float(frequency_of(band))
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"band {band}: frequency {value} is not a frequency")
+        measured[band] = value
+        order = sorted(measured)
+        if np.any(np.diff([measured[b] for b in order]) <= 0):
+            raise MeasureError("frequency does not rise with the band")
+
+    for band in first:
+        frequency(band)
+    for _ in range(bands):
+        below = [b for b in measured if measured[b] <= target]
+        above = [b for b in measured if measured[b] > target]
+        if not above and bands - 1 in measured:
+            return bands - 1
+        if not below and 0 in measured:
+            return 0
+        low = max(below) if below else -1
+        high = min(above) if above else bands
+        if high - low == 1:
+            return low if target - measured[low] <= measured[high] - target else high
+
+        # the pair that the line puts around the target, inside the measured bracket
+        b0, b1 = sorted(sorted(measured, key=lambda b: abs(measured[b] - target))[:2])
+        x0, x1 = measured[b0] ** -2, measured[b1] ** -2
+        k = int(np.clip(np.floor(b0 + (x0 - target ** -2) / (x0 - x1) * (b1 - b0)), low, high - 1))
+        pair = [b for b in (k, k + 1) if 0 <= b < bands]
+        known = [b for b in pair if b in measured]
+        unknown = [b for b in pair if b not in measured]
+        if known:
+            margin = abs(line_frequency(measured, unknown[0]) - target) - abs(measured[known[0]] - target)
+            if margin > guard * target:
+                return known[0]
+        frequency(min(unknown, key=lambda b: abs(line_frequency(measured, b) - target)))
+    raise MeasureError("band search did not close")
+
+
 class Tank:
     """The oscillator with coil_pi, the WCK buffer into the PHY, the first divider and the detector,
     vctrl through the loop filter held at the preset, all biased by the bias cell."""
 
     def __init__(self):
         self.runs = {}
+        self.probes = {}
         self.rest = None
         self.cpu_s = 0.0
         self.fallbacks = 0
@@ -406,13 +480,19 @@ class Tank:
         return waves
 
     def frequency(self, band, code=FIRST_CODE):
-        """Oscillator frequency of a short run; its first point gives the detector's rest levels."""
+        """Oscillator frequency of a short run. The frequency and the mean swing over the window go into
+        probes, and the run's first point gives the detector's rest levels."""
         waves = self.transient(f"frequency_b{band}_c{code}", band, code, FREQUENCY_STOP)
         if self.rest is None:
             self.rest = {name: float(waves[f"v({name})"][0]) for name in ("pk", "th_lo", "th_hi")}
+        time = waves["time"]
         vd = waves["v(tank_p)"] - waves["v(tank_n)"]
-        edges = measure.window(measure.crossings(waves["time"], vd, 0.0, "rise"), FREQUENCY_STOP - FREQUENCY_WINDOW)
-        return measure.frequency(edges)
+        start = FREQUENCY_STOP - FREQUENCY_WINDOW
+        edges = measure.window(measure.crossings(time, vd, 0.0, "rise"), start)
+        centres, swings = envelope(time, vd)
+        self.probes[(band, code)] = {"frequency": measure.frequency(edges),
+                                     "swing": float(np.mean(swings[centres >= start]))}
+        return self.probes[(band, code)]["frequency"]
 
     def swing(self, band, code):
         """Settled differential peak, pk less th_lo and pk less th_hi, and frequency of one run.
@@ -448,14 +528,29 @@ class Tank:
         slope, offset = np.polyfit(codes, levels, 1)
         return float(slope * code + offset)
 
+    def predicted_code(self, band, margin):
+        """Lowest code at which the margin ("low" or "high") is predicted to pass, on the line through
+        the two runs of the band nearest its zero."""
+        known = sorted((abs(run[margin]), c, run[margin]) for (b, c), run in self.runs.items() if b == band)
+        if len(known) < 2:
+            raise MeasureError(f"band {band} has too few runs to predict a code")
+        (_, c0, m0), (_, c1, m1) = known[:2]
+        if m0 == m1:
+            raise MeasureError(f"codes {c0} and {c1} give the same {margin} margin")
+        return int(np.clip(np.ceil(c0 - m0 * (c1 - c0) / (m1 - m0)), 0, CODES - 1))
+
 
 def tank_figures():
     tank = Tank()
-    band = nearest_band(lambda b: tank.frequency(b), TARGET, bands=BANDS)
-    first = tank.swing(band, FIRST_CODE)
-    slope = SENSITIVITY * first["swing"] / FIRST_CODE
-    code_low = lowest_code(lambda c: tank.swing(band, c)["low"], codes=CODES, first=FIRST_CODE, slope=slope)
-    code_high = lowest_code(lambda c: tank.swing(band, c)["high"], codes=CODES, first=code_low, slope=slope)
+    band = nearest_band(tank.frequency, TARGET)
+    probe = tank.probes[(band, FIRST_CODE)]
+
+    # the swing goes about as the tail code, so the search starts where it reaches the low trip point
+    slope = SENSITIVITY * probe["swing"] / FIRST_CODE
+    first = int(np.clip(np.ceil(FIRST_CODE * TRIP_LOW / probe["swing"]), 0, CODES - 1))
+    code_low = lowest_code(lambda c: tank.swing(band, c)["low"], codes=CODES, first=first, slope=slope)
+    first = tank.predicted_code(band, "high")
+    code_high = lowest_code(lambda c: tank.swing(band, c)["high"], codes=CODES, first=first, slope=slope)
 
     runs = [run for (b, _), run in sorted(tank.runs.items()) if b == band]
     swings = [run["swing"] for run in runs]
@@ -466,7 +561,7 @@ def tank_figures():
     step = tank.runs[(band, code_low)]["swing"] - tank.runs[(band, code_low - 1)]["swing"]
     return {
         "band": band,
-        "f_band_ghz": tank.runs[(band, FIRST_CODE)]["frequency"] / 1e9,
+        "f_band_ghz": probe["frequency"] / 1e9,
         "code_lo": code_low,
         "code_hi": code_high,
         "swing_step_mv": step * 1e3,

@@ -6,14 +6,19 @@ from measure import MeasureError, average, crossings, window
 from pump import PERIOD, REF_EDGE, RELEASE, feedback_guess, loop_circuit
 from spice import SimulationError, corner_value, simulate, write_vectors
 
-# fb less ref in ps, a segment of cycles each; the first segment lets the loop settle and gives the pulses
+# fb less ref in ps, a segment of cycles each; the first segment gives the pulses
 SEGMENTS_PS = (0, -300, -200, 200, 300)
 CYCLES = 3
+# the first cycle of each segment is left out: at ss_hot phase_ok was still on its way low a quarter period
+# after the first reference edge 300 ps behind fb
+SETTLING_CYCLES = 1
 VCTRL = 0.6
 STEP = 5e-12
 OFFSET_TOLERANCE = 2e-12
 # phase_ok is read a quarter period after the reference edge, once both edges of the cycle are past
 SAMPLE_DELAY = PERIOD / 4
+# the run ends this long after the last cycle's feedback and phase_ok sample
+STOP_MARGIN = 0.2e-9
 
 
 def level(time, values, samples, threshold):
@@ -90,6 +95,15 @@ def worst(*values):
     return max(values, key=abs)
 
 
+def segment_cycles(index, cycles=CYCLES, settling=SETTLING_CYCLES):
+    """First and last cycle that segment index reads, the segment's settling cycles left out."""
+    first = index * cycles + settling
+    last = (index + 1) * cycles - 1
+    if first > last:
+        raise MeasureError(f"segment {index} has no cycle after the settling")
+    return first, last
+
+
 def reference_wave(feedback_edges, offsets, vdd, pin_delay):
     """PWL of a reference whose rising edge k reaches the pin offsets[k] ahead of feedback edge k."""
     feedback_edges = np.asarray(feedback_edges, dtype=float)
@@ -114,10 +128,11 @@ def main():
     half = vdd / 2
     cpu = 0.0
 
-    # first feedback edge, and the delay from the ref source to the pin, with the reference far from fb
-    probe_ref = feedback_guess() + PERIOD / 2
+    # first feedback edge, and the delay from the ref source to the pin, with the reference far from fb.
+    # The pump and filter load only the PFD's outputs, so the probe leaves them out.
+    probe_ref = feedback_guess() + PERIOD / 4
     probe = loop_circuit(vdd, vcc, VCTRL, reference=f"pwl(0 0 {probe_ref - REF_EDGE / 2:.6e} 0 "
-                                                    f"{probe_ref + REF_EDGE / 2:.6e} {vdd:g})")
+                                                    f"{probe_ref + REF_EDGE / 2:.6e} {vdd:g})", feedback_only=True)
     result = simulate("pfd_probe", probe, f"tran {STEP:g} {probe_ref + 0.5e-9:.6e}\n"
                       + write_vectors("pfd_probe.txt", ["v(ref)", "v(fb)"]))
     cpu += result.cpu_s
@@ -131,7 +146,7 @@ def main():
     # every offset in turn
     offsets = np.repeat(np.array(SEGMENTS_PS) * 1e-12, CYCLES)
     fb_edges = fb_first[0] + PERIOD * np.arange(offsets.size)
-    stop = fb_edges[-1] + PERIOD / 2
+    stop = max(fb_edges[-1], fb_edges[-1] - offsets[-1]) + SAMPLE_DELAY + STOP_MARGIN
     circuit = loop_circuit(vdd, vcc, VCTRL, reference=reference_wave(fb_edges, offsets, vdd, pin_delay))
     vectors = ["v(ref)", "v(fb)", "v(phase_ok)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vpfd)"]
     result = simulate("pfd", circuit, f"tran {STEP:g} {stop:.6e}\n" + write_vectors("pfd.txt", vectors))
@@ -147,17 +162,17 @@ def main():
     if np.max(np.abs(achieved - offsets)) > OFFSET_TOLERANCE:
         raise MeasureError(f"an offset missed its aim by {np.max(np.abs(achieved - offsets)) * 1e12:.1f} ps")
 
-    # the first cycle of each segment is left out
     for index, offset in enumerate(SEGMENTS_PS):
         if offset == 0:
             continue
-        cycles = ref_rises[index * CYCLES + 1:(index + 1) * CYCLES]
+        first, last = segment_cycles(index)
+        cycles = ref_rises[first:last + 1]
         name = f"phase_ok_{'m' if offset < 0 else 'p'}{abs(offset)}"
         print(f"{name} = {level(time, waves['v(phase_ok)'], cycles + SAMPLE_DELAY, half)}")
 
-    zero = SEGMENTS_PS.index(0)
-    start = ref_rises[zero * CYCLES + 1] - PERIOD / 4
-    end = ref_rises[(zero + 1) * CYCLES - 1] + PERIOD * 3 / 4
+    first, last = segment_cycles(SEGMENTS_PS.index(0))
+    start = ref_rises[first] - PERIOD / 4
+    end = ref_rises[last] + PERIOD * 3 / 4
     edges = {}
     for name in ("up", "upb", "dn", "dnb"):
         values = waves[f"v({name})"]
@@ -168,7 +183,7 @@ def main():
     dn_pulses = pulses(*edges["dn"], start)
     on_skew = skew(edges["upb"][1], edges["dn"][0])
     off_skew = skew(edges["upb"][0], edges["dn"][1])
-    supply = average(time, waves["i(vpfd)"], start, start + 2 * PERIOD)
+    supply = average(time, waves["i(vpfd)"], start, start + (last - first + 1) * PERIOD)
 
     print(f"reset_ps = {overlap(up_pulses, dn_pulses) * 1e12:.1f}")
     print(f"on_skew_ps = {on_skew * 1e12:.1f}")

@@ -21,7 +21,11 @@ CLOCK_EDGE = 40e-12
 CLOCK_SOURCE_OHM = 1e3
 CLOCK_START = 0.5e-9
 RELEASE = 1.25e-9
-SETTLE_CYCLES = 2
+# the pump bench's own decks release the dividers 0.2 ns before the first clock edge, the shared decks 0.2 ns
+# before the second, so that every loop run of the bench ends a nanosecond sooner
+BENCH_RELEASE = 0.25e-9
+# after one reference cycle the feedback edges repeat and the net charge a cycle stays within 0.03 fC
+SETTLE_CYCLES = 1
 CHARGE_CYCLES = 2
 # a longer step moves the divider's and the pump's edges by up to 5 ps
 LOOP_STEP = 5e-12
@@ -51,13 +55,19 @@ KVCO_GUESS = 400e6
 KVCO_HALF_SPAN = 0.05
 OSC_STEP = 2.3e-12
 BAND_STOP = 3.5e-9
-GAIN_STOP = 4.5e-9
+# the last nanosecond of a 4 ns run gave Kvco within 0.2 % and the lock point within 1 mV of a 4.5 ns run's
+GAIN_STOP = 4e-9
 TONE_WINDOW = 1e-9
 LEAST_SWING_V = 0.05
 
 # nodes of the loop deck that its .ic holds, directly or through the sense source; a guess on them as
 # well stopped KLU's operating point at ss_hot
 HELD_NODES = ("cp", "vctrl", "pump_out")
+
+# the KLU tries of the loop deck skip source stepping. None of 89 KLU runs of that deck that kept their
+# operating point needed it, and one that lost it spent 35 of its 93 CPU s in it before the default
+# solver's try.
+KLU_STEPPING = ".options srcsteps=0"
 
 BIAS_PORTS = ("en pre_sel0 pre_sel1 vpre ib_osc ib_div1 ib_div2 ib_div3 ib_c2c ib_wck ib_bufi ib_bufq ib_pk ithr "
               "iref vbase vvar vcc vdd 0")
@@ -79,6 +89,17 @@ def charges(time, current, starts, period=PERIOD):
         i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
         result.append(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
     return np.array(result)
+
+
+def edge_offsets(ref_edges, fb_edges, reach=PERIOD / 4):
+    """Feedback edge less reference edge for each reference edge, from the feedback edge nearest it."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    offsets = []
+    for edge in np.asarray(ref_edges, dtype=float):
+        if fb_edges.size == 0 or np.min(np.abs(fb_edges - edge)) > reach:
+            raise MeasureError(f"no feedback edge near the reference edge at {edge:.4e} s")
+        offsets.append(fb_edges[np.argmin(np.abs(fb_edges - edge))] - edge)
+    return np.array(offsets)
 
 
 def zero_offset(offsets, charges):
@@ -188,11 +209,14 @@ def codes(band, code, vdd):
     return lines
 
 
+def sink(name):
+    return f"xsink_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+
+
 def bias(vdd, spares):
     lines = logic("en", 1, vdd) + logic("pre_sel0", 1, vdd) + logic("pre_sel1", 0, vdd)
     lines.append(f"xbias {BIAS_PORTS} bias")
-    lines += [f"xsink_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-              for name in spares]
+    lines += [sink(name) for name in spares]
     return lines
 
 
@@ -250,11 +274,12 @@ def oscillator_circuit(band, code, vctrl, vdd, vcc):
     return "\n".join(lines)
 
 
-def loop_circuit(vdd, vcc, vctrl, band=None, reference=None, icp=ICP_CODE):
+def loop_circuit(vdd, vcc, vctrl, band=None, reference=None, icp=ICP_CODE, release=RELEASE, feedback_only=False):
     """PFD, pump at code icp and filter preloaded to vctrl, fb from the last divider and ref through 50 ohm.
 
     With a band, the core loads vctrl; reference is the waveform of the ref source, a pulse at time 0 unless
-    given, which the control section can move."""
+    given, which the control section can move. The dividers leave reset at release. With feedback_only the deck
+    ends at the PFD, and its devices draw the same mismatch as in the deck with the band."""
     half = PERIOD / 2 - REF_EDGE
     clock_half = CLOCK_PERIOD / 2 - CLOCK_EDGE
     reference = reference or f"pulse(0 {vdd:g} 0 {REF_EDGE:g} {REF_EDGE:g} {half:.6e} {PERIOD:.6e})"
@@ -263,11 +288,11 @@ def loop_circuit(vdd, vcc, vctrl, band=None, reference=None, icp=ICP_CODE):
     for index in range(4):
         lines += logic(f"icp{index}", (icp >> index) & 1, vdd)
     lines += logic("preset", 0, vdd)
-    lines += bias(vdd, spares if band is not None else ["ib_osc"] + spares)
+    lines += bias(vdd, spares if band is not None or feedback_only else ["ib_osc"] + spares)
     lines += [
         "",
         "* divider resets",
-        f"vrst rst_drive 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 50e-12:.6e} {vdd:g})",
+        f"vrst rst_drive 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd:g})",
         "rdiv rst_drive div_rstb 1k",
         "rpor rst_drive por_n 1k",
         "",
@@ -292,6 +317,13 @@ def loop_circuit(vdd, vcc, vctrl, band=None, reference=None, icp=ICP_CODE):
         "vpfd vdd pfd_vdd 0",
         "xpfd ref fb up upb dn dnb phase_ok pfd_vdd 0 pfd",
         "clogic_ok phase_ok 0 5f",
+    ]
+    if feedback_only:
+        # mismatch is drawn device by device in the order of the deck, so the core's bias current goes into a
+        # sink after the pfd rather than among the spares
+        lines += ["", "* the core's bias current", sink("ib_osc"), "", ".options method=trap"]
+        return "\n".join(lines)
+    lines += [
         "xpump up upb dn dnb pump_out preset vpre icp0 icp1 icp2 icp3 iref vdd 0 pump",
         "vsense pump_out cp 0",
         "xfilter cp vctrl 0 loop_filter",
@@ -314,9 +346,52 @@ def loop_circuit(vdd, vcc, vctrl, band=None, reference=None, icp=ICP_CODE):
     return "\n".join(lines)
 
 
-def feedback_guess():
+def loop_figures(waves, ref_source, cycles, vdd):
+    """Offset, charge, charge spread, vctrl ripple and mean vctrl of a loop run over the cycles after the
+    settling ones, the first reference edge of the source at ref_source."""
+    time = waves["time"]
+    if np.max(np.abs(waves["vd"])) > STILL_TANK_V:
+        raise MeasureError("the tank started at the quiet code")
+    level = vdd / 2
+    ref_edges = window(crossings(time, waves["v(ref)"], level, "rise"), ref_source - PERIOD / 4)
+    fb_edges = crossings(time, waves["v(fb)"], level, "rise")
+    if ref_edges.size < SETTLE_CYCLES + cycles:
+        raise MeasureError(f"{ref_edges.size} reference edges, too few")
+    measured = ref_edges[SETTLE_CYCLES:SETTLE_CYCLES + cycles]
+    offsets = edge_offsets(measured, fb_edges)
+    cycle = charges(time, waves["i(vsense)"], measured - PERIOD / 2)
+    return {
+        "source": ref_source,
+        "cycles": cycles,
+        "offset": float(np.mean(offsets)),
+        "charge": float(np.mean(cycle)),
+        "charge_spread": float(np.ptp(cycle)),
+        "ripple": fundamental(time, waves["v(vctrl)"], PERIOD, measured[0] - PERIOD / 2, cycles),
+        "vctrl": float(np.mean(waves["v(vctrl)"][time >= measured[0]])),
+    }
+
+
+def search_step(runs, slope=SLOPE_GUESS, tolerance=OFFSET_TOLERANCE):
+    """Offset of zero net charge from the loop runs so far, and the run that measures there or None.
+
+    One run steps along slope, more lie on the line through the two of least charge (zero_offset). The run
+    nearest the target measures there when it lies within tolerance and ran CHARGE_CYCLES cycles."""
+    if not runs:
+        raise MeasureError("no loop run to search from")
+    if len(runs) == 1:
+        target = runs[0]["offset"] - runs[0]["charge"] / slope
+    else:
+        target = zero_offset([run["offset"] for run in runs], [run["charge"] for run in runs])
+    whole = [run for run in runs if run["cycles"] == CHARGE_CYCLES]
+    if not whole:
+        return target, None
+    nearest = min(whole, key=lambda run: abs(run["offset"] - target))
+    return target, nearest if abs(nearest["offset"] - target) < tolerance else None
+
+
+def feedback_guess(release=RELEASE):
     """First feedback edge: two clock edges after the release, then the divider's delay."""
-    first = CLOCK_START + math.ceil((RELEASE - CLOCK_START) / CLOCK_PERIOD) * CLOCK_PERIOD
+    first = CLOCK_START + math.ceil((release - CLOCK_START) / CLOCK_PERIOD) * CLOCK_PERIOD
     return first + CLOCK_PERIOD + DIVIDER_DELAY_GUESS
 
 
@@ -328,14 +403,17 @@ class Bench:
         self.oscillator_cpu_s = 0.0
         self.runs = 0
         self.oscillator_runs = 0
+        self.search_runs = 0
         self.fallbacks = 0
         self.guesses = ""
+        self.klu = True
 
     def oscillate(self, band, code, vctrl, stop):
         name = f"osc{self.runs}"
         self.runs += 1
         self.oscillator_runs += 1
         control = "\n".join([
+            "save v(tank_p) v(tank_n) v(vctrl)",
             f"tran {OSC_STEP} {stop} 0 {OSC_STEP}",
             "let vd = v(tank_p) - v(tank_n)",
             write_vectors(f"{name}.txt", ["vd", "v(vctrl)"]),
@@ -377,65 +455,57 @@ class Bench:
         """A run of the loop deck with the core at its quiet code. At that code the pair's emitters hang on a
         DAC that is nearly off, and mismatch samples 3 and 5 at ss_hot lost the operating point to NaN whether
         the tank was held or guided, so every try has the shunt (core_op.SHUNT)."""
-        result = core_op.simulate(name, circuit, control, shunt=True, klu_guesses=self.guesses)
+        result = core_op.simulate(name, circuit, control, shunt=True, klu_guesses=self.guesses, klu=self.klu)
         self.cpu_s += result.cpu_s
         self.fallbacks += result.fallbacks
+        if result.fallbacks:
+            # where KLU lost this deck's operating point, it lost it in every later run of the sample, at about
+            # a minute a try, so the sample's later runs take the default solver at once
+            self.klu = False
         return result
 
-    def loop(self, circuit, ref_source):
-        """One run with the first reference edge of the source at ref_source: offset, charge and vctrl ripple."""
+    def loop(self, circuit, ref_source, cycles=CHARGE_CYCLES):
+        """One run with the first reference edge of the source at ref_source: offset, charge and vctrl ripple
+        over the cycles after the settling ones."""
         name = f"loop{self.runs}"
         self.runs += 1
-        last = ref_source + (SETTLE_CYCLES + CHARGE_CYCLES - 1) * PERIOD
+        self.search_runs += 1
+        last = ref_source + (SETTLE_CYCLES + cycles - 1) * PERIOD
         stop = last + PERIOD / 2 + 0.1e-9
         half = PERIOD / 2 - REF_EDGE
         vectors = ["v(ref)", "v(fb)", "i(vsense)", "v(vctrl)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "vd"]
         control = "\n".join([
             f"alter @vref[pulse] = [ 0 {self.vdd:g} {ref_source - REF_EDGE / 2:.6e} {REF_EDGE:g} {REF_EDGE:g} "
             f"{half:.6e} {PERIOD:.6e} ]",
+            "save " + " ".join([*vectors[:-1], "v(tank_p)", "v(tank_n)"]),
             f"tran {LOOP_STEP:g} {stop:.6e}",
             "let vd = v(tank_p) - v(tank_n)",
             write_vectors(f"{name}.txt", vectors),
         ])
         result = self.quiet(name, circuit, control)
-        waves = result.waves(f"{name}.txt")
-        time = waves["time"]
-        if np.max(np.abs(waves["vd"])) > STILL_TANK_V:
-            raise MeasureError(f"{name}: the tank started at the quiet code")
-        level = self.vdd / 2
-        ref_edges = window(crossings(time, waves["v(ref)"], level, "rise"), ref_source - PERIOD / 4)
-        fb_edges = crossings(time, waves["v(fb)"], level, "rise")
-        if ref_edges.size < SETTLE_CYCLES + CHARGE_CYCLES:
-            raise MeasureError(f"{name}: {ref_edges.size} reference edges, too few")
-        measured = ref_edges[SETTLE_CYCLES:SETTLE_CYCLES + CHARGE_CYCLES]
-        offsets = []
-        for edge in measured:
-            if fb_edges.size == 0 or np.min(np.abs(fb_edges - edge)) > PERIOD / 4:
-                raise MeasureError(f"{name}: no feedback edge near the reference edge at {edge:.4e} s")
-            offsets.append(fb_edges[np.argmin(np.abs(fb_edges - edge))] - edge)
-        cycle = charges(time, waves["i(vsense)"], measured - PERIOD / 2)
-        return {
-            "source": ref_source,
-            "offset": float(np.mean(offsets)),
-            "charge": float(np.mean(cycle)),
-            "charge_spread": float(np.ptp(cycle)),
-            "ripple": fundamental(time, waves["v(vctrl)"], PERIOD, measured[0] - PERIOD / 2, CHARGE_CYCLES),
-            "vctrl": float(np.mean(waves["v(vctrl)"][time >= measured[0]])),
-        }
+        try:
+            return loop_figures(result.waves(f"{name}.txt"), ref_source, cycles, self.vdd)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
 
-    def probe(self, circuit):
-        """Time of the first feedback edge, with the reference held low."""
+    def probe(self, band, vctrl):
+        """Time of the first feedback edge, with the reference held low. The deck ends at the PFD, at a third
+        of the whole deck's time, and its edge came within 0.8 ps of the whole deck's."""
         name = f"probe{self.runs}"
         self.runs += 1
-        stop = feedback_guess() + CLOCK_PERIOD
+        stop = feedback_guess(BENCH_RELEASE) + CLOCK_PERIOD
         control = "\n".join([
             f"alter @vref[pulse] = [ 0 {self.vdd:g} 1 {REF_EDGE:g} {REF_EDGE:g} {PERIOD / 2:.6e} {PERIOD:.6e} ]",
+            "save v(fb)",
             f"tran {LOOP_STEP:g} {stop:.6e}",
             write_vectors(f"{name}.txt", ["v(fb)"]),
         ])
-        result = self.quiet(name, circuit, control)
+        circuit = loop_circuit(self.vdd, self.vcc, vctrl, band, release=BENCH_RELEASE, feedback_only=True)
+        result = core_op.simulate(name, circuit, control)
+        self.cpu_s += result.cpu_s
+        self.fallbacks += result.fallbacks
         waves = result.waves(f"{name}.txt")
-        edges = window(crossings(waves["time"], waves["v(fb)"], self.vdd / 2, "rise"), RELEASE)
+        edges = window(crossings(waves["time"], waves["v(fb)"], self.vdd / 2, "rise"), BENCH_RELEASE)
         if edges.size == 0:
             raise MeasureError(f"{name}: no feedback edge within a clock period of the expected one")
         return float(edges[0])
@@ -446,27 +516,34 @@ class Bench:
         time."""
         name = f"op{self.runs}"
         self.runs += 1
-        self.guesses, result = core_op.operating_point(name, circuit, shunt=True, held=HELD_NODES)
+        guesses, result = core_op.operating_point(name, circuit, shunt=True, held=HELD_NODES)
+        self.guesses = "\n".join([guesses, KLU_STEPPING])
         self.cpu_s += result.cpu_s
         self.fallbacks += result.fallbacks
 
     def search(self, band, vctrl):
-        """Offset of zero net charge per reference cycle. Offsets are fb less ref, positive when fb lags."""
-        circuit = loop_circuit(self.vdd, self.vcc, vctrl, band)
+        """Offset of zero net charge per reference cycle and the run that measures there. Offsets are fb less
+        ref, positive when fb lags."""
+        circuit = loop_circuit(self.vdd, self.vcc, vctrl, band, release=BENCH_RELEASE)
         self.start(circuit)
-        runs = [self.loop(circuit, self.probe(circuit))]
+        edge = self.probe(band, vctrl)
+
+        # the first run only gives the search its first point, so it measures one cycle
+        runs = [self.loop(circuit, edge, cycles=1)]
+        target, _ = search_step(runs)
+        if abs(runs[0]["offset"] - target) < OFFSET_TOLERANCE:
+            # a second point this near the first would leave the secant's slope to the noise of the charge, so a
+            # whole run at the target takes the first run's place
+            runs = [self.loop(circuit, edge - (target - runs[0]["offset"]))]
+
         while True:
-            if len(runs) == 1:
-                target = runs[0]["offset"] - runs[0]["charge"] / SLOPE_GUESS
-            else:
-                target = zero_offset([run["offset"] for run in runs], [run["charge"] for run in runs])
-            nearest = min(runs, key=lambda run: abs(run["offset"] - target))
-            if abs(nearest["offset"] - target) < OFFSET_TOLERANCE:
+            target, nearest = search_step(runs)
+            if nearest is not None:
                 if abs(nearest["vctrl"] - vctrl) > VCTRL_DRIFT:
                     raise MeasureError(f"vctrl moved from {vctrl:.3f} to {nearest['vctrl']:.3f} V before the charge "
                                        "was measured")
-                return target, nearest, runs
-            if len(runs) >= SEARCH_RUNS:
+                return target, nearest
+            if self.search_runs >= SEARCH_RUNS:
                 raise MeasureError(f"offset search did not settle in {SEARCH_RUNS} runs")
             # fb does not depend on ref, so moving the ref source by the offset error lands on the target
             last = runs[-1]
@@ -477,7 +554,7 @@ def main():
     bench = Bench()
     band, code, f_middle = bench.choose_band()
     kvco, lock = bench.gain(band, code, f_middle)
-    root, nearest, runs = bench.search(band, lock)
+    root, nearest = bench.search(band, lock)
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
@@ -491,7 +568,7 @@ def main():
     bench.cpu_s += ratio_cpu
     print(f"idle_drive_ratio = {ratio:.3f}")
     print(f"oscillator_runs = {bench.oscillator_runs}")
-    print(f"search_runs = {len(runs)}")
+    print(f"search_runs = {bench.search_runs}")
     print(f"klu_fallbacks = {bench.fallbacks}")
     print(f"oscillator_cpu_s = {bench.oscillator_cpu_s:.1f}")
     print(f"cpu_s = {bench.cpu_s:.1f}")

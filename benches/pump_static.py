@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from core_op import SAVED_NODE, saved_nodeset
 from measure import MeasureError, average, check_waveform, crossings
 from spice import corner_value, environment, simulate, write_vectors
 
@@ -16,8 +17,8 @@ PRESET_STEPS = ((0.1e-6, 0.8), (1.6e-6, 0.6), (3.1e-6, 0.4))
 PRESET_STOP = 4.6e-6
 SETTLE_BAND = 5e-3
 RELEASE_CODES = (0, NOMINAL_CODE, 15)
-RELEASE_AT = 102.5e-9
-RELEASE_STOP = 220e-9
+RELEASE_AT = 26.5e-9
+RELEASE_STOP = 104e-9
 RELEASE_SHARE = 0.05
 RELEASE_CHECK = 20e-9
 PERIOD = 4e-9
@@ -35,6 +36,8 @@ ONE_SIDED_STEP = 200e-12
 HOLD_OFFSET = 0.15
 # drain currents of the hold stage's output devices, as the kit's subcircuits name them
 HOLD_DEVICES = ("@n.xpump0.xmhpo.nsg13_lv_pmos[ids]", "@n.xpump0.xmhno.nsg13_lv_nmos[ids]")
+# inner nodes of the pump that follow its code bits
+CODE_NODE = re.compile(r"\.(icp\d+b|gate\d+|dn\d+_x|rd\d+_x)$")
 
 SUPPLIES = """
 vdd vdd 0 {vdd}
@@ -175,14 +178,35 @@ def drive_ratio(source, sink, top):
     return float(min(np.min(source), np.min(-sink)) / top)
 
 
-def one_sided_circuit(vdd, code, pulses):
+def one_sided_circuit(vdd, pulses):
+    """A cell a side and level, at the nominal code until code_lines alter it."""
     cells, names = [], []
     for side in ("up", "dn"):
         for level in ONE_SIDED_LEVELS:
-            n = f"{side}{code}v{round(level * 10)}"
+            n = f"{side}v{round(level * 10)}"
             names.append(n)
-            cells.append(one_sided_cell(n, vdd, side, code, level, pulses))
+            cells.append(one_sided_cell(n, vdd, side, NOMINAL_CODE, level, pulses))
     return "".join(cells), names
+
+
+def code_lines(names, code, vdd):
+    """Alter lines that set the code bits of the named cells."""
+    return [f"alter vicp{bit}{n} dc={logic(code >> bit & 1, vdd)}" for n in names for bit in range(BITS)]
+
+
+def held_nodes(text):
+    """Nodes of wrnodev's text that get no guess: those outside the pumps, which sources set, and those
+    that the code bits set."""
+    nodes = [match.group(1) for match in map(SAVED_NODE.match, map(str.strip, text.splitlines())) if match]
+    return {node for node in nodes if not node.startswith("xpump") or CODE_NODE.search(node)}
+
+
+def coded_name(n, code):
+    """The cell name n with its code, as the one-sided figures name it: up, code, level."""
+    match = re.fullmatch(r"(up|dn)(v\d)", n)
+    if not match:
+        raise MeasureError(f"{n} is not a one-sided cell")
+    return f"{match.group(1)}{code}{match.group(2)}"
 
 
 def drive_control():
@@ -393,6 +417,33 @@ def release_circuit(vdd):
     return "".join(cells), names
 
 
+def one_sided_deviations(supplies, vdd):
+    """one_sided_pct of every cell at every code, keyed by coded_name, and the CPU seconds."""
+    pulses = one_sided_pulses()
+    cells, names = one_sided_circuit(vdd, pulses)
+    vectors = [f"i(vcp{n})" for n in names]
+
+    # each operating point on its own goes through about 500 iterations of gmin stepping. Started from the
+    # nominal code's, less the nodes that the bits set, it converges in under 20.
+    start = simulate("pump_one_sided_op", supplies + cells, f"{SHUNT}\nop\nwrnodev pump_one_sided_op.ic")
+    text = (start.workdir / "pump_one_sided_op.ic").read_text()
+    guesses = saved_nodeset(text, held=held_nodes(text))
+
+    # every code in one run, its bits altered in turn
+    control = [SHUNT, "save " + " ".join(vectors)]
+    for code in CODES:
+        control += code_lines(names, code, vdd)
+        control += [f"tran {ONE_SIDED_STEP:g} {pulses[-1][3] + PERIOD / 8:.6g}",
+                    write_vectors(f"pump_one_sided{code}.txt", vectors)]
+    trains = simulate("pump_one_sided", supplies + cells + guesses + "\n", "\n".join(control))
+    deviation = {}
+    for code in CODES:
+        waves = trains.waves(f"pump_one_sided{code}.txt")
+        for n in names:
+            deviation[coded_name(n, code)] = one_sided_pct(pulse_currents(waves["time"], waves[f"i(vcp{n})"], pulses))
+    return deviation, start.cpu_s + trains.cpu_s
+
+
 def main():
     vdd = corner_value("vdd")
     vcc = corner_value("vcc")
@@ -451,18 +502,8 @@ def main():
         error = abs(charges[check] / np.mean(charges[-SETTLED_PULSES:]) - 1) * 100
         release_error = max(release_error, error)
 
-    # one-sided trains, a deck a code, because one deck of all 96 pumps ran about twice as slow
-    pulses = one_sided_pulses()
-    control = f"{SHUNT}\ntran {ONE_SIDED_STEP:g} {pulses[-1][3] + PERIOD / 8:.6g}\n"
-    deviation, one_sided_cpu = {}, 0.0
-    for code in CODES:
-        cells, names = one_sided_circuit(vdd, code, pulses)
-        vectors = [f"i(vcp{n})" for n in names]
-        name = f"pump_one_sided{code}"
-        run = simulate(name, supplies + cells, control + write_vectors(f"{name}.txt", vectors))
-        waves = run.waves(f"{name}.txt")
-        deviation.update({n: one_sided_pct(pulse_currents(waves["time"], waves[f"i(vcp{n})"], pulses)) for n in names})
-        one_sided_cpu += run.cpu_s
+    # one-sided trains
+    deviation, one_sided_cpu = one_sided_deviations(supplies, vdd)
     worst = max(deviation, key=deviation.get)
 
     source, sink, drive_cpu = hold_drive(supplies)

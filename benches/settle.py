@@ -6,7 +6,7 @@ import numpy as np
 
 import core_op
 import measure
-from fit import EDGE_HIGH, EDGE_LOW, edge_times, feedback_fit, oscillator_fit, pump_fit
+from fit import EDGE_HIGH, EDGE_LOW, edge_times, feedback_fit, oscillator_fit, pump_points
 from loop import (DRIFT_LIMIT, FIRST_EDGE_WAIT, NOMINAL_ICP, OP_RETRY, PERIOD, PRESET_VCTRL, RELEASE, TARGET,
                   TOP_FILE, WINDOW_CYCLES, Loop, LoopError, cpu_figures, derived_subckt, drift, gain_code,
                   print_figures)
@@ -14,7 +14,11 @@ from pump import CLOCK_SOURCE_OHM
 from spice import SimulationError, check_log, corner_value, environment, read_waves, wait_alone, write_vectors
 
 PHASE_STEP = 100e-12
-SEGMENT_CYCLES = 25
+# the drift is checked every SEGMENT_CYCLES, and the run stops at the first check where the drift of that
+# cycle and of the one before both lie within DRIFT_LIMIT. A ringing error's drift passes through zero at
+# each turning point and stays within the limit there for one cycle only: in the settle run of commit
+# c1a7bb6 at ss_hot it did so at cycle 26, 155 ps from the settled phase
+SEGMENT_CYCLES = 5
 MAX_CYCLES = 300
 # against 5 ps steps, 10 ps moves the phase errors of the first 200 ns by under 0.3 ps and 20 ps by up
 # to 3 ps
@@ -195,27 +199,42 @@ def phase_errors_so_far(waves, start, vdd):
     return ref_edges, measure.phase_errors(ref_edges, fb_edges)
 
 
-def run_until_still(session, ref_edge, vdd, counts, limit, end=PERIOD / 2):
+def run_until_still(session, ref_edge, vdd, counts, limit, end=PERIOD / 2, steady=False):
     """Runs session on to end past each count of reference cycles from ref_edge in turn, until the drift
-    of the phase error is within limit: the waves, the cycles run, the reference edges, their errors and
-    the last drift, which is None where no run held two windows and beyond limit where counts ran out."""
+    of the phase error is within limit, and with steady the drift one cycle earlier as well (steady_drift):
+    the waves, the cycles run, the reference edges, their errors and the last drift, which is None where no
+    run held two windows and beyond limit where counts ran out."""
     moving = None
     for cycles in counts:
         waves = session.run_to(ref_edge + cycles * PERIOD + end)
         ref_edges, errors = phase_errors_so_far(waves, ref_edge - PERIOD / 4, vdd)
-        if errors.size < 2 * WINDOW_CYCLES:
+        if steady:
+            moving, still = steady_drift(errors, limit)
+        elif errors.size < 2 * WINDOW_CYCLES:
             continue
-        moving = drift(errors)
-        if abs(moving) <= limit:
+        else:
+            moving = drift(errors)
+            still = abs(moving) <= limit
+        if still:
             break
     return waves, cycles, ref_edges, errors, moving
 
 
+def steady_drift(errors, limit=DRIFT_LIMIT, cycles=WINDOW_CYCLES):
+    """Drift of the phase errors, and whether it and the drift one cycle earlier are both within limit."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * cycles + 1:
+        raise measure.MeasureError(f"{errors.size} phase errors, {2 * cycles + 1} are needed for two drifts")
+    moving = drift(errors, cycles)
+    return moving, abs(moving) <= limit and abs(drift(errors[:-1], cycles)) <= limit
+
+
 def segments(loop, ref_edge, initial, vdd):
-    """The closed run in segments of SEGMENT_CYCLES until the drift of the phase error is within
-    DRIFT_LIMIT or MAX_CYCLES have passed: waves, reference edges, phase errors and the last drift."""
+    """The closed run in segments of SEGMENT_CYCLES until steady_drift holds or MAX_CYCLES have passed:
+    waves, reference edges, phase errors and the last drift."""
     stop = ref_edge + MAX_CYCLES * PERIOD + PERIOD / 2
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", f"v({CLOCK})"]
+    first = (2 * WINDOW_CYCLES // SEGMENT_CYCLES + 1) * SEGMENT_CYCLES
 
     # each try on its solver and shunt (core_op.py)
     def attempt(start):
@@ -223,8 +242,9 @@ def segments(loop, ref_edge, initial, vdd):
         try:
             deck = "\n".join([loop.circuit(ref_edge=ref_edge, initial=initial), *start.lines()])
             session = Session("settle", deck, vectors, STEP, stop)
-            counts = range(SEGMENT_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES)
-            waves, _, ref_edges, errors, moving = run_until_still(session, ref_edge, vdd, counts, DRIFT_LIMIT)
+            counts = range(first, MAX_CYCLES + 1, SEGMENT_CYCLES)
+            waves, _, ref_edges, errors, moving = run_until_still(session, ref_edge, vdd, counts, DRIFT_LIMIT,
+                                                                  steady=True)
             return waves, ref_edges, errors, moving
         finally:
             if session is not None:
@@ -243,7 +263,7 @@ def settle(loop, oscillator, clock):
     icp, counts = gain_code(oscillator.frequency)
     loop.icp = icp
     lock = oscillator.vctrl_of(TARGET)
-    currents = pump_fit(loop, lock, [icp])
+    currents = pump_points(loop, [(lock, icp)])[lock]
 
     loop.top = "settle_top"
     loop.definitions = settle_top(oscillator, clock)

@@ -26,28 +26,66 @@ def temperature_line(temp):
     return [] if temp is None else [f"option temp={temp:g}"]
 
 
-def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain", vctrl=GAIN_VCTRL):
-    """Differential admittance between the tank nodes of every band at the given codes and vctrl."""
-    points = [(band, code) for band in range(BANDS) for code in codes]
+# each band is swept coarsely at the first code to find its resonance, and every code is then swept over
+# that coarse step alone, on the points of the whole grid. Every figure reads a sweep only beside the
+# resonance, so the figures are those of the whole sweep.
+GRID_HZ = (AC_STOP_HZ - AC_START_HZ) / (AC_POINTS - 1)
+COARSE_STRIDE = 9
+INJECT = "iinject tank_n tank_p dc 0 ac 1\n"
+
+
+def grid_hz(index):
+    return AC_START_HZ + index * GRID_HZ
+
+
+def sweeps(circuit, vdd, spans, name, temp=None, vctrl=GAIN_VCTRL):
+    """Differential admittance between the tank nodes at each (band, code) of spans, over its grid indices
+    (first, last, stride), with a unit current between the tank nodes and the loop closed."""
+    points = list(spans)
     control = temperature_line(temp)
     for index, (band, code) in enumerate(points):
+        first, last, stride = spans[band, code]
         control += settings(band, code, vctrl, vdd)
         control += [
-            f"ac lin {AC_POINTS} {AC_START_HZ} {AC_STOP_HZ}",
+            f"ac lin {(last - first) // stride + 1} {grid_hz(first):.0f} {grid_hz(last):.0f}",
             "let y = 1/(v(tank_p) - v(tank_n))",
             "let yr = real(y)",
             "let yi = imag(y)",
             write_vectors(f"{name}_{index}.txt", ["yr", "yi"]),
             "destroy all",
         ]
-    # unit current between the tank nodes, the loop stays closed
-    inject = "iinject tank_n tank_p dc 0 ac 1\n"
-    result = core_op.simulate(name, circuit + inject, "\n".join(control), analysis="ac")
-    sweeps = {}
+    result = core_op.simulate(name, circuit + INJECT, "\n".join(control), analysis="ac")
+    found = {}
     for index, point in enumerate(points):
         waves = result.waves(f"{name}_{index}.txt")
-        sweeps[point] = (waves["frequency"], waves["yr"] + 1j * waves["yi"])
-    return sweeps
+        found[point] = (waves["frequency"], waves["yr"] + 1j * waves["yi"])
+    return found
+
+
+def resonance_span(freq, y, stride=COARSE_STRIDE, last=AC_POINTS - 1):
+    """Grid indices (first, last, 1) of the coarse step of a coarse sweep over the whole grid in which the
+    susceptance rises through zero, once."""
+    if stride < 1 or last % stride or np.size(freq) != last // stride + 1:
+        raise MeasureError("the coarse sweep does not span the grid")
+    resonance(freq, y)
+    susceptance = np.imag(np.asarray(y, dtype=complex))
+    step = int(np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0][0])
+    return step * stride, (step + 1) * stride, 1
+
+
+def admittances(circuit, vdd, codes=(SAFE_CODE, 0), temp=None, name="vco_gain", vctrl=GAIN_VCTRL):
+    """Differential admittance between the tank nodes of every band at the given codes and vctrl, each band
+    over the coarse step of the grid that holds its resonance at the first code."""
+    coarse = {(band, codes[0]): (0, AC_POINTS - 1, COARSE_STRIDE) for band in range(BANDS)}
+    found = sweeps(circuit, vdd, coarse, f"{name}_coarse", temp, vctrl)
+    spans = {}
+    for band in range(BANDS):
+        try:
+            span = resonance_span(*found[band, codes[0]])
+        except MeasureError as error:
+            raise MeasureError(f"band {band}: {error}") from None
+        spans.update({(band, code): span for code in codes})
+    return sweeps(circuit, vdd, spans, name, temp, vctrl)
 
 
 def resonance(freq, y):

@@ -1,11 +1,13 @@
 import os
 import sys
 
+import core_op
 import measure
-from lock import settle
-from loop import (ROOT, TARGET, TOP_FILE, Loop, LoopError, check_start, comparator_states, element_name,
-                  cpu_figures, element_nets, find_vctrl, inlined, print_figures, read_subckt)
-from spice import SimulationError
+from loop import (DRIFT_LIMIT, PERIOD, ROOT, STEP, TANK, TARGET, TOP_FILE, WINDOW_CYCLES, Loop, LoopError,
+                  check_start, comparator_states, cpu_figures, drift, element_name, element_nets, find_vctrl,
+                  inlined, lock_figures, print_figures, read_subckt)
+from settle import Session, run_until_still
+from spice import SimulationError, corner_value
 
 STAGES = ["standins", "loop_filter", "pump", "tspc_div4", "cml2cmos", "cml_div2_3", "cml_div2_2", "cml_div2_1",
           "osc_core", "pfd"]
@@ -37,6 +39,46 @@ CHAIN = [
 ]
 TANK_STANDIN = ["xvco vctrl phi phase_vco", ".ic v(phi)=0", "xtankdrive phi {tank_p} {tank_n} {vcc} tank_standin"]
 PASSIVE = ("cw_", "xdummy_")
+
+# The loop keeps what the start puts into its slow mode (135 ns at tt), where 1 MHz of frequency error
+# counts as much as 17 ps of phase, and it settles to its static error, not to zero. The run starts with
+# the reference PHASE_STEP ahead of the first feedback edge and goes on until the drift is within half its
+# limit, so that the check at its end holds with twice its margin.
+PHASE_STEP = 5e-12
+SEGMENT_CYCLES = 5
+MAX_CYCLES = 75
+SETTLED_DRIFT = DRIFT_LIMIT / 2
+
+
+def settle(loop, vctrl, first_fb, name="loop", lead=PHASE_STEP):
+    """The closed loop from the reference lead ahead of the first feedback edge, in segments of
+    SEGMENT_CYCLES from twice WINDOW_CYCLES until the drift is within SETTLED_DRIFT or MAX_CYCLES have
+    passed: the figures of its last ten cycles and the phase errors of the last twenty."""
+    vdd = corner_value("vdd")
+    ref_edge = first_fb - lead
+    vectors = [f"v({node})" for node in TANK] + ["v(ref)", "v(fb)", "v(vctrl)", "i(vvdd)", "i(vvcc)"]
+    initial = {**loop.initial, **loop.kick(), **loop.preload(vctrl), **loop.handover}
+
+    # each try on its solver and shunt (core_op.py)
+    def attempt(start):
+        session = None
+        try:
+            deck = "\n".join([loop.circuit(ref_edge=ref_edge, initial=initial), *start.lines()])
+            session = Session(name, deck, vectors, STEP, ref_edge + MAX_CYCLES * PERIOD + PERIOD)
+            counts = range(2 * WINDOW_CYCLES, MAX_CYCLES + 1, SEGMENT_CYCLES)
+            waves, cycles, _, errors, _ = run_until_still(session, ref_edge, vdd, counts, SETTLED_DRIFT)
+            return waves, ref_edge + cycles * PERIOD + PERIOD / 2, cycles, errors
+        finally:
+            if session is not None:
+                loop.spent("loop", session.close())
+
+    (waves, stop, cycles, errors), failed, _ = core_op.first_run(attempt, core_op.starts())
+    loop.fallbacks += failed
+    figures = lock_figures(waves, stop, vdd, corner_value("vcc"))
+    errors = errors[-2 * WINDOW_CYCLES:]
+    figures["drift_ps"] = drift(errors) * 1e12
+    figures["cycles"] = cycles
+    return figures, errors
 
 
 def port_map(line):

@@ -15,10 +15,20 @@ REF_DELAY = 0.2e-9
 LOGIC_EDGE = 50e-12
 RELEASE = 10.75e-9
 SETTLED = 32e-9
-STOP = 80.5e-9
-SLOW_PERIOD = 1 / 62e6
-FAST_PERIOD = 1 / 1.1e9
-SLOW_STOP = 6.5 * 4 * SLOW_PERIOD
+# the count and control dividers rise for the third time after SETTLED near 65 ns (65.4 ns at ss_hot), so
+# their ratios and supplies span two 16 ns output cycles
+STOP = 66.5e-9
+OUTPUT_CYCLES = 2
+OUTPUT_PERIOD = 4 * REF_PERIOD
+
+# 100 steps a cycle of c1g. Against 200 the duty reads 0.0001 % lower, the delays 0.3 % longer and the
+# supplies within 0.04 %, with the same ratios and reset edges.
+MAX_STEP = 10e-12
+
+# clock period and settling cycles of each extreme, each run on its own and judged over 22 clock cycles
+EXTREMES = {"slow": (1 / 62e6, 4), "fast": (1 / 1.1e9, 20)}
+EXTREME_CYCLES = 22
+EXTREME_STEPS = 64
 AC_FREQUENCY = 1e9
 
 
@@ -100,25 +110,26 @@ cw_ctl clk_ctl 0 10f
 def control():
     vectors = ["v(d1_p)", "v(d1_n)", "v(c1g)", "v(fb)", "v(clk_cnt)", "v(ref)", "v(clk_ctl)", "v(rstb)",
                "i(vsup_c2c)", "i(vsup_fb)", "i(vsup_count)", "i(vsup_ctl)"]
-    return "\n".join([f"tran 1p {STOP} 0 5p", write_vectors("tspc.txt", vectors)])
+    return "\n".join([f"tran 1p {STOP} 0 {MAX_STEP:g}", write_vectors("tspc.txt", vectors)])
 
 
-def extremes_circuit():
-    parts = ["vdd vdd 0 {vdd}", "vrst rstb 0 {vdd}"]
-    for name, period in (("slow", SLOW_PERIOD), ("fast", FAST_PERIOD)):
-        half = period / 2 - LOGIC_EDGE
-        parts += [
-            f"vclk_{name} clk_src_{name} 0 pulse(0 {{vdd}} 0 {LOGIC_EDGE} {LOGIC_EDGE} {half} {period})",
-            f"rclk_{name} clk_src_{name} clk_{name} 1k",
-            f"x{name} clk_{name} rstb out_{name} vdd 0 tspc_div4",
-            f"cload_{name} out_{name} 0 25f",
-        ]
-    return "\n".join(parts)
+def extremes_circuit(name, period):
+    half = period / 2 - LOGIC_EDGE
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vrst rstb 0 {vdd}",
+        f"vclk_{name} clk_src_{name} 0 pulse(0 {{vdd}} 0 {LOGIC_EDGE} {LOGIC_EDGE} {half} {period})",
+        f"rclk_{name} clk_src_{name} clk_{name} 1k",
+        f"x{name} clk_{name} rstb out_{name} vdd 0 tspc_div4",
+        f"cload_{name} out_{name} 0 25f",
+    ])
 
 
-def extremes_control():
-    vectors = ["v(clk_slow)", "v(out_slow)", "v(clk_fast)", "v(out_fast)"]
-    return "\n".join([f"tran 2p {SLOW_STOP} 0 15p", write_vectors("tspc_extremes.txt", vectors)])
+def extremes_control(name, period, settling):
+    stop = (settling + EXTREME_CYCLES) * period
+    vectors = [f"v(clk_{name})", f"v(out_{name})"]
+    return "\n".join([f"tran 2p {stop:.6e} 0 {period / EXTREME_STEPS:.4e}",
+                      write_vectors(f"tspc_{name}.txt", vectors)])
 
 
 def capacitance_circuit():
@@ -167,23 +178,25 @@ def main():
     }
     figures["delay_ps"] = figures["c2c_delay_ps"] + 1e12 * latency(rises["c1g"], window(rises["fb"], SETTLED))
 
-    # three 16 ns output periods, so every divider is averaged over whole cycles
-    stop = SETTLED + 48e-9
+    # whole output cycles, so every divider is averaged alike
+    stop = SETTLED + OUTPUT_CYCLES * OUTPUT_PERIOD
     for name in ("c2c", "fb", "count", "ctl"):
         figures[f"{name}_supply_ua"] = 1e6 * average(time, waves[f"i(vsup_{name})"], SETTLED, stop)
 
-    extremes = simulate("tspc_extremes", extremes_circuit(), extremes_control())
-    waves = extremes.waves("tspc_extremes.txt")
-    time = waves["time"]
-    for name, settled in (("slow", 4 * SLOW_PERIOD), ("fast", 20 * FAST_PERIOD)):
-        clock = window(crossings(time, waves[f"v(clk_{name})"], level, "rise"), settled)
-        out = window(crossings(time, waves[f"v(out_{name})"], level, "rise"), settled)
+    cpu = result.cpu_s
+    for name, (period, settling) in EXTREMES.items():
+        extreme = simulate(f"tspc_{name}", extremes_circuit(name, period), extremes_control(name, period, settling))
+        cpu += extreme.cpu_s
+        waves = extreme.waves(f"tspc_{name}.txt")
+        time = waves["time"]
+        clock = window(crossings(time, waves[f"v(clk_{name})"], level, "rise"), settling * period)
+        out = window(crossings(time, waves[f"v(out_{name})"], level, "rise"), settling * period)
         figures[f"{name}_ratio"] = cycle_ratio(clock, out)
 
     capacitance = simulate("tspc_cin", capacitance_circuit(), capacitance_control())
     figures["c2c_cin_ff"] = 1e15 * capacitance["input_current"] / (2 * math.pi * AC_FREQUENCY)
 
-    figures["cpu_s"] = result.cpu_s + extremes.cpu_s + capacitance.cpu_s
+    figures["cpu_s"] = cpu + capacitance.cpu_s
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

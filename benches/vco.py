@@ -47,6 +47,9 @@ RIPPLE_HZ = 62.5e6
 RIPPLE_STOP = 18e-9
 RIPPLE_FIT = 16e-9
 
+# the nodes and currents that a run writes; saving no others spares about 4 % of a transient
+SAVED = ("tank_p", "tank_n", "vctrl", "i(vcore)", "i(vcoil)")
+
 BIAS_SPARES = ("ib_div2", "ib_div3", "ib_c2c", "ib_bufi", "ib_bufq", "iref")
 
 # inputs of the first divider's next stages at 4 GHz, from .ac at tt of cml_buffer (2.5m, 150 fF out)
@@ -255,6 +258,31 @@ def drift_room(preset_freq, curves, lock_span=LOCK_SPAN, count=COUNT_HZ, span=TA
     return worst
 
 
+def lock_drives(known, targets, drives=LOCK_VCTRL):
+    """Drives still to run so that lock_vctrl reads each target on the same segment as on the whole curve.
+
+    known maps each drive already run to its frequency, and the whole curve holds those and `drives`.
+    On a rising curve a target lies between the nearest known points below and above it, so a drive not
+    yet run matters only between those two, or as the far end of an end segment; of the drives that
+    matter to a target the middle one is run first."""
+    if not all(math.isfinite(freq) for freq in known.values()):
+        raise MeasureError("a tuning point is not finite")
+    whole = sorted(set(known) | set(drives))
+    if len(whole) < 2:
+        raise MeasureError("a tuning curve needs two drives")
+    wanted = set()
+    for target in targets:
+        below = max((v for v in known if known[v] < target), default=-math.inf)
+        above = min((v for v in known if known[v] >= target), default=math.inf)
+        open_drives = [v for v in whole if below < v < above and v not in known]
+        if not open_drives:
+            ends = whole[:2] if below == -math.inf else whole[-2:] if above == math.inf else []
+            open_drives = [v for v in ends if v not in known]
+        if open_drives:
+            wanted.add(open_drives[len(open_drives) // 2])
+    return sorted(wanted)
+
+
 def bands_in_use(preset_freq, count=COUNT_HZ, span=TARGET_RANGE):
     return sorted({band for _, lower, upper in decision_targets(preset_freq, count, span) for band in (lower, upper)})
 
@@ -327,37 +355,62 @@ def least_margin(vds, vdsat):
     return float(np.min(vds - vdsat))
 
 
-def lowest_code(swing_of, threshold, guess, low=1, high=CODES - 1):
-    """Lowest code in [low, high] whose swing reaches threshold, searched outward from a guess.
+def lowest_code(swing_of, threshold, guess, low=1, high=CODES - 1, estimated=3):
+    """Lowest code in [low, high] whose swing reaches threshold, searched from a guess.
 
-    swing_of(code) must rise with code. Code low - 1 is taken to fall short without a run."""
+    swing_of(code) must rise with code. Code low - 1 is taken to fall short without a run. The next
+    `estimated` codes after the guess are read off a straight line through the last two swings, or
+    through the origin and a single one, and kept inside the codes still open; the search then halves
+    what is left, so a swing far from a line costs a few runs more than halving alone."""
     if not low <= high:
         raise MeasureError("empty code range")
-    guess = int(min(max(guess, low), high))
-    if swing_of(guess) >= threshold:
-        passing, step = guess, 1
-        failing = passing - step
-        while failing >= low and swing_of(failing) >= threshold:
-            passing, step = failing, step * 2
-            failing = passing - step
-        failing = max(failing, low - 1)
-    else:
-        failing, step = guess, 1
-        passing = failing + step
-        while passing <= high and swing_of(passing) < threshold:
-            failing, step = passing, step * 2
-            passing = failing + step
-        if passing > high:
-            if failing == high or swing_of(high) < threshold:
-                raise MeasureError(f"code {high} does not reach {threshold * 1e3:.0f} mV")
-            passing = high
+    failing, passing = low - 1, high + 1
+    code = int(min(max(guess, low), high))
+    probes = []
     while passing - failing > 1:
-        middle = (passing + failing) // 2
-        if swing_of(middle) >= threshold:
-            passing = middle
+        swing = swing_of(code)
+        probes.append((code, swing))
+        if swing >= threshold:
+            passing = code
         else:
-            failing = middle
+            failing = code
+        if len(probes) <= estimated:
+            code = code_estimate(probes, threshold)
+        else:
+            code = (failing + passing) // 2
+        code = min(max(code, failing + 1), passing - 1)
+    if passing > high:
+        raise MeasureError(f"code {high} does not reach {threshold * 1e3:.0f} mV")
     return passing
+
+
+def code_estimate(probes, threshold):
+    """Code at which the swing reaches threshold on a line through the last two (code, swing) probes, or
+    in proportion to code from a single one; twice the code where nothing oscillated."""
+    code, swing = probes[-1]
+    if len(probes) > 1 and probes[-2][1] != swing:
+        previous_code, previous_swing = probes[-2]
+        estimate = code + (threshold - swing) * (code - previous_code) / (swing - previous_swing)
+    elif swing > 0:
+        estimate = code * threshold / swing
+    else:
+        return 2 * code
+    # a code within rounding of a whole one is that one
+    return math.ceil(estimate - 1e-9)
+
+
+def nearest_candidates(edges, target, nearest):
+    """Bands whose frequency between their two edges may lie within `nearest` of the target.
+
+    edges maps a band to its frequencies at the low and the high end of vctrl; a frequency between
+    them is taken to lie between those two, as it does on a rising tuning curve."""
+    candidates = []
+    for band, (low, high) in sorted(edges.items()):
+        if not (math.isfinite(low) and math.isfinite(high)):
+            raise MeasureError(f"band {band} has an edge that is not finite")
+        if max(min(low, high) - target, target - max(low, high), 0.0) <= nearest:
+            candidates.append(band)
+    return candidates
 
 
 def unit_instances(path, units=DAC_UNITS, cell="osc_core"):
@@ -497,7 +550,8 @@ def transients(name, runs, circuit, vcc, vdd, temp=None, longer=True):
 
     def attempt(start):
         nonlocal left
-        control = temperature_line(temp)
+        probes = sorted({node for index in left for node in runs[index].probes})
+        control = temperature_line(temp) + ["save " + " ".join([*SAVED, *probes])]
         for index in left:
             run = runs[index]
             (workdir / f"{name}_{index}.txt").unlink(missing_ok=True)
@@ -551,12 +605,14 @@ def transients(name, runs, circuit, vcc, vdd, temp=None, longer=True):
 
 
 class Temperature:
-    """What the bench knows of the oscillator at one temperature: its code and every run made there."""
+    """What the bench knows of the oscillator at one temperature: its code, the runs of the code search
+    and every table run made there."""
 
     def __init__(self, temp, label):
         self.temp, self.label = temp, label
         self.code = self.cal_band = self.cal_swing = self.cal_current = None
         self.runs = {}
+        self.searched = {}
         self.resonance, self.gain, self.rp = {}, {}, {}
 
     def add(self, runs):
@@ -566,8 +622,13 @@ class Temperature:
     def preset(self, code):
         return {band: run.freq for (band, c, v), run in self.runs.items() if c == code and np.isclose(v, PRESET)}
 
-    def curve(self, band, code):
-        points = sorted((run.vctrl_mean, run.freq) for (b, c, _), run in self.runs.items() if b == band and c == code)
+    def drives(self, band, code):
+        return sorted(v for (b, c, v) in self.runs if b == band and c == code)
+
+    def curve(self, band, code, drives=None):
+        """Measured vctrl and frequency of a band's runs, of those driven at `drives` where given."""
+        points = sorted((run.vctrl_mean, run.freq) for (b, c, v), run in self.runs.items()
+                        if b == band and c == code and (drives is None or np.any(np.isclose(v, drives))))
         if len(points) < 2:
             raise MeasureError(f"band {band} code {code} has fewer than two tuning points at {self.label}")
         vctrl, freq = zip(*points)
@@ -591,8 +652,12 @@ class Bench:
             self.names.add(f"{stem}_{index}")
             return f"{stem}_{index}"
 
+    def transients(self, temp, runs, stem):
+        transients(self.name(stem), runs, self.circuit, self.vcc, self.vdd, temp=temp)
+        return runs
+
     def run(self, where, runs, stem):
-        transients(self.name(stem), runs, self.circuit, self.vcc, self.vdd, temp=where.temp)
+        self.transients(where.temp, runs, stem)
         where.add(runs)
         return runs
 
@@ -603,28 +668,47 @@ class Bench:
 
     def calibrate(self, where, band, guess):
         """Lowest code whose settled swing at the preset vctrl reaches the detector's low trip point."""
-        searched = {}
 
         def swing_of(code):
-            if code not in searched:
+            if code not in where.searched:
                 run = Run(band, code, PRESET, stop=SWING_STOP, settle=True)
                 try:
-                    self.run(where, [run], "vco_code")
-                    searched[code] = run.swing
+                    self.transients(where.temp, [run], "vco_code")
                 except NoOscillation:
-                    searched[code] = 0.0
-            return searched[code]
+                    run.swing = 0.0
+                where.searched[code] = run
+            return where.searched[code].swing
 
         where.code = lowest_code(swing_of, WINDOW_LOW_V, guess)
         where.cal_band = band
-        where.cal_swing = searched[where.code]
-        where.cal_current = where.runs[band, where.code, PRESET].current
+        where.cal_swing = where.searched[where.code].swing
+        where.cal_current = where.searched[where.code].current
+
+    def nearest_band(self, where, target=TARGET_HZ):
+        """Band whose frequency at the preset vctrl lies nearest the target, from the table's edges.
+
+        The preset point is run first in the band whose edges centre nearest the target, and then in
+        every band that the edges leave closer than the nearest preset found."""
+        code = where.code
+        edges = {band: (where.runs[band, code, VCTRL[0]].freq, where.runs[band, code, VCTRL[-1]].freq)
+                 for band in range(BANDS)}
+
+        def distance(band):
+            return abs(curve_at(*where.curve(band, code), PRESET) - target)
+
+        wanted = [min(edges, key=lambda band: abs(sum(edges[band]) / 2 - target))]
+        while wanted:
+            self.run(where, [Run(band, code, PRESET) for band in wanted], "vco_preset")
+            done = [band for band in range(BANDS) if (band, code, PRESET) in where.runs]
+            nearest = min(distance(band) for band in done)
+            wanted = [band for band in nearest_candidates(edges, target, nearest) if band not in done]
+        return min(done, key=distance)
 
     def preset_table(self, where, estimate):
         """Frequencies at the preset vctrl and calibrated code of every band whose decision points can
         lie in the target range; bands are added until the outer ones lie a count beyond it."""
         code = where.code
-        shift = where.runs[where.cal_band, code, PRESET].freq - estimate[where.cal_band]
+        shift = where.searched[code].freq - estimate[where.cal_band]
         middle = sum(TARGET_RANGE) / 2
         wanted = {min(range(BANDS), key=lambda b: abs(estimate[b] + shift - middle))}
         while True:
@@ -655,6 +739,7 @@ def main():
     corner = Temperature(None, f"{bench.corner_temp:g} C")
     ends = [Temperature(t, f"{t:g} C") for t in TEMPERATURE_ENDS if not math.isclose(t, bench.corner_temp)]
     by_temp = {bench.corner_temp: corner, **{where.temp: where for where in ends}}
+    cold, hot = by_temp[TEMPERATURE_ENDS[0]], by_temp[TEMPERATURE_ENDS[1]]
 
     # start-up gain and calibration at the corner
     bench.survey(corner)
@@ -665,38 +750,48 @@ def main():
     probes = sorted({node for device in BANK_DEVICES + VARACTOR_DEVICES + DAC_DEVICES for node in device
                      if node not in ("0", "vctrl")})
     probe_names = [f"xcore.{node}" for node in probes]
+    kvco_drives = {round(at + side * KVCO_HALF_SPAN, 3) for at in KVCO_AT for side in (-1, 1)}
 
     def corner_table():
+        # edges of every band, then the preset vctrl where a band can lie nearest 8 GHz
         runs = []
         for band in range(BANDS):
-            for v in VCTRL:
+            for v in (VCTRL[0], VCTRL[-1]):
                 if (band, v) in stress_points:
                     runs.append(Run(band, corner.code, v, stop=STRESS_STOP, settle=True, probes=probe_names))
                 else:
                     runs.append(Run(band, corner.code, v))
         bench.run(corner, runs, "vco_bands")
+        band_8g = bench.nearest_band(corner)
+
+        # whole tuning curve of that band
+        detail = sorted((set(VCTRL) | kvco_drives) - set(corner.drives(band_8g, corner.code)))
+        bench.run(corner, [Run(band_8g, corner.code, v) for v in detail], "vco_detail")
+
+        # where the corner is an end of the drift runs, the bands are chosen here too
+        if corner in (cold, hot):
+            bench.preset_table(corner, corner.resonance)
+        return band_8g
 
     def end_tables():
         for where in ends:
             bench.calibrate(where, cal_band, corner.code)
+            # at the ends the runs of the code search stand as table points
+            where.add([run for run in where.searched.values() if run.freq is not None])
             bench.preset_table(where, corner.resonance)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         table_job = pool.submit(corner_table)
         end_job = pool.submit(end_tables)
-        table_job.result()
+        band_8g = table_job.result()
 
         # band table
-        table = {}
-        for band in range(BANDS):
-            table[band] = [curve_at(*corner.curve(band, corner.code), v) for v in VCTRL]
-        low = [table[band][0] for band in range(BANDS)]
-        high = [table[band][-1] for band in range(BANDS)]
+        curves = {band: corner.curve(band, corner.code) for band in range(BANDS)}
+        low = [curve_at(*curves[band], VCTRL[0]) for band in range(BANDS)]
+        high = [curve_at(*curves[band], VCTRL[-1]) for band in range(BANDS)]
         f_low, f_high, low_band, high_band = range_edges(low, high)
         overlap, pair = overlap_pct(low, high)
         weakest = weakest_band(corner.gain)
-        preset = {band: table[band][VCTRL.index(PRESET)] for band in range(BANDS)}
-        band_8g = min(range(BANDS), key=lambda band: abs(preset[band] - TARGET_HZ))
         print(f"f_low_ghz = {f_low / 1e9:.4f}")
         print(f"f_high_ghz = {f_high / 1e9:.4f}")
         print(f"f_low_band = {low_band}")
@@ -710,19 +805,16 @@ def main():
         with open(bench_dir() / "bands.csv", "w") as table_file:
             table_file.write("band,vctrl_v,f_ghz\n")
             for band in range(BANDS):
-                for v, f in zip(VCTRL, table[band]):
-                    table_file.write(f"{band},{v},{f / 1e9:.6f}\n")
+                for v in corner.drives(band, corner.code):
+                    table_file.write(f"{band},{v},{curve_at(*curves[band], v) / 1e9:.6f}\n")
 
         def extras():
-            detail = sorted({round(at + side * KVCO_HALF_SPAN, 3) for at in KVCO_AT for side in (-1, 1)} - set(VCTRL))
-            bench.run(corner, [Run(band_8g, corner.code, v) for v in detail], "vco_detail")
-
             # the safe code saturates the pair, which settles more slowly
             swing_band = max(corner.rp, key=lambda band: corner.rp[band])
             safe = [Run(band_8g, SAFE_CODE, PRESET, stop=SAFE_STOP, settle=True)]
             if swing_band != band_8g:
                 safe.append(Run(swing_band, SAFE_CODE, VCTRL[-1], stop=SAFE_STOP, settle=True))
-            bench.run(corner, safe, "vco_safe")
+            bench.transients(corner.temp, safe, "vco_safe")
 
             # every dac unit at code 31, in the band of least Rp where the swing lifts the tail least
             margin_band = min(corner.rp, key=lambda band: corner.rp[band])
@@ -744,8 +836,8 @@ def main():
             edges = []
             for amplitude in (RIPPLE_V, 0.0):
                 name = bench.name("vco_ripple")
-                control = [f"tran {STEP} {RIPPLE_STOP} 0 {STEP}", "let vd = v(tank_p) - v(tank_n)",
-                           write_vectors(f"{name}.txt", ["vd"])]
+                control = ["save tank_p tank_n", f"tran {STEP} {RIPPLE_STOP} 0 {STEP}",
+                           "let vd = v(tank_p) - v(tank_n)", write_vectors(f"{name}.txt", ["vd"])]
                 circuit = netlist(bench.vcc, vdd, ripple=(band_8g, corner.code, amplitude))
                 waves = core_op.simulate(name, circuit + kick(), "\n".join(control)).waves(f"{name}.txt")
                 edges += [waves["time"], waves["vd"]]
@@ -756,18 +848,24 @@ def main():
         end_job.result()
 
         # drift: codes and band chosen at one end, oscillator at the other
-        def drift(choose, run_at):
-            chosen = choose.preset(choose.code)
+        def drift(choose, chosen, run_at):
             bands = bands_in_use(chosen)
-            missing = [Run(band, choose.code, v) for band in bands for v in LOCK_VCTRL
-                       if (band, choose.code, v) not in run_at.runs]
-            if missing:
+            targets = decision_targets(chosen)
+            while True:
+                missing = []
+                for band in bands:
+                    known = {v: run.freq for (b, c, v), run in run_at.runs.items()
+                             if b == band and c == choose.code and np.any(np.isclose(v, VCTRL))}
+                    near = [target for target, lower, upper in targets if band in (lower, upper)]
+                    missing += [Run(band, choose.code, v) for v in lock_drives(known, near)]
+                if not missing:
+                    break
                 bench.run(run_at, missing, "vco_drift")
-            return drift_room(chosen, {band: run_at.curve(band, choose.code) for band in bands})
+            return drift_room(chosen, {band: run_at.curve(band, choose.code, VCTRL) for band in bands})
 
-        cold, hot = by_temp[TEMPERATURE_ENDS[0]], by_temp[TEMPERATURE_ENDS[1]]
-        cold_hot_job = pool.submit(drift, cold, hot)
-        hot_cold_job = pool.submit(drift, hot, cold)
+        # the bands are chosen before either way runs, as the drift runs at the preset vctrl add to the tables
+        cold_hot_job = pool.submit(drift, cold, cold.preset(cold.code), hot)
+        hot_cold_job = pool.submit(drift, hot, hot.preset(hot.code), cold)
         cold_hot, hot_cold = cold_hot_job.result(), hot_cold_job.result()
         safe, swing_band, margin, margin_band, sideband = extras_job.result()
 

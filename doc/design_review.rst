@@ -61,8 +61,8 @@ named.
      - An oscillator run finds the vctrl of 32 times the reference, the filter is preloaded to it, and
        the reference is placed 20 ps ahead of the first feedback edge. The run fails above 5 MHz of
        starting error.
-     - ``lock`` prints ``start_error_mhz`` and ``start_phase_ps`` at ``tt``, and ``compare`` starts the
-       whole transistor loop the same way at every corner, row ``model_agreement``.
+     - ``loop`` prints ``start_error_mhz`` and ``start_phase_ps`` and starts the whole transistor loop
+       this way at every corner, rows ``lock_wander`` and ``model_agreement``.
    * - DR-6
      - high
      - A three-level HBT latch does not fit on 1.5 V. The clock pair saturates at Vce = 0.08 V.
@@ -95,7 +95,7 @@ named.
    * - DR-9
      - medium
      - The CPU plan did not add up: a 300 ns transistor run costs about 19 minutes.
-     - Behavioural PFD and pump in the model, separate ``settle``, ``model`` and ``compare`` benches, and
+     - Behavioural PFD and pump in the model, separate ``settle``, ``model`` and ``loop`` benches, and
        a measured transistor rate.
      - Every bench prints ``cpu_s``, and the CI log lists it for every bench and corner.
 
@@ -158,8 +158,8 @@ revised plan was read once more with the first oscillator's measured data.
        benches take ``fb`` from a ``tspc_div4``.
      - ``pfd`` prints the pulse-width skew at every corner. ``pump`` rows ``static_phase_mismatch`` and
        ``ref_spur`` with 8 mismatch samples at every corner: 21.41 ps and -76.2 dBc at worst
-       (``ss_hot``, schematic, the CI run named in the README). ``settle`` row ``static_phase`` at every
-       corner.
+       (``ss_hot``, schematic, the CI run named in the README). ``settle`` row ``settle_static_phase`` and
+       ``loop`` row ``static_phase`` at every corner.
    * - DR-15
      - medium
      - The safe code 24 gave 1.69 V differential peak at ``ff_cold`` during the band search, with open
@@ -175,9 +175,9 @@ revised plan was read once more with the first oscillator's measured data.
      - medium
      - The ``vco`` bench forced ``vctrl`` with an ideal source, 11 MHz away from the closed loop, and
        ``lock`` hard-coded its band from it.
-     - Benches drive ``vctrl`` through the loop filter. ``lock`` and ``cycles`` choose the band and the
-       code by the logic's rules with their own oscillator runs and the real peak detector.
-     - ``vco``, ``lock``, ``cycles`` and ``settle`` benches.
+     - Benches drive ``vctrl`` through the loop filter. ``loop`` chooses the band and the code by the
+       logic's rules with its own oscillator runs and the real peak detector.
+     - ``vco``, ``loop`` and ``settle`` benches.
    * - DR-18
      - low
      - One reset held all dividers, and the band bits biased the bank plates through 20 kOhm straight
@@ -205,11 +205,13 @@ revised plan was read once more with the first oscillator's measured data.
      - high
      - The filter zero leaves a 125 ns closed-loop pole, so a transistor settle from 100 ps at every
        corner would run past 30 minutes a corner.
-     - ``settle`` runs the fitted loop, ``cycles`` runs ten reference cycles on transistors from lock,
-       and ``lock`` at ``tt`` checks that its error has stopped moving.
-     - ``cycles`` rows ``lock_ratio`` and ``lock_correction`` at every corner. ``lock`` fails when its
-       last two ten-cycle means differ by more than 0.5 ps. ``settle`` rows ``lock_settled`` and
-       ``static_phase`` at every corner, run until the error has stopped moving.
+     - ``settle`` runs the fitted loop at every corner, and ``loop`` runs the whole transistor loop at
+       every corner from a start near its settled phase, in lock, and ten reference cycles after a
+       100 ps step.
+     - ``loop`` rows ``lock_wander``, ``lock_ratio``, ``static_phase``, ``step_ratio`` and
+       ``step_correction`` at every corner. ``loop`` fails when its last two ten-cycle means before the
+       step differ by more than 0.5 ps. ``settle`` rows ``lock_settled`` and ``settle_static_phase`` at
+       every corner, run until the error has stopped moving.
    * - DR-22
      - medium
      - The 60 MHz drift allowance had no room for the loop's offset from a forced ``vctrl``, and the
@@ -229,7 +231,7 @@ revised plan was read once more with the first oscillator's measured data.
      - low
      - Five ``vctrl`` points, the drift run at both temperature ends and the long loop runs took CI past
        its 30-minute aim.
-     - The ``vco`` bench runs each temperature as its own job, ``lock`` finds ``vctrl`` with one short
+     - The ``vco`` bench runs each temperature as its own job, ``loop`` finds ``vctrl`` with one short
        open run, and KLU is used on the loop's transients with the default solver as its fallback.
      - The CI log prints the CPU time of every bench at every corner.
 
@@ -321,10 +323,10 @@ followed it. Each finding below names its fix and the test or run that covers it
        and a -0.21 MHz starting error the loop's slow mode (135 ns at tt) still moved 0.33 to 0.57 ps
        between the last two 10-cycle means at 300 ns.
      - The preload is refined until the starting error is at most 0.2 MHz, the bench is gated there,
-       and the reference is placed 5 ps from the settled phase that the bench's own PFD and pump runs
-       predict (``Loop.static_phase``). The run goes on in five-cycle segments until the drift is within
-       half its limit, for at most 75 cycles. The check itself is unchanged.
-     - ``lock`` at tt, rows ``lock_typical``, ``lock_ratio_typical``, ``static_phase_typical`` and
+       and the reference is placed at the settled phase that the bench's own PFD and pump runs predict
+       (``Loop.static_phase``). The run goes on in two-cycle segments from 20 cycles until the drift is
+       within 0.5 ps, for at most 40 cycles, and the drift is a row (DR-46).
+     - ``loop`` at every corner, rows ``lock_wander``, ``lock_ratio``, ``static_phase`` and, at tt,
        ``power``; ``tests/test_loop.py`` (the static phase search).
    * - DR-28
      - medium
@@ -332,21 +334,20 @@ followed it. Each finding below names its fix and the test or run that covers it
        by one ``icp`` code in 1014 of 14014 line fits near ss_hot; ``lock`` and ``cycles`` ran at the
        nominal 6.
      - One rule, ``loop.gain_code`` on floored counts as ``rtl/pll_ctrl.sv`` reads them, for
-       ``settle``, ``model``, ``compare``, ``lock`` and ``cycles``; ``lock`` and ``cycles`` run at the
-       ``icp`` it gives.
+       ``settle``, ``model`` and ``loop``, which runs the whole transistor loop at the ``icp`` it gives.
      - ``tests/test_gain.py``: the same counts through the function and through the RTL's gain step in
        Icarus (``tests/cases/tb_gain_step.sv``), including cases where the two old rules differed.
    * - DR-29
      - medium
-     - ``compare`` took the transistor loop's settled value as the offset that best matched the model
-       in the mean, so a constant 20 ps disagreement scored 0 %.
+     - The phase-step comparison took the transistor loop's settled value as the offset that best
+       matched the model in the mean, so a constant 20 ps disagreement scored 0 %.
      - Each trajectory is taken from its own measured settled value, the mean over ten cycles before the
-       step, from a start within 0.2 MHz at the predicted settled phase; the run fails when that mean
-       still drifts beyond the ``lock`` bench's limit. The model's pump is scaled by the pump's
-       measured charge slope about the settled phase, and the core's load on ``vctrl`` and the varactor
-       gates' following are fitted from an ``.ac`` run of the loop deck.
-     - ``compare`` at every corner, over 150 ns after the step, failing unless both trajectories cross
-       their settled values within it; ``tests/test_model.py`` (a constant 20 ps offset shows as 20 ps,
+       step, from a start within 0.2 MHz near the predicted settled phase; the run fails when that mean
+       still drifts by more than 0.5 ps. The model's pump is scaled by the pump's large-signal gain over
+       the 100 ps beyond the settled phase, and the core's load on ``vctrl`` and the varactor gates'
+       following are fitted from an ``.ac`` run of the loop deck.
+     - ``loop`` at every corner, over 150 ns after the step, the comparison left out unless both
+       trajectories cross their settled values within it; ``tests/test_model.py`` (a constant 20 ps offset shows as 20 ps,
        the settled value of a moving error fails, the core's elements of a known core are recovered, the
        first crossing of a ringing step in both signs, and a trajectory that does not cross fails).
    * - DR-30
@@ -373,7 +374,9 @@ followed it. Each finding below names its fix and the test or run that covers it
        landing CI took 86.2 minutes (commit 23fb180) and the landing CI of commit db7418e 109 minutes, with
        40052 CPU s that need 83 minutes on eight perfectly packed cores. The CI run of commit c2a7a5e took
        44540 CPU s, and the CI run of commit 7e78f65, which runs each loop bench's independent runs side
-       by side, 109.5 minutes and 41786 CPU s (``review-DR-31`` in ``signoff/pending``).
+       by side, 109.5 minutes and 41786 CPU s. One ``loop`` bench now stands for ``lock``, ``cycles`` and
+       ``compare`` and starts first; its CI run (commit c1a7bb6) took 156.2 minutes and 68049 CPU s on a
+       machine about half as fast (``review-DR-31`` in ``signoff/pending``).
      - The CI log ends with its wall time, the CPU of every bench run and the five longest
        (``tools/run_times.py``, ``tests/test_run_times.py``); ``tests/test_settle.py`` runs a two-segment
        session on an RC ladder and finds only the saved vector.
@@ -399,3 +402,127 @@ followed it. Each finding below names its fix and the test or run that covers it
        three ``vctrl`` levels, with ``idle_drive_ratio`` printed (``tests/test_pump_static.py``); the
        ``pump`` bench prints the same ratio for each mismatch sample, which fell to 0.902 at ss_hot in the
        CI run of commit c2a7a5e, so the fault stays open (``review-DR-33`` in ``signoff/pending``).
+
+Review of the calibrated loop
+-----------------------------
+
+The loop with its calibration, jitter estimate, pump and CI figures was reviewed again, and the revised
+plan once more against the measured CPU. A finding that is not built, or built in part, stands in
+``signoff/pending`` under its ID.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-34
+     - high
+     - Thin-oxide lv MOS in ``bias`` hold the whole 1.5 V rail, up to 1.575 V at ``ff_cold`` across
+       gate, drain and bulk pairs, enabled and disabled, against the 1.32 V limit for lv MOS.
+       ``mos_stress`` looks only at the core's bank, varactors and DAC.
+     - Pending. No lv MOS terminal pair above 1.32 V in any block, the enable and start-up chain stacked
+       or moved to the 1.2 V rail.
+     - Pending: a stress row over every lv MOS of ``pll_top``, enabled and disabled, every corner, with
+       ``vcc`` at +5 %.
+   * - DR-35
+     - medium
+     - The jitter estimate takes the bias block's noise at the tail node as a current through the tail
+       resistance, though it reaches the pair mostly as a voltage on ``vbase``, which the emitters
+       follow.
+     - Pending. Tail sources taken as the collector current they cause, ``vbase`` noise as FM through
+       its measured sensitivity. Until then the documents give the tail term and the totals as upper
+       bounds.
+     - Pending: ``noise`` with the bias term split into its current and ``vbase`` paths.
+   * - DR-36
+     - medium
+     - The pump's idle hold stage is headroom-limited. At ``fs``, 105 C, 1.14 V and ``vctrl`` 0.8 V it
+       sinks 1.09 times the top code's current before mismatch, and a stronger mirror (commit c7de1ed)
+       moved the pump's gain.
+     - Pending. A linear idle stage that holds 1.25 times the top code at every corner and crossing
+       with mismatch.
+     - Pending: ``pump_static`` drive deck at the three corners and at ``fs`` and ``ff`` at 105 C and
+       1.14 V with the mismatch seeds.
+   * - DR-37
+     - high
+     - No planted circuit fault reaches a row of the model. The filter fault is aimed at the filter
+       bench's hand loop, whose Icp and Kvco are fixed, and the bank fault at an ``.ac`` table.
+     - Pending. A circuit fault fails a row of the ``model`` bench, which is made short enough for a
+       fault to rerun it at every corner inside CI's time.
+     - Pending: a ``[[fault]]`` that fails a ``model`` row.
+   * - DR-38
+     - medium
+     - ``calibration_code`` is built from its own answer: the model's detector margin is a line through
+       the transistor margins at the calibrated code and the code below.
+     - Pending. The swing and detector margin fitted over every code measured in each band, the lowest
+       passing code found by an independent transistor search, and the comparators delayed by the
+       detector's measured settling.
+     - Pending: ``model`` row ``calibration_code`` on that fit; a ``peak`` row on the detector's
+       settling against 128 ns.
+   * - DR-39
+     - medium
+     - The model's pump gain is a secant from the settled phase to 100 ps beyond it, the step that
+       ``model_agreement`` applies, and the same large-signal secant scales the small-signal
+       ``bandwidth`` and ``phase_margin`` rows.
+     - Pending. The pump's charge against phase fitted as a curve over about ±150 ps without the
+       step's own amplitude, the small-signal rows on its slope near the settled phase. Until then the
+       documents call ``pump_gain`` a large-signal figure, with which ``bandwidth_mhz`` reads low.
+     - Pending: ``model`` prints the slope and the curve's points; ``model_agreement`` with the step
+       outside the fitted points.
+   * - DR-40
+     - high
+     - CI took 100 to 120 minutes on 8 cores against the 120-minute landing limit. Sixteen bench runs
+       repeated the calibration, ``lock``, ``cycles`` and ``compare`` simulated the same locked loop three
+       times at tt, and ``compare``, the longest, started about 50 minutes in.
+     - One script and two benches a corner: ``model`` runs the model, and ``loop`` starts the whole
+       transistor loop in lock, takes the lock rows before a 100 ps step, the count and correction rows
+       after it and the comparison over 150 ns. The locked rows come longest first, and the held feedback
+       divider is left out of the oscillator-only runs.
+     - The CI log's time table. Pending while CI stays over 75 minutes.
+   * - DR-41
+     - low
+     - Figures in this table and in the pending list did not come from the runs they named, and the
+       README's results came from an older commit than the benches.
+     - Every figure is taken from the CI run of the commit that lands it, and names that run.
+     - A reading of the README, this table and the pending list against that run's figures.
+   * - DR-42
+     - high
+     - With ``loop`` in place of three benches the runs still come to about 37,000 to 39,000 CPU s, and
+       fifteen calibrations of about 470 s each remain.
+     - Pending. A CPU budget for every bench run, summing to at most 30,000 s. The band from a short
+       ``.ac`` table of the core corrected by one oscillator run, and the code from a few swing runs
+       about the trip point. ``pump`` and ``vco`` cut the runs that no figure reads.
+     - Pending: the CI log's time table against a budget table.
+   * - DR-43
+     - high
+     - Faults run after every bench, so a fault aimed at ``model`` adds its three runs to the end of CI,
+       and the ``loop`` run's serial path sets the wall time.
+     - Pending. ``model`` at most 500 CPU s a corner with the taps' cold start in a bench of its own,
+       and the ``loop`` run's serial path under 50 minutes.
+     - Pending: start and end of each fault run in the CI log.
+   * - DR-44
+     - medium
+     - ``correction`` divided the pump charge by Icp times the sum of the raw phase errors, which carry
+       the settled offset, so a pump of gain 0.475 could read 0.505 and pass.
+     - Each error is taken less the settled value, the ten-cycle mean before the step that the
+       comparison uses.
+     - ``loop`` row ``step_correction``; ``tests/test_loop.py`` (a matched pump about settled values of
+       ±20 ps reads 1.0).
+   * - DR-45
+     - medium
+     - A tap filter corner of 35 kHz (4.55 µs) leaves the top tap 164 mV short at 9.2 µs.
+     - The taps' slowest time constant stays at or below about 1.3 µs.
+     - ``core`` row ``core_tap_settle`` at every corner (``tap_tau_us`` 0.779 to 1.005 µs in the CI run of
+       commit c1a7bb6).
+   * - DR-46
+     - medium
+     - A ``loop`` run that has not settled by its cap exits, and signoff discards every figure of that
+       run, so seven met rows of the corner lose their figures at once.
+     - The run takes the step after 40 cycles at most, prints every figure, and its drift is the row
+       ``lock_drift``. A comparison that cannot be made leaves out its own figures, and the bench exits
+       non-zero only when a simulation fails.
+     - ``loop`` row ``lock_drift`` at every corner; ``tests/test_model.py`` (the comparison of a known
+       step, and a model that has not settled or a trajectory that does not cross).

@@ -80,14 +80,14 @@ def lock(run, corner, output):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.5), dpi=100)
     top.plot(ref * 1e9, errors * 1e12, marker=".", linewidth=1)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Whole transistor loop started 5 ps from its predicted settled phase, {corner}")
+    top.set_title(f"Whole transistor loop from its predicted settled phase, 100 ps step, {corner}", fontsize=10)
     # the varactors put a 16 GHz ripple on vctrl, so it is averaged over one oscillator cycle
     grid = np.arange(time[0], time[-1], 1e-12)
     vctrl = np.convolve(np.interp(grid, time, waves["v(vctrl)"]), np.ones(125) / 125, mode="valid")
     bottom.plot(grid[:vctrl.size] * 1e9, vctrl, linewidth=1)
     bottom.set_ylabel("vctrl, 125 ps mean (V)")
     bottom.set_xlabel("time (ns)")
-    figure.text(0.01, 0.01, FOOTNOTE.format(bench="lock", corner=corner, netlist=NETLIST), fontsize=7,
+    figure.text(0.01, 0.01, FOOTNOTE.format(bench="loop", corner=corner, netlist=NETLIST), fontsize=7,
                 color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output)
@@ -144,8 +144,7 @@ def main():
     if args.tuning_only:
         return
 
-    # the whole transistor loop runs at tt alone
-    lock(args.runs / "lock" / "tt", "tt", args.out / "lock_tt.png")
+    lock(args.runs / "loop" / "tt", "tt", args.out / "lock_tt.png")
     cold_start(args.runs / "model" / "tt", "tt", args.out / "model_cold_start_tt.png")
 
 

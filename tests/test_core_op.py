@@ -13,6 +13,7 @@ def test_transients_try_klu_then_the_default_solver_then_the_shunt(monkeypatch):
     monkeypatch.delenv("SPICE_SOLVER", raising=False)
     assert core_op.starts() == (core_op.Start(klu=True), core_op.Start(), core_op.Start(shunt=True))
     assert core_op.starts(shunt=True) == (core_op.Start(klu=True, shunt=True), core_op.Start(shunt=True))
+    assert core_op.starts(shunt=True, klu=False) == (core_op.Start(shunt=True),)
     assert core_op.starts("op") == (core_op.Start(), core_op.Start(shunt=True))
     # an .ac stalls rather than fails without the shunt, so it has the shunt alone
     assert core_op.starts("ac") == (core_op.Start(shunt=True),)

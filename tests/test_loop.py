@@ -280,13 +280,26 @@ def test_calibration_from_a_first_code_guess_ends_at_the_same_codes():
 
 # detector margin
 
+def swing_time(step=1e-12):
+    return np.linspace(0, loop.SWING_STOP, int(round(loop.SWING_STOP / step)) + 1)
+
+
+def test_swing_samples_lie_inside_the_run():
+    first, middle, last = loop.SWING_SAMPLES
+    assert middle - first == pytest.approx(last - middle, rel=1e-6)
+    assert first - loop.SWING_AVERAGE / 2 > 0
+    assert last + loop.SWING_AVERAGE / 2 <= loop.SWING_STOP
+    # the swing run stands for the first settled run, whose vctrl samples and handover window end at its stop
+    assert loop.SWING_STOP > max(7e-9 + loop.SWING_AVERAGE / 2, loop.SETTLED_WINDOW, loop.FREQUENCY_WINDOW)
+
+
 def approach(final, start, tau=15e-9, ripple=1e-3):
-    time = np.arange(0, 18e-9, 1e-12)
+    time = swing_time()
     values = final + (start - final) * np.exp(-time / tau) + ripple * np.sin(2 * np.pi * 8e9 * time)
     return time, values
 
 
-@pytest.mark.parametrize("final, start", [(12e-3, -40e-3), (-5e-3, 30e-3), (0.0, 2e-3)])
+@pytest.mark.parametrize("final, start", [(12e-3, -40e-3), (-5e-3, 30e-3), (0.0, 5e-3)])
 def test_settled_level_of_one_pole(final, start):
     time, values = approach(final, start)
     assert loop.settled_level(time, values, loop.SWING_SAMPLES) == pytest.approx(final, abs=0.1e-3)
@@ -302,50 +315,56 @@ def test_settled_level_caps_slow_poles():
 
 def test_settled_level_of_a_trace_that_turns_back():
     # an early hump, then a 20 ns decay toward +10 mV
-    time = np.arange(0, 18e-9, 1e-12)
-    values = 10e-3 + 9e-3 * np.exp(-time / 20e-9) - 20e-3 * np.exp(-time / 4e-9)
+    time = swing_time()
+    values = 10e-3 + 9e-3 * np.exp(-time / 20e-9) - 20e-3 * np.exp(-time / 2.5e-9)
+    means = [values[np.searchsorted(time, centre)] for centre in loop.SWING_SAMPLES]
+    assert means[0] < means[1] and means[2] < means[1]
     level = loop.settled_level(time, values, loop.SWING_SAMPLES)
-    assert 10e-3 - 1e-3 < level < values[-1]
+    assert 10e-3 - 1e-3 < level < means[2]
 
 
 def test_settled_level_follows_a_drift_that_does_not_slow():
-    time = np.arange(0, 18e-9, 1e-12)
+    time = swing_time()
     values = 12e-3 - 0.1e-3 * (time / 1e-9) - 0.004e-3 * (time / 1e-9) ** 2
     level = loop.settled_level(time, values, loop.SWING_SAMPLES)
-    assert level < values[np.searchsorted(time, 17e-9)] - 3e-3
+    assert level < values[np.searchsorted(time, loop.SWING_SAMPLES[-1])] - 3e-3
 
 
 def test_settled_level_at_the_top_of_a_hump():
     # the first step barely moves, the second turns back
-    time = np.arange(0, 18e-9, 1e-12)
-    values = 16e-3 - 1e-3 * ((time - 9e-9) / 8e-9) ** 2
+    first, middle, _ = loop.SWING_SAMPLES
+    spacing = middle - first
+    time = swing_time()
+    values = 16e-3 - 1e-3 * ((time - first - 0.55 * spacing) / (1.45 * spacing)) ** 2
     means = [values[np.searchsorted(time, centre)] for centre in loop.SWING_SAMPLES]
     level = loop.settled_level(time, values, loop.SWING_SAMPLES)
     assert level < means[2] < means[0]
 
 
 def test_settled_level_of_a_flat_trace():
-    time = np.arange(0, 18e-9, 1e-12)
+    time = swing_time()
     assert loop.settled_level(time, np.full(time.size, 7e-3), loop.SWING_SAMPLES) == pytest.approx(7e-3)
 
 
 def test_settled_level_rejects_growth_and_garbled_input():
-    time = np.arange(0, 18e-9, 1e-12)
+    first, middle, last = loop.SWING_SAMPLES
+    spacing = middle - first
+    time = swing_time()
     with pytest.raises(measure.MeasureError):
-        loop.settled_level(time, 1e-3 * np.exp(time / 5e-9), loop.SWING_SAMPLES)
+        loop.settled_level(time, 1e-3 * np.exp(time / (0.9 * spacing)), loop.SWING_SAMPLES)
     with pytest.raises(measure.MeasureError):
-        loop.settled_level(time, 1e-3 * (time / 6e-9) ** 3, loop.SWING_SAMPLES)
+        loop.settled_level(time, 1e-3 * ((time - first + spacing) / spacing) ** 3, loop.SWING_SAMPLES)
     # under 0.2 mV a step counts as still, and the last window mean stands
     assert loop.settled_level(time, 5e-3 + 1e-4 * time / 18e-9, loop.SWING_SAMPLES) == pytest.approx(
-        5e-3 + 1e-4 * 17 / 18, abs=1e-7)
+        5e-3 + 1e-4 * last / 18e-9, abs=1e-7)
     with pytest.raises(measure.MeasureError):
-        loop.settled_level(time, np.zeros(time.size), (6e-9, 11e-9, 17e-9))
+        loop.settled_level(time, np.zeros(time.size), (first, middle - 0.5e-9, last))
     with pytest.raises(measure.MeasureError):
         loop.settled_level(time, np.zeros(time.size - 1), loop.SWING_SAMPLES)
     with pytest.raises(measure.MeasureError):
         loop.settled_level(time, np.full(time.size, np.nan), loop.SWING_SAMPLES)
     with pytest.raises(measure.MeasureError):
-        loop.settled_level(time, np.zeros(time.size), (10e-9, 15e-9, 20e-9))
+        loop.settled_level(time, np.zeros(time.size), (middle, last, 2 * last - middle))
 
 
 # correction
@@ -394,6 +413,51 @@ def test_correction_fails_on_missing_or_garbled_input():
         loop.correction(time, current[:-1], edges, errors, 250e-6)
 
 
+# figures after the step
+
+def stepped_waves(settled, departure, gain=1.0, divide=32, icp=250e-6):
+    """A loop held at settled plus departure, its pump driving icp times gain for the departure alone."""
+    waves = loop_waves(settled + departure, divide=divide)
+    time = waves["time"]
+    current = np.zeros(time.size)
+    for edge in 4e-9 * np.arange(1, 14):
+        first, last = sorted((edge, edge + departure))
+        current[(time >= first) & (time < last)] = gain * icp * np.sign(departure)
+    waves[loop.METER] = current
+    return waves
+
+
+@pytest.mark.parametrize("settled, departure", [(20e-12, 80e-12), (-20e-12, 80e-12), (20e-12, -50e-12),
+                                                (-20e-12, -50e-12)])
+def test_step_figures_of_a_matched_pump_about_its_settled_value(settled, departure):
+    figures = loop.step_figures(stepped_waves(settled, departure), 2e-9, settled, 250e-6, VDD)
+    assert figures["step_ratio"] == 32
+    assert figures["correction"] == pytest.approx(1.0, abs=0.02)
+    assert figures["step_error_sum_ps"] == pytest.approx(10 * departure * 1e12, abs=0.5)
+
+
+def test_step_figures_show_the_pump_sign_and_scale_and_the_division():
+    assert loop.step_figures(stepped_waves(10e-12, 80e-12, gain=-1.0), 2e-9, 10e-12, 250e-6,
+                             VDD)["correction"] == pytest.approx(-1.0, abs=0.02)
+    assert loop.step_figures(stepped_waves(10e-12, 80e-12, gain=0.5), 2e-9, 10e-12, 250e-6,
+                             VDD)["correction"] == pytest.approx(0.5, abs=0.02)
+    assert loop.step_figures(stepped_waves(10e-12, 80e-12, divide=31), 2e-9, 10e-12, 250e-6,
+                             VDD)["step_ratio"] == 31
+
+
+def test_step_figures_fail_on_missing_or_garbled_input():
+    waves = stepped_waves(10e-12, 80e-12)
+    with pytest.raises(MeasureError):
+        loop.step_figures(waves, 14e-9, 10e-12, 250e-6, VDD)
+    with pytest.raises(MeasureError):
+        loop.step_figures(waves, 2e-9, float("nan"), 250e-6, VDD)
+    with pytest.raises(MeasureError):
+        loop.step_figures(waves, 2e-9, 10e-12, 0.0, VDD)
+    del waves[loop.METER]
+    with pytest.raises(KeyError):
+        loop.step_figures(waves, 2e-9, 10e-12, 250e-6, VDD)
+
+
 # settled window
 
 def test_drift_of_a_flat_and_a_ramped_error():
@@ -440,13 +504,11 @@ def test_swap_stages_follow_pll_top():
 
 
 def test_oscillator_and_metered_decks_follow_pll_top():
-    import cycles
-
     deck = loop.Loop().oscillator_deck()[0]
     for name in loop.OSCILLATOR_DROPS:
         assert f"\n{name} " not in deck
     assert "\nxtank " in deck and "\nxchain " in deck and "\nxfilter cp vctrl vss loop_filter" in deck
-    metered = cycles.metered_top()
+    metered = loop.metered_top()
     assert "\nxfilter cp_filter vctrl vss loop_filter" in metered
     assert "\nv_meter_cp cp cp_filter 0" in metered
 
@@ -607,6 +669,75 @@ def test_settled_search_keeps_the_last_run_when_tries_run_out():
     assert bench.handover == {} and runs == [(0.62, 0.5)]
 
 
+def test_settled_search_runs_beside_each_later_run_from_its_preloads():
+    bench = loop.Loop()
+    runs = fake_settled(bench, kick=-5e-3)
+    besides = []
+
+    def beside(vctrl, handover):
+        besides.append((vctrl, handover["tap"]))
+        if len(besides) == 1:
+            raise loop.SimulationError("a run beside one that does not end the search")
+        return vctrl * 2
+
+    vctrl, _, _, _, tries, (value, error) = bench.settled_vctrl(0.62, 280e6, tries=6, beside=beside)
+    assert tries == len(runs) == len(besides) + 1 >= 3 and besides == runs[1:]
+    assert error is None and value == vctrl * 2 and bench.handover["tap"] == besides[-1][1]
+
+    # a search that ends at its first run has had nothing beside it
+    alone = loop.Loop()
+    fake_settled(alone, kick=0.0)
+    count = len(besides)
+    *_, tries, ahead = alone.settled_vctrl(0.64, 280e6, beside=beside)
+    assert tries == 1 and ahead is None and len(besides) == count
+
+
+def starting(kick):
+    """A loop calibrated to a linear oscillator through 8 GHz at 0.64 V, its settled runs faked, whose open
+    runs note their vctrl and network preload."""
+    bench = loop.Loop()
+    fake_settled(bench, kick=kick)
+    fit = loop.OscillatorFit(9, 14, (0.4, 0.6, 0.8), tuple(8e9 + 280e6 * (v - 0.64) for v in (0.4, 0.6, 0.8)))
+    bench.calibrate = lambda: (9, 14)
+    bench.gain_step = lambda: (fit, (8100, 8180, 8260))
+    bench.opened = []
+
+    def open_loop(name, vctrl, handover=None):
+        bench.opened.append((vctrl, dict(bench.handover if handover is None else handover)))
+        return 8e9, 4.2e-9
+
+    bench.open_loop = open_loop
+    return bench
+
+
+@pytest.mark.parametrize("kick", [-5e-3, 0.0])
+def test_start_keeps_the_open_run_and_beside_from_the_ending_settled_run(kick):
+    bench = starting(kick)
+    report, vctrl, frequency, first_fb, (value, error) = bench.start_in_lock(beside=lambda v: ("static", v))
+    assert error is None and value == ("static", vctrl) and first_fb == 4.2e-9
+    assert bench.opened[-1] == (vctrl, bench.handover) and abs(frequency - 8e9) < loop.LOCKED_START_LIMIT
+    assert len(bench.opened) == max(report["search_runs"] - 1, 1)
+    assert report["vctrl_start_v"] == vctrl and report["early_error_mhz"] == 0.0
+
+
+def test_start_raises_an_error_of_the_open_run_and_returns_one_of_beside():
+    bench = starting(-5e-3)
+
+    def failing(name, vctrl, handover=None):
+        raise loop.SimulationError("open: no feedback edge")
+
+    bench.open_loop = failing
+    with pytest.raises(loop.SimulationError, match="no feedback edge"):
+        bench.start_in_lock(beside=lambda v: v)
+    bench = starting(-5e-3)
+
+    def broken(vctrl):
+        raise MeasureError("static: no edge")
+
+    *_, (value, error) = bench.start_in_lock(beside=broken)
+    assert value is None and isinstance(error, MeasureError)
+
+
 # settled phase from the pfd and pump deck
 
 def fake_static(bench, zero=-5.5e-12, placement=-2.3e-12, slope=0.26e-3):
@@ -719,18 +850,32 @@ def test_counters_hold_every_run_of_many_threads():
 
 
 class _Fetching(loop.Loop):
-    """A loop whose oscillator runs only note what was asked, at once or not."""
+    """A loop whose oscillator runs give a tank at base plus 10 MHz a band and per_code a code, a peak swing
+    in proportion to the code that reaches the trip point at code 13.6 over scale, and a detector margin
+    of 20 mV a code from zero at 13.5. Every run notes its key, and how many ran at once."""
+    base = 7.903e9
+    per_code = 0.1e6
+    scale = 1.0
 
-    def oscillator(self, band, code, vctrl=loop.PRESET_VCTRL, swing=False):
+    def oscillator_run(self, band, code, vctrl=loop.PRESET_VCTRL, swing=False):
         with self.guard:
-            self.asked.append((band, code, vctrl))
+            self.asked.append((band, code, vctrl, swing))
             self.running += 1
             self.most = max(self.most, self.running)
-        time.sleep(0.05)
+        time.sleep(0.02)
         with self.guard:
             self.running -= 1
-        self.points[(band, code, round(vctrl, 6))] = (8e9 + band * 1e7, 0.5, None)
-        return self.points[(band, code, round(vctrl, 6))]
+        frequency = self.base + band * 10e6 + code * self.per_code + (vctrl - loop.PRESET_VCTRL) * 400e6
+        stop = loop.SWING_STOP if swing else loop.FREQUENCY_STOP
+        clock = np.linspace(0, stop, int(stop * frequency * 40) + 1)
+        peak = loop.TRIP_PEAK * code / 13.6 * self.scale
+        waves = {"time": clock, "v(xtop.tank_p)": 1.5 + peak / 2 * np.sin(2 * np.pi * frequency * clock),
+                 "v(xtop.tank_n)": 1.5 - peak / 2 * np.sin(2 * np.pi * frequency * clock)}
+        if swing:
+            waves.update({"v(xtop.pk)": np.full(clock.size, 0.9 + 0.02 * (code - 13.5)),
+                          "v(xtop.th_lo)": np.full(clock.size, 0.9), "v(vctrl)": np.full(clock.size, vctrl),
+                          "v(xtop.tap)": np.full(clock.size, 0.5)})
+        return waves
 
     def detector_rest(self):
         with self.guard:
@@ -738,25 +883,78 @@ class _Fetching(loop.Loop):
         return {"pk": 0.1, "th_lo": 0.2, "hold": 0.3}
 
 
-def fetching():
-    probe = _Fetching(points={(4, 16, 0.6): (8e9, 0.5, None)})
+def fetching(monkeypatch, points=None, kind=_Fetching):
+    monkeypatch.setattr(loop, "corner_value", lambda name: 1.5)
+    probe = kind(points=dict(points or {}))
     probe.asked, probe.running, probe.most = [], 0, 0
+    probe.network = ["xtop.tap"]
     return probe
 
 
-def test_prefetch_runs_the_missing_points_two_at_a_time():
-    probe = fetching()
+def test_prefetch_runs_the_missing_points_two_at_a_time(monkeypatch):
+    probe = fetching(monkeypatch, {(4, 16, 0.6): (8e9, 0.5, None)})
     probe.prefetch([(4, 16, 0.6), (5, 16, 0.6), (6, 16, 0.6), (5, 16, 0.6), (7, 16, 0.6)])
-    assert sorted(probe.asked) == [(5, 16, 0.6), (6, 16, 0.6), (7, 16, 0.6)]
-    assert probe.most == 2
-    assert probe.rest is None
+    assert sorted(probe.asked) == [(5, 16, 0.6, False), (6, 16, 0.6, False), (7, 16, 0.6, False)]
+    assert probe.most == 2 and probe.rest is None
+
+    # the waves wait in spare, and the points fill only as they are asked for
+    assert (5, 16, 0.6) not in probe.points and len(probe.spare) == 3
+    assert probe.oscillator(6, 16)[0] == pytest.approx(7.9646e9, rel=1e-4)
+    assert list(probe.points) == [(4, 16, 0.6), (6, 16, 0.6)] and len(probe.asked) == 3
+    probe.prefetch([(6, 16, 0.6), (7, 16, 0.6)])
+    assert len(probe.asked) == 3
 
 
-def test_prefetch_with_the_rest_runs_it_beside_the_first_pair_once():
-    probe = fetching()
+def test_prefetch_puts_the_rest_in_a_free_place_and_before_swing_runs(monkeypatch):
+    probe = fetching(monkeypatch)
     probe.prefetch([(11, 16, 0.6), (12, 16, 0.6)], rest=True)
-    assert probe.most == 2 and "rest" in probe.asked and len(probe.asked) == 3
-    assert probe.rest == {"pk": 0.1, "th_lo": 0.2, "hold": 0.3}
-    probe.asked = []
-    probe.prefetch([(11, 16, 0.6)], rest=True)
-    assert probe.asked == []
+    assert probe.rest is None and "rest" not in probe.asked
+    probe.prefetch([(11, 16, 0.6), (12, 16, 0.6), (13, 16, 0.6)], rest=True)
+    assert probe.asked[-2:] == [(13, 16, 0.6, False), "rest"] and probe.rest == {"pk": 0.1, "th_lo": 0.2, "hold": 0.3}
+
+    fresh = fetching(monkeypatch)
+    fresh.prefetch([(9, 14, 0.6, True), (9, 13, 0.6, True)])
+    assert fresh.asked[0] == "rest" and fresh.most == 2 and len(fresh.asked) == 3
+
+
+def one_at_a_time(probe):
+    probe.prefetch = lambda keys, rest=False: None
+    return probe
+
+
+def test_calibration_fetched_ahead_takes_the_same_points_in_the_same_order(monkeypatch):
+    ahead = fetching(monkeypatch)
+    alone = one_at_a_time(fetching(monkeypatch))
+    for probe in (ahead, alone):
+        assert probe.calibrate() == (10, 14)
+        probe.oscillator_fit()
+    assert list(ahead.points) == list(alone.points) and ahead.points == alone.points
+    assert ahead.swing_runs == alone.swing_runs
+    assert ahead.points[(10, 13, 0.6)][2] < 0 <= ahead.points[(10, 14, 0.6)][2]
+
+    # first bands, then the guess and the band above it, the rest alone, both codes of the code search,
+    # the band check with the first gain run, and the last gain run; nothing runs for nothing
+    groups = [{(4, 16, 0.6, False), (11, 16, 0.6, False)}, {(9, 16, 0.6, False), (10, 16, 0.6, False)}, {"rest"},
+              {(10, 14, 0.6, True), (10, 13, 0.6, True)}, {(9, 14, 0.6, False), (10, 14, 0.4, False)},
+              {(10, 14, 0.8, False)}]
+    sizes = np.cumsum([0] + [len(group) for group in groups])
+    assert [set(ahead.asked[start:end]) for start, end in zip(sizes[:-1], sizes[1:])] == groups
+    assert sorted(ahead.asked, key=str) == sorted(alone.asked + ["rest"], key=str)
+    assert ahead.spare == {} and ahead.most == 2 and alone.most == 1
+
+
+def test_calibration_fetched_ahead_ends_at_the_same_codes_when_guesses_miss(monkeypatch):
+    # a larger swing puts the first code at 4, which fails, so the code below it runs for nothing, and
+    # at the chosen code the band moves from 8 to 9, so the gain run beside the band check does too
+    class Moving(_Fetching):
+        base = 7.9e9
+        per_code = 1e6
+        scale = 4.0
+
+    ahead = fetching(monkeypatch, kind=Moving)
+    alone = one_at_a_time(fetching(monkeypatch, kind=Moving))
+    for probe in (ahead, alone):
+        assert probe.calibrate() == (9, 14)
+    assert list(ahead.points) == list(alone.points) and ahead.points == alone.points
+    assert set(ahead.spare) == {(8, 3, 0.6, True), (8, 14, 0.4, False)}
+    assert sorted(ahead.asked, key=str) == sorted(alone.asked + ["rest", *ahead.spare], key=str)

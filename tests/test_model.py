@@ -1,8 +1,14 @@
+import subprocess
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 import model
+from fit import PumpFit
+from loop import OscillatorFit
 from measure import MeasureError
+from spice import read_waves
 
 
 # worst case
@@ -364,3 +370,79 @@ def test_tap_figures_need_the_taps_to_rise_from_0_to_1():
     for fraction in (lambda time: np.ones(time.size), lambda time: np.zeros(time.size)):
         with pytest.raises(model.ModelError):
             model.tap_figures(start_waves(fraction), fitted(), 14, {"band_chosen": 9, "code_chosen": 14}, 1e-6)
+
+
+def ring_down(count, settled, amplitude=100e-12):
+    k = np.arange(count)
+    return settled + amplitude * np.exp(-k / 12) * np.cos(k / 7)
+
+
+def test_comparison_of_a_step_against_two_models():
+    edges = 4e-9 * np.arange(38)
+    transistors = ring_down(38, -2e-12)
+    model_run = (np.full(20, 1e-12), ring_down(38, 1e-12, 90e-12))
+    bare_run = (np.full(20, 0.0), ring_down(38, 0.0, 120e-12))
+    figures, table = model.comparison(edges, transistors, -2e-12, (model_run, bare_run))
+    assert figures["step_error_pct"] == pytest.approx(10.0)
+    assert figures["step_error_bare_pct"] == pytest.approx(20.0)
+    assert figures["settled_model_ps"] == pytest.approx(1.0)
+    assert figures["edges_compared"] == 38
+    assert figures["crossing_transistors_ns"] == pytest.approx(44.0)
+    assert figures["crossing_model_ns"] == pytest.approx(44.0)
+    assert table.shape == (38, 4)
+    assert table[0, 1] == pytest.approx(100e-12) and table[0, 2] == pytest.approx(90e-12)
+
+
+def test_comparison_fails_where_a_model_has_not_settled_or_a_trajectory_does_not_cross():
+    edges = 4e-9 * np.arange(38)
+    transistors = ring_down(38, 0.0)
+    settled_run = (np.zeros(20), ring_down(38, 0.0, 90e-12))
+    moving_run = (np.linspace(0, 5e-12, 20), ring_down(38, 0.0, 90e-12))
+    with pytest.raises(model.LoopError):
+        model.comparison(edges, transistors, 0.0, (moving_run, settled_run))
+    with pytest.raises(MeasureError):
+        model.comparison(edges, 100e-12 * np.exp(-np.arange(38) / 12), 0.0, (settled_run, settled_run))
+
+
+# cold start run
+
+def test_cold_start_stops_after_lock(tmp_path):
+    """A deck whose locked rises at 3 us: the run ends AFTER_LOCK after the first output point with locked
+    high, not at COLD_STOP."""
+    lines = ["* cold start", "v_locked locked 0 pwl(0 0 3e-6 0 3.001e-6 1.2)"]
+    lines += [f"v_{vector[2:-1]} {vector[2:-1]} 0 0.3" for vector in model.COLD_VECTORS if vector != "v(locked)"]
+    lines += [".options interp", ".control", "set num_threads=1", *model.cold_control("cold", 1.2), ".endc", ".end"]
+    (tmp_path / "cold.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", "cold.sp"], cwd=tmp_path, capture_output=True, timeout=120)
+    waves = read_waves(tmp_path / "cold.txt")
+    assert waves["time"][-1] == pytest.approx(3.004e-6 + model.AFTER_LOCK, abs=model.PERIOD)
+    assert np.all(np.diff(waves["time"]) > 0)
+    assert waves["v(locked)"][-1] == pytest.approx(1.2)
+
+
+# pump points of the loop equations
+
+def test_loop_cases_measure_only_the_codes_that_a_figure_uses(monkeypatch):
+    oscillator = OscillatorFit(9, 14, (0.4, 0.6, 0.8), (7.93e9, 8.0e9, 8.06e9))
+    every = model.cases(oscillator)
+    asked = []
+
+    def pump_points(loop, points):
+        asked.extend(points)
+        codes = {vctrl: {code for at, code in points if at == vctrl} for vctrl, _ in points}
+        return {vctrl: PumpFit(vctrl, {code: 1e-6 * (code + 1) for code in codes[vctrl]},
+                               {code: 1e-6 * (code + 3) for code in codes[vctrl]}) for vctrl in codes}
+
+    frequency = np.logspace(4, 9, 11)
+    monkeypatch.setattr(model.fit, "pump_points", pump_points)
+    monkeypatch.setattr(model, "pump_gain", lambda loop, vctrl, currents: 0.9)
+    monkeypatch.setattr(model, "core_transimpedance", lambda loop, vctrl: (frequency, frequency * 0j, frequency * 0j))
+    monkeypatch.setattr(model, "evaluate", lambda case, *args: case)
+    loop = SimpleNamespace(icp=3)
+    assert all(case.icp != 3 for case in every)
+    result, currents, gain, _ = model.loop_cases(loop, oscillator, SimpleNamespace(reset=100e-12))
+    expected = {(case.lock_v, case.icp) for case in every} | {(0.6, 3), (0.6, 0), (0.6, 15)}
+    assert set(asked) == expected
+    assert gain == 0.9 and sorted(currents.up) == sorted({code for vctrl, code in expected if vctrl == 0.6})
+    for case in result:
+        assert case.current == pytest.approx(0.9 * 1e-6 * (case.icp + 2))

@@ -272,3 +272,149 @@ def test_ripple_fails_on_garbled_input():
         peak.ripple(time, values, 0, 16e-9)
     with pytest.raises(MeasureError):
         peak.ripple(time, values[:-1], 0, 16e-9)
+
+
+def linear_bank(band):
+    """A bank whose 1/f^2 falls by 1.6 % of band 0's a band, 7.5 GHz at band 0."""
+    return 7.5e9 / np.sqrt(1 - 0.016 * band)
+
+
+def test_line_frequency_of_a_linear_bank_is_exact():
+    measured = {2: linear_bank(2), 6: linear_bank(6)}
+    assert peak.line_frequency(measured, 4) == pytest.approx(linear_bank(4), rel=1e-12)
+    assert peak.line_frequency(measured, 9) == pytest.approx(linear_bank(9), rel=1e-12)
+
+
+def test_line_frequency_takes_the_two_bands_nearest():
+    # band 11 is 50 MHz off the line; band 3 is read from 2 and 6 whatever band 11 says
+    measured = {2: linear_bank(2), 6: linear_bank(6), 11: linear_bank(11) + 50e6}
+    assert peak.line_frequency(measured, 3) == pytest.approx(linear_bank(3), rel=1e-12)
+    with pytest.raises(MeasureError):
+        peak.line_frequency({2: linear_bank(2)}, 3)
+
+
+def searched(table, target=8e9, **options):
+    """Band that nearest_band picks from a table of frequencies, and the bands it ran in order."""
+    runs = []
+
+    def frequency_of(band):
+        runs.append(band)
+        return table[band]
+
+    return peak.nearest_band(frequency_of, target, **options), runs
+
+
+# frequencies that the runs at code 16 gave at three corners
+CORNER_BANKS = {
+    "tt": ({4: 7.66889e9, 9: 7.9964e9, 10: 8.0657e9, 11: 8.13665e9}, 9, [4, 11, 9]),
+    "ss_hot": ({4: 7.34661e9, 11: 7.81512e9, 13: 7.96468e9, 14: 8.04201e9}, 13, [4, 11, 13]),
+    "ff_cold": ({3: 7.96442e9, 4: 8.02465e9, 11: 8.47788e9}, 4, [4, 11]),
+}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNER_BANKS))
+def test_nearest_band_of_measured_banks(corner):
+    # tt: band 9 is 3.6 MHz under 8 GHz, and the line puts band 10 65.6 MHz over it, so 10 is not run
+    table, band, runs = CORNER_BANKS[corner]
+    assert searched(table) == (band, runs)
+
+
+def test_nearest_band_runs_a_neighbour_the_guard_does_not_clear():
+    # at ss_hot the line puts band 14 only 7.3 MHz farther than band 13; with a guard of 10 MHz it is run
+    table, _, _ = CORNER_BANKS["ss_hot"]
+    assert searched(table, guard=1.25e-3) == (13, [4, 11, 13, 14])
+
+
+@pytest.mark.parametrize("offset", [-1e6, 1e6])
+def test_nearest_band_either_side_of_a_midpoint(offset):
+    # 1 MHz under the midpoint of bands 6 and 7 is band 6, 1 MHz over it band 7; both are run
+    table = {band: linear_bank(band) for band in range(16)}
+    middle = (table[6] + table[7]) / 2
+    band, runs = searched(table, target=middle + offset)
+    assert band == (6 if offset < 0 else 7)
+    assert {6, 7} <= set(runs)
+
+
+def test_nearest_band_takes_the_lower_band_on_a_tie():
+    # 62.5 MHz a band keeps the midpoint of bands 6 and 7, 7.90625 GHz, exact
+    table = {band: 7.5e9 + 62.5e6 * band for band in range(16)}
+    assert searched(table, target=7.90625e9)[0] == 6
+
+
+def test_nearest_band_beyond_the_bank():
+    table = {band: linear_bank(band) for band in range(16)}
+    assert searched(table, target=7e9)[0] == 0
+    assert searched(table, target=9.5e9)[0] == 15
+
+
+def test_nearest_band_of_a_garbled_bank_fails():
+    table = {band: linear_bank(band) for band in range(16)}
+    table[11] = table[3]
+    with pytest.raises(MeasureError):
+        searched(table)
+    table[11] = np.nan
+    with pytest.raises(MeasureError):
+        searched(table)
+
+
+def tank_with_runs(runs, band=9):
+    tank = peak.Tank()
+    for code, margin in runs:
+        tank.runs[(band, code)] = {"high": margin}
+    return tank
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_predicted_code_from_two_failing_runs(order):
+    # -70 mV at code 13 and -52 mV at 14 rise 18 mV a code, so zero comes at 16.9 and code 17 passes
+    runs = [(13, -0.070), (14, -0.052)][order]
+    assert tank_with_runs(runs).predicted_code(9, "high") == 17
+
+
+def test_predicted_code_uses_the_runs_nearest_zero():
+    # codes 15 and 16 straddle zero at 15.9, so 16; with the far run at 10, 15 would put it at 22.5
+    tank = tank_with_runs([(10, -0.030), (15, -0.018), (16, 0.002)])
+    assert tank.predicted_code(9, "high") == 16
+
+
+def test_predicted_code_needs_two_distinct_runs():
+    with pytest.raises(MeasureError):
+        tank_with_runs([(13, -0.070)]).predicted_code(9, "high")
+    with pytest.raises(MeasureError):
+        tank_with_runs([(13, -0.070), (14, -0.070)]).predicted_code(9, "high")
+    with pytest.raises(MeasureError):
+        tank_with_runs([(13, -0.070), (14, -0.052)], band=4).predicted_code(9, "high")
+
+
+def probe_waves(frequency=8.1e9, early=1.4, late=0.84, stop=peak.FREQUENCY_STOP):
+    """A short run whose differential swing is early up to 1.5 ns and late after it."""
+    time = np.arange(0.0, stop, 2.2727e-12)
+    vd = np.where(time < 1.5e-9, early, late) * np.sin(2 * np.pi * frequency * time)
+    flat = np.full(time.size, 0.83)
+    return {"time": time, "v(tank_p)": 1.5 + vd / 2, "v(tank_n)": 1.5 - vd / 2, "v(pk)": flat, "v(th_lo)": flat - 0.004,
+            "v(th_hi)": flat + 0.057}
+
+
+def test_probe_keeps_the_frequency_and_swing_of_its_window(monkeypatch):
+    # the window starts at 2 ns, so the 1.4 V of the start does not reach the 0.84 V read
+    tank = peak.Tank()
+    monkeypatch.setattr(tank, "transient", lambda *args, **options: probe_waves())
+    assert tank.frequency(9) == pytest.approx(8.1e9, rel=1e-5)
+    assert tank.probes[(9, peak.FIRST_CODE)]["frequency"] == pytest.approx(8.1e9, rel=1e-5)
+    assert tank.probes[(9, peak.FIRST_CODE)]["swing"] == pytest.approx(0.84, abs=1e-3)
+    assert tank.rest == pytest.approx({"pk": 0.83, "th_lo": 0.826, "th_hi": 0.887})
+
+
+def test_probe_of_a_garbled_run_fails(monkeypatch):
+    waves = probe_waves()
+    waves["v(tank_p)"][1500] = np.nan
+    tank = peak.Tank()
+    monkeypatch.setattr(tank, "transient", lambda *args, **options: waves)
+    with pytest.raises(MeasureError):
+        tank.frequency(9)
+
+
+def test_windows_lie_inside_their_runs():
+    assert peak.SWING_SAMPLES[0] - peak.SWING_AVERAGE / 2 > 0
+    assert peak.SWING_SAMPLES[-1] + peak.SWING_AVERAGE / 2 < peak.SWING_STOP
+    assert 0 < peak.FREQUENCY_WINDOW < peak.FREQUENCY_STOP

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, crossings
-from pfd import level, overlap, pulses, reference_wave, skew, width_difference, worst
+from pfd import level, overlap, pulses, reference_wave, segment_cycles, skew, width_difference, worst
 
 TIME = np.linspace(0, 20e-9, 20001)
 
@@ -108,3 +108,16 @@ def test_width_difference_of_bad_pulses_fails():
         width_difference(np.empty((0, 2)), np.array([[1e-9, 2e-9]]))
     with pytest.raises(MeasureError):
         width_difference(np.array([[2e-9, 1e-9]]), np.array([[1e-9, 2e-9]]))
+
+
+def test_segment_cycles_leave_out_each_segment_s_settling_cycle():
+    assert segment_cycles(0, cycles=3, settling=1) == (1, 2)
+    assert segment_cycles(1, cycles=3, settling=1) == (4, 5)
+    assert segment_cycles(4, cycles=3, settling=1) == (13, 14)
+    assert segment_cycles(2, cycles=2, settling=1) == (5, 5)
+    assert segment_cycles(0, cycles=3, settling=0) == (0, 2)
+
+
+def test_segment_without_a_cycle_after_the_settling_fails():
+    with pytest.raises(MeasureError):
+        segment_cycles(0, cycles=1, settling=1)

@@ -1,11 +1,14 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
 import core_op
+import pump
 from measure import MeasureError
-from pump import (charges, fundamental, gain_and_lock, loop_circuit, oscillator_circuit, predict_band, spur_dbc,
+from pump import (BENCH_RELEASE, CHARGE_CYCLES, RELEASE, charges, edge_offsets, feedback_guess, fundamental,
+                  gain_and_lock, loop_circuit, loop_figures, oscillator_circuit, predict_band, search_step, spur_dbc,
                   tank_tone, zero_offset)
 
 PERIOD = 4e-9
@@ -204,3 +207,170 @@ def test_loop_deck_with_the_core_guides_the_tank_and_holds_only_the_filter():
     assert holds == [".ic v(cp)=0.600000 v(vctrl)=0.600000"]
     # the solver and shunt come with each try, not with the deck
     assert core_op.SHUNT not in lines and core_op.KLU not in lines
+
+
+def test_edge_offsets_take_the_nearest_feedback_edge():
+    ref_edges = 2.4e-9 + PERIOD * np.arange(3)
+    fb_edges = np.array([0.4e-9, 2.398e-9, 6.4035e-9, 10.4035e-9, 12.4e-9])
+    assert edge_offsets(ref_edges, fb_edges) == pytest.approx([-2e-12, 3.5e-12, 3.5e-12], abs=1e-16)
+    assert edge_offsets(ref_edges[::-1], fb_edges[::-1]) == pytest.approx([3.5e-12, 3.5e-12, -2e-12], abs=1e-16)
+
+
+def test_edge_offsets_without_a_feedback_edge_fail():
+    with pytest.raises(MeasureError):
+        edge_offsets([2.4e-9, 6.4e-9], [2.41e-9])
+    with pytest.raises(MeasureError):
+        edge_offsets([2.4e-9], [])
+
+
+def run(offset, charge, cycles=CHARGE_CYCLES):
+    return {"offset": offset, "charge": charge, "cycles": cycles}
+
+
+def test_search_steps_from_one_run_along_the_slope():
+    # -0.5 fC at 2 ps against 0.25 fC/ps puts zero charge at 4 ps, which the run is too far from to measure
+    target, nearest = search_step([run(2e-12, -0.5e-15)], slope=0.25e-3)
+    assert target == pytest.approx(4e-12)
+    assert nearest is None
+    target, nearest = search_step([run(-2e-12, 0.5e-15)], slope=0.25e-3)
+    assert target == pytest.approx(-4e-12)
+    assert nearest is None
+
+
+def test_search_takes_the_line_and_its_whole_run():
+    first, second = run(1e-12, ICP * 6e-12, cycles=1), run(-4.8e-12, ICP * 0.2e-12)
+    for runs in ([first, second], [second, first]):
+        target, nearest = search_step(runs)
+        assert target == pytest.approx(-5e-12, abs=1e-16)
+        assert nearest is second
+
+
+def test_search_measures_only_with_a_whole_run_near_the_target():
+    # the one-cycle run lies on the root, the whole run 0.6 ps from it
+    short, whole = run(-5e-12, 0.0, cycles=1), run(-5.6e-12, ICP * -0.6e-12)
+    assert search_step([short, whole]) == (pytest.approx(-5e-12), None)
+    assert search_step([short]) == (pytest.approx(-5e-12), None)
+    near = run(-5.3e-12, ICP * -0.3e-12)
+    assert search_step([short, whole, near])[1] is near
+
+
+def test_search_without_runs_or_a_rising_line_fails():
+    with pytest.raises(MeasureError):
+        search_step([])
+    with pytest.raises(MeasureError):
+        search_step([run(0.0, 1e-15), run(2e-12, 0.5e-15)])
+    with pytest.raises(MeasureError):
+        search_step([run(0.0, 1e-15), run(math.nan, 0.5e-15)])
+
+
+def test_feedback_edge_follows_the_release():
+    assert feedback_guess() == pytest.approx(2.9e-9)
+    assert feedback_guess(BENCH_RELEASE) == pytest.approx(1.9e-9)
+
+
+def test_loop_deck_releases_the_dividers_when_told():
+    shared = [line for line in loop_circuit(1.2, 1.5, 0.6).splitlines() if line.startswith("vrst ")]
+    early = [line for line in loop_circuit(1.2, 1.5, 0.6, release=BENCH_RELEASE).splitlines()
+             if line.startswith("vrst ")]
+    assert shared == [f"vrst rst_drive 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 50e-12:.6e} 1.2)"]
+    assert early == ["vrst rst_drive 0 pwl(0 0 2.500000e-10 0 3.000000e-10 1.2)"]
+
+
+def devices(deck):
+    return [line.split()[0] for line in deck.splitlines() if line[:1] in ("x", "r", "c", "v")]
+
+
+def test_feedback_deck_keeps_the_order_of_the_whole_deck_up_to_the_pfd():
+    whole = devices(loop_circuit(1.14, 1.425, 0.58, band=13))
+    feedback = devices(loop_circuit(1.14, 1.425, 0.58, band=13, feedback_only=True))
+    assert feedback[:-1] == whole[:whole.index("clogic_ok") + 1]
+    assert feedback[-1] == "xsink_ib_osc"
+    assert whole.count("xsink_ib_osc") == 0
+    assert not {"xpump", "xfilter", "xcore", "xcoil"} & set(feedback)
+
+
+def loop_run(offset, up_width, dn_width, ripple=0.0, swing=0.0, vdd=1.2, source=2e-9, cycles=2):
+    """A loop run's vectors: square ref and fb, fb late by offset, pulses of 250 uA up and down per cycle
+    starting at the ref edge, and vctrl with a tone of amplitude ripple at fref."""
+    time = np.arange(0, source + (cycles + 1.5) * PERIOD, 0.1e-12)
+    phase = lambda start: ((time - start) % PERIOD < PERIOD / 2) & (time >= start)
+    current = pulse_train(time - source, 0, up_width, ICP) - pulse_train(time - source, 0, dn_width, ICP)
+    current[time < source] = 0
+    return {
+        "time": time,
+        "v(ref)": np.where(phase(source), vdd, 0.0),
+        "v(fb)": np.where(phase(source + offset), vdd, 0.0),
+        "i(vsense)": current,
+        "v(vctrl)": 0.6 + ripple * np.sin(2 * np.pi * time / PERIOD),
+        "vd": swing * np.sin(2 * np.pi * 8e9 * time),
+    }
+
+
+def test_loop_figures_of_a_known_run():
+    # 200 ps up against 180 ps down at 250 uA is 5 fC a cycle
+    figures = loop_figures(loop_run(3e-12, 200e-12, 180e-12, ripple=100e-6), 2e-9, 2, 1.2)
+    assert figures["offset"] == pytest.approx(3e-12, abs=1e-13)
+    assert figures["charge"] == pytest.approx(5e-15, rel=0.01)
+    assert figures["charge_spread"] == pytest.approx(0, abs=0.1e-15)
+    assert figures["ripple"] == pytest.approx(100e-6, rel=0.01)
+    assert figures["vctrl"] == pytest.approx(0.6, abs=30e-6)
+    assert figures["cycles"] == 2 and figures["source"] == 2e-9
+
+
+def test_loop_figures_keep_their_signs():
+    early = loop_figures(loop_run(-3e-12, 180e-12, 200e-12), 2e-9, 2, 1.2)
+    assert early["offset"] == pytest.approx(-3e-12, abs=1e-13)
+    assert early["charge"] == pytest.approx(-5e-15, rel=0.01)
+
+
+def test_loop_figures_of_a_ringing_tank_or_a_short_run_fail():
+    with pytest.raises(MeasureError, match="tank"):
+        loop_figures(loop_run(0, 200e-12, 200e-12, swing=0.05), 2e-9, 2, 1.2)
+    with pytest.raises(MeasureError):
+        loop_figures(loop_run(0, 200e-12, 200e-12, cycles=1), 2e-9, 2, 1.2)
+    with pytest.raises(KeyError):
+        loop_figures({key: value for key, value in loop_run(0, 1e-10, 1e-10).items() if key != "v(fb)"},
+                     2e-9, 2, 1.2)
+
+
+class Run:
+    def __init__(self, fallbacks):
+        self.cpu_s = 10.0
+        self.fallbacks = fallbacks
+
+
+def test_quiet_runs_take_the_default_solver_after_klu_fails(monkeypatch):
+    bench = pump.Bench.__new__(pump.Bench)
+    bench.cpu_s, bench.fallbacks, bench.guesses, bench.klu = 0.0, 0, ".nodeset v(a)=1", True
+    tries = []
+    monkeypatch.setattr(core_op, "simulate",
+                        lambda name, *args, **kwargs: tries.append((name, kwargs["klu"])) or Run(1 - len(tries) // 2))
+    solver = os.environ.get("SPICE_SOLVER")
+    bench.quiet("loop1", "vdd vdd 0 1.2", "tran 1p 1n")
+    bench.quiet("loop2", "vdd vdd 0 1.2", "tran 1p 1n")
+    assert tries == [("loop1", True), ("loop2", False)]
+    assert bench.klu is False and bench.fallbacks == 1 and bench.cpu_s == 20.0
+    assert os.environ.get("SPICE_SOLVER") == solver
+
+
+def test_quiet_runs_stay_on_klu_while_it_holds(monkeypatch):
+    bench = pump.Bench.__new__(pump.Bench)
+    bench.cpu_s, bench.fallbacks, bench.guesses, bench.klu = 0.0, 0, "", True
+    tries = []
+    monkeypatch.setattr(core_op, "simulate", lambda name, *args, **kwargs: tries.append(kwargs) or Run(0))
+    bench.quiet("loop1", "vdd vdd 0 1.2", "tran 1p 1n")
+    bench.quiet("loop2", "vdd vdd 0 1.2", "tran 1p 1n")
+    assert len(tries) == 2 and all(kwargs["shunt"] for kwargs in tries)
+    assert bench.klu is True and bench.fallbacks == 0
+
+
+def test_klu_tries_of_the_loop_deck_skip_source_stepping(monkeypatch):
+    bench = pump.Bench.__new__(pump.Bench)
+    bench.cpu_s, bench.fallbacks, bench.runs, bench.guesses, bench.klu = 0.0, 0, 4, "", True
+    monkeypatch.setattr(core_op, "operating_point", lambda name, circuit, **kwargs: (".nodeset v(a)=1", Run(0)))
+    tries = []
+    monkeypatch.setattr(core_op, "simulate", lambda name, *args, **kwargs: tries.append(kwargs) or Run(0))
+    bench.start("vdd vdd 0 1.2")
+    bench.quiet("loop5", "vdd vdd 0 1.2", "tran 1p 1n")
+    assert tries[0]["klu_guesses"].splitlines() == [".nodeset v(a)=1", ".options srcsteps=0"]
+    assert bench.runs == 5

@@ -3,12 +3,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from core_op import saved_nodeset
 from measure import MeasureError
 from pump_static import (
+    code_lines,
+    coded_name,
     drive_ratio,
     filter_r1,
+    held_nodes,
     linearity_steps,
     mismatch_pct,
+    one_sided_circuit,
     one_sided_pct,
     one_sided_pulses,
     pulse_charges,
@@ -246,3 +251,54 @@ def test_drive_ratio_of_a_stage_driving_the_wrong_way_or_missing_fails():
         drive_ratio([600e-6], [-700e-6, -800e-6], 400e-6)
     with pytest.raises(MeasureError):
         drive_ratio([600e-6], [-700e-6], 0.0)
+
+
+def test_code_lines_set_each_bit_of_each_cell():
+    # code 5 is bits 0 and 2, code 10 bits 1 and 3
+    assert code_lines(["upv4"], 5, 1.2) == ["alter vicp0upv4 dc=1.2", "alter vicp1upv4 dc=0",
+                                            "alter vicp2upv4 dc=1.2", "alter vicp3upv4 dc=0"]
+    lines = code_lines(["upv4", "dnv8"], 10, 1.2)
+    assert lines[:4] == ["alter vicp0upv4 dc=0", "alter vicp1upv4 dc=1.2",
+                         "alter vicp2upv4 dc=0", "alter vicp3upv4 dc=1.2"]
+    assert lines[4:] == [line.replace("upv4", "dnv8") for line in lines[:4]]
+
+
+def test_one_sided_cells_hold_the_sources_the_code_lines_alter():
+    cells, names = one_sided_circuit(1.2, one_sided_pulses())
+    assert names == ["upv4", "upv6", "upv8", "dnv4", "dnv6", "dnv8"]
+    sources = {line.split()[0] for line in cells.splitlines() if line.startswith("v")}
+    assert {line.split()[1] for line in code_lines(names, 15, 1.2)} <= sources
+    assert "vcpdnv8 cpdnv8 0 0.8" in cells
+
+
+def test_coded_name_puts_the_code_between_side_and_level():
+    assert coded_name("upv4", 15) == "up15v4"
+    assert coded_name("dnv8", 0) == "dn0v8"
+    with pytest.raises(MeasureError):
+        coded_name("up15v4", 15)
+    with pytest.raises(MeasureError):
+        coded_name("offv6", 3)
+
+
+def test_held_nodes_keep_guesses_on_the_pumps_alone():
+    text = "\n".join([
+        "* Intermediate Transient Solution",
+        ".ic v(vdd) = 1.2",
+        ".ic v(cpupv4) = 0.4",
+        ".ic v(icp2upv4) = 1.2",
+        ".ic v(xpumpupv4.vbp) = 0.634",
+        ".ic v(xpumpupv4.idle) = 0.402",
+        ".ic v(xpumpupv4.gate2) = 0.45",
+        ".ic v(xpumpupv4.icp3b) = 1.2",
+        ".ic v(xpumpupv4.dn1_x) = 0.16",
+        ".ic v(xpumpupv4.rd0_x) = 0.16",
+        ".ic v(xpumpdnv8.xrz.dt) = 0",
+    ])
+    held = held_nodes(text)
+    assert held == {"vdd", "cpupv4", "icp2upv4", "xpumpupv4.gate2", "xpumpupv4.icp3b", "xpumpupv4.dn1_x",
+                    "xpumpupv4.rd0_x"}
+    assert saved_nodeset(text, held) == ".nodeset v(xpumpupv4.vbp)=0.634 v(xpumpupv4.idle)=0.402 v(xpumpdnv8.xrz.dt)=0"
+
+
+def test_held_nodes_of_an_empty_text_hold_nothing():
+    assert held_nodes("* no nodes\n") == set()

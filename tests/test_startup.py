@@ -7,7 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from startup import band_survey, loop_gain, settings, weakest_band  # noqa: E402
+import startup  # noqa: E402
+from startup import (SAFE_CODE, admittances, band_survey, grid_hz, loop_gain, resonance, resonance_span,  # noqa: E402
+                     settings, weakest_band)
 
 FREQ = np.linspace(6e9, 10.5e9, 226)
 
@@ -129,3 +131,113 @@ def test_settings_set_the_bits_of_band_and_code():
     assert lines[:4] == [f"alter vband{k} dc = {v}" for k, v in enumerate((0.0, 1.2, 0.0, 1.2))]
     assert lines[4:9] == [f"alter vcode{k} dc = {v}" for k, v in enumerate((1.2, 1.2, 0.0, 0.0, 1.2))]
     assert lines[9] == "alter vcp dc = 0.35"
+
+
+# windowed survey
+
+def coarse_sweep(f0, start=6e9, step=180e6, points=26, conductance=2e-3):
+    freq = start + step * np.arange(points)
+    return freq, conductance + 1j * 1e-12 * (freq - f0)
+
+
+def test_grid_is_the_whole_sweep():
+    assert grid_hz(0) == pytest.approx(6e9)
+    assert grid_hz(9) == pytest.approx(6.18e9)
+    assert grid_hz(225) == pytest.approx(10.5e9)
+
+
+def test_resonance_span_is_the_coarse_step_of_the_rise():
+    assert resonance_span(*coarse_sweep(7.3e9)) == (63, 72, 1)
+    assert grid_hz(63) < 7.3e9 < grid_hz(72)
+    assert resonance_span(*coarse_sweep(6.1e9)) == (0, 9, 1)
+
+
+def test_resonance_span_without_one_rise_fails():
+    freq, y = coarse_sweep(7.3e9)
+    with pytest.raises(MeasureError):
+        resonance_span(freq, y.conjugate())
+    with pytest.raises(MeasureError):
+        resonance_span(*coarse_sweep(11e9))
+
+
+def test_resonance_span_of_a_sweep_off_the_grid_fails():
+    with pytest.raises(MeasureError):
+        resonance_span(*coarse_sweep(7.3e9, points=25))
+    with pytest.raises(MeasureError):
+        resonance_span(*coarse_sweep(7.3e9), stride=10)
+
+
+def tank(band, code, freq):
+    f0 = 7.3e9 + 0.1e9 * band
+    gm = 0.0 if code == 0 else 2e-3 + 1e-4 * band
+    return (3e-3 - gm / 2 + 1e-13 * (freq - f0)) + 1j * 1e-12 * (freq - f0)
+
+
+def fake_simulator(monkeypatch, codes, admittance=tank):
+    """Decks that admittances() writes, answered from admittance(band, code, freq) at the swept points."""
+    controls = []
+
+    class Result:
+        cpu_s = 0.0
+
+        def __init__(self, name, control):
+            self.name = name
+            self.lines = [line for line in control.splitlines() if line.startswith(("alter vband", "ac lin"))]
+
+        def waves(self, filename):
+            index = int(filename.rsplit("_", 1)[1].split(".")[0])
+            ac = [line for line in self.lines if line.startswith("ac lin")][index]
+            alters = [line for line in self.lines if line.startswith("alter")][4 * index:4 * index + 4]
+            band = sum(1 << k for k, line in enumerate(alters) if float(line.split()[-1]) > 0)
+            code = codes[0] if self.name.endswith("_coarse") else codes[index % len(codes)]
+            _, _, points, first, last = ac.split()
+            freq = np.linspace(float(first), float(last), int(points))
+            y = admittance(band, code, freq)
+            return {"frequency": freq, "yr": y.real, "yi": y.imag}
+
+    def simulate(name, circuit, control, analysis):
+        assert analysis == "ac" and "iinject tank_n tank_p dc 0 ac 1" in circuit
+        controls.append((name, control))
+        return Result(name, control)
+
+    monkeypatch.setattr(startup.core_op, "simulate", simulate)
+    return controls
+
+
+def test_windowed_sweeps_give_the_whole_sweep_survey(monkeypatch):
+    controls = fake_simulator(monkeypatch, (SAFE_CODE, 0))
+    windowed = admittances("* deck\n", 1.2, temp=-40, name="vco_gain_0")
+    whole = {(band, code): (FREQ, tank(band, code, FREQ)) for band in range(16) for code in (SAFE_CODE, 0)}
+    assert sorted(windowed) == sorted(whole)
+    assert all(windowed[point][0].size == 10 for point in windowed)
+    expected, found = band_survey(whole), band_survey(windowed)
+    for figures, reference in zip(found, expected):
+        assert figures == pytest.approx(reference)
+    assert [name for name, _ in controls] == ["vco_gain_0_coarse", "vco_gain_0"]
+    assert controls[0][1].count("ac lin 26 6000000000 10500000000") == 16
+    for _, control in controls:
+        assert control.startswith("option temp=-40")
+        assert control.count("alter vcp dc = 0.35") == control.count("ac lin")
+
+
+def test_windowed_resonance_of_a_single_code_is_the_whole_sweeps(monkeypatch):
+    def steep(band, code, freq):
+        return tank(band, code, freq) * (1 + 0.4 * ((freq - 6e9) / 4.5e9) ** 2)
+
+    controls = fake_simulator(monkeypatch, (10,), steep)
+    windowed = admittances("* deck\n", 1.2, codes=(10,), vctrl=0.6, name="bands")
+    assert sorted(windowed) == [(band, 10) for band in range(16)]
+    for band in range(16):
+        assert resonance(*windowed[band, 10]) == pytest.approx(resonance(FREQ, steep(band, 10, FREQ)), rel=1e-12)
+    assert all(control.count("alter vcp dc = 0.6") == control.count("ac lin") for _, control in controls)
+    assert not controls[0][1].startswith("option temp")
+
+
+def test_a_band_without_one_coarse_resonance_fails_by_name(monkeypatch):
+    def shifted(band, code, freq):
+        return tank(band, code, freq) if band != 6 else tank(band, code, freq) + 1j * 5
+
+    fake_simulator(monkeypatch, (SAFE_CODE, 0), shifted)
+    with pytest.raises(MeasureError, match="band 6"):
+        admittances("* deck\n", 1.2)
+

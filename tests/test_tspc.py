@@ -6,7 +6,9 @@ import pytest
 from measure import MeasureError
 from spice import SimulationError, read_waves
 from measure import duty_pct
-from tspc import latency, reset_edges
+from tspc import (EXTREME_CYCLES, EXTREME_STEPS, EXTREMES, OUTPUT_CYCLES, OUTPUT_PERIOD, SETTLED, STOP,
+                  extremes_circuit, extremes_control, latency, reset_edges)
+from tspc import control as main_control
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -85,3 +87,31 @@ def test_latency_without_an_earlier_cause_fails():
 def test_garbled_wave_file_fails():
     with pytest.raises(SimulationError):
         read_waves(CASES / "tspc_garbled.txt")
+
+
+def test_each_extreme_runs_its_own_divider():
+    for name, (period, _) in EXTREMES.items():
+        circuit = extremes_circuit(name, period)
+        assert circuit.count("tspc_div4") == 1 and f"x{name} clk_{name} rstb out_{name}" in circuit
+        assert f" {period})" in circuit
+
+
+def test_extreme_runs_cover_the_settling_and_the_judged_cycles():
+    period = 1e-9
+    control = extremes_control("fast", period, 20)
+    tran = next(line for line in control.splitlines() if line.startswith("tran"))
+    _, step, stop, _, max_step = tran.split()
+    assert float(stop) == pytest.approx((20 + EXTREME_CYCLES) * period)
+    assert float(max_step) == pytest.approx(period / EXTREME_STEPS)
+    assert "tspc_fast.txt v(clk_fast) v(out_fast)" in control
+    slow = extremes_control("slow", 16e-9, 4)
+    assert float(next(line for line in slow.splitlines() if line.startswith("tran")).split()[2]) > float(stop)
+
+
+def test_main_run_holds_the_supply_cycles_and_one_more_output_edge():
+    tran = next(line for line in main_control().splitlines() if line.startswith("tran")).split()
+    assert float(tran[2]) == pytest.approx(STOP)
+    assert float(tran[4]) == pytest.approx(1e-9 / 100)
+    assert OUTPUT_PERIOD == pytest.approx(16e-9)
+    # the third output rise after SETTLED comes about 1 ns past the two cycles at every corner
+    assert SETTLED + OUTPUT_CYCLES * OUTPUT_PERIOD + 1.4e-9 < STOP

@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import core_op  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from vco import (  # noqa: E402
-    COUNT_HZ, NoOscillation, bands_in_use, curve_at, decision_targets, drift_room, fm_sideband_dbc, kvco,
-    late_frequency, least_margin, lock_vctrl, lowest_code, netlist, overlap_pct, range_edges, spread_pct, tone,
-    unit_instances,
+    COUNT_HZ, NoOscillation, bands_in_use, code_estimate, curve_at, decision_targets, drift_room, fm_sideband_dbc,
+    kvco, late_frequency, least_margin, lock_drives, lock_vctrl, lowest_code, nearest_candidates, netlist, overlap_pct,
+    range_edges, spread_pct, tone, unit_instances,
     worst_stress,
 )
 
@@ -285,6 +285,62 @@ def test_drift_room_needs_every_band_in_use():
         drift_room(PRESET, partial)
 
 
+# drives of the drift runs
+
+def test_lock_drives_run_the_preset_first_and_then_the_side_of_each_target():
+    assert lock_drives({}, [8.0e9]) == [0.6]
+    assert lock_drives({0.6: 7.98e9}, [8.03e9]) == [0.8]
+    assert lock_drives({0.6: 7.98e9}, [7.93e9]) == [0.4]
+    assert lock_drives({0.6: 7.98e9}, [8.03e9, 7.93e9]) == [0.4, 0.8]
+    assert lock_drives({0.6: 7.98e9, 0.8: 8.05e9}, [8.03e9, 8.2e9]) == []
+    assert lock_drives({0.4: 7.90e9, 0.6: 7.98e9}, [7.7e9]) == []
+
+
+def test_lock_drives_take_the_far_end_of_an_end_segment():
+    # the table's 0.35 and 0.85 V points already hold, and a target below both needs the 0.4 V point
+    known = {0.35: 7.88e9, 0.85: 8.08e9}
+    assert lock_drives(known, [7.8e9]) == [0.4]
+    assert lock_drives(known, [8.2e9]) == [0.8]
+    assert lock_drives(known, [7.98e9]) == [0.6]
+    assert lock_drives({0.4: 7.9e9}, [7.7e9]) == [0.6]
+    assert lock_drives({0.8: 8.05e9}, [8.2e9]) == [0.6]
+
+
+def whole_curve(drives, start, slope, bend):
+    return {v: start + slope * (v - 0.35) + bend * (v - 0.35) ** 2 for v in drives}
+
+
+def test_lock_drives_give_the_whole_curve_lock_vctrl_with_fewer_runs():
+    generator = np.random.default_rng(7)
+    saved = 0
+    for _ in range(300):
+        table = generator.random() < 0.5
+        drives = (0.35, 0.4, 0.6, 0.8, 0.85) if table else (0.4, 0.6, 0.8)
+        curve = whole_curve(drives, 7.8e9 + 0.3e9 * generator.random(), 3e8 + 2e8 * generator.random(),
+                            -2e8 * generator.random())
+        targets = list(7.7e9 + 0.6e9 * generator.random(generator.integers(1, 5)))
+        known = {v: curve[v] for v in (0.35, 0.85) if table}
+        while True:
+            wanted = lock_drives(known, targets)
+            if not wanted:
+                break
+            assert not set(wanted) & set(known)
+            known.update({v: curve[v] for v in wanted})
+        whole = (np.array(list(curve)), np.array(list(curve.values())))
+        part = (np.array(list(known)), np.array(list(known.values())))
+        for target in targets:
+            assert lock_vctrl(*part, target) == lock_vctrl(*whole, target)
+        saved += len(curve) - len(known)
+    assert saved > 150
+
+
+def test_lock_drives_reject_a_garbled_curve():
+    with pytest.raises(MeasureError):
+        lock_drives({0.6: np.nan}, [8.0e9])
+    with pytest.raises(MeasureError):
+        lock_drives({}, [8.0e9], drives=(0.6,))
+
+
 def test_decision_points_lie_between_bands_adjacent_in_frequency():
     # a bank whose band 4 lands above band 5 still gives decision points between frequency neighbours
     targets = decision_targets({3: 7.80e9, 4: 8.00e9, 5: 7.90e9})
@@ -413,6 +469,125 @@ def test_lowest_code_out_of_reach_fails():
         lowest_code(lambda code: 0.02 * code, 0.7, 31)
 
 
+def test_lowest_code_takes_three_runs_on_a_swing_near_proportion():
+    # swing per code rising from 56 to 59 mV, as the drawn core's at tt
+    for guess in (5, 10, 13, 15, 20, 31):
+        calls = []
+
+        def swing_of(code):
+            calls.append(code)
+            return code * (0.0545 + 0.0003 * code)
+
+        assert lowest_code(swing_of, 0.7, guess) == 13
+        assert len(calls) <= (4 if guess == 31 else 3)
+
+
+def test_lowest_code_halves_when_the_line_misleads():
+    # the swing is far from proportion to code, so the search falls back on halving
+    for guess in (1, 4, 16, 31):
+        calls = []
+
+        def swing_of(code):
+            calls.append(code)
+            return 0.0 if code < 20 else 0.7 + 0.001 * code
+
+        assert lowest_code(swing_of, 0.7, guess) == 20
+        assert len(calls) <= 10
+        assert len(set(calls)) == len(calls)
+
+
+def test_code_estimate_from_one_or_two_runs():
+    assert code_estimate([(10, 0.5)], 0.7) == 14
+    assert code_estimate([(10, 0.5), (14, 0.66)], 0.7) == 15
+    assert code_estimate([(14, 0.66), (10, 0.5)], 0.7) == 15
+    assert code_estimate([(10, 0.7)], 0.7) == 10
+    assert code_estimate([(6, 0.0)], 0.7) == 12
+    assert code_estimate([(6, 0.0), (8, 0.0)], 0.7) == 16
+
+
+# band nearest 8 GHz
+
+def test_nearest_candidates_are_the_bands_whose_edges_come_near_enough():
+    edges = {0: (7.70e9, 7.88e9), 1: (7.76e9, 7.95e9), 2: (7.83e9, 8.02e9), 3: (7.90e9, 8.09e9),
+             4: (7.97e9, 8.16e9), 5: (8.04e9, 8.23e9)}
+    assert nearest_candidates(edges, 8e9, 0.0) == [2, 3, 4]
+    assert nearest_candidates(edges, 8e9, 45e6) == [2, 3, 4, 5]
+    assert nearest_candidates(edges, 8e9, 55e6) == [1, 2, 3, 4, 5]
+    assert nearest_candidates(edges, 8e9, 125e6) == [0, 1, 2, 3, 4, 5]
+    flipped = {band: (high, low) for band, (low, high) in edges.items()}
+    assert nearest_candidates(flipped, 8e9, 45e6) == [2, 3, 4, 5]
+
+
+def test_nearest_candidates_reject_a_missing_edge():
+    with pytest.raises(MeasureError):
+        nearest_candidates({0: (7.9e9, np.nan)}, 8e9, 10e6)
+
+
+def nearest_band_of(target, freq):
+    """Band nearest target and the preset runs that Bench.nearest_band made, on a table whose run at
+    (band, vctrl) settles at freq(band, vctrl) with vctrl 2 mV above its drive."""
+    import vco
+
+    where = vco.Temperature(None, "27 C")
+    where.code = 13
+    made = []
+
+    def run(self, where, runs, stem):
+        for item in runs:
+            item.freq, item.vctrl_mean = freq(item.band, item.vctrl), item.vctrl + 0.002
+        made.extend(runs)
+        where.add(runs)
+        return runs
+
+    bench = object.__new__(vco.Bench)
+    run(bench, where, [vco.Run(band, 13, v) for band in range(vco.BANDS) for v in (0.35, 0.85)], "edges")
+    made.clear()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(vco.Bench, "run", run)
+        band = bench.nearest_band(where, target)
+    presets = {band: curve_at(*where.curve(band, 13), 0.6) for band in range(vco.BANDS)
+               if (band, 13, 0.6) in where.runs}
+    return band, made, presets
+
+
+def test_nearest_band_runs_few_presets_and_finds_the_nearest():
+    def freq(band, vctrl):
+        return 7.30e9 + 68e6 * band + 400e6 * (vctrl - 0.35) - 150e6 * (vctrl - 0.35) ** 2
+
+    for target in np.linspace(7.6e9, 8.4e9, 17):
+        band, made, presets = nearest_band_of(target, freq)
+        vctrl = np.array([0.352, 0.602, 0.852])
+        every = [abs(curve_at(vctrl, freq(b, vctrl - 0.002), 0.6) - target) for b in range(16)]
+        assert band == int(np.argmin(every))
+        assert all(run.vctrl == 0.6 for run in made)
+        assert len(made) <= 5
+        assert abs(presets[band] - target) == pytest.approx(min(every))
+
+
+def test_nearest_band_beyond_every_band_is_the_outer_one():
+    def freq(band, vctrl):
+        return 7.30e9 + 68e6 * band + 400e6 * (vctrl - 0.35)
+
+    assert nearest_band_of(9.5e9, freq)[0] == 15
+    assert nearest_band_of(6.5e9, freq)[0] == 0
+
+
+def test_curve_takes_only_the_runs_at_the_given_drives():
+    import vco
+
+    where = vco.Temperature(None, "27 C")
+    runs = [vco.Run(3, 13, v) for v in (0.35, 0.4, 0.45, 0.6, 0.8, 0.85)]
+    for run in runs:
+        run.freq, run.vctrl_mean = 7.9e9 + 400e6 * run.vctrl, run.vctrl + 0.002
+    where.add(runs + [vco.Run(3, 12, 0.5), vco.Run(4, 13, 0.5)])
+    vctrl, freq = where.curve(3, 13, vco.VCTRL)
+    assert vctrl == pytest.approx([0.352, 0.402, 0.602, 0.802, 0.852])
+    assert freq == pytest.approx(7.9e9 + 400e6 * (vctrl - 0.002))
+    assert len(where.curve(3, 13)[0]) == 6
+    with pytest.raises(MeasureError):
+        where.curve(3, 13, (0.5, 0.55))
+
+
 # deck
 
 def test_deck_guides_vvar_and_the_detector_below_vcc():
@@ -472,6 +647,7 @@ def test_a_try_that_stops_partway_leaves_only_the_unfinished_runs(tmp_path, monk
     assert [name for name, _, _ in decks] == ["t", "t_try1"]
     assert ".options klu" in decks[0][1] and ".options klu" not in decks[1][1]
     assert "t_0.txt" not in decks[1][2] and "t_1.txt" in decks[1][2] and "t_2.txt" in decks[1][2]
+    assert all("save tank_p tank_n vctrl i(vcore) i(vcoil)\n" in control for _, _, control in decks)
     assert runs[0].freq == pytest.approx(8e9, rel=1e-3)
     assert runs[1].freq == pytest.approx(7.9e9, rel=1e-3)
 

@@ -36,60 +36,67 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 
 ## Results
 
-Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit c2a7a5e with an
-empty HOME, which ended SIGNOFF PASS for both configurations. The oscillator core is simulated from its
-extracted layout (merged netlist) and every other block from its schematic with its `cw_*` wire loads.
-Model figures come from the behavioural loop fitted at each corner to those transistor runs, logic figures
-from the RTL in Icarus, and logic timing from the routed logic. Each row gives its worst corner.
+Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit 86af1cf with an
+empty HOME. `signoff/core.toml` ended SIGNOFF PASS. `signoff/pll.toml` ended SIGNOFF FAIL on the four
+`pfd` window rows alone, because the `pfd` bench stopped at ss_hot (its fix and runs are under Commands).
+The oscillator core is simulated from its extracted layout (merged netlist) and every other block from
+its schematic with its `cw_*` wire loads. Model figures come from the behavioural loop fitted at each
+corner to those transistor runs, logic figures from the RTL in Icarus, and logic timing from the routed
+logic. Each row gives its worst corner.
 
 | Row | Specification | Worst | Source | Bench, corner |
 |---|---|---|---|---|
-| Lowest frequency of band 0 | at most 7.84 GHz | 7.6919 GHz | extracted core | `vco`, ff_cold |
-| Highest frequency of band 15 | at least 8.16 GHz | 8.2197 GHz | extracted core | `vco`, ss_hot |
+| Lowest frequency of band 0 | at most 7.84 GHz | 7.6918 GHz | extracted core | `vco`, ff_cold |
+| Highest frequency of band 15 | at least 8.16 GHz | 8.2196 GHz | extracted core | `vco`, ss_hot |
 | Overlap of adjacent bands | at least 25 % | 59.03 % | extracted core | `vco`, ss_hot |
 | Start-up gain at the safe code 10 | at least 3 | 3.354 | extracted core | `vco`, ss_hot |
-| Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -76.9 dBc | extracted core | `pump`, ss_hot sample 5 |
-| Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.83 ps | extracted core | `pump`, ss_hot sample 2 |
-| Wander over the last 10 reference cycles, whole loop | at most 2 ps | 0.039 ps | extracted core | `lock`, tt |
-| Oscillator cycles per feedback cycle, whole loop | exactly 32 | 32 | extracted core | `lock`, tt |
-| Static phase error, whole loop | at most 25 ps | 1.881 ps | extracted core | `lock`, tt |
-| Total power, both rails, locked | at most 36 mW | 28.98 mW | extracted core | `lock`, tt |
-| Total power with the logic (goal) | at most 36 mW | 31.32 mW | extracted core and routed logic | `lock` and `flow`, tt |
-| Settling run, wander over the last 10 cycles | at most 2 ps | 0.268 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, tt |
-| Settling run, static phase error | at most 25 ps | 4.61 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
-| Oscillator cycles per feedback cycle, ten cycles from lock | exactly 32 | 32 | extracted core | `cycles`, every corner |
-| Pump charge against the correcting charge | 0.5 to 1.5 | 0.906 to 1.011 | extracted core | `cycles`, ff_cold and ss_hot |
+| Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -77.0 dBc | extracted core | `pump`, ss_hot sample 5 |
+| Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.79 ps | extracted core | `pump`, ss_hot sample 2 |
+| Wander over the last 10 reference cycles before the step, whole loop | at most 2 ps | 1.024 ps | extracted core | `loop`, ss_hot |
+| Oscillator cycles per feedback cycle before the step, whole loop | exactly 32 | 32 | extracted core | `loop`, every corner |
+| Static phase error, whole loop | at most 25 ps | 6.747 ps | extracted core | `loop`, ss_hot |
+| Drift of the ten-cycle mean before the step, whole loop | within ±0.5 ps | 0.442 ps | extracted core | `loop`, tt |
+| Total power, both rails, locked | at most 36 mW | 28.96 mW | extracted core | `loop`, tt |
+| Total power with the logic (goal) | at most 36 mW | 31.30 mW | extracted core and routed logic | `loop` and `flow`, tt |
+| Settling run, wander over the last 10 cycles | at most 2 ps | 0.376 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
+| Settling run, static phase error | at most 25 ps | 4.027 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
+| Oscillator cycles per feedback cycle, ten cycles after the step | exactly 32 | 32 | extracted core | `loop`, every corner |
+| Pump charge against the correcting charge, ten cycles after the step | 0.5 to 1.5 | 0.897 to 0.916 | extracted core | `loop`, ss_hot and ff_cold |
 | Closed-loop bandwidth, worst of 18 cases | 4 to 6 MHz | 4.180 MHz | model | `model`, ff_cold |
 | Phase margin, worst of 18 cases | at least 55 deg | 57.36 deg | model | `model`, ff_cold |
 | Lock after calibration done, cold start | at most 4 us | 1.296 us | model with RTL | `model`, ff_cold |
 | Tail code chosen less lowest passing code | 0 | 0 | model with RTL | `model`, every corner |
-| Phase step, model against transistors | at most 20 % | 13.48 % | model and extracted core | `compare`, tt |
+| Phase step, model against transistors | at most 20 % | 13.05 % | model and extracted core | `loop`, tt |
 | Failed checks of the logic's testbench (189 checks in 25 cases) | 0 | 0 | RTL | `logic` |
 | Output bits unknown after reset | 0 | 0 | RTL | `logic` |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 1.88 ns | routed logic | `flow`, slow corner |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.0655 ns | routed logic | `flow`, fast corner |
 | Violations after detailed routing | 0 | 0 | routed logic | `flow` |
 | Logic power at 62.5 MHz (stretch) | at most 1 mW | 2.338 mW, missed | routed logic | `flow`, typical corner |
-| Integrated jitter, 10 kHz to 100 MHz, estimate without the PFD and dividers | at most 1.5 ps (stretch 1.2 ps) | 1.068 ps | extracted core, schematic blocks, device noise | `noise`, ff_cold |
+| Integrated jitter, 10 kHz to 100 MHz, estimate without the PFD and dividers | at most 1.5 ps (stretch 1.2 ps) | 1.070 ps | extracted core, schematic blocks, device noise | `noise`, ff_cold |
 
 The bandwidth and margin are the worst over lock points at 0.4, 0.6 and 0.8 V, references of 245 and 255
 MHz and gain counts 2 off either way, each case with the `icp` that the logic's gain step chooses from its
-counts, the pump current scaled by the pump's measured gain about the settled phase and the filter loaded
-by the core's fitted load on `vctrl` (`doc/model.md`). In the same CI run the detector's trip points lie
-+7.6 and +10.1 mV from 0.7 and 0.9 V at ss_hot and -7.6 and -9.7 mV at ff_cold, within their 15 mV
-(`peak`), and the least step between adjacent bands is 0.846 of the mean step at ss_hot (`bands`, row
-`band_steps`, at least 0.5). Every wander above comes from a noiseless transient and is not random jitter.
+counts, the pump current scaled by the pump's large-signal gain over the 100 ps beyond the settled phase
+and the filter loaded by the core's fitted load on `vctrl` (`doc/model.md`). Near the settled phase the
+pump delivers more charge per unit of phase, so these bandwidths read low. In the same CI run the
+detector's trip points lie +8.3 and +10.7 mV from 0.7 and 0.9 V at ss_hot and -7.5 and -9.5 mV at ff_cold,
+within their 15 mV (`peak`), and the least step between adjacent bands is 0.846 of the mean step at ss_hot
+(`bands`, row `band_steps`, at least 0.5). Every wander above comes from a noiseless transient and is not
+random jitter.
 
 The jitter is an estimate from the core's impulse sensitivity and the blocks' device noise from `.noise`,
-combined through the loop equations, and not a transient noise run. In the same CI run it came to 0.843,
-0.699 and 1.068 ps at tt, ss_hot and ff_cold, of which the filtered varactor taps gave 0.087, 0.078 and
-0.078 ps (0.358, 0.289 and 0.325 ps before the filters, in the CI run of commit 610ad9f). The largest
-source is now the bias current into the tail, 0.65, 0.40 and 0.96 ps. The edge noise of the PFD and the
-dividers is not in it. In the same run the taps came within 0.07, 0.14 and 0.008 mV of their level 9.2 us
-after the bias steps on (`core`, row `core_tap_settle`, at most 1 mV), the model's cold start with the taps
-settling chose the same band at every corner (row `taps_start`), and the pump's charge per pulse through
-one-sided trains up to a reference period stayed within 2.18, 3.26 and 3.27 % of a short pulse's
-(`pump_static` on the schematic pump, row `pump_one_sided`, at most 5 %).
+combined through the loop equations, and not a transient noise run. In the same CI run it came to 0.861,
+0.700 and 1.070 ps at tt, ss_hot and ff_cold, of which the filtered varactor taps gave 0.090, 0.077 and
+0.078 ps (0.358, 0.289 and 0.325 ps before the filters, in the CI run of commit 610ad9f). The largest term
+is the bias current into the tail, 0.66, 0.40 and 0.96 ps. It counts the bias noise at the tail node as a
+current through the tail resistance, though most of it reaches the pair as a voltage on `vbase`, which the
+emitters follow. That term and the totals are upper bounds. The edge noise of the PFD and the dividers is
+not in it. In the same run the taps came within 0.07, 0.14 and 0.008 mV of their level 9.2 us after the
+bias steps on (`core`, row `core_tap_settle`, at most 1 mV), the model's cold start with the taps settling
+chose the same band at every corner (row `taps_start`), and the pump's charge per pulse through one-sided
+trains up to a reference period stayed within 2.18, 3.27 and 3.27 % of a short pulse's (`pump_static` on
+the schematic pump, row `pump_one_sided`, at most 5 %).
 
 ![phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -98,7 +105,7 @@ one-sided trains up to a reference period stayed within 2.18, 3.26 and 3.27 % of
 ![tuning curves at tt](doc/tuning_tt.png) ![tuning curves at ss_hot](doc/tuning_ss_hot.png)
 ![tuning curves at ff_cold](doc/tuning_ff_cold.png)
 
-`doc/plots.py` (`make plots`) drew these from the `lock`, `model` and `vco` runs of the CI run named
+`doc/plots.py` (`make plots`) drew these from the `loop`, `model` and `vco` runs of the CI run named
 above; the grey band is the output range of the specification. The tuning curves of the core's schematic
 are not drawn beside them, since the schematic without its wire loads is not simulated.
 
@@ -172,9 +179,9 @@ make test            # the measurement code's tests
 ```
 
 Both set up `build/venv` from `requirements.txt` on first use. `make gds` draws the core's GDS, and `make draw` also extracts it and writes its
-merged netlist in `build/layout`. `make loop CORNER=x` runs `lock` (tt only), `settle` and `cycles`, `make
-benches CORNER=x` the block benches, `make model CORNER=x` the behavioural loop and its phase step against
-the transistor loop, `make logic` the control logic's testbench and reset test, `make swap STAGE=n` the
+merged netlist in `build/layout`. `make loop CORNER=x` runs `settle` and `loop`, the whole transistor
+loop from its start in lock through a 100 ps phase step, `make benches CORNER=x` the block benches, `make
+model CORNER=x` the behavioural loop (`model`) and then `loop`, whose step it compares with the model, `make logic` the control logic's testbench and reset test, `make swap STAGE=n` the
 loop with the first n blocks on transistors, `make plots` redraws the figures from the last sign-off run,
 and `make signoff` runs `signoff/pll.toml` alone. `make logic` also runs the logic's OpenROAD flow
 (`flow/run.sh`, the `flow` bench) and exits zero when the bench, the reset test and the flow pass. `make
@@ -183,15 +190,18 @@ into `doc/`. The targets `datasheet` and `sweep` are not built yet. Each says so
 
 `.ci/run` runs the tests, draws the core and runs both configurations at once on every core, and prints
 the log of `signoff/core.toml` when `signoff/pll.toml` ends. Its log ends with its wall time, the total CPU
-and the five longest bench runs. signoff starts the bench runs in the order of their rows, so `compare`,
-whose row comes after the other loop rows, starts last among the loop benches and sets the wall time.
-The landing CI of commit 23fb180 took 86.2 minutes (5173 s) on eight cores, the best so far and over
-the 75 minutes that CI must stay under. The CI run of commit c2a7a5e on a clean clone with an empty HOME
-on this machine passed in 119.6 minutes (7177 s). Its 78 bench runs took 44540 CPU s, the longest `compare`
-at ss_hot (4227 s), ff_cold (4073 s) and tt (3366 s), `lock` at tt (2189 s) and `vco` at ff_cold (1939 s),
-about 3100 CPU s more than the CI run of commit 610ad9f, mostly in `compare`.
-The CI run of commit 7e78f65, which runs the independent ngspice runs of each loop bench side by side,
-passed in 109.5 minutes (6569 s) on the same machine with 41786 CPU s over 78 bench runs. Its three
-`compare` runs started 49 to 50 minutes in and took 48 to 58 minutes, with 2852 (tt), 3486 (ss_hot) and
-3455 CPU s (ff_cold), of which the transistor step alone took 1918 to 2510 s; the next longest runs were
-`lock` at tt (2143 s) and `vco` at ff_cold (2011 s).
+and the five longest bench runs. signoff starts the bench runs in the order of their rows, and the locked
+rows of the whole transistor loop come first, so the three `loop` runs start at once, and every other
+bench runs at nice 5, so that the loop's runs keep their cores. The calibration that `loop`, `model`,
+`settle` and `noise` each make runs its oscillator transients two at a time, and `loop` takes its open and
+static phase runs beside its settled runs. The CI run of commit 86af1cf on a clean clone with an empty
+HOME took 125.8 minutes (7545 s) and 55601 CPU s over 73 bench runs, over the 75 minutes that CI must stay
+under and over the 120-minute landing limit. The longest were `loop` at ff_cold (6287 s), tt (5316 s) and
+ss_hot (5279 s) and `vco` at ff_cold (2743 s) and ss_hot (2530 s). The `loop` run at ff_cold started its
+transistor run 20 minutes in and ended 91 minutes in, and the 24 `pump` samples took 9209 CPU s. That run
+ended SIGNOFF FAIL on the four `pfd` window rows alone. Since commit 4c955fe the bench had read the first
+cycle after each change of offset, where at ss_hot `phase_ok` was still falling. The bench again leaves out
+the first cycle of each segment, as in the CI run of commit c1a7bb6, and `signoff sim signoff/pll.toml pfd`
+on the work tree after that CI run met the four rows at tt, ss_hot and ff_cold. The CI run of commit
+c1a7bb6, on a machine about half as fast as that of the earlier runs, passed in 156.2 minutes with 68049
+CPU s, and the landing CI of commit 23fb180 took 86.2 minutes (5173 s), the best so far.

@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model bench (`benches/model.py`, bench `model`) measures the blocks at the corner, evaluates the loop equations for the bandwidth and phase margin rows, and runs the cold start of the whole PLL with the control logic in ngspice. The same script with the argument `compare` (bench `compare`) applies one phase step to the model and to the whole transistor loop and compares the two responses. Every figure of `model` comes from the model, fitted to transistor runs at the same corner, with the core from its extracted layout. `compare` also reports a figure of the whole transistor loop.
+The model bench (`benches/model.py`, bench `model`) measures the blocks at the corner, evaluates the loop equations for the bandwidth and phase margin rows, and runs the cold start of the whole PLL with the control logic in ngspice. The same script with the argument `loop` (bench `loop`) runs the whole transistor loop from its start in lock through one phase step, applies the same step to the model, and compares the two responses. Every figure of `model` comes from the model, fitted to transistor runs at the same corner, with the core from its extracted layout. `loop` reports the figures of the whole transistor loop beside the comparison.
 
 ## Block fits
 
@@ -16,7 +16,7 @@ The fits use `benches/fit.py` and the project's own subcircuits through the corn
 | PFD reset pulse | mean of the shortest UP and DN pulses of the transistor PFD |
 | Detector | margin of `pk` over `th_lo` at the lowest passing code and the code below it, and the rest distance of `th_hi` above `th_lo` |
 | Filter | transimpedance of `loop_filter` by AC analysis, kit devices |
-| Pump gain | net pump charge a cycle against the reference's offset, from the settled phase to 100 ps beyond it, in the pump bench's deck at the loop's `icp`, over its static current at that code (`pump_gain`) |
+| Pump gain | net pump charge a cycle against the reference's offset, from the settled phase to 100 ps beyond it, in the pump bench's deck at the loop's `icp`, over its static current at that code (`pump_gain`). A large-signal figure. Near the settled phase the charge per unit of phase is higher, so `bandwidth_mhz` reads low. |
 | Core on `vctrl` | AC run of the loop deck at the lock point, a current into `cp`: the load on `vctrl` and the share and time constant with which the varactor gates follow it, fitted from 0.7 to 8 MHz |
 
 ## Loop equations
@@ -45,7 +45,7 @@ The logic is `rtl/pll_ctrl.sv`, run by Icarus through d_cosim behind a wrapper w
 | `code_error` | magnitude of the code chosen by the logic less the lowest code whose transistor swing passes the detector's low trip point |
 | `calibration_us` | time of the fall of `preset` |
 
-The bench fails when `cal_fail` rises or when `preset` has not fallen with 6 µs of the run left. The run writes `model_cold_start.txt` with `vctrl`, the detector output, `preset`, `locked`, `cal_fail`, the code and the band at every reference edge, and `make plots` draws its lock transient into `doc/model_cold_start_tt.png`.
+The run stops 6 µs after `locked` rises, or at 900 µs where it never does, and the bench fails when `cal_fail` rises or when `preset` has not fallen with 6 µs of the run left. The run writes `model_cold_start.txt` with `vctrl`, the detector output, `preset`, `locked`, `cal_fail`, the code and the band at every reference edge, and `make plots` draws its lock transient into `doc/model_cold_start_tt.png`.
 
 ### Start with the taps settling
 
@@ -58,23 +58,44 @@ The varactor taps rise from 0 V through their filters when `bias_en` is asserted
 | `taps_tau_us` | the taps' slowest time constant |
 | `taps_excess_10pct_mhz` | frequency excess of the fit at a 10 % deficit |
 
-## Phase step against transistors
+## Whole loop and phase step
 
-`compare` starts the whole transistor loop in lock (`Loop.start_in_lock`) within 0.2 MHz of 32·fref, with the `icp` that the gain step chooses, and places the first reference edge at the settled phase that its own PFD and pump runs predict (`Loop.static_phase`). The run goes on in steps of five cycles until the mean phase error of the last ten cycles lies within 0.5 ps of the ten before, and fails when it still moves after 60 cycles. That mean is the settled value of the transistor loop. Every later reference edge then comes 100 ps earlier, and the error is taken at each reference edge for 150 ns; the bench fails unless the transistor and model trajectories have both crossed their settled values by then, so the window holds each one's first swing and the undershoot after it. The model runs 1 µs in lock at the same `icp`, takes its settled value the same way, and draws the same step as a charge from its phase node.
+`loop` starts the whole transistor loop in lock (`Loop.start_in_lock`) within 0.2 MHz of 32·fref, with the `icp` that the gain step chooses, and places the first reference edge at the settled phase that its own PFD and pump runs predict (`Loop.static_phase`). What that prediction and the start's frequency miss settles in the run. The start's oscillator runs go two at a time where the next one is known: beside each run that the calibration needs goes the one that its search most likely asks for next, and the open run and the static phase runs go beside each settled run after the first. A guess that misses costs CPU time and changes no result. A 0 V source between the pump and the filter meters the pump current. The run goes on in steps of two cycles from 20 cycles until the mean phase error of the last ten cycles lies within 0.5 ps of the ten before, or until 40 cycles have passed. That mean is the settled value of the transistor loop, and its last drift is held by the row `lock_drift`. Every later reference edge then comes 100 ps earlier, and the error is taken at each reference edge for 150 ns. The comparison needs the transistor and model trajectories to have crossed their settled values by then, so that the window holds each one's first swing and the undershoot after it. A comparison that cannot be made leaves out its own figures and prints why, and the bench stops with an error only when a simulation fails. The model runs 1 µs in lock at the same `icp`, takes its settled value the same way, and draws the same step as a charge from its phase node.
 
-A 100 ps step is about thirty times the static phase error of the transistor loop, and it keeps the detector within its linear range and inside the ±250 ps window. `step_error_pct` is the largest difference between the two trajectories, each less its own settled value, as a share of the step, so a constant offset between the loops shows in full. `step_error_bare_pct` is the same against the model on the bare filter with the static pump current.
+| Figure | Definition |
+|---|---|
+| `wander_ps` | peak-to-peak phase error over the last 10 reference cycles before the step |
+| `ratio` | oscillator cycles per feedback cycle over those cycles |
+| `phase_error_ps` | mean phase error magnitude over those cycles |
+| `power_mw` | power of both rails over those cycles |
+| `step_ratio` | oscillator cycles per feedback cycle over the 10 reference cycles from the step |
+| `correction` | net pump charge over those cycles against the static pump current at the loop's `icp` times the sum of their phase errors, each less the settled value, since the pump gives no net charge at the settled phase |
+| `step_error_pct` | largest difference between the two step trajectories, each less its own settled value, as a share of the step |
+| `step_error_bare_pct` | the same against the model on the bare filter with the static pump current |
+
+In the CI run of commit 86af1cf, on the extracted core:
+
+| Corner | Cycles before the step | `wander_ps` | `phase_error_ps` | `power_mw` | `correction` | `step_error_pct` | `step_error_bare_pct` | First crossing, transistors and model |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 1.017 | 2.286 | 28.96 | 0.914 | 13.05 | 9.40 | 96 and 104 ns |
+| ss_hot | 20 | 1.024 | 6.747 | 25.25 | 0.897 | 11.44 | 11.06 | 96 and 104 ns |
+| ff_cold | 20 | 0.412 | 1.996 | 33.45 | 0.916 | 12.75 | 9.30 | 84 and 92 ns |
+
+`ratio` and `step_ratio` were 32 at every corner. The model on the bare filter with the static pump current agrees better than the fitted one, and the fitted model crosses 8 ns after the transistors, which is the open fault DR-39 of the design review.
+
+A 100 ps step is at least 14 times the static phase error of the transistor loop in that run, and it keeps the detector within its linear range and inside the ±250 ps window. Because each trajectory is taken from its own settled value, a constant offset between the loops shows in full in `step_error_pct`.
 
 ## Results
 
 The figures below are from the model, fitted to transistor runs with the core from its extracted layout, in
-the CI run of commit ac90093.
+the CI run of commit 86af1cf.
 
 | Corner | Band, code | `bandwidth_mhz` (worst case) | `phase_margin_deg` (worst case) | `lock_us` | `code_error` | `pump_gain` | Core load, gate share |
 |---|---|---|---|---|---|---|---|
-| tt | 9, 14 | 4.233 (0.4 V, 245 MHz, 0, icp 7) | 58.31 (0.4 V, 245 MHz, 0, icp 7) | 1.152 | 0 | 0.951 | 1.5 pF, 0.135 |
-| ss_hot | 13, 18 | 4.409 (0.4 V, 245 MHz, +2, icp 7) | 59.53 (0.4 V, 255 MHz, -2, icp 9) | 1.168 | 0 | 0.963 | 1.5 pF, 0.13 |
-| ff_cold | 4, 11 | 4.049 (0.4 V, 245 MHz, 0, icp 7) | 55.35 (0.4 V, 245 MHz, 0, icp 7) | 1.312 | 0 | 0.949 | 1.4 pF, 0.15 |
+| tt | 9, 14 | 4.359 (0.4 V, 245 MHz, 0, icp 7) | 59.50 (0.4 V, 245 MHz, 0, icp 7) | 1.152 | 0 | 0.943 | 1.8 pF, 0.085 |
+| ss_hot | 13, 18 | 4.441 (0.4 V, 245 MHz, +2, icp 7) | 59.91 (0.4 V, 255 MHz, -2, icp 10) | 1.184 | 0 | 0.938 | 1.8 pF, 0.085 |
+| ff_cold | 4, 11 | 4.180 (0.4 V, 245 MHz, +2, icp 7) | 57.36 (0.4 V, 245 MHz, +2, icp 7) | 1.296 | 0 | 0.938 | 1.6 pF, 0.095 |
 
-On the bare filter with the static pump current the same cases give 5.35, 5.42 and 4.56 MHz and 64.7,
+On the bare filter with the static pump current the same cases give 5.34, 5.47 and 4.53 MHz and 64.6,
 64.8 and 63.0 deg (`bandwidth_bare_mhz`, `phase_margin_bare_deg`), so the core's load on `vctrl` and the
-varactor gates' following take about 1 MHz of bandwidth and 5 to 8 deg of margin.
+varactor gates' following take about 0.4 to 1 MHz of bandwidth and 5 to 6 deg of margin.

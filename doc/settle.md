@@ -11,7 +11,7 @@ The fits are made by `benches/fit.py` at the corner of the run, through the corn
 | Fit | Runs | Result |
 |---|---|---|
 | `oscillator_fit` | calibration by the logic's rules (`Loop.calibrate`), then oscillator runs at 0.4, 0.6 and 0.8 V, `vctrl` driven through the filter | band, code, parabola through the three frequencies, its slope and the `vctrl` of a target |
-| `pump_fit` | one operating point a code, `cp` held at the given `vctrl` | UP and DN current at each `icp` code |
+| `pump_points` | one deck with an operating point for each (`vctrl`, `icp`) point, `cp` held at that `vctrl`, the code set by `alter` | UP and DN current at each point |
 | `pfd_fit` | 4 reference cycles of the pfd bench's deck, the reference alternately 250 ps ahead of and behind `fb` | shortest UP and shortest DN pulse (the reset path seen from each side) |
 | `feedback_fit` | 40 ns of the tspc bench's deck | 20 to 80 % rise and fall time and duty of `c1g` |
 
@@ -19,7 +19,7 @@ The settling run uses the oscillator, pump and clock fits. The pump code is the 
 
 ## Run
 
-The filter is preloaded to the preset voltage of 0.6 V, and the preset, `por_n` and `div_rstb` are released together at 5 ns. A short run with the reference held low gives the first feedback edge, and the first reference edge is then placed 100 ps ahead of it. The closed run goes on in segments of 25 reference cycles. After each segment the phase errors at the PFD are taken from every reference edge so far, and the run stops once the mean of the last ten differs from the mean of the ten before by at most 0.5 ps. The bench fails if this has not happened after 300 cycles.
+The filter is preloaded to the preset voltage of 0.6 V, and the preset, `por_n` and `div_rstb` are released together at 5 ns. A short run with the reference held low gives the first feedback edge, and the first reference edge is then placed 100 ps ahead of it. The closed run goes on in segments of five reference cycles. After each segment the phase errors at the PFD are taken from every reference edge so far, and the run stops once the mean of the last ten differs from the mean of the ten before by at most 0.5 ps, both at the segment's last cycle and one cycle earlier. A ringing error's drift passes through zero at each turning point for a single cycle, which one check alone could take for a settled loop. The bench fails if the run has not stopped after 300 cycles.
 
 | Figure | Definition |
 |---|---|
