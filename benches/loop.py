@@ -92,7 +92,9 @@ RELEASE = FREQUENCY_STOP
 FIRST_EDGE_WAIT = 3.5e-9
 OPEN_LOOP_TRIES = 3
 
-# ngspice runs that one bench takes at once where the next steps are known ahead
+# ngspice runs that the whole loop bench takes at once where the next steps are known ahead. Its runs are
+# the longest serial path of a sign-off; every other bench runs one at a time (Loop.side_runs), so that
+# sign-off's bench runs hold about one core each and no run guessed ahead is lost
 SIDE_RUNS = 2
 
 # the singular step that an op's first Newton pass may meet (core_op.py)
@@ -665,6 +667,8 @@ class Loop:
     # waves of oscillator runs fetched ahead, by (band, code, vctrl, swing), until oscillator asks for them
     spare: dict = field(default_factory=dict)
     static_runs: tuple = None
+    # runs at once: 1, or SIDE_RUNS for the whole loop bench
+    side_runs: int = 1
     # the counters and points of runs that go side by side (side_by_side) are changed under it
     guard: object = field(default_factory=threading.Lock, init=False, repr=False, compare=False)
 
@@ -758,6 +762,13 @@ class Loop:
             self.fallbacks += other.fallbacks
             for key, point in other.points.items():
                 self.points.setdefault(key, point)
+
+    def together(self, *calls):
+        """The calls side by side (side_by_side) where this loop takes more than one run at a time, else one
+        after another: their results in call order."""
+        if self.side_runs > 1:
+            return side_by_side(*calls)
+        return [call() for call in calls]
 
     def transient(self, name, stop, vectors, step=STEP, kind="loop", **kwargs):
         control = "\n".join([
@@ -868,7 +879,7 @@ class Loop:
 
     def prefetch(self, keys, rest=False):
         """Oscillator runs at each (band, code, vctrl) or (band, code, vctrl, swing) of keys that neither points
-        nor spare holds, SIDE_RUNS at a time side by side, their waves kept in spare until oscillator asks for
+        nor spare holds, side_runs at a time side by side, their waves kept in spare until oscillator asks for
         them, so that the points and their order of use are the same as one at a time. With rest, the
         detector's rest run takes a free place beside the last group; the swing runs need it first."""
         missing = self.missing(keys)
@@ -883,9 +894,9 @@ class Loop:
         def detector():
             self.rest = self.detector_rest()
 
-        groups = [[lambda key=key: fetch(key) for key in missing[first:first + SIDE_RUNS]]
-                  for first in range(0, len(missing), SIDE_RUNS)]
-        if rest and self.rest is None and groups and len(groups[-1]) < SIDE_RUNS:
+        groups = [[lambda key=key: fetch(key) for key in missing[first:first + self.side_runs]]
+                  for first in range(0, len(missing), self.side_runs)]
+        if rest and self.rest is None and groups and len(groups[-1]) < self.side_runs:
             groups[-1].append(detector)
         for group in groups:
             side_by_side(*group)
@@ -897,7 +908,7 @@ class Loop:
             keys = self.missing([(band, code, PRESET_VCTRL, swing) for band, code, swing in runs])
             if keys and holding is not None:
                 keys += self.missing([(*holding, vctrl) for vctrl in GAIN_POINTS])
-            self.prefetch(keys[:SIDE_RUNS], rest=True)
+            self.prefetch(keys[:self.side_runs], rest=True)
 
         # pk follows one side's peak, half the differential swing, which grows about in proportion
         # to the tail code. The code search asks for it once its first swing run holds the peak.
@@ -1032,9 +1043,10 @@ class Loop:
         runs, moved by what that run settled to at its vctrl, gives the first guess, and its network end
         the first preload.
 
-        The short run goes beside each settled run after the first, followed by beside(vctrl) where given,
-        and is kept from the run that ends the search. Where that is the first, the two go side by side
-        after it. The result or error of beside is returned as a fifth item (value, error)."""
+        Where the loop takes more than one run at a time, the short run goes beside each settled run after
+        the first, followed by beside(vctrl) where given, and is kept from the run that ends the search. Where
+        that is the first, or the loop takes one run at a time, the two go together after the search. The
+        result or error of beside is returned as a fifth item (value, error)."""
         self.calibrate()
         fit, counts = self.gain_step()
         bias = 0.0
@@ -1049,8 +1061,12 @@ class Loop:
             opened = self.open_loop("open", vctrl, handover)
             return opened, outcome(beside, vctrl) if beside is not None else None
 
-        vctrl, frequency, vctrl_end, distance, tries, ahead = self.settled_vctrl(guess, float(fit.kvco(guess)),
-                                                                                 beside=start)
+        if self.side_runs > 1:
+            vctrl, frequency, vctrl_end, distance, tries, ahead = self.settled_vctrl(guess, float(fit.kvco(guess)),
+                                                                                     beside=start)
+        else:
+            vctrl, frequency, vctrl_end, distance, tries = self.settled_vctrl(guess, float(fit.kvco(guess)))
+            ahead = None
         if ahead is not None:
             opened, error = ahead
             if error is not None:
@@ -1059,8 +1075,8 @@ class Loop:
         elif beside is None:
             early, first_fb = self.open_loop("open", vctrl)
         else:
-            (early, first_fb), aside = side_by_side(lambda: self.open_loop("open", vctrl),
-                                                    lambda: outcome(beside, vctrl))
+            (early, first_fb), aside = self.together(lambda: self.open_loop("open", vctrl),
+                                                     lambda: outcome(beside, vctrl))
         report = {
             "band": self.band,
             "code": self.code,

@@ -12,10 +12,10 @@ import loopgain
 import measure
 import taps
 from loop import (DETECTOR, DRIFT_LIMIT, FIRST_CODE, FREF, FREQUENCY_STOP, FREQUENCY_WINDOW, ICP_CODES, METER,
-                  OSCILLATOR_DROPS, PERIOD, PRESET_VCTRL, STEP as TIME_STEP, TANK, TARGET, TOP_FILE, WINDOW_CYCLES,
-                  Loop, LoopError, check_settled, comparator_states, core_path, cpu_figures, derived_subckt, drift,
-                  flat_elements, gain_code, lock_figures, metered_top, print_figures, read_subckt, side_by_side,
-                  step_figures, subckt_table)
+                  OSCILLATOR_DROPS, PERIOD, PRESET_VCTRL, SIDE_RUNS, STEP as TIME_STEP, TANK, TARGET, TOP_FILE,
+                  WINDOW_CYCLES, Loop, LoopError, check_settled, comparator_states, core_path, cpu_figures,
+                  derived_subckt, drift, flat_elements, gain_code, lock_figures, metered_top, print_figures,
+                  read_subckt, side_by_side, step_figures, subckt_table)
 from settle import Session, phase_errors_so_far, run_until_still
 from spice import SimulationError, corner_value, environment, simulate, write_vectors
 from startup import SAFE_CODE
@@ -842,7 +842,7 @@ def transistor_step(loop, vctrl, first_fb, lead):
 def loop_bench():
     workdir = environment()["workdir"]
     vdd, vcc = corner_value("vdd"), corner_value("vcc")
-    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
+    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"), side_runs=SIDE_RUNS)
     oscillator = fit.oscillator_fit(loop)
     loop.icp, _ = gain_code(oscillator.frequency)
     lock_v = float(oscillator.vctrl_of(TARGET))

@@ -10,7 +10,7 @@ import loopgain
 import measure
 from loop import (DIVISION, FREF, FREQUENCY_STOP, FREQUENCY_WINDOW, OSCILLATOR_DROPS, PRESET_VCTRL, TARGET,
                   TOP_FILE, Loop, LoopError, comparator_states, cpu_figures, derived_subckt, flat_elements,
-                  print_figures, read_subckt, side_by_side, subckt_table)
+                  print_figures, read_subckt, subckt_table)
 from model import filter_transimpedance
 from spice import SimulationError, environment
 
@@ -491,8 +491,8 @@ def main():
     kvco = float(oscillator.kvco(vctrl))
     carrier = TARGET
 
-    # impulse sensitivity, and beside its transient the noise runs and fits on a copy of the loop at the
-    # same codes; their runs are the same one at a time or side by side
+    # impulse sensitivity, and the noise runs and fits on a copy of the loop at the same codes, one after the
+    # other (Loop.together); their runs are the same one at a time or side by side
     instances = top_elements()
     gates = varactor_taps(instances)
     side = loop.side()
@@ -510,7 +510,7 @@ def main():
         return runs, gain, pump, pulse, currents_fit, offset, impedance
 
     try:
-        (waves, kicks, stop, pair), (runs, gain, pump, pulse, currents_fit, offset, impedance) = side_by_side(
+        (waves, kicks, stop, pair), (runs, gain, pump, pulse, currents_fit, offset, impedance) = loop.together(
             lambda: isf_run(loop, vctrl, carrier, instances), sources)
     finally:
         loop.join(side)

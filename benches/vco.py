@@ -29,6 +29,10 @@ LOCK_VCTRL = (0.4, 0.6, 0.8)
 # one count of the 2048-cycle band windows: fref / 64
 COUNT_HZ = 250e6 / 64
 
+# the bench's jobs (corner table, temperature ends, extras, drift) run one at a time, so that a sign-off's
+# bench runs hold about one core each beside the whole loop's
+JOBS_AT_ONCE = 1
+
 STEP = 2.3e-12
 TABLE_STOP = 2.2e-9
 SWING_STOP = 4.5e-9
@@ -780,7 +784,7 @@ def main():
             where.add([run for run in where.searched.values() if run.freq is not None])
             bench.preset_table(where, corner.resonance)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS_AT_ONCE) as pool:
         table_job = pool.submit(corner_table)
         end_job = pool.submit(end_tables)
         band_8g = table_job.result()

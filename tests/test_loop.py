@@ -692,10 +692,10 @@ def test_settled_search_runs_beside_each_later_run_from_its_preloads():
     assert tries == 1 and ahead is None and len(besides) == count
 
 
-def starting(kick):
+def starting(kick, side_runs=loop.SIDE_RUNS):
     """A loop calibrated to a linear oscillator through 8 GHz at 0.64 V, its settled runs faked, whose open
     runs note their vctrl and network preload."""
-    bench = loop.Loop()
+    bench = loop.Loop(side_runs=side_runs)
     fake_settled(bench, kick=kick)
     fit = loop.OscillatorFit(9, 14, (0.4, 0.6, 0.8), tuple(8e9 + 280e6 * (v - 0.64) for v in (0.4, 0.6, 0.8)))
     bench.calibrate = lambda: (9, 14)
@@ -718,6 +718,19 @@ def test_start_keeps_the_open_run_and_beside_from_the_ending_settled_run(kick):
     assert bench.opened[-1] == (vctrl, bench.handover) and abs(frequency - 8e9) < loop.LOCKED_START_LIMIT
     assert len(bench.opened) == max(report["search_runs"] - 1, 1)
     assert report["vctrl_start_v"] == vctrl and report["early_error_mhz"] == 0.0
+
+
+@pytest.mark.parametrize("kick", [-5e-3, 0.0])
+def test_start_one_run_at_a_time_opens_once_after_the_search(kick):
+    bench = starting(kick, side_runs=1)
+    together = starting(kick)
+    besides = []
+    report, vctrl, frequency, first_fb, (value, error) = bench.start_in_lock(
+        beside=lambda v: besides.append(v) or ("static", v))
+    assert error is None and value == ("static", vctrl) and besides == [vctrl] and first_fb == 4.2e-9
+    assert bench.opened == [(vctrl, bench.handover)]
+    expected = together.start_in_lock(beside=lambda v: ("static", v))
+    assert (report, vctrl, frequency) == expected[:3] and bench.handover == together.handover
 
 
 def test_start_raises_an_error_of_the_open_run_and_returns_one_of_beside():
@@ -883,9 +896,9 @@ class _Fetching(loop.Loop):
         return {"pk": 0.1, "th_lo": 0.2, "hold": 0.3}
 
 
-def fetching(monkeypatch, points=None, kind=_Fetching):
+def fetching(monkeypatch, points=None, kind=_Fetching, side_runs=loop.SIDE_RUNS):
     monkeypatch.setattr(loop, "corner_value", lambda name: 1.5)
-    probe = kind(points=dict(points or {}))
+    probe = kind(points=dict(points or {}), side_runs=side_runs)
     probe.asked, probe.running, probe.most = [], 0, 0
     probe.network = ["xtop.tap"]
     return probe
@@ -941,6 +954,19 @@ def test_calibration_fetched_ahead_takes_the_same_points_in_the_same_order(monke
     assert [set(ahead.asked[start:end]) for start, end in zip(sizes[:-1], sizes[1:])] == groups
     assert sorted(ahead.asked, key=str) == sorted(alone.asked + ["rest"], key=str)
     assert ahead.spare == {} and ahead.most == 2 and alone.most == 1
+
+
+def test_calibration_one_run_at_a_time_asks_only_for_what_it_reads(monkeypatch):
+    single = fetching(monkeypatch, side_runs=1)
+    alone = one_at_a_time(fetching(monkeypatch))
+    for probe in (single, alone):
+        assert probe.calibrate() == (10, 14)
+        probe.oscillator_fit()
+    assert list(single.points) == list(alone.points) and single.points == alone.points
+    # the same runs in the same order, with the detector's rest before the first swing run
+    assert [key for key in single.asked if key != "rest"] == alone.asked and single.asked.count("rest") == 1
+    assert single.asked.index("rest") < single.asked.index((10, 14, 0.6, True))
+    assert single.spare == {} and single.most == 1
 
 
 def test_calibration_fetched_ahead_ends_at_the_same_codes_when_guesses_miss(monkeypatch):
