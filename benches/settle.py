@@ -17,7 +17,7 @@ PHASE_STEP = 100e-12
 # the drift is checked every SEGMENT_CYCLES, and the run stops at the first check where the drift of that
 # cycle and of the one before both lie within DRIFT_LIMIT. A ringing error's drift passes through zero at
 # each turning point and stays within the limit there for one cycle only: in the settle run of commit
-# c1a7bb6 at ss_hot it did so at cycle 26, 155 ps from the settled phase
+# c1a7bb6 (work now in commit 3db119a) at ss_hot it did so at cycle 26, 155 ps from the settled phase
 SEGMENT_CYCLES = 5
 MAX_CYCLES = 300
 # against 5 ps steps, 10 ps moves the phase errors of the first 200 ns by under 0.3 ps and 20 ps by up

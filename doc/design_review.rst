@@ -376,7 +376,11 @@ followed it. Each finding below names its fix and the test or run that covers it
        44540 CPU s, and the CI run of commit 7e78f65, which runs each loop bench's independent runs side
        by side, 109.5 minutes and 41786 CPU s. One ``loop`` bench now stands for ``lock``, ``cycles`` and
        ``compare`` and starts first; its CI run (commit c1a7bb6) took 156.2 minutes and 68049 CPU s on a
-       machine about half as fast (``review-DR-31`` in ``signoff/pending``).
+       machine about half as fast, and that of commit 86af1cf 125.8 minutes and 55601 CPU s. Their landing
+       CI did not end within 120 minutes, so the commits from d6190c3 to 86af1cf did not land, and their
+       work is in commit 3db119a. Every bench but ``loop`` now runs one ngspice at a time; the CI run of
+       commit 5e8d241 took 58.9 minutes and 25997 CPU s, on a machine about 2.3 times as fast as that of
+       commit 86af1cf (``review-DR-31`` in ``signoff/pending``).
      - The CI log ends with its wall time, the CPU of every bench run and the five longest
        (``tools/run_times.py``, ``tests/test_run_times.py``); ``tests/test_settle.py`` runs a two-segment
        session on an RC ladder and finds only the saved vector.
@@ -481,7 +485,9 @@ plan once more against the measured CPU. A finding that is not built, or built i
        transistor loop in lock, takes the lock rows before a 100 ps step, the count and correction rows
        after it and the comparison over 150 ns. The locked rows come longest first, and the held feedback
        divider is left out of the oscillator-only runs.
-     - The CI log's time table. Pending while CI stays over 75 minutes.
+     - The CI log's time table. Pending while CI is not inside 75 minutes on every machine of the kind:
+       58.9 minutes in the CI run of commit 5e8d241, 125.8 minutes for nearly the same benches on a
+       slower machine in that of commit 86af1cf.
    * - DR-41
      - low
      - Figures in this table and in the pending list did not come from the runs they named, and the
@@ -516,7 +522,7 @@ plan once more against the measured CPU. A finding that is not built, or built i
      - A tap filter corner of 35 kHz (4.55 µs) leaves the top tap 164 mV short at 9.2 µs.
      - The taps' slowest time constant stays at or below about 1.3 µs.
      - ``core`` row ``core_tap_settle`` at every corner (``tap_tau_us`` 0.779 to 1.005 µs in the CI run of
-       commit c1a7bb6).
+       commit 5e8d241).
    * - DR-46
      - medium
      - A ``loop`` run that has not settled by its cap exits, and signoff discards every figure of that

@@ -36,13 +36,12 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 
 ## Results
 
-Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit 86af1cf with an
-empty HOME. `signoff/core.toml` ended SIGNOFF PASS. `signoff/pll.toml` ended SIGNOFF FAIL on the four
-`pfd` window rows alone, because the `pfd` bench stopped at ss_hot (its fix and runs are under Commands).
-The oscillator core is simulated from its extracted layout (merged netlist) and every other block from
-its schematic with its `cw_*` wire loads. Model figures come from the behavioural loop fitted at each
-corner to those transistor runs, logic figures from the RTL in Icarus, and logic timing from the routed
-logic. Each row gives its worst corner.
+Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit 5e8d241 with an
+empty HOME, in which `signoff/core.toml` and `signoff/pll.toml` both ended SIGNOFF PASS. The oscillator
+core is simulated from its extracted layout (merged netlist) and every other block from its schematic
+with its `cw_*` wire loads. Model figures come from the behavioural loop fitted at each corner to those
+transistor runs, logic figures from the RTL in Icarus, and logic timing from the routed logic. Each row
+gives its worst corner.
 
 | Row | Specification | Worst | Source | Bench, corner |
 |---|---|---|---|---|
@@ -125,6 +124,11 @@ are not drawn beside them, since the schematic without its wire loads is not sim
 - The string's mirror `xmsn` keeps the 0.36 um of the tail DAC unit that it copies, so its flicker reaches
   the taps, filtered.
 - The datasheet and the long sweeps are not built yet, so their rows stand in `signoff/pending`.
+- The bandwidth is judged at the three corners on the model, whose pump gain is the secant from the settled
+  phase (`review-DR-39`); fast transistors at 105 C with the upper supplies, and references between 245 and
+  255 MHz, are not run (`bandwidth-fast-hot`).
+- CI time follows the machine: the benches took 58.9 minutes in the CI run of commit 5e8d241, and nearly
+  the same benches about twice that on a slower machine of the same kind (`review-DR-31`).
 - The logic draws 2.338 mW at the typical corner against the 1 mW stretch row, mostly in its flops and clock
   tree, because the RTL gates no clock.
 
@@ -191,17 +195,17 @@ into `doc/`. The targets `datasheet` and `sweep` are not built yet. Each says so
 `.ci/run` runs the tests, draws the core and runs both configurations at once on every core, and prints
 the log of `signoff/core.toml` when `signoff/pll.toml` ends. Its log ends with its wall time, the total CPU
 and the five longest bench runs. signoff starts the bench runs in the order of their rows, and the locked
-rows of the whole transistor loop come first, so the three `loop` runs start at once, and every other
-bench runs at nice 5, so that the loop's runs keep their cores. The calibration that `loop`, `model`,
-`settle` and `noise` each make runs its oscillator transients two at a time, and `loop` takes its open and
-static phase runs beside its settled runs. The CI run of commit 86af1cf on a clean clone with an empty
-HOME took 125.8 minutes (7545 s) and 55601 CPU s over 73 bench runs, over the 75 minutes that CI must stay
-under and over the 120-minute landing limit. The longest were `loop` at ff_cold (6287 s), tt (5316 s) and
-ss_hot (5279 s) and `vco` at ff_cold (2743 s) and ss_hot (2530 s). The `loop` run at ff_cold started its
-transistor run 20 minutes in and ended 91 minutes in, and the 24 `pump` samples took 9209 CPU s. That run
-ended SIGNOFF FAIL on the four `pfd` window rows alone. Since commit 4c955fe the bench had read the first
-cycle after each change of offset, where at ss_hot `phase_ok` was still falling. The bench again leaves out
-the first cycle of each segment, as in the CI run of commit c1a7bb6, and `signoff sim signoff/pll.toml pfd`
-on the work tree after that CI run met the four rows at tt, ss_hot and ff_cold. The CI run of commit
-c1a7bb6, on a machine about half as fast as that of the earlier runs, passed in 156.2 minutes with 68049
-CPU s, and the landing CI of commit 23fb180 took 86.2 minutes (5173 s), the best so far.
+rows of the whole transistor loop come first, so the three `loop` runs start at once. Every other bench
+runs at nice 5 and one ngspice at a time, so that the loop's runs keep their cores and each bench run holds
+about one core. `loop` alone runs its calibration's oscillator transients two at a time, its open and
+static phase runs beside its settled runs, its fits beside its start and its model steps beside its
+transistor step. The CI run of commit 5e8d241 on a clean clone with an empty HOME took 58.9 minutes
+(3531 s) and 25997 CPU s over 74 bench runs, and both configurations ended SIGNOFF PASS. The longest were
+`loop` at ff_cold (2992 s), tt (2524 s) and ss_hot (2485 s) and `vco` at ff_cold (1153 s) and ss_hot
+(1114 s). The `loop` run at ff_cold started its transistor run 9 minutes into the sign-off and ended 43
+minutes in, and the 24 `pump` samples took 4264 CPU s. Machines of the same kind are not always that fast.
+The CI run of commit 86af1cf, with the same benches but for the `pfd` bench's segments and with `model`,
+`settle`, `noise` and `vco` two runs at a time, took 125.8 minutes (7545 s) and 55601 CPU s; `flow`, which
+neither change touches, took 1242 CPU s there against 532 s here. The landing CI of that work did not end
+within 120 minutes, so commit 86af1cf and the commits before it back to d6190c3 did not land, and their
+work is in commit 3db119a. The landing CI of commit 23fb180 took 86.2 minutes (5173 s).

@@ -73,7 +73,7 @@ The varactor taps rise from 0 V through their filters when `bias_en` is asserted
 | `step_error_pct` | largest difference between the two step trajectories, each less its own settled value, as a share of the step |
 | `step_error_bare_pct` | the same against the model on the bare filter with the static pump current |
 
-In the CI run of commit 86af1cf, on the extracted core:
+In the CI run of commit 5e8d241, on the extracted core:
 
 | Corner | Cycles before the step | `wander_ps` | `phase_error_ps` | `power_mw` | `correction` | `step_error_pct` | `step_error_bare_pct` | First crossing, transistors and model |
 |---|---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ A 100 ps step is at least 14 times the static phase error of the transistor loop
 ## Results
 
 The figures below are from the model, fitted to transistor runs with the core from its extracted layout, in
-the CI run of commit 86af1cf.
+the CI run of commit 5e8d241.
 
 | Corner | Band, code | `bandwidth_mhz` (worst case) | `phase_margin_deg` (worst case) | `lock_us` | `code_error` | `pump_gain` | Core load, gate share |
 |---|---|---|---|---|---|---|---|

@@ -34,3 +34,19 @@ A shorter swing run in the calibration (11 ns in place of 17.5 ns) moved the det
 0.04 to 0.12 MHz at tt (`signoff sim signoff/pll.toml loop` at tt and ss_hot, stopped at the transistor
 run), and the whole loop's drift at tt was already 0.442 ps against 0.5 ps, so it was
 left out.
+
+**Third cut.** The landing CI of that work did not end within 120 minutes either, so commit 86af1cf and
+the commits before it back to d6190c3 did not land; their work is in commit 3db119a. A sign-off could then run
+up to 16 ngspice processes on eight cores, since `model`, `settle`, `noise` and `vco` each ran two at once
+beside the three `loop` runs. Eight copies of one 5 ns oscillator deck run at once on this machine took
+1.25 times the CPU of one alone, twelve 1.30 and sixteen 1.59 times. Every bench but `loop` now runs one
+ngspice at a time, with the same runs and figures, and no run guessed ahead is lost. The CI run of commit
+5e8d241 took 58.9 minutes (3531 s) and 25997 CPU s, with both configurations SIGNOFF PASS, but on a
+machine about 2.3 times as fast as that of the CI run of commit 86af1cf (`flow`, which neither change
+touches, 532 CPU s against 1242 s), so it does not show how much of the gain is the change. On a machine
+as slow as that one the same benches would need about twice the time, and CI would again be near the
+landing limit. A lock run and a step run from the same start side by side, the step after four cycles, cut
+the whole loop's longest run from about 236 ns to about 170 ns (`signoff sim signoff/pll.toml loop --corner
+tt`: the step run ended 24 minutes after its start beside a 10-minute lock run), but moved `step_error_pct` from 13.05 %
+to 14.05 %, and the locked rows take the lock figures over the ten cycles before the step, so it was left
+out.

@@ -12,3 +12,5 @@ under load.
 **Fix.** Each long bench's time-out in `signoff/pll.toml` is about twice its longest run seen under load,
 and `loop` has 150 minutes. The run's length is bounded by its cycle count (at most 75 before the step),
 not by the time-out.
+
+Commit d6190c3 and the commits after it up to 86af1cf did not land; their work is in commit 3db119a.

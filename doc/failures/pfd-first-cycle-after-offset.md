@@ -11,4 +11,5 @@ period before the sample. That change had been run at tt only.
 
 **Fix.** Each segment is three cycles again and its first cycle is left out, as before commit 4c955fe.
 `signoff sim signoff/pll.toml pfd` on the work tree then met the four rows at tt, ss_hot and ff_cold, with
-every figure equal to that of the CI run of commit c1a7bb6 at the same corner.
+every figure equal to that of the CI run of commit c1a7bb6 at the same corner. The CI run of commit 5e8d241 met the four rows at every corner. Commits 4c955fe, c1a7bb6 and
+86af1cf did not land; their work is in commit 3db119a.
