@@ -80,9 +80,9 @@ named.
        harmonic does not move, and its threshold ladder is fed from ``ithr``.
      - ``peak`` bench on the loaded tank (``osc_core``, ``coil_pi``, WCK buffer, first divider,
        ``vctrl`` held through the filter) in the band nearest 8 GHz, rows ``swing_trip_low`` and
-       ``swing_trip_high`` at every corner. The fast process at 105 °C misses by 16.5 and 17.8 mV
-       (``peak`` at ``ff_cold`` with the temperature set, a ``signoff sim`` run outside CI, schematic)
-       and is listed as open. ``model`` row ``calibration_code`` at every corner, with the detector's
+       ``swing_trip_high`` at every corner. The fast process at 105 °C misses by 16.75 and 17.77 mV
+       (``signoff sim signoff/pll.toml peak --corner ff_cold --at temp=105`` on commit e76ea2d, outside
+       CI, extracted core) and is listed as open. ``model`` row ``calibration_code`` at every corner, with the detector's
        margin fitted from transistor runs at the corner.
    * - DR-8
      - medium
@@ -157,8 +157,8 @@ revised plan was read once more with the first oscillator's measured data.
      - UP and DN paths are identical device for device, with dummy switch loads. The PFD and pump
        benches take ``fb`` from a ``tspc_div4``.
      - ``pfd`` prints the pulse-width skew at every corner. ``pump`` rows ``static_phase_mismatch`` and
-       ``ref_spur`` with 8 mismatch samples at every corner: 21.41 ps and -76.2 dBc at worst
-       (``ss_hot``, schematic, the CI run named in the README). ``settle`` row ``settle_static_phase`` and
+       ``ref_spur`` with 8 mismatch samples at every corner: 21.79 ps and -77.0 dBc at worst
+       (``ss_hot``, schematic PFD and pump with the extracted core, the CI run of commit 5e8d241). ``settle`` row ``settle_static_phase`` and
        ``loop`` row ``static_phase`` at every corner.
    * - DR-15
      - medium
@@ -393,8 +393,8 @@ followed it. Each finding below names its fix and the test or run that covers it
        impedance instead of 34. The filters, the string and ``vvar``'s source together settle the taps
        with 0.78 to 1.0 us, about 160 to 200 kHz.
      - ``core`` row ``core_tap_settle`` (at most 1 mV 9.2 us after the bias steps on, extracted core,
-       ``tests/test_taps.py``); ``noise`` at every corner gives the taps 0.078 to 0.087 ps against 0.29 to
-       0.36 ps before; ``model`` row ``taps_start`` runs the cold start with the taps' settling.
+       ``tests/test_taps.py``); ``noise`` at every corner gives the taps 0.077 to 0.090 ps (the CI run of
+       commit 5e8d241) against 0.29 to 0.36 ps before the filters (that of commit 610ad9f); ``model`` row ``taps_start`` runs the cold start with the taps' settling.
    * - DR-33
      - medium
      - At ``icp`` 15 a one-sided pulse steers about 350 uA into ``idle`` against a 120 uA follower, so
@@ -405,7 +405,7 @@ followed it. Each finding below names its fix and the test or run that covers it
      - ``pump_static`` row ``pump_one_sided`` (at most 5 %) through one-sided trains at every code and
        three ``vctrl`` levels, with ``idle_drive_ratio`` printed (``tests/test_pump_static.py``); the
        ``pump`` bench prints the same ratio for each mismatch sample, which fell to 0.902 at ss_hot in the
-       CI run of commit c2a7a5e, so the fault stays open (``review-DR-33`` in ``signoff/pending``).
+       CI run of commit 5e8d241, so the fault stays open (``review-DR-33`` in ``signoff/pending``).
 
 Review of the calibrated loop
 -----------------------------

@@ -114,13 +114,13 @@ are not drawn beside them, since the schematic without its wire loads is not sim
 - The model's pump is fitted to short pulses, though the pump now holds its current through one-sided
   pulses.
 - With mismatch the pump's idle hold stage drives only 0.902 times the top code's current at ss_hot
-  (`pump` sample 3 in the CI run of commit c2a7a5e, `review-DR-33`), against the 1.25 that the design
+  (`pump` sample 3 in the CI run of commit 5e8d241, `review-DR-33`), against the 1.25 that the design
   review asks.
 - The detector's trip points miss their window by -16.75 and -17.77 mV at ff and 105 C, outside the three
   corners (`peak` at ff_cold with the temperature set, commit e76ea2d).
 - The PFD draws 263 uA at tt, over the 0.25 mA planned for it, because of its five-stage outputs.
 - The DAC margin at ss_hot is 65.1 mV against 50 mV, and the start-up gain there 3.354 against 3
-  (extracted core, the CI run of commit c2a7a5e).
+  (extracted core, the CI run of commit 5e8d241).
 - The string's mirror `xmsn` keeps the 0.36 um of the tail DAC unit that it copies, so its flicker reaches
   the taps, filtered.
 - The datasheet and the long sweeps are not built yet, so their rows stand in `signoff/pending`.

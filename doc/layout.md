@@ -2,7 +2,7 @@
 
 The oscillator core `osc_core` is the one drawn block of the PLL. It is drawn by the Magic script `layout/osc_core.tcl`, which places the kit's generators (cap_cmim, rppd, sg13_lv_nmos and sg13_lv_pmos) and the kit's npn13G2 cell from `sg13g2_pr.gds`, and draws every wire itself. `make draw` runs the script in batch from the project root and then `layout/add_extblock.py`, which adds the EXTBlock marker that Magic leaves out of its rppd cells, and `make layout` goes on to judge the drawn core alone with `signoff run signoff/core.toml`. The result is `build/layout/osc_core.gds`, which is never committed. `layout/render.py` renders it to `doc/osc_core_layout.png`.
 
-The script reads the device sizes and nets from `analog/osc_core.sp`, so the drawing and the schematic cannot drift apart. `make draw` then extracts the drawn core with `signoff extract` and writes the netlist that every bench simulates, `build/layout/osc_core_merged.spice`, with `layout/merge_extracted.py`. The script writes each group of parallel MOS fingers with the same nets, model and sizes as one instance with the kit's `m`, drops the dummies whose terminals are all on `vss`, and keeps the `rfmode` varactor fingers, every resistor and every capacitor as extracted. It turns 1631 fingers into 82 instances and drops 320 dummies (`make draw` in the CI run of commit c2a7a5e). The side of the fixed tank capacitor `xcf` is kept in the variable `xcf_side` at the top of the script, and the script stops if it differs from the schematic, since the capacitor is trimmed after extraction.
+The script reads the device sizes and nets from `analog/osc_core.sp`, so the drawing and the schematic cannot drift apart. `make draw` then extracts the drawn core with `signoff extract` and writes the netlist that every bench simulates, `build/layout/osc_core_merged.spice`, with `layout/merge_extracted.py`. The script writes each group of parallel MOS fingers with the same nets, model and sizes as one instance with the kit's `m`, drops the dummies whose terminals are all on `vss`, and keeps the `rfmode` varactor fingers, every resistor and every capacitor as extracted. It turns 1631 fingers into 82 instances and drops 320 dummies (`make draw` in the CI run of commit 5e8d241). The side of the fixed tank capacitor `xcf` is kept in the variable `xcf_side` at the top of the script, and the script stops if it differs from the schematic, since the capacitor is trimmed after extraction.
 
 ![osc_core layout](osc_core_layout.png)
 
@@ -62,7 +62,7 @@ Every other device is drawn as it stands. LVS merges the parallel DAC units and 
 
 ## Results
 
-Every figure below comes from the drawn layout and its extraction. The size, DRC, LVS and the fault come from `make draw` and `signoff run signoff/core.toml` in the CI run of commit c2a7a5e, after the tap filters were added; the capacitance table comes from `make draw` on commit 9bebd4a, before them.
+Every figure below comes from the drawn layout and its extraction. The size, DRC, LVS and the fault come from `make draw` and `signoff run signoff/core.toml` in the CI run of commit 5e8d241; the capacitance table comes from `make draw` on commit 9bebd4a, before the tap filters were added.
 
 | Item | Result |
 |---|---|
