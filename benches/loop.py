@@ -340,6 +340,35 @@ def handover_levels(waves, nets, preload, rest, stop, width=SETTLED_WINDOW, quie
 
 # calibration by the logic's rules
 
+def record_band(measured, band, value):
+    """Adds band's frequency value to measured, a dict by band, once it is a frequency and frequency still
+    rises with band."""
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise measure.MeasureError(f"band {band}: frequency {value} is not a frequency")
+    measured[band] = value
+    order = sorted(measured)
+    if np.any(np.diff([measured[b] for b in order]) <= 0):
+        raise measure.MeasureError("frequency does not rise with the band")
+
+
+def band_bracket(measured, target, bands=BANDS):
+    """The band search's end where the measured bands settle it (the top or bottom band where every band
+    measured lies on one side of the target, or the nearer of two adjacent bands across it, the lower on a
+    tie), else None; and the measured bands just below and above the target, -1 and bands where none is."""
+    below = [b for b in measured if measured[b] <= target]
+    above = [b for b in measured if measured[b] > target]
+    low = max(below) if below else -1
+    high = min(above) if above else bands
+    if not above and bands - 1 in measured:
+        return bands - 1, low, high
+    if not below and 0 in measured:
+        return 0, low, high
+    if below and above and high - low == 1:
+        return (low if target - measured[low] <= measured[high] - target else high), low, high
+    return None, low, high
+
+
 def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BANDS, ahead=None):
     """Band whose frequency lies nearest target; the lower band on an exact tie.
 
@@ -354,13 +383,7 @@ def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BAN
 
     def frequency(band):
         if band not in measured:
-            value = float(frequency_of(band))
-            if not np.isfinite(value) or value <= 0:
-                raise measure.MeasureError(f"band {band}: frequency {value} is not a frequency")
-            measured[band] = value
-            order = sorted(measured)
-            if np.any(np.diff([measured[b] for b in order]) <= 0):
-                raise measure.MeasureError("frequency does not rise with the band")
+            record_band(measured, band, frequency_of(band))
         return measured[band]
 
     if ahead:
@@ -368,20 +391,12 @@ def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, tries=BAN
     for band in first:
         frequency(band)
     for _ in range(tries):
-        below = [b for b in measured if measured[b] <= target]
-        above = [b for b in measured if measured[b] > target]
-        if not above and bands - 1 in measured:
-            return bands - 1
-        if not below and 0 in measured:
-            return 0
-        if below and above and min(above) - max(below) == 1:
-            low, high = max(below), min(above)
-            return low if target - measured[low] <= measured[high] - target else high
-        low = max(below) if below else -1
-        high = min(above) if above else bands
+        chosen, low, high = band_bracket(measured, target, bands)
+        if chosen is not None:
+            return chosen
         closing = []
         if len(measured) == 1:
-            guess = low + 1 if below else high - 1
+            guess = low + 1 if low >= 0 else high - 1
         else:
             nearest = sorted(measured, key=lambda b: abs(measured[b] - target))[:2]
             (b0, f0), (b1, f1) = [(b, measured[b]) for b in sorted(nearest)]

@@ -5,8 +5,8 @@ import numpy as np
 
 import core_op
 import measure
-from loop import (FIRST_BANDS, OP_RETRY, TOP_FILE, NetlistError, derived_subckt, lowest_code, read_subckt,
-                  settled_level)
+from loop import (FIRST_BANDS, OP_RETRY, TOP_FILE, NetlistError, band_bracket, derived_subckt, lowest_code,
+                  read_subckt, record_band, settled_level)
 from measure import MeasureError, average
 from spice import SimulationError, corner_value, simulate, write_vectors
 
@@ -376,29 +376,12 @@ def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, guard=BAN
     search stops once two adjacent bands bracket the target, or once the line puts the unmeasured band
     across the target from a measured one farther away than that one by more than guard of the target."""
     measured = {}
-
-    def frequency(band):
-        value = float(frequency_of(band))
-        if not np.isfinite(value) or value <= 0:
-            raise MeasureError(f"band {band}: frequency {value} is not a frequency")
-        measured[band] = value
-        order = sorted(measured)
-        if np.any(np.diff([measured[b] for b in order]) <= 0):
-            raise MeasureError("frequency does not rise with the band")
-
     for band in first:
-        frequency(band)
+        record_band(measured, band, frequency_of(band))
     for _ in range(bands):
-        below = [b for b in measured if measured[b] <= target]
-        above = [b for b in measured if measured[b] > target]
-        if not above and bands - 1 in measured:
-            return bands - 1
-        if not below and 0 in measured:
-            return 0
-        low = max(below) if below else -1
-        high = min(above) if above else bands
-        if high - low == 1:
-            return low if target - measured[low] <= measured[high] - target else high
+        chosen, low, high = band_bracket(measured, target, bands)
+        if chosen is not None:
+            return chosen
 
         # the pair that the line puts around the target, inside the measured bracket
         b0, b1 = sorted(sorted(measured, key=lambda b: abs(measured[b] - target))[:2])
@@ -411,7 +394,8 @@ def nearest_band(frequency_of, target, bands=BANDS, first=FIRST_BANDS, guard=BAN
             margin = abs(line_frequency(measured, unknown[0]) - target) - abs(measured[known[0]] - target)
             if margin > guard * target:
                 return known[0]
-        frequency(min(unknown, key=lambda b: abs(line_frequency(measured, b) - target)))
+        band = min(unknown, key=lambda b: abs(line_frequency(measured, b) - target))
+        record_band(measured, band, frequency_of(band))
     raise MeasureError("band search did not close")
 
 

@@ -984,3 +984,24 @@ def test_calibration_fetched_ahead_ends_at_the_same_codes_when_guesses_miss(monk
     assert list(ahead.points) == list(alone.points) and ahead.points == alone.points
     assert set(ahead.spare) == {(8, 3, 0.6, True), (8, 14, 0.4, False)}
     assert sorted(ahead.asked, key=str) == sorted(alone.asked + ["rest", *ahead.spare], key=str)
+
+
+def test_band_bracket_ends_at_the_nearer_adjacent_band_and_at_the_ends():
+    assert loop.band_bracket({8: 7.9e9, 9: 8.1e9}, 8e9, 16) == (8, 8, 9)
+    assert loop.band_bracket({8: 7.95e9, 9: 8.1e9}, 8e9, 16) == (8, 8, 9)
+    assert loop.band_bracket({8: 7.95e9, 9: 8.05e9}, 8e9, 16) == (8, 8, 9)
+    assert loop.band_bracket({8: 7.9e9, 9: 8.05e9}, 8e9, 16) == (9, 8, 9)
+    assert loop.band_bracket({4: 7.7e9, 11: 8.2e9}, 8e9, 16) == (None, 4, 11)
+    assert loop.band_bracket({15: 7.9e9}, 8e9, 16) == (15, 15, 16)
+    assert loop.band_bracket({0: 8.1e9}, 8e9, 16) == (0, -1, 0)
+    assert loop.band_bracket({3: 8.1e9}, 8e9, 16) == (None, -1, 3)
+
+
+def test_record_band_refuses_a_non_frequency_and_a_falling_band():
+    measured = {4: 7.7e9}
+    loop.record_band(measured, 11, 8.2e9)
+    assert measured == {4: 7.7e9, 11: 8.2e9}
+    with pytest.raises(MeasureError, match="not a frequency"):
+        loop.record_band(dict(measured), 9, float("nan"))
+    with pytest.raises(MeasureError, match="does not rise"):
+        loop.record_band(dict(measured), 9, 7.6e9)
