@@ -27,7 +27,9 @@ DIVISION = 32
 
 # cases of the loop equations
 LOCK_POINTS = (0.4, 0.6, 0.8)
-REFERENCES = (245e6, 255e6)
+# references across the specification's range: the gain step's icp moves in steps, so the widest case can lie
+# between the ends
+REFERENCES = tuple(1e6 * np.arange(245, 256))
 COUNT_OFFSETS = (-2, 0, 2)
 BANDWIDTH_CENTRE = 5e6
 
@@ -46,6 +48,11 @@ FILTER_C3 = 0.31e-12
 # the pump's charge a cycle for the gain is taken once its pulses have run for PUMP_GAIN_SETTLE cycles, by
 # when its bias has settled to about 1 % at ss_hot (within 7 % after two)
 PUMP_GAIN_SETTLE = 8
+# the loop equations take the pump's small-signal gain: its net charge a cycle against the offset between two
+# runs BALANCE_SPAN either side of the offset of zero charge at each lock point, re-centred on that zero when
+# it lies more than BALANCE_SPAN from their middle
+BALANCE_SPAN = 10e-12
+BALANCE_TRIES = 3
 
 # behavioural phase detector and pump
 SAWTOOTH_SHARPNESS = 0.98
@@ -621,6 +628,47 @@ def pump_gain(loop, vctrl, currents):
     return (charge - near_charge) / (offset - near_offset) / currents.current(loop.icp)
 
 
+def balance_line(first, second, span=BALANCE_SPAN):
+    """Slope of net charge against offset through two (offset, charge) runs, in either order, and the offset
+    of zero charge on that line. The runs must lie at least span apart."""
+    try:
+        runs = np.array([first, second], dtype=float)
+    except (TypeError, ValueError):
+        runs = np.array([])
+    if runs.shape != (2, 2) or not np.all(np.isfinite(runs)):
+        raise measure.MeasureError("two runs, each of a finite offset and charge, are needed")
+    (low_offset, low_charge), (high_offset, high_charge) = runs[np.argsort(runs[:, 0])]
+    if not high_offset - low_offset >= span:
+        raise measure.MeasureError(f"the runs lie {(high_offset - low_offset) * 1e12:.2f} ps apart, "
+                                   f"under {span * 1e12:.0f} ps")
+    slope = (high_charge - low_charge) / (high_offset - low_offset)
+    if not slope > 0:
+        raise measure.MeasureError("net charge does not rise with the offset")
+    return float(slope), float(low_offset - low_charge / slope)
+
+
+def balance_gain(loop, vctrl, current, span=BALANCE_SPAN, tries=BALANCE_TRIES):
+    """The pump's small-signal gain at vctrl: net charge per second of offset through two runs of the pump
+    bench's deck at the loop's icp with cp at vctrl, span either side of the offset of zero charge, over
+    current (the static current at that code and vctrl). The runs start about the settled lead at
+    PRESET_VCTRL and move by what the line through them puts between their middle and its zero. Returns the
+    gain and that zero."""
+    if loop.static_runs is None:
+        loop.static_phase(PRESET_VCTRL)
+    fb_edge, _, _, lead = loop.static_runs
+    name = f"balance_{vctrl * 1e3:.0f}mv"
+    for attempt in range(tries):
+        early = loop.static_charge(f"{name}_{attempt}_early", vctrl, fb_edge, lead - span, settle=PUMP_GAIN_SETTLE)
+        late = loop.static_charge(f"{name}_{attempt}_late", vctrl, fb_edge, lead + span, settle=PUMP_GAIN_SETTLE)
+        slope, zero = balance_line(early, late, span)
+        middle = (early[0] + late[0]) / 2
+        if abs(zero - middle) <= span:
+            return slope / current, zero
+        lead += zero - middle
+    raise measure.MeasureError(f"the pump's zero of charge at {vctrl} V stayed more than {span * 1e12:.0f} ps "
+                               f"from its runs after {tries} tries")
+
+
 def fitted_model(loop, oscillator, currents, pulse, core=(0.0, 1e-7, 0.0), pump_gain=1.0):
     loop.oscillator(oscillator.band, SAFE_CODE)
     a0, a1, bands = band_curve(loop.points, oscillator.band, FIRST_CODE)
@@ -673,24 +721,26 @@ def cold_start_figures(waves, model, lowest):
 
 def loop_cases(loop, oscillator, pulse):
     """Every case of the loop equations, with the transimpedance of the filter loaded by the core at its
-    lock point and the pump current times the pump's gain at the calibrated icp: the cases, the pump fit
-    at PRESET_VCTRL, the gain, and the core's transimpedances by lock point."""
+    lock point and the pump current at its code and lock point times the pump's small-signal gain at that lock
+    point: the cases, the pump fit at PRESET_VCTRL, the gains and the core's transimpedances by lock point."""
     every = cases(oscillator)
 
-    # each case's code at its lock point, and at PRESET_VCTRL the loop's code and the ends of the pump line
+    # each case's code at its lock point, the loop's code at every lock point for the gain, and the ends of the
+    # pump line at PRESET_VCTRL
     points = [(case.lock_v, case.icp) for case in every]
-    points += [(PRESET_VCTRL, code) for code in (loop.icp, 0, ICP_CODES - 1)]
+    points += [(lock_v, loop.icp) for lock_v in LOCK_POINTS]
+    points += [(PRESET_VCTRL, code) for code in (0, ICP_CODES - 1)]
     fits = fit.pump_points(loop, points)
-    gain = pump_gain(loop, PRESET_VCTRL, fits[PRESET_VCTRL])
+    gains = {lock_v: balance_gain(loop, lock_v, fits[lock_v].current(loop.icp))[0] for lock_v in LOCK_POINTS}
     cores = {lock_v: core_transimpedance(loop, lock_v) for lock_v in LOCK_POINTS}
 
     # the PFD samples once a reference period, which acts as half a period of delay, and its reset pulse
     # delays the pump charge by about its own width
     for case in every:
-        case.current = gain * fits[case.lock_v].current(case.icp)
+        case.current = gains[case.lock_v] * fits[case.lock_v].current(case.icp)
         frequency, effective, _ = cores[case.lock_v]
         evaluate(case, frequency, effective, 0.5 / case.fref + pulse.reset)
-    return every, fits[PRESET_VCTRL], gain, cores
+    return every, fits[PRESET_VCTRL], gains, cores
 
 
 def case_figures(prefix, case):
@@ -704,40 +754,60 @@ def case_figures(prefix, case):
     }
 
 
-def model_bench():
-    workdir = environment()["workdir"]
-    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
+def loop_equations(loop):
+    """Band, code and icp by the logic's rules, the pfd, pump and core fits, and the figures of the loop
+    equations over every case: the figures, the oscillator fit, the pfd fit, the pump fit at PRESET_VCTRL and
+    the fitted core."""
     oscillator = fit.oscillator_fit(loop)
     loop.icp, _ = gain_code(oscillator.frequency)
     pulse = fit.pfd_fit(loop)
-    every, currents, gain, cores = loop_cases(loop, oscillator, pulse)
+    every, currents, gains, cores = loop_cases(loop, oscillator, pulse)
     widest = worst_bandwidth(every)
     lowest = worst_margin(every)
 
-    figures = {"band": oscillator.band, "code": oscillator.code}
+    figures = {"band": oscillator.band, "code": oscillator.code, "icp": loop.icp}
     figures["bandwidth_mhz"] = widest.bandwidth / 1e6
     figures.update(case_figures("bandwidth_worst", widest))
     figures["phase_margin_deg"] = lowest.margin
     figures.update(case_figures("margin_worst", lowest))
     figures["bandwidth_least_mhz"] = min(case.bandwidth for case in every) / 1e6
     figures["bandwidth_most_mhz"] = max(case.bandwidth for case in every) / 1e6
+    figures["cases"] = len(every)
     figures["pfd_reset_ps"] = pulse.reset * 1e12
     frequency, effective, _ = cores[lowest.lock_v]
     bare = evaluate(Case(lowest.lock_v, lowest.fref, lowest.offset, lowest.icp, lowest.kvco, lowest.current),
                     frequency, effective, 0.5 / lowest.fref)
     figures["reset_margin_cost_deg"] = bare.margin - lowest.margin
-    figures["pump_gain"] = gain
+    figures.update({f"pump_slope_gain_{lock_v * 1e3:.0f}mv": gain for lock_v, gain in gains.items()})
 
     # the same cases on the bare filter with the static pump current, the loop equations before the core's
     # load and the pump's gain were fitted
     filter_frequency, impedance, cpu_s = filter_transimpedance()
     loop.spent("filter", cpu_s)
-    plain = [evaluate(Case(case.lock_v, case.fref, case.offset, case.icp, case.kvco, case.current / gain),
+    plain = [evaluate(Case(case.lock_v, case.fref, case.offset, case.icp, case.kvco, case.current / gains[case.lock_v]),
                       filter_frequency, impedance, 0.5 / case.fref + pulse.reset) for case in every]
     figures["bandwidth_bare_mhz"] = worst_bandwidth(plain).bandwidth / 1e6
     figures["phase_margin_bare_deg"] = worst_margin(plain).margin
     distance, core = core_elements(frequency, cores[PRESET_VCTRL][1], filter_frequency, impedance)
     figures.update(core_figures(core, distance))
+    return figures, oscillator, pulse, currents, core
+
+
+def bandwidth_bench():
+    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
+    figures = loop_equations(loop)[0]
+    figures.update(cpu_figures(loop))
+    print_figures(figures)
+
+
+def model_bench():
+    workdir = environment()["workdir"]
+    loop = Loop(initial=comparator_states("xtop.xlo", "xtop.xhi"))
+    figures, oscillator, pulse, currents, core = loop_equations(loop)
+
+    # the cold start takes the pump's large-signal gain, the secant over STEP beyond the settled phase
+    gain = pump_gain(loop, PRESET_VCTRL, currents)
+    figures["pump_gain"] = gain
     print_figures(figures)
 
     model, bands, codes = fitted_model(loop, oscillator, currents, pulse, core, gain)
@@ -755,7 +825,6 @@ def model_bench():
     figures = tap_figures(waves, tapped, oscillator.code, cold, settling.tau_s)
     figures.update(cpu_figures(loop))
     print_figures(figures)
-
 
 
 def step_deck(model, vctrl, icp, step_time, fref=FREF):
@@ -969,6 +1038,8 @@ def comparison(edges, errors, settled, modelled):
 def main():
     if sys.argv[1:] == ["loop"]:
         loop_bench()
+    elif sys.argv[1:] == ["bandwidth"]:
+        bandwidth_bench()
     elif sys.argv[1:]:
         raise SystemExit(f"model: unknown argument {' '.join(sys.argv[1:])}")
     else:

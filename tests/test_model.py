@@ -233,6 +233,59 @@ def test_pump_gain_is_the_charge_slope_over_the_static_current():
     assert model.pump_gain(Bench(), 0.6, currents) == pytest.approx(0.24 / 0.25, rel=0.01)
 
 
+# the pump's small-signal gain about its balance
+
+def test_balance_line_of_two_runs_in_either_order():
+    early, late = (-15e-12, -2.5e-3 * 12e-12), (5e-12, 2.5e-3 * 8e-12)
+    for first, second in ((early, late), (late, early)):
+        slope, zero = model.balance_line(first, second)
+        assert slope == pytest.approx(2.5e-3, rel=1e-9)
+        assert zero == pytest.approx(-3e-12, abs=1e-18)
+
+
+def test_balance_line_fails_on_runs_too_close_falling_or_garbled():
+    with pytest.raises(MeasureError):
+        model.balance_line((0.0, -1e-15), (5e-12, 1e-15))
+    with pytest.raises(MeasureError):
+        model.balance_line((-10e-12, 1e-15), (10e-12, -1e-15))
+    with pytest.raises(MeasureError):
+        model.balance_line((-10e-12, float("nan")), (10e-12, 1e-15))
+    with pytest.raises(MeasureError):
+        model.balance_line((-10e-12, 1e-15), (10e-12,))
+
+
+class BalanceBench:
+    """A pump whose charge a cycle is slope (offset - zero), with the offset 1.5 ps beyond the lead."""
+    icp = 9
+    static_runs = (3e-9, [(-4e-12, 0.0)], -4e-12, -5.5e-12)
+
+    def __init__(self, slope, zero):
+        self.slope, self.zero, self.leads = slope, zero, []
+
+    def static_charge(self, name, vctrl, fb_edge, lead, settle):
+        assert settle == model.PUMP_GAIN_SETTLE and fb_edge == 3e-9
+        self.leads.append(lead)
+        offset = lead + 1.5e-12
+        return offset, self.slope * (offset - self.zero)
+
+
+def test_balance_gain_is_the_slope_about_the_zero_over_the_static_current():
+    bench = BalanceBench(0.3e-3, -4e-12)
+    gain, zero = model.balance_gain(bench, 0.6, 0.25e-3)
+    assert gain == pytest.approx(1.2, rel=1e-9) and zero == pytest.approx(-4e-12, abs=1e-18)
+    # two runs, BALANCE_SPAN either side of the settled lead
+    assert bench.leads == [pytest.approx(-15.5e-12), pytest.approx(4.5e-12)]
+
+
+def test_balance_gain_moves_its_runs_onto_a_distant_zero():
+    bench = BalanceBench(0.2e-3, 26e-12)
+    gain, zero = model.balance_gain(bench, 0.4, 0.25e-3)
+    assert gain == pytest.approx(0.8, rel=1e-9) and zero == pytest.approx(26e-12, abs=1e-18)
+    assert len(bench.leads) == 4 and bench.leads[2] == pytest.approx(24.5e-12 - model.BALANCE_SPAN)
+    with pytest.raises(MeasureError):
+        model.balance_gain(BalanceBench(0.2e-3, 26e-12), 0.4, 0.25e-3, tries=1)
+
+
 def ringing(start, settled=0.0, cycles=50, period=4e-9, tau=60e-9, zero=100e-9):
     edges = 1e-6 + period * np.arange(cycles)
     time = edges - edges[0]
@@ -434,15 +487,34 @@ def test_loop_cases_measure_only_the_codes_that_a_figure_uses(monkeypatch):
                                {code: 1e-6 * (code + 3) for code in codes[vctrl]}) for vctrl in codes}
 
     frequency = np.logspace(4, 9, 11)
+    gains = {0.4: 1.2, 0.6: 1.1, 0.8: 0.9}
+    balanced = []
+
+    def balance_gain(loop, vctrl, current):
+        balanced.append((vctrl, current))
+        return gains[vctrl], -3e-12
+
     monkeypatch.setattr(model.fit, "pump_points", pump_points)
-    monkeypatch.setattr(model, "pump_gain", lambda loop, vctrl, currents: 0.9)
+    monkeypatch.setattr(model, "balance_gain", balance_gain)
     monkeypatch.setattr(model, "core_transimpedance", lambda loop, vctrl: (frequency, frequency * 0j, frequency * 0j))
     monkeypatch.setattr(model, "evaluate", lambda case, *args: case)
     loop = SimpleNamespace(icp=3)
     assert all(case.icp != 3 for case in every)
-    result, currents, gain, _ = model.loop_cases(loop, oscillator, SimpleNamespace(reset=100e-12))
-    expected = {(case.lock_v, case.icp) for case in every} | {(0.6, 3), (0.6, 0), (0.6, 15)}
+    result, currents, measured, _ = model.loop_cases(loop, oscillator, SimpleNamespace(reset=100e-12))
+    expected = ({(case.lock_v, case.icp) for case in every} | {(v, 3) for v in model.LOCK_POINTS}
+                | {(0.6, 0), (0.6, 15)})
     assert set(asked) == expected
-    assert gain == 0.9 and sorted(currents.up) == sorted({code for vctrl, code in expected if vctrl == 0.6})
+    assert measured == gains and sorted(currents.up) == sorted({code for vctrl, code in expected if vctrl == 0.6})
+    # each gain is taken against the static current of the loop's code at its own lock point
+    assert balanced == [(v, pytest.approx(1e-6 * 5)) for v in model.LOCK_POINTS]
     for case in result:
-        assert case.current == pytest.approx(0.9 * 1e-6 * (case.icp + 2))
+        assert case.current == pytest.approx(gains[case.lock_v] * 1e-6 * (case.icp + 2))
+
+
+def test_cases_run_the_references_across_the_range():
+    oscillator = OscillatorFit(9, 14, (0.4, 0.6, 0.8), (7.93e9, 8.0e9, 8.06e9))
+    every = model.cases(oscillator)
+    references = sorted({case.fref for case in every})
+    assert references[0] == pytest.approx(245e6) and references[-1] == pytest.approx(255e6)
+    assert len(references) == 11 and np.allclose(np.diff(references), 1e6)
+    assert len(every) == 11 * len(model.LOCK_POINTS) * len(model.COUNT_OFFSETS)
