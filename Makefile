@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim $(CONFIG)
 BENCHES := vco pump divider buffer peak comparator tspc pfd pump_static filter bias
 
-.PHONY: test loop benches swap plots model noise logic gds draw layout datasheet sweep signoff
+.PHONY: test loop benches swap plots model bandwidth noise logic gds draw layout datasheet sweep signoff
 
 # python environment of requirements.txt, made once per clone
 $(VENV)/ready: requirements.txt
@@ -38,6 +38,10 @@ logic: $(VENV)/ready
 model: $(VENV)/ready
 	$(SIM) model --corner $(CORNER)
 	$(SIM) loop --corner $(CORNER)
+
+# the loop equations with fast transistors at 105 C and the upper supplies, outside the three corners
+bandwidth: $(VENV)/ready
+	$(SIM) bandwidth --corner ff_cold --at temp=105
 
 benches: $(VENV)/ready
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner $(CORNER) || exit 1; done

@@ -37,14 +37,14 @@ DRIFT_LIMIT = 0.5e-12
 NOMINAL_ICP = 6
 
 # gain step of the logic: clk_cnt counted over 8192 cycles of clk_ctl at vpre 0.4, 0.6 and 0.8 V, and icp the
-# number of k in 0 to 14 with D (217 + 14 k) below 24774, D the count difference on the side of the lock point
+# number of k in 0 to 14 with D (217 + 14 k) below 21825, D the count difference on the side of the lock point
 GAIN_POINTS = (0.4, 0.6, 0.8)
 VCTRL_RANGE = (0.0, 1.2)
 COUNT_WINDOW = 8192
 ICP_CODES = 16
 ICP_BASE = 217
 ICP_STEP = 14
-ICP_LIMIT = 24774
+ICP_LIMIT = 21825
 
 # calibration, as the logic does it, with vctrl held at the preset
 PRESET_VCTRL = 0.6

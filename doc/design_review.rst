@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each
 finding below has a failing case that was worked by hand, the fix taken into the plan, and the test or run
 that covers it in this project. A run marked pending is not built yet, and the part that will bring it is
-named.
+named. DR-47 is not a finding of the review: it came later from runs of the loop equations outside the
+three corners.
 
 .. list-table::
    :header-rows: 1
@@ -471,11 +472,11 @@ plan once more against the measured CPU. A finding that is not built, or built i
      - The model's pump gain is a secant from the settled phase to 100 ps beyond it, the step that
        ``model_agreement`` applies, and the same large-signal secant scales the small-signal
        ``bandwidth`` and ``phase_margin`` rows.
-     - Pending. The pump's charge against phase fitted as a curve over about ±150 ps without the
-       step's own amplitude, the small-signal rows on its slope near the settled phase. Until then the
-       documents call ``pump_gain`` a large-signal figure, with which ``bandwidth_mhz`` reads low.
-     - Pending: ``model`` prints the slope and the curve's points; ``model_agreement`` with the step
-       outside the fitted points.
+     - Partly built. The small-signal rows take the pump's charge slope between runs 10 ps either side
+       of its balance at each lock point. Pending: the charge against phase as a curve over about ±150 ps
+       without the step's own amplitude, for the cold start and the step, which still take the secant.
+     - ``model`` and ``bandwidth`` print the slopes (``pump_slope_gain_*``). Pending: the curve's points,
+       and ``model_agreement`` with the step outside them.
    * - DR-40
      - high
      - CI took 100 to 120 minutes on 8 cores against the 120-minute landing limit. Sixteen bench runs
@@ -532,3 +533,9 @@ plan once more against the measured CPU. A finding that is not built, or built i
        non-zero only when a simulation fails.
      - ``loop`` row ``lock_drift`` at every corner; ``tests/test_model.py`` (the comparison of a known
        step, and a model that has not settled or a trajectory that does not cross).
+   * - DR-47
+     - medium
+     - About its balance the pump gives 0.94 to 1.19 times its static current per unit of phase, so at
+       ff, 105 C and the upper supplies the loop reached 6.57 MHz.
+     - Gain-step target 250 uA times 355.2 MHz/V.
+     - ``bandwidth_fast_hot``, ``phase_margin_fast_hot``.

@@ -96,8 +96,8 @@ module pll_ctrl (
     localparam logic [2:0] MISS_LIMIT = 3'd4;
     localparam logic [14:0] DRIFT_LIMIT = 15'd2;
 
-    // gain step: icp counts the k in 0..14 with D * (217 + 14 k) < 24774
-    localparam logic signed [24:0] GAIN_LIMIT = 25'sd24774;
+    // gain step: icp counts the k in 0..14 with D * (217 + 14 k) < 21825
+    localparam logic signed [24:0] GAIN_LIMIT = 25'sd21825;
     localparam logic [3:0] GAIN_LAST_K = 4'd14;
 
     // register addresses

@@ -50,15 +50,16 @@ def test_counts_need_a_frequency():
 
 # icp
 
-def test_icp_of_the_nominal_slope():
-    assert loop.icp_code((8108, 8192, 8275)) == 6
-    assert loop.gain_code(line(8e9, 410e6)) == (6, (8108, 8192, 8275))
+def test_icp_of_a_slope_of_410_mhz_per_volt():
+    # D = 83, and 83 (217 + 14 k) < 21825 for k up to 3
+    assert loop.icp_code((8108, 8192, 8275)) == 4
+    assert loop.gain_code(line(8e9, 410e6)) == (4, (8108, 8192, 8275))
 
 
 def test_icp_takes_the_lower_segment_when_fast():
-    # 93 counts below 0.6 V and 108 above
-    assert loop.icp_code((8100, 8193, 8301)) == 4
-    assert loop.icp_code((8100, 8192, 8300)) == 1
+    # 93 counts below 0.6 V (k up to 1) and 108 above (no k)
+    assert loop.icp_code((8100, 8193, 8301)) == 2
+    assert loop.icp_code((8100, 8192, 8300)) == 0
 
 
 def test_icp_follows_the_segment_toward_the_lock_point():
@@ -73,8 +74,9 @@ def test_icp_follows_the_segment_toward_the_lock_point():
 
 def test_icp_of_a_slope_half_as_steep():
     assert loop.icp_code((8150, 8192, 8234)) == 15
-    assert loop.icp_code((8192 - 83, 8192, 8192 + 83)) == 6
-    assert loop.icp_code((8192 - 82, 8192, 8192 + 82)) == 7
+    # 80 (217 + 14 k) < 21825 for k up to 3, and 79 (217 + 14 k) for k up to 4
+    assert loop.icp_code((8192 - 80, 8192, 8192 + 80)) == 4
+    assert loop.icp_code((8192 - 79, 8192, 8192 + 79)) == 5
     assert loop.icp_code((8192 - 166, 8192, 8192 + 166)) == 0
 
 

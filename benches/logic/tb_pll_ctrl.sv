@@ -16,7 +16,7 @@ module tb_pll_ctrl;
     localparam real WORKING_HIGH = 0.85;
     localparam real TRIP_LOW_MV = 700.0;
     localparam real TRIP_HIGH_MV = 900.0;
-    localparam real NOMINAL_PRODUCT = 403.2;
+    localparam real NOMINAL_PRODUCT = 355.2;
     localparam real LOCK_LIMIT_NS = 4000.0;
     localparam int  MODEL_SAFE_CODE = 10;
 
@@ -381,7 +381,7 @@ module tb_pll_ctrl;
         difference = (count_060 > 8192) ? count_060 - count_040 : count_080 - count_060;
         total = 0;
         for (int k = 0; k < 15; k++)
-            if (difference * (217 + 14 * k) < 24774)
+            if (difference * (217 + 14 * k) < 21825)
                 total++;
         return total;
     endfunction

@@ -124,9 +124,8 @@ are not drawn beside them, since the schematic without its wire loads is not sim
 - The string's mirror `xmsn` keeps the 0.36 um of the tail DAC unit that it copies, so its flicker reaches
   the taps, filtered.
 - The datasheet and the long sweeps are not built yet, so their rows stand in `signoff/pending`.
-- The bandwidth is judged at the three corners on the model, whose pump gain is the secant from the settled
-  phase (`review-DR-39`); fast transistors at 105 C with the upper supplies, and references between 245 and
-  255 MHz, are not run (`bandwidth-fast-hot`).
+- The model's cold start and its phase step take the pump's secant gain over the 100 ps beyond the settled
+  phase, not a fitted curve of its charge against phase (`review-DR-39`).
 - CI time follows the machine: the benches took 58.9 minutes in the CI run of commit 5e8d241, and nearly
   the same benches about twice that on a slower machine of the same kind (`review-DR-31`).
 - The logic draws 2.338 mW at the typical corner against the 1 mW stretch row, mostly in its flops and clock
@@ -185,7 +184,7 @@ make test            # the measurement code's tests
 Both set up `build/venv` from `requirements.txt` on first use. `make gds` draws the core's GDS, and `make draw` also extracts it and writes its
 merged netlist in `build/layout`. `make loop CORNER=x` runs `settle` and `loop`, the whole transistor
 loop from its start in lock through a 100 ps phase step, `make benches CORNER=x` the block benches, `make
-model CORNER=x` the behavioural loop (`model`) and then `loop`, whose step it compares with the model, `make logic` the control logic's testbench and reset test, `make swap STAGE=n` the
+model CORNER=x` the behavioural loop (`model`) and then `loop`, whose step it compares with the model, `make bandwidth` the loop equations with fast transistors at 105 C and the upper supplies (`bandwidth`), `make logic` the control logic's testbench and reset test, `make swap STAGE=n` the
 loop with the first n blocks on transistors, `make plots` redraws the figures from the last sign-off run,
 and `make signoff` runs `signoff/pll.toml` alone. `make logic` also runs the logic's OpenROAD flow
 (`flow/run.sh`, the `flow` bench) and exits zero when the bench, the reset test and the flow pass. `make

@@ -79,8 +79,10 @@ and `RECHECK` follows it. A move found after the second `AMP` is taken without a
 
 **Gain.** N04, N06 and N08 are the counts of 8192-cycle windows at `pre_sel` 0, 1 and 2. When N06 is above
 8192 the lock point lies below 0.6 V and D = N06 − N04, otherwise D = N08 − N06. `icp` is the number of k
-in 0 to 14 with D·(217 + 14k) < 24774. This holds Icp·Kvco at 250 µA times 403.2 MHz/V, since D is
-51.2·Kvco/fref for 0.2 V (82.58 at nominal), and the nominal D gives `icp` 6.
+in 0 to 14 with D·(217 + 14k) < 21825. This holds Icp·Kvco at 250 µA times 355.2 MHz/V of static pump
+current, since D is 51.2·Kvco/fref for 0.2 V (72.75 at 355.2 MHz/V), and a D of 82.58 (403.2 MHz/V) gives
+`icp` 4. The target lies below the plan's 403.2 MHz/V because about its balance the pump gives more charge
+per unit of phase than its static current, and the loop's bandwidth follows that slope (`doc/model.md`).
 
 `cal_fail` is cleared when a calibration starts and is set or cleared by each amplitude search.
 
@@ -127,7 +129,7 @@ follows `vpre` and the loop with a 200 ns time constant, and a loop whose lock p
 0.85 V rails at the nearer end. A band is taken as correct when it lies within one 2048-cycle count
 (32·fref/2048) of the nearest band's distance from the target. `icp` must be the rule's for some reading of
 the model's three counts rounded up or down, and Icp·Kvco at the lock point must lie within 0.82 to 1.19
-of nominal.
+of 250 µA times 355.2 MHz/V.
 
 | Case | Checked | Review finding |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model bench (`benches/model.py`, bench `model`) measures the blocks at the corner, evaluates the loop equations for the bandwidth and phase margin rows, and runs the cold start of the whole PLL with the control logic in ngspice. The same script with the argument `loop` (bench `loop`) runs the whole transistor loop from its start in lock through one phase step, applies the same step to the model, and compares the two responses. Every figure of `model` comes from the model, fitted to transistor runs at the same corner, with the core from its extracted layout. `loop` reports the figures of the whole transistor loop beside the comparison.
+The model bench (`benches/model.py`, bench `model`) measures the blocks at the corner, evaluates the loop equations for the bandwidth and phase margin rows, and runs the cold start of the whole PLL with the control logic in ngspice. The same script with the argument `loop` (bench `loop`) runs the whole transistor loop from its start in lock through one phase step, applies the same step to the model, and compares the two responses. With the argument `bandwidth` (bench `bandwidth`) it makes only the fits and the loop equations, for the rows `bandwidth_fast_hot` and `phase_margin_fast_hot`, which the specification's corners do not reach: fast transistors at 105 °C with the upper supplies (the ff_cold corner with its temperature set to 105 °C). Every figure of `model` comes from the model, fitted to transistor runs at the same corner, with the core from its extracted layout. `loop` reports the figures of the whole transistor loop beside the comparison.
 
 ## Block fits
 
@@ -16,14 +16,15 @@ The fits use `benches/fit.py` and the project's own subcircuits through the corn
 | PFD reset pulse | mean of the shortest UP and DN pulses of the transistor PFD |
 | Detector | margin of `pk` over `th_lo` at the lowest passing code and the code below it, and the rest distance of `th_hi` above `th_lo` |
 | Filter | transimpedance of `loop_filter` by AC analysis, kit devices |
-| Pump gain | net pump charge a cycle against the reference's offset, from the settled phase to 100 ps beyond it, in the pump bench's deck at the loop's `icp`, over its static current at that code (`pump_gain`). A large-signal figure. Near the settled phase the charge per unit of phase is higher, so `bandwidth_mhz` reads low. |
+| Pump gain about its balance | at each lock point, net pump charge a cycle against the reference's offset between two runs 10 ps either side of the offset of zero charge, in the pump bench's deck at the loop's `icp` with `cp` on the filter, over its static current at that code and lock point (`pump_slope_gain_400mv`, `_600mv`, `_800mv`). The runs start about the settled lead at 0.6 V and move onto the zero of the line through them when it lies more than 10 ps from their middle. The loop equations take it. |
+| Pump gain over the step | net pump charge a cycle against the offset from the settled phase to 100 ps beyond it, at 0.6 V, over the static current (`pump_gain`). A large-signal figure, which the cold start and the model's step take. |
 | Core on `vctrl` | AC run of the loop deck at the lock point, a current into `cp`: the load on `vctrl` and the share and time constant with which the varactor gates follow it, fitted from 0.7 to 8 MHz |
 
 ## Loop equations
 
-The open-loop gain is Icp·Kvco·Z(f)/(32·s), delayed by half a reference period for the PFD's sampling and by the measured reset pulse, which delays the pump charge by about its width. The reset pulse costs about 0.2° of margin and is printed as `reset_margin_cost_deg`. The bench evaluates 18 cases: lock points at 0.4, 0.6 and 0.8 V, references of 245 and 255 MHz and gain counts 2 off either way. In each case the tuning curve is moved so that 32·fref falls at the lock point, and the `icp` is the one that the gain step chooses from its counts.
+The open-loop gain is Icp·Kvco·Z(f)/(32·s), delayed by half a reference period for the PFD's sampling and by the measured reset pulse, which delays the pump charge by about its width. The reset pulse costs about 0.2° of margin and is printed as `reset_margin_cost_deg`. The bench evaluates 99 cases: lock points at 0.4, 0.6 and 0.8 V, references from 245 to 255 MHz in 1 MHz steps and gain counts 2 off either way. The gain step's `icp` moves in steps, so the widest case can lie between the ends of the reference range. In each case the tuning curve is moved so that 32·fref falls at the lock point, and the `icp` is the one that the gain step chooses from its counts.
 
-The gain step counts `clk_cnt` over 8192 cycles of `clk_ctl` at `vpre` of 0.4, 0.6 and 0.8 V, so a count is N = floor(8192·f/(32·fref)). The count offset of a case is taken from N04 and added to N08, which moves the count difference by the offset in either segment. If N06 > 8192, D = N06 − N04, otherwise D = N08 − N06. The code is the number of k from 0 to 14 with D·(217 + 14k) < 24774, and it selects 0.7 + 0.7·icp/15 of the nominal pump current. The pump current of each case is measured at its code and lock point.
+The gain step counts `clk_cnt` over 8192 cycles of `clk_ctl` at `vpre` of 0.4, 0.6 and 0.8 V, so a count is N = floor(8192·f/(32·fref)). The count offset of a case is taken from N04 and added to N08, which moves the count difference by the offset in either segment. If N06 > 8192, D = N06 − N04, otherwise D = N08 − N06. The code is the number of k from 0 to 14 with D·(217 + 14k) < 21825, and it selects 0.7 + 0.7·icp/15 of the nominal pump current. The pump current of each case is its static current, measured at its code and lock point, times the pump's gain about its balance at that lock point.
 
 | Figure | Definition |
 |---|---|

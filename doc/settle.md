@@ -15,7 +15,7 @@ The fits are made by `benches/fit.py` at the corner of the run, through the corn
 | `pfd_fit` | 4 reference cycles of the pfd bench's deck, the reference alternately 250 ps ahead of and behind `fb` | shortest UP and shortest DN pulse (the reset path seen from each side) |
 | `feedback_fit` | 40 ns of the tspc bench's deck | 20 to 80 % rise and fall time and duty of `c1g` |
 
-The settling run uses the oscillator, pump and clock fits. The pump code is the one that the logic's gain step would choose. The count difference over 0.2 V is D = 51.2 Kvco/fref, with Kvco taken over 0.4 to 0.6 V when the oscillator runs above 32 fref at 0.6 V and over 0.6 to 0.8 V otherwise, and `icp` is the number of k from 0 to 14 for which D (217 + 14k) < 24774.
+The settling run uses the oscillator, pump and clock fits. The pump code is the one that the logic's gain step would choose. The count difference over 0.2 V is D = 51.2 Kvco/fref, with Kvco taken over 0.4 to 0.6 V when the oscillator runs above 32 fref at 0.6 V and over 0.6 to 0.8 V otherwise, and `icp` is the number of k from 0 to 14 for which D (217 + 14k) < 21825.
 
 ## Run
 
