@@ -36,7 +36,7 @@ three corners.
        one threshold above vctrl, so the four taps run from ``vvar`` up towards vcc, about 200 mV apart.
      - ``vco`` prints Kvco at vctrl 0.4, 0.6 and 0.8 V at every corner. The logic bench checks the gain
        step's ``icp`` in its normal cases at both reference ends. ``model`` rows ``bandwidth`` and
-       ``phase_margin`` take the worst over 245 and 255 MHz at every corner, each case with the ``icp``
+       ``phase_margin`` take the worst over 245 to 255 MHz in 1 MHz steps at every corner, each case with the ``icp``
        that the gain step chooses.
    * - DR-3
      - high

@@ -36,7 +36,7 @@ bias: bandgap-referenced currents, vbase, vvar, ithr and the preset voltage vpre
 
 ## Results
 
-Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit 5e8d241 with an
+Every figure below was printed in the CI run of `.ci/run` on a clean clone of commit 3cade75 with an
 empty HOME, in which `signoff/core.toml` and `signoff/pll.toml` both ended SIGNOFF PASS. The oscillator
 core is simulated from its extracted layout (merged netlist) and every other block from its schematic
 with its `cw_*` wire loads. Model figures come from the behavioural loop fitted at each corner to those
@@ -51,44 +51,51 @@ gives its worst corner.
 | Start-up gain at the safe code 10 | at least 3 | 3.354 | extracted core | `vco`, ss_hot |
 | Reference spur with mismatch, 8 samples | at most -42 dBc (stretch -45 dBc) | -77.0 dBc | extracted core | `pump`, ss_hot sample 5 |
 | Static phase of zero pump charge with mismatch, 8 samples | at most 25 ps | 21.79 ps | extracted core | `pump`, ss_hot sample 2 |
-| Wander over the last 10 reference cycles before the step, whole loop | at most 2 ps | 1.024 ps | extracted core | `loop`, ss_hot |
+| Wander over the last 10 reference cycles before the step, whole loop | at most 2 ps | 0.946 ps | extracted core | `loop`, tt |
 | Oscillator cycles per feedback cycle before the step, whole loop | exactly 32 | 32 | extracted core | `loop`, every corner |
-| Static phase error, whole loop | at most 25 ps | 6.747 ps | extracted core | `loop`, ss_hot |
-| Drift of the ten-cycle mean before the step, whole loop | within ±0.5 ps | 0.442 ps | extracted core | `loop`, tt |
-| Total power, both rails, locked | at most 36 mW | 28.96 mW | extracted core | `loop`, tt |
-| Total power with the logic (goal) | at most 36 mW | 31.30 mW | extracted core and routed logic | `loop` and `flow`, tt |
+| Static phase error, whole loop | at most 25 ps | 7.462 ps | extracted core | `loop`, ss_hot |
+| Drift of the ten-cycle mean before the step, whole loop | within ±0.5 ps | 0.349 ps | extracted core | `loop`, tt |
+| Total power, both rails, locked | at most 36 mW | 28.93 mW | extracted core | `loop`, tt |
+| Total power with the logic (goal) | at most 36 mW | 31.24 mW | extracted core and routed logic | `loop` and `flow`, tt |
 | Settling run, wander over the last 10 cycles | at most 2 ps | 0.376 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
-| Settling run, static phase error | at most 25 ps | 4.027 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
+| Settling run, static phase error | at most 25 ps | 4.712 ps | fitted oscillator, transistor PFD, pump and filter | `settle`, ss_hot |
 | Oscillator cycles per feedback cycle, ten cycles after the step | exactly 32 | 32 | extracted core | `loop`, every corner |
-| Pump charge against the correcting charge, ten cycles after the step | 0.5 to 1.5 | 0.897 to 0.916 | extracted core | `loop`, ss_hot and ff_cold |
-| Closed-loop bandwidth, worst of 18 cases | 4 to 6 MHz | 4.180 MHz | model | `model`, ff_cold |
-| Phase margin, worst of 18 cases | at least 55 deg | 57.36 deg | model | `model`, ff_cold |
-| Lock after calibration done, cold start | at most 4 us | 1.296 us | model with RTL | `model`, ff_cold |
+| Pump charge against the correcting charge, ten cycles after the step | 0.5 to 1.5 | 0.899 to 0.912 | extracted core | `loop`, ss_hot and ff_cold |
+| Closed-loop bandwidth, worst of 99 cases | 4 to 6 MHz | 4.079 MHz | model | `model`, ss_hot |
+| Phase margin, worst of 99 cases | at least 55 deg | 57.49 deg | model | `model`, ff_cold |
+| Closed-loop bandwidth, ff at 105 C with the upper supplies, worst of 99 cases | 4 to 6 MHz | 5.772 MHz | model | `bandwidth`, ff_cold at 105 C |
+| Phase margin, ff at 105 C with the upper supplies, worst of 99 cases | at least 55 deg | 58.19 deg | model | `bandwidth`, ff_cold at 105 C |
+| Lock after calibration done, cold start | at most 4 us | 1.328 us | model with RTL | `model`, ff_cold |
 | Tail code chosen less lowest passing code | 0 | 0 | model with RTL | `model`, every corner |
-| Phase step, model against transistors | at most 20 % | 13.05 % | model and extracted core | `loop`, tt |
+| Phase step, model against transistors | at most 20 % | 12.26 % | model and extracted core | `loop`, tt |
 | Failed checks of the logic's testbench (189 checks in 25 cases) | 0 | 0 | RTL | `logic` |
 | Output bits unknown after reset | 0 | 0 | RTL | `logic` |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 1.88 ns | routed logic | `flow`, slow corner |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.0655 ns | routed logic | `flow`, fast corner |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 1.864 ns | routed logic | `flow`, slow corner |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.0474 ns | routed logic | `flow`, fast corner |
 | Violations after detailed routing | 0 | 0 | routed logic | `flow` |
-| Logic power at 62.5 MHz (stretch) | at most 1 mW | 2.338 mW, missed | routed logic | `flow`, typical corner |
-| Integrated jitter, 10 kHz to 100 MHz, estimate without the PFD and dividers | at most 1.5 ps (stretch 1.2 ps) | 1.070 ps | extracted core, schematic blocks, device noise | `noise`, ff_cold |
+| Logic power at 62.5 MHz (stretch) | at most 1 mW | 2.310 mW, missed | routed logic | `flow`, typical corner |
+| Integrated jitter, 10 kHz to 100 MHz, estimate without the PFD and dividers | at most 1.5 ps (stretch 1.2 ps) | 1.154 ps | extracted core, schematic blocks, device noise | `noise`, ff_cold |
 
-The bandwidth and margin are the worst over lock points at 0.4, 0.6 and 0.8 V, references of 245 and 255
-MHz and gain counts 2 off either way, each case with the `icp` that the logic's gain step chooses from its
-counts, the pump current scaled by the pump's large-signal gain over the 100 ps beyond the settled phase
-and the filter loaded by the core's fitted load on `vctrl` (`doc/model.md`). Near the settled phase the
-pump delivers more charge per unit of phase, so these bandwidths read low. In the same CI run the
+The bandwidth and margin are the worst over 99 cases: lock points at 0.4, 0.6 and 0.8 V, references from
+245 to 255 MHz in 1 MHz steps and gain counts 2 off either way. Each case takes the `icp` that the logic's
+gain step chooses from its counts, the pump's static current at that code and lock point scaled by the
+pump's measured gain about the settled phase, and the filter loaded by the core's fitted load on `vctrl`
+(`doc/model.md`). That gain is the pump's net charge a cycle against phase between two runs 10 ps either
+side of its balance, over its static current: 1.04 to 1.08 at tt, 0.95 to 1.07 at ss_hot and 1.11 to 1.12
+at ff_cold, and 1.10 to 1.20 with fast transistors at 105 C and the upper supplies, where the cases give
+4.586 to 5.772 MHz (`bandwidth`). At the three corners they give 4.161 to 4.911, 4.079 to 4.979 and 4.269
+to 5.383 MHz. The gain step holds Icp·Kvco at 250 µA times 355.2 MHz/V of static current, below the plan's
+403.2 MHz/V, because the loop follows that gain. In the same CI run the
 detector's trip points lie +8.3 and +10.7 mV from 0.7 and 0.9 V at ss_hot and -7.5 and -9.5 mV at ff_cold,
 within their 15 mV (`peak`), and the least step between adjacent bands is 0.846 of the mean step at ss_hot
 (`bands`, row `band_steps`, at least 0.5). Every wander above comes from a noiseless transient and is not
 random jitter.
 
 The jitter is an estimate from the core's impulse sensitivity and the blocks' device noise from `.noise`,
-combined through the loop equations, and not a transient noise run. In the same CI run it came to 0.861,
-0.700 and 1.070 ps at tt, ss_hot and ff_cold, of which the filtered varactor taps gave 0.090, 0.077 and
-0.078 ps (0.358, 0.289 and 0.325 ps before the filters, in the CI run of commit 610ad9f). The largest term
-is the bias current into the tail, 0.66, 0.40 and 0.96 ps. It counts the bias noise at the tail node as a
+combined through the loop equations, and not a transient noise run. In the same CI run it came to 0.903,
+0.738 and 1.154 ps at tt, ss_hot and ff_cold, of which the filtered varactor taps gave 0.098, 0.086 and
+0.089 ps (0.358, 0.289 and 0.325 ps before the filters, in the CI run of commit 610ad9f). The largest term
+is the bias current into the tail, 0.70, 0.43 and 1.04 ps. It counts the bias noise at the tail node as a
 current through the tail resistance, though most of it reaches the pair as a voltage on `vbase`, which the
 emitters follow. That term and the totals are upper bounds. The edge noise of the PFD and the dividers is
 not in it. In the same run the taps came within 0.07, 0.14 and 0.008 mV of their level 9.2 us after the
@@ -126,9 +133,10 @@ are not drawn beside them, since the schematic without its wire loads is not sim
 - The datasheet and the long sweeps are not built yet, so their rows stand in `signoff/pending`.
 - The model's cold start and its phase step take the pump's secant gain over the 100 ps beyond the settled
   phase, not a fitted curve of its charge against phase (`review-DR-39`).
-- CI time follows the machine: the benches took 58.9 minutes in the CI run of commit 5e8d241, and nearly
-  the same benches about twice that on a slower machine of the same kind (`review-DR-31`).
-- The logic draws 2.338 mW at the typical corner against the 1 mW stretch row, mostly in its flops and clock
+- CI time follows the machine: the benches took 70.9 minutes in the CI run of commit 3cade75 and 58.9
+  minutes, with fewer runs, in that of commit 5e8d241, and nearly the same benches as the latter about
+  twice that on a slower machine of the same kind (`review-DR-31`).
+- The logic draws 2.310 mW at the typical corner against the 1 mW stretch row, mostly in its flops and clock
   tree, because the RTL gates no clock.
 
 ## Drawn core
@@ -198,13 +206,15 @@ rows of the whole transistor loop come first, so the three `loop` runs start at 
 runs at nice 5 and one ngspice at a time, so that the loop's runs keep their cores and each bench run holds
 about one core. `loop` alone runs its calibration's oscillator transients two at a time, its open and
 static phase runs beside its settled runs, its fits beside its start and its model steps beside its
-transistor step. The CI run of commit 5e8d241 on a clean clone with an empty HOME took 58.9 minutes
-(3531 s) and 25997 CPU s over 74 bench runs, and both configurations ended SIGNOFF PASS. The longest were
-`loop` at ff_cold (2992 s), tt (2524 s) and ss_hot (2485 s) and `vco` at ff_cold (1153 s) and ss_hot
-(1114 s). The `loop` run at ff_cold started its transistor run 9 minutes into the sign-off and ended 43
-minutes in, and the 24 `pump` samples took 4264 CPU s. Machines of the same kind are not always that fast.
-The CI run of commit 86af1cf, with the same benches but for the `pfd` bench's segments and with `model`,
-`settle`, `noise` and `vco` two runs at a time, took 125.8 minutes (7545 s) and 55601 CPU s; `flow`, which
-neither change touches, took 1242 CPU s there against 532 s here. The landing CI of that work did not end
+transistor step. The CI run of commit 3cade75 on a clean clone with an empty HOME took 70.9 minutes
+(4251 s) and 27085 CPU s over 75 bench runs, and both configurations ended SIGNOFF PASS. The longest were
+`loop` at ff_cold (2915 s), ss_hot (2449 s) and tt (2413 s), `model` at ss_hot (1480 s) and `vco` at
+ff_cold (1266 s). The `loop` run at ff_cold ended 44 minutes after the clone, and the 24 `pump` samples
+took 4030 CPU s. The `bandwidth` run (941 CPU s), whose rows then came last in `signoff/pll.toml`, started
+53 minutes after the clone and ended 69 minutes after it, 2 minutes before the end. The CI run of commit
+5e8d241, before the model's cases took the pump's gain about its balance and before the `bandwidth` bench,
+took 58.9 minutes (3531 s) and 25997 CPU s. Machines of the same kind are not always that fast. The CI run
+of commit 86af1cf, with nearly the same benches as commit 5e8d241, took 125.8 minutes (7545 s) and 55601
+CPU s; `flow`, on the same RTL, took 1242 CPU s there against 532 s in the CI run of commit 5e8d241. The landing CI of that work did not end
 within 120 minutes, so commit 86af1cf and the commits before it back to d6190c3 did not land, and their
 work is in commit 3db119a. The landing CI of commit 23fb180 took 86.2 minutes (5173 s).

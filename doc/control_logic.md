@@ -200,24 +200,26 @@ at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners.
 ### Results
 
 The figures come from the routed logic (`6_final.odb`) with the parasitics that OpenRCX extracted with
-the platform's rules, printed by `signoff sim signoff/pll.toml flow`, the `flow` bench. The whole flow took
-594 s on one core (590 s of CPU).
+the platform's rules, printed by the `flow` bench in the CI run of commit 3cade75. The whole flow took
+470 s on one core (469 s of CPU).
 
 | Figure | Row | Limit | Result |
 |---|---|---|---|
-| `flow.setup_slack_ns` | `logic_setup` | at least 0 | 1.88 ns (slow; 2.919 ns at fast) |
-| `flow.hold_slack_ns` | `logic_hold` | at least 0 | 0.0655 ns (fast; 0.1414 ns at slow) |
+| `flow.setup_slack_ns` | `logic_setup` | at least 0 | 1.864 ns (slow; 2.916 ns at fast) |
+| `flow.hold_slack_ns` | `logic_hold` | at least 0 | 0.0474 ns (fast; 0.1305 ns at slow) |
 | `flow.drc_violations` | `logic_routing` | 0 | 0 |
-| `flow.power_mw` | `logic_power` (stretch) | at most 1 mW | 2.338 mW, missed |
-| `flow.cells`, `flow.area_um2` | | | 3441 cells, 50497 µm² without fillers |
+| `flow.power_mw` | `logic_power` (stretch) | at most 1 mW | 2.310 mW, missed |
+| `flow.cells`, `flow.area_um2` | | | 3378 cells, 50208 µm² without fillers |
 
-The die is 406.5 µm square. The worst setup path is the combinational read from `reg_addr` to `reg_rdata`
-at the slow corner, and the worst hold path is the second flop of a synchroniser at the fast corner. The
-half-cycle path from `swing_lo` keeps 5.23 ns at the slow corner.
+The die is 406.5 µm square. In an earlier run of the flow, whose paths were not read again for this one,
+the worst setup path was the combinational read from `reg_addr` to `reg_rdata` at the slow corner, the
+worst hold path the second flop of a synchroniser at the fast corner, and the half-cycle path from
+`swing_lo` kept 5.23 ns at the slow corner. In this run the worst setup and hold slacks are in the group of
+`clk_ctl`.
 
 Power is the timer's at the typical corner (1.2 V, 25 °C) with both clocks at 62.5 MHz and the default
-activity on the inputs. Of the 2.338 mW, 1.284 mW is in the 375 flops and 1.002 mW in the clock tree,
-which switch on every cycle whatever the data, and only 0.051 mW in the rest of the logic. The RTL gates no
+activity on the inputs. Of the 2.310 mW, 1.287 mW is in the 376 flops and 0.968 mW in the clock tree,
+which switch on every cycle whatever the data, and only 0.054 mW in the rest of the logic. The RTL gates no
 clock, so the stretch row of 1 mW is missed.
 
 `drc_violations` counts what the detailed router left. The flow's KLayout DRC was not run. Its own

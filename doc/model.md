@@ -74,29 +74,30 @@ The varactor taps rise from 0 V through their filters when `bias_en` is asserted
 | `step_error_pct` | largest difference between the two step trajectories, each less its own settled value, as a share of the step |
 | `step_error_bare_pct` | the same against the model on the bare filter with the static pump current |
 
-In the CI run of commit 5e8d241, on the extracted core:
+In the CI run of commit 3cade75, on the extracted core:
 
 | Corner | Cycles before the step | `wander_ps` | `phase_error_ps` | `power_mw` | `correction` | `step_error_pct` | `step_error_bare_pct` | First crossing, transistors and model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 20 | 1.017 | 2.286 | 28.96 | 0.914 | 13.05 | 9.40 | 96 and 104 ns |
-| ss_hot | 20 | 1.024 | 6.747 | 25.25 | 0.897 | 11.44 | 11.06 | 96 and 104 ns |
-| ff_cold | 20 | 0.412 | 1.996 | 33.45 | 0.916 | 12.75 | 9.30 | 84 and 92 ns |
+| tt | 20 | 0.946 | 2.547 | 28.93 | 0.912 | 12.26 | 9.03 | 100 and 112 ns |
+| ss_hot | 20 | 0.945 | 7.462 | 25.21 | 0.899 | 10.38 | 10.33 | 104 and 116 ns |
+| ff_cold | 20 | 0.384 | 1.608 | 33.39 | 0.912 | 11.68 | 8.85 | 96 and 104 ns |
 
-`ratio` and `step_ratio` were 32 at every corner. The model on the bare filter with the static pump current agrees better than the fitted one, and the fitted model crosses 8 ns after the transistors, which is the open fault DR-39 of the design review.
+`ratio` and `step_ratio` were 32 at every corner. The model on the bare filter with the static pump current agrees as well as or better than the fitted one, and the fitted model crosses 8 to 12 ns after the transistors, which is the open fault DR-39 of the design review.
 
 A 100 ps step is at least 14 times the static phase error of the transistor loop in that run, and it keeps the detector within its linear range and inside the ±250 ps window. Because each trajectory is taken from its own settled value, a constant offset between the loops shows in full in `step_error_pct`.
 
 ## Results
 
 The figures below are from the model, fitted to transistor runs with the core from its extracted layout, in
-the CI run of commit 5e8d241.
+the CI run of commit 3cade75. The row at ff and 105 C is the `bandwidth` bench, which runs no cold start.
 
-| Corner | Band, code | `bandwidth_mhz` (worst case) | `phase_margin_deg` (worst case) | `lock_us` | `code_error` | `pump_gain` | Core load, gate share |
-|---|---|---|---|---|---|---|---|
-| tt | 9, 14 | 4.359 (0.4 V, 245 MHz, 0, icp 7) | 59.50 (0.4 V, 245 MHz, 0, icp 7) | 1.152 | 0 | 0.943 | 1.8 pF, 0.085 |
-| ss_hot | 13, 18 | 4.441 (0.4 V, 245 MHz, +2, icp 7) | 59.91 (0.4 V, 255 MHz, -2, icp 10) | 1.184 | 0 | 0.938 | 1.8 pF, 0.085 |
-| ff_cold | 4, 11 | 4.180 (0.4 V, 245 MHz, +2, icp 7) | 57.36 (0.4 V, 245 MHz, +2, icp 7) | 1.296 | 0 | 0.938 | 1.6 pF, 0.095 |
+| Corner | Band, code, `icp` | `bandwidth_mhz` (worst case) | Least to most | `phase_margin_deg` (worst case) | `lock_us` | `code_error` | `pump_slope_gain_*` at 0.4, 0.6, 0.8 V | `pump_gain` | Core load, gate share |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9, 14, 4 | 4.161 (0.4 V, 249 MHz, +2, icp 4) | 4.161 to 4.911 | 59.43 (0.4 V, 245 MHz, +2, icp 4) | 1.168 | 0 | 1.043, 1.083, 1.054 | 0.943 | 1.8 pF, 0.085 |
+| ss_hot | 13, 18, 5 | 4.079 (0.4 V, 253 MHz, +2, icp 5) | 4.079 to 4.979 | 60.39 (0.4 V, 254 MHz, -2, icp 7) | 1.184 | 0 | 0.953, 1.065, 0.973 | 0.942 | 1.8 pF, 0.085 |
+| ff_cold | 4, 11, 5 | 4.269 (0.4 V, 247 MHz, +2, icp 4) | 4.269 to 5.383 | 57.49 (0.4 V, 245 MHz, +2, icp 4) | 1.328 | 0 | 1.111, 1.119, 1.112 | 0.938 | 1.6 pF, 0.095 |
+| ff, 105 C | 4, 11, 6 | 5.772 (0.8 V, 247 MHz, -2, icp 7) | 4.586 to 5.772 | 58.19 (0.4 V, 245 MHz, +2, icp 6) | | | 1.102, 1.181, 1.199 | | 1.7 pF, 0.090 |
 
-On the bare filter with the static pump current the same cases give 5.34, 5.47 and 4.53 MHz and 64.6,
-64.8 and 63.0 deg (`bandwidth_bare_mhz`, `phase_margin_bare_deg`), so the core's load on `vctrl` and the
-varactor gates' following take about 0.4 to 1 MHz of bandwidth and 5 to 6 deg of margin.
+On the bare filter with the static pump current the same cases give 4.03, 4.19 and 3.95 MHz and 64.1,
+65.2 and 61.8 deg at the three corners, and 4.24 MHz and 62.8 deg at ff and 105 C (`bandwidth_bare_mhz`, `phase_margin_bare_deg`). The core's load on
+`vctrl`, the varactor gates' following and the pump's gain together take 4.4 to 4.8 deg of margin.

@@ -35,15 +35,15 @@ The time step is at most 10 ps. Against 5 ps steps, this moves the phase errors 
 
 ## Results
 
-The figures below come from `signoff sim signoff/pll.toml settle` at each corner. The oscillator and the CML chain are the fitted model, and the bias, pump, PFD, filter and TSPC dividers are schematic.
+The figures below come from the `settle` bench in the CI run of commit 3cade75. The oscillator and the CML chain are the fitted model, and the bias, pump, PFD, filter and TSPC dividers are schematic.
 
 | Corner | Band | Code | `icp` | Start error (MHz) | Settle time (ns) | Cycles | Wander (ps) | Mean phase error (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| `tt` | 8 | 15 | 7 | -12.3 | 292 | 150 | 0.33 | -0.26 | 611 |
-| `ss_hot` | 12 | 19 | 9 | -29.4 | 576 | 250 | 0.26 | -4.47 | 842 |
-| `ff_cold` | 3 | 12 | 7 | 5.1 | 300 | 150 | 0.27 | 1.56 | 644 |
+| `tt` | 9 | 14 | 4 | -8.0 | 220 | 120 | 0.26 | -0.88 | 579 |
+| `ss_hot` | 13 | 18 | 5 | -30.8 | 592 | 235 | 0.38 | -4.71 | 910 |
+| `ff_cold` | 4 | 11 | 5 | 12.6 | 368 | 155 | 0.27 | 1.86 | 708 |
 
-The CPU times were taken with the three corners running at once. About 200 to 260 s of each is the calibration and the oscillator fit.
+The CPU times were taken under the load of the whole sign-off, which ran about eight benches at once. The calibration and the oscillator fit are part of each.
 
 ## Limits of the model
 

@@ -39,4 +39,9 @@ D (217 + 14k) < 21825, in `rtl/pll_ctrl.sv`, `benches/loop.py` and the logic's t
 equations were evaluated again by hand from the fits of four runs (the oscillator, the pump's currents at
 every code and lock point, its slopes at two codes, and the core) for targets from 19819 to 24774. Every
 case at the three corners and at ff and 105 C lay within 4 to 6 MHz for targets from 21603 to 22049, and
-21825 is the middle of that span.
+21825 is the middle of that span. In the CI run of commit 3cade75 (clean clone, empty HOME, SIGNOFF PASS) the
+cases gave 4.161 to 4.911 MHz at tt, 4.079 to 4.979 MHz at ss_hot, 4.269 to 5.383 MHz at ff_cold and 4.586
+to 5.772 MHz at ff and 105 C, with phase margins of at least 57.49 deg, and the pump's slopes were 1.04 to
+1.08, 0.95 to 1.07, 1.11 to 1.12 and 1.10 to 1.20 times its static current. The whole transistor loop's
+step then differed from the model's by 10.38 to 12.26 %, and the jitter estimate at ff_cold came to
+1.154 ps, against 1.070 ps in the CI run of commit 5e8d241, inside the 1.2 ps of the stretch row.
