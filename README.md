@@ -213,8 +213,9 @@ ff_cold (1266 s). The `loop` run at ff_cold ended 44 minutes after the clone, an
 took 4030 CPU s. The `bandwidth` run (941 CPU s), whose rows then came last in `signoff/pll.toml`, started
 53 minutes after the clone and ended 69 minutes after it, 2 minutes before the end. The CI run of commit
 6c4f07e, which lists those rows first and has the same figures, took 75.2 minutes (4512 s) and 31334 CPU s
-on a slower machine (`loop` at ff_cold 3495 CPU s against 2915 s), its `bandwidth` run starting 58
-minutes after the clone. The CI run of commit 5e8d241, before the model's cases took the pump's gain about its balance and before the `bandwidth` bench,
+on a slower machine, over both the 75 minutes and the 30,000 CPU s of the plan (`review-DR-31`). Its
+longest were `loop` at ff_cold (3495 s), tt (2885 s) and ss_hot (2876 s), `model` at ss_hot (1727 s)
+and `vco` at ff_cold (1513 s), and its `bandwidth` run started 58 minutes after the clone. The CI run of commit 5e8d241, before the model's cases took the pump's gain about its balance and before the `bandwidth` bench,
 took 58.9 minutes (3531 s) and 25997 CPU s. Machines of the same kind are not always that fast. The CI run
 of commit 86af1cf, with nearly the same benches as commit 5e8d241, took 125.8 minutes (7545 s) and 55601
 CPU s; `flow`, on the same RTL, took 1242 CPU s there against 532 s in the CI run of commit 5e8d241. The landing CI of that work did not end
